@@ -1,0 +1,1 @@
+"""wiscell: SRAM leaf cells for SKY130"""
