@@ -168,6 +168,20 @@ def poly_contact(drawing: Drawing, x0: int, y0: int, left: int, right: int, belo
     return licon
 
 
+def mcon_column(drawing: Drawing, x_center: int, y0: int, y1: int) -> list:
+    """Place a column of mcons centred on x_center inside the li span y0..y1."""
+    pitch = RULES.mcon + RULES.mcon_space
+    count = max(1, (y1 - y0 + RULES.mcon_space) // pitch)
+    stack = count * RULES.mcon + (count - 1) * RULES.mcon_space
+    if stack > y1 - y0:
+        raise RuleError(f"{drawing.name}: li span {y1 - y0} nm holds no mcon (ct.1)")
+    bottom = y0 + (y1 - y0 - stack) // 2
+    bottom -= bottom % 5
+    half = RULES.mcon // 2
+    return [drawing.rect(tech.MCON, x_center - half, bottom + index * pitch, x_center + half, bottom + index * pitch + RULES.mcon)
+            for index in range(count)]
+
+
 def mcon_at(drawing: Drawing, x_center: int, y_center: int) -> Box:
     half = RULES.mcon // 2
     return drawing.rect(tech.MCON, x_center - half, y_center - half, x_center + half, y_center + half)

@@ -175,7 +175,11 @@ class Bitcell:
         end = RULES.li_over_licon_end
         for name, implant, bottom, top, rail_x, use in taps:
             drawing.rect(tech.TAP, center - TAP_HALF, bottom, center + TAP_HALF, top)
-            drawing.rect(implant, 0, bottom - over, width, top + over)
+            # Run the tap implant to the cell edge it faces, so that it merges with the neighbour's.
+            if name == "VSS":
+                drawing.rect(implant, 0, 0, width, top + over)
+            else:
+                drawing.rect(implant, 0, bottom - over, width, self.height)
             licon = licon_column(drawing, center, bottom, top, RULES.diff_over_licon_end)[0]
             y = licon.center[1]
             stub = core_pins[name]

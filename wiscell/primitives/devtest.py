@@ -1,0 +1,73 @@
+"""Device test cell"""
+
+from dataclasses import dataclass
+
+from wiscell import tech
+from wiscell.geometry import Box, Drawing
+from wiscell.primitives.device import FingerDevice
+from wiscell.primitives.tap import EDGE, TAP_HEIGHT, body_tap
+from wiscell.tech import RULES
+from wiscell.views.spice import Subcircuit
+
+
+@dataclass(frozen=True)
+class DeviceTest:
+    """An nfet and a pfet of unequal sizes and finger counts beside their body taps.
+
+    Listed in sign-off so that LVS holds the finger device generator to the
+    sizes it was given.
+    """
+
+    nfet: FingerDevice = FingerDevice("n", 840, 150, 3)
+    pfet: FingerDevice = FingerDevice("p", 550, 250, 2)
+    name: str = "wiscell_devtest"
+
+    @property
+    def ports(self) -> tuple:
+        return ("ND", "NG", "NS", "PD", "PG", "PS", "VDD", "VSS")
+
+    def netlist(self) -> Subcircuit:
+        devices = self.nfet.devices("ND", "NG", "NS", "VSS", "MN") + self.pfet.devices("PD", "PG", "PS", "VDD", "MP")
+        return Subcircuit(self.name, self.ports, devices, "finger devices beside their taps")
+
+    @property
+    def nfet_x(self) -> int:
+        return EDGE + TAP_HEIGHT + RULES.diff_space - self.nfet.diff_left
+
+    @property
+    def nwell_left(self) -> int:
+        return self.nfet_x + self.nfet.diff_right + RULES.ndiff_to_nwell
+
+    @property
+    def pfet_x(self) -> int:
+        return self.nwell_left + RULES.nwell_over_pdiff - self.pfet.diff_left
+
+    @property
+    def ntap_left(self) -> int:
+        return self.pfet_x + self.pfet.diff_right + RULES.diff_space
+
+    @property
+    def width(self) -> int:
+        return self.ntap_left + TAP_HEIGHT + RULES.nwell_over_ntap
+
+    @property
+    def height(self) -> int:
+        return max(self.nfet.height, self.pfet.height)
+
+    def layout(self) -> Drawing:
+        drawing = Drawing(self.name, self.width, self.height)
+        for device, x, prefix in ((self.nfet, self.nfet_x, "N"), (self.pfet, self.pfet_x, "P")):
+            inner = device.layout()
+            drawing.place(inner, x, 0)
+            for pin in inner.pins:
+                drawing.pin(prefix + pin.name, pin.layer, pin.box.moved(x, 0), pin.direction, pin.use)
+
+        # Body taps level with each diffusion
+        nfet, pfet = self.nfet, self.pfet
+        body_tap(drawing, "p", Box(EDGE, nfet.diff_bottom, EDGE + TAP_HEIGHT, nfet.diff_top), "VSS")
+        body_tap(drawing, "n", Box(self.ntap_left, pfet.diff_bottom, self.ntap_left + TAP_HEIGHT, pfet.diff_top), "VDD")
+
+        well = RULES.nwell_over_pdiff
+        drawing.rect(tech.NWELL, self.nwell_left, pfet.diff_bottom - well, self.width, pfet.diff_top + well)
+        drawing.rect(tech.BOUNDARY, 0, 0, self.width, self.height)
+        return drawing
