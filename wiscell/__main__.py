@@ -1,0 +1,7 @@
+"""Entry point for python -m wiscell"""
+
+import sys
+
+from wiscell.cli import main
+
+sys.exit(main())

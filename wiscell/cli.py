@@ -1,0 +1,51 @@
+"""Command line: python -m wiscell"""
+
+import argparse
+import sys
+from pathlib import Path
+
+from wiscell.cells import catalogue
+from wiscell.units import RuleError
+from wiscell.views import gds, lef, spice
+
+
+def build(out: Path, names: list) -> int:
+    """Write GDS, SPICE and LEF of the named cells, or of every cell, under out."""
+    cells = {cell.name: cell for cell in catalogue()}
+    unknown = [name for name in names if name not in cells]
+    if unknown:
+        print(f"wiscell build: no cell named {', '.join(unknown)}; cells are {', '.join(cells)}", file=sys.stderr)
+        return 2
+    chosen = [cells[name] for name in names] if names else list(cells.values())
+
+    # Draw every cell first, so that a rule error writes nothing
+    try:
+        views = [(cell, cell.layout(), cell.netlist()) for cell in chosen]
+    except RuleError as error:
+        print(f"wiscell build: {error}", file=sys.stderr)
+        return 1
+
+    for folder in ("gds", "spice", "lef"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    for cell, drawing, netlist in views:
+        gds.write(drawing, out / "gds" / f"{cell.name}.gds")
+        spice.write(netlist, out / "spice" / f"{cell.name}.spice")
+        lef.write(drawing, out / "lef" / f"{cell.name}.lef")
+        print(f"built {cell.name}: {drawing.width / 1000:.3f} x {drawing.height / 1000:.3f} um")
+    return 0
+
+
+def main(argv=None) -> int:
+    parser = argparse.ArgumentParser(prog="python -m wiscell", description="wiscell SRAM leaf cells for SKY130")
+    commands = parser.add_subparsers(dest="command", required=True)
+    build_parser = commands.add_parser("build", help="write GDS, SPICE and LEF views")
+    build_parser.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
+    build_parser.add_argument("cells", nargs="*", help="cells to build (default every cell)")
+    commands.add_parser("cells", help="list the cells")
+    args = parser.parse_args(argv)
+
+    if args.command == "build":
+        return build(args.out, args.cells)
+    for cell in catalogue():
+        print(cell.name)
+    return 0
