@@ -1,0 +1,130 @@
+"""Primitive sizes, netlists and drawings"""
+
+import pytest
+
+from wiscell import tech
+from wiscell.primitives.bitcell import Bitcell
+from wiscell.primitives.devtest import DeviceTest
+from wiscell.primitives.device import FingerDevice
+from wiscell.primitives.pair import CrossCoupledPair
+from wiscell.primitives.tap import Rail, TapStrip
+from wiscell.units import RuleError
+
+
+def test_finger_device_limits():
+    print("finger device: each size at its limit, then just past it")
+    FingerDevice("n", 360, 150, 1)
+    FingerDevice("p", 420, 150, 1)
+    with pytest.raises(RuleError, match=r"finger width = 355 nm is below the minimum of 360 nm"):
+        FingerDevice("n", 355, 150)
+    with pytest.raises(RuleError, match=r"finger width = 415 nm is below the minimum of 420 nm"):
+        FingerDevice("p", 415, 150)
+    with pytest.raises(RuleError, match=r"gate length = 145 nm is below the minimum of 150 nm \(poly\.1a\)"):
+        FingerDevice("n", 420, 145)
+    with pytest.raises(RuleError, match="finger count = 0"):
+        FingerDevice("n", 420, 150, 0)
+    with pytest.raises(RuleError, match="neither 'n' nor 'p'"):
+        FingerDevice("x", 420, 150)
+    with pytest.raises(RuleError, match="off the 5 nm grid"):
+        FingerDevice("n", 422, 150)
+
+
+def test_finger_device_netlist_alternates():
+    devices = FingerDevice("n", 840, 150, 3).netlist().devices
+    assert [(d.drain, d.source) for d in devices] == [("D", "S"), ("S", "D"), ("D", "S")]
+    assert {(d.width, d.length, d.model) for d in devices} == {(840, 150, tech.NFET)}
+
+
+@pytest.mark.parametrize("fingers", [1, 2, 3, 4])
+def test_finger_device_layout_gates(fingers):
+    device = FingerDevice("p", 550, 250, fingers)
+    drawing = device.layout()
+    diffusion = drawing.boxes(tech.DIFF)
+    assert len(diffusion) == 1 and diffusion[0].height == 550
+    gates = [box for box in drawing.boxes(tech.POLY) if box.width == 250 and box.y0 < diffusion[0].y0]
+    assert len(gates) == fingers
+    assert {pin.name for pin in drawing.pins} == {"D", "G", "S"}
+
+
+def test_bitcell_netlist_sizes():
+    cell = Bitcell()
+    sizes = {d.name: (d.width, d.length) for d in cell.netlist().devices}
+    assert sizes == {"AX1": (420, 180), "AX2": (420, 180), "PD1": (640, 150), "PD2": (640, 150),
+                     "PU1": (420, 150), "PU2": (420, 150)}
+    nets = {d.name: (d.drain, d.gate, d.source) for d in cell.netlist().devices}
+    assert nets["AX1"] == ("BL", "WL", "Q")
+    assert nets["PD1"] == ("Q", "QB", "VSS")
+    assert nets["PU2"] == ("QB", "Q", "VDD")
+
+
+def test_bitcell_layout_pins_and_labels():
+    drawing = Bitcell().layout()
+    pins = {pin.name: pin for pin in drawing.pins}
+    assert set(pins) == {"BL", "BLB", "WL", "VDD", "VSS"}
+    assert pins["BL"].edges == frozenset("NS") and pins["WL"].edges == frozenset("EW")
+    assert pins["BL"].box.x0 < pins["BLB"].box.x0
+    labels = {label.text for label in drawing.labels}
+    assert {"Q", "QB"} <= labels
+    print(f"bitcell {drawing.width} x {drawing.height} nm")
+    assert drawing.width * drawing.height / 1e6 <= 12
+
+
+def test_bitcell_symmetric():
+    drawing = Bitcell().layout()
+    width = drawing.width
+    for layer in (tech.DIFF, tech.TAP, tech.NWELL):
+        boxes = {(b.x0, b.y0, b.x1, b.y1) for b in drawing.boxes(layer)}
+        mirrored = {(width - x1, y0, width - x0, y1) for x0, y0, x1, y1 in boxes}
+        assert boxes == mirrored, layer.name
+
+
+def test_bitcell_with_pulldown_as_access():
+    print("the pull-down sized as the access device still draws")
+    cell = Bitcell(pd_width=420, pd_length=180)
+    drawing = cell.layout()
+    assert drawing.width > Bitcell().layout().width - 100
+
+
+def test_bitcell_limits():
+    with pytest.raises(RuleError, match="access width = 355 nm"):
+        Bitcell(ax_width=355)
+    with pytest.raises(RuleError, match="pull-up length = 145 nm"):
+        Bitcell(pu_length=145)
+    with pytest.raises(RuleError, match="above pull-down width"):
+        Bitcell(ax_width=700).layout()
+
+
+def test_pair_ports():
+    pair = CrossCoupledPair()
+    assert pair.netlist().ports == ("Q", "QB", "VDD", "VSS")
+    assert {pin.name for pin in pair.layout().pins} == {"Q", "QB", "VDD", "VSS"}
+
+
+def test_tap_strip_rails_follow_cell():
+    bitcell = Bitcell().layout()
+    strip = TapStrip.for_cell(bitcell)
+    assert strip.width == bitcell.width
+    rails = {pin.name: pin.box for pin in strip.layout().pins}
+    for pin in bitcell.pins:
+        if pin.name != "WL":
+            assert rails[pin.name].x0 == pin.box.x0 and rails[pin.name].x1 == pin.box.x1
+
+
+def test_tap_strip_limits():
+    rails = (Rail("VDD", 500, "POWER"), Rail("VSS", 1000, "GROUND"))
+    TapStrip(2000, rails)
+    with pytest.raises(RuleError, match="no VSS rail"):
+        TapStrip(2000, (Rail("VDD", 500),))
+    with pytest.raises(RuleError, match="closer than 140 nm"):
+        TapStrip(2000, (Rail("VDD", 500), Rail("VSS", 865)))
+    TapStrip(2000, (Rail("VDD", 500), Rail("VSS", 870)))
+    with pytest.raises(RuleError, match="leaves the strip"):
+        TapStrip(2000, (Rail("VDD", 500), Rail("VSS", 1900)))
+
+
+def test_device_test_cell():
+    cell = DeviceTest()
+    devices = cell.netlist().devices
+    assert len(devices) == 5
+    assert {(d.model, d.width, d.length) for d in devices} == {(tech.NFET, 840, 150), (tech.PFET, 550, 250)}
+    assert {pin.name for pin in cell.layout().pins} == set(cell.ports)

@@ -1,0 +1,51 @@
+# wiscell
+
+```
+make          # build every layout, netlist and LEF view from source into build/
+make check    # run the tests and the whole sign-off, then print signoff/pending
+```
+
+wiscell is a library of SRAM leaf cells for SKY130, written in Python 3.11. Each cell is a typed description from which the library writes its SPICE subcircuit, its GDS and its LEF. The cells are drawn under ordinary logic rules with `sky130_fd_pr__nfet_01v8` and `sky130_fd_pr__pfet_01v8` at 1.8 V.
+
+## What you need
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with `klayout` and `pytest` (`pip install -e ".[test]"`) | the library, its geometry and its tests |
+| `signoff` | the project's sign-off: DRC (the kit's KLayout deck and Magic's full rules), LVS (Magic and Netgen), extraction, LEF and the specification |
+| Magic, Netgen, KLayout and ngspice with the sky130A kit under `$PDK_ROOT` | called by `signoff` |
+
+The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed in `signoff/pending`, which `make check` prints after the run.
+
+## Cells
+
+| Cell | Size (um) | Holds |
+|---|---|---|
+| `wiscell_bitcell` | 2.66 x 3.925 | 6T cell with its own P+ and N+ taps |
+| `wiscell_tap` | 2.66 x 1.395 | tap strip that abuts the bitcell's rails and wells |
+| `wiscell_devtest` | 4.885 x 2.205 | a 3-finger nfet and a 2-finger pfet beside their taps, for LVS of the finger device generator |
+| `wiscell_pair` | 1.74 x 2.51 | the cross-coupled inverter pair inside the bitcell, built but not signed off alone |
+
+The user guide (`doc/user_guide.rst`) describes the cells, their pins and how the bitcell meets the kit's tap rules. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
+
+## Make targets
+
+| Target | Does |
+|---|---|
+| `make` | `python -m wiscell build`: GDS in `build/gds/`, SPICE in `build/spice/`, LEF in `build/lef/` |
+| `make views` | copies the built LEF views into `lef/`, which is committed and compared with a fresh build in sign-off |
+| `make test` | pytest |
+| `make signoff` | `signoff run -j 2 signoff/wiscell.toml` |
+| `make check` | pytest, the whole sign-off, then `signoff/pending` |
+
+After a change that moves a LEF view, run `make views` and commit `lef/`, or the sign-off's `rebuilt` check fails.
+
+## Layout of the repository
+
+| Folder | Holds |
+|---|---|
+| `wiscell/` | the library: units, rules and layers, geometry, primitives, view writers, checks |
+| `signoff/` | `wiscell.toml`, the locked `wiscell.limits.toml`, and `pending` |
+| `lef/` | committed LEF views |
+| `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` fault patches |
+| `doc/` | user guide, design review table, budget |
