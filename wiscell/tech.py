@@ -1,9 +1,10 @@
 """SKY130 layers, rules and devices
 
-Layer numbers are those of the sky130A GDS layer map. Every rule value is in nm
-and names its rule as the SKY130 Periphery Rules (SkyWater SKY130 PDK
-documentation, Design Rules, Periphery Rules) number it; the kit's Magic
-technology (DRC section) and KLayout deck print the same numbers.
+Layer numbers are those of the sky130A GDS layer map. Every rule value is in
+nm and names the rule number that the kit's DRC decks print for it: "Magic" is
+the DRC section of the sky130A Magic technology and "KLayout" the sky130A
+KLayout DRC deck, both under $PDK_ROOT. SOURCES names the deck and rule of
+every value, and the tests compare each value with that deck.
 """
 
 from dataclasses import dataclass
@@ -48,75 +49,131 @@ LEF_NAME = {LI: "li1", MET1: "met1", MET2: "met2"}
 @dataclass(frozen=True)
 class Rules:
     # Diffusion and tap
-    diff_width: int = 150            # difftap.1
-    diff_space: int = 270            # difftap.3
-    nwell_over_pdiff: int = 180      # difftap.8
-    ndiff_to_nwell: int = 340        # difftap.9
-    nwell_over_ntap: int = 180       # difftap.10
-    ptap_to_nwell: int = 130         # difftap.11
-    tap_area: int = 70110            # nsd.10b and psd.10b, in nm2
+    diff_width: int = 150               # diff/tap.1
+    diff_space: int = 270               # diff/tap.3
+    nwell_over_pdiff: int = 180         # diff/tap.8
+    ndiff_to_nwell: int = 340           # diff/tap.9
+    nwell_over_ntap: int = 180          # diff/tap.10
+    ptap_to_nwell: int = 130            # diff/tap.11
+    tap_area: int = 70110               # nsd.10b, in nm2
 
     # Well
-    nwell_width: int = 840           # nwell.1
-    nwell_space: int = 1270          # nwell.2a
+    nwell_width: int = 840              # nwell.1
+    nwell_space: int = 1270             # nwell.2a
 
     # Poly
-    poly_width: int = 150            # poly.1a
-    poly_space: int = 210            # poly.2
-    poly_to_diff: int = 75           # poly.4
-    diff_past_gate: int = 250        # poly.7
-    poly_endcap: int = 130           # poly.8
+    poly_width: int = 150               # poly.1a
+    poly_space: int = 210               # poly.2
+    poly_to_diff: int = 75              # poly.4
+    diff_past_gate: int = 250           # poly.7
+    poly_endcap: int = 130              # poly.8
 
     # Local interconnect contact
-    licon: int = 170                 # licon.1
-    licon_space: int = 170           # licon.2
-    diff_over_licon: int = 40        # licon.5a
-    diff_over_licon_end: int = 60    # licon.5c, in one direction
-    tap_over_licon_end: int = 120    # licon.7, in one direction
-    poly_over_licon: int = 50        # licon.8
-    poly_over_licon_end: int = 80    # licon.8a, in one direction
-    licon_to_gate: int = 55          # licon.11
-    poly_licon_to_diff: int = 190    # licon.14
-    poly_licon_to_pdiff: int = 235   # licon.9 with psd.5a
-    npc_over_poly_licon: int = 100   # licon.15
-    npc_to_diff_licon: int = 90      # licon.13
-    npc_width: int = 270             # npc.1
-    npc_space: int = 270             # npc.2
+    licon: int = 170                    # licon.1
+    licon_space: int = 170              # licon.2
+    diff_over_licon: int = 40           # licon.5a
+    diff_over_licon_end: int = 60       # licon.5c, in one direction
+    tap_over_licon_end: int = 120       # licon.7, in one direction
+    poly_over_licon: int = 50           # licon.8
+    poly_over_licon_end: int = 80       # licon.8a, in one direction
+    licon_to_gate: int = 55             # licon.11
+    poly_licon_to_diff: int = 190       # licon.14
+    poly_licon_to_pdiff: int = 235      # licon.9 + psdm.5a
+    npc_to_diff_licon: int = 90         # licon.4
+    npc_width: int = 270                # npc.1
+    npc_space: int = 270                # npc.2
 
     # Implants
-    implant_width: int = 380         # nsd.1 and psd.1
-    implant_space: int = 380         # nsd.2 and psd.2
-    implant_over_diff: int = 125     # nsd.5a and psd.5a
+    implant_space: int = 380            # nsdm.1
+    implant_width: int = 380            # nsdm.2
+    implant_over_diff: int = 125        # psd.5a, enclosure of diffusion by nsdm or psdm
 
     # Local interconnect
-    li_width: int = 170              # li.1
-    li_space: int = 170              # li.3
-    li_over_licon_end: int = 80      # li.5, in one direction
-    li_area: int = 56100             # li.6, in nm2
+    li_width: int = 170                 # li.1
+    li_space: int = 170                 # li.3
+    li_over_licon_end: int = 80         # li.5, in one direction
+    li_area: int = 56100                # li.6, in nm2
 
     # Metal 1 and its contact
-    mcon: int = 170                  # ct.1
-    mcon_space: int = 190            # ct.2
-    met1_width: int = 140            # m1.1
-    met1_space: int = 140            # m1.2
-    met1_over_mcon: int = 30         # m1.4
-    met1_over_mcon_end: int = 60     # m1.5, in one direction
-    met1_area: int = 83000           # m1.6, in nm2
+    mcon: int = 170                     # mcon.1
+    mcon_space: int = 190               # mcon.2
+    met1_width: int = 140               # met1.1
+    met1_space: int = 140               # met1.2
+    met1_over_mcon: int = 30            # met1.4
+    met1_over_mcon_end: int = 60        # met1.5, in one direction
+    met1_area: int = 83000              # met1.6, in nm2
 
     # Via 1 and metal 2
-    via1: int = 150                  # via.1a
-    via1_space: int = 170            # via.2
-    met1_over_via1: int = 55         # via.4a
-    met1_over_via1_end: int = 85     # via.5a, in one direction
-    met2_width: int = 140            # m2.1
-    met2_space: int = 140            # m2.2
-    met2_over_via1: int = 55         # m2.4
-    met2_over_via1_end: int = 85     # m2.5, in one direction
-    met2_area: int = 67600           # m2.6, in nm2
+    via1: int = 150                     # via.1a_a
+    via1_space: int = 170               # via.2
+    met1_over_via1: int = 55            # via.4a
+    met1_over_via1_end: int = 85        # via.5a, on two adjacent edges
+    met2_width: int = 140               # m2.1
+    met2_space: int = 140               # m2.2
+    met2_over_via1: int = 55            # m2.4
+    met2_over_via1_end: int = 85        # m2.5, on two adjacent edges
+    met2_area: int = 67600              # m2.6, in nm2
+
+    # Not a deck rule but the Magic technology's NPC note (grow 0.1um)
+    npc_over_poly_licon: int = 100
 
     # Latch-up: every diffusion within this distance of a tap of its well
-    tap_distance: int = 15000        # LU.2 and LU.3
+    tap_distance: int = 15000           # LU.2 and LU.3
 
+
+# Deck and rule number of each value
+SOURCES = {
+    "diff_width": ("Magic", "diff/tap.1"),
+    "diff_space": ("Magic", "diff/tap.3"),
+    "nwell_over_pdiff": ("Magic", "diff/tap.8"),
+    "ndiff_to_nwell": ("Magic", "diff/tap.9"),
+    "nwell_over_ntap": ("Magic", "diff/tap.10"),
+    "ptap_to_nwell": ("Magic", "diff/tap.11"),
+    "tap_area": ("Magic", "nsd.10b"),
+    "nwell_width": ("Magic", "nwell.1"),
+    "nwell_space": ("Magic", "nwell.2a"),
+    "poly_width": ("Magic", "poly.1a"),
+    "poly_space": ("Magic", "poly.2"),
+    "poly_to_diff": ("Magic", "poly.4"),
+    "diff_past_gate": ("Magic", "poly.7"),
+    "poly_endcap": ("Magic", "poly.8"),
+    "licon": ("Magic", "licon.1"),
+    "licon_space": ("Magic", "licon.2"),
+    "diff_over_licon": ("Magic", "licon.5a"),
+    "diff_over_licon_end": ("Magic", "licon.5c"),
+    "tap_over_licon_end": ("Magic", "licon.7"),
+    "poly_over_licon": ("Magic", "licon.8"),
+    "poly_over_licon_end": ("Magic", "licon.8a"),
+    "licon_to_gate": ("Magic", "licon.11"),
+    "poly_licon_to_diff": ("Magic", "licon.14"),
+    "poly_licon_to_pdiff": ("Magic", "licon.9 + psdm.5a"),
+    "npc_to_diff_licon": ("KLayout", "licon.4"),
+    "npc_width": ("KLayout", "npc.1"),
+    "npc_space": ("KLayout", "npc.2"),
+    "implant_space": ("KLayout", "nsdm.1"),
+    "implant_width": ("KLayout", "nsdm.2"),
+    "implant_over_diff": ("Magic", "psd.5a"),
+    "li_width": ("Magic", "li.1"),
+    "li_space": ("Magic", "li.3"),
+    "li_over_licon_end": ("Magic", "li.5"),
+    "li_area": ("Magic", "li.6"),
+    "mcon": ("Magic", "mcon.1"),
+    "mcon_space": ("Magic", "mcon.2"),
+    "met1_width": ("Magic", "met1.1"),
+    "met1_space": ("Magic", "met1.2"),
+    "met1_over_mcon": ("Magic", "met1.4"),
+    "met1_over_mcon_end": ("Magic", "met1.5"),
+    "met1_area": ("Magic", "met1.6"),
+    "via1": ("KLayout", "via.1a_a"),
+    "via1_space": ("KLayout", "via.2"),
+    "met1_over_via1": ("KLayout", "via.4a"),
+    "met1_over_via1_end": ("KLayout", "via.5a"),
+    "met2_width": ("KLayout", "m2.1"),
+    "met2_space": ("KLayout", "m2.2"),
+    "met2_over_via1": ("KLayout", "m2.4"),
+    "met2_over_via1_end": ("KLayout", "m2.5"),
+    "met2_area": ("KLayout", "m2.6"),
+}
 
 RULES = Rules()
 

@@ -1,0 +1,94 @@
+Design review table
+===================
+
+The project's record of the findings of the plan's design review, one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 26
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Read access misses 1.5 ns at ss, 1.62 V, 125 C with a sense threshold near 0.55 V, because DOUT rising is the inverter's weak edge.
+     - serious
+     - Access is budgeted as bit-line fall plus inverter delay into 5 fF; a mildly LO-skewed sense inverter (pMOS 0.42/0.15, nMOS about 2/0.15) with its threshold set from the extracted BLB capacitance.
+     - Not covered yet: the sense inverter and the read bench on ``wiscell_column16``.
+   * - 2
+     - A cell that no bench sets solves to Q = QB near 0.8 V and draws 15 uA, which falsifies leakage, energy and the write trip.
+     - serious
+     - Every bench sets every cell and fails unless each starts with \|Q - QB\| of at least 0.9 VDD; the write bench also fails unless Q and QB cross exactly once.
+     - Not covered yet: the bitcell benches (snm, ncurve, write, retention). The bitcell labels Q and QB, which Magic's extraction keeps as ``q`` and ``qb`` for the benches to set.
+   * - 3
+     - The pattern bench alone can exceed CI's 60 minutes.
+     - serious
+     - Fixed 5 to 6 ns cycle, 50 ps maximum step, C-only extraction for the array, stop at the first wrong bit, every budget line measured.
+     - ``doc/budget.md`` holds the measured whole sign-off. The pattern bench is not covered yet (8x8 array).
+   * - 4
+     - A write with the precharge still on fails at fs and ss, 1.62 V, 125 C.
+     - serious
+     - A write begins with PRE_B rising, and the driver takes the low bit-line below 0.1 V at fs, 1.62 V, 125 C.
+     - Not covered yet: the write driver's check and the pattern bench.
+   * - 5
+     - A tap count that compares the GDS with its own description can't catch a strip left out of the generator.
+     - serious
+     - The check reads the GDS alone and derives its requirement from the rules and the row count.
+     - Not covered yet: the tap and guard-ring count check with its faults tap_strip_removed and guard_ring_removed.
+   * - 6
+     - With PD sized as AX the read SNM stays above 120 mV, so the fault can't fail read_snm.
+     - serious
+     - The fault is aimed at the 240 mV design-margin row read_snm_margin; the design is not weakened.
+     - Not covered yet: the snm bench and the fault pulldown_equals_access. The bitcell draws with PD sized as AX (``test_bitcell_with_pulldown_as_access``), so the fault's patch will build.
+   * - 7
+     - Deleting an ``unbuilt:`` row with no item built passes the lock, CI and a release.
+     - serious
+     - A project test maps every locked ``unbuilt:`` row to the evidence that its item exists.
+     - ``tests/test_pending.py``: a dropped row with no evidence fails, a row of a built item fails, a garbled or missing pending list fails. It runs in CI.
+   * - 8
+     - DOUT returns to zero when PRE_B falls, so a view that holds the value would disagree with the transistors.
+     - serious
+     - DOUT is valid from the sense edge until PRE_B falls; the arcs are WL to DOUT rising and PRE_B to DOUT falling; the Verilog replays the pattern vectors.
+     - Not covered yet: the Verilog and Liberty views and their replay test.
+   * - 9
+     - A lone bitcell without taps fails Magic's nwell.4 and latch-up rules.
+     - serious
+     - The bitcell carries its own P+ and N+ taps, because its n-well runs east to west and a tap cell above or below can't share it (user guide, Taps of the bitcell).
+     - ``signoff run``: drc of ``wiscell_bitcell`` alone passes the kit's KLayout deck and Magic's full rules.
+   * - 10
+     - An ideal control source takes its charge back on the falling edge, so v times i counts it as nearly zero.
+     - minor
+     - Each control line is counted as its rising charge times VDD.
+     - Not covered yet: the energy bench.
+   * - 11
+     - An unsigned swing margin passes a bit-line on the wrong side of the threshold.
+     - minor
+     - The swing margin is signed.
+     - Not covered yet: the read bench.
+   * - 12
+     - Two SNM methods that agree at mismatch-free corners can't tell one lobe from the other.
+     - minor
+     - Both methods take the smaller lobe, their tests use unequal lobes in both orders, and snm_agreement_mc holds them on 40 mismatch samples.
+     - Not covered yet: the snm bench and its extraction code.
+   * - 13
+     - The pattern row's corners missed the worst write trip and read SNM.
+     - minor
+     - The locked corners include fs and sf at 1.62 V and 125 C.
+     - The locked specification; the pattern bench is not built yet.
+   * - 14
+     - The retention voltage without mismatch is that of a symmetric cell.
+     - minor
+     - A stretch row adds 40 mismatch samples.
+     - Not covered yet: the retention bench.
+   * - 15
+     - Equalising after a precharge gives VDD, not VDD/2.
+     - minor
+     - The pull-up study runs back-to-back pull-up reads with the precharge off and counts the sense inverter's current.
+     - Not covered yet: the pull-up read study.
+   * - 16
+     - In the kit's combined library sf is fast nMOS and slow pMOS, and fs the reverse, which a reader may take the other way.
+     - minor
+     - The datasheet says so.
+     - Not covered yet: the datasheet.

@@ -1,0 +1,91 @@
+wiscell user guide
+==================
+
+wiscell draws SRAM leaf cells for SKY130 from typed Python descriptions. Each cell is a frozen dataclass whose lengths are integers in nm on the 5 nm grid. From one description the library writes the cell's SPICE subcircuit, its GDS and its LEF, so the three views can't drift apart. Every cell uses ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8`` only and is drawn under the kit's ordinary logic rules, with no SRAM special-rule layer.
+
+Building the cells
+------------------
+
+Run ``make`` to write every view into ``build/``, and ``make check`` to run the tests and the whole sign-off. ``python -m wiscell build [CELL ...]`` builds single cells. A length that is off the grid, negative, or below the rule that applies raises an error that names the value and the rule, and then nothing is written.
+
+Rule values live in ``wiscell/tech.py``. Each one names the rule number that the kit's DRC decks print for it, and a test compares every value with the deck it names, so a mistyped rule fails the tests.
+
+Bitcell
+-------
+
+``wiscell_bitcell`` is a 6T cell of 2.66 x 3.925 um (10.44 um\ :sup:`2`, printed by the stretch row ``bitcell_area`` in sign-off). Its rows, from the south edge, are:
+
+=====================  ==================================================================
+Row                    Holds
+=====================  ==================================================================
+P+ tap                 tied to VSS
+Word-line poly         joins the two access gates; one contact, strapped on metal 2
+nMOS row               AX1, PD1, PD2, AX2 on one diffusion (BL, Q, VSS, QB, BLB)
+Cross-coupling tracks  two li tracks: QB to the left gate (lower), Q to the right gate (upper)
+pMOS row               PU1, PU2 (Q, VDD, QB)
+N+ tap                 in the n-well, tied to VDD
+=====================  ==================================================================
+
+The two gate contacts sit on different li tracks, so the two cross-couplings pass each other in li and poly and the cell needs no metal for them. The access diffusion is as wide as the access device (0.42 um) and widens to the pull-down width past the Q and QB contacts.
+
+==========  =========  ===============================
+Device      W/L (um)   Connects
+==========  =========  ===============================
+PD1, PD2    0.64/0.15  Q or QB to VSS
+PU1, PU2    0.42/0.15  Q or QB to VDD
+AX1, AX2    0.42/0.18  BL to Q, BLB to QB, gate WL
+==========  =========  ===============================
+
+=====  =========  =====  ===================================
+Pin    Direction  Layer  Runs
+=====  =========  =====  ===================================
+BL     inout      met1   north to south, abuts N and S
+BLB    inout      met1   north to south, abuts N and S
+VSS    ground     met1   north to south, abuts N and S
+VDD    power      met1   north to south, abuts N and S
+WL     input      met2   east to west, abuts E and W
+=====  =========  =====  ===================================
+
+The storage nodes are labelled Q and QB on li. Q is on the BL side, and the cell stores 1 when Q is high. Magic's extraction names them ``q`` and ``qb``, which ngspice reads as the same names, so a bench probes and sets ``xdut.q``.
+
+Taps of the bitcell
+~~~~~~~~~~~~~~~~~~~
+
+The bitcell carries its own taps. Magic's full rules require a metal-connected N+ tap in every n-well (nwell.4) and a tap within 15 um of every diffusion, and sign-off runs them on every listed cell alone. In this layout the pMOS row lies above the nMOS row, so the n-well is a band that runs east to west across the cell. Cells stacked north to south in a column therefore have separate n-wells, and a tap cell above or below can't share them, which rules out listing the bitcell as a row cell between tap cells. The own taps cost two tap rows, about 0.9 um of the cell's height. Because every cell ties its own wells, the tap strips of a column are not needed for the tap rules; they stay in the column's plan as extra well ties.
+
+Tap strip
+---------
+
+``wiscell_tap`` is as wide as the bitcell and 1.395 um high. Its n-well at the south edge holds an N+ tap to VDD and continues the n-well at the north edge of the cell below; its P+ tap to VSS sits at the north edge, facing the P+ tap at the south edge of the cell above. Implants at both edges run to the edge so that they merge with the neighbour's. The metal 1 rails of the bitcell (BL, VSS, VDD, BLB) pass through at the same places, and VDD and VSS are contacted to the taps. ``TapStrip.for_cell`` derives the rails from any cell's north-south pins.
+
+A probe on 2026-12-24 (not part of CI) stacked bitcell, tap strip, three bitcells, tap strip and bitcell, and placed two such stacks side by side, and the stacks passed the kit's KLayout deck and Magic's full rules under ``signoff run --only drc``. The column tiler will make such a stack a signed-off cell.
+
+Sign-off can't run LVS on the tap strip, because it refuses a cell whose schematic holds no device. The project's connectivity check (``wiscell/measure/connectivity.py``) extracts the strip's nets from its GDS with KLayout and stands in: the four rails must be four separate nets, the n-well must be tied to VDD and the P+ tap to VSS. The row ``wiscell:lvs:wiscell_tap`` in ``signoff/pending`` says so.
+
+Finger device
+-------------
+
+``FingerDevice(kind, width, length, fingers)`` draws an nfet_01v8 (``"n"``) or pfet_01v8 (``"p"``) of several gate fingers on one diffusion, with width per finger. Sources and drains alternate from a source at the west end. The sources are joined by a li strap below the diffusion, the drains by a metal 1 strap over it, and the gates by a poly strap above it with one contact. Its pins D, G and S are on metal 1. The cell that holds the device draws its well and body tap.
+
+Its netlist writes one instance per finger, so that the schematic matches the drawing finger by finger. Netgen merges the parallel fingers before it compares sizes.
+
+Device test cell
+----------------
+
+``wiscell_devtest`` holds a 3-finger nfet (0.84/0.15 per finger) beside a P+ tap and a 2-finger pfet (0.55/0.25 per finger) in an n-well beside an N+ tap. It is listed in sign-off so that LVS holds the finger device generator to the sizes it was given.
+
+========  ====================================
+Pin       Meaning
+========  ====================================
+ND NG NS  drain, gate and source of the nfet
+PD PG PS  drain, gate and source of the pfet
+VDD       N+ tap, the pfet's body
+VSS       P+ tap, the nfet's body
+========  ====================================
+
+Views and sign-off
+------------------
+
+``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/`` and LEF to ``build/lef/``. The LEF views are committed in ``lef/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after a change that moves them, run ``make views`` and commit ``lef/``.
+
+``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap`` and ``wiscell_devtest``. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and the bitcell and the device test cell pass lvs. The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
