@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The project's record of the findings of the plan's design review, one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
+The project's record of the findings of the plan's design review (rows 1 to 16) and of the cases of a second review of the plan (rows 17 to 20), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,23 @@ The project's record of the findings of the plan's design review, one row each, 
      - minor
      - The datasheet says so.
      - Not covered yet: the datasheet.
+   * - 17
+     - The views set no pulse-width, setup or order limits. A PRE_B pulse too short after a write of 0 leaves BL low, and the next read overwrites a cell that holds 1, while timing analysis and the Verilog pass.
+     - serious
+     - The Liberty view will carry minimum WL-high and PRE_B-low widths, DIN and WE setup and hold to WL, and a PRE_B-to-WL separation, each characterised; the Verilog model will corrupt the row's data when one is broken.
+     - Held in a probe (``benches/review/short_precharge.sp``, tt, 1.8 V, 27 C, schematic bitcell, 25 fF bit-lines, run 2026-12-24): after a PRE_B pulse of 0.05 ns BL was 0.44 V when WL crossed 50 % and the cell's Q fell from 1.8 V to 0 V; after 1 ns the cell kept its 1. Not covered yet: the Liberty and Verilog views (their pending rows name the limits).
+   * - 18
+     - DOUT is promised until PRE_B falls, but after WL falls and DR_B rises it rests on a bit-line that nothing drives, and leakage moves that bit-line across the threshold.
+     - serious
+     - DOUT is valid only until WL falls, and DR_B stays low until then. The views and the benches' sample times will use this window.
+     - Held in a probe (``benches/review/floating_blb.sp``, ff, 1.98 V, 125 C, run 2026-12-24): a floating 25 fF BLB at 0.55 V rose 100 mV in 29 ns through an off 1 um precharge pMOS and 15 off access devices, which is about 87 nA (25 fF x 0.1 V / 29 ns), and a BLB at VDD fell 100 mV in 5.4 us. Not covered yet: the column, its views and its read bench.
+   * - 19
+     - A lone pMOS equaliser can't bring one line at 0 V and the other at VDD together near VDD/2 at a slow, cold corner, so the next pull-up read starts from the old value.
+     - serious
+     - An nMOS beside the equaliser, driven by EQ_B inverted in the periphery, and sized so that the lines meet in the EQ_B window at ss, 1.62 V, -40 C. The energy bench will fail unless alternating pull-up reads return and keep the stored values.
+     - Held in a probe (``benches/review/equaliser.sp``, ss, 1.62 V, -40 C, 25 fF lines, run 2026-12-24): a 1 um pMOS left BL at 0.64 V and BLB at 1.02 V after 2 ns and 0.75 V and 0.92 V after 20 ns; a 1 um nMOS beside it left 0.76 V and 0.94 V after 2 ns, so the pair still needs sizing. At 125 C the lone pMOS met within 8 mV. Not covered yet: the precharge and equalise pair and the pull-up energy bench.
+   * - 20
+     - The Liberty view is characterised at one 5 fF DOUT load, so a heavier load is timed too fast.
+     - serious
+     - Delay and transition over a grid of DOUT loads and input slews, max_capacitance on DOUT set to the largest load, and the ngspice comparison made at a load other than 5 fF.
+     - Held in a probe (``benches/review/sense_load.sp``, ss, 1.62 V, 125 C, schematic inverter, run 2026-12-24): the rising delay was 0.25 ns into 5 fF and 0.51 ns into 20 fF, and the 20 to 80 % slew 0.17 ns and 0.53 ns. The extra 15 fF took 0.26 ns, which is a mean pMOS current of 47 uA (15 fF x 0.81 V / 0.26 ns). Not covered yet: the Liberty view and its comparison.

@@ -1,0 +1,10 @@
+# Review probes
+
+Short ngspice decks that check a case of a plan review on one block at one corner, with the kit's combined models and no parasitics. They are not sign-off benches. Run each from the project root after `make`, for example `ngspice -b benches/review/equaliser.sp`; each prints its figures as `name = value`.
+
+| Deck | Case | Prints |
+|---|---|---|
+| `short_precharge.sp` | a read right after a write with too short a PRE_B pulse | Q of a cell that held 1, after PRE_B pulses of 0.05 ns and 1 ns |
+| `floating_blb.sp` | DOUT held on a bit-line that nothing drives | time for a floating BLB to move 100 mV up and down |
+| `equaliser.sp` | a lone pMOS equaliser from one line at 0 V and the other at VDD | BL and BLB at 2 ns and 20 ns, with and without an nMOS beside the pMOS |
+| `sense_load.sp` | timing at one DOUT load | rising delay and slew of the sense inverter into 5 fF and 20 fF |
