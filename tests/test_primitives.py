@@ -128,3 +128,23 @@ def test_device_test_cell():
     assert len(devices) == 5
     assert {(d.model, d.width, d.length) for d in devices} == {(tech.NFET, 840, 150), (tech.PFET, 550, 250)}
     assert {pin.name for pin in cell.layout().pins} == set(cell.ports)
+
+
+def test_body_tap_limits():
+    from wiscell.geometry import Box, Drawing
+    from wiscell.primitives.tap import TAP_HEIGHT, body_tap
+    print("body tap: width and height at their limits, then just past them")
+    body_tap(Drawing("t"), "p", Box(0, 0, TAP_HEIGHT, 410), "VSS")
+    with pytest.raises(RuleError, match=r"tap height 405 nm is below 410 nm \(licon.7\)"):
+        body_tap(Drawing("t"), "p", Box(0, 0, TAP_HEIGHT, 405), "VSS")
+    with pytest.raises(RuleError, match=r"tap width 285 nm is below 290 nm \(licon.5c\)"):
+        body_tap(Drawing("t"), "n", Box(0, 0, TAP_HEIGHT - 5, 600), "VDD")
+    with pytest.raises(RuleError, match="neither 'n' nor 'p'"):
+        body_tap(Drawing("t"), "x", Box(0, 0, TAP_HEIGHT, 600), "VDD")
+
+
+def test_tap_strip_width_limit():
+    from wiscell.primitives.tap import EDGE, TAP_HEIGHT
+    rails = (Rail("VDD", 150, "POWER"), Rail("VSS", 450, "GROUND"))
+    with pytest.raises(RuleError, match="tap strip width = 555 nm is below the minimum of 560 nm"):
+        TapStrip(2 * EDGE + TAP_HEIGHT - 5, rails)

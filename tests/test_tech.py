@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from wiscell import tech
 from wiscell.tech import RULES, SOURCES
 
 
@@ -68,3 +69,31 @@ def test_magic_value_of_unknown_rule_fails():
         magic_value("nosuch.1")
     with pytest.raises(AssertionError, match="no KLayout rule"):
         klayout_value("nosuch.1")
+
+
+def klayout_layer(name: str) -> tuple:
+    """GDS layer and datatype that the KLayout deck reads as name."""
+    text = (kit() / "klayout" / "drc" / "sky130A_mr.drc").read_text()
+    match = re.search(rf"^{name} = (?:input|polygons)\((\d+), (\d+)\)", text, re.M)
+    if match:
+        return int(match.group(1)), int(match.group(2))
+    match = re.search(rf"^{name} = polygons\((\w+)\)", text, re.M)
+    assert match, f"the KLayout deck reads no layer {name}"
+    wildcard = re.search(rf'^{match.group(1)} = "(\d+)/(\d+)"', text, re.M)
+    assert wildcard, f"the KLayout deck defines no {match.group(1)}"
+    return int(wildcard.group(1)), int(wildcard.group(2))
+
+
+@pytest.mark.parametrize("layer, name", [
+    (tech.NWELL, "nwell"), (tech.DIFF, "diff"), (tech.TAP, "tap"), (tech.POLY, "poly"),
+    (tech.LICON, "licon"), (tech.NPC, "npc"), (tech.NSDM, "nsdm"), (tech.PSDM, "psdm"),
+    (tech.LI, "li"), (tech.MCON, "mcon"), (tech.MET1, "m1"), (tech.VIA1, "via"), (tech.MET2, "m2"),
+])
+def test_layer_matches_deck(layer, name):
+    assert (layer.gds, layer.datatype) == klayout_layer(name)
+
+
+@pytest.mark.parametrize("layer, name", [(tech.LI_PIN, "li1"), (tech.MET1_PIN, "met1"), (tech.MET2_PIN, "met2")])
+def test_pin_layer_matches_map(layer, name):
+    text = (kit() / "klayout" / "tech" / "sky130A.map").read_text()
+    assert re.search(rf"^{name}\s+LEFPIN,PIN\s+{layer.gds}\s+{layer.datatype}$", text, re.M)

@@ -1,10 +1,4 @@
-"""Open items and the evidence that an item exists
-
-Every unbuilt: row of the locked pending list must either stand in the
-project's signoff/pending or be backed by evidence that its item exists, so
-that no row is dropped before its item is built. A fault of the
-specification must be declared as a [[fault]] once the part it guards exists.
-"""
+"""Open items and the evidence that an item exists"""
 
 import re
 import tomllib
@@ -137,7 +131,13 @@ class Project:
 
 
 def check(root: Path, locked: Path, pending: Path, config: Path, makefile: Path) -> list:
-    """Return every problem found; an empty list means each open item is accounted for."""
+    """Return every problem found; an empty list means each open item is accounted for.
+
+    Every unbuilt: row of the locked list must either stand in the project's
+    pending list or be backed by evidence that its item exists, so that no row
+    is dropped before its item is built. A fault of the specification must be
+    declared as a [[fault]] once the part it guards exists.
+    """
     root = Path(root)
     locked_rows = read_rows(locked)
     rows = read_rows(pending)

@@ -1,15 +1,9 @@
-"""SKY130 layers, rules and devices
-
-Layer numbers are those of the sky130A GDS layer map. Every rule value is in
-nm and names the rule number that the kit's DRC decks print for it: "Magic" is
-the DRC section of the sky130A Magic technology and "KLayout" the sky130A
-KLayout DRC deck, both under $PDK_ROOT. SOURCES names the deck and rule of
-every value, and the tests compare each value with that deck.
-"""
+"""SKY130 layers, rules and devices"""
 
 from dataclasses import dataclass
 
 
+# GDS numbers of the sky130A layer map
 @dataclass(frozen=True)
 class Layer:
     name: str
@@ -48,6 +42,8 @@ LEF_NAME = {LI: "li1", MET1: "met1", MET2: "met2"}
 
 @dataclass(frozen=True)
 class Rules:
+    """Design rules in nm, each under the number that the kit's DRC decks print for it."""
+
     # Diffusion and tap
     diff_width: int = 150               # diff/tap.1
     diff_space: int = 270               # diff/tap.3
@@ -121,7 +117,9 @@ class Rules:
     tap_distance: int = 15000           # LU.2 and LU.3
 
 
-# Deck and rule number of each value
+# Deck and rule number of each value. "Magic" is the DRC section of the sky130A
+# Magic technology and "KLayout" the sky130A KLayout DRC deck; the tests compare
+# every value with its deck.
 SOURCES = {
     "diff_width": ("Magic", "diff/tap.1"),
     "diff_space": ("Magic", "diff/tap.3"),

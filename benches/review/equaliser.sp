@@ -1,7 +1,7 @@
 Equaliser probe: a lone pMOS against a pMOS with an nMOS beside it
-* Second plan review, case 3. BL starts at 0 V and BLB at VDD on 25 fF each, the
-* equaliser turns on at 0.1 ns, and the lines are read at 2 ns and 20 ns, at ss,
-* 1.62 V and -40 C, where the devices are slowest near mid-rail.
+* BL starts at 0 V and BLB at VDD on 25 fF each, the equaliser turns on at
+* 0.1 ns, and the lines are read at 2 ns and 20 ns, at ss, 1.62 V and -40 C,
+* where the devices are slowest near mid-rail.
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" ss
 .param vdd=1.62
 .option temp=-40

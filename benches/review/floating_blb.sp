@@ -1,6 +1,6 @@
 Floating bit-line probe: how long BLB keeps its read level once nothing drives it
-* Second plan review, case 2. At ff, 1.98 V, 125 C, BLB (25 fF) is left floating
-* after WL falls and DR_B rises. Up: a 1 um precharge pMOS that is off and the 15
+* At ff, 1.98 V, 125 C, BLB (25 fF) is left floating after WL falls and DR_B
+* rises. Up: a 1 um precharge pMOS that is off and the 15
 * other cells' access devices with QB high. Down: the same access devices with QB
 * low, drawn as one device 15 x 0.42 um wide. The time for BLB to move 100 mV
 * from its level at the close of the read.

@@ -1,6 +1,6 @@
 Sense inverter probe: DOUT rising delay into 5 fF and into 20 fF
-* Second plan review, case 4. The inverter of the plan (pMOS 0.42/0.15, nMOS
-* 2/0.15) at ss, 1.62 V, 125 C, driven by a BLB that falls from VDD to 0 in 0.5 ns.
+* A LO-skewed inverter (pMOS 0.42/0.15, nMOS 2/0.15) at ss, 1.62 V, 125 C,
+* driven by a BLB that falls from VDD to 0 in 0.5 ns.
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" ss
 .param vdd=1.62
 .option temp=125

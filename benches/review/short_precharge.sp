@@ -1,6 +1,6 @@
 Short precharge probe: a read that follows a write after too short a PRE_B pulse
-* Second plan review, case 1. At tt, 1.8 V, 27 C, a write of 0 has left BL at 0 V
-* and BLB at VDD on 25 fF each. PRE_B pulses low for PW through 1 um precharge
+* At tt, 1.8 V, 27 C, a write of 0 has left BL at 0 V and BLB at VDD on 25 fF
+* each. PRE_B pulses low for PW through 1 um precharge
 * pMOS, then WL of a cell that holds 1 rises for 2 ns. The cell is the schematic
 * of wiscell_bitcell; run from the project root after make.
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt

@@ -1,9 +1,4 @@
-"""Net extraction of a drawn cell with KLayout
-
-A small connectivity check from GDS alone: which labelled pins share a net, and
-which net each n-well and each tap is tied to. It stands in for LVS where
-sign-off can't judge a cell (a tap strip holds no device).
-"""
+"""Net extraction with KLayout"""
 
 from dataclasses import dataclass
 from pathlib import Path
@@ -31,7 +26,12 @@ class Nets:
 
 
 def extract(gds: Path, cell_name: str) -> Nets:
-    """Extract the nets of cell_name in gds, naming them by their metal labels."""
+    """Extract the nets of cell_name in gds from the GDS alone.
+
+    It finds which labelled pins share a net and which net each n-well and
+    each tap is tied to. It stands in for LVS where sign-off can't judge a
+    cell, such as a tap strip, which holds no device.
+    """
     path = Path(gds)
     if not path.is_file():
         raise ConnectivityError(f"{path}: no such GDS file")

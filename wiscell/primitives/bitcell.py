@@ -165,7 +165,6 @@ class Bitcell:
                 mcon_at(drawing, x, licon.center[1])
             rail = drawing.rect(tech.MET1, x - rail_half, 0, x + rail_half, self.height)
             drawing.pin(name, tech.MET1, rail, edges="NS")
-            drawing.label(tech.MET1, name, x, self.height // 2)
 
         # P+ tap to VSS and N+ tap to VDD, each joined to its pair stub and rail
         taps = (
@@ -188,7 +187,6 @@ class Bitcell:
             mcon_at(drawing, rail_x, y)
             rail = drawing.rect(tech.MET1, rail_x - rail_half, 0, rail_x + rail_half, self.height)
             drawing.pin(name, tech.MET1, rail, use=use, edges="NS")
-            drawing.label(tech.MET1, name, rail_x, self.height // 2)
 
         # Word-line contact between the BL and VSS rails, strapped on metal 2
         wl_x = (self.bl_x + rail_half + center - RAIL_OFFSET - rail_half) // 2
@@ -208,7 +206,6 @@ class Bitcell:
         strap_half = RULES.via1 // 2 + RULES.met2_over_via1
         strap = drawing.rect(tech.MET2, 0, y - strap_half, width, y + strap_half)
         drawing.pin("WL", tech.MET2, strap, direction="INPUT", edges="EW")
-        drawing.label(tech.MET2, "WL", wl_x, y)
 
         drawing.rect(tech.BOUNDARY, 0, 0, width, self.height)
         return drawing

@@ -111,8 +111,8 @@ class FingerDevice:
         """One instance per finger, drain and source swapping on every other finger."""
         devices = []
         for index in range(self.fingers):
-            d, s = (drain, source) if index % 2 == 0 else (source, drain)
-            devices.append(Mosfet(f"{prefix}_{index + 1}", d, gate, s, body, self.model, self.width, self.length))
+            first, second = (drain, source) if index % 2 == 0 else (source, drain)
+            devices.append(Mosfet(f"{prefix}_{index + 1}", first, gate, second, body, self.model, self.width, self.length))
         return tuple(devices)
 
     def netlist(self) -> Subcircuit:

@@ -19,21 +19,25 @@ RAIL = RULES.mcon + 2 * RULES.met1_over_mcon
 def body_tap(drawing: Drawing, kind: str, box: Box, pin: str) -> Box:
     """Draw a tap diffusion with its implant, one licon column, li, mcons and a metal 1 pin.
 
+    The licons run along the tap's height, which gives them the enclosure of
+    licon.7 at both ends.
+
     kind is 'p' for a P+ tap to the substrate and 'n' for an N+ tap in an
     n-well that the caller draws.
     """
     if kind not in ("n", "p"):
         raise RuleError(f"tap kind {kind!r} is neither 'n' nor 'p'")
     if box.width < TAP_HEIGHT:
-        raise RuleError(f"tap width {box.width} nm is below {TAP_HEIGHT} nm (licon.7)")
-    if box.width * box.height < RULES.tap_area:
-        raise RuleError(f"tap area {box.width * box.height} nm2 is below {RULES.tap_area} nm2 (nsd.10b)")
+        raise RuleError(f"tap width {box.width} nm is below {TAP_HEIGHT} nm (licon.5c)")
+    column = RULES.licon + 2 * RULES.tap_over_licon_end
+    if box.height < column:
+        raise RuleError(f"tap height {box.height} nm is below {column} nm (licon.7)")
     drawing.rect(tech.TAP, box.x0, box.y0, box.x1, box.y1)
     implant = tech.PSDM if kind == "p" else tech.NSDM
     over = RULES.implant_over_diff
     drawing.rect(implant, box.x0 - over, box.y0 - over, box.x1 + over, box.y1 + over)
     x = box.center[0]
-    licons = licon_column(drawing, x, box.y0, box.y1, RULES.diff_over_licon_end)
+    licons = licon_column(drawing, x, box.y0, box.y1, RULES.tap_over_licon_end)
     li_over(drawing, licons)
     mcons = mcon_column(drawing, x, licons[0].y0, licons[-1].y1)
     half = RULES.mcon // 2 + RULES.met1_over_mcon_end
