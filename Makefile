@@ -22,8 +22,9 @@ signoff: all
 
 # Tests, the whole sign-off, then the open items
 check: all
-	$(PYTHON) -m pytest
-	status=0; signoff run -j $(JOBS) signoff/wiscell.toml || status=$$?; \
+	status=0; \
+	$(PYTHON) -m pytest || status=$$?; \
+	signoff run -j $(JOBS) signoff/wiscell.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 clean:

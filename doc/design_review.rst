@@ -15,12 +15,12 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
    * - 1
      - Read access misses 1.5 ns at ss, 1.62 V, 125 C with a sense threshold near 0.55 V, because DOUT rising is the inverter's weak edge.
      - serious
-     - Access is budgeted as bit-line fall plus inverter delay into 5 fF; a mildly LO-skewed sense inverter (pMOS 0.42/0.15, nMOS about 2/0.15) with its threshold set from the extracted BLB capacitance.
+     - Access is budgeted as bit-line fall plus inverter delay into 5 fF, with a mildly LO-skewed sense inverter (pMOS 0.42/0.15, nMOS about 2/0.15) with its threshold set from the extracted BLB capacitance.
      - Not covered yet: the sense inverter and the read bench on ``wiscell_column16``.
    * - 2
      - A cell that no bench sets solves to Q = QB near 0.8 V and draws 15 uA, which falsifies leakage, energy and the write trip.
      - serious
-     - Every bench sets every cell and fails unless each starts with \|Q - QB\| of at least 0.9 VDD; the write bench also fails unless Q and QB cross exactly once.
+     - Every bench sets every cell and fails unless each starts with \|Q - QB\| of at least 0.9 VDD. The write bench also fails unless Q and QB cross exactly once.
      - Not covered yet: the bitcell benches (snm, ncurve, write, retention). The bitcell labels Q and QB, which Magic's extraction keeps as ``q`` and ``qb`` for the benches to set.
    * - 3
      - The pattern bench alone can exceed CI's 60 minutes.
@@ -40,7 +40,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
    * - 6
      - With PD sized as AX the read SNM stays above 120 mV, so the fault can't fail read_snm.
      - serious
-     - The fault is aimed at the 240 mV design-margin row read_snm_margin; the design is not weakened.
+     - The fault is aimed at the 240 mV design-margin row read_snm_margin, and the design is not weakened.
      - Not covered yet: the snm bench and the fault pulldown_equals_access. The bitcell draws with PD sized as AX (``test_bitcell_with_pulldown_as_access``), so the fault's patch will build.
    * - 7
      - Deleting an ``unbuilt:`` row with no item built passes the lock, CI and a release.
@@ -50,7 +50,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
    * - 8
      - DOUT returns to zero when PRE_B falls, so a view that holds the value would disagree with the transistors.
      - serious
-     - DOUT is valid from the sense edge until PRE_B falls; the arcs are WL to DOUT rising and PRE_B to DOUT falling; the Verilog replays the pattern vectors.
+     - DOUT is valid from the sense edge until PRE_B falls. The arcs are WL to DOUT rising and PRE_B to DOUT falling, and a test replays the pattern vectors through the Verilog.
      - Not covered yet: the Verilog and Liberty views and their replay test.
    * - 9
      - A lone bitcell without taps fails Magic's nwell.4 and latch-up rules.
@@ -76,7 +76,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - The pattern row's corners missed the worst write trip and read SNM.
      - minor
      - The locked corners include fs and sf at 1.62 V and 125 C.
-     - The locked specification; the pattern bench is not built yet.
+     - The locked specification. The pattern bench is not built yet.
    * - 14
      - The retention voltage without mismatch is that of a symmetric cell.
      - minor
@@ -95,8 +95,8 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
    * - 17
      - The views set no pulse-width, setup or order limits. A PRE_B pulse too short after a write of 0 leaves BL low, and the next read overwrites a cell that holds 1, while timing analysis and the Verilog pass.
      - serious
-     - The Liberty view will carry minimum WL-high and PRE_B-low widths, DIN and WE setup and hold to WL, and a PRE_B-to-WL separation, each characterised; the Verilog model will corrupt the row's data when one is broken.
-     - Held in a probe (``benches/review/short_precharge.sp``, tt, 1.8 V, 27 C, schematic bitcell, 25 fF bit-lines, run 2026-12-24): after a PRE_B pulse of 0.05 ns BL was 0.44 V when WL crossed 50 % and the cell's Q fell from 1.8 V to 0 V; after 1 ns the cell kept its 1. Not covered yet: the Liberty and Verilog views (their pending rows name the limits).
+     - The Liberty view will carry minimum WL-high and PRE_B-low widths, DIN and WE setup and hold to WL, and a PRE_B-to-WL separation, each characterised. The Verilog model will corrupt the row's data when one is broken.
+     - Held in a probe (``benches/review/short_precharge.sp``, tt, 1.8 V, 27 C, schematic bitcell, 25 fF bit-lines, run 2026-12-24): after a PRE_B pulse of 0.05 ns BL was 0.44 V when WL crossed 50 % and the cell's Q fell from 1.8 V to 0 V. After 1 ns the cell kept its 1. Not covered yet: the Liberty and Verilog views (their pending rows name the limits).
    * - 18
      - DOUT is promised until PRE_B falls, but after WL falls and DR_B rises it rests on a bit-line that nothing drives, and leakage moves that bit-line across the threshold.
      - serious
@@ -106,7 +106,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - A lone pMOS equaliser can't bring one line at 0 V and the other at VDD together near VDD/2 at a slow, cold corner, so the next pull-up read starts from the old value.
      - serious
      - An nMOS beside the equaliser, driven by EQ_B inverted in the periphery, and sized so that the lines meet in the EQ_B window at ss, 1.62 V, -40 C. The energy bench will fail unless alternating pull-up reads return and keep the stored values.
-     - Held in a probe (``benches/review/equaliser.sp``, ss, 1.62 V, -40 C, 25 fF lines, run 2026-12-24): a 1 um pMOS left BL at 0.64 V and BLB at 1.02 V after 2 ns and 0.75 V and 0.92 V after 20 ns; a 1 um nMOS beside it left 0.76 V and 0.94 V after 2 ns, so the pair still needs sizing. At 125 C the lone pMOS met within 8 mV. Not covered yet: the precharge and equalise pair and the pull-up energy bench.
+     - Held in a probe (``benches/review/equaliser.sp``, ss, 1.62 V, -40 C, 25 fF lines, run 2026-12-24): a 1 um pMOS left BL at 0.64 V and BLB at 1.02 V after 2 ns and 0.75 V and 0.92 V after 20 ns. A 1 um nMOS beside it left 0.76 V and 0.94 V after 2 ns, so the pair still needs sizing. At 125 C the lone pMOS met within 8 mV. Not covered yet: the precharge and equalise pair and the pull-up energy bench.
    * - 20
      - The Liberty view is characterised at one 5 fF DOUT load, so a heavier load is timed too fast.
      - serious

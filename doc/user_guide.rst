@@ -19,7 +19,7 @@ Bitcell
 Row                    Holds
 =====================  ==================================================================
 P+ tap                 tied to VSS
-Word-line poly         joins the two access gates; one contact, strapped on metal 2
+Word-line poly         joins the two access gates, with one contact to the metal 2 strap
 nMOS row               AX1, PD1, PD2, AX2 on one diffusion (BL, Q, VSS, QB, BLB)
 Cross-coupling tracks  two li tracks: QB to the left gate (lower), Q to the right gate (upper)
 pMOS row               PU1, PU2 (Q, VDD, QB)
@@ -51,12 +51,12 @@ The storage nodes are labelled Q and QB on li. Q is on the BL side, and the cell
 Taps of the bitcell
 ~~~~~~~~~~~~~~~~~~~
 
-The bitcell carries its own taps. Magic's full rules require a metal-connected N+ tap in every n-well (nwell.4) and a tap within 15 um of every diffusion, and sign-off runs them on every listed cell alone. In this layout the pMOS row lies above the nMOS row, so the n-well is a band that runs east to west across the cell. Cells stacked north to south in a column therefore have separate n-wells, and a tap cell above or below can't share them, which rules out listing the bitcell as a row cell between tap cells. The own taps cost two tap rows, about 0.9 um of the cell's height. Because every cell ties its own wells, the tap strips of a column are not needed for the tap rules; they stay in the column's plan as extra well ties.
+The bitcell carries its own taps. Magic's full rules require a metal-connected N+ tap in every n-well (nwell.4) and a tap within 15 um of every diffusion, and sign-off runs them on every listed cell alone. In this layout the pMOS row lies above the nMOS row, so the n-well is a band that runs east to west across the cell. Cells stacked north to south in a column therefore have separate n-wells, and a tap cell above or below can't share them, which rules out listing the bitcell as a row cell between tap cells. The own taps cost two tap rows, about 0.9 um of the cell's height. Because every cell ties its own wells, the tap strips of a column are not needed for the tap rules, and they stay in the column's plan as extra well ties.
 
 Tap strip
 ---------
 
-``wiscell_tap`` is as wide as the bitcell and 1.395 um high. Its n-well at the south edge holds an N+ tap to VDD and continues the n-well at the north edge of the cell below; its P+ tap to VSS sits at the north edge, facing the P+ tap at the south edge of the cell above. Implants at both edges run to the edge so that they merge with the neighbour's. The metal 1 rails of the bitcell (BL, VSS, VDD, BLB) pass through at the same places, and VDD and VSS are contacted to the taps. ``TapStrip.for_cell`` derives the rails from any cell's north-south pins.
+``wiscell_tap`` is as wide as the bitcell and 1.395 um high. Its n-well at the south edge holds an N+ tap to VDD and continues the n-well at the north edge of the cell below. Its P+ tap to VSS sits at the north edge, facing the P+ tap at the south edge of the cell above. Implants at both edges run to the edge so that they merge with the neighbour's. The metal 1 rails of the bitcell (BL, VSS, VDD, BLB) pass through at the same places, and VDD and VSS are contacted to the taps. ``TapStrip.for_cell`` derives the rails from any cell's north-south pins.
 
 A probe on 2026-12-24 (not part of CI) stacked bitcell, tap strip, three bitcells, tap strip and bitcell, and placed two such stacks side by side, and the stacks passed the kit's KLayout deck and Magic's full rules under ``signoff run --only drc``. The column tiler will make such a stack a signed-off cell.
 

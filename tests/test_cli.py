@@ -33,5 +33,5 @@ class BrokenCell:
 def test_build_rule_error_writes_nothing(tmp_path, capsys, monkeypatch):
     monkeypatch.setattr(cli, "catalogue", lambda: [BrokenCell()])
     assert cli.main(["build", "--out", str(tmp_path)]) == 1
-    assert "gate length = 140 nm is below the minimum of 150 nm" in capsys.readouterr().err
+    assert "finger length = 140 nm is below the minimum of 150 nm" in capsys.readouterr().err
     assert not any(tmp_path.iterdir())

@@ -19,7 +19,7 @@ def test_finger_device_limits():
         FingerDevice("n", 355, 150)
     with pytest.raises(RuleError, match=r"finger width = 415 nm is below the minimum of 420 nm"):
         FingerDevice("p", 415, 150)
-    with pytest.raises(RuleError, match=r"gate length = 145 nm is below the minimum of 150 nm \(poly\.1a\)"):
+    with pytest.raises(RuleError, match=r"finger length = 145 nm is below the minimum of 150 nm \(poly\.1a\)"):
         FingerDevice("n", 420, 145)
     with pytest.raises(RuleError, match="finger count = 0"):
         FingerDevice("n", 420, 150, 0)

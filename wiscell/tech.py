@@ -2,6 +2,8 @@
 
 from dataclasses import dataclass
 
+from wiscell.units import length
+
 
 # GDS numbers of the sky130A layer map
 @dataclass(frozen=True)
@@ -183,3 +185,10 @@ MODEL_OF = {"n": NFET, "p": PFET}
 # Smallest sizes the kit's 1.8 V model bins cover
 MIN_WIDTH = {"n": 360, "p": 420}
 MIN_LENGTH = {"n": 150, "p": 150}
+
+
+def check_size(role: str, kind: str, width: int, length_nm: int) -> None:
+    """Check a device's width and length against the model bins and poly.1a."""
+    model = "nfet_01v8" if kind == "n" else "pfet_01v8"
+    length(f"{role} width", width, MIN_WIDTH[kind], f"smallest binned {model} width")
+    length(f"{role} length", length_nm, MIN_LENGTH[kind], "poly.1a")

@@ -6,7 +6,7 @@ from wiscell import tech
 from wiscell.geometry import Drawing, li_over, licon_column, mcon_at, poly_contact, via1_at
 from wiscell.primitives.pair import EDGE, CrossCoupledPair
 from wiscell.tech import RULES
-from wiscell.units import RuleError, length
+from wiscell.units import RuleError
 from wiscell.views.spice import Mosfet, Subcircuit
 
 # Width of a supply or bit-line rail on metal 1, enough to enclose an mcon
@@ -38,8 +38,7 @@ class Bitcell:
     name: str = "wiscell_bitcell"
 
     def __post_init__(self):
-        length("access width", self.ax_width, tech.MIN_WIDTH["n"], "smallest binned nfet_01v8 width")
-        length("access length", self.ax_length, tech.MIN_LENGTH["n"], "poly.1a")
+        tech.check_size("access", "n", self.ax_width, self.ax_length)
         self.pair  # checks the other four sizes
 
     @property

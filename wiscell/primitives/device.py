@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from wiscell import tech
 from wiscell.geometry import Drawing, li_over, licon_column, mcon_at, mcon_column, poly_contact
 from wiscell.tech import RULES
-from wiscell.units import RuleError, count, length
+from wiscell.units import RuleError, count
 from wiscell.views.spice import Mosfet, Subcircuit
 
 EDGE = RULES.diff_space // 2
@@ -34,9 +34,7 @@ class FingerDevice:
     def __post_init__(self):
         if self.kind not in tech.MODEL_OF:
             raise RuleError(f"device kind {self.kind!r} is neither 'n' nor 'p'")
-        model = "nfet_01v8" if self.kind == "n" else "pfet_01v8"
-        length("finger width", self.width, tech.MIN_WIDTH[self.kind], f"smallest binned {model} width")
-        length("gate length", self.length, tech.MIN_LENGTH[self.kind], "poly.1a")
+        tech.check_size("finger", self.kind, self.width, self.length)
         count("finger count", self.fingers)
 
     @property

@@ -35,10 +35,8 @@ class CrossCoupledPair:
     name: str = "wiscell_pair"
 
     def __post_init__(self):
-        length("pull-down width", self.pd_width, tech.MIN_WIDTH["n"], "smallest binned nfet_01v8 width")
-        length("pull-down length", self.pd_length, tech.MIN_LENGTH["n"], "poly.1a")
-        length("pull-up width", self.pu_width, tech.MIN_WIDTH["p"], "smallest binned pfet_01v8 width")
-        length("pull-up length", self.pu_length, tech.MIN_LENGTH["p"], "poly.1a")
+        tech.check_size("pull-down", "n", self.pd_width, self.pd_length)
+        tech.check_size("pull-up", "p", self.pu_width, self.pu_length)
         if self.node_width:
             length("node diffusion width", self.node_width, tech.MIN_WIDTH["n"], "smallest binned nfet_01v8 width")
 

@@ -47,5 +47,5 @@ After a change that moves a LEF view, run `make views` and commit `lef/`, or the
 | `wiscell/` | the library: units, rules and layers, geometry, primitives, view writers, checks |
 | `signoff/` | `wiscell.toml`, the locked `wiscell.limits.toml`, and `pending` |
 | `lef/` | committed LEF views |
-| `tests/` | pytest; `tests/cases/` own inputs, `tests/fixtures/` files from elsewhere, `tests/faults/` fault patches |
+| `tests/` | pytest, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and fault patches in `tests/faults/` |
 | `doc/` | user guide, design review table, budget |
