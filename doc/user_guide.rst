@@ -72,7 +72,7 @@ Its netlist writes one instance per finger, so that the schematic matches the dr
 Device test cell
 ----------------
 
-``wiscell_devtest`` holds a 3-finger nfet (0.84/0.15 per finger) beside a P+ tap and a 2-finger pfet (0.55/0.25 per finger) in an n-well beside an N+ tap. It is listed in sign-off so that LVS holds the finger device generator to the sizes it was given.
+``wiscell_devtest`` holds a 3-finger nfet (0.84/0.15 per finger) beside a P+ tap and a 2-finger pfet (0.55/0.25 per finger) in an n-well beside an N+ tap. ``wiscell_devtest_min`` holds a 1-finger nfet and a 4-finger pfet at the smallest size the rules allow, 0.42/0.15 (diff/tap.2 and poly.1a). Both are listed in sign-off so that LVS holds the finger device generator to the sizes it was given.
 
 ========  ====================================
 Pin       Meaning
@@ -88,4 +88,4 @@ Views and sign-off
 
 ``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/`` and LEF to ``build/lef/``. The LEF views are committed in ``lef/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after a change that moves them, run ``make views`` and commit ``lef/``.
 
-``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap`` and ``wiscell_devtest``. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and the bitcell and the device test cell pass lvs. The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
+``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest`` and ``wiscell_devtest_min``. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.

@@ -13,11 +13,11 @@ from wiscell.units import RuleError
 
 def test_finger_device_limits():
     print("finger device: each size at its limit, then just past it")
-    FingerDevice("n", 360, 150, 1)
+    FingerDevice("n", 420, 150, 1)
     FingerDevice("p", 420, 150, 1)
-    with pytest.raises(RuleError, match=r"finger width = 355 nm is below the minimum of 360 nm"):
-        FingerDevice("n", 355, 150)
-    with pytest.raises(RuleError, match=r"finger width = 415 nm is below the minimum of 420 nm"):
+    with pytest.raises(RuleError, match=r"finger width = 415 nm is below the minimum of 420 nm \(diff/tap.2\)"):
+        FingerDevice("n", 415, 150)
+    with pytest.raises(RuleError, match=r"finger width = 415 nm is below the minimum of 420 nm \(diff/tap.2\)"):
         FingerDevice("p", 415, 150)
     with pytest.raises(RuleError, match=r"finger length = 145 nm is below the minimum of 150 nm \(poly\.1a\)"):
         FingerDevice("n", 420, 145)
@@ -86,8 +86,8 @@ def test_bitcell_with_pulldown_as_access():
 
 
 def test_bitcell_limits():
-    with pytest.raises(RuleError, match="access width = 355 nm"):
-        Bitcell(ax_width=355)
+    with pytest.raises(RuleError, match="access width = 415 nm"):
+        Bitcell(ax_width=415)
     with pytest.raises(RuleError, match="pull-up length = 145 nm"):
         Bitcell(pu_length=145)
     with pytest.raises(RuleError, match="above pull-down width"):

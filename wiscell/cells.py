@@ -1,6 +1,7 @@
 """The cells that the library builds"""
 
 from wiscell.primitives.bitcell import Bitcell
+from wiscell.primitives.device import FingerDevice
 from wiscell.primitives.devtest import DeviceTest
 from wiscell.primitives.pair import CrossCoupledPair
 from wiscell.primitives.tap import TapStrip
@@ -13,5 +14,6 @@ def catalogue() -> list:
         bitcell,
         TapStrip.for_cell(bitcell.layout()),
         DeviceTest(),
+        DeviceTest(FingerDevice("n", 420, 150, 1), FingerDevice("p", 420, 150, 4), "wiscell_devtest_min"),
         CrossCoupledPair(),
     ]

@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field, fields
 
-from wiscell.units import length
+from wiscell.units import RuleError, length
 
 
 # GDS numbers of the sky130A layer map
@@ -57,6 +57,7 @@ class Rules:
 
     # Diffusion and tap
     diff_width: int = rule(150, "Magic", "diff/tap.1")
+    gate_width: int = rule(420, "Magic", "diff/tap.2")  # transistor width
     diff_space: int = rule(270, "Magic", "diff/tap.3")
     nwell_over_pdiff: int = rule(180, "Magic", "diff/tap.8")
     ndiff_to_nwell: int = rule(340, "Magic", "diff/tap.9")
@@ -138,13 +139,9 @@ NFET = "sky130_fd_pr__nfet_01v8"
 PFET = "sky130_fd_pr__pfet_01v8"
 MODEL_OF = {"n": NFET, "p": PFET}
 
-# Smallest sizes the kit's 1.8 V model bins cover
-MIN_WIDTH = {"n": 360, "p": 420}
-MIN_LENGTH = {"n": 150, "p": 150}
-
-
 def check_size(role: str, kind: str, width: int, length_nm: int) -> None:
-    """Check a device's width and length against the model bins and poly.1a."""
-    model = "nfet_01v8" if kind == "n" else "pfet_01v8"
-    length(f"{role} width", width, MIN_WIDTH[kind], f"smallest binned {model} width")
-    length(f"{role} length", length_nm, MIN_LENGTH[kind], "poly.1a")
+    """Check a device's width and length against diff/tap.2 and poly.1a."""
+    if kind not in MODEL_OF:
+        raise RuleError(f"{role}: device kind {kind!r} is neither 'n' nor 'p'")
+    length(f"{role} width", width, RULES.gate_width, "diff/tap.2")
+    length(f"{role} length", length_nm, RULES.poly_width, "poly.1a")

@@ -32,8 +32,6 @@ class FingerDevice:
     name: str = "wiscell_device"
 
     def __post_init__(self):
-        if self.kind not in tech.MODEL_OF:
-            raise RuleError(f"device kind {self.kind!r} is neither 'n' nor 'p'")
         tech.check_size("finger", self.kind, self.width, self.length)
         count("finger count", self.fingers)
 

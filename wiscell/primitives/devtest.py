@@ -10,6 +10,15 @@ from wiscell.tech import RULES
 from wiscell.views.spice import Subcircuit
 
 
+def tap_span(device: FingerDevice) -> tuple:
+    """Bottom and top of a body tap beside a device, centred on its diffusion and tall enough for licon.7."""
+    height = max(device.width, RULES.licon + 2 * RULES.tap_over_licon_end)
+    middle = (device.diff_bottom + device.diff_top) // 2
+    bottom = middle - height // 2
+    bottom -= bottom % 5
+    return bottom, bottom + height
+
+
 @dataclass(frozen=True)
 class DeviceTest:
     """An nfet and a pfet of unequal sizes and finger counts beside their body taps.
@@ -64,10 +73,14 @@ class DeviceTest:
 
         # Body taps level with each diffusion
         nfet, pfet = self.nfet, self.pfet
-        body_tap(drawing, "p", Box(EDGE, nfet.diff_bottom, EDGE + TAP_HEIGHT, nfet.diff_top), "VSS")
-        body_tap(drawing, "n", Box(self.ntap_left, pfet.diff_bottom, self.ntap_left + TAP_HEIGHT, pfet.diff_top), "VDD")
+        low, high = tap_span(nfet)
+        body_tap(drawing, "p", Box(EDGE, low, EDGE + TAP_HEIGHT, high), "VSS")
+        low, high = tap_span(pfet)
+        body_tap(drawing, "n", Box(self.ntap_left, low, self.ntap_left + TAP_HEIGHT, high), "VDD")
 
         well = RULES.nwell_over_pdiff
-        drawing.rect(tech.NWELL, self.nwell_left, pfet.diff_bottom - well, self.width, pfet.diff_top + well)
+        low = min(pfet.diff_bottom, tap_span(pfet)[0]) - well
+        high = max(max(pfet.diff_top, tap_span(pfet)[1]) + well, low + RULES.nwell_width)
+        drawing.rect(tech.NWELL, self.nwell_left, low, self.width, high)
         drawing.rect(tech.BOUNDARY, 0, 0, self.width, self.height)
         return drawing

@@ -38,7 +38,7 @@ class CrossCoupledPair:
         tech.check_size("pull-down", "n", self.pd_width, self.pd_length)
         tech.check_size("pull-up", "p", self.pu_width, self.pu_length)
         if self.node_width:
-            length("node diffusion width", self.node_width, tech.MIN_WIDTH["n"], "smallest binned nfet_01v8 width")
+            length("node diffusion width", self.node_width, RULES.gate_width, "diff/tap.2")
 
     # Horizontal plan, in the pair's own frame
 

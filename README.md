@@ -24,6 +24,7 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` means signed 
 | `wiscell_bitcell` | 2.66 x 3.925 | 6T cell with its own P+ and N+ taps |
 | `wiscell_tap` | 2.66 x 1.395 | tap strip that abuts the bitcell's rails and wells |
 | `wiscell_devtest` | 4.885 x 2.205 | a 3-finger nfet and a 2-finger pfet beside their taps, for LVS of the finger device generator |
+| `wiscell_devtest_min` | 4.685 x 1.785 | a 1-finger nfet and a 4-finger pfet at the smallest size, 0.42/0.15 |
 | `wiscell_pair` | 1.74 x 2.51 | the cross-coupled inverter pair inside the bitcell, built but not signed off alone |
 
 The user guide (`doc/user_guide.rst`) describes the cells, their pins and how the bitcell meets the kit's tap rules. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
