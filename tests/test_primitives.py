@@ -91,7 +91,7 @@ def test_bitcell_limits():
     with pytest.raises(RuleError, match="pull-up length = 145 nm"):
         Bitcell(pu_length=145)
     with pytest.raises(RuleError, match="above pull-down width"):
-        Bitcell(ax_width=700).layout()
+        Bitcell(ax_width=700)
 
 
 def test_pair_ports():
@@ -148,3 +148,14 @@ def test_tap_strip_width_limit():
     rails = (Rail("VDD", 150, "POWER"), Rail("VSS", 450, "GROUND"))
     with pytest.raises(RuleError, match="tap strip width = 555 nm is below the minimum of 560 nm"):
         TapStrip(2 * EDGE + TAP_HEIGHT - 5, rails)
+
+
+@pytest.mark.parametrize("pd_length, pu_length", [(150, 150), (180, 150), (155, 150), (150, 175)])
+def test_pair_gate_lengths(pd_length, pu_length):
+    print(f"pair with pull-down length {pd_length} and pull-up length {pu_length}")
+    pair = CrossCoupledPair(pd_length=pd_length, pu_length=pu_length)
+    drawing = pair.layout()
+    diffusion = drawing.boxes(tech.DIFF)
+    n_row = max((box for box in diffusion if box.y0 == pair.n_bottom), key=lambda box: box.height)
+    gates_on_n = [box for box in drawing.boxes(tech.POLY) if box.y0 < n_row.y0 < box.y1]
+    assert sorted(box.width for box in gates_on_n) == [pd_length, pd_length]

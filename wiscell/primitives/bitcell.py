@@ -40,6 +40,8 @@ class Bitcell:
     def __post_init__(self):
         tech.check_size("access", "n", self.ax_width, self.ax_length)
         self.pair  # checks the other four sizes
+        if self.ax_width > self.pd_width:
+            raise RuleError(f"{self.name}: access width {self.ax_width} nm above pull-down width {self.pd_width} nm is not drawn")
 
     @property
     def pair(self) -> CrossCoupledPair:
@@ -138,8 +140,6 @@ class Bitcell:
         core_pins = {pin.name: pin.box.moved(self.pair_x, self.pair_y) for pin in core.pins}
         width, center, half = self.width, self.center, RULES.licon // 2
         n_bottom, n_top = self.n_bottom, self.n_bottom + self.ax_width
-        if self.ax_width > self.pd_width:
-            raise RuleError(f"{self.name}: access width {self.ax_width} nm above pull-down width {self.pd_width} nm is not drawn")
 
         # Access diffusion on both sides, continuing the pair's node diffusion
         step = self.pair_x + pair.step
@@ -190,6 +190,7 @@ class Bitcell:
         # Word-line contact between the BL and VSS rails, strapped on metal 2
         wl_x = (self.bl_x + rail_half + center - RAIL_OFFSET - rail_half) // 2
         wl_x -= wl_x % 5
+        # Set the licon 30 nm below the word-line poly, so that its pad overlaps the poly by 50 nm.
         licon_y = self.wl_bottom - 30 - RULES.licon
         licon = poly_contact(drawing, wl_x - half, licon_y, RULES.poly_over_licon, RULES.poly_over_licon,
                              RULES.poly_over_licon_end, RULES.poly_over_licon_end)
@@ -200,6 +201,7 @@ class Bitcell:
         mcon_at(drawing, wl_x, y)
         via1_at(drawing, wl_x, y)
         pad_half_x = RULES.via1 // 2 + RULES.met1_over_via1
+        # Lengthen the pad by 10 nm a side, so that it clears the met1.6 area.
         pad_half_y = RULES.via1 // 2 + RULES.met1_over_via1_end + 10
         drawing.rect(tech.MET1, wl_x - pad_half_x, y - pad_half_y, wl_x + pad_half_x, y + pad_half_y)
         strap_half = RULES.via1 // 2 + RULES.met2_over_via1

@@ -147,14 +147,17 @@ class CrossCoupledPair:
         drawing.rect(tech.DIFF, self.step, self.n_bottom, self.width - self.step, self.n_top)
         drawing.rect(tech.DIFF, contact_left, self.p_bottom, self.width - contact_left, self.p_top)
 
-        # Gates, each wide enough for the longer device and trimmed to each length on its diffusion
+        # Gates, as wide as the longer device between the rows and trimmed to each length on its
+        # diffusion, flush with the gate's outer edge so that the mirror image holds
         endcap = RULES.poly_endcap
-        for left, right in (gate1, gate2):
-            middle = (left + right) // 2
-            pd_half, pu_half = self.pd_length // 2, self.pu_length // 2
-            drawing.rect(tech.POLY, middle - pd_half, self.n_bottom - endcap, middle + pd_half, self.n_top)
+        for left, right, outer in ((*gate1, "west"), (*gate2, "east")):
+            for bottom, top, gate in ((self.n_bottom - endcap, self.n_top, self.pd_length),
+                                      (self.p_bottom, self.p_top + endcap, self.pu_length)):
+                if outer == "west":
+                    drawing.rect(tech.POLY, left, bottom, left + gate, top)
+                else:
+                    drawing.rect(tech.POLY, right - gate, bottom, right, top)
             drawing.rect(tech.POLY, left, self.n_top, right, self.p_bottom)
-            drawing.rect(tech.POLY, middle - pu_half, self.p_bottom, middle + pu_half, self.p_top + endcap)
 
         # Gate contacts, QB on the lower track and Q on the upper
         low = poly_contact(drawing, gate1[0] + PAD_OFFSET, self.lower_track,
