@@ -41,7 +41,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - With PD sized as AX the read SNM stays above 120 mV, so the fault can't fail read_snm.
      - serious
      - The fault is aimed at the 240 mV design-margin row read_snm_margin, and the design is not weakened.
-     - Not covered yet: the snm bench and the fault pulldown_equals_access. The bitcell draws with PD sized as AX (``test_bitcell_with_pulldown_as_access``), so the fault's patch will build.
+     - Not covered yet: the snm bench and the fault pulldown_equals_access. The bitcell draws with PD sized as AX (``test_bitcell_with_pulldown_as_access``), and that drawing passed drc and lvs in a probe on 2026-12-24 (user guide, Bitcell), so the fault's patch will build.
    * - 7
      - Deleting an ``unbuilt:`` row with no item built passes the lock, CI and a release.
      - serious

@@ -46,6 +46,8 @@ VDD    power      met1   north to south, abuts N and S
 WL     input      met2   east to west, abuts E and W
 =====  =========  =====  ===================================
 
+Every size is a parameter, and the plan of the cell follows from the sizes and the rules. A probe on 2026-12-24 (not part of CI) built the cell with the pull-down sized as the access device (0.42/0.18) and with PD 0.84/0.15, PU 0.55/0.18 and AX 0.55/0.15, and both passed the kit's KLayout deck, Magic's full rules and LVS under ``signoff run --only drc,lvs``.
+
 The storage nodes are labelled Q and QB on li. Q is on the BL side, and the cell stores 1 when Q is high. Magic's extraction names them ``q`` and ``qb``, which ngspice reads as the same names, so a bench probes and sets ``xdut.q``.
 
 Taps of the bitcell

@@ -147,17 +147,18 @@ class CrossCoupledPair:
         drawing.rect(tech.DIFF, self.step, self.n_bottom, self.width - self.step, self.n_top)
         drawing.rect(tech.DIFF, contact_left, self.p_bottom, self.width - contact_left, self.p_top)
 
-        # Gates, as wide as the longer device between the rows and trimmed to each length on its
-        # diffusion, flush with the gate's outer edge so that the mirror image holds
-        endcap = RULES.poly_endcap
+        # Gates at each device's length, flush with the gate's outer edge so that the mirror image
+        # holds. Between the rows the poly takes the longer length, and keeps poly.4 from both
+        # diffusions where it is wider than a device.
+        endcap, clear = RULES.poly_endcap, RULES.poly_to_diff
         for left, right, outer in ((*gate1, "west"), (*gate2, "east")):
-            for bottom, top, gate in ((self.n_bottom - endcap, self.n_top, self.pd_length),
-                                      (self.p_bottom, self.p_top + endcap, self.pu_length)):
+            for bottom, top, gate in ((self.n_bottom - endcap, self.n_top + clear, self.pd_length),
+                                      (self.p_bottom - clear, self.p_top + endcap, self.pu_length)):
                 if outer == "west":
                     drawing.rect(tech.POLY, left, bottom, left + gate, top)
                 else:
                     drawing.rect(tech.POLY, right - gate, bottom, right, top)
-            drawing.rect(tech.POLY, left, self.n_top, right, self.p_bottom)
+            drawing.rect(tech.POLY, left, self.n_top + clear, right, self.p_bottom - clear)
 
         # Gate contacts, QB on the lower track and Q on the upper
         low = poly_contact(drawing, gate1[0] + PAD_OFFSET, self.lower_track,
