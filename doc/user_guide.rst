@@ -69,7 +69,7 @@ Finger device
 
 ``FingerDevice(kind, width, length, fingers)`` draws an nfet_01v8 (``"n"``) or pfet_01v8 (``"p"``) of several gate fingers on one diffusion, with width per finger. Sources and drains alternate from a source at the west end. The sources are joined by a li strap below the diffusion, the drains by a metal 1 strap over it, and the gates by a poly strap above it with one contact. Its pins D, G and S are on metal 1. The cell that holds the device draws its well and body tap.
 
-Its netlist writes one instance per finger, so that the schematic matches the drawing finger by finger. Netgen merges the parallel fingers before it compares sizes.
+Its netlist writes one instance per finger, so that the schematic matches the drawing finger by finger. Netgen merges the parallel fingers before it compares sizes. A probe on 2026-12-24 (not part of CI) drew two more device test cells, a 5-finger nfet of 1.0/0.5 with a 1-finger pfet of 2.0/0.15 and a 2-finger nfet of 0.64/0.18 with a 6-finger pfet of 1.26/0.3, and both passed drc and lvs under ``signoff run --only drc,lvs``.
 
 Device test cell
 ----------------

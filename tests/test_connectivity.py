@@ -64,3 +64,12 @@ def test_missing_and_garbled_files_fail(tmp_path, strip):
         extract(garbled, "wiscell_tap")
     with pytest.raises(ConnectivityError, match="no cell nocell"):
         extract(written(strip, tmp_path), "nocell")
+
+
+def test_piece_without_inner_centre_fails(strip, tmp_path):
+    print("an L-shaped n-well whose box centre lies outside it can't be probed, which must fail")
+    strip.shapes = [shape for shape in strip.shapes if shape.layer != tech.NWELL]
+    strip.rect(tech.NWELL, 0, 0, strip.width, 840)
+    strip.rect(tech.NWELL, 0, 840, 900, 3000)
+    with pytest.raises(ConnectivityError, match="has no inner centre to probe"):
+        extract(written(strip, tmp_path), "wiscell_tap")
