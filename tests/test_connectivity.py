@@ -66,10 +66,15 @@ def test_missing_and_garbled_files_fail(tmp_path, strip):
         extract(written(strip, tmp_path), "nocell")
 
 
-def test_piece_without_inner_centre_fails(strip, tmp_path):
-    print("an L-shaped n-well whose box centre lies outside it can't be probed, which must fail")
+def test_l_shaped_well_is_probed_inside(strip, tmp_path):
+    print("an L-shaped n-well whose box centre lies outside it")
     strip.shapes = [shape for shape in strip.shapes if shape.layer != tech.NWELL]
     strip.rect(tech.NWELL, 0, 0, strip.width, 840)
     strip.rect(tech.NWELL, 0, 840, 900, 3000)
-    with pytest.raises(ConnectivityError, match="has no inner centre to probe"):
-        extract(written(strip, tmp_path), "wiscell_tap")
+    assert check_tap_strip(written(strip, tmp_path), "wiscell_tap", RAILS) == []
+
+
+def test_second_untied_well_is_found(strip, tmp_path):
+    print("a second n-well with no tap, east of the strip")
+    strip.rect(tech.NWELL, strip.width + 2000, 0, strip.width + 3000, 1000)
+    assert check_tap_strip(written(strip, tmp_path), "wiscell_tap", RAILS) == ["n-well piece 1 is not tied to VDD"]

@@ -99,13 +99,13 @@ def extract(gds: Path, cell_name: str) -> Nets:
             if previous != net.cluster_id:
                 raise ConnectivityError(f"{cell_name}: label {shape.text.string} stands on two nets")
 
-    # Probe each merged piece at a point inside it
+    # Probe each merged piece at the mean of the corners of its first convex part, which lies inside it
     def pieces(region):
         ids = []
         for polygon in region.merged().each():
-            point = polygon.bbox().center()
-            if not polygon.inside(point):
-                raise ConnectivityError(f"{cell_name}: a piece around {point.x * dbu:.3f}, {point.y * dbu:.3f} um has no inner centre to probe")
+            part = next(db.Region(polygon).decompose_convex_to_region().each())
+            corners = list(part.each_point_hull())
+            point = db.Point(sum(c.x for c in corners) // len(corners), sum(c.y for c in corners) // len(corners))
             ids.append(net_id(region, point))
         return ids
 
