@@ -5,12 +5,10 @@ from dataclasses import dataclass
 from wiscell import tech
 from wiscell.geometry import Drawing, li_over, licon_column, mcon_at, poly_contact, via1_at
 from wiscell.primitives.pair import EDGE, CrossCoupledPair
+from wiscell.primitives.tap import RAIL
 from wiscell.tech import RULES
 from wiscell.units import RuleError
 from wiscell.views.spice import Mosfet, Subcircuit
-
-# Width of a supply or bit-line rail on metal 1, enough to enclose an mcon
-RAIL = RULES.mcon + 2 * RULES.met1_over_mcon
 
 # Offset of the VSS and VDD rails from the cell centre
 RAIL_OFFSET = 200
