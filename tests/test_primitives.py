@@ -144,7 +144,8 @@ def test_body_tap_limits():
 
 
 def test_tap_strip_width_limit():
-    from wiscell.primitives.tap import EDGE, TAP_HEIGHT
+    from wiscell.geometry import EDGE
+    from wiscell.primitives.tap import TAP_HEIGHT
     rails = (Rail("VDD", 150, "POWER"), Rail("VSS", 450, "GROUND"))
     with pytest.raises(RuleError, match="tap strip width = 555 nm is below the minimum of 560 nm"):
         TapStrip(2 * EDGE + TAP_HEIGHT - 5, rails)

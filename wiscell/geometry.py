@@ -8,6 +8,9 @@ from wiscell.units import RuleError, length
 
 EDGES = frozenset("NSEW")
 
+# Margin that keeps diffusion half a diffusion space inside a cell edge, clear of any neighbour's
+EDGE = RULES.diff_space // 2
+
 
 @dataclass(frozen=True)
 class Box:

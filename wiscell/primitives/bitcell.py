@@ -3,8 +3,8 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import Drawing, li_over, licon_column, mcon_at, poly_contact, via1_at
-from wiscell.primitives.pair import EDGE, CrossCoupledPair
+from wiscell.geometry import EDGE, Drawing, li_over, licon_column, mcon_at, poly_contact, via1_at
+from wiscell.primitives.pair import CrossCoupledPair
 from wiscell.primitives.tap import RAIL
 from wiscell.tech import RULES
 from wiscell.units import RuleError

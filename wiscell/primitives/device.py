@@ -3,12 +3,10 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import Drawing, li_over, licon_column, mcon_at, mcon_column, poly_contact
+from wiscell.geometry import EDGE, Drawing, li_over, licon_column, mcon_at, mcon_column, poly_contact
 from wiscell.tech import RULES
 from wiscell.units import RuleError, count
 from wiscell.views.spice import Mosfet, Subcircuit
-
-EDGE = RULES.diff_space // 2
 
 # Half-size of a metal 1 pad over one mcon, square so that m1.5 holds both ways and m1.6 is met
 PAD_HALF = RULES.mcon // 2 + RULES.met1_over_mcon_end

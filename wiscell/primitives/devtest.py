@@ -3,9 +3,9 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import Box, Drawing
+from wiscell.geometry import EDGE, Box, Drawing
 from wiscell.primitives.device import FingerDevice
-from wiscell.primitives.tap import EDGE, TAP_HEIGHT, body_tap
+from wiscell.primitives.tap import TAP_HEIGHT, body_tap
 from wiscell.tech import RULES
 from wiscell.views.spice import Subcircuit
 

@@ -3,16 +3,13 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import Drawing, li_over, licon_column, poly_contact
+from wiscell.geometry import EDGE, Drawing, li_over, licon_column, poly_contact
 from wiscell.tech import RULES
 from wiscell.units import length
 from wiscell.views.spice import Mosfet, Subcircuit
 
 # Gap between the licon edge of a gate contact and its gate's outer edge
 PAD_OFFSET = 75
-
-# Row margin that keeps diffusion clear of a neighbour across the cell edge
-EDGE = RULES.diff_space // 2
 
 
 @dataclass(frozen=True)

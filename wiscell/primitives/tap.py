@@ -3,11 +3,9 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import Box, Drawing, li_over, licon_column, mcon_at, mcon_column
+from wiscell.geometry import EDGE, Box, Drawing, li_over, licon_column, mcon_at, mcon_column
 from wiscell.tech import RULES
 from wiscell.units import RuleError, length
-
-EDGE = RULES.diff_space // 2
 
 # Height of a tap diffusion that holds one licon row (licon.7 is met along the strip)
 TAP_HEIGHT = RULES.licon + 2 * RULES.diff_over_licon_end
