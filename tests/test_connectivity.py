@@ -78,3 +78,15 @@ def test_second_untied_well_is_found(strip, tmp_path):
     print("a second n-well with no tap, east of the strip")
     strip.rect(tech.NWELL, strip.width + 2000, 0, strip.width + 3000, 1000)
     assert check_tap_strip(written(strip, tmp_path), "wiscell_tap", RAILS) == ["n-well piece 1 is not tied to VDD"]
+
+
+def test_untied_p_tap_is_found(strip, tmp_path):
+    print("the P+ tap's licon left out, so the tap floats")
+    ptap = max(strip.boxes(tech.TAP), key=lambda box: box.y0)
+    strip.shapes = [shape for shape in strip.shapes
+                    if not (shape.layer == tech.LICON and ptap.y0 <= shape.box.y0 < ptap.y1)]
+    assert check_tap_strip(written(strip, tmp_path), "wiscell_tap", RAILS) == ["P+ tap piece 0 is not tied to VSS"]
+
+
+def test_missing_supply_rail_is_found(strip, tmp_path):
+    assert check_tap_strip(written(strip, tmp_path), "wiscell_tap", ["BL", "BLB", "VDD"]) == ["no VSS rail to tie the taps to"]

@@ -96,3 +96,12 @@ def test_garbled_configuration_fails(project):
     (project / "signoff/wiscell.toml").write_text("[library\ncells = 1\n")
     with pytest.raises(PendingError, match="not valid TOML"):
         run(project)
+
+
+def test_missing_configuration_and_makefile_fail(project):
+    (project / "Makefile").unlink()
+    with pytest.raises(PendingError, match="no such Makefile"):
+        run(project)
+    (project / "signoff/wiscell.toml").unlink()
+    with pytest.raises(PendingError, match="no such configuration"):
+        run(project)

@@ -75,12 +75,12 @@ class DeviceTest:
         nfet, pfet = self.nfet, self.pfet
         low, high = tap_span(nfet)
         body_tap(drawing, "p", Box(EDGE, low, EDGE + TAP_HEIGHT, high), "VSS")
-        low, high = tap_span(pfet)
-        body_tap(drawing, "n", Box(self.ntap_left, low, self.ntap_left + TAP_HEIGHT, high), "VDD")
+        ntap_low, ntap_high = tap_span(pfet)
+        body_tap(drawing, "n", Box(self.ntap_left, ntap_low, self.ntap_left + TAP_HEIGHT, ntap_high), "VDD")
 
         well = RULES.nwell_over_pdiff
-        low = min(pfet.diff_bottom, tap_span(pfet)[0]) - well
-        high = max(max(pfet.diff_top, tap_span(pfet)[1]) + well, low + RULES.nwell_width)
+        low = min(pfet.diff_bottom, ntap_low) - well
+        high = max(max(pfet.diff_top, ntap_high) + well, low + RULES.nwell_width)
         drawing.rect(tech.NWELL, self.nwell_left, low, self.width, high)
         drawing.rect(tech.BOUNDARY, 0, 0, self.width, self.height)
         return drawing
