@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all views test signoff check clean
+.PHONY: all views test signoff check characterise mc clean
 
 # Build every layout, netlist and LEF view from source
 all:
@@ -26,6 +26,18 @@ check: all
 	$(PYTHON) -m pytest || status=$$?; \
 	signoff run -j $(JOBS) signoff/wiscell.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
+
+# Every bitcell bench at every corner with fine steps, on the extracted netlist (not run in CI)
+characterise: all
+	signoff sim signoff/wiscell.toml snm --samples 0 --at curve_step=0.25m --at loop_step=0.5m
+	signoff sim signoff/wiscell.toml ncurve --samples 0 --at q_step=0.25m
+	signoff sim signoff/wiscell.toml write --samples 0 --at bl_step=0.1m
+	signoff sim signoff/wiscell.toml retention --samples 0 --at sweep_points=3000
+
+# The SNM bench on 500 mismatch samples at tt, then their statistics (not run in CI)
+mc: all
+	signoff sim signoff/wiscell.toml snm --corner tt --samples 500
+	$(PYTHON) -m wiscell samples $(BUILD)/signoff/wiscell.sim.snm/spec/values.csv
 
 clean:
 	rm -rf $(BUILD)

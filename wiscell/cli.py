@@ -5,6 +5,8 @@ import sys
 from pathlib import Path
 
 from wiscell.cells import catalogue
+from wiscell.measure.curves import MeasureError
+from wiscell.measure.samples import summarise
 from wiscell.units import RuleError
 from wiscell.views import gds, lef, spice
 
@@ -35,6 +37,18 @@ def build(out: Path, names: list) -> int:
     return 0
 
 
+def samples(values: Path) -> int:
+    """Print the mismatch statistics of every row in a sign-off values.csv."""
+    try:
+        summaries = summarise(values)
+    except MeasureError as error:
+        print(f"wiscell samples: {error}", file=sys.stderr)
+        return 1
+    for summary in summaries:
+        print(summary)
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m wiscell", description="wiscell SRAM leaf cells for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -42,10 +56,14 @@ def main(argv=None) -> int:
     build_parser.add_argument("--out", type=Path, default=Path("build"), help="output folder (default build)")
     build_parser.add_argument("cells", nargs="*", help="cells to build (default every cell)")
     commands.add_parser("cells", help="list the cells")
+    samples_parser = commands.add_parser("samples", help="mismatch statistics of a sign-off values.csv")
+    samples_parser.add_argument("values", type=Path, help="values.csv written by signoff sim or run")
     args = parser.parse_args(argv)
 
     if args.command == "build":
         return build(args.out, args.cells)
+    if args.command == "samples":
+        return samples(args.values)
     for cell in catalogue():
         print(cell.name)
     return 0

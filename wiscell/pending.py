@@ -51,6 +51,11 @@ EVIDENCE = {
     "unbuilt:release2:column_mux4": Evidence("cell", "wiscell_column_mux4"),
     "unbuilt:release2:row_decoder": Evidence("cell", "wiscell_row_decoder"),
     "unbuilt:release2:array16x16": Evidence("cell", "wiscell_array16x16"),
+    "unbuilt:fault:pulldown_equals_access": Evidence("fault", "pulldown_equals_access"),
+    "unbuilt:fault:bl_blb_short_lvs": Evidence("fault", "bl_blb_short_lvs"),
+    "unbuilt:fault:bl_blb_short_pattern": Evidence("fault", "bl_blb_short_pattern"),
+    "unbuilt:fault:tap_strip_removed": Evidence("fault", "tap_strip_removed"),
+    "unbuilt:fault:guard_ring_removed": Evidence("fault", "guard_ring_removed"),
 }
 
 # Each fault of the specification, and the part whose existence makes it due
