@@ -4,6 +4,9 @@ import os
 import sys
 from pathlib import Path
 
+# Import this checkout's wiscell, installed or not, and never another checkout's
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
 from wiscell.measure.curves import MeasureError, ncurve_metrics, read_table, start_check
 
 

@@ -85,6 +85,65 @@ VDD       N+ tap, the pfet's body
 VSS       P+ tap, the nfet's body
 ========  ====================================
 
+Bitcell benches
+---------------
+
+Four benches under ``benches/`` characterise ``wiscell_bitcell``. Each is an ngspice deck with a Python post script that reads the deck's data files and prints the figures. Sign-off runs them on the extracted netlist at every corner of the specification, and the snm and retention benches also on 40 fixed-seed mismatch samples at tt. The ncurve bench feeds no row of the specification, so sign-off skips it, and ``make characterise`` runs it.
+
+=========  ===========================================  ==============================================
+Bench      Prints                                       Rows of the specification
+=========  ===========================================  ==============================================
+snm        ``read_mv``, ``hold_mv``, ``agree_mv``       read_snm, read_snm_margin, read_snm_mc, hold_snm, snm_agreement, snm_agreement_mc
+ncurve     ``svnm_mv``, ``sinm_ua``, ``wtv_mv``,        none
+           ``wti_ua``
+write      ``trip_mv``                                  write_trip
+retention  ``drv_mv``                                   retention_voltage, retention_voltage_mc (stretch)
+=========  ===========================================  ==============================================
+
+Every deck sets every cell with ``.nodeset`` and first writes an operating point with WL low. The post script fails the run unless that point has \|Q - QB\| of at least 0.9 VDD, because a symmetric cell that nothing sets solves to Q = QB near 0.8 V. Each deck uses one ngspice thread and ``reltol=1e-5`` with ``vntol=1e-8``, because at the default tolerance the swept curves are not monotone to the millivolt.
+
+Static noise margin
+~~~~~~~~~~~~~~~~~~~
+
+The snm bench holds two copies of the cell with both bit-lines at VDD. In copy A a source forces Q and the bench reads QB. In copy B a source forces QB and the bench reads Q. WL is at VDD for the read butterfly and at VSS for the hold butterfly.
+
+The first method takes the largest square that fits in each lobe of the butterfly, in axes turned by 45 degrees (Seevinck's method). Along each 45 degree line the two curves are a square's diagonal apart, so the side of a lobe's largest square is the largest gap between the curves inside the lobe, divided by root 2. The SNM is the smaller lobe.
+
+The second method closes the same two copies into a loop. A controlled source makes QB of copy B equal QB of copy A plus a DC noise voltage, and the loop residual (Q of copy B, less the noise voltage, less Q of copy A) is swept against the forced Q of copy A. While the cell is still bistable the residual crosses zero three times. The deck bisects the noise voltage to 1 mV for each sign, the post script recounts the crossings of the final bracket (three or five at its lower end, one at its upper end), and the SNM is the smaller of the two lower ends. ``agree_mv`` is the larger of the read and hold differences between the two methods.
+
+At a corner where the pull-downs are strong and the pull-ups weak and cold (sf, 1.62 V, -40 C) the read curves meet five times, because a weak third stable state lies near the middle. Both methods then take the outer lobes, whose squares are the ones that a disturbance must cross to flip the cell, and the inner lobe (about 5 mV there) is ignored.
+
+N-curve
+~~~~~~~
+
+The ncurve bench keeps the cell intact with WL and both bit-lines at VDD, forces Q from just below VSS to just above VDD, and records the current that the source pushes into Q. The curve crosses zero at the stable point A (Q low), the trip point B and the stable point C (Q high).
+
+=========  ============================================================
+Figure     Meaning
+=========  ============================================================
+svnm_mv    static voltage noise margin, B less A
+sinm_ua    static current noise margin, the largest current into Q between A and B
+wtv_mv     write-trip voltage, C less B
+wti_ua     write-trip current, the largest current out of Q between B and C, given as a positive number
+=========  ============================================================
+
+A curve whose current flows the wrong way between its crossings fails the run, so a reversed probe can't pass unnoticed.
+
+Write trip
+~~~~~~~~~~
+
+The write bench sets the cell to 1, holds WL and BLB at VDD and sweeps BL from VDD down to VSS. ``trip_mv`` is the BL voltage at which Q and QB cross. The run fails unless the cell holds 1 at the start of the sweep and Q and QB cross exactly once.
+
+Retention voltage
+~~~~~~~~~~~~~~~~~
+
+The retention bench closes two hold copies into a loop with no noise voltage and bisects the supply to 1 mV for the lowest value at which the loop residual still crosses zero three times, which is where the hold SNM reaches zero. ``drv_mv`` is the upper end of the final bracket, the lowest supply that was seen to hold.
+
+Running the benches
+~~~~~~~~~~~~~~~~~~~
+
+``signoff sim signoff/wiscell.toml snm --corner tt`` runs one bench and prints its figures (add ``--schematic`` to run on the schematic while designing). ``make characterise`` runs all four benches at every corner with finer steps than sign-off uses (curve step 0.25 mV, loop step 0.5 mV, Q step 0.25 mV, BL step 0.1 mV, 3000 supply points). ``make mc`` runs the snm bench on 500 mismatch samples at tt and prints their count, mean, sample standard deviation, least and greatest. Neither target runs in CI.
+
 Views and sign-off
 ------------------
 

@@ -111,6 +111,18 @@ def test_write_trip_matches_a_transient(root, tmp_path):
     assert flipped < -0.3 * VDD
 
 
+def test_post_script_runs_without_an_installed_wiscell(root, tmp_path):
+    run_deck(root, root / "benches/write.sp", tmp_path / "bench")
+
+    # Run with no site packages, from another folder, as sign-off would find a plain python3
+    print("running the write post script with python3 -S")
+    result = subprocess.run(["python3", "-S", str(root / "benches/write.py")], cwd=tmp_path,
+                            env={"SIGNOFF_DIR": str(tmp_path / "bench"), "PATH": os.environ["PATH"]},
+                            capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stderr
+    assert re.search(r"^trip_mv = \d+\.\d+$", result.stdout, re.MULTILINE), result.stdout
+
+
 def test_retention_voltage_matches_the_hold_squares(root, tmp_path):
     run_deck(root, root / "benches/retention.sp", tmp_path / "bench")
     drv = retention_voltage(read_table(tmp_path / "bench/retention_lo.txt"),
