@@ -21,7 +21,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - A cell that no bench sets solves to Q = QB near 0.8 V and draws 15 uA, which falsifies leakage, energy and the write trip.
      - serious
      - Every bench sets every cell and fails unless each starts with \|Q - QB\| of at least 0.9 VDD. The write bench also fails unless Q and QB cross exactly once.
-     - Not covered yet: the bitcell benches (snm, ncurve, write, retention). The bitcell labels Q and QB, which Magic's extraction keeps as ``q`` and ``qb`` for the benches to set.
+     - The bitcell benches (snm, ncurve, write, retention): each sets every cell with ``.nodeset`` through the ``q`` and ``qb`` labels that Magic's extraction keeps, and its post script fails the run unless the operating point with WL low has \|Q - QB\| of at least 0.9 VDD (``start_check`` in ``wiscell/measure/curves.py``, tested just past the limit in ``tests/test_curves.py``). The write bench fails unless Q and QB cross exactly once (tested with a curve that crosses twice and one that never flips). Every bench ran at all 21 corners under ``signoff run`` on 2026-12-24, commit aad0caf, with no failed start. Not covered yet: the column benches.
    * - 3
      - The pattern bench alone can exceed CI's 60 minutes.
      - serious
@@ -41,7 +41,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - With PD sized as AX the read SNM stays above 120 mV, so the fault can't fail read_snm.
      - serious
      - The fault is aimed at the 240 mV design-margin row read_snm_margin, and the design is not weakened.
-     - Not covered yet: the snm bench and the fault pulldown_equals_access. The bitcell draws with PD sized as AX (``test_bitcell_with_pulldown_as_access``), and that drawing passed drc and lvs in a probe on 2026-12-24 (user guide, Bitcell), so the fault's patch will build.
+     - The fault ``pulldown_equals_access`` (``tests/faults/pulldown_equals_access.patch``) is a ``[[fault]]`` that must fail spec:read_snm_margin, and it does: in the ``signoff run`` of 2026-12-24 on commit aad0caf its read SNM fell below 240 mV at three corners, so the fault was caught. Its read SNM on the extracted netlist, in mV: tt 317.97; tt 1.62 V -40 C 321.35, 125 C 297.79; tt 1.98 V -40 C 336.23, 125 C 295.73; ss 1.62 V -40 C 332.92, 125 C 318.54; ss 1.98 V -40 C 360.25, 125 C 319.99; ff 1.62 V -40 C 304.13, 125 C 272.16; ff 1.98 V -40 C 307.33, 125 C 265.06; sf 1.62 V -40 C **234.52**, 125 C **215.95**; sf 1.98 V -40 C 254.53, 125 C **212.40**; fs 1.62 V -40 C 395.24, 125 C 361.99; fs 1.98 V -40 C 407.81, 125 C 362.55 (bold: below 240 mV). The drawn design's worst read SNM in the same run was 295.87 mV (sf, 1.62 V, 125 C).
    * - 7
      - Deleting an ``unbuilt:`` row with no item built passes the lock, CI and a release.
      - serious
@@ -71,7 +71,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - Two SNM methods that agree at mismatch-free corners can't tell one lobe from the other.
      - minor
      - Both methods take the smaller lobe, their tests use unequal lobes in both orders, and snm_agreement_mc holds them on 40 mismatch samples.
-     - Not covered yet: the snm bench and its extraction code.
+     - ``tests/test_curves.py``: both methods take the smaller lobe of a butterfly whose lobes differ (316.7 mV and 416.7 mV, worked by hand), with the curves given in both orders, and five crossings take the outer lobes. In the ``signoff run`` of 2026-12-24 on commit aad0caf, snm_agreement_mc held the methods within 0.93 mV (tt, sample 23) on 40 mismatch samples whose read SNM ranged from 344.21 to 408.13 mV.
    * - 13
      - The pattern row's corners missed the worst write trip and read SNM.
      - minor
@@ -81,7 +81,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - The retention voltage without mismatch is that of a symmetric cell.
      - minor
      - A stretch row adds 40 mismatch samples.
-     - Not covered yet: the retention bench.
+     - The retention bench runs on the 40 mismatch samples under retention_voltage_mc. In the ``signoff run`` of 2026-12-24 on commit aad0caf the worst sample needed 275.1 mV (tt, sample 5) against 183.7 mV for the symmetric cell at tt, and the samples ranged from 144.1 to 275.1 mV.
    * - 15
      - Equalising after a precharge gives VDD, not VDD/2.
      - minor

@@ -144,9 +144,54 @@ Running the benches
 
 ``signoff sim signoff/wiscell.toml snm --corner tt`` runs one bench and prints its figures (add ``--schematic`` to run on the schematic while designing). ``make characterise`` runs all four benches at every corner with finer steps than sign-off uses (curve step 0.25 mV, loop step 0.5 mV, Q step 0.25 mV, BL step 0.1 mV, 3000 supply points). ``make mc`` runs the snm bench on 500 mismatch samples at tt and prints their count, mean, sample standard deviation, least and greatest. Neither target runs in CI.
 
+Measured figures
+~~~~~~~~~~~~~~~~
+
+The worst figure of each bitcell row of the specification, from ``signoff run -j 2 signoff/wiscell.toml`` on commit aad0caf, 2026-12-24, on the extracted netlist at the 21 corners of the specification and on 40 fixed-seed mismatch samples at tt. Every row was met.
+
+=====================  ===========  ==========  ==================  ==========  ==================
+Row                    Limit        Worst       Where               At tt       Range
+=====================  ===========  ==========  ==================  ==========  ==================
+read_snm               >= 120 mV    295.87 mV   sf, 1.62 V, 125 C   394.94 mV   295.87 to 485.42
+read_snm_margin        >= 240 mV    295.87 mV   sf, 1.62 V, 125 C   394.94 mV   295.87 to 485.42
+read_snm_mc            >= 60 mV     344.21 mV   tt, sample 1                    344.21 to 408.13
+hold_snm               >= 400 mV    582.74 mV   sf, 1.62 V, -40 C   711.61 mV   582.74 to 814.90
+snm_agreement          <= 5 mV      1.81 mV     ss, 1.62 V, -40 C   0.58 mV     0.08 to 1.81
+snm_agreement_mc       <= 5 mV      0.93 mV     tt, sample 23                   0.06 to 0.93
+write_trip             >= 300 mV    372.65 mV   fs, 1.62 V, 125 C   626.63 mV   372.65 to 900.61
+retention_voltage      <= 700 mV    439.9 mV    fs, 1.98 V, 125 C   183.7 mV    83.8 to 439.9
+retention_voltage_mc   <= 700 mV    275.1 mV    tt, sample 5                    144.1 to 275.1
+=====================  ===========  ==========  ==================  ==========  ==================
+
+The retention voltage does not depend on the corner's supply, because the bench sets the supply itself: each pair of corners that differ only in supply gave figures within 0.6 mV of each other in that run.
+
+The ncurve bench, which no row uses, gave at tt on the extracted netlist (``signoff sim signoff/wiscell.toml ncurve --corner tt``, 2026-12-24) an SVNM of 644.64 mV, an SINM of 207.43 uA, a WTV of 957.57 mV and a WTI of 29.44 uA.
+
+One ``make mc`` run on commit aad0caf, 2026-12-24 (500 fixed-seed mismatch samples at tt on the extracted netlist, 16 minutes under ``taskset -c 2-7``):
+
+=================  =========  =====================  =====================  =====================
+Figure             Mean       Sample std. deviation  Least                  Greatest
+=================  =========  =====================  =====================  =====================
+read SNM           373.87 mV  18.74 mV               306.37 mV, sample 403  417.63 mV, sample 319
+method difference  0.62 mV    0.21 mV                0.06 mV, sample 14     1.02 mV, sample 208
+=================  =========  =====================  =====================  =====================
+
+The hold SNM of the same samples ranged from 653.29 to 733.25 mV (standard deviation 14.7 mV). The mean read SNM less three standard deviations is 317.7 mV, above the 240 mV design margin of read_snm_margin, and the least of the 500 samples is 306.37 mV against the 60 mV limit of read_snm_mc. The tt figures without mismatch in that run were the same as in the sign-off run (read 394.94 mV, hold 711.61 mV).
+
+Checks of the measures
+~~~~~~~~~~~~~~~~~~~~~~
+
+Each kind of figure is compared once with a hand calculation or a second simulation, in the project's tests (``tests/test_curves.py`` and ``tests/test_bench_checks.py``, which run in CI; the figures below are from a run of them on 2026-12-24).
+
+- Largest square: two piecewise-linear inverters worked on paper have lobes of 316.7 mV and 416.7 mV, and the code finds both and takes the smaller, with the curves given in either order. The noise-source loop on the same curves brackets 316.7 mV.
+- N-curve: on the schematic at tt, SVNM 644.64 mV against 644.64 mV from the butterfly's crossings, WTV 957.57 mV against 957.58 mV, SINM 207.43 uA against 207.40 uA, the current at which a source into Q flips the cell, and WTI 29.44 uA against 29.40 uA, the current out of Q that flips it.
+- Write trip: on the schematic at tt the trip is 626.6 mV. A transient that holds BL 20 mV above it for 100 ns keeps the 1 (Q - QB = 1.134 V), and one 20 mV below flips the cell.
+- Retention voltage: on the schematic at tt the retention voltage is 183.7 mV. The hold butterfly 3 mV above it has a square of 0.62 mV and three crossings, and 3 mV below it has a square of 0.
+- The two SNM methods check each other at every corner and sample through snm_agreement and snm_agreement_mc.
+
 Views and sign-off
 ------------------
 
 ``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/`` and LEF to ``build/lef/``. The LEF views are committed in ``lef/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after a change that moves them, run ``make views`` and commit ``lef/``.
 
-``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest`` and ``wiscell_devtest_min``. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
+``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest`` and ``wiscell_devtest_min``. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, and two faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, and ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6). The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.

@@ -27,7 +27,7 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` means signed 
 | `wiscell_devtest_min` | 4.685 x 1.785 | a 1-finger nfet and a 4-finger pfet at the smallest size, 0.42/0.15 |
 | `wiscell_pair` | 1.74 x 2.51 | the cross-coupled inverter pair inside the bitcell, built but not signed off alone |
 
-The user guide (`doc/user_guide.rst`) describes the cells, their pins and how the bitcell meets the kit's tap rules. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
+The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the bitcell meets the kit's tap rules, and the bitcell benches with their measured figures. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
 
 ## Make targets
 
@@ -38,6 +38,8 @@ The user guide (`doc/user_guide.rst`) describes the cells, their pins and how th
 | `make test` | pytest |
 | `make signoff` | `signoff run -j 2 signoff/wiscell.toml` |
 | `make check` | pytest, the whole sign-off, then `signoff/pending` |
+| `make characterise` | every bitcell bench at every corner with fine steps, on the extracted netlist; not run in CI |
+| `make mc` | the snm bench on 500 mismatch samples at tt, then their count, mean, standard deviation, least and greatest; not run in CI |
 
 After a change that moves a LEF view, run `make views` and commit `lef/`, or the sign-off's `rebuilt` check fails.
 
@@ -45,8 +47,9 @@ After a change that moves a LEF view, run `make views` and commit `lef/`, or the
 
 | Folder | Holds |
 |---|---|
-| `wiscell/` | the library: units, rules and layers, geometry, primitives, view writers, checks |
+| `wiscell/` | the library: units, rules and layers, geometry, primitives, view writers, checks, and in `wiscell/measure/` the measures that the benches' post scripts use |
 | `signoff/` | `wiscell.toml`, the locked `wiscell.limits.toml`, and `pending` |
 | `lef/` | committed LEF views |
+| `benches/` | ngspice decks of the bitcell benches (snm, ncurve, write, retention) with their Python post scripts, and the design review's probe decks in `benches/review/` |
 | `tests/` | pytest, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and fault patches in `tests/faults/` |
 | `doc/` | user guide, design review table, budget |
