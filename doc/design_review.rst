@@ -71,7 +71,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - Two SNM methods that agree at mismatch-free corners can't tell one lobe from the other.
      - minor
      - Both methods take the smaller lobe, their tests use unequal lobes in both orders, and snm_agreement_mc holds them on 40 mismatch samples.
-     - ``tests/test_curves.py``: both methods take the smaller lobe of a butterfly whose lobes differ (316.7 mV and 416.7 mV, worked by hand), with the curves given in both orders, and five crossings take the outer lobes. In the ``signoff run`` of 2026-12-24 on commit aad0caf, snm_agreement_mc held the methods within 0.93 mV (tt, sample 23) on 40 mismatch samples whose read SNM ranged from 344.21 to 408.13 mV.
+     - ``tests/test_curves.py``: both methods take the smaller lobe of a butterfly whose lobes differ (316.7 mV and 416.7 mV, from the hand calculation in the test's comments), with the curves given in both orders, and five crossings take the outer lobes. In the ``signoff run`` of 2026-12-24 on commit aad0caf, snm_agreement_mc held the methods within 0.93 mV (tt, sample 23) on 40 mismatch samples whose read SNM ranged from 344.21 to 408.13 mV.
    * - 13
      - The pattern row's corners missed the worst write trip and read SNM.
      - minor

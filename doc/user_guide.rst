@@ -183,7 +183,7 @@ Checks of the measures
 
 Each kind of figure is compared once with a hand calculation or a second simulation, in the project's tests (``tests/test_curves.py`` and ``tests/test_bench_checks.py``, which run in CI; the figures below are from a run of them on 2026-12-24).
 
-- Largest square: two piecewise-linear inverters worked on paper have lobes of 316.7 mV and 416.7 mV, and the code finds both and takes the smaller, with the curves given in either order. The noise-source loop on the same curves brackets 316.7 mV.
+- Largest square: two piecewise-linear inverters have lobes of 316.7 mV and 416.7 mV by the hand calculation in the test's comments, and the code finds both and takes the smaller, with the curves given in either order. The noise-source loop on the same curves brackets 316.7 mV.
 - N-curve: on the schematic at tt, SVNM 644.64 mV against 644.64 mV from the butterfly's crossings, WTV 957.57 mV against 957.58 mV, SINM 207.43 uA against 207.40 uA, the current at which a source into Q flips the cell, and WTI 29.44 uA against 29.40 uA, the current out of Q that flips it.
 - Write trip: on the schematic at tt the trip is 626.6 mV. A transient that holds BL 20 mV above it for 100 ns keeps the 1 (Q - QB = 1.134 V), and one 20 mV below flips the cell.
 - Retention voltage: on the schematic at tt the retention voltage is 183.7 mV. The hold butterfly 3 mV above it has a square of 0.62 mV and three crossings, and 3 mV below it has a square of 0.

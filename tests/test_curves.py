@@ -135,7 +135,7 @@ def test_five_crossings_take_the_outer_lobes():
     assert result.snm > 5 * max(result.lobes[1:-1])
 
 
-# Method 2: the noise-source loop on the same hand-worked curves
+# Method 2: the noise-source loop on the curves of the hand calculation
 
 def test_noise_margin_matches_the_hand_calculation():
     first, second = falling(0.3, 0.5), falling(0.4, 0.6)
