@@ -178,6 +178,17 @@ method difference  0.62 mV    0.21 mV                0.06 mV, sample 14     1.02
 
 The hold SNM of the same samples ranged from 653.29 to 733.25 mV (standard deviation 14.7 mV). The mean read SNM less three standard deviations is 317.7 mV, above the 240 mV design margin of read_snm_margin, and the least of the 500 samples is 306.37 mV against the 60 mV limit of read_snm_mc. The tt figures without mismatch in that run were the same as in the sign-off run (read 394.94 mV, hold 711.61 mV).
 
+One ``make characterise`` run on commit 8eaee37, 2026-12-24 (every corner, extracted netlist, the fine steps above, 10.3 minutes under ``taskset -c 2-7``) gave the same worst figures as the sign-off run to within the coarser steps: read SNM 295.87 mV (sf, 1.62 V, 125 C), hold SNM 582.74 mV (sf, 1.62 V, -40 C), agreement of the two methods 0.96 mV at worst (sf, 1.98 V, 125 C; the sign-off steps gave 1.81 mV at worst), write trip 372.27 mV (fs, 1.62 V, 125 C; 372.65 mV at the sign-off step) and retention voltage 439.9 mV (fs, 1.98 V, 125 C). Its N-curve figures over the 21 corners ranged as follows.
+
+=======  ==================================  ==================================
+Figure   Least                               Greatest
+=======  ==================================  ==================================
+SVNM     459.21 mV at sf, 1.62 V, -40 C      760.65 mV at fs, 1.98 V, -40 C
+SINM     128.02 uA at ss, 1.62 V, 125 C      290.86 uA at ff, 1.98 V, -40 C
+WTV      757.18 mV at fs, 1.62 V, 125 C      1083.1 mV at sf, 1.98 V, -40 C
+WTI      10.00 uA at sf, 1.62 V, -40 C       52.42 uA at ff, 1.98 V, 125 C
+=======  ==================================  ==================================
+
 Checks of the measures
 ~~~~~~~~~~~~~~~~~~~~~~
 

@@ -4,11 +4,12 @@ Each line of the plan's budget gets a measured figure once its part exists. Time
 
 | Budget | Plan | Measured | Run |
 |---|---|---|---|
-| CI, whole `.ci/run` from a clean clone with an empty HOME | 60 min on 2 cores, aim for 40 | 0.25 min (15.0 s) | 2026-12-24, commit fd56ed7, `taskset -c 0,1`, with pytest and klayout already installed |
+| CI, whole `.ci/run` from a clean clone with an empty HOME | 60 min on 2 cores, aim for 40 | 15.1 min (908 s): pytest 45 s, sign-off spec 574 s and faults 280 s | 2026-12-24, commit 8eaee37, `taskset -c 0,1`, with pytest and klayout already installed |
 | One whole `signoff run -j 2` | no line yet | 12.8 min (766 s): drc, lvs, pex and lef of four cells in about 10 s, spec 534 s (143 bench runs), faults 231 s (poly_diff_spacing, and pulldown_equals_access with 21 snm runs) | 2026-12-24, commit aad0caf, `taskset -c 0,1` |
 | One signoff bench run | about 1 s for a DC bench on a bitcell | snm 11.6 s, ncurve 1.7 s, write 1.9 s, retention 7.0 s, each one run at tt on the extracted bitcell, on one core | 2026-12-24, commit aad0caf, `taskset -c 0`, `signoff sim signoff/wiscell.toml BENCH --corner tt --samples 0` |
 | Bench runs per sign-off | about 7 benches x 21 corners, 40 mismatch samples, 5 pattern runs | 143 bitcell runs: snm and retention at 21 corners and 40 samples each, write at 21 corners; 534 s in all on two cores. The column and pattern benches are not built yet | 2026-12-24, commit aad0caf, `taskset -c 0,1` |
 | Pattern run | 4 to 12 min for 48 cycles | not measured yet, because the array is not built | |
+| `make characterise`, not in CI | no line | 10.3 min (620 s) for the four benches at 21 corners with fine steps | 2026-12-24, commit 8eaee37, `taskset -c 2-7` (six cores) |
 | `make mc`, not in CI | no line | 16.3 min (977 s) for 500 snm runs | 2026-12-24, commit aad0caf, `taskset -c 2-7` (six cores) |
 
 The snm bench takes about ten times the plan's line for a DC bench, because its second method bisects the noise voltage to 1 mV for each sign of the noise, read and hold, with one DC sweep of the loop at each step. The whole sign-off now takes 12.8 of CI's 60 minutes before the column and pattern benches exist.
