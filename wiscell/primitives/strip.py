@@ -1,0 +1,184 @@
+"""Device strips with east-west gates"""
+
+from dataclasses import dataclass
+
+from wiscell import tech
+from wiscell.geometry import Box, Drawing, mcon_at, poly_contact, via1_at
+from wiscell.tech import RULES
+from wiscell.units import RuleError, count, length
+from wiscell.views.spice import Mosfet
+
+# Diffusion from the end of a strip to the nearest gate, past one licon row
+END = max(RULES.diff_over_licon_end + RULES.licon + RULES.licon_to_gate, RULES.diff_past_gate)
+
+# Diffusion between two gates that holds a licon row, and one that holds none
+CONTACTED = max(2 * RULES.licon_to_gate + RULES.licon, RULES.poly_space)
+SERIES = RULES.poly_space
+
+# Half-size of a square metal 1 pad over one mcon, and of a via pad
+PAD_HALF = RULES.mcon // 2 + RULES.met1_over_mcon_end
+VIA_PAD_HALF = RULES.via1 // 2 + RULES.met1_over_via1_end
+
+
+@dataclass(frozen=True)
+class Node:
+    net: str
+    contacted: bool = True
+
+
+@dataclass(frozen=True)
+class Gate:
+    net: str
+    length: int = 150
+
+
+@dataclass(frozen=True)
+class Strip:
+    """A north-south diffusion of width `width` crossed by east-west gates.
+
+    items alternate from the south end: a Node, a Gate, a Node and so on, and
+    begin and end with contacted nodes. Each gate is one transistor between
+    the nodes on its two sides, so a strip holds parallel fingers (nodes
+    contacted on both sides of each gate) and series stacks (an uncontacted
+    node between two gates).
+    """
+
+    kind: str
+    x0: int
+    y0: int
+    width: int
+    items: tuple
+    prefix: str
+
+    def __post_init__(self):
+        tech.check_size(f"strip {self.prefix}", self.kind, self.width, RULES.poly_width)
+        length(f"strip {self.prefix} x", self.x0)
+        length(f"strip {self.prefix} y", self.y0)
+        count(f"strip {self.prefix} gate count", len(self.items) // 2)
+        for index, item in enumerate(self.items):
+            wanted = Node if index % 2 == 0 else Gate
+            if not isinstance(item, wanted):
+                raise RuleError(f"strip {self.prefix}: item {index} is {type(item).__name__}, not {wanted.__name__}")
+            if isinstance(item, Gate):
+                length(f"strip {self.prefix} gate {index // 2} length", item.length, RULES.poly_width, "poly.1a")
+        if len(self.items) % 2 == 0 or not self.items[0].contacted or not self.items[-1].contacted:
+            raise RuleError(f"strip {self.prefix}: it must begin and end with a contacted node")
+
+    @property
+    def x1(self) -> int:
+        return self.x0 + self.width
+
+    def plan(self) -> list:
+        """(item, bottom, top) of each item along the strip."""
+        rows = []
+        y = self.y0
+        last = len(self.items) - 1
+        for index, item in enumerate(self.items):
+            if isinstance(item, Gate):
+                size = item.length
+            elif index in (0, last):
+                size = END
+            else:
+                size = CONTACTED if item.contacted else SERIES
+            rows.append((item, y, y + size))
+            y += size
+        return rows
+
+    @property
+    def y1(self) -> int:
+        return self.plan()[-1][2]
+
+    def node_row(self, index: int) -> Box:
+        """The licon row of node item index, as a box spanning its licons."""
+        item, bottom, top = self.plan()[index]
+        if not isinstance(item, Node) or not item.contacted:
+            raise RuleError(f"strip {self.prefix}: item {index} is not a contacted node")
+        if index == 0:
+            y = bottom + RULES.diff_over_licon_end
+        elif index == len(self.items) - 1:
+            y = top - RULES.diff_over_licon_end - RULES.licon
+        else:
+            y = bottom + RULES.licon_to_gate
+        return Box(self.x0 + RULES.diff_over_licon, y, self.x1 - RULES.diff_over_licon, y + RULES.licon)
+
+    def gate_box(self, index: int) -> Box:
+        item, bottom, top = self.plan()[index]
+        if not isinstance(item, Gate):
+            raise RuleError(f"strip {self.prefix}: item {index} is not a gate")
+        return Box(self.x0, bottom, self.x1, top)
+
+    def devices(self) -> tuple:
+        """One transistor per gate, drain on the north node."""
+        model = tech.MODEL_OF[self.kind]
+        body = "VDD" if self.kind == "p" else "VSS"
+        found = []
+        for index in range(1, len(self.items), 2):
+            south, gate, north = self.items[index - 1], self.items[index], self.items[index + 1]
+            found.append(Mosfet(f"{self.prefix}{index // 2 + 1}", north.net, gate.net, south.net, body,
+                                model, self.width, gate.length))
+        return tuple(found)
+
+    def draw(self, drawing: Drawing) -> dict:
+        """Draw diffusion, implant, gates with end caps, licons and li bars; return the li bar of each contacted node."""
+        drawing.rect(tech.DIFF, self.x0, self.y0, self.x1, self.y1)
+        implant = tech.NSDM if self.kind == "n" else tech.PSDM
+        over = RULES.implant_over_diff
+        drawing.rect(implant, self.x0 - over, self.y0 - over, self.x1 + over, self.y1 + over)
+        bars = {}
+        pitch = RULES.licon + RULES.licon_space
+        for index, (item, bottom, top) in enumerate(self.plan()):
+            if isinstance(item, Gate):
+                cap = RULES.poly_endcap
+                drawing.rect(tech.POLY, self.x0 - cap, bottom, self.x1 + cap, top)
+                continue
+            if not item.contacted:
+                continue
+            row = self.node_row(index)
+            room = row.width - RULES.licon
+            number = room // pitch + 1
+            spread = (number - 1) * pitch + RULES.licon
+            x = row.x0 + (row.width - spread) // 2
+            x -= x % 5
+            for _ in range(number):
+                drawing.rect(tech.LICON, x, row.y0, x + RULES.licon, row.y1)
+                x += pitch
+            end = RULES.li_over_licon_end
+            first = row.x0 + (row.width - spread) // 2
+            first -= first % 5
+            bars[index] = drawing.rect(tech.LI, first - end, row.y0, first + spread + end, row.y1)
+        return bars
+
+
+# Wiring helpers
+
+def li_bar(drawing: Drawing, y0: int, y1: int, x0: int, x1: int) -> Box:
+    return drawing.rect(tech.LI, min(x0, x1), y0, max(x0, x1), y1)
+
+
+def gate_contact(drawing: Drawing, x_center: int, y_center: int) -> Box:
+    """Poly pad with one licon, its nitride cut, and an li pad; the caller runs the poly to it."""
+    half = RULES.licon // 2
+    x0 = x_center - half
+    y0 = y_center - half
+    x0 -= x0 % 5
+    y0 -= y0 % 5
+    enclosure = RULES.poly_over_licon_end
+    licon = poly_contact(drawing, x0, y0, RULES.poly_over_licon, RULES.poly_over_licon, enclosure, enclosure)
+    cut = RULES.npc_over_poly_licon
+    drawing.rect(tech.NPC, licon.x0 - cut, licon.y0 - cut, licon.x1 + cut, licon.y1 + cut)
+    end = RULES.li_over_licon_end
+    return drawing.rect(tech.LI, licon.x0, licon.y0 - end, licon.x1, licon.y1 + end)
+
+
+def li_to_met1(drawing: Drawing, x_center: int, y_center: int) -> Box:
+    """One mcon with a square metal 1 pad."""
+    mcon_at(drawing, x_center, y_center)
+    return drawing.rect(tech.MET1, x_center - PAD_HALF, y_center - PAD_HALF, x_center + PAD_HALF, y_center + PAD_HALF)
+
+
+def met1_to_met2(drawing: Drawing, x_center: int, y_center: int) -> Box:
+    """One via with metal 1 and metal 2 pads that keep via.5a and m2.5 on all sides."""
+    via1_at(drawing, x_center, y_center)
+    half = VIA_PAD_HALF
+    drawing.rect(tech.MET1, x_center - half, y_center - half, x_center + half, y_center + half)
+    return drawing.rect(tech.MET2, x_center - half, y_center - half, x_center + half, y_center + half)
