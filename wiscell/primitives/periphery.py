@@ -3,7 +3,7 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import Box, Drawing
+from wiscell.geometry import Box, Drawing, mcon_at
 from wiscell.primitives.guard_ring import INNER_BAR, GuardRing
 from wiscell.primitives.strip import PAD_HALF, VIA_PAD_HALF, Gate, Node, Strip, gate_contact, li_to_met1, met1_to_met2
 from wiscell.primitives.tap import RAIL
@@ -11,25 +11,29 @@ from wiscell.tech import RULES
 from wiscell.views.spice import Subcircuit
 
 # Core frame, shared by every periphery core so that cores stack. From the
-# west: the n-well with the pMOS, the pMOS gate contacts, the lane of the N+
-# ring's inner bar, the nMOS gate contacts, then the nMOS.
-CORE_WIDTH = 5400
-P_EAST = 1400
+# west: the pMOS in the n-well, the pMOS gate contact lane, the BL and BLB
+# rails over the lane of the N+ ring's inner bar, the nMOS gate contact lane,
+# then the nMOS. Metal 1 over the pMOS and the nMOS is free for jumpers.
+P_EAST = 2000
 P_CONTACT = P_EAST + RULES.poly_licon_to_pdiff + RULES.licon // 2
+BL_X = P_CONTACT + PAD_HALF + RULES.met1_space + RAIL // 2
+BLB_X = BL_X + RAIL + RULES.met1_space
+N_CONTACT = BLB_X + RAIL // 2 + RULES.met1_space + PAD_HALF
 BAR_WEST = P_CONTACT + RULES.licon // 2 + RULES.poly_licon_to_diff
 BAR_EAST = BAR_WEST + INNER_BAR
 NWELL_EDGE = BAR_EAST + RULES.nwell_over_ntap
-N_CONTACT = BAR_EAST + RULES.poly_licon_to_diff + RULES.licon // 2
-N_WEST = BAR_EAST + 2 * RULES.implant_over_diff + RULES.implant_space
+N_WEST = max(N_CONTACT + RULES.licon // 2 + RULES.poly_licon_to_diff,
+             BAR_EAST + 2 * RULES.implant_over_diff + RULES.implant_space)
+CORE_WIDTH = 6400
 N_EAST = CORE_WIDTH - RULES.ndiff_to_nwell
-P_WEST = 500
 
 # Metal 1 rails that run through every core
-RAILS = {"VDD": 250, "BL": 1200, "BLB": 3050, "VSS": CORE_WIDTH - 250}
+RAILS = {"VDD": 250, "BL": BL_X, "BLB": BLB_X, "VSS": CORE_WIDTH - 250}
 
-# Metal 2 tracks of the bottom cores
-DOUT_X = 4200
-DIN_X = 4700
+# Metal 2 tracks of the bottom cores, and the write driver's WE jumper on metal 1
+DOUT_X = 4400
+DIN_X = 4900
+WE_X = 5400
 
 # Bottom of the devices
 BOTTOM = RULES.ndiff_to_nwell
@@ -44,18 +48,12 @@ def draw_frame(drawing: Drawing) -> None:
         drawing.pin(name, tech.MET1, box, use=use, edges="NS")
 
 
-def li_to(drawing: Drawing, bar: Box, x: int) -> Box:
-    """Run a node's li bar east or west to x and drop an mcon there."""
-    reach = RULES.mcon // 2 + RULES.li_over_licon_end
-    drawing.rect(tech.LI, min(bar.x0, x - reach), bar.y0, max(bar.x1, x + reach), bar.y1)
-    return li_to_met1(drawing, x, bar.center[1])
-
-
 def gate_in_lane(drawing: Drawing, strip: Strip, gates: list, lane_x: int, y: int) -> Box:
-    """Join gates of a strip by poly in a contact lane and contact them there at height y; return the metal 1 pad."""
-    west = lane_x - RULES.licon // 2 - RULES.poly_over_licon
-    east = lane_x + RULES.licon // 2 + RULES.poly_over_licon
-    lows, highs = [y - RULES.licon // 2], [y + RULES.licon // 2]
+    """Join gates of a strip by poly in a contact lane and contact them there at height y; return the licon."""
+    half = RULES.licon // 2
+    west = lane_x - half - RULES.poly_over_licon
+    east = lane_x + half + RULES.poly_over_licon
+    lows, highs = [y - half - RULES.poly_over_licon_end], [y + half + RULES.poly_over_licon_end]
     for index in gates:
         box = strip.gate_box(index)
         if lane_x < strip.x0:
@@ -65,8 +63,40 @@ def gate_in_lane(drawing: Drawing, strip: Strip, gates: list, lane_x: int, y: in
         lows.append(box.y0)
         highs.append(box.y1)
     drawing.rect(tech.POLY, west, min(lows), east, max(highs))
-    gate_contact(drawing, lane_x, y)
-    return li_to_met1(drawing, lane_x, y)
+    pad = gate_contact(drawing, lane_x, y)
+    return Box(pad.x0, pad.y0 + RULES.li_over_licon_end, pad.x1, pad.y1 - RULES.li_over_licon_end)
+
+
+def li_run(drawing: Drawing, licon: Box, x: int) -> None:
+    """Run li east or west from a licon row to a rail at x, and drop an mcon under the rail."""
+    reach = RULES.mcon // 2 + RULES.li_over_licon_end
+    drawing.rect(tech.LI, min(licon.x0, x - reach), licon.y0, max(licon.x1, x + reach), licon.y1)
+    mcon_at(drawing, x, licon.center[1])
+
+
+def implant_cover(drawing: Drawing, strips: list) -> None:
+    """Cover strips of one kind with one implant box, so that stacked strips keep no implant gap."""
+    over = RULES.implant_over_diff
+    implant = tech.NSDM if strips[0].kind == "n" else tech.PSDM
+    drawing.rect(implant, min(s.x0 for s in strips) - over, min(s.y0 for s in strips) - over,
+                 max(s.x1 for s in strips) + over, max(s.y1 for s in strips) + over)
+
+
+def jumper(drawing: Drawing, x: int, rows: list) -> Box:
+    """Join node rows by a metal 1 jumper at x, with an mcon on each."""
+    for row in rows:
+        li_to_met1(drawing, x, row.center[1])
+    low = min(row.center[1] for row in rows) - PAD_HALF
+    high = max(row.center[1] for row in rows) + PAD_HALF
+    return drawing.rect(tech.MET1, x - PAD_HALF, low, x + PAD_HALF, high)
+
+
+def control_strap(drawing: Drawing, name: str, x: int, y: int) -> Box:
+    """Bring a gate's metal 1 pad up to an east-west metal 2 strap that carries the pin."""
+    via = met1_to_met2(drawing, x, y)
+    strap = drawing.rect(tech.MET2, 0, via.y0, drawing.width, via.y1)
+    drawing.pin(name, tech.MET2, strap, direction="INPUT", edges="EW")
+    return strap
 
 
 @dataclass(frozen=True)
@@ -74,8 +104,8 @@ class SenseInverterCore:
     """LO-skewed inverter on BLB driving DOUT.
 
     One pMOS finger against an nMOS in two fingers. The gates are contacted
-    level with the bottom row and joined to the BLB rail on metal 1. DOUT
-    leaves on metal 2 at the south edge, and DIN passes through on metal 2
+    level with the bottom row in both lanes and joined to the BLB rail on li.
+    DOUT leaves on metal 2 at the south edge, and DIN passes through on metal 2
     for the write driver above.
     """
 
@@ -107,25 +137,25 @@ class SenseInverterCore:
     def layout(self) -> Drawing:
         drawing = Drawing(self.name, CORE_WIDTH, self.height)
         p_strip, n_strip = self.p_strip, self.n_strip
-        p_bars = p_strip.draw(drawing)
-        n_bars = n_strip.draw(drawing)
+        p_rows = p_strip.draw(drawing)
+        n_rows = n_strip.draw(drawing)
         draw_frame(drawing)
 
         # Sources to the rails
-        li_to(drawing, p_bars[0], RAILS["VDD"])
-        li_to(drawing, n_bars[0], RAILS["VSS"])
-        li_to(drawing, n_bars[4], RAILS["VSS"])
+        li_run(drawing, p_rows[0], RAILS["VDD"])
+        li_run(drawing, n_rows[0], RAILS["VSS"])
+        li_run(drawing, n_rows[4], RAILS["VSS"])
 
-        # Gates contacted level with the bottom row, joined to the BLB rail
-        y = p_bars[0].center[1]
+        # Gates contacted level with the bottom row, joined to the BLB rail on li
+        y = p_rows[0].center[1]
         west = gate_in_lane(drawing, p_strip, [1], P_CONTACT, y)
         east = gate_in_lane(drawing, n_strip, [1, 3], N_CONTACT, y)
-        drawing.rect(tech.MET1, west.x0, west.y0, RAILS["BLB"] + RAIL // 2, west.y1)
-        del east
+        drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
+        mcon_at(drawing, RAILS["BLB"], y)
 
         # DOUT row across both strips, down to the south edge on metal 2
-        dout = n_bars[2]
-        drawing.rect(tech.LI, p_bars[2].x0, dout.y0, DOUT_X + RULES.mcon // 2 + RULES.li_over_licon_end, dout.y1)
+        dout = n_rows[2]
+        li_run(drawing, Box(p_rows[2].x0, dout.y0, dout.x1, dout.y1), DOUT_X)
         li_to_met1(drawing, DOUT_X, dout.center[1])
         via = met1_to_met2(drawing, DOUT_X, dout.center[1])
         track = drawing.rect(tech.MET2, via.x0, 0, via.x1, via.y1)
@@ -139,3 +169,333 @@ class SenseInverterCore:
 
 def sense_inverter() -> GuardRing:
     return GuardRing(SenseInverterCore(), "wiscell_sense_inverter")
+
+
+@dataclass(frozen=True)
+class PullupCore:
+    """Three-transistor cross-coupled bit-line pull-up.
+
+    Three strips stacked from the south: the DR_B device (VDD, DR_B, X), then
+    each half of the cross-coupled pair (X, BLB, BL and X, BL, BLB). A metal 1
+    jumper joins the three X rows. Each gate is contacted in the lane east of
+    its strip.
+    """
+
+    pair_width: int = 420
+    drive_width: int = 840
+    name: str = "wiscell_bitline_pullup_core"
+
+    @property
+    def drive(self) -> Strip:
+        return Strip("p", P_EAST - self.drive_width, BOTTOM, self.drive_width,
+                     (Node("VDD"), Gate("DR_B"), Node("X")), "MD")
+
+    @property
+    def pair(self) -> tuple:
+        first = Strip("p", P_EAST - self.pair_width, self.drive.y1 + RULES.diff_space, self.pair_width,
+                      (Node("X"), Gate("BLB"), Node("BL")), "MP")
+        second = Strip("p", P_EAST - self.pair_width, first.y1 + RULES.diff_space, self.pair_width,
+                       (Node("X"), Gate("BL"), Node("BLB")), "MQ")
+        return first, second
+
+    @property
+    def ports(self) -> tuple:
+        return ("BL", "BLB", "DR_B", "VDD", "VSS")
+
+    def netlist(self) -> Subcircuit:
+        first, second = self.pair
+        return Subcircuit(self.name, self.ports, self.drive.devices() + first.devices() + second.devices(),
+                          "cross-coupled bit-line pull-up")
+
+    @property
+    def height(self) -> int:
+        return self.pair[1].y1 + RULES.ndiff_to_nwell
+
+    def layout(self) -> Drawing:
+        drawing = Drawing(self.name, CORE_WIDTH, self.height)
+        drive = self.drive
+        first, second = self.pair
+        d = drive.draw(drawing)
+        a = first.draw(drawing)
+        b = second.draw(drawing)
+        implant_cover(drawing, [drive, first, second])
+        draw_frame(drawing)
+
+        # Rows to the rails, and the X jumper
+        li_run(drawing, d[0], RAILS["VDD"])
+        li_run(drawing, a[2], RAILS["BL"])
+        li_run(drawing, b[2], RAILS["BLB"])
+        jumper(drawing, P_EAST - self.pair_width // 2, [d[2], a[0], b[0]])
+
+        # Pair gates contacted level with their X rows, on li to the opposite rail
+        li_run(drawing, gate_in_lane(drawing, first, [1], P_CONTACT, a[0].center[1]), RAILS["BLB"])
+        li_run(drawing, gate_in_lane(drawing, second, [1], P_CONTACT, b[0].center[1]), RAILS["BL"])
+
+        # DR_B gate up to its strap
+        y = drive.gate_box(1).center[1]
+        gate_in_lane(drawing, drive, [1], P_CONTACT, y)
+        li_to_met1(drawing, P_CONTACT, y)
+        control_strap(drawing, "DR_B", P_CONTACT - 20, y)
+        return drawing
+
+
+def bitline_pullup() -> GuardRing:
+    return GuardRing(PullupCore(), "wiscell_bitline_pullup")
+
+
+@dataclass(frozen=True)
+class PrechargeCore:
+    """Precharge pair on PRE_B and the equaliser on EQ_B, with the inverter that makes EQ.
+
+    pMOS strips from the south: the inverter (VDD, EQ_B, EQ), the equaliser
+    (BL, EQ_B, BLB) and the precharge pair (BL, PRE_B, VDD, PRE_B, BLB). nMOS
+    strips: the inverter level with its pMOS, then the equaliser (BL, EQ,
+    BLB) level with the pMOS equaliser, so their rows meet on the rails.
+    """
+
+    precharge_width: int = 1000
+    equaliser_p_width: int = 1000
+    equaliser_n_width: int = 1000
+    inverter_p_width: int = 420
+    inverter_n_width: int = 420
+    name: str = "wiscell_precharge_core"
+
+    @property
+    def inverter(self) -> tuple:
+        p = Strip("p", P_EAST - self.inverter_p_width, BOTTOM, self.inverter_p_width,
+                  (Node("VDD"), Gate("EQ_B"), Node("EQ")), "MIP")
+        n = Strip("n", N_WEST, BOTTOM, self.inverter_n_width, (Node("VSS"), Gate("EQ_B"), Node("EQ")), "MIN")
+        return p, n
+
+    @property
+    def equaliser(self) -> tuple:
+        y = self.inverter[0].y1 + RULES.diff_space
+        p = Strip("p", P_EAST - self.equaliser_p_width, y, self.equaliser_p_width,
+                  (Node("BL"), Gate("EQ_B"), Node("BLB")), "MEP")
+        n = Strip("n", N_WEST, y, self.equaliser_n_width, (Node("BL"), Gate("EQ"), Node("BLB")), "MEN")
+        return p, n
+
+    @property
+    def precharge(self) -> Strip:
+        y = self.equaliser[0].y1 + RULES.diff_space
+        return Strip("p", P_EAST - self.precharge_width, y, self.precharge_width,
+                     (Node("BL"), Gate("PRE_B"), Node("VDD"), Gate("PRE_B"), Node("BLB")), "MPC")
+
+    @property
+    def ports(self) -> tuple:
+        return ("BL", "BLB", "PRE_B", "EQ_B", "VDD", "VSS")
+
+    def netlist(self) -> Subcircuit:
+        devices = ()
+        for strip in (*self.inverter, *self.equaliser, self.precharge):
+            devices += strip.devices()
+        return Subcircuit(self.name, self.ports, devices, "precharge pair and equaliser")
+
+    @property
+    def height(self) -> int:
+        return self.precharge.y1 + RULES.ndiff_to_nwell
+
+    def layout(self) -> Drawing:
+        drawing = Drawing(self.name, CORE_WIDTH, self.height)
+        inverter_p, inverter_n = self.inverter
+        equaliser_p, equaliser_n = self.equaliser
+        precharge = self.precharge
+        ip = inverter_p.draw(drawing)
+        in_ = inverter_n.draw(drawing)
+        ep = equaliser_p.draw(drawing)
+        en = equaliser_n.draw(drawing)
+        pc = precharge.draw(drawing)
+        implant_cover(drawing, [inverter_p, equaliser_p, precharge])
+        implant_cover(drawing, [inverter_n, equaliser_n])
+        draw_frame(drawing)
+
+        # Supply rows
+        li_run(drawing, ip[0], RAILS["VDD"])
+        li_run(drawing, in_[0], RAILS["VSS"])
+        li_run(drawing, pc[2], RAILS["VDD"])
+
+        # Bit-line rows, from both sides onto the rails
+        for rows in (ep, en):
+            li_run(drawing, rows[0], RAILS["BL"])
+            li_run(drawing, rows[2], RAILS["BLB"])
+        li_run(drawing, pc[0], RAILS["BL"])
+        li_run(drawing, pc[4], RAILS["BLB"])
+
+        # Inverter: gates joined on li level with the supply rows, EQ row across
+        y = ip[0].center[1]
+        west = gate_in_lane(drawing, inverter_p, [1], P_CONTACT, y)
+        east = gate_in_lane(drawing, inverter_n, [1], N_CONTACT, y)
+        drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
+        eq_x = N_WEST + max(self.inverter_n_width, self.equaliser_n_width) + RULES.poly_licon_to_diff + RULES.licon // 2
+        eq_x += (-eq_x) % 5
+        li_run(drawing, Box(ip[2].x0, in_[2].y0, in_[2].x1, in_[2].y1), eq_x)
+
+        # EQ to the nMOS equaliser gate, contacted east of its strip
+        gate = equaliser_n.gate_box(1)
+        half = RULES.licon // 2
+        drawing.rect(tech.POLY, equaliser_n.x1, gate.y0, eq_x + half + RULES.poly_over_licon, gate.y1)
+        gate_contact(drawing, eq_x, gate.center[1])
+        jumper(drawing, eq_x, [in_[2], Box(eq_x - half, gate.center[1] - half, eq_x + half, gate.center[1] + half)])
+
+        # EQ_B: the pMOS equaliser gate contacted west of its strip, down to the inverter's gates
+        gate = equaliser_p.gate_box(1)
+        eqb_x = equaliser_p.x0 - RULES.poly_licon_to_pdiff - half
+        eqb_x -= eqb_x % 5
+        drawing.rect(tech.POLY, eqb_x - half - RULES.poly_over_licon, gate.y0, equaliser_p.x0, gate.y1)
+        gate_contact(drawing, eqb_x, gate.center[1])
+        li_to_met1(drawing, eqb_x, gate.center[1])
+        li_to_met1(drawing, P_CONTACT, y)
+        drawing.rect(tech.MET1, eqb_x - PAD_HALF, y - PAD_HALF, eqb_x + PAD_HALF, gate.center[1] + PAD_HALF)
+        drawing.rect(tech.MET1, eqb_x - PAD_HALF, y - PAD_HALF, P_CONTACT + PAD_HALF, y + PAD_HALF)
+        control_strap(drawing, "EQ_B", eqb_x, gate.center[1])
+
+        # PRE_B: both precharge gates contacted in the lane between the bit-line rows
+        y = (pc[0].y1 + pc[4].y0) // 2
+        y -= y % 5
+        gate_in_lane(drawing, precharge, [1, 3], P_CONTACT, y)
+        li_to_met1(drawing, P_CONTACT, y)
+        control_strap(drawing, "PRE_B", P_CONTACT - 20, y)
+        return drawing
+
+
+def precharge() -> GuardRing:
+    return GuardRing(PrechargeCore(), "wiscell_precharge")
+
+
+@dataclass(frozen=True)
+class WriteDriverCore:
+    """Two clocked inverters onto BL and BLB, with the inverters that make DINB and WEB.
+
+    Four levels from the south, each a pMOS strip beside an nMOS strip: the
+    DIN inverter, the BL driver (VDD, DINB, WEB, BL over VSS, DINB, WE, BL),
+    the BLB driver (the same on DIN), and the WE inverter with the WE strap.
+    DIN enters on metal 2 at the south edge. The pMOS WEB gates are contacted
+    west of their strips on a metal 1 jumper, and the nMOS WE gates east of
+    theirs on another.
+    """
+
+    driver_p_width: int = 840
+    driver_n_width: int = 1000
+    inverter_p_width: int = 420
+    inverter_n_width: int = 420
+    name: str = "wiscell_write_driver_core"
+
+    def inverter(self, y: int, net: str, out: str, tag: str) -> tuple:
+        p = Strip("p", P_EAST - self.inverter_p_width, y, self.inverter_p_width,
+                  (Node("VDD"), Gate(net), Node(out)), f"M{tag}P")
+        n = Strip("n", N_WEST, y, self.inverter_n_width, (Node("VSS"), Gate(net), Node(out)), f"M{tag}N")
+        return p, n
+
+    def driver(self, y: int, data: str, line: str, tag: str) -> tuple:
+        p = Strip("p", P_EAST - self.driver_p_width, y, self.driver_p_width,
+                  (Node("VDD"), Gate(data), Node(f"{tag}P", False), Gate("WEB"), Node(line)), f"M{tag}P")
+        n = Strip("n", N_WEST, y, self.driver_n_width,
+                  (Node("VSS"), Gate(data), Node(f"{tag}N", False), Gate("WE"), Node(line)), f"M{tag}N")
+        return p, n
+
+    @property
+    def levels(self) -> list:
+        levels = [self.inverter(BOTTOM, "DIN", "DINB", "I")]
+        levels.append(self.driver(levels[-1][0].y1 + RULES.diff_space, "DINB", "BL", "A"))
+        levels.append(self.driver(levels[-1][0].y1 + RULES.diff_space, "DIN", "BLB", "B"))
+        levels.append(self.inverter(levels[-1][0].y1 + RULES.diff_space, "WE", "WEB", "W"))
+        return levels
+
+    @property
+    def ports(self) -> tuple:
+        return ("BL", "BLB", "WE", "DIN", "VDD", "VSS")
+
+    def netlist(self) -> Subcircuit:
+        devices = ()
+        for p, n in self.levels:
+            devices += p.devices() + n.devices()
+        return Subcircuit(self.name, self.ports, devices, "write driver, two clocked inverters")
+
+    @property
+    def height(self) -> int:
+        return self.levels[-1][0].y1 + RULES.ndiff_to_nwell
+
+    def layout(self) -> Drawing:
+        drawing = Drawing(self.name, CORE_WIDTH, self.height)
+        levels = self.levels
+        rows = [(p.draw(drawing), n.draw(drawing)) for p, n in levels]
+        implant_cover(drawing, [p for p, _ in levels])
+        implant_cover(drawing, [n for _, n in levels])
+        draw_frame(drawing)
+        half = RULES.licon // 2
+        web_x = P_EAST - self.driver_p_width - RULES.poly_endcap - RULES.poly_space - RULES.poly_over_licon - half
+        web_x -= web_x % 5
+
+        # Supply rows
+        for (p_rows, n_rows) in rows:
+            li_run(drawing, p_rows[0], RAILS["VDD"])
+            li_run(drawing, n_rows[0], RAILS["VSS"])
+
+        # DIN inverter: gates on li level with the supply rows, DIN in on metal 2
+        (ip, in_), (iw_p, iw_n) = rows[0], rows[3]
+        y = ip[0].center[1]
+        west = gate_in_lane(drawing, levels[0][0], [1], P_CONTACT, y)
+        east = gate_in_lane(drawing, levels[0][1], [1], N_CONTACT, y)
+        drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
+        din_low = y
+        li_to_met1(drawing, N_CONTACT, y)
+        drawing.rect(tech.MET1, N_CONTACT, y - PAD_HALF, DIN_X, y + PAD_HALF)
+        met1_to_met2(drawing, DIN_X, y)
+        drawing.rect(tech.LI, ip[2].x0, in_[2].y0, in_[2].x1, in_[2].y1)
+
+        # Drivers: data gates joined across both lanes, WEB west and WE east
+        web_rows, we_pads = [], []
+        for index in (1, 2):
+            p_strip, n_strip = levels[index]
+            p_rows, n_rows = rows[index]
+            line = "BL" if index == 1 else "BLB"
+            li_run(drawing, p_rows[4], RAILS[line])
+            li_run(drawing, n_rows[4], RAILS[line])
+            # Set the contact below the gate, so that its pad keeps poly.2 from the WEB and WE end caps.
+            y = p_strip.gate_box(1).y0 - 20
+            west = gate_in_lane(drawing, p_strip, [1], P_CONTACT, y)
+            east = gate_in_lane(drawing, n_strip, [1], N_CONTACT, y)
+            drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
+            if index == 1:
+                # DINB up from the DIN inverter's output row on a jumper in the pMOS lane
+                jumper(drawing, P_CONTACT, [in_[2], west])
+            else:
+                li_to_met1(drawing, N_CONTACT, y)
+                drawing.rect(tech.MET1, N_CONTACT, y - PAD_HALF, DIN_X, y + PAD_HALF)
+                via = met1_to_met2(drawing, DIN_X, y)
+                track = drawing.rect(tech.MET2, via.x0, 0, via.x1, via.y1)
+                drawing.pin("DIN", tech.MET2, track, direction="INPUT", edges="S")
+
+            # WEB gate west of the pMOS strip, WE gate east of the nMOS strip
+            gate = p_strip.gate_box(3)
+            drawing.rect(tech.POLY, web_x - half - RULES.poly_over_licon, gate.y0, p_strip.x0, gate.y1)
+            gate_contact(drawing, web_x, gate.center[1])
+            web_rows.append(Box(web_x - half, gate.center[1] - half, web_x + half, gate.center[1] + half))
+            gate = n_strip.gate_box(3)
+            drawing.rect(tech.POLY, n_strip.x1, gate.y0, WE_X + half + RULES.poly_over_licon, gate.y1)
+            gate_contact(drawing, WE_X, gate.center[1])
+            we_pads.append(Box(WE_X - half, gate.center[1] - half, WE_X + half, gate.center[1] + half))
+        del din_low
+
+        # WE inverter: gates on li level with the supply rows, up to the WE strap
+        y = iw_p[0].center[1]
+        west = gate_in_lane(drawing, levels[3][0], [1], P_CONTACT, y)
+        east = gate_in_lane(drawing, levels[3][1], [1], N_CONTACT, y)
+        drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
+        li_to_met1(drawing, P_CONTACT, y)
+        control_strap(drawing, "WE", P_CONTACT - 20, y)
+        top = Box(WE_X - half, y - half, WE_X + half, y + half)
+        jumper(drawing, WE_X, we_pads)
+        drawing.rect(tech.MET1, WE_X - PAD_HALF, we_pads[0].center[1], WE_X + PAD_HALF, y + PAD_HALF)
+        met1_to_met2(drawing, WE_X, y)
+        del top
+
+        # WEB from the WE inverter's output row down to both pMOS WEB gates
+        output = Box(iw_p[2].x0, iw_n[2].y0, iw_n[2].x1, iw_n[2].y1)
+        drawing.rect(tech.LI, web_x - RULES.mcon // 2 - RULES.li_over_licon_end, output.y0, output.x1, output.y1)
+        jumper(drawing, web_x, web_rows + [output])
+        return drawing
+
+
+def write_driver() -> GuardRing:
+    return GuardRing(WriteDriverCore(), "wiscell_write_driver")
