@@ -4,6 +4,7 @@ from wiscell.primitives.bitcell import Bitcell
 from wiscell.primitives.device import FingerDevice
 from wiscell.primitives.devtest import DeviceTest
 from wiscell.primitives.pair import CrossCoupledPair
+from wiscell.primitives.periphery import bitline_pullup, precharge, sense_inverter, write_driver
 from wiscell.primitives.tap import TapStrip
 
 
@@ -16,4 +17,8 @@ def catalogue() -> list:
         DeviceTest(),
         DeviceTest(FingerDevice("n", 420, 150, 1), FingerDevice("p", 420, 150, 4), "wiscell_devtest_min"),
         CrossCoupledPair(),
+        precharge(),
+        write_driver(),
+        sense_inverter(),
+        bitline_pullup(),
     ]
