@@ -94,6 +94,10 @@ class RingPlan:
 
     def ntap_boxes(self) -> tuple:
         """Inner and outer box of the N+ ring."""
+        room = 2 * (RULES.nwell_over_ntap + INNER_BAR)
+        if self.well.width <= room or self.well.height <= room:
+            raise RuleError(f"guard ring: the n-well {self.well} is too small to hold the N+ ring's inner bars "
+                            f"({room} nm and more)")
         inner, outer = {}, {}
         for side in SIDES:
             if side in self.outside:
@@ -232,6 +236,9 @@ def enclose(enclosed: Drawing, name: str) -> Drawing:
             raise RuleError(f"guard ring: {enclosed.name} has {len(regions)} n-well regions; one N+ ring encloses one")
         well = Box(min(b.x0 for b in wells), min(b.y0 for b in wells), max(b.x1 for b in wells), max(b.y1 for b in wells))
     plan = RingPlan(outline, well)
+    if well is not None and not plan.outside:
+        raise RuleError(f"guard ring: the n-well of {enclosed.name} reaches no edge of its outline, "
+                        f"so its N+ ring would have no contacted bar")
     check_enclosed(enclosed, plan)
     margins = plan.margins()
     dx, dy = margins["W"], margins["S"]
