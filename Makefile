@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all views test signoff check characterise mc clean
+.PHONY: all views test signoff check characterise mc periphery clean
 
 # Build every layout, netlist and LEF view from source
 all:
@@ -27,12 +27,17 @@ check: all
 	signoff run -j $(JOBS) signoff/wiscell.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# Every bitcell bench at every corner with fine steps, on the extracted netlist (not run in CI)
+# Every bitcell bench at every corner with fine steps, and the periphery bench, on the extracted netlists (not run in CI)
 characterise: all
 	signoff sim signoff/wiscell.toml snm --samples 0 --at curve_step=0.25m --at loop_step=0.5m
 	signoff sim signoff/wiscell.toml ncurve --samples 0 --at q_step=0.25m
 	signoff sim signoff/wiscell.toml write --samples 0 --at bl_step=0.1m
 	signoff sim signoff/wiscell.toml retention --samples 0 --at sweep_points=3000
+	signoff sim signoff/wiscell.toml periphery --samples 0
+
+# The periphery cells' schematic check at tt, the two slow extremes and the write driver's corner (not run in CI)
+periphery: all
+	signoff sim signoff/wiscell.toml periphery --schematic --samples 0 --corner tt,ss_1v62_m40c,ss_1v62_125c,fs_1v62_125c
 
 # The SNM bench on 500 mismatch samples at tt, then their statistics (not run in CI)
 mc: all

@@ -85,6 +85,57 @@ VDD       N+ tap, the pfet's body
 VSS       P+ tap, the nfet's body
 ========  ====================================
 
+Guard ring
+----------
+
+``GuardRing(cell, name)`` encloses a cell in a closed P+ ring to VSS. If the cell has an n-well, an N+ ring to VDD follows the bounding box of that well. On each side where the well reaches the cell's outline, the N+ bar lies outside the cell, contacted along its length, in an n-well band 0.84 um wide (nwell.1) that joins the cell's well. On a side inside the outline, an uncontacted N+ bar 0.15 um wide runs inside the well, 0.18 um from its edge (diff/tap.10), so the cell must keep that lane free of diffusion, poly and contacts. The P+ ring runs outside everything. The N+ ring encloses the well alone, not the whole cell, because Magic's latch-up rule grows a P+ tap's reach in 0.84 um steps that stop at any n-well (LU.2), so an N+ ring round the whole cell would cut the cell's nMOS off from the P+ ring.
+
+==============================  ======================================  ============================
+Side of the cell                N+ bar                                  P+ ring, from the outline
+==============================  ======================================  ============================
+n-well reaches the outline      0.29 to 0.58 um out from the outline    0.97 to 1.26 um out
+n-well edge inside the outline  0.18 to 0.33 um inside the well's edge  0.27 to 0.56 um out
+no n-well on that side          none                                    0.27 to 0.56 um out
+==============================  ======================================  ============================
+
+Each ring is joined to the cell's VSS or VDD metal 1 pin by an mcon where the pin crosses a contacted bar, and the cell's pins that lie on its edges run out across the rings to the new outline on their own layer. The ring refuses a cell, and nothing is written, when a shape leaves the cell's outline, when the cell has more than one n-well region or a well that reaches no edge, when the well is too small for the inner bars, when an ndiff comes within 0.34 um or an nsdm within 0.215 um of a side that the band follows, when a psdm comes within 0.235 um of a side without the band, when diffusion, poly or a contact comes within its rule of an inner bar, or when no VSS or VDD pin crosses its ring.
+
+Column tiler
+------------
+
+``stack(name, tiles)`` in ``wiscell/tiler.py`` stacks cells north to south into one flat cell. Each ``Tile(drawing, x, mirror, rename)`` gives a cell, its offset from the stack's west edge, whether it is mirrored north to south, and new names for its pins and labels (a column turns WL into WL[3] and Q into Q3). The first tile is the northmost. Before anything is returned, the tiler checks every shared edge, and it raises one error that lists every problem it found:
+
+- every pin that claims the edge touches it;
+- the pins that meet at the edge pair up with the same name, layer, width and position, and an unpaired pin is reported as a name, layer, width or position mismatch, or as missing;
+- the n-well touches the edge over the same spans from both sides;
+- every shape lies inside its tile, and every offset is on the 5 nm grid and not negative.
+
+A pin of a tile is kept as a pin of the stack only where it touches the stack's outline. Each tile's boundary is replaced by one for the whole stack.
+
+Periphery cells
+---------------
+
+The four periphery cells of the column are each a core in a shared frame, enclosed by a guard ring. The cores are 6.4 um wide and stack through the tiler, so the column encloses its whole periphery in one pair of rings, while each cell is listed in sign-off alone with rings of its own. Every cell is 8.49 um wide with its rings.
+
+Each core holds its pMOS in an n-well along its west edge and its nMOS along its east edge. Every transistor is a strip: a north-south diffusion crossed by east-west gates, with a row of contacts on every contacted node and li from that row to where the node goes. Series devices share an uncontacted node. The gates are contacted in two lanes, one east of the pMOS and one west of the nMOS, and between the lanes run the BL and BLB rails over the lane of the N+ ring's inner bar.
+
+=================  =====  ==================  ===================================================
+Net                Layer  x in the core (um)  Runs
+=================  =====  ==================  ===================================================
+VDD                met1   0.25                north to south through every core
+BL                 met1   2.72                north to south through every core
+BLB                met1   3.09                north to south through every core
+VSS                met1   6.15                north to south through every core
+PRE_B, EQ_B, DR_B  met2   level with gates    east to west across the cell that uses it
+WE                 met2   level with gates    east to west across the write driver
+DIN                met2   4.90                from the south edge of the sense inverter to the write driver
+DOUT               met2   4.40                from the sense inverter to the south edge
+=================  =====  ==================  ===================================================
+
+The controls run east to west, so that the columns of an array share them by abutment, as the bitcells share WL. DIN and DOUT belong to one column each and leave at the south edge, so the sense inverter, which lies below the write driver, carries DIN through. The cores stack from the north as pull-up, precharge and equaliser, write driver and sense inverter. A probe on 2026-12-24 (not part of CI) stacked the four cores through the tiler and enclosed them in one guard ring, and the 8.49 x 16.9 um result passed the kit's KLayout deck, Magic's full rules and LVS under ``signoff run --only drc,lvs``. The test ``test_cores_stack_in_one_ring`` repeats the stacking in CI.
+
+The periphery is 8.49 um wide, about 3.2 bitcell pitches. The guard ring alone takes 2.09 um of it, and the two contact lanes with the bit-line rails another 1.77 um. A column therefore sets its bitcell stack above a periphery wider than itself.
+
 Bitcell benches
 ---------------
 

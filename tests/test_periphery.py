@@ -20,9 +20,17 @@ def nets(cell) -> set:
     return {(d.model[14:18], d.gate, frozenset((d.drain, d.source))) for d in cell.netlist().devices}
 
 
+def test_sizes():
+    print("device sizes of the four cells, W per finger and L in nm")
+    assert sizes(precharge()) == sorted([("nfet", 420, 150)] + [("nfet", 500, 250)] * 4 + [("pfet", 1000, 150)] * 7)
+    assert sizes(write_driver()) == sorted([("nfet", 420, 150)] * 2 + [("nfet", 1000, 150)] * 8
+                                           + [("pfet", 840, 150)] * 6)
+    assert sizes(bitline_pullup()) == [("pfet", 420, 150), ("pfet", 420, 150), ("pfet", 840, 150)]
+
+
 def test_sense_inverter_netlist():
     cell = sense_inverter()
-    assert cell.netlist().ports == ("BLB", "DOUT", "DIN", "BL", "VDD", "VSS")
+    assert cell.netlist().ports == ("BLB", "DOUT", "VDD", "VSS", "BL", "DIN")
     assert sizes(cell) == [("nfet", 1000, 150), ("nfet", 1000, 150), ("pfet", 420, 150)]
     assert nets(cell) == {("nfet", "BLB", frozenset({"VSS", "DOUT"})), ("pfet", "BLB", frozenset({"VDD", "DOUT"}))}
 
@@ -30,7 +38,7 @@ def test_sense_inverter_netlist():
 def test_write_driver_netlist():
     print("both clocked inverters, and the inverters that make DINB and WEB")
     found = nets(write_driver())
-    assert len(write_driver().netlist().devices) == 12
+    assert len(write_driver().netlist().devices) == 16
     assert ("pfet", "DIN", frozenset({"VDD", "DINB"})) in found
     assert ("nfet", "WE", frozenset({"VSS", "WEB"})) in found
     assert ("pfet", "WEB", frozenset({"AP", "BL"})) in found
@@ -38,6 +46,7 @@ def test_write_driver_netlist():
     assert ("nfet", "DINB", frozenset({"VSS", "AN"})) in found
     assert ("pfet", "DIN", frozenset({"VDD", "BP"})) in found
     assert ("nfet", "WE", frozenset({"BN", "BLB"})) in found
+    assert ("nfet", "WE", frozenset({"AM", "BL"})) in found and ("nfet", "DINB", frozenset({"VSS", "AM"})) in found
 
 
 def test_precharge_netlist():

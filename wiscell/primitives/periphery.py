@@ -8,6 +8,7 @@ from wiscell.primitives.guard_ring import INNER_BAR, GuardRing
 from wiscell.primitives.strip import PAD_HALF, VIA_PAD_HALF, Gate, Node, Strip, gate_contact, li_to_met1, met1_to_met2
 from wiscell.primitives.tap import RAIL
 from wiscell.tech import RULES
+from wiscell.units import RuleError
 from wiscell.views.spice import Subcircuit
 
 # Core frame, shared by every periphery core so that cores stack. From the
@@ -67,11 +68,12 @@ def gate_in_lane(drawing: Drawing, strip: Strip, gates: list, lane_x: int, y: in
     return Box(pad.x0, pad.y0 + RULES.li_over_licon_end, pad.x1, pad.y1 - RULES.li_over_licon_end)
 
 
-def li_run(drawing: Drawing, licon: Box, x: int) -> None:
+def li_run(drawing: Drawing, licon: Box, x: int, mcon: bool = True) -> None:
     """Run li east or west from a licon row to a rail at x, and drop an mcon under the rail."""
     reach = RULES.mcon // 2 + RULES.li_over_licon_end
     drawing.rect(tech.LI, min(licon.x0, x - reach), licon.y0, max(licon.x1, x + reach), licon.y1)
-    mcon_at(drawing, x, licon.center[1])
+    if mcon:
+        mcon_at(drawing, x, licon.center[1])
 
 
 def implant_cover(drawing: Drawing, strips: list) -> None:
@@ -124,7 +126,7 @@ class SenseInverterCore:
 
     @property
     def ports(self) -> tuple:
-        return ("BLB", "DOUT", "DIN", "BL", "VDD", "VSS")
+        return ("BLB", "DOUT", "VDD", "VSS", "BL", "DIN")
 
     def netlist(self) -> Subcircuit:
         return Subcircuit(self.name, self.ports, self.p_strip.devices() + self.n_strip.devices(),
@@ -248,15 +250,22 @@ class PrechargeCore:
     """Precharge pair on PRE_B and the equaliser on EQ_B, with the inverter that makes EQ.
 
     pMOS strips from the south: the inverter (VDD, EQ_B, EQ), the equaliser
-    (BL, EQ_B, BLB) and the precharge pair (BL, PRE_B, VDD, PRE_B, BLB). nMOS
-    strips: the inverter level with its pMOS, then the equaliser (BL, EQ,
-    BLB) level with the pMOS equaliser, so their rows meet on the rails.
+    fingers between alternate BL and BLB rows, and the precharge pair (BL,
+    PRE_B, VDD, PRE_B, BLB). nMOS strips: the inverter level with its pMOS,
+    then the equaliser fingers, whose rows line up with the pMOS equaliser's
+    so that rows of one net meet on its rail.
+
+    The nMOS equaliser is 0.25 um long: near VDD/2 at ss, 1.62 V, -40 C the
+    kit's models give it more current than at 0.15 um.
     """
 
     precharge_width: int = 1000
     equaliser_p_width: int = 1000
-    equaliser_n_width: int = 1000
-    inverter_p_width: int = 420
+    equaliser_p_fingers: int = 4
+    equaliser_n_width: int = 500
+    equaliser_n_length: int = 250
+    equaliser_n_fingers: int = 4
+    inverter_p_width: int = 1000
     inverter_n_width: int = 420
     name: str = "wiscell_precharge_core"
 
@@ -267,17 +276,27 @@ class PrechargeCore:
         n = Strip("n", N_WEST, BOTTOM, self.inverter_n_width, (Node("VSS"), Gate("EQ_B"), Node("EQ")), "MIN")
         return p, n
 
+    @staticmethod
+    def fingers(count: int, gate: str, length: int, extra: int) -> tuple:
+        items = [Node("BL")]
+        for index in range(count):
+            last = index == count - 1
+            items += [Gate(gate, length), Node("BLB" if index % 2 == 0 else "BL", True, 0 if last else extra)]
+        return tuple(items)
+
     @property
     def equaliser(self) -> tuple:
         y = self.inverter[0].y1 + RULES.diff_space
-        p = Strip("p", P_EAST - self.equaliser_p_width, y, self.equaliser_p_width,
-                  (Node("BL"), Gate("EQ_B"), Node("BLB")), "MEP")
-        n = Strip("n", N_WEST, y, self.equaliser_n_width, (Node("BL"), Gate("EQ"), Node("BLB")), "MEN")
+        extra = max(0, self.equaliser_n_length - RULES.poly_width)
+        p = Strip("p", P_EAST - self.equaliser_p_width, y + extra, self.equaliser_p_width,
+                  self.fingers(self.equaliser_p_fingers, "EQ_B", RULES.poly_width, extra), "MEP")
+        n = Strip("n", N_WEST, y, self.equaliser_n_width,
+                  self.fingers(self.equaliser_n_fingers, "EQ", self.equaliser_n_length, 0), "MEN")
         return p, n
 
     @property
     def precharge(self) -> Strip:
-        y = self.equaliser[0].y1 + RULES.diff_space
+        y = max(strip.y1 for strip in self.equaliser) + RULES.diff_space
         return Strip("p", P_EAST - self.precharge_width, y, self.precharge_width,
                      (Node("BL"), Gate("PRE_B"), Node("VDD"), Gate("PRE_B"), Node("BLB")), "MPC")
 
@@ -300,6 +319,9 @@ class PrechargeCore:
         inverter_p, inverter_n = self.inverter
         equaliser_p, equaliser_n = self.equaliser
         precharge = self.precharge
+        if self.equaliser_p_fingers != self.equaliser_n_fingers:
+            raise RuleError(f"{self.name}: the pMOS and nMOS equalisers need the same finger count, "
+                            f"so that their rows line up")
         ip = inverter_p.draw(drawing)
         in_ = inverter_n.draw(drawing)
         ep = equaliser_p.draw(drawing)
@@ -314,10 +336,10 @@ class PrechargeCore:
         li_run(drawing, in_[0], RAILS["VSS"])
         li_run(drawing, pc[2], RAILS["VDD"])
 
-        # Bit-line rows, from both sides onto the rails
-        for rows in (ep, en):
-            li_run(drawing, rows[0], RAILS["BL"])
-            li_run(drawing, rows[2], RAILS["BLB"])
+        # Bit-line rows, from both sides onto the rails; the nMOS rows meet the pMOS rows' mcons on li
+        for strip, rows in ((equaliser_p, ep), (equaliser_n, en)):
+            for index, row in rows.items():
+                li_run(drawing, row, RAILS[strip.items[index].net], strip is equaliser_p)
         li_run(drawing, pc[0], RAILS["BL"])
         li_run(drawing, pc[4], RAILS["BLB"])
 
@@ -326,28 +348,35 @@ class PrechargeCore:
         west = gate_in_lane(drawing, inverter_p, [1], P_CONTACT, y)
         east = gate_in_lane(drawing, inverter_n, [1], N_CONTACT, y)
         drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
-        eq_x = N_WEST + max(self.inverter_n_width, self.equaliser_n_width) + RULES.poly_licon_to_diff + RULES.licon // 2
+        half = RULES.licon // 2
+        pad = half + RULES.poly_over_licon
+        eq_x = N_WEST + max(self.inverter_n_width, self.equaliser_n_width) + RULES.poly_licon_to_diff + half
         eq_x += (-eq_x) % 5
         li_run(drawing, Box(ip[2].x0, in_[2].y0, in_[2].x1, in_[2].y1), eq_x)
 
-        # EQ to the nMOS equaliser gate, contacted east of its strip
-        gate = equaliser_n.gate_box(1)
-        half = RULES.licon // 2
-        drawing.rect(tech.POLY, equaliser_n.x1, gate.y0, eq_x + half + RULES.poly_over_licon, gate.y1)
-        gate_contact(drawing, eq_x, gate.center[1])
-        jumper(drawing, eq_x, [in_[2], Box(eq_x - half, gate.center[1] - half, eq_x + half, gate.center[1] + half)])
+        # EQ to the nMOS equaliser gates, joined and contacted east of their strip
+        gates = [equaliser_n.gate_box(index) for index in range(1, len(equaliser_n.items), 2)]
+        for gate in gates:
+            drawing.rect(tech.POLY, equaliser_n.x1, gate.y0, eq_x + pad, gate.y1)
+        drawing.rect(tech.POLY, eq_x - pad, gates[0].y0, eq_x + pad, gates[-1].y1)
+        y_eq = gates[0].center[1]
+        gate_contact(drawing, eq_x, y_eq)
+        jumper(drawing, eq_x, [in_[2], Box(eq_x - half, y_eq - half, eq_x + half, y_eq + half)])
 
-        # EQ_B: the pMOS equaliser gate contacted west of its strip, down to the inverter's gates
-        gate = equaliser_p.gate_box(1)
+        # EQ_B: the pMOS equaliser gates joined west of their strip, down to the inverter's gates
+        gates = [equaliser_p.gate_box(index) for index in range(1, len(equaliser_p.items), 2)]
         eqb_x = equaliser_p.x0 - RULES.poly_licon_to_pdiff - half
         eqb_x -= eqb_x % 5
-        drawing.rect(tech.POLY, eqb_x - half - RULES.poly_over_licon, gate.y0, equaliser_p.x0, gate.y1)
-        gate_contact(drawing, eqb_x, gate.center[1])
-        li_to_met1(drawing, eqb_x, gate.center[1])
+        for gate in gates:
+            drawing.rect(tech.POLY, eqb_x - pad, gate.y0, equaliser_p.x0, gate.y1)
+        drawing.rect(tech.POLY, eqb_x - pad, gates[0].y0, eqb_x + pad, gates[-1].y1)
+        y_eqb = gates[0].center[1]
+        gate_contact(drawing, eqb_x, y_eqb)
+        li_to_met1(drawing, eqb_x, y_eqb)
         li_to_met1(drawing, P_CONTACT, y)
-        drawing.rect(tech.MET1, eqb_x - PAD_HALF, y - PAD_HALF, eqb_x + PAD_HALF, gate.center[1] + PAD_HALF)
+        drawing.rect(tech.MET1, eqb_x - PAD_HALF, y - PAD_HALF, eqb_x + PAD_HALF, y_eqb + PAD_HALF)
         drawing.rect(tech.MET1, eqb_x - PAD_HALF, y - PAD_HALF, P_CONTACT + PAD_HALF, y + PAD_HALF)
-        control_strap(drawing, "EQ_B", eqb_x, gate.center[1])
+        control_strap(drawing, "EQ_B", eqb_x, y_eqb)
 
         # PRE_B: both precharge gates contacted in the lane between the bit-line rows
         y = (pc[0].y1 + pc[4].y0) // 2
@@ -367,8 +396,9 @@ class WriteDriverCore:
     """Two clocked inverters onto BL and BLB, with the inverters that make DINB and WEB.
 
     Four levels from the south, each a pMOS strip beside an nMOS strip: the
-    DIN inverter, the BL driver (VDD, DINB, WEB, BL over VSS, DINB, WE, BL),
-    the BLB driver (the same on DIN), and the WE inverter with the WE strap.
+    DIN inverter, the BL driver (VDD, DINB, WEB, BL beside two nMOS stacks
+    VSS, DINB, WE, BL, WE, DINB, VSS that share the BL row), the BLB driver
+    (the same on DIN), and the WE inverter with the WE strap.
     DIN enters on metal 2 at the south edge. The pMOS WEB gates are contacted
     west of their strips on a metal 1 jumper, and the nMOS WE gates east of
     theirs on another.
@@ -376,7 +406,7 @@ class WriteDriverCore:
 
     driver_p_width: int = 840
     driver_n_width: int = 1000
-    inverter_p_width: int = 420
+    inverter_p_width: int = 840
     inverter_n_width: int = 420
     name: str = "wiscell_write_driver_core"
 
@@ -390,15 +420,16 @@ class WriteDriverCore:
         p = Strip("p", P_EAST - self.driver_p_width, y, self.driver_p_width,
                   (Node("VDD"), Gate(data), Node(f"{tag}P", False), Gate("WEB"), Node(line)), f"M{tag}P")
         n = Strip("n", N_WEST, y, self.driver_n_width,
-                  (Node("VSS"), Gate(data), Node(f"{tag}N", False), Gate("WE"), Node(line)), f"M{tag}N")
+                  (Node("VSS"), Gate(data), Node(f"{tag}N", False), Gate("WE"), Node(line),
+                   Gate("WE"), Node(f"{tag}M", False), Gate(data), Node("VSS")), f"M{tag}N")
         return p, n
 
     @property
     def levels(self) -> list:
         levels = [self.inverter(BOTTOM, "DIN", "DINB", "I")]
-        levels.append(self.driver(levels[-1][0].y1 + RULES.diff_space, "DINB", "BL", "A"))
-        levels.append(self.driver(levels[-1][0].y1 + RULES.diff_space, "DIN", "BLB", "B"))
-        levels.append(self.inverter(levels[-1][0].y1 + RULES.diff_space, "WE", "WEB", "W"))
+        levels.append(self.driver(max(s.y1 for s in levels[-1]) + RULES.diff_space, "DINB", "BL", "A"))
+        levels.append(self.driver(max(s.y1 for s in levels[-1]) + RULES.diff_space, "DIN", "BLB", "B"))
+        levels.append(self.inverter(max(s.y1 for s in levels[-1]) + RULES.diff_space, "WE", "WEB", "W"))
         return levels
 
     @property
@@ -413,7 +444,7 @@ class WriteDriverCore:
 
     @property
     def height(self) -> int:
-        return self.levels[-1][0].y1 + RULES.ndiff_to_nwell
+        return max(s.y1 for s in self.levels[-1]) + RULES.ndiff_to_nwell
 
     def layout(self) -> Drawing:
         drawing = Drawing(self.name, CORE_WIDTH, self.height)
@@ -450,12 +481,18 @@ class WriteDriverCore:
             p_rows, n_rows = rows[index]
             line = "BL" if index == 1 else "BLB"
             li_run(drawing, p_rows[4], RAILS[line])
-            li_run(drawing, n_rows[4], RAILS[line])
+            li_run(drawing, n_rows[4], RAILS[line], False)
+            li_run(drawing, n_rows[8], RAILS["VSS"])
             # Set the contact below the gate, so that its pad keeps poly.2 from the WEB and WE end caps.
             y = p_strip.gate_box(1).y0 - 20
             west = gate_in_lane(drawing, p_strip, [1], P_CONTACT, y)
             east = gate_in_lane(drawing, n_strip, [1], N_CONTACT, y)
             drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
+
+            # Contact the upper data gate on its own above it, clear of the WE gates' end caps
+            upper_y = n_strip.gate_box(7).y1 + 15
+            upper = gate_in_lane(drawing, n_strip, [7], N_CONTACT, upper_y)
+            jumper(drawing, N_CONTACT, [east, upper])
             if index == 1:
                 # DINB up from the DIN inverter's output row on a jumper in the pMOS lane
                 jumper(drawing, P_CONTACT, [in_[2], west])
@@ -471,10 +508,14 @@ class WriteDriverCore:
             drawing.rect(tech.POLY, web_x - half - RULES.poly_over_licon, gate.y0, p_strip.x0, gate.y1)
             gate_contact(drawing, web_x, gate.center[1])
             web_rows.append(Box(web_x - half, gate.center[1] - half, web_x + half, gate.center[1] + half))
-            gate = n_strip.gate_box(3)
-            drawing.rect(tech.POLY, n_strip.x1, gate.y0, WE_X + half + RULES.poly_over_licon, gate.y1)
-            gate_contact(drawing, WE_X, gate.center[1])
-            we_pads.append(Box(WE_X - half, gate.center[1] - half, WE_X + half, gate.center[1] + half))
+            pad = half + RULES.poly_over_licon
+            first, second = n_strip.gate_box(3), n_strip.gate_box(5)
+            for gate in (first, second):
+                drawing.rect(tech.POLY, n_strip.x1, gate.y0, WE_X + pad, gate.y1)
+            drawing.rect(tech.POLY, WE_X - pad, first.y0, WE_X + pad, second.y1)
+            y = n_rows[4].center[1]
+            gate_contact(drawing, WE_X, y)
+            we_pads.append(Box(WE_X - half, y - half, WE_X + half, y + half))
         del din_low
 
         # WE inverter: gates on li level with the supply rows, up to the WE strap

@@ -24,6 +24,7 @@ VIA_PAD_HALF = RULES.via1 // 2 + RULES.met1_over_via1_end
 class Node:
     net: str
     contacted: bool = True
+    extra: int = 0      # added diffusion, so that the rows of strips with other gate lengths line up
 
 
 @dataclass(frozen=True)
@@ -61,6 +62,8 @@ class Strip:
                 raise RuleError(f"strip {self.prefix}: item {index} is {type(item).__name__}, not {wanted.__name__}")
             if isinstance(item, Gate):
                 length(f"strip {self.prefix} gate {index // 2} length", item.length, RULES.poly_width, "poly.1a")
+            else:
+                length(f"strip {self.prefix} node {index // 2} extra", item.extra)
         if len(self.items) % 2 == 0 or not self.items[0].contacted or not self.items[-1].contacted:
             raise RuleError(f"strip {self.prefix}: it must begin and end with a contacted node")
 
@@ -79,7 +82,7 @@ class Strip:
             elif index in (0, last):
                 size = END
             else:
-                size = CONTACTED if item.contacted else SERIES
+                size = (CONTACTED if item.contacted else SERIES) + item.extra
             rows.append((item, y, y + size))
             y += size
         return rows
