@@ -16,7 +16,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - Read access misses 1.5 ns at ss, 1.62 V, 125 C with a sense threshold near 0.55 V, because DOUT rising is the inverter's weak edge.
      - serious
      - Access is budgeted as bit-line fall plus inverter delay into 5 fF, with a mildly LO-skewed sense inverter (pMOS 0.42/0.15, nMOS about 2/0.15) with its threshold set from the extracted BLB capacitance.
-     - Not covered yet: the sense inverter and the read bench on ``wiscell_column16``.
+     - The sense inverter ``wiscell_sense_inverter`` (pMOS 0.42/0.15, nMOS 2 x 1.0/0.15) has a threshold of 698.60 mV and a rising delay of 284.30 ps into 5 fF at ss, 1.62 V, 125 C (periphery bench, schematic, commit 3c83d31, 2026-12-24; user guide, Schematic check). Not covered yet: the read bench on ``wiscell_column16``, which sets the threshold against the extracted BLB capacitance.
    * - 2
      - A cell that no bench sets solves to Q = QB near 0.8 V and draws 15 uA, which falsifies leakage, energy and the write trip.
      - serious
@@ -31,7 +31,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - A write with the precharge still on fails at fs and ss, 1.62 V, 125 C.
      - serious
      - A write begins with PRE_B rising, and the driver takes the low bit-line below 0.1 V at fs, 1.62 V, 125 C.
-     - Not covered yet: the write driver's check and the pattern bench.
+     - The write driver ``wiscell_write_driver`` takes the low line of a column to 0.923 mV within 0.5 ns of WE at fs, 1.62 V, 125 C with the precharge off (periphery bench, schematic, commit 3c83d31, 2026-12-24), and the project row ``write_driver_low`` holds it below 100 mV on the extracted netlists at tt, the two slow extremes and fs, 1.62 V, 125 C in every ``signoff run``. Not covered yet: the write that raises PRE_B first, in the column's benches and the pattern bench.
    * - 5
      - A tap count that compares the GDS with its own description can't catch a strip left out of the generator.
      - serious
@@ -106,7 +106,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - A lone pMOS equaliser can't bring one line at 0 V and the other at VDD together near VDD/2 at a slow, cold corner, so the next pull-up read starts from the old value.
      - serious
      - An nMOS beside the equaliser, driven by EQ_B inverted in the periphery, and sized so that the lines meet in the EQ_B window at ss, 1.62 V, -40 C. The energy bench will fail unless alternating pull-up reads return and keep the stored values.
-     - Held in a probe (``benches/review/equaliser.sp``, ss, 1.62 V, -40 C, 25 fF lines, run 2026-12-24): a 1 um pMOS left BL at 0.64 V and BLB at 1.02 V after 2 ns and 0.75 V and 0.92 V after 20 ns. A 1 um nMOS beside it left 0.76 V and 0.94 V after 2 ns, so the pair still needs sizing. At 125 C the lone pMOS met within 8 mV. Not covered yet: the precharge and equalise pair and the pull-up energy bench.
+     - Held in a probe (``benches/review/equaliser.sp``, ss, 1.62 V, -40 C, 25 fF lines, run 2026-12-24): a 1 um pMOS left BL at 0.64 V and BLB at 1.02 V after 2 ns and 0.75 V and 0.92 V after 20 ns. A 1 um nMOS beside it left 0.76 V and 0.94 V after 2 ns, so the pair still needs sizing. At 125 C the lone pMOS met within 8 mV. The precharge cell ``wiscell_precharge`` now has a 4 x 1.0/0.15 pMOS beside a 4 x 0.5/0.25 nMOS on EQ, made by an inverter in the cell. In a column with 20 fF of wire per line it left a gap of 143.05 mV after a 1 ns window at ss, 1.62 V, -40 C and at most 76.69 mV at the other corners (periphery bench, schematic, commit 3c83d31, 2026-12-24). Probes with 6, 8 and 12 um of pMOS left 127, 115 and 95 mV, so the lines do not meet within 1 ns at that corner. Not covered yet: the pull-up bench, whose gap row sets the window, and the pull-up energy bench.
    * - 20
      - The Liberty view is characterised at one 5 fF DOUT load, so a heavier load is timed too fast.
      - serious

@@ -136,6 +136,84 @@ The controls run east to west, so that the columns of an array share them by abu
 
 The periphery is 8.49 um wide, about 3.2 bitcell pitches. The guard ring alone takes 2.09 um of it, and the two contact lanes with the bit-line rails another 1.77 um. A column therefore sets its bitcell stack above a periphery wider than itself.
 
+The cells
+~~~~~~~~~
+
+Sizes are W per finger and L in um. A device of several fingers is drawn and netlisted as that many devices in parallel.
+
+=========================  ====================================  ==================================================
+Cell and pins              Device                                Size
+=========================  ====================================  ==================================================
+``wiscell_precharge``      precharge pMOS, VDD to BL and to BLB  1.0/0.15 each, gate PRE_B
+BL BLB PRE_B EQ_B VDD VSS  equaliser pMOS, BL to BLB             4 x 1.0/0.15, gate EQ_B
+\                          equaliser nMOS, BL to BLB             4 x 0.5/0.25, gate EQ
+\                          inverter EQ_B to EQ                   pMOS 1.0/0.15, nMOS 0.42/0.15
+``wiscell_write_driver``   inverters DIN to DINB and WE to WEB   pMOS 0.84/0.15, nMOS 0.42/0.15
+BL BLB WE DIN VDD VSS      pMOS stack VDD, DINB, WEB, BL         0.84/0.15 each (DIN for BLB)
+\                          nMOS stack BL, WE, DINB, VSS          2 x 1.0/0.15 each (DIN for BLB)
+``wiscell_sense_inverter`` pMOS, VDD to DOUT                     0.42/0.15, gate BLB
+BLB DOUT VDD VSS BL DIN    nMOS, DOUT to VSS                     2 x 1.0/0.15, gate BLB
+``wiscell_bitline_pullup`` pMOS, X to BL, gate BLB               0.42/0.15
+BL BLB DR_B VDD VSS        pMOS, X to BLB, gate BL               0.42/0.15
+\                          pMOS, VDD to X                        0.84/0.15, gate DR_B
+=========================  ====================================  ==================================================
+
+The write driver's two clocked inverters drive BL to DIN and BLB to its complement, both full-swing, while WE is high, and both outputs are off while WE is low. In the sense inverter BL and DIN only pass through. The nMOS equaliser is 0.25 um long because, near VDD/2 at ss, 1.62 V, -40 C, the kit's models give a 0.25 um device more current than a 0.15 um one (0.49 against 0.03 to 0.18 uA/um in the sizing probes).
+
+The sizes come from schematic probes on 2026-12-24 (not part of CI) with a column's load on each line (16 bitcells and 20 fF of wire). More equaliser did little at the equaliser's weakest corner: in a column at ss, 1.62 V, -40 C the gap left after a 1 ns EQ_B window was 141 mV with 4 um of pMOS, 127 mV with 6 um, 115 mV with 8 um and 95 mV with 12 um, and a 2 ns window left 91 mV with 4 um. Every finger adds junction capacitance to both bit-lines, which the binding precharge read pays for, so the equaliser stays at 4 um. The gap that the pull-up read can stand is set by its bench. The sense inverter keeps the 2 um nMOS of the plan. Its threshold at ss, 1.62 V, 125 C is 0.70 V, not 0.65 V, and a probe found 0.65 V only at about 5 um, which loads BLB so much that the read slows (850 ps at 2 um against 999 ps at 5 um for a read of 1 at that corner).
+
+Schematic check
+~~~~~~~~~~~~~~~
+
+The periphery bench (``benches/periphery.sp`` with ``benches/periphery.py``) holds three columns of 16 bitcells and 20 fF of wire per line, each with all four periphery cells, plus a lone sense inverter and two lone pull-ups. Column zero writes a 0 into row 0 and then precharges, column one writes a 1, and the third column equalises from BL at 0 V and BLB at VDD with the precharge, driver and pull-up off. The run fails unless every cell starts with \|Q - QB\| of at least 0.9 VDD, both written cells flip, every other cell keeps its value, and every figure can be measured.
+
+======================  ==========================================================================
+Figure                  Meaning
+======================  ==========================================================================
+sense_threshold_mv      BLB where DOUT crosses VDD/2 in a DC sweep (it must cross once)
+sense_rise_ps           BLB falling through the threshold to DOUT rising through VDD/2, 1 ns ramp, 5 fF
+driver_low_mv           the low line 0.5 ns after WE rises through VDD/2, the worse of the two writes
+driver_fall_ps          WE at VDD/2 to the low line at 0.1 V, the worse of the two writes
+pullup_ua               current into BLB held at VDD - 0.3 V, with BL at 0 V and DR_B low
+pullup_leak_na          current from VDD with DR_B high and both lines at 0 V
+eq_gap_mv               \|BL - BLB\| when EQ_B rises at the end of a 1 ns window
+precharge_restore_ps    PRE_B at VDD/2 to the written low line at VDD - 0.1 V, the slower line
+======================  ==========================================================================
+
+``make periphery`` runs it on the schematics at tt and at the corners below. The figures of ``signoff sim signoff/wiscell.toml periphery --schematic --samples 0`` over all 21 corners on commit 3c83d31, 2026-12-24:
+
+=====================  =========  =======  =======  =======  =======  =======  =======  ========
+Corner                 Threshold  Rise     Low      Fall     Pull-up  Leakage  EQ gap   Restore
+                       (mV)       (ps)     (mV)     (ps)     (uA)     (nA)     (mV)     (ps)
+=====================  =========  =======  =======  =======  =======  =======  =======  ========
+tt, 1.8 V, 27 C        738.52     222.13   0.366    152.03   19.625   0.120    3.30     482.67
+ss, 1.62 V, -40 C      683.64     406.22   1.098    167.83   13.251   0.007    143.05   701.73
+ss, 1.62 V, 125 C      698.60     284.30   2.072    253.22   14.720   2.756    3.54     582.45
+fs, 1.62 V, 125 C      779.40     207.94   0.923    257.83   19.677   40.61    4.77     463.12
+sf, 1.62 V, -40 C      587.77     381.49   0.886    127.11   12.204   0.007    17.93    722.13
+ff, 1.98 V, 125 C      768.68     114.96   0.341    148.50   25.700   72.27    4.99     388.62
+=====================  =========  =======  =======  =======  =======  =======  =======  ========
+
+Over the 21 corners the threshold ran from 587.77 mV (sf, 1.62 V, -40 C) to 865.86 mV (fs, 1.98 V, -40 C), the rise from 114.96 to 406.22 ps, and the driver's low line 0.5 ns after WE from 0.177 to 2.072 mV, so every write corner meets the 0.1 V level of the architecture with room. The driver's fall is slowest at fs, 1.62 V, 125 C (257.83 ps). The equaliser leaves 143.05 mV at ss, 1.62 V, -40 C and at most 76.69 mV elsewhere (tt, 1.62 V, -40 C). The pull-up's leakage is largest at ff, 1.98 V, 125 C (72.27 nA). The slowest precharge restore is 722.13 ps (sf, 1.62 V, -40 C).
+
+Sign-off holds the write driver to a project row, ``write_driver_low``: the low line at most 100 mV at tt, at the two slow extremes and at fs, 1.62 V, 125 C, on the extracted netlists. The bench takes about 90 s a run with the kit's models, so the row names four corners, not 21. ``make characterise`` runs the bench at every corner on the extracted netlists.
+
+On the extracted netlists the cells' own capacitance adds to the lines, and the edges slow down. ``signoff run -j 4 signoff/wiscell.toml`` on commit 3c83d31, 2026-12-24, printed these figures of the bench at the row's four corners, and the row was met with 40.651 mV at worst:
+
+=====================  =========  =======  =======  =======  =======  =======  =======  ========
+Corner                 Threshold  Rise     Low      Fall     Pull-up  Leakage  EQ gap   Restore
+                       (mV)       (ps)     (mV)     (ps)     (uA)     (nA)     (mV)     (ps)
+=====================  =========  =======  =======  =======  =======  =======  =======  ========
+tt, 1.8 V, 27 C        738.52     254.74   3.476    246.18   19.625   0.120    2.45     822.61
+ss, 1.62 V, -40 C      683.64     445.42   4.595    275.08   13.251   0.007    171.86   1204.17
+ss, 1.62 V, 125 C      698.60     325.01   40.651   421.51   14.720   2.793    0.14     1001.70
+fs, 1.62 V, 125 C      779.40     241.83   39.577   426.39   19.677   40.65    2.97     795.18
+=====================  =========  =======  =======  =======  =======  =======  =======  ========
+
+The bench adds its 20 fF of wire on top of the extracted rails of the bitcells and the periphery cells, so part of the bit-line wire is counted twice and these figures lean to the slow side. The column's own benches will take the lines from the extracted column alone.
+
+A second measurement checks the bench's Python measures. ``benches/review/periphery_meas.sp`` repeats the bench deck at tt on the schematics and measures with ngspice's own ``meas``: threshold 738.51 mV, rise 222.13 ps, driver fall 140.36 and 152.03 ps for the two writes, restore 428.01 and 482.67 ps, equaliser gap 3.30 mV (0.9978 V against 0.9945 V), pull-up 19.625 uA and leakage 0.120 nA, each the same as the bench's figure at tt above (run 2026-12-24, commit 3c83d31).
+
 Bitcell benches
 ---------------
 
@@ -256,4 +334,4 @@ Views and sign-off
 
 ``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/`` and LEF to ``build/lef/``. The LEF views are committed in ``lef/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after a change that moves them, run ``make views`` and commit ``lef/``.
 
-``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest`` and ``wiscell_devtest_min``. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, and two faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, and ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6). The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
+``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min`` and the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, and two faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, and ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6). The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.

@@ -137,7 +137,6 @@ MACRO wiscell_write_driver
       RECT 4.74 4.18 5.03 4.47 ;
       RECT 6.135 4.97 6.455 5.29 ;
       RECT 4.74 4.985 5.03 5.275 ;
-      RECT 4.74 4.985 5.03 5.275 ;
       RECT 4.74 4.985 5.03 6.61 ;
       RECT 4.885 4.985 6.295 5.275 ;
       RECT 1.935 5.44 2.225 5.73 ;

@@ -468,7 +468,6 @@ class WriteDriverCore:
         west = gate_in_lane(drawing, levels[0][0], [1], P_CONTACT, y)
         east = gate_in_lane(drawing, levels[0][1], [1], N_CONTACT, y)
         drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
-        din_low = y
         li_to_met1(drawing, N_CONTACT, y)
         drawing.rect(tech.MET1, N_CONTACT, y - PAD_HALF, DIN_X, y + PAD_HALF)
         met1_to_met2(drawing, DIN_X, y)
@@ -497,7 +496,6 @@ class WriteDriverCore:
                 # DINB up from the DIN inverter's output row on a jumper in the pMOS lane
                 jumper(drawing, P_CONTACT, [in_[2], west])
             else:
-                li_to_met1(drawing, N_CONTACT, y)
                 drawing.rect(tech.MET1, N_CONTACT, y - PAD_HALF, DIN_X, y + PAD_HALF)
                 via = met1_to_met2(drawing, DIN_X, y)
                 track = drawing.rect(tech.MET2, via.x0, 0, via.x1, via.y1)
@@ -516,7 +514,6 @@ class WriteDriverCore:
             y = n_rows[4].center[1]
             gate_contact(drawing, WE_X, y)
             we_pads.append(Box(WE_X - half, y - half, WE_X + half, y + half))
-        del din_low
 
         # WE inverter: gates on li level with the supply rows, up to the WE strap
         y = iw_p[0].center[1]
@@ -525,11 +522,9 @@ class WriteDriverCore:
         drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
         li_to_met1(drawing, P_CONTACT, y)
         control_strap(drawing, "WE", P_CONTACT - 20, y)
-        top = Box(WE_X - half, y - half, WE_X + half, y + half)
         jumper(drawing, WE_X, we_pads)
         drawing.rect(tech.MET1, WE_X - PAD_HALF, we_pads[0].center[1], WE_X + PAD_HALF, y + PAD_HALF)
         met1_to_met2(drawing, WE_X, y)
-        del top
 
         # WEB from the WE inverter's output row down to both pMOS WEB gates
         output = Box(iw_p[2].x0, iw_n[2].y0, iw_n[2].x1, iw_n[2].y1)

@@ -8,3 +8,4 @@ Short ngspice decks that check a case of a plan review on one block at one corne
 | `floating_blb.sp` | DOUT held on a bit-line that nothing drives | time for a floating BLB to move 100 mV up and down |
 | `equaliser.sp` | a lone pMOS equaliser from one line at 0 V and the other at VDD | BL and BLB at 2 ns and 20 ns, with and without an nMOS beside the pMOS |
 | `sense_load.sp` | timing at one DOUT load | rising delay and slew of the sense inverter into 5 fF and 20 fF |
+| `periphery_meas.sp` | the periphery bench's figures measured a second way | the same figures at tt, measured by ngspice's `meas` (run after `make`) |
