@@ -132,7 +132,7 @@ DIN                met2   4.90                from the south edge of the sense i
 DOUT               met2   4.40                from the sense inverter to the south edge
 =================  =====  ==================  ===================================================
 
-The controls run east to west, so that the columns of an array share them by abutment, as the bitcells share WL. DIN and DOUT belong to one column each and leave at the south edge, so the sense inverter, which lies below the write driver, carries DIN through. The cores stack from the north as pull-up, precharge and equaliser, write driver and sense inverter. A probe on 2026-12-24 (not part of CI) stacked the four cores through the tiler and enclosed them in one guard ring, and the 8.49 x 16.9 um result passed the kit's KLayout deck, Magic's full rules and LVS under ``signoff run --only drc,lvs``. The test ``test_cores_stack_in_one_ring`` repeats the stacking in CI.
+The controls run east to west, so that the columns of an array share them by abutment, as the bitcells share WL. DIN and DOUT belong to one column each and leave at the south edge, so the sense inverter, which lies below the write driver, carries DIN through. The cores stack from the north as pull-up, precharge and equaliser, write driver and sense inverter. A probe on 2026-12-24 (not part of CI, with the sizes given below) stacked the four cores through the tiler and enclosed them in one guard ring, and the 8.49 x 20.17 um result passed the kit's KLayout deck, Magic's full rules and LVS under ``signoff run --only drc,lvs``. The test ``test_cores_stack_in_one_ring`` repeats the stacking and the ring in CI, without drc and lvs.
 
 The periphery is 8.49 um wide, about 3.2 bitcell pitches. The guard ring alone takes 2.09 um of it, and the two contact lanes with the bit-line rails another 1.77 um. A column therefore sets its bitcell stack above a periphery wider than itself.
 
