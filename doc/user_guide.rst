@@ -165,7 +165,7 @@ The sizes come from schematic probes on 2026-12-24 (not part of CI) with a colum
 Schematic check
 ~~~~~~~~~~~~~~~
 
-The periphery bench (``benches/periphery.sp`` with ``benches/periphery.py``) holds three columns of 16 bitcells and 20 fF of wire per line, each with all four periphery cells, plus a lone sense inverter and two lone pull-ups. Column zero writes a 0 into row 0 and then precharges, column one writes a 1, and the third column equalises from BL at 0 V and BLB at VDD with the precharge, driver and pull-up off. The run fails unless every cell starts with \|Q - QB\| of at least 0.9 VDD, both written cells flip, every other cell keeps its value, and every figure can be measured.
+The periphery bench (``benches/periphery.sp`` with ``benches/periphery.py``) holds three columns of 16 bitcells and 20 fF of wire per line, each with all four periphery cells, plus a lone sense inverter and two lone pull-ups. Column zero writes a 0 into row 0 and then precharges, column one writes a 1, and the third column equalises from BL at 0 V and BLB at VDD with the precharge, driver and pull-up off. In the two writes the row's WL rises 50 ps before WE, so the driver starts against the cell that it overwrites, which is harder than the column's write order (WE with DIN first, then WL). The run fails unless every cell starts with \|Q - QB\| of at least 0.9 VDD, both written cells flip, every other cell keeps its value, and every figure can be measured.
 
 ======================  ==========================================================================
 Figure                  Meaning
