@@ -4,7 +4,7 @@ Each line of the plan's budget gets a measured figure once its part exists. Time
 
 | Budget | Plan | Measured | Run |
 |---|---|---|---|
-| CI, whole `.ci/run` from a clean clone with an empty HOME | 60 min on 2 cores, aim for 40 | 15.1 min (908 s): pytest 45 s, sign-off spec 574 s and faults 280 s | 2026-12-24, commit 8eaee37, `taskset -c 0,1`, with pytest and klayout already installed |
+| CI, whole `.ci/run` from a clean clone with an empty HOME | 60 min on 2 cores, aim for 40 | 12.3 min (740 s): pytest 28 s, sign-off spec 509 s and faults 198 s, with the four periphery cells and the write_driver_low row at four corners | 2026-12-24, commit 1b53b60, `taskset -c 0,1`, with pytest and klayout already installed. Before the periphery (commit 8eaee37) it took 15.1 min (908 s) |
 | One whole `signoff run -j 2` | no line yet | 12.8 min (766 s): drc, lvs, pex and lef of four cells in about 10 s, spec 534 s (143 bench runs), faults 231 s (poly_diff_spacing, and pulldown_equals_access with 21 snm runs) | 2026-12-24, commit aad0caf, `taskset -c 0,1` |
 | One signoff bench run | about 1 s for a DC bench on a bitcell | snm 11.6 s, ncurve 1.7 s, write 1.9 s, retention 7.0 s, each one run at tt on the extracted bitcell, on one core | 2026-12-24, commit aad0caf, `taskset -c 0`, `signoff sim signoff/wiscell.toml BENCH --corner tt --samples 0` |
 | One periphery bench run, not in the plan's list | a column transient a few seconds | about 88 s a run on the schematics: 21 runs took 30.9 CPU minutes (8.6 minutes on four cores). Sign-off runs it at four corners for the row write_driver_low | 2026-12-24, commit 3c83d31, `taskset -c 0-3 signoff sim signoff/wiscell.toml periphery --schematic --samples 0` |
