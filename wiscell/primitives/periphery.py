@@ -26,7 +26,6 @@ NWELL_EDGE = BAR_EAST + RULES.nwell_over_ntap
 N_WEST = max(N_CONTACT + RULES.licon // 2 + RULES.poly_licon_to_diff,
              BAR_EAST + 2 * RULES.implant_over_diff + RULES.implant_space)
 CORE_WIDTH = 6400
-N_EAST = CORE_WIDTH - RULES.ndiff_to_nwell
 
 # Metal 1 rails that run through every core
 RAILS = {"VDD": 250, "BL": BL_X, "BLB": BLB_X, "VSS": CORE_WIDTH - 250}
