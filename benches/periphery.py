@@ -7,7 +7,7 @@ from pathlib import Path
 # Import this checkout's wiscell, installed or not, and never another checkout's
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wiscell.measure.curves import MeasureError, read_table, start_check, zero_crossings
+from wiscell.measure.curves import MeasureError, interpolate, read_table, start_check, zero_crossings
 
 START_TIME = 0.1e-9         # s, every stimulus of the deck moves at or after this time
 WRITE_SETTLE = 0.5e-9       # s, from WE at 50 % to the low line's sampled level
@@ -46,13 +46,7 @@ def value_at(times: list, values: list, t: float) -> float:
         raise MeasureError("a waveform needs matching times and values of at least two points")
     if not times[0] <= t <= times[-1]:
         raise MeasureError(f"{t * 1e9:.3f} ns lies outside the run ({times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns)")
-    for k in range(len(times) - 1):
-        t0, t1 = times[k], times[k + 1]
-        if t0 <= t <= t1:
-            if t1 == t0:
-                return values[k]
-            return values[k] + (values[k + 1] - values[k]) * (t - t0) / (t1 - t0)
-    raise MeasureError(f"times do not rise steadily around {t * 1e9:.3f} ns")
+    return interpolate(times, values, t)
 
 
 def supply(table) -> float:

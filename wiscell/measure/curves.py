@@ -126,7 +126,7 @@ def _rotated(points: list) -> tuple:
     return vs, us
 
 
-def _interpolate(xs: list, ys: list, x: float) -> float:
+def interpolate(xs: list, ys: list, x: float) -> float:
     """Linear interpolation in rising xs, x inside their range."""
     low, high = 0, len(xs) - 1
     while high - low > 1:
@@ -158,7 +158,7 @@ def largest_square(forced_q: list, forced_qb: list) -> Butterfly:
     if not low < high:
         raise MeasureError("the two curves share no diagonal")
     grid = sorted({v for v in va + vb if low <= v <= high})
-    gaps = [_interpolate(vb, ub, v) - _interpolate(va, ua, v) for v in grid]
+    gaps = [interpolate(vb, ub, v) - interpolate(va, ua, v) for v in grid]
     zeros = zero_crossings(grid, gaps)
     if len(zeros) == 1:
         return Butterfly((0.0,), 1)

@@ -92,6 +92,14 @@ def jumper(drawing: Drawing, x: int, rows: list) -> Box:
     return drawing.rect(tech.MET1, x - PAD_HALF, low, x + PAD_HALF, high)
 
 
+def lane_control(drawing: Drawing, strip: Strip, gates: list, name: str, y: int) -> Box:
+    """Contact gates in the pMOS lane at height y and bring them up to their control strap."""
+    gate_in_lane(drawing, strip, gates, P_CONTACT, y)
+    li_to_met1(drawing, P_CONTACT, y)
+    # Set the via 20 nm west, so that its pad keeps met1.2 from the BL rail.
+    return control_strap(drawing, name, P_CONTACT - 20, y)
+
+
 def control_strap(drawing: Drawing, name: str, x: int, y: int) -> Box:
     """Bring a gate's metal 1 pad up to an east-west metal 2 strap that carries the pin."""
     via = met1_to_met2(drawing, x, y)
@@ -233,10 +241,7 @@ class PullupCore:
         li_run(drawing, gate_in_lane(drawing, second, [1], P_CONTACT, b[0].center[1]), RAILS["BL"])
 
         # DR_B gate up to its strap
-        y = drive.gate_box(1).center[1]
-        gate_in_lane(drawing, drive, [1], P_CONTACT, y)
-        li_to_met1(drawing, P_CONTACT, y)
-        control_strap(drawing, "DR_B", P_CONTACT - 20, y)
+        lane_control(drawing, drive, [1], "DR_B", drive.gate_box(1).center[1])
         return drawing
 
 
@@ -380,9 +385,7 @@ class PrechargeCore:
         # PRE_B: both precharge gates contacted in the lane between the bit-line rows
         y = (pc[0].y1 + pc[4].y0) // 2
         y -= y % 5
-        gate_in_lane(drawing, precharge, [1, 3], P_CONTACT, y)
-        li_to_met1(drawing, P_CONTACT, y)
-        control_strap(drawing, "PRE_B", P_CONTACT - 20, y)
+        lane_control(drawing, precharge, [1, 3], "PRE_B", y)
         return drawing
 
 
