@@ -88,12 +88,14 @@ def klayout_layer(name: str) -> tuple:
     (tech.NWELL, "nwell"), (tech.DIFF, "diff"), (tech.TAP, "tap"), (tech.POLY, "poly"),
     (tech.LICON, "licon"), (tech.NPC, "npc"), (tech.NSDM, "nsdm"), (tech.PSDM, "psdm"),
     (tech.LI, "li"), (tech.MCON, "mcon"), (tech.MET1, "m1"), (tech.VIA1, "via"), (tech.MET2, "m2"),
+    (tech.VIA2, "via2"), (tech.MET3, "m3"),
 ])
 def test_layer_matches_deck(layer, name):
     assert (layer.gds, layer.datatype) == klayout_layer(name)
 
 
-@pytest.mark.parametrize("layer, name", [(tech.LI_PIN, "li1"), (tech.MET1_PIN, "met1"), (tech.MET2_PIN, "met2")])
+@pytest.mark.parametrize("layer, name", [(tech.LI_PIN, "li1"), (tech.MET1_PIN, "met1"), (tech.MET2_PIN, "met2"),
+                                         (tech.MET3_PIN, "met3")])
 def test_pin_layer_matches_map(layer, name):
     text = (kit() / "klayout" / "tech" / "sky130A.map").read_text()
     assert re.search(rf"^{name}\s+LEFPIN,PIN\s+{layer.gds}\s+{layer.datatype}$", text, re.M)

@@ -32,14 +32,18 @@ VIA1 = Layer("via", 68, 44)
 MET2 = Layer("met2", 69, 20)
 MET2_LABEL = Layer("met2.label", 69, 5)
 MET2_PIN = Layer("met2.pin", 69, 16)
+VIA2 = Layer("via2", 69, 44)
+MET3 = Layer("met3", 70, 20)
+MET3_LABEL = Layer("met3.label", 70, 5)
+MET3_PIN = Layer("met3.pin", 70, 16)
 BOUNDARY = Layer("prBoundary", 235, 4)
 
 # Label and pin layers of each routing layer
-LABEL_OF = {LI: LI_LABEL, MET1: MET1_LABEL, MET2: MET2_LABEL}
-PIN_OF = {LI: LI_PIN, MET1: MET1_PIN, MET2: MET2_PIN}
+LABEL_OF = {LI: LI_LABEL, MET1: MET1_LABEL, MET2: MET2_LABEL, MET3: MET3_LABEL}
+PIN_OF = {LI: LI_PIN, MET1: MET1_PIN, MET2: MET2_PIN, MET3: MET3_PIN}
 
 # Routing layers as LEF names them
-LEF_NAME = {LI: "li1", MET1: "met1", MET2: "met2"}
+LEF_NAME = {LI: "li1", MET1: "met1", MET2: "met2", MET3: "met3"}
 
 
 def rule(value: int, deck: str, number: str):
@@ -121,6 +125,16 @@ class Rules:
     met2_over_via1: int = rule(55, "KLayout", "m2.4")
     met2_over_via1_end: int = rule(85, "KLayout", "m2.5")  # on two adjacent edges
     met2_area: int = rule(67600, "KLayout", "m2.6")  # in nm2
+
+    # Via 2 and metal 3
+    via2: int = rule(200, "KLayout", "via2.1a_a")
+    via2_space: int = rule(200, "KLayout", "via2.2")
+    met2_over_via2: int = rule(40, "KLayout", "via2.4")
+    met2_over_via2_end: int = rule(85, "KLayout", "via2.5")  # on two adjacent edges
+    met3_width: int = rule(300, "KLayout", "m3.1")
+    met3_space: int = rule(300, "KLayout", "m3.2")
+    met3_over_via2: int = rule(65, "KLayout", "m3.4")
+    met3_area: int = rule(240000, "KLayout", "m3.6")  # in nm2
 
     # Not a deck rule but the Magic technology's NPC note (grow 0.1um)
     npc_over_poly_licon: int = 100

@@ -22,6 +22,18 @@ class Mosfet:
 
 
 @dataclass(frozen=True)
+class Instance:
+    """A subcircuit instance; its nodes follow the subcircuit's port order."""
+
+    name: str
+    nodes: tuple
+    subcircuit: str
+
+    def line(self) -> str:
+        return f"X{self.name} {' '.join(self.nodes)} {self.subcircuit}"
+
+
+@dataclass(frozen=True)
 class Subcircuit:
     name: str
     ports: tuple
