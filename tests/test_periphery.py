@@ -31,8 +31,10 @@ def test_sizes():
 def test_sense_inverter_netlist():
     cell = sense_inverter()
     assert cell.netlist().ports == ("BLB", "DOUT", "VDD", "VSS", "BL", "DIN")
-    assert sizes(cell) == [("nfet", 1000, 150), ("nfet", 1000, 150), ("pfet", 420, 150)]
-    assert nets(cell) == {("nfet", "BLB", frozenset({"VSS", "DOUT"})), ("pfet", "BLB", frozenset({"VDD", "DOUT"}))}
+    print("the inverter on BLB, and its dummy load on BL")
+    assert sizes(cell) == [("nfet", 1000, 150)] * 4 + [("pfet", 420, 150)] * 2
+    assert nets(cell) == {("nfet", "BLB", frozenset({"VSS", "DOUT"})), ("pfet", "BLB", frozenset({"VDD", "DOUT"})),
+                          ("nfet", "BL", frozenset({"VSS"})), ("pfet", "BL", frozenset({"VDD"}))}
 
 
 def test_write_driver_netlist():

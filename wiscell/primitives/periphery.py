@@ -115,7 +115,10 @@ class SenseInverterCore:
     One pMOS finger against an nMOS in two fingers. The gates are contacted
     level with the bottom row in both lanes and joined to the BLB rail on li.
     DOUT leaves on metal 2 at the south edge, and DIN passes through on metal 2
-    for the write driver above.
+    for the write driver above. Above the inverter, the same devices with their
+    gates on BL and their sources and drains on their own supply load BL as
+    the inverter loads BLB, so that the equaliser and the pull-up see balanced
+    lines.
     """
 
     p_width: int = 420
@@ -132,16 +135,29 @@ class SenseInverterCore:
                      (Node("VSS"), Gate("BLB"), Node("DOUT"), Gate("BLB"), Node("VSS")), "MN")
 
     @property
+    def dummy_y(self) -> int:
+        return max(self.p_strip.y1, self.n_strip.y1) + RULES.diff_space
+
+    @property
+    def p_dummy(self) -> Strip:
+        return Strip("p", P_EAST - self.p_width, self.dummy_y, self.p_width, (Node("VDD"), Gate("BL"), Node("VDD")), "MDP")
+
+    @property
+    def n_dummy(self) -> Strip:
+        return Strip("n", N_WEST, self.dummy_y, self.n_width,
+                     (Node("VSS"), Gate("BL"), Node("VSS"), Gate("BL"), Node("VSS")), "MDN")
+
+    @property
     def ports(self) -> tuple:
         return ("BLB", "DOUT", "VDD", "VSS", "BL", "DIN")
 
     def netlist(self) -> Subcircuit:
-        return Subcircuit(self.name, self.ports, self.p_strip.devices() + self.n_strip.devices(),
-                          "LO-skewed sense inverter")
+        devices = self.p_strip.devices() + self.n_strip.devices() + self.p_dummy.devices() + self.n_dummy.devices()
+        return Subcircuit(self.name, self.ports, devices, "LO-skewed sense inverter, with its dummy load on BL")
 
     @property
     def height(self) -> int:
-        return self.n_strip.y1 + RULES.ndiff_to_nwell
+        return self.n_dummy.y1 + RULES.ndiff_to_nwell
 
     def layout(self) -> Drawing:
         drawing = Drawing(self.name, CORE_WIDTH, self.height)
@@ -169,6 +185,22 @@ class SenseInverterCore:
         via = met1_to_met2(drawing, DOUT_X, dout.center[1])
         track = drawing.rect(tech.MET2, via.x0, 0, via.x1, via.y1)
         drawing.pin("DOUT", tech.MET2, track, direction="OUTPUT", edges="S")
+
+        # Dummy load on BL, its gates joined to the BL rail on li
+        p_dummy, n_dummy = self.p_dummy, self.n_dummy
+        p_rows = p_dummy.draw(drawing)
+        n_rows = n_dummy.draw(drawing)
+        implant_cover(drawing, [p_strip, p_dummy])
+        implant_cover(drawing, [n_strip, n_dummy])
+        for row in (p_rows[0], p_rows[2]):
+            li_run(drawing, row, RAILS["VDD"])
+        for row in (n_rows[0], n_rows[2], n_rows[4]):
+            li_run(drawing, row, RAILS["VSS"])
+        y = p_rows[0].center[1]
+        west = gate_in_lane(drawing, p_dummy, [1], P_CONTACT, y)
+        east = gate_in_lane(drawing, n_dummy, [1, 3], N_CONTACT, y)
+        drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
+        mcon_at(drawing, RAILS["BL"], y)
 
         # DIN passes through
         din = drawing.rect(tech.MET2, DIN_X - VIA_PAD_HALF, 0, DIN_X + VIA_PAD_HALF, self.height)
