@@ -1,0 +1,25 @@
+Wiring capacitance of BL and BLB with the devices taken out
+* A second measurement of the wiring figures of python -m wiscell wiring: the same
+* AC probe as bitline_cap.sp on the extracted slice with every transistor removed,
+* so only the extracted resistors and capacitors remain. Make its netlist first:
+*   grep -v sky130_fd_pr build/extracted/wiscell_column16.spice > build/column16_wires.spice
+.include build/column16_wires.spice
+
+vbl bl 0 dc 0 ac 1
+vblb blb 0 dc 0 ac 0
+vss vss 0 0
+xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 bl blb 0 vss wiscell_column16
+
+.control
+set num_threads=1
+let f = 10e6
+ac lin 1 10e6 10e6
+let c_bl = abs(imag(vbl#branch)) / (2 * pi * f) * 1e15
+echo "bl_wiring_ff = $&c_bl"
+alter vbl ac = 0
+alter vblb ac = 1
+ac lin 1 10e6 10e6
+let c_blb = abs(imag(vblb#branch)) / (2 * pi * f) * 1e15
+echo "blb_wiring_ff = $&c_blb"
+.endc
+.end
