@@ -20,10 +20,11 @@ test: all
 signoff: all
 	signoff run -j $(JOBS) signoff/wiscell.toml
 
-# Tests, the whole sign-off, then the open items
+# Tests, the column's tap and guard-ring count, the whole sign-off, then the open items
 check: all
 	status=0; \
 	$(PYTHON) -m pytest || status=$$?; \
+	$(PYTHON) -m wiscell check $(BUILD)/gds/wiscell_column16.gds || status=$$?; \
 	signoff run -j $(JOBS) signoff/wiscell.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

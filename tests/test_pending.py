@@ -45,8 +45,8 @@ def test_every_locked_key_has_a_rule(root):
 def test_dropped_row_without_evidence_fails(project):
     pending = project / "signoff/pending"
     pending.write_text("".join(line + "\n" for line in pending.read_text().splitlines()
-                               if not line.startswith("unbuilt:block:column16")))
-    assert run(project) == ["unbuilt:block:column16: the row was dropped, but there is no cell wiscell_column16"]
+                               if not line.startswith("unbuilt:block:array8x8")))
+    assert run(project) == ["unbuilt:block:array8x8: the row was dropped, but there is no cell wiscell_array8x8"]
 
 
 def test_row_of_built_item_fails(project):
@@ -81,7 +81,7 @@ def test_garbled_pending_fails(project, line):
 
 def test_repeated_row_fails(project):
     with open(project / "signoff/pending", "a") as handle:
-        handle.write("unbuilt:block:column16  again\n")
+        handle.write("unbuilt:block:array8x8  again\n")
     with pytest.raises(PendingError, match="stands twice"):
         run(project)
 
@@ -105,3 +105,19 @@ def test_missing_configuration_and_makefile_fail(project):
     (project / "signoff/wiscell.toml").unlink()
     with pytest.raises(PendingError, match="no such configuration"):
         run(project)
+
+
+def test_row_of_built_fault_fails(project):
+    print("a fault's unbuilt row must go once its [[fault]] exists")
+    with open(project / "signoff/pending", "a") as handle:
+        handle.write("unbuilt:fault:bl_blb_short_lvs the column slice with its short is not drawn yet\n")
+    assert run(project) == ["unbuilt:fault:bl_blb_short_lvs: the item exists (fault bl_blb_short_lvs), so its row must go"]
+
+
+def test_fault_of_built_column_is_due(project):
+    print("the column exists, so its short fault must be declared")
+    edit(project / "signoff/wiscell.toml", 'name = "bl_blb_short_lvs"', 'name = "other_short"')
+    assert run(project) == [
+        "unbuilt:fault:bl_blb_short_lvs: the row was dropped, but there is no fault bl_blb_short_lvs",
+        "fault bl_blb_short_lvs: its part exists (cell wiscell_column16), but no [[fault]] names it",
+    ]

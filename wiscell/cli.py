@@ -7,6 +7,7 @@ from pathlib import Path
 from wiscell.cells import catalogue
 from wiscell.measure.curves import MeasureError
 from wiscell.measure.samples import summarise
+from wiscell.measure.taps import TapError, check_taps
 from wiscell.units import RuleError
 from wiscell.views import gds, lef, spice
 
@@ -49,6 +50,19 @@ def samples(values: Path) -> int:
     return 0
 
 
+def check(path: Path, cell: str) -> int:
+    """Print the tap strips, tap reach and guard rings that a GDS holds, and whether they pass."""
+    try:
+        report = check_taps(path, cell)
+    except TapError as error:
+        print(f"wiscell check: {error}", file=sys.stderr)
+        print("taps: FAIL")
+        return 2
+    for line in report.lines():
+        print(line)
+    return 0 if report.passed else 1
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m wiscell", description="wiscell SRAM leaf cells for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -58,12 +72,17 @@ def main(argv=None) -> int:
     commands.add_parser("cells", help="list the cells")
     samples_parser = commands.add_parser("samples", help="mismatch statistics of a sign-off values.csv")
     samples_parser.add_argument("values", type=Path, help="values.csv written by signoff sim or run")
+    check_parser = commands.add_parser("check", help="count the tap strips and guard rings of a GDS")
+    check_parser.add_argument("gds", type=Path, help="GDS file to read")
+    check_parser.add_argument("--cell", help="cell to check (default the file's single top cell)")
     args = parser.parse_args(argv)
 
     if args.command == "build":
         return build(args.out, args.cells)
     if args.command == "samples":
         return samples(args.values)
+    if args.command == "check":
+        return check(args.gds, args.cell)
     for cell in catalogue():
         print(cell.name)
     return 0
