@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all views test signoff check characterise mc periphery clean
+.PHONY: all views figures test signoff check characterise mc periphery clean
 
 # Build every layout, netlist and LEF view from source
 all:
@@ -13,6 +13,10 @@ all:
 # Refresh the committed LEF views from the build
 views: all
 	cp $(BUILD)/lef/*.lef lef/
+
+# Redraw the committed layout plot of the column from its GDS
+figures: all
+	$(PYTHON) doc/figures/plot_layout.py $(BUILD)/gds/wiscell_column16.gds doc/figures/wiscell_column16.svg
 
 test: all
 	$(PYTHON) -m pytest

@@ -2,6 +2,7 @@
 
 import pytest
 
+from wiscell import cli
 from wiscell.measure.curves import MeasureError
 from wiscell.measure.wiring import loads, value
 
@@ -57,3 +58,17 @@ def test_net_without_wiring_fails(tmp_path):
     bare.write_text(".subckt bare A VSS\nX0 A A VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15\n.ends bare\n")
     with pytest.raises(MeasureError, match="net A carries no wiring"):
         loads(bare, ["A"], "bare")
+
+
+def test_command_line(root, capsys):
+    print("python -m wiscell wiring on the two-net case, then on a net that is no port and on a missing netlist")
+    capsys.readouterr()
+    assert cli.main(["wiring", str(root / CASE), "pair", "A", "B"]) == 0
+    assert capsys.readouterr().out.splitlines() == [
+        "A: 4.00 fF of wiring (3.50 fF to VSS, 0.50 fF to other nets) over 3 pieces",
+        "B: 4.50 fF of wiring (4.00 fF to VSS, 0.50 fF to other nets) over 2 pieces",
+    ]
+    assert cli.main(["wiring", str(root / CASE), "pair", "C"]) == 1
+    assert "C is not a port of pair" in capsys.readouterr().err
+    assert cli.main(["wiring", str(root / "tests/cases/none.spice"), "pair", "A"]) == 1
+    assert "no such netlist" in capsys.readouterr().err

@@ -8,6 +8,7 @@ from wiscell.cells import catalogue
 from wiscell.measure.curves import MeasureError
 from wiscell.measure.samples import summarise
 from wiscell.measure.taps import TapError, check_taps
+from wiscell.measure.wiring import loads
 from wiscell.units import RuleError
 from wiscell.views import gds, lef, spice
 
@@ -38,15 +39,15 @@ def build(out: Path, names: list) -> int:
     return 0
 
 
-def samples(values: Path) -> int:
-    """Print the mismatch statistics of every row in a sign-off values.csv."""
+def printed(command: str, measure, *args) -> int:
+    """Print each result of a measure, or its error."""
     try:
-        summaries = summarise(values)
+        results = measure(*args)
     except MeasureError as error:
-        print(f"wiscell samples: {error}", file=sys.stderr)
+        print(f"wiscell {command}: {error}", file=sys.stderr)
         return 1
-    for summary in summaries:
-        print(summary)
+    for result in results:
+        print(result)
     return 0
 
 
@@ -75,14 +76,20 @@ def main(argv=None) -> int:
     check_parser = commands.add_parser("check", help="count the tap strips and guard rings of a GDS")
     check_parser.add_argument("gds", type=Path, help="GDS file to read")
     check_parser.add_argument("--cell", help="cell to check (default the file's single top cell)")
+    wiring_parser = commands.add_parser("wiring", help="wiring capacitance of port nets in an extracted netlist")
+    wiring_parser.add_argument("netlist", type=Path, help="extracted SPICE netlist, such as build/extracted/CELL.spice")
+    wiring_parser.add_argument("cell", help="subcircuit to read")
+    wiring_parser.add_argument("nets", nargs="+", help="port nets to measure")
     args = parser.parse_args(argv)
 
     if args.command == "build":
         return build(args.out, args.cells)
     if args.command == "samples":
-        return samples(args.values)
+        return printed("samples", summarise, args.values)
     if args.command == "check":
         return check(args.gds, args.cell)
+    if args.command == "wiring":
+        return printed("wiring", loads, args.netlist, args.nets, args.cell)
     for cell in catalogue():
         print(cell.name)
     return 0

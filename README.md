@@ -26,8 +26,13 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` means signed 
 | `wiscell_devtest` | 4.885 x 2.205 | a 3-finger nfet and a 2-finger pfet beside their taps, for LVS of the finger device generator |
 | `wiscell_devtest_min` | 4.685 x 1.785 | a 1-finger nfet and a 4-finger pfet at the smallest size, 0.42/0.15 |
 | `wiscell_pair` | 1.74 x 2.51 | the cross-coupled inverter pair inside the bitcell, built but not signed off alone |
+| `wiscell_precharge` | 8.49 x 8.29 | precharge pair, and the pMOS and nMOS equaliser with its EQ_B inverter, in guard rings |
+| `wiscell_write_driver` | 8.49 x 9.46 | write driver on WE and DIN, in guard rings |
+| `wiscell_sense_inverter` | 8.49 x 6.04 | LO-skewed sense inverter on BLB driving DOUT, with its matching dummy load on BL, in guard rings |
+| `wiscell_bitline_pullup` | 8.49 x 6.17 | cross-coupled bit-line pull-up on DR_B, in guard rings |
+| `wiscell_column16` | 8.49 x 90.01 | 16 bitcells, three tap strips and the four periphery cores in one pair of guard rings |
 
-The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the bitcell meets the kit's tap rules, and the bitcell benches with their measured figures. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
+The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the bitcell meets the kit's tap rules, the column slice with its bit-line capacitance and its tap and guard-ring count, and the benches with their measured figures. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
 
 ## Make targets
 
@@ -35,11 +40,22 @@ The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the b
 |---|---|
 | `make` | `python -m wiscell build`: GDS in `build/gds/`, SPICE in `build/spice/`, LEF in `build/lef/` |
 | `make views` | copies the built LEF views into `lef/`, which is committed and compared with a fresh build in sign-off |
+| `make figures` | redraws the committed layout plot `doc/figures/wiscell_column16.svg` from the built GDS |
 | `make test` | pytest |
 | `make signoff` | `signoff run -j 2 signoff/wiscell.toml` |
-| `make check` | pytest, the whole sign-off, then `signoff/pending` |
+| `make check` | pytest, the column's tap and guard-ring count, the whole sign-off, then `signoff/pending` |
 | `make characterise` | every bitcell bench at every corner with fine steps, on the extracted netlist; not run in CI |
 | `make mc` | the snm bench on 500 mismatch samples at tt, then their count, mean, standard deviation, least and greatest; not run in CI |
+
+The library's own commands:
+
+| Command | Does |
+|---|---|
+| `python -m wiscell build [CELL ...]` | writes GDS, SPICE and LEF of the named cells, or of every cell |
+| `python -m wiscell check GDS` | the tap and guard-ring count of a column's GDS; the last line is `taps: PASS` or `taps: FAIL` |
+| `python -m wiscell wiring NETLIST CELL NET ...` | wiring capacitance of port nets in an extracted netlist, such as BL and BLB of `build/extracted/wiscell_column16.spice` |
+| `python -m wiscell samples VALUES` | mismatch statistics of a sign-off `values.csv` |
+| `python -m wiscell cells` | lists the cells |
 
 After a change that moves a LEF view, run `make views` and commit `lef/`, or the sign-off's `rebuilt` check fails.
 
@@ -52,4 +68,4 @@ After a change that moves a LEF view, run `make views` and commit `lef/`, or the
 | `lef/` | committed LEF views |
 | `benches/` | ngspice decks of the bitcell benches (snm, ncurve, write, retention) with their Python post scripts, and the design review's probe decks in `benches/review/` |
 | `tests/` | pytest, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and fault patches in `tests/faults/` |
-| `doc/` | user guide, design review table, budget |
+| `doc/` | user guide, design review table, budget, and in `doc/figures/` the layout plot with its script |

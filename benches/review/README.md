@@ -1,6 +1,6 @@
 # Review probes
 
-Short ngspice decks that check a case of a plan review on one block at one corner, with the kit's combined models and no parasitics. They are not sign-off benches. Run each from the project root after `make`, for example `ngspice -b benches/review/equaliser.sp`; each prints its figures as `name = value`.
+Short ngspice decks that check a case of a plan review on one block at one corner, with the kit's combined models, on the schematics unless the table names an extraction. They are not sign-off benches. Run each from the project root after `make`, for example `ngspice -b benches/review/equaliser.sp`; each prints its figures as `name = value`.
 
 | Deck | Case | Prints |
 |---|---|---|
@@ -9,3 +9,5 @@ Short ngspice decks that check a case of a plan review on one block at one corne
 | `equaliser.sp` | a lone pMOS equaliser from one line at 0 V and the other at VDD | BL and BLB at 2 ns and 20 ns, with and without an nMOS beside the pMOS |
 | `sense_load.sp` | timing at one DOUT load | rising delay and slew of the sense inverter into 5 fF and 20 fF |
 | `periphery_meas.sp` | the periphery bench's figures measured a second way | the same figures at tt, measured by ngspice's `meas` (run after `make`) |
+| `bitline_cap.sp` | whether BL and BLB of the column slice carry equal loads | small-signal capacitance of each line at tt, at VDD and at VDD/2, on the R+C extraction (run `signoff extract signoff/wiscell.toml wiscell_column16` first) |
+| `bitline_wiring.sp` | the wiring figures of `python -m wiscell wiring` measured a second way | the same probe on the extracted slice with every transistor taken out |
