@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The project's record of the findings of the plan's design review (rows 1 to 16) and of the cases of a second review of the plan (rows 17 to 20), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
+The project's record of the findings of the plan's design review (rows 1 to 16), of the cases of a second review of the plan (rows 17 to 20) and of the review of the column slice plan (rows 21 to 25), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - A tap count that compares the GDS with its own description can't catch a strip left out of the generator.
      - serious
      - The check reads the GDS alone and derives its requirement from the rules and the row count.
-     - Not covered yet: the tap and guard-ring count check with its faults tap_strip_removed and guard_ring_removed.
+     - ``python -m wiscell check`` (``wiscell/measure/taps.py``) reads the column's GDS alone and takes the row count from the word-line pins that it finds. ``make check`` runs it on ``wiscell_column16``, where it counts three strips with 8 rows between them and one ring of each kind. The faults ``tap_strip_removed`` and ``guard_ring_removed`` plant their bug in the generator, so the GDS and the description both lose the strip or the ring, and sign-off's faults check requires the count to fail on each; it did in the ``signoff run -j 2`` of 2026-12-24 on commit 21bed2d. ``tests/test_taps.py`` runs it on columns built from the real cells: a 9-row gap fails in both orders, 8-row gaps pass, and missing end strips, a ring with a one-grid gap, a ring drawn twice, no word-line pin and a missing or garbled GDS fail.
    * - 6
      - With PD sized as AX the read SNM stays above 120 mV, so the fault can't fail read_snm.
      - serious
@@ -101,14 +101,39 @@ The project's record of the findings of the plan's design review (rows 1 to 16) 
      - DOUT is promised until PRE_B falls, but after WL falls and DR_B rises it rests on a bit-line that nothing drives, and leakage moves that bit-line across the threshold.
      - serious
      - DOUT is valid only until WL falls, and DR_B stays low until then. The views and the benches' sample times will use this window.
-     - Held in a probe (``benches/review/floating_blb.sp``, ff, 1.98 V, 125 C, run 2026-12-24): a floating 25 fF BLB at 0.55 V rose 100 mV in 29 ns through an off 1 um precharge pMOS and 15 off access devices, which is about 87 nA (25 fF x 0.1 V / 29 ns), and a BLB at VDD fell 100 mV in 5.4 us. Not covered yet: the column, its views and its read bench.
+     - Held in a probe (``benches/review/floating_blb.sp``, ff, 1.98 V, 125 C, run 2026-12-24): a floating 25 fF BLB at 0.55 V rose 100 mV in 29 ns through an off 1 um precharge pMOS and 15 off access devices, which is about 87 nA (25 fF x 0.1 V / 29 ns), and a BLB at VDD fell 100 mV in 5.4 us. The column slice ``wiscell_column16`` is built. Not covered yet: its views and its read bench, which sample DOUT before WL falls.
    * - 19
      - A lone pMOS equaliser can't bring one line at 0 V and the other at VDD together near VDD/2 at a slow, cold corner, so the next pull-up read starts from the old value.
      - serious
      - An nMOS beside the equaliser, driven by EQ_B inverted in the periphery, and sized so that the lines meet in the EQ_B window at ss, 1.62 V, -40 C. The energy bench will fail unless alternating pull-up reads return and keep the stored values.
-     - Held in a probe (``benches/review/equaliser.sp``, ss, 1.62 V, -40 C, 25 fF lines, run 2026-12-24): a 1 um pMOS left BL at 0.64 V and BLB at 1.02 V after 2 ns and 0.75 V and 0.92 V after 20 ns. A 1 um nMOS beside it left 0.76 V and 0.94 V after 2 ns, so the pair still needs sizing. At 125 C the lone pMOS met within 8 mV. The precharge cell ``wiscell_precharge`` now has a 4 x 1.0/0.15 pMOS beside a 4 x 0.5/0.25 nMOS on EQ, made by an inverter in the cell. In a column with 20 fF of wire per line it left a gap of 143.05 mV after a 1 ns window at ss, 1.62 V, -40 C and at most 76.69 mV at the other corners (periphery bench, schematic, commit 3c83d31, 2026-12-24). Probes with 6, 8 and 12 um of pMOS left 127, 115 and 95 mV, so the lines do not meet within 1 ns at that corner. Not covered yet: the pull-up bench, whose gap row sets the window, and the pull-up energy bench.
+     - Held in a probe (``benches/review/equaliser.sp``, ss, 1.62 V, -40 C, 25 fF lines, run 2026-12-24): a 1 um pMOS left BL at 0.64 V and BLB at 1.02 V after 2 ns and 0.75 V and 0.92 V after 20 ns. A 1 um nMOS beside it left 0.76 V and 0.94 V after 2 ns, so the pair still needs sizing. At 125 C the lone pMOS met within 8 mV. The precharge cell ``wiscell_precharge`` now has a 4 x 1.0/0.15 pMOS beside a 4 x 0.5/0.25 nMOS on EQ, made by an inverter in the cell. In a column with 20 fF of wire per line it left a gap of 143.05 mV after a 1 ns window at ss, 1.62 V, -40 C and at most 76.69 mV at the other corners (periphery bench, schematic, commit 3c83d31, 2026-12-24). Probes with 6, 8 and 12 um of pMOS left 127, 115 and 95 mV, so the lines do not meet within 1 ns at that corner. In the column slice BL carries a dummy load that matches the sense inverter's input on BLB, and on the R+C extraction the two lines carry 30.95 and 30.44 fF at 0.9 V (commit 21bed2d, 2026-12-24; user guide, Bit-line capacitance). Not covered yet: the pull-up bench, whose gap row sets the window, and the pull-up energy bench.
    * - 20
      - The Liberty view is characterised at one 5 fF DOUT load, so a heavier load is timed too fast.
      - serious
      - Delay and transition over a grid of DOUT loads and input slews, max_capacitance on DOUT set to the largest load, and the ngspice comparison made at a load other than 5 fF.
      - Held in a probe (``benches/review/sense_load.sp``, ss, 1.62 V, 125 C, schematic inverter, run 2026-12-24): the rising delay was 0.25 ns into 5 fF and 0.51 ns into 20 fF, and the 20 to 80 % slew 0.17 ns and 0.53 ns. The extra 15 fF took 0.26 ns, which is a mean pMOS current of 47 uA (15 fF x 0.81 V / 0.26 ns). Not covered yet: the Liberty view and its comparison.
+   * - 21
+     - Timing checks taken from three corners miss sf and fs, where a read after a write of 0 and the slowest write need the longest widths.
+     - serious
+     - Every timing check is characterised at all 21 corners and each Liberty file carries the most demanding value. The read bench writes the opposite value into another row before each read, at its stated cycle.
+     - Not covered yet: the read bench and the Liberty views.
+   * - 22
+     - A swing margin measured on BLB alone reads about 1 V in a read of 0, whatever BL does.
+     - serious
+     - The swing margin is the smallest of four signed distances at WL fall, the falling and the held line of each read.
+     - Not covered yet: the read bench.
+   * - 23
+     - The equaliser was checked only at tt, while it is weakest at ss, 1.62 V, -40 C.
+     - serious
+     - A pull-up bench at every corner, with project rows for no error and for the gap left when the EQ_B window closes.
+     - The periphery bench ran at all 21 corners on the schematics (commit 3c83d31, 2026-12-24) and left a gap of 143.05 mV after a 1 ns window at ss, 1.62 V, -40 C (user guide, Schematic check). Not covered yet: the pull-up bench and its rows.
+   * - 24
+     - A tap count keyed to tap content takes a bitcell's own N+ tap next to the next cell's P+ tap for a strip, and "exactly one ring" rejects the correct P+ and N+ ring pair.
+     - serious
+     - A strip is a band with taps across the column's width and no poly or transistor diffusion. The ring rule counts one closed ring of each kind.
+     - ``wiscell/measure/taps.py`` takes as a strip only a band that holds no poly and no diffusion and in which both the P+ and the N+ taps cover at least 90 % of the column's width. In ``tests/test_taps.py`` 16 bitcells tiled with no strip count no strip and fail, strips only as wide as a bitcell (89.8 % and 86.5 %) count as none, the guard ring's bar is no strip, and a column with one P+ and one N+ ring passes while a second P+ ring fails.
+   * - 25
+     - Under a layout fault sign-off lets a bench reach only nets labelled in the top cell, so a bench can't set the bitcells' Q and QB.
+     - serious
+     - The column generator and the array tiler label every Q and QB in the top cell by row (and column, in the array), and the benches use those names.
+     - ``wiscell_column16`` labels Q0 to Q15 and QB0 to QB15 on li in its top cell, each standing on a li shape (``tests/test_column.py``). Not covered yet: the column's benches, which will set and probe the cells by these names, and the array's labels.

@@ -60,7 +60,7 @@ Tap strip
 
 ``wiscell_tap`` is as wide as the bitcell and 1.395 um high. Its n-well at the south edge holds an N+ tap to VDD and continues the n-well at the north edge of the cell below. Its P+ tap to VSS sits at the north edge, facing the P+ tap at the south edge of the cell above. Implants at both edges run to the edge so that they merge with the neighbour's. The metal 1 rails of the bitcell (BL, VSS, VDD, BLB) pass through at the same places, and VDD and VSS are contacted to the taps. ``TapStrip.for_cell`` derives the rails from any cell's north-south pins.
 
-A probe on 2026-12-24 (not part of CI) stacked bitcell, tap strip, three bitcells, tap strip and bitcell, and placed two such stacks side by side, and the stacks passed the kit's KLayout deck and Magic's full rules under ``signoff run --only drc``. The column tiler will make such a stack a signed-off cell.
+A probe on 2026-12-24 (not part of CI) stacked bitcell, tap strip, three bitcells, tap strip and bitcell, and placed two such stacks side by side, and the stacks passed the kit's KLayout deck and Magic's full rules under ``signoff run --only drc``. The column slice is such a stack, signed off whole (see Column slice).
 
 Sign-off can't run LVS on the tap strip, because it refuses a cell whose schematic holds no device. The project's connectivity check (``wiscell/measure/connectivity.py``) extracts the strip's nets from its GDS with KLayout and stands in: the four rails must be four separate nets, the n-well must be tied to VDD and the P+ tap to VSS. The row ``wiscell:lvs:wiscell_tap`` in ``signoff/pending`` says so.
 
@@ -103,7 +103,7 @@ Each ring is joined to the cell's VSS or VDD metal 1 pin by an mcon where the pi
 Column tiler
 ------------
 
-``stack(name, tiles)`` in ``wiscell/tiler.py`` stacks cells north to south into one flat cell. Each ``Tile(drawing, x, mirror, rename)`` gives a cell, its offset from the stack's west edge, whether it is mirrored north to south, and new names for its pins and labels (a column turns WL into WL[3] and Q into Q3). The first tile is the northmost. Before anything is returned, the tiler checks every shared edge, and it raises one error that lists every problem it found:
+``stack(name, tiles)`` in ``wiscell/tiler.py`` stacks cells north to south into one flat cell. Each ``Tile(drawing, x, mirror, rename)`` gives a cell, its offset from the stack's west edge, whether it is mirrored north to south, and new names for its pins and labels (a column turns WL into WL3 and Q into Q3). The first tile is the northmost. Before anything is returned, the tiler checks every shared edge, and it raises one error that lists every problem it found:
 
 - every pin that claims the edge touches it;
 - the pins that meet at the edge pair up with the same name, layer, width and position, and an unpaired pin is reported as a name, layer, width or position mismatch, or as missing;
@@ -132,7 +132,7 @@ DIN                met2   4.90                from the south edge of the sense i
 DOUT               met2   4.40                from the sense inverter to the south edge
 =================  =====  ==================  ===================================================
 
-The controls run east to west, so that the columns of an array share them by abutment, as the bitcells share WL. DIN and DOUT belong to one column each and leave at the south edge, so the sense inverter, which lies below the write driver, carries DIN through. The cores stack from the north as pull-up, precharge and equaliser, write driver and sense inverter. A probe on 2026-12-24 (not part of CI, with the sizes given below) stacked the four cores through the tiler and enclosed them in one guard ring, and the 8.49 x 20.17 um result passed the kit's KLayout deck, Magic's full rules and LVS under ``signoff run --only drc,lvs``. The test ``test_cores_stack_in_one_ring`` repeats the stacking and the ring in CI, without drc and lvs.
+The controls run east to west, so that the columns of an array share them by abutment, as the bitcells share WL. DIN and DOUT belong to one column each and leave at the south edge, so the sense inverter, which lies below the write driver, carries DIN through. The cores stack from the north as pull-up, precharge and equaliser, write driver and sense inverter. The column slice stacks the four cores through the tiler inside one guard ring, and sign-off judges that periphery in the column's drc, lvs and pex (see Column slice).
 
 The periphery is 8.49 um wide, about 3.2 bitcell pitches. The guard ring alone takes 2.09 um of it, and the two contact lanes with the bit-line rails another 1.77 um. A column therefore sets its bitcell stack above a periphery wider than itself.
 
@@ -141,24 +141,26 @@ The cells
 
 Sizes are W per finger and L in um. A device of several fingers is drawn and netlisted as that many devices in parallel.
 
-=========================  ====================================  ==================================================
-Cell and pins              Device                                Size
-=========================  ====================================  ==================================================
-``wiscell_precharge``      precharge pMOS, VDD to BL and to BLB  1.0/0.15 each, gate PRE_B
-BL BLB PRE_B EQ_B VDD VSS  equaliser pMOS, BL to BLB             4 x 1.0/0.15, gate EQ_B
-\                          equaliser nMOS, BL to BLB             4 x 0.5/0.25, gate EQ
-\                          inverter EQ_B to EQ                   pMOS 1.0/0.15, nMOS 0.42/0.15
-``wiscell_write_driver``   inverters DIN to DINB and WE to WEB   pMOS 0.84/0.15, nMOS 0.42/0.15
-BL BLB WE DIN VDD VSS      pMOS stack VDD, DINB, WEB, BL         0.84/0.15 each (DIN for BLB)
-\                          nMOS stack BL, WE, DINB, VSS          2 x 1.0/0.15 each (DIN for BLB)
-``wiscell_sense_inverter`` pMOS, VDD to DOUT                     0.42/0.15, gate BLB
-BLB DOUT VDD VSS BL DIN    nMOS, DOUT to VSS                     2 x 1.0/0.15, gate BLB
-``wiscell_bitline_pullup`` pMOS, X to BL, gate BLB               0.42/0.15
-BL BLB DR_B VDD VSS        pMOS, X to BLB, gate BL               0.42/0.15
-\                          pMOS, VDD to X                        0.84/0.15, gate DR_B
-=========================  ====================================  ==================================================
+==========================  ====================================  ==================================================
+Cell and pins               Device                                Size
+==========================  ====================================  ==================================================
+``wiscell_precharge``       precharge pMOS, VDD to BL and to BLB  1.0/0.15 each, gate PRE_B
+BL BLB PRE_B EQ_B VDD VSS   equaliser pMOS, BL to BLB             4 x 1.0/0.15, gate EQ_B
+\                           equaliser nMOS, BL to BLB             4 x 0.5/0.25, gate EQ
+\                           inverter EQ_B to EQ                   pMOS 1.0/0.15, nMOS 0.42/0.15
+``wiscell_write_driver``    inverters DIN to DINB and WE to WEB   pMOS 0.84/0.15, nMOS 0.42/0.15
+BL BLB WE DIN VDD VSS       pMOS stack VDD, DINB, WEB, BL         0.84/0.15 each (DIN for BLB)
+\                           nMOS stack BL, WE, DINB, VSS          2 x 1.0/0.15 each (DIN for BLB)
+``wiscell_sense_inverter``  pMOS, VDD to DOUT                     0.42/0.15, gate BLB
+BLB DOUT VDD VSS BL DIN     nMOS, DOUT to VSS                     2 x 1.0/0.15, gate BLB
+\                           dummy pMOS, source and drain on VDD   0.42/0.15, gate BL
+\                           dummy nMOS, source and drain on VSS   2 x 1.0/0.15, gate BL
+``wiscell_bitline_pullup``  pMOS, X to BL, gate BLB               0.42/0.15
+BL BLB DR_B VDD VSS         pMOS, X to BLB, gate BL               0.42/0.15
+\                           pMOS, VDD to X                        0.84/0.15, gate DR_B
+==========================  ====================================  ==================================================
 
-The write driver's two clocked inverters drive BL to DIN and BLB to its complement, both full-swing, while WE is high, and both outputs are off while WE is low. In the sense inverter BL and DIN only pass through. The nMOS equaliser is 0.25 um long because, near VDD/2 at ss, 1.62 V, -40 C, the kit's models give a 0.25 um device more current than a 0.15 um one (0.49 against 0.03 to 0.18 uA/um in the sizing probes).
+The write driver's two clocked inverters drive BL to DIN and BLB to its complement, both full-swing, while WE is high, and both outputs are off while WE is low. In the sense inverter DIN only passes through. Above the inverter sit copies of its two devices with their gates on BL and their sources and drains on their own supply. They load BL as the inverter's input loads BLB and draw no current, so that the equaliser and the pull-up see lines of equal capacitance (see Column slice). They made the sense inverter 6.04 um high instead of 4.62 um. The nMOS equaliser is 0.25 um long because, near VDD/2 at ss, 1.62 V, -40 C, the kit's models give a 0.25 um device more current than a 0.15 um one (0.49 against 0.03 to 0.18 uA/um in the sizing probes).
 
 The sizes come from schematic probes on 2026-12-24 (not part of CI) with a column's load on each line (16 bitcells and 20 fF of wire). More equaliser did little at the equaliser's weakest corner: in a column at ss, 1.62 V, -40 C the gap left after a 1 ns EQ_B window was 141 mV with 4 um of pMOS, 127 mV with 6 um, 115 mV with 8 um and 95 mV with 12 um, and a 2 ns window left 91 mV with 4 um. Every finger adds junction capacitance to both bit-lines, which the binding precharge read pays for, so the equaliser stays at 4 um. The gap that the pull-up read can stand is set by its bench. The sense inverter keeps the 2 um nMOS of the plan. Its threshold at ss, 1.62 V, 125 C is 0.70 V, not 0.65 V, and a probe found 0.65 V only at about 5 um, which loads BLB so much that the read slows (850 ps at 2 um against 999 ps at 5 um for a read of 1 at that corner).
 
@@ -213,6 +215,99 @@ fs, 1.62 V, 125 C      779.40     241.83   39.577   426.39   19.677   40.65    2
 The bench adds its 20 fF of wire on top of the extracted rails of the bitcells and the periphery cells, so part of the bit-line wire is counted twice and these figures lean to the slow side. The column's own benches will take the lines from the extracted column alone.
 
 A second measurement checks the bench's Python measures. ``benches/review/periphery_meas.sp`` repeats the bench deck at tt on the schematics and measures with ngspice's own ``meas``: threshold 738.51 mV, rise 222.13 ps, driver fall 140.36 and 152.03 ps for the two writes, restore 428.01 and 482.67 ps, equaliser gap 3.30 mV (0.9978 V against 0.9945 V), pull-up 19.625 uA and leakage 0.120 nA, each the same as the bench's figure at tt above (run 2026-12-24, commit 3c83d31).
+
+Column slice
+------------
+
+``wiscell_column16`` is the 16-row column slice, laid out whole by the column generator (``Column`` in ``wiscell/primitives/column.py``), which takes the row count and places every tile through the column tiler, so that every shared edge is checked for pins and wells. It is 8.49 x 90.01 um (``make`` on commit 21bed2d, 2026-12-24). From the north it holds:
+
+- a tap strip;
+- rows 15 to 8, a tap strip, rows 7 to 0 and a tap strip, so that no more than 8 rows lie between two strips;
+- a routing tile that brings the bitcell rails to the periphery's rails;
+- the periphery, with the four cores stacked as pull-up, precharge and equaliser, write driver and sense inverter, inside one P+ ring and one N+ ring.
+
+The bitcells alternate in mirror from row to row, so that two neighbours share their n-well band or face each other with their P+ taps. The mirrors are chosen from the south up, so that the strip under row 0 shows its P+ tap to the routing tile, which holds no n-well. Each bitcell sits in a frame as wide as the periphery, and its word-line strap and n-well run across the frame to both edges, so the word-line pins lie on the east and west edges and slices side by side share them. The periphery is wider than a bitcell, so the bitcell stack is placed with its bit-lines centred over the periphery's. In the routing tile VSS and VDD leave the bitcell stack between the bit-lines, so they cross the bit-lines on metal 2, and then BL and BLB close in on metal 1 by the same distance.
+
+=================  =========  =====  ===========================================================
+Pin                Direction  Layer  Where
+=================  =========  =====  ===========================================================
+WL0 to WL15        input      met2   east to west across the slice, WL0 at the south
+PRE_B, EQ_B, DR_B  input      met2   east to west across the periphery, and on met3 at the south edge
+WE                 input      met2   east to west across the periphery, and on met3 at the south edge
+DIN                input      met2   south edge
+DOUT               output     met2   south edge
+BL, BLB            inout      met1   north and south edges
+VDD, VSS           supply     met1   north and south edges
+=================  =========  =====  ===========================================================
+
+The storage nodes of every row are labelled on li in the top cell as Q0 to Q15 and QB0 to QB15, so that a bench can set and probe them by name, also under a layout fault. The schematic instantiates 16 ``wiscell_bitcell`` and one each of ``wiscell_bitline_pullup``, ``wiscell_precharge``, ``wiscell_write_driver`` and ``wiscell_sense_inverter``, written from the same descriptions as the layout, with no ``m=``. Sign-off lists the slice with ``parasitics = "rc"`` and its ports in the order WL0 to WL15, PRE_B, EQ_B, DR_B, WE, DIN, DOUT, BL, BLB, VDD, VSS.
+
+Bit-line capacitance
+~~~~~~~~~~~~~~~~~~~~
+
+The equaliser and the cross-coupled pull-up see both bit-lines, so BL carries a dummy load that matches the sense inverter's input on BLB (see Periphery cells). The capacitance of each line was measured on the R+C extraction of commit 21bed2d (``signoff extract signoff/wiscell.toml wiscell_column16``, 2026-12-24) in two ways:
+
+- ``benches/review/bitline_cap.sp`` drives one line with a small signal at 10 MHz at tt, with the other line, the word-lines and the controls at fixed levels, and gives the whole load of the line, devices included;
+- ``python -m wiscell wiring build/extracted/wiscell_column16.spice wiscell_column16 BL BLB`` adds up the extracted wiring capacitors on the pieces of each line. ``benches/review/bitline_wiring.sp`` measures the same wiring a second way, by the small-signal probe on the extracted netlist with every transistor taken out.
+
+=========================================  =========  =========
+Figure                                     BL (fF)    BLB (fF)
+=========================================  =========  =========
+whole load, lines at 1.8 V                 31.22      30.46
+whole load, lines at 0.9 V                 30.95      30.44
+wiring, ``python -m wiscell wiring``       17.26      17.03
+wiring, small-signal probe                 17.01      16.90
+=========================================  =========  =========
+
+At 1.8 V BL carries 2.5 % more than BLB, and 0.55 fF more at the equaliser's level of 0.9 V. Of the wiring, 3.69 fF lies between BL and BLB, mostly where the two lines run 0.14 um apart through the periphery. The small-signal probe of the wiring reads 1.5 % and 0.8 % less than the sum of the capacitors, because with the transistors taken out the storage nodes float and the capacitance to them is seen in series.
+
+Tap and guard-ring count
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+``python -m wiscell check GDS`` reads a column's GDS alone and holds it to a rule that it derives from the design rules and from the word-line pins that it finds, never from the description that drew the GDS. ``make check`` runs it on ``build/gds/wiscell_column16.gds``. It fails unless:
+
+- a tap strip lies below the lowest word-line and above the highest, and no more than 8 word-lines lie between two strips;
+- every n-diffusion lies within 15 um of a P+ tap, and every p-diffusion within 15 um of an N+ tap in its own n-well;
+- the periphery lies inside exactly one closed P+ ring, and its pMOS inside exactly one closed N+ ring, with no word-line inside the P+ ring and no diffusion below the lowest strip outside it.
+
+A strip is recognised by what only a strip has: a band across the column that holds no poly and no diffusion, in which both the P+ and the N+ taps cover at least 90 % of the column's width. A bitcell's own N+ tap at one edge and the next bitcell's P+ tap at the other edge look like a strip, but the band between them holds the bitcells' transistors, so a 16-row stack of bitcells with no strip counts no strip. The check prints what it counted and each requirement that fails, and a GDS that it can't read, or that has no word-line pin, fails. On the slice it prints:
+
+.. code-block:: text
+
+   cell wiscell_column16: 8.490 um wide
+   rows (word-lines): 16, WL0 at y = 27.960 um to WL15 at y = 88.230 um
+   tap strips: 3
+     strip 1: y = 19.855..25.030 um
+     strip 2: y = 55.210..57.435 um
+     strip 3: y = 88.395..90.010 um
+   rows between consecutive strips: 8, 8
+   diffusions checked: 100, out of reach: 0
+   closed P+ rings: 1
+   closed N+ rings: 1
+   taps: PASS
+
+The south strip reaches down to the top of the guard ring, because the routing tile between them holds no poly or diffusion either.
+
+Layout plot
+~~~~~~~~~~~
+
+``doc/figures/wiscell_column16.svg`` is rendered from the GDS by ``doc/figures/plot_layout.py`` (``make figures``). It shows n-well, diffusion, tap, poly, li and metal 1 to 3, with north at the top. A count made on this plot, at the GDS of commit 21bed2d, agrees with the check's count: three bands of tap across the whole width (above row 15, between rows 8 and 7, and below row 0), 16 word-line straps with 8 between each pair of strips, one P+ ring around the periphery and one N+ ring inside it around the pMOS.
+
+.. image:: figures/wiscell_column16.svg
+   :height: 600px
+
+Faults of the slice
+~~~~~~~~~~~~~~~~~~~
+
+Sign-off applies three fault patches from ``tests/faults/`` to a copy of the project, builds it and requires a failure. Each patch says in its first lines that it is a deliberate test bug.
+
+======================  ============================================================  ===========================================================================
+Fault                   Patch                                                         Must fail
+======================  ============================================================  ===========================================================================
+``tap_strip_removed``   the tap strip north of the top row left out of the generator  the count check, which prints ``no tap strip above the top word-line WL15``
+``guard_ring_removed``  the guard ring left out of the generator                      the count check, which prints ``closed P+ rings: 0, need exactly 1``
+``bl_blb_short_lvs``    a metal 1 strap from BL to BLB in the routing tile            lvs of ``wiscell_column16``
+======================  ============================================================  ===========================================================================
 
 Bitcell benches
 ---------------
@@ -334,4 +429,4 @@ Views and sign-off
 
 ``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/`` and LEF to ``build/lef/``. The LEF views are committed in ``lef/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after a change that moves them, run ``make views`` and commit ``lef/``.
 
-``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min`` and the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, and two faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, and ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6). The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
+``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, and the column slice ``wiscell_column16`` with its R+C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, and five faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), and the three faults of the column slice (see Faults of the slice). The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
