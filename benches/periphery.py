@@ -7,7 +7,9 @@ from pathlib import Path
 # Import this checkout's wiscell, installed or not, and never another checkout's
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wiscell.measure.curves import MeasureError, interpolate, read_table, start_check, zero_crossings
+from wiscell.measure.column import sense_threshold
+from wiscell.measure.curves import MeasureError, read_table, start_check
+from wiscell.measure.waves import crossing, supply, value_at
 
 START_TIME = 0.1e-9         # s, every stimulus of the deck moves at or after this time
 WRITE_SETTLE = 0.5e-9       # s, from WE at 50 % to the low line's sampled level
@@ -20,54 +22,7 @@ ROWS = 16
 WRITTEN = {"xzero0": -1, "xone0": +1}
 
 
-# Waveform helpers
-
-def crossing(times: list, values: list, level: float, rising: bool, after: float = None) -> float:
-    """Time of the first crossing of level in the given direction, at or after a time."""
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasureError("a waveform needs matching times and values of at least two points")
-    start = times[0] if after is None else after
-    for k in range(len(times) - 1):
-        t0, t1, v0, v1 = times[k], times[k + 1], values[k], values[k + 1]
-        if t1 < start:
-            continue
-        crossed = v0 < level <= v1 if rising else v0 > level >= v1
-        if crossed:
-            t = t0 + (t1 - t0) * (level - v0) / (v1 - v0)
-            if t >= start:
-                return t
-    edge = "rising" if rising else "falling"
-    raise MeasureError(f"no {edge} crossing of {level:.4f} V after {start * 1e9:.3f} ns")
-
-
-def value_at(times: list, values: list, t: float) -> float:
-    """Value at time t by linear interpolation, t inside the waveform."""
-    if len(times) != len(values) or len(times) < 2:
-        raise MeasureError("a waveform needs matching times and values of at least two points")
-    if not times[0] <= t <= times[-1]:
-        raise MeasureError(f"{t * 1e9:.3f} ns lies outside the run ({times[0] * 1e9:.3f} to {times[-1] * 1e9:.3f} ns)")
-    return interpolate(times, values, t)
-
-
-def supply(table) -> float:
-    """The supply of a run, which must not move."""
-    levels = table["v(vdd)"]
-    if max(levels) - min(levels) > 1e-6:
-        raise MeasureError(f"{table.path}: the supply moves within the run")
-    if not levels[0] > 0:
-        raise MeasureError(f"{table.path}: supply {levels[0]} V is not positive")
-    return levels[0]
-
-
 # Figures
-
-def sense_threshold(blb: list, dout: list, vdd: float) -> float:
-    """BLB where DOUT crosses VDD/2 in the DC sweep; it must cross exactly once."""
-    found = zero_crossings(blb, [v - vdd / 2 for v in dout])
-    if len(found) != 1:
-        raise MeasureError(f"DOUT crosses VDD/2 {len(found)} times in the sweep, not once")
-    return found[0]
-
 
 def sense_rise(times: list, blb: list, dout: list, threshold: float, vdd: float) -> float:
     """From BLB falling through the threshold to DOUT rising through VDD/2."""

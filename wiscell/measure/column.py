@@ -1,0 +1,119 @@
+"""Column slice figures: sense threshold, access, swing margin, read checks and stored values"""
+
+import re
+from dataclasses import dataclass
+
+from wiscell.measure.curves import MeasureError, Table, start_check, zero_crossings
+from wiscell.measure.waves import crossing, value_at
+
+DOUT_HIGH = 0.9     # of VDD: a sampled DOUT at or above this reads 1
+DOUT_LOW = 0.1      # of VDD: a sampled DOUT at or below this reads 0
+
+
+def sense_threshold(blb: list, dout: list, vdd: float) -> float:
+    """BLB where DOUT crosses VDD/2 in a DC sweep; it must cross exactly once."""
+    found = zero_crossings(blb, [v - vdd / 2 for v in dout])
+    if len(found) != 1:
+        raise MeasureError(f"DOUT crosses VDD/2 {len(found)} times in the sweep, not once")
+    return found[0]
+
+
+def access_time(times: list, wl: list, dout: list, vdd: float) -> float:
+    """WL rising through VDD/2 to DOUT rising through VDD/2, inside the word-line's window.
+
+    DOUT is valid only until WL falls, so a DOUT that rises after WL has
+    fallen gives no access time. A DOUT that never rises is an error, never
+    a zero.
+    """
+    opened, closed = word_line_window(times, wl, vdd)
+    try:
+        sensed = crossing(times, dout, vdd / 2, rising=True, after=opened)
+    except MeasureError:
+        raise MeasureError(f"DOUT does not rise through VDD/2 after WL rises at {opened * 1e9:.3f} ns") from None
+    if sensed > closed:
+        raise MeasureError(f"DOUT rises at {sensed * 1e9:.3f} ns, after WL falls at {closed * 1e9:.3f} ns")
+    return sensed - opened
+
+
+def word_line_window(times: list, wl: list, vdd: float) -> tuple:
+    """Times at which WL rises and falls through VDD/2."""
+    opened = crossing(times, wl, vdd / 2, rising=True)
+    return opened, crossing(times, wl, vdd / 2, rising=False, after=opened)
+
+
+@dataclass(frozen=True)
+class Swing:
+    """The two signed distances of one read from the sense threshold, when WL falls."""
+    falling: float      # threshold less the line that the cell pulls down; negative if it stays above
+    held: float         # the line held high less the threshold; negative if it fell below
+
+    @property
+    def least(self) -> float:
+        return min(self.falling, self.held)
+
+
+def swing(times: list, wl: list, falling: list, held: list, threshold: float, vdd: float) -> Swing:
+    """Distances from the threshold of the falling line and of the held line, when WL falls through VDD/2."""
+    _, closed = word_line_window(times, wl, vdd)
+    return Swing(falling=threshold - value_at(times, falling, closed),
+                 held=value_at(times, held, closed) - threshold)
+
+
+def sampled_bit(level: float, vdd: float, what: str) -> int:
+    """The bit that a sampled DOUT reads; a level between the two bounds is an error."""
+    if level >= DOUT_HIGH * vdd:
+        return 1
+    if level <= DOUT_LOW * vdd:
+        return 0
+    raise MeasureError(f"{what}: DOUT at {level:.4f} V lies between {DOUT_LOW} and {DOUT_HIGH} of VDD")
+
+
+def worst(figures: dict, largest: bool) -> tuple:
+    """The name and value of the largest (or smallest) figure; no figures is an error."""
+    if not figures:
+        raise MeasureError("no figures to take the worst of")
+    pick = max if largest else min
+    name = pick(figures, key=lambda key: figures[key])
+    return name, figures[name]
+
+
+STORAGE_NODE = re.compile(r"v\(xdut\.xr(\d+)[._](q|qb)\)")
+
+
+def storage_nodes(table: Table, rows: int) -> dict:
+    """Columns of Q and QB by (row, node), from v(xdut.xrN.q) on a schematic or v(xdut.xrN_q) on an extraction.
+
+    The table must hold Q and QB of every row and no other storage node.
+    """
+    found = {}
+    for name in table.columns:
+        if not name.startswith("v(xdut.xr"):
+            continue
+        match = STORAGE_NODE.fullmatch(name)
+        if match is None:
+            raise MeasureError(f"{table.path}: {name} is no storage node of a row")
+        key = (int(match.group(1)), match.group(2))
+        if key in found:
+            raise MeasureError(f"{table.path}: row {key[0]} {key[1]} stands twice")
+        found[key] = table[name]
+    wanted = {(row, node) for row in range(rows) for node in ("q", "qb")}
+    if set(found) != wanted:
+        raise MeasureError(f"{table.path}: {len(found)} storage nodes where a column of {rows} rows has {len(wanted)}, "
+                           f"missing {sorted(wanted - set(found))[:4]}, extra {sorted(set(found) - wanted)[:4]}")
+    return found
+
+
+def cell_states(table: Table, vdd: float, rows: int) -> tuple:
+    """Stored bits of every row at the start and at the end of a run.
+
+    Each cell must start and end with |Q - QB| of at least 0.9 VDD.
+    """
+    nodes = storage_nodes(table, rows)
+    first, last = [], []
+    for row in range(rows):
+        q, qb = nodes[(row, "q")], nodes[(row, "qb")]
+        start_check(q[0], qb[0], vdd, what=f"row {row} at the start")
+        start_check(q[-1], qb[-1], vdd, what=f"row {row} at the end")
+        first.append(1 if q[0] > qb[0] else 0)
+        last.append(1 if q[-1] > qb[-1] else 0)
+    return first, last
