@@ -32,13 +32,21 @@ check: all
 	signoff run -j $(JOBS) signoff/wiscell.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-# Every bitcell bench at every corner with fine steps, and the periphery bench, on the extracted netlists (not run in CI)
+# Every corner of the specification, for the benches whose rows name fewer
+CORNERS = tt,tt_1v62_m40c,tt_1v62_125c,tt_1v98_m40c,tt_1v98_125c,ss_1v62_m40c,ss_1v62_125c,ss_1v98_m40c,ss_1v98_125c,ff_1v62_m40c,ff_1v62_125c,ff_1v98_m40c,ff_1v98_125c,sf_1v62_m40c,sf_1v62_125c,sf_1v98_m40c,sf_1v98_125c,fs_1v62_m40c,fs_1v62_125c,fs_1v98_m40c,fs_1v98_125c
+
+# Every bench at every corner with fine steps, on the extracted netlists: the bitcell's benches, the periphery
+# bench, and the column's read, pull-up, energy and leakage benches (2 ps steps, 0.1 mV sense sweep; not run in CI)
 characterise: all
 	signoff sim signoff/wiscell.toml snm --samples 0 --at curve_step=0.25m --at loop_step=0.5m
 	signoff sim signoff/wiscell.toml ncurve --samples 0 --at q_step=0.25m
 	signoff sim signoff/wiscell.toml write --samples 0 --at bl_step=0.1m
 	signoff sim signoff/wiscell.toml retention --samples 0 --at sweep_points=3000
 	signoff sim signoff/wiscell.toml periphery --samples 0
+	signoff sim signoff/wiscell.toml read -j $(JOBS) --samples 0 --at max_step=2p --at sense_step=0.1m
+	signoff sim signoff/wiscell.toml pullup -j $(JOBS) --samples 0 --at max_step=2p
+	signoff sim signoff/wiscell.toml energy -j $(JOBS) --samples 0 --corner $(CORNERS) --at max_step=2p
+	signoff sim signoff/wiscell.toml leakage -j $(JOBS) --samples 0 --corner $(CORNERS)
 
 # The periphery cells' schematic check at tt, the two slow extremes and the write driver's corner (not run in CI)
 periphery: all

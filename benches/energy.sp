@@ -13,6 +13,7 @@ Energy bench: supply and control energy of the precharge read and of the pull-up
 * bench and the pull-up bench (a test holds the three decks to the same values).
 
 .param edge=40p
+.param max_step=10p
 .param lead=0.2n
 .param cycle=5n
 .param separation=0.3n
@@ -28,6 +29,7 @@ Energy bench: supply and control energy of the precharge read and of the pull-up
 .param pullup=0
 
 .csparam supply={vdd}
+.csparam max_stepv={max_step}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -65,13 +67,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-tran 5p 20.15n 0 10p
+tran 5p 20.15n 0 $&max_stepv
 wrdata precharge.txt v(vdd) i(vdd) v(pre_b) i(vpreb) v(eq_b) i(veqb) v(dr_b) i(vdrb) v(we) i(vwe) v(din) i(vdin) v(wl14) i(vwl14) v(wl1) i(vwl1) v(wl15) i(vwl15) v(wl0) i(vwl0) v(bl) v(blb) v(dout)
 wrdata precharge_cells.txt v(xdut.xr0.q) v(xdut.xr0.qb) v(xdut.xr1.q) v(xdut.xr1.qb) v(xdut.xr2.q) v(xdut.xr2.qb) v(xdut.xr3.q) v(xdut.xr3.qb) v(xdut.xr4.q) v(xdut.xr4.qb) v(xdut.xr5.q) v(xdut.xr5.qb) v(xdut.xr6.q) v(xdut.xr6.qb) v(xdut.xr7.q) v(xdut.xr7.qb) v(xdut.xr8.q) v(xdut.xr8.qb) v(xdut.xr9.q) v(xdut.xr9.qb) v(xdut.xr10.q) v(xdut.xr10.qb) v(xdut.xr11.q) v(xdut.xr11.qb) v(xdut.xr12.q) v(xdut.xr12.qb) v(xdut.xr13.q) v(xdut.xr13.qb) v(xdut.xr14.q) v(xdut.xr14.qb) v(xdut.xr15.q) v(xdut.xr15.qb)
 
 alterparam pullup=1
 reset
-tran 5p 20.15n 0 10p
+tran 5p 20.15n 0 $&max_stepv
 wrdata pullup.txt v(vdd) i(vdd) v(pre_b) i(vpreb) v(eq_b) i(veqb) v(dr_b) i(vdrb) v(we) i(vwe) v(din) i(vdin) v(wl14) i(vwl14) v(wl1) i(vwl1) v(wl15) i(vwl15) v(wl0) i(vwl0) v(bl) v(blb) v(dout)
 wrdata pullup_cells.txt v(xdut.xr0.q) v(xdut.xr0.qb) v(xdut.xr1.q) v(xdut.xr1.qb) v(xdut.xr2.q) v(xdut.xr2.qb) v(xdut.xr3.q) v(xdut.xr3.qb) v(xdut.xr4.q) v(xdut.xr4.qb) v(xdut.xr5.q) v(xdut.xr5.qb) v(xdut.xr6.q) v(xdut.xr6.qb) v(xdut.xr7.q) v(xdut.xr7.qb) v(xdut.xr8.q) v(xdut.xr8.qb) v(xdut.xr9.q) v(xdut.xr9.qb) v(xdut.xr10.q) v(xdut.xr10.qb) v(xdut.xr11.q) v(xdut.xr11.qb) v(xdut.xr12.q) v(xdut.xr12.qb) v(xdut.xr13.q) v(xdut.xr13.qb) v(xdut.xr14.q) v(xdut.xr14.qb) v(xdut.xr15.q) v(xdut.xr15.qb)
 quit

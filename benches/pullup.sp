@@ -16,6 +16,7 @@ Pull-up bench: back-to-back pull-up reads of the column slice, the precharge off
 * DOUT is sampled 50 ps before WL falls.
 
 .param edge=40p
+.param max_step=10p
 .param lead=0.2n
 .param cycle=5n
 .param eq_low=1n
@@ -25,6 +26,7 @@ Pull-up bench: back-to-back pull-up reads of the column slice, the precharge off
 .param drb_hold=0.1n
 
 .csparam supply={vdd}
+.csparam max_stepv={max_step}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -57,7 +59,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-tran 5p 20.15n 0 10p
+tran 5p 20.15n 0 $&max_stepv
 wrdata pullup.txt v(vdd) v(eq_b) v(dr_b) v(wl15) v(wl0) v(bl) v(blb) v(dout)
 wrdata cells.txt v(xdut.xr0.q) v(xdut.xr0.qb) v(xdut.xr1.q) v(xdut.xr1.qb) v(xdut.xr2.q) v(xdut.xr2.qb) v(xdut.xr3.q) v(xdut.xr3.qb) v(xdut.xr4.q) v(xdut.xr4.qb) v(xdut.xr5.q) v(xdut.xr5.qb) v(xdut.xr6.q) v(xdut.xr6.qb) v(xdut.xr7.q) v(xdut.xr7.qb) v(xdut.xr8.q) v(xdut.xr8.qb) v(xdut.xr9.q) v(xdut.xr9.qb) v(xdut.xr10.q) v(xdut.xr10.qb) v(xdut.xr11.q) v(xdut.xr11.qb) v(xdut.xr12.q) v(xdut.xr12.qb) v(xdut.xr13.q) v(xdut.xr13.qb) v(xdut.xr14.q) v(xdut.xr14.qb) v(xdut.xr15.q) v(xdut.xr15.qb)
 quit

@@ -19,6 +19,8 @@ Read bench: precharge reads of the column slice, each after a write of the oppos
 * DOUT is sampled 50 ps before WL falls, inside its valid window.
 
 .param edge=40p
+.param max_step=10p
+.param sense_step=0.5m
 .param lead=0.2n
 .param cycle=5n
 .param separation=0.3n
@@ -31,6 +33,8 @@ Read bench: precharge reads of the column slice, each after a write of the oppos
 .param stored=1
 
 .csparam supply={vdd}
+.csparam max_stepv={max_step}
+.csparam sense_stepv={sense_step}
 .csparam half={vdd/2}
 .csparam cyclev={cycle}
 
@@ -72,24 +76,24 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* Switching point of the sense inverter: a 20 mV sweep, then 0.5 mV steps within 20 mV of its crossing
+* Switching point of the sense inverter: a 20 mV sweep, then steps of sense_step within 20 mV of its crossing
 dc vsense 0 $&supply 20m
 wrdata sense_coarse.txt v(sense_in) v(sense_out) v(vdd)
 meas dc coarse when v(sense_out)=$&half
 let low = coarse - 0.02
 let high = coarse + 0.02
-dc vsense $&low $&high 0.5m
+dc vsense $&low $&high $&sense_stepv
 wrdata sense_fine.txt v(sense_in) v(sense_out) v(vdd)
 
 * Reads of a stored 1
-tran 5p 20.15n 0 10p
+tran 5p 20.15n 0 $&max_stepv
 wrdata read_one.txt v(vdd) v(pre_b) v(dr_b) v(we) v(din) v(wl14) v(wl15) v(wl1) v(wl0) v(bl) v(blb) v(dout)
 wrdata cells_one.txt v(xdut.xr0.q) v(xdut.xr0.qb) v(xdut.xr1.q) v(xdut.xr1.qb) v(xdut.xr2.q) v(xdut.xr2.qb) v(xdut.xr3.q) v(xdut.xr3.qb) v(xdut.xr4.q) v(xdut.xr4.qb) v(xdut.xr5.q) v(xdut.xr5.qb) v(xdut.xr6.q) v(xdut.xr6.qb) v(xdut.xr7.q) v(xdut.xr7.qb) v(xdut.xr8.q) v(xdut.xr8.qb) v(xdut.xr9.q) v(xdut.xr9.qb) v(xdut.xr10.q) v(xdut.xr10.qb) v(xdut.xr11.q) v(xdut.xr11.qb) v(xdut.xr12.q) v(xdut.xr12.qb) v(xdut.xr13.q) v(xdut.xr13.qb) v(xdut.xr14.q) v(xdut.xr14.qb) v(xdut.xr15.q) v(xdut.xr15.qb)
 
 * Reads of a stored 0
 alterparam stored=0
 reset
-tran 5p 20.15n 0 10p
+tran 5p 20.15n 0 $&max_stepv
 wrdata read_zero.txt v(vdd) v(pre_b) v(dr_b) v(we) v(din) v(wl14) v(wl15) v(wl1) v(wl0) v(bl) v(blb) v(dout)
 wrdata cells_zero.txt v(xdut.xr0.q) v(xdut.xr0.qb) v(xdut.xr1.q) v(xdut.xr1.qb) v(xdut.xr2.q) v(xdut.xr2.qb) v(xdut.xr3.q) v(xdut.xr3.qb) v(xdut.xr4.q) v(xdut.xr4.qb) v(xdut.xr5.q) v(xdut.xr5.qb) v(xdut.xr6.q) v(xdut.xr6.qb) v(xdut.xr7.q) v(xdut.xr7.qb) v(xdut.xr8.q) v(xdut.xr8.qb) v(xdut.xr9.q) v(xdut.xr9.qb) v(xdut.xr10.q) v(xdut.xr10.qb) v(xdut.xr11.q) v(xdut.xr11.qb) v(xdut.xr12.q) v(xdut.xr12.qb) v(xdut.xr13.q) v(xdut.xr13.qb) v(xdut.xr14.q) v(xdut.xr14.qb) v(xdut.xr15.q) v(xdut.xr15.qb)
 quit
