@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all views figures test signoff check characterise mc periphery clean
+.PHONY: all views figures test signoff check characterise crossings mc periphery clean
 
 # Build every layout, netlist and LEF view from source
 all:
@@ -47,6 +47,21 @@ characterise: all
 	signoff sim signoff/wiscell.toml pullup -j $(JOBS) --samples 0 --at max_step=2p
 	signoff sim signoff/wiscell.toml energy -j $(JOBS) --samples 0 --corner $(CORNERS) --at max_step=2p
 	signoff sim signoff/wiscell.toml leakage -j $(JOBS) --samples 0 --corner $(CORNERS)
+
+# The corner crossing study (user guide, Corner crossings): the slice's wiring scaled to bounds of the kit's
+# spread, the read and pull-up benches at the crossings of process and RC, and the snm bench at slow and cold
+# and at fast and hot at low supply (not run in CI)
+HIGH_RC = x_ff_highrc_1v62_m40c,x_ff_highrc_1v62_125c,x_ff_highrc_1v98_m40c,x_ff_highrc_1v98_125c,x_sf_highrc_1v62_m40c,x_sf_highrc_1v62_125c,x_sf_highrc_1v98_m40c,x_sf_highrc_1v98_125c,x_fs_highrc_1v62_m40c,x_fs_highrc_1v62_125c,x_fs_highrc_1v98_m40c,x_fs_highrc_1v98_125c
+LOW_RC = x_ss_lowrc_1v62_m40c,x_ss_lowrc_1v62_125c,x_ss_lowrc_1v98_m40c,x_ss_lowrc_1v98_125c
+
+crossings: all
+	signoff extract signoff/wiscell.toml wiscell_column16
+	$(PYTHON) -m wiscell.parasitics $(BUILD)/extracted/wiscell_column16.spice $(BUILD)/crossings/wiscell_column16_high.spice 2.63 1.2
+	$(PYTHON) -m wiscell.parasitics $(BUILD)/extracted/wiscell_column16.spice $(BUILD)/crossings/wiscell_column16_low.spice 0.42 0.8
+	signoff sim signoff/crossings.toml read pullup -D rc=high -j $(JOBS) --samples 0 --corner $(HIGH_RC)
+	signoff sim signoff/crossings.toml read pullup -D rc=low -j $(JOBS) --samples 0 --corner $(LOW_RC)
+	signoff sim signoff/crossings.toml snm -D rc=low --samples 0 --corner x_ss_lowrc_1v62_m40c
+	signoff sim signoff/crossings.toml snm -D rc=high --samples 0 --corner x_ff_highrc_1v62_125c
 
 # The periphery cells' schematic check at tt, the two slow extremes and the write driver's corner (not run in CI)
 periphery: all

@@ -16,12 +16,12 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - Read access misses 1.5 ns at ss, 1.62 V, 125 C with a sense threshold near 0.55 V, because DOUT rising is the inverter's weak edge.
      - serious
      - Access is budgeted as bit-line fall plus inverter delay into 5 fF, with a mildly LO-skewed sense inverter (pMOS 0.42/0.15, nMOS about 2/0.15) with its threshold set from the extracted BLB capacitance.
-     - The sense inverter ``wiscell_sense_inverter`` (pMOS 0.42/0.15, nMOS 2 x 1.0/0.15) has a threshold of 698.60 mV and a rising delay of 284.30 ps into 5 fF at ss, 1.62 V, 125 C (periphery bench, schematic, commit 3c83d31, 2026-12-24; user guide, Schematic check). Not covered yet: the read bench on ``wiscell_column16``, which sets the threshold against the extracted BLB capacitance.
+     - The sense inverter ``wiscell_sense_inverter`` (pMOS 0.42/0.15, nMOS 2 x 1.0/0.15) has a threshold of 698.60 mV and a rising delay of 284.30 ps into 5 fF at ss, 1.62 V, 125 C (periphery bench, schematic, commit 3c83d31, 2026-12-24; user guide, Schematic check). The read bench on the R+C extraction of ``wiscell_column16`` (user guide, Column benches) met read_access at all 21 corners in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534: 0.8816 ns at worst (ss, 1.62 V, 125 C) against 1.5 ns, with the threshold at 698.60 mV there. At tt a hand calculation from the extracted BLB capacitance (30.46 fF), the cell current and the inverter's rising edge gives 0.5168 ns against the bench's 0.5525 ns.
    * - 2
      - A cell that no bench sets solves to Q = QB near 0.8 V and draws 15 uA, which falsifies leakage, energy and the write trip.
      - serious
      - Every bench sets every cell and fails unless each starts with \|Q - QB\| of at least 0.9 VDD. The write bench also fails unless Q and QB cross exactly once.
-     - The bitcell benches (snm, ncurve, write, retention): each sets every cell with ``.nodeset`` through the ``q`` and ``qb`` labels that Magic's extraction keeps, and its post script fails the run unless the operating point with WL low has \|Q - QB\| of at least 0.9 VDD (``start_check`` in ``wiscell/measure/curves.py``, tested just past the limit in ``tests/test_curves.py``). The write bench fails unless Q and QB cross exactly once (tested with a curve that crosses twice and one that never flips). Every bench ran at all 21 corners under ``signoff run`` on 2026-12-24, commit aad0caf, with no failed start. Not covered yet: the column benches.
+     - The bitcell benches (snm, ncurve, write, retention): each sets every cell with ``.nodeset`` through the ``q`` and ``qb`` labels that Magic's extraction keeps, and its post script fails the run unless the operating point with WL low has \|Q - QB\| of at least 0.9 VDD (``start_check`` in ``wiscell/measure/curves.py``, tested just past the limit in ``tests/test_curves.py``). The write bench fails unless Q and QB cross exactly once (tested with a curve that crosses twice and one that never flips). Every bench ran at all 21 corners under ``signoff run`` on 2026-12-24, commit aad0caf, with no failed start. The column's read, pull-up, energy and leakage benches set every cell through the top cell's Q and QB labels and fail unless each starts with \|Q - QB\| of at least 0.9 VDD and ends holding its value (``cell_states`` in ``wiscell/measure/column.py``, tested in ``tests/test_waves.py`` and ``tests/test_column_benches.py``); they ran with no failed start in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534, where standby_leakage read 0.9803 nA at tt.
    * - 3
      - The pattern bench alone can exceed CI's 60 minutes.
      - serious
@@ -31,7 +31,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - A write with the precharge still on fails at fs and ss, 1.62 V, 125 C.
      - serious
      - A write begins with PRE_B rising, and the driver takes the low bit-line below 0.1 V at fs, 1.62 V, 125 C.
-     - The write driver ``wiscell_write_driver`` takes the low line of a column to 0.923 mV within 0.5 ns of WE at fs, 1.62 V, 125 C with the precharge off (periphery bench, schematic, commit 3c83d31, 2026-12-24), and the project row ``write_driver_low`` holds it below 100 mV on the extracted netlists at tt, the two slow extremes and fs, 1.62 V, 125 C in every ``signoff run``. Not covered yet: the write that raises PRE_B first, in the column's benches and the pattern bench.
+     - The write driver ``wiscell_write_driver`` takes the low line of a column to 0.923 mV within 0.5 ns of WE at fs, 1.62 V, 125 C with the precharge off (periphery bench, schematic, commit 3c83d31, 2026-12-24), and the project row ``write_driver_low`` holds it below 100 mV on the extracted netlists at tt, the two slow extremes and fs, 1.62 V, 125 C in every ``signoff run``. The read bench's writes raise PRE_B first, then WE and DIN, then WL, and its post script fails the run unless the line that the write takes low is below 0.1 VDD when WL falls; they ran at all 21 corners on the column's R+C extraction in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534. Not covered yet: the pattern bench.
    * - 5
      - A tap count that compares the GDS with its own description can't catch a strip left out of the generator.
      - serious
@@ -61,12 +61,12 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - An ideal control source takes its charge back on the falling edge, so v times i counts it as nearly zero.
      - minor
      - Each control line is counted as its rising charge times VDD.
-     - Not covered yet: the energy bench.
+     - The energy bench counts each control source's charge only while its voltage rises (``rising_charge`` in ``wiscell/measure/waves.py``; ``tests/test_waves.py`` gives a 10 fF load 18 fC on its rising edge and none on its falling edge). read_energy read 175.44 fJ at tt, 46.43 fJ of it control lines, in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534, and a hand calculation gives 170.81 fJ (user guide, Hand calculations).
    * - 11
      - An unsigned swing margin passes a bit-line on the wrong side of the threshold.
      - minor
      - The swing margin is signed.
-     - Not covered yet: the read bench.
+     - The read bench prints a signed swing margin (``Swing`` in ``wiscell/measure/column.py``); ``tests/test_column_benches.py`` gives -50 mV for a falling line left 50 mV above the threshold.
    * - 12
      - Two SNM methods that agree at mismatch-free corners can't tell one lobe from the other.
      - minor
@@ -86,7 +86,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - Equalising after a precharge gives VDD, not VDD/2.
      - minor
      - The pull-up study runs back-to-back pull-up reads with the precharge off and counts the sense inverter's current.
-     - Not covered yet: the pull-up read study.
+     - The energy bench and the pull-up bench run back-to-back pull-up reads with PRE_B high throughout, and the energy bench counts all the supply current over each read's cycle, the sense inverter's included, while the lines sit near 0.96 V (user guide, Column benches). Not covered yet: the pull-up read study.
    * - 16
      - In the kit's combined library sf is fast nMOS and slow pMOS, and fs the reverse, which a reader may take the other way.
      - minor
@@ -101,12 +101,12 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - DOUT is promised until PRE_B falls, but after WL falls and DR_B rises it rests on a bit-line that nothing drives, and leakage moves that bit-line across the threshold.
      - serious
      - DOUT is valid only until WL falls, and DR_B stays low until then. The views and the benches' sample times will use this window.
-     - Held in a probe (``benches/review/floating_blb.sp``, ff, 1.98 V, 125 C, run 2026-12-24): a floating 25 fF BLB at 0.55 V rose 100 mV in 29 ns through an off 1 um precharge pMOS and 15 off access devices, which is about 87 nA (25 fF x 0.1 V / 29 ns), and a BLB at VDD fell 100 mV in 5.4 us. The column slice ``wiscell_column16`` is built. Not covered yet: its views and its read bench, which sample DOUT before WL falls.
+     - Held in a probe (``benches/review/floating_blb.sp``, ff, 1.98 V, 125 C, run 2026-12-24): a floating 25 fF BLB at 0.55 V rose 100 mV in 29 ns through an off 1 um precharge pMOS and 15 off access devices, which is about 87 nA (25 fF x 0.1 V / 29 ns), and a BLB at VDD fell 100 mV in 5.4 us. The column slice ``wiscell_column16`` is built. The read, pull-up and energy benches sample DOUT 50 ps before WL falls, and DR_B rises only after WL falls (user guide, Timing of the column). Not covered yet: its views.
    * - 19
      - A lone pMOS equaliser can't bring one line at 0 V and the other at VDD together near VDD/2 at a slow, cold corner, so the next pull-up read starts from the old value.
      - serious
      - An nMOS beside the equaliser, driven by EQ_B inverted in the periphery, and sized so that the lines meet in the EQ_B window at ss, 1.62 V, -40 C. The energy bench will fail unless alternating pull-up reads return and keep the stored values.
-     - Held in a probe (``benches/review/equaliser.sp``, ss, 1.62 V, -40 C, 25 fF lines, run 2026-12-24): a 1 um pMOS left BL at 0.64 V and BLB at 1.02 V after 2 ns and 0.75 V and 0.92 V after 20 ns. A 1 um nMOS beside it left 0.76 V and 0.94 V after 2 ns, so the pair still needs sizing. At 125 C the lone pMOS met within 8 mV. The precharge cell ``wiscell_precharge`` now has a 4 x 1.0/0.15 pMOS beside a 4 x 0.5/0.25 nMOS on EQ, made by an inverter in the cell. In a column with 20 fF of wire per line it left a gap of 143.05 mV after a 1 ns window at ss, 1.62 V, -40 C and at most 76.69 mV at the other corners (periphery bench, schematic, commit 3c83d31, 2026-12-24). Probes with 6, 8 and 12 um of pMOS left 127, 115 and 95 mV, so the lines do not meet within 1 ns at that corner. In the column slice BL carries a dummy load that matches the sense inverter's input on BLB, and on the R+C extraction the two lines carry 30.95 and 30.44 fF at 0.9 V (commit 21bed2d, 2026-12-24; user guide, Bit-line capacitance). Not covered yet: the pull-up bench, whose gap row sets the window, and the pull-up energy bench.
+     - Held in a probe (``benches/review/equaliser.sp``, ss, 1.62 V, -40 C, 25 fF lines, run 2026-12-24): a 1 um pMOS left BL at 0.64 V and BLB at 1.02 V after 2 ns and 0.75 V and 0.92 V after 20 ns. A 1 um nMOS beside it left 0.76 V and 0.94 V after 2 ns, so the pair still needs sizing. At 125 C the lone pMOS met within 8 mV. The precharge cell ``wiscell_precharge`` now has a 4 x 1.0/0.15 pMOS beside a 4 x 0.5/0.25 nMOS on EQ, made by an inverter in the cell. In a column with 20 fF of wire per line it left a gap of 143.05 mV after a 1 ns window at ss, 1.62 V, -40 C and at most 76.69 mV at the other corners (periphery bench, schematic, commit 3c83d31, 2026-12-24). Probes with 6, 8 and 12 um of pMOS left 127, 115 and 95 mV, so the lines do not meet within 1 ns at that corner. In the column slice BL carries a dummy load that matches the sense inverter's input on BLB, and on the R+C extraction the two lines carry 30.95 and 30.44 fF at 0.9 V (commit 21bed2d, 2026-12-24; user guide, Bit-line capacitance). The pull-up bench runs back-to-back pull-up reads that alternate a 1 and a 0 at all 21 corners on the R+C extraction, with the project rows pullup_read_errors and pullup_read_gap; in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534 it read no error and left a gap of at most 109.44 mV (ss, 1.62 V, -40 C) after the 1 ns window, against the 150 mV limit. The energy bench fails unless its pull-up reads return and keep their values, and it ran at tt in the same run.
    * - 20
      - The Liberty view is characterised at one 5 fF DOUT load, so a heavier load is timed too fast.
      - serious
@@ -116,17 +116,17 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - Timing checks taken from three corners miss sf and fs, where a read after a write of 0 and the slowest write need the longest widths.
      - serious
      - Every timing check is characterised at all 21 corners and each Liberty file carries the most demanding value. The read bench writes the opposite value into another row before each read, at its stated cycle.
-     - Not covered yet: the read bench and the Liberty views.
+     - The read bench writes the opposite value into another row before each read, at its stated 5 ns cycle (user guide, Timing of the column), and met read_access and swing_margin at all 21 corners, sf and fs included, in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534. Not covered yet: the timing checks, characterised at 21 corners, and the Liberty views.
    * - 22
      - A swing margin measured on BLB alone reads about 1 V in a read of 0, whatever BL does.
      - serious
      - The swing margin is the smallest of four signed distances at WL fall, the falling and the held line of each read.
-     - Not covered yet: the read bench.
+     - The read bench takes the least of eight signed distances, the falling and the held line of each of four reads; ``tests/test_column_benches.py`` takes the least in both orders. swing_margin read 601.06 mV at worst (sf, 1.62 V, -40 C) in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534.
    * - 23
      - The equaliser was checked only at tt, while it is weakest at ss, 1.62 V, -40 C.
      - serious
      - A pull-up bench at every corner, with project rows for no error and for the gap left when the EQ_B window closes.
-     - The periphery bench ran at all 21 corners on the schematics (commit 3c83d31, 2026-12-24) and left a gap of 143.05 mV after a 1 ns window at ss, 1.62 V, -40 C (user guide, Schematic check). Not covered yet: the pull-up bench and its rows.
+     - The periphery bench ran at all 21 corners on the schematics (commit 3c83d31, 2026-12-24) and left a gap of 143.05 mV after a 1 ns window at ss, 1.62 V, -40 C (user guide, Schematic check). The pull-up bench on the R+C extraction of the slice runs at all 21 corners with the project rows pullup_read_errors (no error) and pullup_read_gap (at most 150 mV, with its reason in the user guide, The pull-up gap limit); in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534 both were met, with a widest gap of 109.44 mV at ss, 1.62 V, -40 C.
    * - 24
      - A tap count keyed to tap content takes a bitcell's own N+ tap next to the next cell's P+ tap for a strip, and "exactly one ring" rejects the correct P+ and N+ ring pair.
      - serious
@@ -136,4 +136,4 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - Under a layout fault sign-off lets a bench reach only nets labelled in the top cell, so a bench can't set the bitcells' Q and QB.
      - serious
      - The column generator and the array tiler label every Q and QB in the top cell by row (and column, in the array), and the benches use those names.
-     - ``wiscell_column16`` labels Q0 to Q15 and QB0 to QB15 on li in its top cell, each standing on a li shape (``tests/test_column.py``). Not covered yet: the column's benches, which will set and probe the cells by these names, and the array's labels.
+     - ``wiscell_column16`` labels Q0 to Q15 and QB0 to QB15 on li in its top cell, each standing on a li shape (``tests/test_column.py``). The column's benches set and probe the cells by these labels: on the extraction sign-off names the piece that carries Q15 ``xr15_q``, after the schematic's net, and a deck writes it ``xdut.xr15.q``. No fault of the slice runs a bench, so a bench under a layout fault is not tried yet. Not covered yet: the array's labels.

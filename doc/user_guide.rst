@@ -309,6 +309,131 @@ Fault                   Patch                                                   
 ``bl_blb_short_lvs``    a metal 1 strap from BL to BLB in the routing tile            lvs of ``wiscell_column16``
 ======================  ============================================================  ===========================================================================
 
+Column benches
+--------------
+
+Four benches under ``benches/`` run on the R+C extraction of ``wiscell_column16``, each an ngspice deck with a Python post script. Their crossings, integrals, swing distances and stored-bit checks are in ``wiscell/measure/waves.py`` and ``wiscell/measure/column.py``, with short tests in ``tests/test_waves.py`` and ``tests/test_column_benches.py``. Every deck sets every cell through the Q and QB labels of the top cell (``.ic`` in the transients, ``.nodeset`` in the leakage bench) and its post script fails the run unless every cell starts with \|Q - QB\| of at least 0.9 VDD and ends holding its value. In a deck a cell is named as in the schematic, ``xdut.xr15.q`` for the label Q15; on the extraction, sign-off gives the piece that carries the label the name ``xr15_q``, and the post scripts read both spellings.
+
+=========  ====================================  ==================================================================
+Bench      Prints                                Rows
+=========  ====================================  ==================================================================
+read       ``access_ns``, ``swing_margin_mv``,   read_access and swing_margin, 21 corners
+           ``threshold_mv``
+pullup     ``errors``, ``eq_gap_mv``,            pullup_read_errors and pullup_read_gap (the project's), 21 corners
+           ``split_mv``
+energy     ``read_fj``, ``pullup_fj``,           read_energy at tt; pullup_energy_ratio (stretch) at tt
+           ``pullup_ratio``
+leakage    ``standby_na``                        standby_leakage at tt
+=========  ====================================  ==================================================================
+
+Timing of the column
+~~~~~~~~~~~~~~~~~~~~
+
+The read bench states the column's timing once at its top, and the views will publish these as its minimums. Every edge takes 40 ps from 0 to 100 %, and each time below is from 50 % to 50 %.
+
+=======================  ========  ===================================================
+Interval                 Value     From, to
+=======================  ========  ===================================================
+cycle                    5 ns      PRE_B rising to PRE_B rising
+PRE_B to WL              0.3 ns    PRE_B rising to WL rising
+WL high                  2 ns      WL rising to WL falling
+DIN and WE setup         0.2 ns    DIN and WE rising to WL rising, in a write
+WE hold                  0.1 ns    WL falling to WE falling
+DR_B                     0.5 ns    WL rising to DR_B falling; DR_B rises 0.1 ns after WL falls
+PRE_B after WL           0.2 ns    WL falling to PRE_B falling
+PRE_B low                2.5 ns    PRE_B falling to PRE_B rising
+DOUT sample              50 ps     before WL falls, inside DOUT's valid window
+=======================  ========  ===================================================
+
+The pull-up read has its own cycle, stated in the pull-up bench: 5 ns from EQ_B falling to EQ_B falling, EQ_B low for 1 ns, WL rising 0.1 ns after EQ_B rises, WL high for 2 ns, DR_B falling 0.3 ns after WL rises and rising 0.1 ns after WL falls, and PRE_B high throughout. The energy bench uses both cycles, and a test (``tests/test_column_benches.py``) holds the three decks to the same values.
+
+What each bench does
+~~~~~~~~~~~~~~~~~~~~
+
+- read: two transients, one for each stored value. Rows 15 (farthest from the sense inverter) and 0 hold the value read and every other row holds its opposite. The four cycles write the opposite value into row 14, read row 15, write the opposite value into row 1 and read row 0, so each read follows a write that leaves the line to be held high at 0 V, and the post script checks that it is below 0.1 VDD when the write's WL falls. A read returns its value when DOUT, sampled 50 ps before WL falls, is at least 0.9 VDD for a 1 or at most 0.1 VDD for a 0; any other level fails the run. ``access_ns`` is WL at 50 % to DOUT at 50 % in a read of 1, the slower of the two rows, and a DOUT that does not rise before WL falls fails the run. ``swing_margin_mv`` is the least of eight signed distances when WL falls through 50 %: in each of the four reads, the threshold less the falling line and the held line less the threshold. The threshold is where DOUT of ``wiscell_sense_inverter``, the cell drawn from the same description as the column's inverter, crosses VDD/2 in a DC sweep in the same run: 20 mV steps, then 0.5 mV steps within 20 mV of the crossing, each of which must cross once. The sweep uses the lone cell because a DC sweep of the whole extracted column takes about 75 ms a point under sign-off's ngspice settings, and the column's own inverter has the same devices: at tt the column's inverter switched at 737.48 mV in the hand-calculation probe below, against 738.52 mV for the lone cell.
+- pullup: the column holds a checkerboard (row r holds r mod 2), and four pull-up reads alternate row 15 (a 1) and row 0 (a 0), the first from BL at 0 V and BLB at VDD. Every read therefore starts from the lines that a read of the opposite value left, and the gap that the equaliser leaves works against it. ``errors`` counts the wrong reads (DOUT sampled 50 ps before WL falls, a level between 0.1 and 0.9 VDD counting as wrong) and the rows that end without their value. ``eq_gap_mv`` is the widest \|BL - BLB\| when EQ_B rises through 50 %, and ``split_mv`` the least split of the lines in the direction of the stored value when DR_B falls through 50 %.
+- energy: at tt, one transient in the read bench's cycle (write 0 into row 14, read row 15, write 1 into row 1, read row 0, on the checkerboard) and one in the pull-up bench's cycle. Each read's energy is taken over one whole cycle from 0.1 ns before PRE_B rises (or EQ_B falls), so the precharge's restore after the read is inside it: the energy from VDD (the integral of -v i) plus, for each control source, the charge it delivers while its voltage rises, times VDD. ``read_fj`` is the larger of the reads of 1 and 0, ``pullup_fj`` the larger of the last two pull-up reads (a 1 after a 0, a 0 after a 1), and the run fails unless every read returns its value and every cell keeps it (design review table, row 19).
+- leakage: at tt, six operating points in standby (every WL low, PRE_B low, EQ_B high, DR_B high, WE low): all ones, all zeros and the checkerboard, each with DIN low and high, because DIN decides which device of the write driver's DIN inverter leaks. ``standby_na`` is the largest supply current, and every cell must settle with its pattern's value.
+
+The pull-up gap limit
+~~~~~~~~~~~~~~~~~~~~~
+
+The project row pullup_read_gap holds ``eq_gap_mv`` to at most 150 mV at every corner. Every read of the pullup bench follows a read of the opposite value, so the cell must turn the gap round before DR_B falls and the cross-coupled pull-up amplifies whatever split it finds. In the sign-off run below the cell's own split by then, the bench's ``split_mv`` plus the gap, was at least 390.40 mV (ss, 1.62 V, 125 C: 386.44 mV split plus 3.96 mV gap). A limit of 150 mV keeps the gap under about 40 % of that, and the widest gap measured, 109.44 mV at ss, 1.62 V, -40 C, is 40.56 mV inside it.
+
+Figures
+~~~~~~~
+
+From ``signoff run -j 2`` on commit ebf1534, 2026-12-24, on the R+C extraction (the table is the run's ``spec/values.csv``; threshold and split from its post logs):
+
+======================  =========  =========  ==========  =========  =========
+Corner                  Threshold  Access     Swing       EQ gap     Split
+                        (mV)       (ns)       margin      (mV)       (mV)
+                                              (mV)
+======================  =========  =========  ==========  =========  =========
+tt                      738.52     0.5525     752.56      1.45       661.68
+tt, 1.62 V, -40 C       686.96     0.6508     699.50      47.85      547.23
+tt, 1.62 V, 125 C       698.83     0.6823     709.18      1.64       479.32
+tt, 1.98 V, -40 C       784.36     0.4517     800.42      1.55       844.64
+tt, 1.98 V, 125 C       772.67     0.5216     786.82      1.73       722.49
+ss, 1.62 V, -40 C       683.64     0.8395     695.14      109.44     440.42
+ss, 1.62 V, 125 C       698.60     0.8816     704.62      3.96       386.44
+ss, 1.98 V, -40 C       798.94     0.5571     814.21      1.67       757.59
+ss, 1.98 V, 125 C       778.02     0.6494     791.09      1.59       618.98
+ff, 1.62 V, -40 C       688.55     0.5072     701.94      13.92      637.23
+ff, 1.62 V, 125 C       700.08     0.5333     709.86      1.63       567.81
+ff, 1.98 V, -40 C       769.41     0.3668     786.24      1.48       921.00
+ff, 1.98 V, 125 C       768.68     0.4211     780.17      1.96       823.79
+sf, 1.62 V, -40 C       587.77     0.6833     601.06      3.19       625.13
+sf, 1.62 V, 125 C       614.24     0.6682     626.41      1.39       555.33
+sf, 1.98 V, -40 C       698.10     0.4653     714.89      1.67       925.81
+sf, 1.98 V, 125 C       692.11     0.5121     707.88      1.59       817.22
+fs, 1.62 V, -40 C       780.20     0.6676     791.86      84.60      454.45
+fs, 1.62 V, 125 C       779.40     0.7236     785.15      2.22       408.18
+fs, 1.98 V, -40 C       865.86     0.4567     881.21      1.52       768.95
+fs, 1.98 V, 125 C       849.74     0.5453     860.36      2.00       632.09
+======================  =========  =========  ==========  =========  =========
+
+- read_access: 0.8816 ns at worst (ss, 1.62 V, 125 C, row 0), against 1.5 ns. Rows 15 and 0 differ by under 1 ps at tt (0.5520 and 0.5525 ns), so the bit-line's wire resistance adds little to the access.
+- swing_margin: 601.06 mV at worst (sf, 1.62 V, -40 C), against 100 mV. At every corner the least distance is the falling BLB of a read of 1: in the 2 ns WL window BLB reaches 0 V, and at the moment WL falls through 50 % it stands 5.75 to 16.83 mV below 0 V, so the margin is a little above the threshold.
+- pullup_read_errors: 0 at all 21 corners. pullup_read_gap: 109.44 mV at worst (ss, 1.62 V, -40 C), against 150 mV.
+- read_energy: 175.44 fJ at tt (the read of 1: 129.02 fJ from VDD and 46.43 fJ of control lines; the read of 0 took 103.68 and 47.20 fJ), against 400 fJ.
+- pullup_energy_ratio (stretch): 0.9563 (167.78 fJ over 175.44 fJ), against 0.8, missed. The pull-up read of 1 took 112.96 fJ from VDD and 54.82 fJ of control lines, against 129.02 and 46.43 fJ for the precharge read: the pull-up read saves the restore of one line from 0 V but spends it again on the equaliser's gates and on the sense inverter's current while the lines sit near 0.96 V. The pull-up read study (``unbuilt:study:pullup_read``) takes this up.
+- standby_leakage: 0.9803 nA at tt with DIN high and 0.7405 nA with DIN low, the same to 0.1 pA for all ones, all zeros and the checkerboard, against 5 nA.
+
+The corner crossing study (Corner crossings) runs the read and pull-up benches at the crossings of process and RC that the 21 corners leave out, with the slice's wiring scaled to bounds of the kit's spread, and every row held there too.
+
+Hand calculations
+~~~~~~~~~~~~~~~~~
+
+Each kind of column figure was compared once, at tt, with a hand calculation built from parts measured alone by ``benches/review/column_hand.sp`` (on the R+C extraction of the same layout and the schematic cells, run with ``ngspice -b`` on 2026-12-24 after ``make`` and ``signoff extract`` on commit ebf1534). The made-up waveforms of ``tests/test_column_benches.py`` also check the energy integral against a hand figure (90 fJ from a steady 10 uA over 5 ns plus three control edges of 10 fF at 1.8 V, 187.2 fJ).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 56 12 12 10
+
+   * - Figure
+     - Hand calculation
+     - Hand
+     - Bench
+     - Difference
+   * - access
+     - C(BLB) (VDD - threshold) / mean cell current, 30.46 fF x 1.0625 V / 105.92 uA = 0.3056 ns (the cell sinks 112.66 uA with BLB at VDD and 99.18 uA at the threshold), plus the inverter's rising edge into 5 fF with BLB driven down at that slope, 0.2112 ns
+     - 0.5168 ns
+     - 0.5525 ns
+     - -6.5 %
+   * - read energy
+     - (C(BLB) + C(DOUT)) VDD\ :sup:`2` for the restore of BLB from 0 V and DOUT's rise, (30.46 + 7.59) fF x 3.24 V\ :sup:`2` = 123.30 fJ, plus (C(PRE_B) + C(WL15) + C(DR_B)) VDD\ :sup:`2`, (7.19 + 2.31 + 5.17) fF x 3.24 V\ :sup:`2` = 47.52 fJ (each capacitance small-signal, the mean of its values at 0 V and at VDD)
+     - 170.81 fJ
+     - 175.44 fJ
+     - -2.6 %
+   * - leakage
+     - 16 bitcells at 23.69 pA each, plus the four periphery cells in standby: 602.14 pA with DIN high (362.30 pA with DIN low)
+     - 0.9812 nA (0.7414 nA)
+     - 0.9803 nA (0.7405 nA)
+     - +0.1 % (+0.1 %)
+
+The hand access takes the cell's current from two DC points with WL already high, so it leaves out the word-line's own rise, and it reads 6.5 % short. The hand energy leaves out the sense inverter's through current while BLB passes the threshold, and it reads 2.6 % low. A factor of 2 or a swapped edge (for instance the inverter's falling edge, or energy counted on the falling control edges, which the bench gives back as nearly zero) would show in each row.
+
 Bitcell benches
 ---------------
 
@@ -429,4 +554,4 @@ Views and sign-off
 
 ``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/`` and LEF to ``build/lef/``. The LEF views are committed in ``lef/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after a change that moves them, run ``make views`` and commit ``lef/``.
 
-``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, and the column slice ``wiscell_column16`` with its R+C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, and five faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), and the three faults of the column slice (see Faults of the slice). The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
+``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, and the column slice ``wiscell_column16`` with its R+C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), and five faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), and the three faults of the column slice (see Faults of the slice). The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.

@@ -32,7 +32,7 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` means signed 
 | `wiscell_bitline_pullup` | 8.49 x 6.17 | cross-coupled bit-line pull-up on DR_B, in guard rings |
 | `wiscell_column16` | 8.49 x 90.01 | 16 bitcells, three tap strips and the four periphery cores in one pair of guard rings |
 
-The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the bitcell meets the kit's tap rules, the column slice with its bit-line capacitance and its tap and guard-ring count, and the benches with their measured figures. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
+The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the bitcell meets the kit's tap rules, the column slice with its bit-line capacitance and its tap and guard-ring count, and the bitcell and column benches with their measured figures. The corner crossing study is in `doc/corner_crossings.rst`. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
 
 ## Make targets
 
@@ -44,7 +44,8 @@ The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the b
 | `make test` | pytest |
 | `make signoff` | `signoff run -j 2 signoff/wiscell.toml` |
 | `make check` | pytest, the column's tap and guard-ring count, the whole sign-off, then `signoff/pending` |
-| `make characterise` | every bitcell bench at every corner with fine steps, on the extracted netlist; not run in CI |
+| `make characterise` | every bitcell and column bench at every corner with fine steps, on the extracted netlists; not run in CI |
+| `make crossings` | the corner crossing study: the read and pull-up benches on the slice with its wiring scaled (`python -m wiscell.parasitics`), and the snm bench, at the corners of `signoff/crossings.toml`; not run in CI |
 | `make mc` | the snm bench on 500 mismatch samples at tt, then their count, mean, standard deviation, least and greatest; not run in CI |
 
 The library's own commands:
@@ -64,8 +65,8 @@ After a change that moves a LEF view, run `make views` and commit `lef/`, or the
 | Folder | Holds |
 |---|---|
 | `wiscell/` | the library: units, rules and layers, geometry, primitives, view writers, checks, and in `wiscell/measure/` the measures that the benches' post scripts use |
-| `signoff/` | `wiscell.toml`, the locked `wiscell.limits.toml`, and `pending` |
+| `signoff/` | `wiscell.toml`, the locked `wiscell.limits.toml`, `pending`, and `crossings.toml` for the corner crossing study |
 | `lef/` | committed LEF views |
-| `benches/` | ngspice decks of the bitcell benches (snm, ncurve, write, retention) with their Python post scripts, and the design review's probe decks in `benches/review/` |
+| `benches/` | ngspice decks of the bitcell benches (snm, ncurve, write, retention), the periphery bench and the column benches (read, pullup, energy, leakage) with their Python post scripts, and probe decks in `benches/review/` |
 | `tests/` | pytest, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and fault patches in `tests/faults/` |
 | `doc/` | user guide, design review table, budget, and in `doc/figures/` the layout plot with its script |

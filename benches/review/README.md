@@ -11,3 +11,4 @@ Short ngspice decks that check a case of a plan review on one block at one corne
 | `periphery_meas.sp` | the periphery bench's figures measured a second way | the same figures at tt, measured by ngspice's `meas` (run after `make`) |
 | `bitline_cap.sp` | whether BL and BLB of the column slice carry equal loads | small-signal capacitance of each line at tt, at VDD and at VDD/2, on the R+C extraction (run `signoff extract signoff/wiscell.toml wiscell_column16` first) |
 | `bitline_wiring.sp` | the wiring figures of `python -m wiscell wiring` measured a second way | the same probe on the extracted slice with every transistor taken out |
+| `column_hand.sp` | the parts of the column benches' hand calculations | at tt: the sense threshold, the cell current, the capacitance of BLB, DOUT and the control lines, the inverter's rising edge at the hand slope, and the standby current of a bitcell and of the periphery cells, with the hand access, read energy and leakage (run `make` and `signoff extract signoff/wiscell.toml wiscell_column16` first) |
