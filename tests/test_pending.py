@@ -16,6 +16,7 @@ def project(tmp_path, root):
         (tmp_path / name).parent.mkdir(parents=True, exist_ok=True)
         shutil.copy(root / name, tmp_path / name)
     shutil.copytree(root / "wiscell", tmp_path / "wiscell")
+    shutil.copytree(root / "doc", tmp_path / "doc")
     return tmp_path
 
 
