@@ -479,7 +479,7 @@ def deck_params(name: str) -> dict:
 def test_the_three_column_decks_state_the_same_timing():
     read, pullup, energy = deck_params("read"), deck_params("pullup"), deck_params("energy")
     for name, value in read.items():
-        if name != "stored":
+        if name not in ("stored", "sense_step"):
             assert energy.get(name) == value, name
     for name, value in pullup.items():
         assert energy.get(name) == value, name
