@@ -400,6 +400,16 @@ fs, 1.98 V, 125 C       849.74     0.5453     860.36      2.00       632.09
 - pullup_energy_ratio (stretch): 0.9563 (167.78 fJ over 175.44 fJ), against 0.8, missed. The pull-up read of 1 took 112.96 fJ from VDD and 54.82 fJ of control lines, against 129.02 and 46.43 fJ for the precharge read: the pull-up read saves the restore of one line from 0 V but spends it again on the equaliser's gates and on the sense inverter's current while the lines sit near 0.96 V. The pull-up read study (``unbuilt:study:pullup_read``) takes this up.
 - standby_leakage: 0.9803 nA at tt with DIN high and 0.7405 nA with DIN low, the same to 0.1 pA for all ones, all zeros and the checkerboard, against 5 nA.
 
+Characterisation
+~~~~~~~~~~~~~~~~
+
+``make characterise`` runs the read and pull-up benches at every corner with a 2 ps maximum step (sign-off uses 10 ps) and the sense sweep in 0.1 mV steps, and the energy and leakage benches at every corner, on the R+C extraction. One run on commit 52a2b16, 2026-12-24 (``make characterise JOBS=4`` under ``taskset -c 4-7``, 51.8 minutes with the bitcell benches, while other runs used other cores):
+
+- read: the same thresholds to 0.01 mV as with the 0.5 mV sweep; access 0.8820 ns at worst (ss, 1.62 V, 125 C) against 0.8816 ns at 10 ps, and no corner moved by more than 0.5 ps; swing margin 601.19 mV at worst (sf, 1.62 V, -40 C) against 601.06 mV.
+- pullup: no error at any corner; the widest gap 109.79 mV (ss, 1.62 V, -40 C) against 109.44 mV.
+- energy: the precharge read took 137.42 fJ (sf, 1.62 V, -40 C) to 231.20 fJ (fs, 1.98 V, 125 C), so read_energy's 400 fJ would hold at every corner, and 175.68 fJ at tt against 175.44 fJ at 10 ps. The pull-up read's ratio ran from 0.8752 (ss, 1.62 V, -40 C) to 1.1304 (ff, 1.98 V, 125 C), above 1 at eight corners, all at 125 C or 1.98 V.
+- leakage: 0.1616 nA (sf, 1.62 V, -40 C) to 615.65 nA (ff, 1.98 V, 125 C). The row is specified at 27 C; at 125 C the column leaks 16.78 to 615.65 nA, and at -40 C 0.16 to 0.36 nA. The target's run at every corner therefore ends in a miss of standby_leakage, which make reports and ignores; its run at tt gates the target.
+
 The corner crossing study (Corner crossings) runs the read and pull-up benches at the crossings of process and RC that the 21 corners leave out, with the slice's wiring scaled to bounds of the kit's spread, and every row held there too.
 
 Hand calculations
@@ -491,7 +501,7 @@ The retention bench closes two hold copies into a loop with no noise voltage and
 Running the benches
 ~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/wiscell.toml snm --corner tt`` runs one bench and prints its figures (add ``--schematic`` to run on the schematic while designing). ``make characterise`` runs all four benches at every corner with finer steps than sign-off uses (curve step 0.25 mV, loop step 0.5 mV, Q step 0.25 mV, BL step 0.1 mV, 3000 supply points). ``make mc`` runs the snm bench on 500 mismatch samples at tt and prints their count, mean, sample standard deviation, least and greatest. Neither target runs in CI.
+``signoff sim signoff/wiscell.toml snm --corner tt`` runs one bench and prints its figures (add ``--schematic`` to run on the schematic while designing). ``make characterise`` runs all four benches at every corner with finer steps than sign-off uses (curve step 0.25 mV, loop step 0.5 mV, Q step 0.25 mV, BL step 0.1 mV, 3000 supply points), and the periphery and column benches too (see Column benches, Characterisation). ``make mc`` runs the snm bench on 500 mismatch samples at tt and prints their count, mean, sample standard deviation, least and greatest. Neither target runs in CI.
 
 Measured figures
 ~~~~~~~~~~~~~~~~
