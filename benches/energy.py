@@ -23,6 +23,9 @@ EXPECTED = [row % 2 for row in range(ROWS)]
 PRECHARGE_READS = (("wl15", 1, 0), ("wl0", 0, 0))
 PULLUP_READS = (("wl15", 1, 1), ("wl0", 0, 1))
 
+# Reads in each transient, by word-line and its stored value: one each in the precharge reads, two each in the pull-up reads
+READ_COUNTS = {"precharge": 1, "pullup": 2}
+
 
 def cycle_starts(times: list, strobe: list, vdd: float, rising: bool) -> tuple:
     """Times at which each cycle's strobe crosses VDD/2, and the cycle, which must be steady."""
@@ -55,15 +58,16 @@ def cycle_energy(times: list, run, t0: float, t1: float, vdd: float) -> tuple:
     return from_supply, controls
 
 
-def check_read(times: list, run, wl: str, which: int, stored: int, vdd: float) -> None:
-    """The read returns its stored value at DOUT, sampled before WL falls."""
+def check_reads(times: list, run, wl: str, stored: int, count: int, vdd: float) -> None:
+    """Each of the count reads on a word-line returns its stored value at DOUT, sampled before WL falls."""
     closes = crossings(times, run[f"v({wl})"], vdd / 2, rising=False)
-    if which >= len(closes):
-        raise MeasureError(f"{wl} falls {len(closes)} times; read {which} is not in the run")
-    level = value_at(times, run["v(dout)"], closes[which] - SAMPLE_BEFORE)
-    bit = sampled_bit(level, vdd, what=f"{wl} read {which}")
-    if bit != stored:
-        raise MeasureError(f"{wl} read {which} returns {bit} where the row holds {stored}")
+    if len(closes) != count:
+        raise MeasureError(f"{wl} falls {len(closes)} times, not {count}")
+    for which, closed in enumerate(closes):
+        level = value_at(times, run["v(dout)"], closed - SAMPLE_BEFORE)
+        bit = sampled_bit(level, vdd, what=f"{wl} read {which}")
+        if bit != stored:
+            raise MeasureError(f"{wl} read {which} returns {bit} where the row holds {stored}")
 
 
 def check_cells(table, vdd: float, mode: str) -> None:
@@ -84,8 +88,7 @@ def mode_energy(folder: Path, mode: str, reads: tuple, strobe: str, rising: bool
     starts, cycle = cycle_starts(times, run[strobe], vdd, rising)
     # Every read of the run returns its value
     for wl, stored in (("wl15", 1), ("wl0", 0)):
-        for which in range(len(crossings(times, run[f"v({wl})"], vdd / 2, rising=False))):
-            check_read(times, run, wl, which, stored, vdd)
+        check_reads(times, run, wl, stored, READ_COUNTS[mode], vdd)
     check_cells(read_table(folder / f"{mode}_cells.txt"), vdd, mode)
     energies = {}
     for wl, stored, which in reads:

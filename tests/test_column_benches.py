@@ -413,6 +413,23 @@ def test_energy_wrong_read_fails(tmp_path, monkeypatch, capsys):
     assert code == 1 and not figures and "returns 1" in error
 
 
+def test_energy_missing_pullup_read_fails(tmp_path, monkeypatch, capsys):
+    # Row 15's first pull-up read (cycle 0) is left out; its energy is not counted, but the run must still fail
+    folder = energy_folder(tmp_path)
+    text = (folder / "pullup.txt").read_text().splitlines()
+    names = text[0].split()
+    column = names.index("v(wl15)")
+    rows = []
+    for line in text[1:]:
+        fields = line.split()
+        if float(fields[0]) < 5e-9:
+            fields[column] = f"{0.0:.9e}"
+        rows.append(" ".join(fields))
+    (folder / "pullup.txt").write_text("\n".join([text[0]] + rows) + "\n")
+    code, figures, error = run_post(energy_post, folder, monkeypatch, capsys)
+    assert code == 1 and not figures and "wl15 falls 1 times, not 2" in error
+
+
 def test_energy_lost_cell_fails(tmp_path, monkeypatch, capsys):
     folder = energy_folder(tmp_path)
     end = list(energy_post.EXPECTED)

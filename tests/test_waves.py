@@ -62,6 +62,12 @@ def test_value_outside_the_run_fails():
         value_at(TIMES, pulse(1e-9, 2e-9), 4.01e-9)
 
 
+@pytest.mark.parametrize("times, values", [([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0]), ([0.0, 1e-9], [1.0])])
+def test_every_crossing_of_a_garbled_waveform_fails(times, values):
+    with pytest.raises(MeasureError):
+        crossings(times, values, 0.5, rising=True)
+
+
 @pytest.mark.parametrize("times, values, message", [
     ([0.0], [1.0], "at least two points"),
     ([0.0, 1e-9], [1.0], "matching times"),

@@ -29,19 +29,13 @@ def crossing(times: list, values: list, level: float, rising: bool, after: float
 
 
 def crossings(times: list, values: list, level: float, rising: bool) -> list:
-    """Every crossing of level in the given direction, in time order."""
+    """Every crossing of level in the given direction, in time order; a garbled waveform is an error."""
+    check_wave(times, values)
     found = []
-    after = None
-    while True:
-        try:
-            t = crossing(times, values, level, rising, after)
-        except MeasureError:
-            return found
-        found.append(t)
-        # Step past this crossing to look for the next one
-        after = next((s for s in times if s > t), None)
-        if after is None:
-            return found
+    for t0, t1, v0, v1 in zip(times, times[1:], values, values[1:]):
+        if (v0 < level <= v1) if rising else (v0 > level >= v1):
+            found.append(t0 + (t1 - t0) * (level - v0) / (v1 - v0))
+    return found
 
 
 def value_at(times: list, values: list, t: float) -> float:
