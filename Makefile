@@ -50,7 +50,7 @@ characterise: all
 	@echo "leakage at every corner: standby_leakage is specified at tt only, and at 125 C the column leaks 17 to 616 nA, so this run ends in a miss that make reports and ignores"
 	-signoff sim signoff/wiscell.toml leakage -j $(JOBS) --samples 0 --corner $(CORNERS) --out $(BUILD)/signoff/wiscell.sim.leakage_corners
 
-# The corner crossing study (user guide, Corner crossings): the slice's wiring scaled to bounds of the kit's
+# The corner crossing study (Corner crossings, the study document): the slice's wiring scaled to bounds of the kit's
 # spread, the read and pull-up benches at the crossings of process and RC, and the snm bench at slow and cold
 # and at fast and hot at low supply (not run in CI)
 HIGH_RC = x_ff_highrc_1v62_m40c,x_ff_highrc_1v62_125c,x_ff_highrc_1v98_m40c,x_ff_highrc_1v98_125c,x_sf_highrc_1v62_m40c,x_sf_highrc_1v62_125c,x_sf_highrc_1v98_m40c,x_sf_highrc_1v98_125c,x_fs_highrc_1v62_m40c,x_fs_highrc_1v62_125c,x_fs_highrc_1v98_m40c,x_fs_highrc_1v98_125c

@@ -86,9 +86,9 @@ def main() -> int:
         vdd, level = threshold(folder)
         access, distances = {}, {}
         for name, stored in RUNS:
-            times, margins = measure_run(folder, name, stored, vdd, level)
-            access.update(times)
-            distances.update(margins)
+            run_access, run_distances = measure_run(folder, name, stored, vdd, level)
+            access.update(run_access)
+            distances.update(run_distances)
         slowest, access_s = worst(access, largest=True)
         closest, margin = worst(distances, largest=False)
     except MeasureError as error:

@@ -2,7 +2,7 @@
 
 Sign-off's RC corners choose the kit's resistor and capacitor device models,
 and leave the wiring that Magic extracted as it is. The corner crossing study
-(user guide, Corner crossings) bounds the wiring's own spread by scaling every
+(Corner crossings, the study document) bounds the wiring's own spread by scaling every
 extracted wiring resistor (Rw...) and capacitor (Cw...) by one factor each.
 
     python -m wiscell.parasitics IN OUT R_FACTOR C_FACTOR
