@@ -6,7 +6,7 @@ from wiscell import tech
 from wiscell.geometry import Box, Drawing
 from wiscell.primitives.bitcell import Bitcell
 from wiscell.primitives.tap import TapStrip
-from wiscell.tiler import Tile, TilingError, stack
+from wiscell.tiler import Tile, TilingError, side_by_side, stack
 
 
 # Synthetic cells
@@ -284,3 +284,192 @@ def test_real_column16():
     assert rails == sorted((name, edge) for name in ("BL", "BLB", "VDD", "VSS") for edge in "NS")
     assert len({label.text for label in drawing.labels}) == 32
     print(f"column {drawing.width} x {drawing.height} nm")
+
+
+# Side by side
+
+def row_cell(name: str, width: int = 1000, height: int = 1000, pins: tuple = (), boxes: tuple = ()) -> Drawing:
+    """A cell with the given (name, layer, y0, y1) pins running west to east and (layer, x0, y0, x1, y1) boxes."""
+    drawing = Drawing(name, width, height)
+    for pin_name, layer, y0, y1 in pins:
+        drawing.pin(pin_name, layer, Box(0, y0, width, y1), edges="EW")
+    for layer, *box in boxes:
+        drawing.rect(layer, *box)
+    drawing.rect(tech.BOUNDARY, 0, 0, width, height)
+    return drawing
+
+
+WL = ("WL", tech.MET2, 200, 340)
+
+
+def row_error(tiles: list, pitch: int = None) -> TilingError:
+    with pytest.raises(TilingError) as caught:
+        side_by_side("row", tiles, pitch)
+    print(caught.value)
+    return caught.value
+
+
+def test_side_by_side_bitcells():
+    print("two bitcells side by side, without and with the pitch")
+    for pitch in (None, BITCELL.width):
+        drawing = side_by_side("row", [Tile(BITCELL), Tile(BITCELL)], pitch)
+        assert (drawing.name, drawing.width, drawing.height) == ("row", 2 * BITCELL.width, BITCELL.height)
+        assert drawing.boxes(tech.BOUNDARY) == [Box(0, 0, 2 * BITCELL.width, BITCELL.height)]
+        word_lines = sorted((pin.box.x0, pin.box.x1, "".join(pin.edges)) for pin in drawing.pins if pin.name == "WL")
+        assert word_lines == [(0, BITCELL.width, "W"), (BITCELL.width, 2 * BITCELL.width, "E")]
+        assert sum(pin.layer == tech.MET1 for pin in drawing.pins) == 8
+
+
+def test_side_by_side_tap_strips():
+    print("two tap strips side by side, then one of them mirrored")
+    drawing = side_by_side("row", [Tile(STRIP), Tile(STRIP)])
+    assert drawing.width == 2 * STRIP.width
+    error = row_error([Tile(STRIP), STRIP_UP])
+    assert len(error.problems) == 3
+    for layer, problem in zip(("nwell", "nsdm", "psdm"), error.problems):
+        assert f": {layer} at y " in problem
+
+
+def test_strap_one_grid_off():
+    print("word-line strap 5 nm north in the east tile")
+    error = row_error([Tile(row_cell("west", pins=(WL,))), Tile(row_cell("east", pins=(("WL", tech.MET2, 205, 345),)))])
+    assert error.problems == ["east edge of west (tile 1) against west edge of east (tile 2): "
+                              "pin WL on met2 at y 200..340 of tile 1 meets pin WL on met2 at y 205..345 of tile 2 (position)"]
+
+
+@pytest.mark.parametrize("kind, other", [
+    ("name", ("WLB", tech.MET2, 200, 340)),
+    ("layer", ("WL", tech.MET3, 200, 340)),
+    ("width", ("WL", tech.MET2, 195, 345)),
+    ("position", ("WL", tech.MET2, 195, 335)),
+])
+@pytest.mark.parametrize("order", ["west", "east"])
+def test_strap_mismatch_kinds(kind, other, order):
+    print(f"{kind} mismatch with the odd strap {order}")
+    good, odd = row_cell("good", pins=(WL,)), row_cell("odd", pins=(other,))
+    west, east = (odd, good) if order == "west" else (good, odd)
+    error = row_error([Tile(west), Tile(east)])
+    assert len(error.problems) == 1
+    assert error.problems[0].endswith(f"({kind})")
+
+
+def test_strap_missing_west_and_east():
+    print("a strap with nothing across the edge, from each side")
+    error = row_error([Tile(row_cell("west", pins=(WL,))), Tile(row_cell("east"))])
+    assert error.problems == ["east edge of west (tile 1) against west edge of east (tile 2): "
+                              "pin WL on met2 at y 200..340 of tile 1 has no counterpart (missing)"]
+    error = row_error([Tile(row_cell("west")), Tile(row_cell("east", pins=(WL,)))])
+    assert error.problems[0].endswith("pin WL on met2 at y 200..340 of tile 2 has no counterpart (missing)")
+
+
+@pytest.mark.parametrize("short", [100, 5])
+@pytest.mark.parametrize("order", ["west", "east"])
+def test_well_short_of_the_edge(short, order):
+    print(f"n-well {short} nm short of the shared edge in the {order} tile")
+    full = row_cell("full", boxes=((tech.NWELL, 0, 600, 1000, 1000),))
+    if order == "west":
+        tiles = [Tile(row_cell("short", boxes=((tech.NWELL, 0, 600, 1000 - short, 1000),))), Tile(full)]
+        spans = ("[]", "[600..1000]")
+    else:
+        tiles = [Tile(full), Tile(row_cell("short", boxes=((tech.NWELL, short, 600, 1000, 1000),)))]
+        spans = ("[600..1000]", "[]")
+    error = row_error(tiles)
+    assert error.problems == [f"east edge of {tiles[0].drawing.name} (tile 1) against west edge of "
+                              f"{tiles[1].drawing.name} (tile 2): nwell at y {spans[0]} to the west differs from "
+                              f"nwell at y {spans[1]} to the east"]
+
+
+@pytest.mark.parametrize("layer", [tech.NWELL, tech.NSDM, tech.PSDM, tech.TAP], ids=lambda layer: layer.name)
+@pytest.mark.parametrize("order", ["west", "east"])
+def test_layer_at_another_height(layer, order):
+    print(f"{layer.name} 5 nm higher in the {order} tile")
+    low, high = row_cell("low", boxes=((layer, 0, 100, 1000, 400),)), row_cell("high", boxes=((layer, 0, 105, 1000, 400),))
+    west, east = (high, low) if order == "west" else (low, high)
+    error = row_error([Tile(west), Tile(east)])
+    spans = {"low": "[100..400]", "high": "[105..400]"}
+    assert error.problems == [f"east edge of {west.name} (tile 1) against west edge of {east.name} (tile 2): "
+                              f"{layer.name} at y {spans[west.name]} to the west differs from "
+                              f"{layer.name} at y {spans[east.name]} to the east"]
+
+
+def test_layers_merge_across_boxes():
+    print("two abutting nsdm boxes west against one box east")
+    west = row_cell("west", boxes=((tech.NSDM, 0, 100, 1000, 300), (tech.NSDM, 500, 300, 1000, 400)))
+    east = row_cell("east", boxes=((tech.NSDM, 0, 100, 1000, 400), (tech.NSDM, 800, 600, 1000, 700)))
+    side_by_side("row", [Tile(west), Tile(east)])
+    print("and with a 5 nm gap between them")
+    west = row_cell("west", boxes=((tech.NSDM, 0, 100, 1000, 300), (tech.NSDM, 500, 305, 1000, 400)))
+    error = row_error([Tile(west), Tile(east)])
+    assert "nsdm at y [100..300, 305..400] to the west differs from nsdm at y [100..400] to the east" in str(error)
+
+
+@pytest.mark.parametrize("order", ["taller first", "shorter first"])
+def test_unequal_heights(order):
+    print(f"a 1000 nm and a 1005 nm tall tile, {order}")
+    tall, short = row_cell("tall", height=1005, pins=(WL,)), row_cell("short", pins=(WL,))
+    first, second = (tall, short) if order == "taller first" else (short, tall)
+    error = row_error([Tile(first), Tile(second)])
+    assert error.problems == [f"{second.name} (tile 2): height {second.height} nm differs from the height "
+                              f"{first.height} nm of {first.name} (tile 1)"]
+
+
+@pytest.mark.parametrize("width", [995, 1005])
+def test_wrong_width(width):
+    print(f"a {width} nm wide tile beside a 1000 nm one, with and without a pitch of 1000 nm")
+    tiles = [Tile(row_cell("good", pins=(WL,))), Tile(row_cell("odd", width=width, pins=(WL,)))]
+    error = row_error(tiles, pitch=1000)
+    assert error.problems == [f"odd (tile 2): tile of the wrong width, {width} nm against a pitch of 1000 nm"]
+    assert side_by_side("row", tiles).width == 1000 + width
+
+
+@pytest.mark.parametrize("pitch, message", [
+    (1002, "pitch = 1002 nm is off the 5 nm grid"),
+    (0, "pitch = 0 nm is below the minimum of 5 nm"),
+    (-1000, "pitch = -1000 nm is negative"),
+    (1000.0, "pitch = 1000.0 is not an integer length"),
+    (True, "pitch = True is not an integer length"),
+])
+def test_bad_pitch(pitch, message):
+    print(f"pitch = {pitch!r}")
+    error = row_error([Tile(row_cell("cell"))], pitch)
+    assert error.problems[0].startswith(f"row: {message}")
+
+
+def test_offset_in_a_row():
+    print("a tile 5 nm east in a row")
+    error = row_error([Tile(row_cell("west")), Tile(row_cell("east"), x=5)])
+    assert error.problems == ["east (tile 2): x offset = 5 nm, but a tile side by side must have x = 0"]
+
+
+def test_bad_row_inputs():
+    print("empty row, empty name and a bare drawing")
+    with pytest.raises(TilingError, match="the row holds no tiles"):
+        side_by_side("row", [])
+    with pytest.raises(TilingError, match="row name '' is not a name"):
+        side_by_side("", [Tile(row_cell("cell"))])
+    with pytest.raises(TilingError, match="tile 1 is a Drawing, not a Tile"):
+        side_by_side("row", [row_cell("cell")])
+    print("a strap that claims the east edge but stops 5 nm short")
+    cell = row_cell("short")
+    cell.pin("WL", tech.MET2, Box(0, 200, 995, 340), edges="EW")
+    with pytest.raises(TilingError, match="claims the east edge but does not touch it"):
+        side_by_side("row", [Tile(cell), Tile(row_cell("east", pins=(WL,)))])
+
+
+def test_mirror_and_rename_side_by_side():
+    print("mirrored bitcell beside mirrored bitcell, each word line renamed")
+    tiles = [Tile(BITCELL, mirror=True, rename={"WL": "WL[0]", "Q": "Q0"}),
+             Tile(BITCELL, mirror=True, rename={"WL": "WL[0]", "Q": "Q1"})]
+    drawing = side_by_side("row", tiles)
+    strap = next(pin for pin in BITCELL.pins if pin.name == "WL").box
+    word_lines = sorted((pin.name, pin.box.y0, pin.box.y1, "".join(pin.edges)) for pin in drawing.pins if pin.layer == tech.MET2)
+    flipped = (BITCELL.height - strap.y1, BITCELL.height - strap.y0)
+    assert word_lines == [("WL[0]", *flipped, "E"), ("WL[0]", *flipped, "W")]
+    assert {"Q0", "Q1"} <= {label.text for label in drawing.labels}
+
+    print("a bitcell beside a mirrored one, and a word line renamed on one side only")
+    error = row_error([Tile(BITCELL), Tile(BITCELL, mirror=True)])
+    assert "(position)" in str(error) and "nwell at y" in str(error)
+    error = row_error([Tile(BITCELL, rename={"WL": "WL[0]"}), Tile(BITCELL)])
+    assert error.problems == ["east edge of wiscell_bitcell (tile 1) against west edge of wiscell_bitcell (tile 2): "
+                              "pin WL[0] on met2 at y 255..515 of tile 1 meets pin WL on met2 at y 255..515 of tile 2 (name)"]

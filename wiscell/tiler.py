@@ -20,11 +20,11 @@ class TilingError(RuleError):
 
 @dataclass(frozen=True)
 class Tile:
-    """One drawing in a stack, placed x nm east of the stack's west edge.
+    """One drawing in a tiling, placed x nm east of a stack's west edge.
 
-    mirror flips the drawing north to south about its own centre line, and
-    rename maps pin and label names of this tile to the names it takes in the
-    stack (a mapping or pairs, kept as sorted pairs).
+    Side by side, x must be 0. mirror flips the drawing north to south about
+    its own centre line, and rename maps pin and label names of this tile to
+    the names it takes in the tiling (a mapping or pairs, kept as sorted pairs).
     """
 
     drawing: Drawing
@@ -123,6 +123,13 @@ def touches(box: Box, edge: str, width: int, height: int) -> bool:
     return {"N": box.y1 == height, "S": box.y0 == 0, "E": box.x1 == width, "W": box.x0 == 0}[edge]
 
 
+def along(box: Box, edge: str, placed: "Placed") -> tuple:
+    """Return a box's span along an edge of its tile, in the tiling's coordinates."""
+    if edge in "NS":
+        return (box.x0 + placed.x, box.x1 + placed.x)
+    return (box.y0, box.y1)
+
+
 # Mirroring and renaming
 
 def placed_tile(number: int, tile: Tile) -> Placed:
@@ -160,91 +167,155 @@ def check_claims(placed: Placed) -> list:
 
 # Shared edge checks
 
-def describe(pin: Pin, x: int, placed: Placed) -> str:
-    return f"pin {pin.name} on {pin.layer.name} at x {pin.box.x0 + x}..{pin.box.x1 + x} of tile {placed.number}"
+def edge_pins(placed: Placed, edge: str) -> list:
+    """Return (key, text) of each pin that touches one edge of a tile, keyed by (name, layer, start, end) along it."""
+    axis = "x" if edge in "NS" else "y"
+    found = []
+    for pin in placed.pins:
+        if touches(pin.box, edge, placed.width, placed.height):
+            start, end = along(pin.box, edge, placed)
+            text = f"pin {pin.name} on {pin.layer.name} at {axis} {start}..{end} of tile {placed.number}"
+            found.append(((pin.name, pin.layer.name, start, end), text))
+    return found
 
 
 def mismatch(mine: tuple, theirs: tuple) -> str:
-    """Name the mismatch between two edge pins given as (name, layer, x0, x1), or ''."""
-    name, layer, x0, x1 = mine
-    other_name, other_layer, other_x0, other_x1 = theirs
-    place = (x0, x1) == (other_x0, other_x1)
+    """Name the mismatch between two edge pins given as (name, layer, start, end), or ''."""
+    name, layer, start, end = mine
+    other_name, other_layer, other_start, other_end = theirs
+    place = (start, end) == (other_start, other_end)
     if name != other_name and layer == other_layer and place:
         return "name"
     if name == other_name and layer != other_layer and place:
         return "layer"
-    if name == other_name and layer == other_layer and x0 + x1 == other_x0 + other_x1 and x1 - x0 != other_x1 - other_x0:
+    if name == other_name and layer == other_layer and start + end == other_start + other_end and end - start != other_end - other_start:
         return "width"
-    if name == other_name and layer == other_layer and x1 - x0 == other_x1 - other_x0 and not place:
+    if name == other_name and layer == other_layer and end - start == other_end - other_start and not place:
         return "position"
     return ""
 
 
-def pair_pins(upper: Placed, lower: Placed) -> list:
-    """Return the problems of the pins that meet at the edge between two tiles."""
-    above = [pin for pin in upper.pins if pin.box.y0 == 0]
-    below = [pin for pin in lower.pins if pin.box.y1 == lower.height]
-
-    def key(pin: Pin, x: int) -> tuple:
-        return (pin.name, pin.layer.name, pin.box.x0 + x, pin.box.x1 + x)
-
+def pair_pins(first: list, second: list) -> list:
+    """Return the problems of the pins that meet at one shared edge, each side given by edge_pins."""
     # Pair the exact matches first
-    open_above = list(above)
-    open_below = []
-    for pin in below:
-        match = next((other for other in open_above if key(other, upper.x) == key(pin, lower.x)), None)
+    open_first = list(first)
+    open_second = []
+    for pin in second:
+        match = next((other for other in open_first if other[0] == pin[0]), None)
         if match is None:
-            open_below.append(pin)
+            open_second.append(pin)
         else:
-            open_above.remove(match)
+            open_first.remove(match)
 
     # Name the closest mismatch of each pin left, in the order of the kinds
     problems = []
     kinds = ("name", "layer", "width", "position")
-    for pin in open_above:
-        mine = key(pin, upper.x)
+    for key, text in open_first:
         found = None
         for kind in kinds:
-            found = next((other for other in open_below if mismatch(mine, key(other, lower.x)) == kind), None)
+            found = next((other for other in open_second if mismatch(key, other[0]) == kind), None)
             if found is not None:
                 break
         if found is None:
-            problems.append(f"{describe(pin, upper.x, upper)} has no counterpart (missing)")
+            problems.append(f"{text} has no counterpart (missing)")
         else:
-            open_below.remove(found)
-            problems.append(f"{describe(pin, upper.x, upper)} meets {describe(found, lower.x, lower)} ({kind})")
-    for pin in open_below:
-        problems.append(f"{describe(pin, lower.x, lower)} has no counterpart (missing)")
+            open_second.remove(found)
+            problems.append(f"{text} meets {found[1]} ({kind})")
+    for _, text in open_second:
+        problems.append(f"{text} has no counterpart (missing)")
     return problems
 
 
 def merge(spans: list) -> list:
-    """Merge overlapping and abutting x spans."""
+    """Merge overlapping and abutting spans."""
     merged = []
-    for x0, x1 in sorted(spans):
-        if merged and x0 <= merged[-1][1]:
-            merged[-1] = (merged[-1][0], max(merged[-1][1], x1))
+    for start, end in sorted(spans):
+        if merged and start <= merged[-1][1]:
+            merged[-1] = (merged[-1][0], max(merged[-1][1], end))
         else:
-            merged.append((x0, x1))
+            merged.append((start, end))
     return merged
 
 
-def well_text(spans: list) -> str:
-    return "[" + ", ".join(f"{x0}..{x1}" for x0, x1 in spans) + "]"
+def edge_spans(placed: Placed, edge: str, layer: tech.Layer) -> list:
+    """Return the merged spans along an edge of the shapes on a layer that touch it."""
+    return merge([along(shape.box, edge, placed) for shape in placed.shapes
+                  if shape.layer == layer and touches(shape.box, edge, placed.width, placed.height)])
 
 
-def check_edge(upper: Placed, lower: Placed) -> list:
+def span_list(spans: list) -> str:
+    return "[" + ", ".join(f"{start}..{end}" for start, end in spans) + "]"
+
+
+def check_north_south(upper: Placed, lower: Placed) -> list:
     where = f"south edge of {upper.title} against north edge of {lower.title}"
-    problems = [f"{where}: {problem}" for problem in pair_pins(upper, lower)]
+    problems = [f"{where}: {problem}" for problem in pair_pins(edge_pins(upper, "S"), edge_pins(lower, "N"))]
 
-    well_above = merge([(shape.box.x0 + upper.x, shape.box.x1 + upper.x) for shape in upper.shapes
-                         if shape.layer == tech.NWELL and shape.box.y0 == 0])
-    well_below = merge([(shape.box.x0 + lower.x, shape.box.x1 + lower.x) for shape in lower.shapes
-                         if shape.layer == tech.NWELL and shape.box.y1 == lower.height])
+    well_above, well_below = edge_spans(upper, "S", tech.NWELL), edge_spans(lower, "N", tech.NWELL)
     if well_above != well_below:
-        problems.append(f"{where}: n-well at x {well_text(well_above)} above differs from "
-                        f"n-well at x {well_text(well_below)} below")
+        problems.append(f"{where}: n-well at x {span_list(well_above)} above differs from "
+                        f"n-well at x {span_list(well_below)} below")
     return problems
+
+
+# Layers that must continue across every east-west edge: wells, implants and the tap rows of strips
+ACROSS = (tech.NWELL, tech.NSDM, tech.PSDM, tech.TAP)
+
+
+def check_east_west(west: Placed, east: Placed) -> list:
+    where = f"east edge of {west.title} against west edge of {east.title}"
+    problems = [f"{where}: {problem}" for problem in pair_pins(edge_pins(west, "E"), edge_pins(east, "W"))]
+
+    for layer in ACROSS:
+        spans_west, spans_east = edge_spans(west, "E", layer), edge_spans(east, "W", layer)
+        if spans_west != spans_east:
+            problems.append(f"{where}: {layer.name} at y {span_list(spans_west)} to the west differs from "
+                            f"{layer.name} at y {span_list(spans_east)} to the east")
+    return problems
+
+
+# Placing and flattening
+
+def place_tiles(kind: str, name: str, tiles: list, problems: list) -> tuple:
+    """Check a tiling's name and each tile alone, then place the tiles.
+
+    Raise the problems given with those found; return the placed tiles and
+    the problems of their edge claims.
+    """
+    if not isinstance(name, str) or not name:
+        raise TilingError([f"{kind} name {name!r} is not a name"])
+    tiles = list(tiles)
+    if not tiles:
+        raise TilingError([f"{name}: the {kind} holds no tiles"])
+
+    # Check each tile alone
+    problems = list(problems)
+    for number, tile in enumerate(tiles, 1):
+        problems += check_tile(number, tile)
+    if problems:
+        raise TilingError(problems)
+
+    # Mirror and rename, then check each pin's edge claims
+    placed = [placed_tile(number, tile) for number, tile in enumerate(tiles, 1)]
+    return placed, [problem for item in placed for problem in check_claims(item)]
+
+
+def flatten(name: str, width: int, height: int, placed: list, origins: list) -> Drawing:
+    """Copy placed tiles to their origins in one flat drawing, keeping only the pins on its outline."""
+    drawing = Drawing(name, width, height)
+    for item, (x, y) in zip(placed, origins):
+        for shape in item.shapes:
+            if shape.layer != tech.BOUNDARY:
+                drawing.shapes.append(Shape(shape.layer, shape.box.moved(x, y)))
+        for label in item.labels:
+            drawing.labels.append(Label(label.layer, label.text, label.x + x, label.y + y))
+        for pin in item.pins:
+            box = pin.box.moved(x, y)
+            outer = [edge for edge in "NSEW" if touches(box, edge, width, height)]
+            if outer:
+                drawing.pins.append(Pin(pin.name, pin.layer, box, pin.direction, pin.use, pin.edges & frozenset(outer)))
+    drawing.rect(tech.BOUNDARY, 0, 0, width, height)
+    return drawing
 
 
 # Stack
@@ -255,45 +326,64 @@ def stack(name: str, tiles: list) -> Drawing:
     Tiles are numbered from 1 in messages. Every problem is gathered and raised
     as one TilingError before anything is built.
     """
-    if not isinstance(name, str) or not name:
-        raise TilingError([f"stack name {name!r} is not a name"])
-    tiles = list(tiles)
-    if not tiles:
-        raise TilingError([f"{name}: the stack holds no tiles"])
-
-    # Check each tile alone
-    problems = []
-    for number, tile in enumerate(tiles, 1):
-        problems += check_tile(number, tile)
-    if problems:
-        raise TilingError(problems)
-    placed = [placed_tile(number, tile) for number, tile in enumerate(tiles, 1)]
-    for item in placed:
-        problems += check_claims(item)
+    placed, problems = place_tiles("stack", name, tiles, [])
 
     # Check every shared edge
     for upper, lower in zip(placed, placed[1:]):
-        problems += check_edge(upper, lower)
+        problems += check_north_south(upper, lower)
     if problems:
         raise TilingError(problems)
 
     # Build from the north edge down
     width = max(item.x + item.width for item in placed)
     height = sum(item.height for item in placed)
-    drawing = Drawing(name, width, height)
+    origins = []
     top = height
     for item in placed:
-        y = top - item.height
-        for shape in item.shapes:
-            if shape.layer != tech.BOUNDARY:
-                drawing.shapes.append(Shape(shape.layer, shape.box.moved(item.x, y)))
-        for label in item.labels:
-            drawing.labels.append(Label(label.layer, label.text, label.x + item.x, label.y + y))
-        for pin in item.pins:
-            box = pin.box.moved(item.x, y)
-            outer = [edge for edge in "NSEW" if touches(box, edge, width, height)]
-            if outer:
-                drawing.pins.append(Pin(pin.name, pin.layer, box, pin.direction, pin.use, pin.edges & frozenset(outer)))
-        top = y
-    drawing.rect(tech.BOUNDARY, 0, 0, width, height)
-    return drawing
+        top -= item.height
+        origins.append((item.x, top))
+    return flatten(name, width, height, placed, origins)
+
+
+# Side by side
+
+def side_by_side(name: str, tiles: list, pitch: int = None) -> Drawing:
+    """Abut tiles west to east into one flat drawing; the first tile is the westmost.
+
+    Every tile must be as tall as the first, and exactly pitch wide where a
+    pitch is given. Every problem is gathered and raised as one TilingError
+    before anything is built.
+    """
+    # Check the pitch like a length
+    inputs = []
+    if pitch is not None:
+        try:
+            length("pitch", pitch, GRID_NM)
+        except RuleError as error:
+            inputs.append(f"{name}: {error}")
+    placed, problems = place_tiles("row", name, tiles, inputs)
+
+    # Check each tile's offset, height and width
+    first = placed[0]
+    for item in placed:
+        if item.x != 0:
+            problems.append(f"{item.title}: x offset = {item.x} nm, but a tile side by side must have x = 0")
+        if item.height != first.height:
+            problems.append(f"{item.title}: height {item.height} nm differs from the height {first.height} nm "
+                            f"of {first.title}")
+        if pitch is not None and item.width != pitch:
+            problems.append(f"{item.title}: tile of the wrong width, {item.width} nm against a pitch of {pitch} nm")
+
+    # Check every shared edge
+    for west, east in zip(placed, placed[1:]):
+        problems += check_east_west(west, east)
+    if problems:
+        raise TilingError(problems)
+
+    # Build from the west edge east
+    origins = []
+    x = 0
+    for item in placed:
+        origins.append((x, 0))
+        x += item.width
+    return flatten(name, x, first.height, placed, origins)
