@@ -14,9 +14,10 @@ all:
 views: all
 	cp $(BUILD)/lef/*.lef lef/
 
-# Redraw the committed layout plot of the column from its GDS
+# Redraw the committed layout plots of the slice and the array from their GDS
 figures: all
 	$(PYTHON) doc/figures/plot_layout.py $(BUILD)/gds/wiscell_column16.gds doc/figures/wiscell_column16.svg
+	$(PYTHON) doc/figures/plot_layout.py $(BUILD)/gds/wiscell_array8x8.gds doc/figures/wiscell_array8x8.svg
 
 test: all
 	$(PYTHON) -m pytest
@@ -24,11 +25,12 @@ test: all
 signoff: all
 	signoff run -j $(JOBS) signoff/wiscell.toml
 
-# Tests, the column's tap and guard-ring count, the whole sign-off, then the open items
+# Tests, the tap and guard-ring count of the slice and the array, the whole sign-off, then the open items
 check: all
 	status=0; \
 	$(PYTHON) -m pytest || status=$$?; \
 	$(PYTHON) -m wiscell check $(BUILD)/gds/wiscell_column16.gds || status=$$?; \
+	$(PYTHON) -m wiscell check $(BUILD)/gds/wiscell_array8x8.gds || status=$$?; \
 	signoff run -j $(JOBS) signoff/wiscell.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 

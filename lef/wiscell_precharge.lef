@@ -5,22 +5,14 @@ MACRO wiscell_precharge
   CLASS BLOCK ;
   FOREIGN wiscell_precharge 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 8.49 BY 8.29 ;
+  SIZE 2.66 BY 9.775 ;
   SYMMETRY X Y ;
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER met1 ;
-        RECT 1.53 0 1.76 8.29 ;
-    END
-  END VDD
   PIN BL
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 4 0 4.23 8.29 ;
+        RECT 0.165 0 0.395 9.775 ;
     END
   END BL
   PIN BLB
@@ -28,7 +20,7 @@ MACRO wiscell_precharge
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 4.37 0 4.6 8.29 ;
+        RECT 2.265 0 2.495 9.775 ;
     END
   END BLB
   PIN VSS
@@ -36,15 +28,23 @@ MACRO wiscell_precharge
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 7.43 0 7.66 8.29 ;
+        RECT 1.015 0 1.245 9.775 ;
     END
   END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 1.415 0 1.645 9.775 ;
+    END
+  END VDD
   PIN EQ_B
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0 3.025 8.49 3.345 ;
+        RECT 0 4.815 2.66 5.135 ;
     END
   END EQ_B
   PIN PRE_B
@@ -52,77 +52,67 @@ MACRO wiscell_precharge
     USE SIGNAL ;
     PORT
       LAYER met2 ;
-        RECT 0 5.82 8.49 6.14 ;
+        RECT 0 8.3 2.66 8.62 ;
     END
   END PRE_B
   OBS
     LAYER li1 ;
-      RECT 0.195 0.195 8.295 0.365 ;
-      RECT 0.195 0.195 0.365 8.095 ;
-      RECT 8.125 0.195 8.295 8.095 ;
-      RECT 0.875 0.875 4.08 1.045 ;
-      RECT 0.875 0.875 1.045 7.415 ;
-      RECT 3.63 1.715 3.8 2.045 ;
-      RECT 4.8 1.715 4.97 2.045 ;
-      RECT 1.48 1.795 3.4 1.965 ;
-      RECT 2.39 1.795 3.4 1.965 ;
-      RECT 3.63 1.795 4.97 1.965 ;
-      RECT 5.205 1.795 5.535 1.965 ;
-      RECT 5.205 1.795 7.71 1.965 ;
-      RECT 2.39 2.225 3.4 2.395 ;
-      RECT 2.39 2.225 6.1 2.395 ;
-      RECT 5.205 2.225 5.535 2.395 ;
-      RECT 3.95 2.785 5.575 2.955 ;
-      RECT 5.245 2.785 5.575 2.955 ;
-      RECT 2.39 2.885 3.4 3.055 ;
-      RECT 2.39 2.885 4.28 3.055 ;
-      RECT 5.85 2.97 6.02 3.3 ;
-      RECT 1.99 3.02 2.16 3.35 ;
-      RECT 2.39 3.315 3.4 3.485 ;
-      RECT 2.39 3.315 4.65 3.485 ;
-      RECT 4.32 3.315 5.575 3.485 ;
-      RECT 5.245 3.315 5.575 3.485 ;
-      RECT 2.39 3.845 3.4 4.015 ;
-      RECT 2.39 3.845 4.28 4.015 ;
-      RECT 3.95 3.845 5.575 4.015 ;
-      RECT 5.245 3.845 5.575 4.015 ;
-      RECT 2.39 4.375 3.4 4.545 ;
-      RECT 2.39 4.375 4.65 4.545 ;
-      RECT 4.32 4.375 5.575 4.545 ;
-      RECT 5.245 4.375 5.575 4.545 ;
-      RECT 2.39 4.905 3.4 5.075 ;
-      RECT 2.39 4.905 4.28 5.075 ;
-      RECT 3.95 4.905 5.575 5.075 ;
-      RECT 5.245 4.905 5.575 5.075 ;
-      RECT 2.39 5.465 3.4 5.635 ;
-      RECT 2.39 5.465 4.28 5.635 ;
-      RECT 3.63 5.815 3.8 6.145 ;
-      RECT 1.48 5.895 3.4 6.065 ;
-      RECT 2.39 5.895 3.4 6.065 ;
-      RECT 2.39 6.325 3.4 6.495 ;
-      RECT 2.39 6.325 4.65 6.495 ;
-      RECT 0.875 7.245 4.08 7.415 ;
-      RECT 0.195 7.925 8.295 8.095 ;
+      RECT 0.965 0.195 1.295 0.365 ;
+      RECT 0.115 0.755 1.435 0.925 ;
+      RECT 1.105 0.755 1.435 0.925 ;
+      RECT 1.105 1.285 1.435 1.455 ;
+      RECT 1.105 1.285 2.545 1.455 ;
+      RECT 1.875 1.735 2.045 2.065 ;
+      RECT 0.115 1.815 1.435 1.985 ;
+      RECT 1.105 1.815 1.435 1.985 ;
+      RECT 1.105 2.345 1.435 2.515 ;
+      RECT 1.105 2.345 2.545 2.515 ;
+      RECT 0.115 2.875 1.435 3.045 ;
+      RECT 1.105 2.875 1.435 3.045 ;
+      RECT 0.965 3.435 1.395 3.605 ;
+      RECT 1.065 3.435 1.395 3.605 ;
+      RECT 0.615 3.57 0.785 3.9 ;
+      RECT 1.065 3.865 1.395 4.035 ;
+      RECT 1.065 3.865 2.125 4.035 ;
+      RECT 1.015 4.675 2.025 4.845 ;
+      RECT 1.015 4.675 2.025 4.845 ;
+      RECT 0.615 4.81 0.785 5.14 ;
+      RECT 1.015 5.105 2.025 5.275 ;
+      RECT 1.015 5.105 2.125 5.275 ;
+      RECT 0.115 5.665 2.025 5.835 ;
+      RECT 1.015 5.665 2.025 5.835 ;
+      RECT 0.615 6.015 0.785 6.345 ;
+      RECT 1.015 6.095 2.025 6.265 ;
+      RECT 1.015 6.095 2.545 6.265 ;
+      RECT 0.115 6.525 2.025 6.695 ;
+      RECT 1.015 6.525 2.025 6.695 ;
+      RECT 1.015 6.955 2.025 7.125 ;
+      RECT 1.015 6.955 2.545 7.125 ;
+      RECT 0.115 7.385 2.025 7.555 ;
+      RECT 1.015 7.385 2.025 7.555 ;
+      RECT 0.115 7.945 2.025 8.115 ;
+      RECT 1.015 7.945 2.025 8.115 ;
+      RECT 0.615 8.295 0.785 8.625 ;
+      RECT 1.015 8.375 2.025 8.545 ;
+      RECT 1.015 8.375 2.025 8.545 ;
+      RECT 1.015 8.805 2.025 8.975 ;
+      RECT 1.015 8.805 2.545 8.975 ;
+      RECT 1.365 9.365 1.695 9.535 ;
     LAYER met1 ;
-      RECT 1.53 1.395 1.76 6.895 ;
-      RECT 4 1.395 4.23 6.895 ;
-      RECT 4.37 1.395 4.6 6.895 ;
-      RECT 7.43 1.395 7.66 6.895 ;
-      RECT 1.93 1.735 3.86 2.025 ;
-      RECT 1.93 1.735 2.22 3.33 ;
-      RECT 3.57 1.735 3.86 2.025 ;
-      RECT 5.79 2.165 6.08 2.455 ;
-      RECT 5.79 2.165 6.08 3.28 ;
-      RECT 5.79 2.99 6.08 3.28 ;
-      RECT 1.915 3.025 2.235 3.345 ;
-      RECT 1.93 3.04 2.22 3.33 ;
-      RECT 3.535 5.82 3.855 6.14 ;
-      RECT 3.57 5.835 3.86 6.125 ;
+      RECT 1.815 1.755 2.105 2.045 ;
+      RECT 1.815 1.755 2.105 5.335 ;
+      RECT 0.555 3.59 0.845 3.88 ;
+      RECT 0.555 3.59 0.845 6.325 ;
+      RECT 1.815 3.805 2.105 4.095 ;
+      RECT 0.54 4.815 0.86 5.135 ;
+      RECT 0.555 4.83 0.845 5.12 ;
+      RECT 1.815 5.045 2.105 5.335 ;
+      RECT 0.555 6.035 0.845 6.325 ;
+      RECT 0.54 8.3 0.86 8.62 ;
+      RECT 0.555 8.315 0.845 8.605 ;
     LAYER met2 ;
-      RECT 1.395 3.025 7.795 3.345 ;
-      RECT 1.915 3.025 2.235 3.345 ;
-      RECT 1.395 5.82 7.795 6.14 ;
-      RECT 3.535 5.82 3.855 6.14 ;
+      RECT 0.54 4.815 0.86 5.135 ;
+      RECT 0.54 8.3 0.86 8.62 ;
   END
 END wiscell_precharge
 

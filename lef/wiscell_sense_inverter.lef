@@ -5,22 +5,14 @@ MACRO wiscell_sense_inverter
   CLASS BLOCK ;
   FOREIGN wiscell_sense_inverter 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 8.49 BY 6.04 ;
+  SIZE 2.66 BY 6.235 ;
   SYMMETRY X Y ;
-  PIN VDD
-    DIRECTION INOUT ;
-    USE POWER ;
-    PORT
-      LAYER met1 ;
-        RECT 1.53 0 1.76 6.04 ;
-    END
-  END VDD
   PIN BL
     DIRECTION INOUT ;
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 4 0 4.23 6.04 ;
+        RECT 0.165 0 0.395 6.235 ;
     END
   END BL
   PIN BLB
@@ -28,7 +20,7 @@ MACRO wiscell_sense_inverter
     USE SIGNAL ;
     PORT
       LAYER met1 ;
-        RECT 4.37 0 4.6 6.04 ;
+        RECT 2.265 0 2.495 6.235 ;
     END
   END BLB
   PIN VSS
@@ -36,70 +28,73 @@ MACRO wiscell_sense_inverter
     USE GROUND ;
     PORT
       LAYER met1 ;
-        RECT 7.43 0 7.66 6.04 ;
+        RECT 1.015 0 1.245 6.235 ;
     END
   END VSS
+  PIN VDD
+    DIRECTION INOUT ;
+    USE POWER ;
+    PORT
+      LAYER met1 ;
+        RECT 1.415 0 1.645 6.235 ;
+    END
+  END VDD
   PIN DOUT
     DIRECTION OUTPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 5.635 0 5.955 2.47 ;
+      LAYER met3 ;
+        RECT 0.55 0 0.85 2.69 ;
     END
   END DOUT
   PIN DIN
     DIRECTION INPUT ;
     USE SIGNAL ;
     PORT
-      LAYER met2 ;
-        RECT 6.135 0 6.455 6.04 ;
+      LAYER met3 ;
+        RECT 1.81 0 2.11 6.235 ;
     END
   END DIN
   OBS
     LAYER li1 ;
-      RECT 0.195 0.195 8.295 0.365 ;
-      RECT 0.195 0.195 0.365 5.845 ;
-      RECT 8.125 0.195 8.295 5.845 ;
-      RECT 0.875 0.875 4.08 1.045 ;
-      RECT 0.875 0.875 1.045 5.165 ;
-      RECT 3.63 1.715 3.8 2.045 ;
-      RECT 4.8 1.715 4.97 2.045 ;
-      RECT 1.48 1.795 3.35 1.965 ;
-      RECT 3.02 1.795 3.35 1.965 ;
-      RECT 3.63 1.795 4.97 1.965 ;
-      RECT 5.155 1.795 6.165 1.965 ;
-      RECT 5.155 1.795 7.71 1.965 ;
-      RECT 3.02 2.225 3.35 2.395 ;
-      RECT 3.02 2.225 6.165 2.395 ;
-      RECT 5.155 2.225 6.165 2.395 ;
-      RECT 5.155 2.655 6.165 2.825 ;
-      RECT 5.155 2.655 7.71 2.825 ;
-      RECT 3.63 3.135 3.8 3.465 ;
-      RECT 4.8 3.135 4.97 3.465 ;
-      RECT 1.48 3.215 3.35 3.385 ;
-      RECT 3.02 3.215 3.35 3.385 ;
-      RECT 3.63 3.215 4.97 3.385 ;
-      RECT 5.155 3.215 6.165 3.385 ;
-      RECT 5.155 3.215 7.71 3.385 ;
-      RECT 1.48 3.645 3.35 3.815 ;
-      RECT 3.02 3.645 3.35 3.815 ;
-      RECT 5.155 3.645 6.165 3.815 ;
-      RECT 5.155 3.645 7.71 3.815 ;
-      RECT 5.155 4.075 6.165 4.245 ;
-      RECT 5.155 4.075 7.71 4.245 ;
-      RECT 0.875 4.995 4.08 5.165 ;
-      RECT 0.195 5.675 8.295 5.845 ;
+      RECT 0.965 0.195 1.295 0.365 ;
+      RECT 0.965 0.755 2.025 0.925 ;
+      RECT 1.015 0.755 2.025 0.925 ;
+      RECT 0.195 1.105 0.465 1.275 ;
+      RECT 0.295 1.105 0.465 1.435 ;
+      RECT 0.965 1.185 2.025 1.355 ;
+      RECT 1.015 1.185 2.025 1.355 ;
+      RECT 0.965 1.615 2.025 1.785 ;
+      RECT 1.015 1.615 2.025 1.785 ;
+      RECT 0.965 2.175 2.025 2.345 ;
+      RECT 1.015 2.175 2.025 2.345 ;
+      RECT 2.295 2.525 2.465 2.855 ;
+      RECT 0.535 2.605 2.025 2.775 ;
+      RECT 1.015 2.605 2.025 2.775 ;
+      RECT 0.965 3.035 2.025 3.205 ;
+      RECT 1.015 3.035 2.025 3.205 ;
+      RECT 1.065 3.845 1.395 4.015 ;
+      RECT 1.065 3.845 1.695 4.015 ;
+      RECT 2.295 3.98 2.465 4.31 ;
+      RECT 0.535 4.275 1.395 4.445 ;
+      RECT 1.065 4.275 1.395 4.445 ;
+      RECT 1.065 4.835 1.395 5.005 ;
+      RECT 1.065 4.835 1.695 5.005 ;
+      RECT 0.195 4.97 0.465 5.14 ;
+      RECT 0.295 4.97 0.465 5.3 ;
+      RECT 1.065 5.265 1.395 5.435 ;
+      RECT 1.065 5.265 1.695 5.435 ;
+      RECT 1.365 5.825 1.695 5.995 ;
     LAYER met1 ;
-      RECT 1.53 1.395 1.76 4.645 ;
-      RECT 4 1.395 4.23 4.645 ;
-      RECT 4.37 1.395 4.6 4.645 ;
-      RECT 7.43 1.395 7.66 4.645 ;
-      RECT 5.635 2.15 5.955 2.47 ;
-      RECT 5.65 2.165 5.94 2.455 ;
+      RECT 0.54 2.53 0.86 2.85 ;
+      RECT 0.555 2.545 0.845 2.835 ;
+      RECT 0.555 2.545 0.845 4.505 ;
+      RECT 0.555 4.215 0.845 4.505 ;
     LAYER met2 ;
-      RECT 5.635 1.395 5.955 2.47 ;
-      RECT 6.135 1.395 6.455 4.645 ;
-      RECT 5.635 2.15 5.955 2.47 ;
+      RECT 0.515 2.505 0.885 2.875 ;
+      RECT 0.54 2.53 0.86 2.85 ;
+    LAYER met3 ;
+      RECT 0.535 2.525 0.865 2.855 ;
   END
 END wiscell_sense_inverter
 

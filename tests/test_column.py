@@ -1,15 +1,21 @@
-"""Column slice"""
+"""Column slice and array from one generator"""
 
 import pytest
 
 from wiscell import tech
-from wiscell.primitives.column import Column, edge_kinds, strip_edge_kinds
+from wiscell.primitives.column import Array, edge_kinds, strip_edge_kinds
+from wiscell.primitives.periphery import PITCH
 from wiscell.units import RuleError
 
 
 @pytest.fixture(scope="module")
 def column():
-    return Column(16, "wiscell_column16")
+    return Array(16, 1, "wiscell_column16")
+
+
+@pytest.fixture(scope="module")
+def array():
+    return Array(8, 8, "wiscell_array8x8")
 
 
 @pytest.fixture(scope="module")
@@ -17,14 +23,26 @@ def drawing(column):
     return column.layout()
 
 
+@pytest.fixture(scope="module")
+def array_drawing(array):
+    return array.layout()
+
+
 def kinds(kind, mirror):
     return strip_edge_kinds(mirror) if kind == "strip" else edge_kinds(mirror)
+
+
+def pins_by_name(drawing) -> dict:
+    found = {}
+    for pin in drawing.pins:
+        found.setdefault(pin.name, []).append(pin)
+    return found
 
 
 @pytest.mark.parametrize("rows, strips", [(1, 2), (8, 2), (9, 3), (16, 3), (17, 4)])
 def test_strip_count_and_row_order(rows, strips):
     print(f"{rows} rows take {strips} tap strips, at most 8 rows apart")
-    plan = Column(rows, "column").plan()
+    plan = Array(rows, 1, "column").plan()
     assert [kind for kind, _, _ in plan].count("strip") == strips
     assert plan[0][0] == plan[-1][0] == "strip"
     assert [row for kind, row, _ in plan if kind == "row"] == list(range(rows - 1, -1, -1))
@@ -36,38 +54,56 @@ def test_strip_count_and_row_order(rows, strips):
 
 @pytest.mark.parametrize("rows", [1, 8, 16])
 def test_wells_meet_and_row0_strip_shows_its_p_tap(rows):
-    plan = Column(rows, "column").plan()
+    plan = Array(rows, 1, "column").plan()
     for (kind, _, mirror), (next_kind, _, next_mirror) in zip(plan, plan[1:]):
         assert kinds(kind, mirror)[1] == kinds(next_kind, next_mirror)[0]
     kind, _, mirror = plan[-1]
     assert kinds(kind, mirror)[1] == "ptap"
 
 
-@pytest.mark.parametrize("rows", [0, -1, True, 2.5])
-def test_bad_row_count_fails(rows):
+@pytest.mark.parametrize("rows, columns", [(0, 1), (-1, 1), (True, 1), (2.5, 1), (8, 0), (8, False), (8, "8")])
+def test_bad_counts_fail(rows, columns):
     with pytest.raises(RuleError, match="is not a positive whole number"):
-        Column(rows, "column")
+        Array(rows, columns, "column")
 
 
-def test_pins(drawing):
-    print(f"column {drawing.width} x {drawing.height} nm")
-    by_name = {}
-    for pin in drawing.pins:
-        by_name.setdefault(pin.name, []).append(pin)
+def test_slice_pins(drawing, column):
+    print(f"slice {drawing.width} x {drawing.height} nm")
+    by_name = pins_by_name(drawing)
+    assert set(by_name) == set(column.ports)
     for row in range(16):
-        (wordline,) = by_name[f"WL{row}"]
-        assert wordline.layer == tech.MET2 and (wordline.box.x0, wordline.box.x1) == (0, drawing.width)
+        edges = sorted("".join(sorted(pin.edges)) for pin in by_name[f"WL{row}"])
+        assert edges == ["E", "W"] and {pin.layer for pin in by_name[f"WL{row}"]} == {tech.MET2}
     for name in ("PRE_B", "EQ_B", "DR_B", "WE"):
-        layers = {(pin.layer, "".join(sorted(pin.edges))) for pin in by_name[name]}
-        assert layers == {(tech.MET2, "EW"), (tech.MET3, "S")}
-        spur = next(pin for pin in by_name[name] if pin.layer == tech.MET3)
-        assert spur.box.y0 == 0
+        (strap,) = by_name[name]
+        assert strap.layer == tech.MET2 and (strap.box.x0, strap.box.x1) == (0, drawing.width)
     for name in ("DIN", "DOUT"):
-        assert [pin.box.y0 for pin in by_name[name]] == [0]
+        (pin,) = by_name[name]
+        assert pin.layer == tech.MET3 and pin.box.y0 == 0
     for name in ("BL", "BLB", "VDD", "VSS"):
         edges = sorted("".join(sorted(pin.edges)) for pin in by_name[name])
         assert edges == ["N", "S"]
-    assert set(by_name) == set(Column().ports)
+
+
+def test_array_pins(array_drawing, array):
+    by_name = pins_by_name(array_drawing)
+    assert set(by_name) == set(array.ports)
+    assert array.ports[:8] == tuple(f"WL{row}" for row in range(8))
+    for column in range(8):
+        for name in (f"DIN{column}", f"DOUT{column}"):
+            (pin,) = by_name[name]
+            assert pin.layer == tech.MET3 and pin.box.y0 == 0
+        for name in (f"BL{column}", f"BLB{column}"):
+            assert sorted("".join(sorted(pin.edges)) for pin in by_name[name]) == ["N", "S"]
+
+
+def test_columns_at_the_bitcell_pitch(array_drawing, drawing):
+    print("BL pins of the array sit one bitcell pitch apart, and the widths keep their limits")
+    xs = [next(pin.box.center[0] for pin in pins_by_name(array_drawing)[f"BL{column}"]) for column in range(8)]
+    assert [b - a for a, b in zip(xs, xs[1:])] == [PITCH] * 7 == [2660] * 7
+    assert drawing.width <= 6000
+    assert array_drawing.width <= 25000
+    assert array_drawing.width - drawing.width == 7 * PITCH
 
 
 def test_cell_labels_by_row(drawing):
@@ -82,28 +118,39 @@ def test_cell_labels_by_row(drawing):
     assert not {"Q", "QB", "WL"} & set(labels)
 
 
+def test_array_labels_by_row_and_column(array_drawing):
+    print("Q3_5 and QB3_5 name row 3, column 5, each once, rows counting up from the south and columns from the west")
+    texts = [label.text for label in array_drawing.labels]
+    names = [f"{base}{row}_{column}" for base in ("Q", "QB") for row in range(8) for column in range(8)]
+    assert sorted(texts) == sorted(names)
+    at = {label.text: (label.x, label.y) for label in array_drawing.labels}
+    assert at["Q3_5"][0] - at["Q3_4"][0] == PITCH and at["Q4_5"][1] > at["Q3_5"][1]
+    assert all(label.layer == tech.LI_LABEL for label in array_drawing.labels)
+
+
 def test_rows_count_up_from_the_south(drawing):
     ys = [next(label.y for label in drawing.labels if label.text == f"Q{row}") for row in range(16)]
     assert ys == sorted(ys)
 
 
-def test_netlist(column):
+def test_slice_netlist(column):
     netlist = column.netlist()
     text = netlist.text()
     assert netlist.ports[:16] == tuple(f"WL{row}" for row in range(16))
     assert netlist.ports[16:] == ("PRE_B", "EQ_B", "DR_B", "WE", "DIN", "DOUT", "BL", "BLB", "VDD", "VSS")
     assert text.count(" wiscell_bitcell\n") == 16
+    assert "XR15 BL BLB WL15 VDD VSS wiscell_bitcell" in text
     for cell in ("wiscell_bitline_pullup", "wiscell_precharge", "wiscell_write_driver", "wiscell_sense_inverter"):
         assert text.count(f" {cell}\n") == 1
     assert " m=" not in text
 
 
-def test_bit_line_jogs_are_balanced(column, drawing):
-    print("BL and BLB move the same distance in the routing tile")
-    periphery = column.periphery()
-    x = column.offset(periphery)
-    cell = column.bitcell.layout()
-    top = {pin.name: pin.box.center[0] + x for pin in cell.pins if pin.layer == tech.MET1}
-    bottom = {pin.name: pin.box.center[0] for pin in periphery.pins if pin.layer == tech.MET1 and "N" in pin.edges}
-    assert bottom["BL"] - top["BL"] == top["BLB"] - bottom["BLB"] > 0
-    assert drawing.width == periphery.width
+def test_array_netlist(array):
+    netlist = array.netlist()
+    text = netlist.text()
+    assert text.count(" wiscell_bitcell\n") == 64
+    for cell in ("wiscell_bitline_pullup", "wiscell_precharge", "wiscell_write_driver", "wiscell_sense_inverter"):
+        assert text.count(f" {cell}\n") == 8
+    assert "XR3_5 BL5 BLB5 WL3 VDD VSS wiscell_bitcell" in text
+    assert "XSI_5 BLB5 DOUT5 VDD VSS BL5 DIN5 wiscell_sense_inverter" in text
+    assert " m=" not in text

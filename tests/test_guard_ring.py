@@ -1,18 +1,18 @@
-"""Guard ring placement and its refusals"""
+"""Guard rings around a periphery row and their refusals"""
 
+import klayout.db as db
 import pytest
 
 from wiscell import tech
 from wiscell.geometry import Drawing
-from wiscell.primitives.guard_ring import (NTAP_GAP, PTAP_GAP, RingPlan, enclose, separation)
-from wiscell.primitives.periphery import NWELL_EDGE, SenseInverterCore
+from wiscell.primitives.guard_ring import MARGIN, NTAP_OFFSET, PTAP_OFFSET, WELL_OFFSET, ring
 from wiscell.primitives.tap import RAIL, TAP_HEIGHT
 from wiscell.tech import RULES
 from wiscell.units import RuleError
 
 
-def plain_cell(well=None, diff=(1000, 1000, 1500, 1500), implant="n") -> Drawing:
-    """A 3 x 3 um cell with one diffusion, rails and optionally an n-well."""
+def plain_row(diff=(1000, 1000, 1500, 1500), implant="n", well=None) -> Drawing:
+    """A 3 x 3 um row with one diffusion, supply rails and optionally an n-well band."""
     drawing = Drawing("plain", 3000, 3000)
     drawing.rect(tech.DIFF, *diff)
     over = RULES.implant_over_diff
@@ -23,105 +23,98 @@ def plain_cell(well=None, diff=(1000, 1000, 1500, 1500), implant="n") -> Drawing
     for name, x in (("VDD", 300), ("VSS", 2700)):
         box = drawing.rect(tech.MET1, x - RAIL // 2, 0, x + RAIL // 2, 3000)
         drawing.pin(name, tech.MET1, box, use="POWER" if name == "VDD" else "GROUND", edges="NS")
+    box = drawing.rect(tech.MET2, 0, 2000, 3000, 2200)
+    drawing.pin("CTRL", tech.MET2, box, direction="INPUT", edges="EW")
     return drawing
 
 
-def taps(drawing: Drawing, implant) -> list:
-    boxes = drawing.boxes(implant)
-    return [box for box in drawing.boxes(tech.TAP) if any(separation(box, other) == 0 and
-            other.x0 <= box.x0 and other.x1 >= box.x1 and other.y0 <= box.y0 and other.y1 >= box.y1 for other in boxes)]
+def region(drawing: Drawing, *layers) -> db.Region:
+    found = db.Region()
+    for layer in layers:
+        for box in drawing.boxes(layer):
+            found.insert(db.Box(box.x0, box.y0, box.x1, box.y1))
+    return found.merged()
 
 
-def test_ring_without_well():
-    print("an nMOS-only cell gets one P+ ring, 695 nm out on every side")
-    drawing = enclose(plain_cell(), "ringed")
-    margin = PTAP_GAP + TAP_HEIGHT + RULES.diff_space // 2
-    assert (drawing.width, drawing.height) == (3000 + 2 * margin, 3000 + 2 * margin)
-    assert len(taps(drawing, tech.PSDM)) == 4 and not taps(drawing, tech.NSDM)
-    assert not drawing.boxes(tech.NWELL)
+def closed(drawing: Drawing, implant) -> list:
+    """Tap polygons of one implant that enclose a hole."""
+    taps = region(drawing, tech.TAP) & region(drawing, implant)
+    return [polygon for polygon in taps.merged().each() if polygon.holes()]
+
+
+def test_rings_around_a_row():
+    print("one closed N+ ring in a ring of n-well and one closed P+ ring outside it")
+    drawing = ring(plain_row(), "ringed")
+    assert (drawing.width, drawing.height) == (3000 + 2 * MARGIN, 3000 + 2 * MARGIN)
+    (n_ring,) = closed(drawing, tech.NSDM)
+    (p_ring,) = closed(drawing, tech.PSDM)
+    assert n_ring.bbox() == db.Box(MARGIN - NTAP_OFFSET - TAP_HEIGHT, MARGIN - NTAP_OFFSET - TAP_HEIGHT,
+                                   MARGIN + 3000 + NTAP_OFFSET + TAP_HEIGHT, MARGIN + 3000 + NTAP_OFFSET + TAP_HEIGHT)
+    assert p_ring.bbox().left == MARGIN - PTAP_OFFSET - TAP_HEIGHT
+    wells = list(region(drawing, tech.NWELL).each())
+    assert len(wells) == 1 and wells[0].holes() == 1
+    assert WELL_OFFSET >= RULES.nwell_width
+    licons = region(drawing, tech.LICON)
+    assert not (licons & db.Region(n_ring)).is_empty() and not (licons & db.Region(p_ring)).is_empty()
+    print(f"ringed row {drawing.width} x {drawing.height} nm")
+
+
+def test_pins_run_out_and_supplies_join_their_rings():
+    row = plain_row()
+    drawing = ring(row, "ringed")
     pins = {pin.name: pin.box for pin in drawing.pins}
-    assert pins["VSS"].y0 == 0 and pins["VSS"].y1 == drawing.height
-    print(f"ringed cell {drawing.width} x {drawing.height} nm")
+    assert (pins["VDD"].y0, pins["VDD"].y1) == (0, drawing.height)
+    assert (pins["CTRL"].x0, pins["CTRL"].x1) == (0, drawing.width)
+    print("each rail crosses the north and south bars of its own ring and gets an mcon on each")
+    assert len(drawing.boxes(tech.MCON)) == len(row.boxes(tech.MCON)) + 4
 
 
-def test_ring_with_well_around_core():
-    print("a periphery core gets an N+ ring round its n-well and a P+ ring outside")
-    core = SenseInverterCore().layout()
-    drawing = enclose(core, "ringed")
-    assert len(taps(drawing, tech.NSDM)) == 4
-    assert len(taps(drawing, tech.PSDM)) == 4
-    plan = RingPlan(core.outline(), core.boxes(tech.NWELL)[0])
-    assert plan.outside == ("S", "N", "W")
-    inner, outer = plan.ntap_boxes()
-    assert outer.x1 == NWELL_EDGE - RULES.nwell_over_ntap
-    assert (inner.x0, outer.x0) == (-NTAP_GAP, -NTAP_GAP - TAP_HEIGHT)
-    # Both supplies are contacted to their rings
-    assert len(drawing.boxes(tech.MCON)) > len(core.boxes(tech.MCON))
+def test_room_north():
+    drawing = ring(plain_row(), "ringed", 160)
+    assert drawing.height == 3000 + 2 * MARGIN + 160
+    with pytest.raises(RuleError, match="room north"):
+        ring(plain_row(), "ringed", -5)
+
+
+def test_well_band_joins_the_ring():
+    print("an n-well band that reaches the row's east and west edges merges with the ring's well")
+    drawing = ring(plain_row(diff=(1000, 1800, 1500, 2300), implant="p", well=(0, 1500, 3000, 3000)), "ringed")
+    assert len(list(region(drawing, tech.NWELL).each())) == 1
 
 
 @pytest.mark.parametrize("gap, ok", [(RULES.ndiff_to_nwell, True), (RULES.ndiff_to_nwell - 5, False)])
-def test_ndiff_to_band(gap, ok):
-    print(f"ndiff {gap} nm from the band side")
-    cell = plain_cell(well=(0, 0, 800, 3000), diff=(1500, gap, 2000, gap + 500))
+def test_ndiff_to_the_well_ring(gap, ok):
+    print(f"n-diffusion {gap} nm from the row's west edge, where the n-well ring begins")
+    row = plain_row(diff=(gap, 1000, gap + 500, 1500))
     if ok:
-        enclose(cell, "ringed")
+        ring(row, "ringed")
     else:
-        with pytest.raises(RuleError, match="n-well band"):
-            enclose(cell, "ringed")
+        with pytest.raises(RuleError, match=r"diff/tap\.9"):
+            ring(row, "ringed")
 
 
-def test_well_inside_refused_or_too_small():
-    print("an n-well clear of every edge is refused, and one too small for the inner bars")
-    cell = plain_cell(well=(600, 600, 2400, 2400), diff=(1300, 1300, 1700, 1700), implant="p")
-    with pytest.raises(RuleError, match="reaches no edge"):
-        enclose(cell, "ringed")
-    room = 2 * (RULES.nwell_over_ntap + 150)
-    small = plain_cell(well=(0, 0, room, 3000), diff=(2000, 1000, 2400, 1400))
-    with pytest.raises(RuleError, match="too small"):
-        enclose(small, "ringed")
-    wide = plain_cell(well=(0, 0, room + 5, 3000), diff=(2000, 1000, 2400, 1400))
-    enclose(wide, "ringed")
-
-
-def test_two_wells_refused():
-    cell = plain_cell(well=(0, 0, 800, 1000), diff=(1500, 1500, 2000, 2000))
-    cell.rect(tech.NWELL, 0, 2000, 800, 3000)
-    with pytest.raises(RuleError, match="2 n-well regions"):
-        enclose(cell, "ringed")
+@pytest.mark.parametrize("gap, ok", [(RULES.ptap_to_nwell, True), (RULES.ptap_to_nwell - 5, False)])
+def test_ptap_to_the_well_ring(gap, ok):
+    row = plain_row()
+    row.rect(tech.TAP, 1000, 3000 - gap - 290, 2000, 3000 - gap)
+    row.rect(tech.PSDM, 875, 3000 - gap - 415, 2125, 3000)
+    if ok:
+        ring(row, "ringed")
+    else:
+        with pytest.raises(RuleError, match=r"diff/tap\.11"):
+            ring(row, "ringed")
 
 
 def test_shape_outside_refused():
-    cell = plain_cell()
-    cell.rect(tech.LI, -5, 100, 200, 300)
+    row = plain_row()
+    row.rect(tech.LI, -5, 100, 200, 300)
     with pytest.raises(RuleError, match="leaves its outline"):
-        enclose(cell, "ringed")
+        ring(row, "ringed")
 
 
-def test_ring_needs_supply_pins():
-    cell = plain_cell()
-    cell.pins = [pin for pin in cell.pins if pin.name != "VSS"]
-    with pytest.raises(RuleError, match="no metal 1 VSS pin"):
-        enclose(cell, "ringed")
-
-
-@pytest.mark.parametrize("layer, gap, rule", [(tech.DIFF, RULES.diff_space, "diff/tap.3"),
-                                              (tech.POLY, RULES.poly_to_diff, "poly.4"),
-                                              (tech.LICON, RULES.poly_licon_to_diff, "licon.14")])
-def test_inner_bar_lane(layer, gap, rule):
-    print(f"{layer.name} at the limit from the inner bar, then 5 nm past it")
-    cell = plain_cell(well=(0, 0, 1500, 3000), diff=(400, 1000, 900, 1500), implant="p")
-    bar_west = 1500 - RULES.nwell_over_ntap - 150
-    size = RULES.licon if layer == tech.LICON else 200
-    edge = bar_west - gap
-    cell.rect(layer, edge - size, 2000, edge, 2000 + size)
-    enclose(cell, "ringed")
-    cell.shapes[-1] = type(cell.shapes[-1])(layer, cell.shapes[-1].box.moved(5, 0))
-    with pytest.raises(RuleError, match=rule.replace(".", r"\.")):
-        enclose(cell, "ringed")
-
-
-def test_psdm_over_inner_bar_refused():
-    cell = plain_cell(well=(0, 0, 1500, 3000), diff=(400, 1000, 900, 1500), implant="p")
-    cell.rect(tech.PSDM, 900, 1000, 1250, 1500)
-    with pytest.raises(RuleError, match="overlaps the nsdm"):
-        enclose(cell, "ringed")
+@pytest.mark.parametrize("supply", ["VDD", "VSS"])
+def test_ring_needs_supply_pins(supply):
+    row = plain_row()
+    row.pins = [pin for pin in row.pins if pin.name != supply]
+    with pytest.raises(RuleError, match=f"no metal 1 {supply} pin"):
+        ring(row, "ringed")

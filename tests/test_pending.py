@@ -46,8 +46,8 @@ def test_every_locked_key_has_a_rule(root):
 def test_dropped_row_without_evidence_fails(project):
     pending = project / "signoff/pending"
     pending.write_text("".join(line + "\n" for line in pending.read_text().splitlines()
-                               if not line.startswith("unbuilt:block:array8x8")))
-    assert run(project) == ["unbuilt:block:array8x8: the row was dropped, but there is no cell wiscell_array8x8"]
+                               if not line.startswith("unbuilt:release2:row_decoder")))
+    assert run(project) == ["unbuilt:release2:row_decoder: the row was dropped, but there is no cell wiscell_row_decoder"]
 
 
 def test_row_of_built_item_fails(project):
@@ -82,7 +82,7 @@ def test_garbled_pending_fails(project, line):
 
 def test_repeated_row_fails(project):
     with open(project / "signoff/pending", "a") as handle:
-        handle.write("unbuilt:block:array8x8  again\n")
+        handle.write("unbuilt:release2:row_decoder  again\n")
     with pytest.raises(PendingError, match="stands twice"):
         run(project)
 

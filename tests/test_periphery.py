@@ -1,15 +1,16 @@
-"""Periphery cells of the column"""
+"""Periphery cells at the bitcell pitch"""
+
+from collections import Counter
 
 import pytest
 
 from wiscell import tech
-from wiscell.primitives.guard_ring import enclose
-from wiscell.primitives.periphery import (CORE_WIDTH, NWELL_EDGE, RAILS, PrechargeCore, PullupCore,
-                                          SenseInverterCore, WriteDriverCore, bitline_pullup, precharge,
-                                          sense_inverter, write_driver)
+from wiscell.primitives.bitcell import Bitcell
+from wiscell.primitives.periphery import (PITCH, RAILS, BitlinePullup, Precharge, SenseInverter, WriteDriver,
+                                          bitline_pullup, precharge, sense_inverter, write_driver)
 from wiscell.tiler import Tile, stack
 
-CORES = [PullupCore(), PrechargeCore(), WriteDriverCore(), SenseInverterCore()]
+CORES = [BitlinePullup(), Precharge(), WriteDriver(), SenseInverter()]
 
 
 def sizes(cell) -> list:
@@ -20,35 +21,48 @@ def nets(cell) -> set:
     return {(d.model[14:18], d.gate, frozenset((d.drain, d.source))) for d in cell.netlist().devices}
 
 
+def total_width(cell) -> Counter:
+    """Total gate width of each device kind, gate net and length: the size that folding into fingers keeps."""
+    found = Counter()
+    for d in cell.netlist().devices:
+        found[(d.model[14:18], d.gate, d.length)] += d.width
+    return found
+
+
 def test_sizes():
     print("device sizes of the four cells, W per finger and L in nm")
     assert sizes(precharge()) == sorted([("nfet", 420, 150)] + [("nfet", 500, 250)] * 4 + [("pfet", 1000, 150)] * 7)
-    assert sizes(write_driver()) == sorted([("nfet", 420, 150)] * 2 + [("nfet", 1000, 150)] * 8
-                                           + [("pfet", 840, 150)] * 6)
     assert sizes(bitline_pullup()) == [("pfet", 420, 150), ("pfet", 420, 150), ("pfet", 840, 150)]
+    assert sizes(sense_inverter()) == [("nfet", 1000, 150)] * 4 + [("pfet", 420, 150)] * 2
+
+
+def test_write_driver_keeps_its_total_widths():
+    print("the write driver's folded fingers add up to the drawn sizes: 2 x 1.0 um nMOS and 0.84 um pMOS a driver")
+    assert total_width(write_driver()) == Counter({
+        ("nfet", "DIN", 150): 420 + 4 * 500, ("nfet", "DINB", 150): 2 * 1000,
+        ("nfet", "WE", 150): 420 + 2 * 1000 + 4 * 500,
+        ("pfet", "DIN", 150): 840 + 2 * 420, ("pfet", "DINB", 150): 840,
+        ("pfet", "WE", 150): 840, ("pfet", "WEB", 150): 840 + 2 * 420})
 
 
 def test_sense_inverter_netlist():
     cell = sense_inverter()
     assert cell.netlist().ports == ("BLB", "DOUT", "VDD", "VSS", "BL", "DIN")
     print("the inverter on BLB, and its dummy load on BL")
-    assert sizes(cell) == [("nfet", 1000, 150)] * 4 + [("pfet", 420, 150)] * 2
     assert nets(cell) == {("nfet", "BLB", frozenset({"VSS", "DOUT"})), ("pfet", "BLB", frozenset({"VDD", "DOUT"})),
                           ("nfet", "BL", frozenset({"VSS"})), ("pfet", "BL", frozenset({"VDD"}))}
 
 
 def test_write_driver_netlist():
     print("both clocked inverters, and the inverters that make DINB and WEB")
-    found = nets(write_driver())
-    assert len(write_driver().netlist().devices) == 16
-    assert ("pfet", "DIN", frozenset({"VDD", "DINB"})) in found
-    assert ("nfet", "WE", frozenset({"VSS", "WEB"})) in found
-    assert ("pfet", "WEB", frozenset({"AP", "BL"})) in found
-    assert ("nfet", "WE", frozenset({"AN", "BL"})) in found
-    assert ("nfet", "DINB", frozenset({"VSS", "AN"})) in found
-    assert ("pfet", "DIN", frozenset({"VDD", "BP"})) in found
-    assert ("nfet", "WE", frozenset({"BN", "BLB"})) in found
-    assert ("nfet", "WE", frozenset({"AM", "BL"})) in found and ("nfet", "DINB", frozenset({"VSS", "AM"})) in found
+    found = {(kind, gate, frozenset(name.rstrip("0123456789") for name in ends)) for kind, gate, ends in nets(write_driver())}
+    assert found == {
+        ("pfet", "DIN", frozenset({"VDD", "DINB"})), ("nfet", "DIN", frozenset({"VSS", "DINB"})),
+        ("pfet", "WE", frozenset({"VDD", "WEB"})), ("nfet", "WE", frozenset({"VSS", "WEB"})),
+        ("pfet", "DINB", frozenset({"VDD", "AP"})), ("pfet", "WEB", frozenset({"AP", "BL"})),
+        ("nfet", "DINB", frozenset({"VSS", "AN"})), ("nfet", "WE", frozenset({"AN", "BL"})),
+        ("pfet", "DIN", frozenset({"VDD", "BP"})), ("pfet", "WEB", frozenset({"BP", "BLB"})),
+        ("nfet", "DIN", frozenset({"VSS", "BN"})), ("nfet", "WE", frozenset({"BN", "BLB"}))}
 
 
 def test_precharge_netlist():
@@ -68,19 +82,42 @@ def test_pullup_netlist():
 
 @pytest.mark.parametrize("core", CORES, ids=lambda core: core.name)
 def test_core_frame(core):
-    print(f"{core.name}: rails, width and n-well of the shared frame")
     drawing = core.layout()
-    assert drawing.width == CORE_WIDTH
+    print(f"{core.name}: {drawing.width} x {drawing.height} nm, rails at the bitcell's, wells across the pitch")
+    assert drawing.width == PITCH == Bitcell().width
     rails = {pin.name: pin.box.center[0] for pin in drawing.pins if pin.layer == tech.MET1}
-    assert rails == RAILS
+    cell = {pin.name: pin.box.center[0] for pin in Bitcell().layout().pins if pin.layer == tech.MET1}
+    assert rails == RAILS == cell
+    for well in drawing.boxes(tech.NWELL):
+        assert (well.x0, well.x1) == (0, PITCH)
+    diffusions = drawing.boxes(tech.DIFF)
+    assert max(box.width for box in diffusions) <= 1800
+    assert all(box.height > box.width or box.width <= 1000 for box in diffusions)
+
+
+@pytest.mark.parametrize("core", CORES, ids=lambda core: core.name)
+def test_core_taps_its_own_wells(core):
+    print(f"{core.name}: a contacted N+ row in its n-well, and a contacted P+ row if it holds nMOS")
+    drawing = core.layout()
+    licons = drawing.boxes(tech.LICON)
+    taps = drawing.boxes(tech.TAP)
     wells = drawing.boxes(tech.NWELL)
-    assert [(box.x0, box.x1, box.y0, box.y1) for box in wells] == [(0, NWELL_EDGE, 0, drawing.height)]
+
+    def contacted(box):
+        return any(box.x0 <= l.x0 and l.x1 <= box.x1 and box.y0 <= l.y0 and l.y1 <= box.y1 for l in licons)
+
+    def in_well(box):
+        return any(w.y0 <= box.y0 and box.y1 <= w.y1 for w in wells)
+
+    assert any(contacted(box) and in_well(box) for box in taps)
+    has_n = any(d.model.endswith("nfet_01v8") for d in core.netlist().devices)
+    assert any(contacted(box) and not in_well(box) for box in taps) == has_n
 
 
-def test_cores_stack_in_one_ring():
-    print("the four cores stack through the tiler and take one pair of rings")
+def test_cores_stack_at_the_pitch():
+    print("the four cores stack through the tiler, wells and rails meeting at every edge")
     column = stack("periphery", [Tile(core.layout()) for core in CORES])
-    ringed = enclose(column, "periphery")
-    names = {pin.name for pin in ringed.pins}
+    assert column.width == PITCH
+    names = {pin.name for pin in column.pins}
     assert names == {"BL", "BLB", "VDD", "VSS", "DR_B", "PRE_B", "EQ_B", "WE", "DIN", "DOUT"}
-    print(f"ringed periphery {ringed.width} x {ringed.height} nm")
+    print(f"periphery of one column {column.width} x {column.height} nm")

@@ -1,373 +1,358 @@
 """Tap strip and guard ring check"""
 
-import re
+import subprocess
+import sys
+from dataclasses import dataclass, replace
 
 import klayout.db as db
 import pytest
 
-from wiscell import cli, tech
-from wiscell.geometry import Box, Drawing, Shape
+from wiscell import tech
 from wiscell.measure.taps import TapError, check_taps
-from wiscell.primitives.bitcell import Bitcell
-from wiscell.primitives.column import Column
-from wiscell.primitives.guard_ring import enclose
-from wiscell.primitives.periphery import SenseInverterCore
-from wiscell.primitives.tap import Rail, TapStrip
-from wiscell.tiler import Tile, stack
-from wiscell.views import gds
 
-BITCELL = Bitcell().layout()
-RING = enclose(SenseInverterCore().layout(), "ringed")
+PITCH = 2660        # column pitch
+MARGIN = 1220       # ring space at each end of the row
+ROW = 2400          # bitcell row height
+STRIP = 1300        # tap strip height
+PERIPHERY = 5100    # ringed periphery height
+OVER = tech.RULES.implant_over_diff
+HALF = tech.RULES.licon // 2
 
 
-# Columns drawn from the real cells
+# Synthetic columns and arrays, in nm
 
-def rows(first: int, count: int, south_up: bool = True) -> Drawing:
-    """A run of bitcells, north to south, with word-lines numbered from the south (or from the north)."""
-    numbers = [first + count - 1 - index if south_up else first + index for index in range(count)]
-    tiles = [Tile(BITCELL, mirror=index % 2 == 1, rename={"WL": f"WL{number}"}) for index, number in enumerate(numbers)]
-    return stack("rows", tiles)
-
-
-def strip(width: int) -> Drawing:
-    rails = tuple(Rail(pin.name, pin.box.center[0], pin.use) for pin in BITCELL.pins
-                  if pin.layer == tech.MET1 and set("NS") <= pin.edges)
-    return TapStrip(width, rails).layout()
+@dataclass(frozen=True)
+class Shape:
+    part: str       # what the shape belongs to, so that a case can leave it out
+    layer: tech.Layer
+    box: tuple      # x0, y0, x1, y1; a label's point twice
+    text: str = ""
 
 
-def column(runs: list, top: bool = True, bottom: bool = True, ring: Drawing = RING, south_up: bool = True) -> Drawing:
-    """Runs of bitcells, north to south, between tap strips as wide as the ring, over the ringed periphery."""
-    width = ring.width if ring is not None else BITCELL.width
+def tap(part: str, kind: str, box: tuple) -> list:
+    """A P+ or N+ tap under its implant, contacted by one licon at its centre."""
+    x0, y0, x1, y1 = box
+    x, y = (x0 + x1) // 2, (y0 + y1) // 2
+    implant = tech.PSDM if kind == "P+" else tech.NSDM
+    return [Shape(part, tech.TAP, box), Shape(part, implant, (x0 - OVER, y0 - OVER, x1 + OVER, y1 + OVER)),
+            Shape(part, tech.LICON, (x - HALF, y - HALF, x + HALF, y + HALF))]
+
+
+def diffusion(part: str, kind: str, box: tuple) -> list:
+    x0, y0, x1, y1 = box
+    implant = tech.NSDM if kind == "n" else tech.PSDM
+    return [Shape(part, tech.DIFF, box), Shape(part, implant, (x0 - OVER, y0 - OVER, x1 + OVER, y1 + OVER))]
+
+
+def frame(x0: int, y0: int, x1: int, y1: int, width: int) -> list:
+    """South, north, west and east bars of a ring whose outer edge is the box."""
+    return [(x0, y0, x1, y0 + width), (x0, y1 - width, x1, y1), (x0, y0, x0 + width, y1), (x1 - width, y0, x1, y1)]
+
+
+def periphery(columns: int) -> list:
+    """An nMOS and a pMOS diffusion a column, inside an N+ ring in n-well and an outer P+ ring."""
+    width = columns * PITCH + 2 * MARGIN
+    shapes = []
+    for bar in frame(130, 130, width - 130, PERIPHERY - 130, 290):
+        shapes += tap("P+ ring", "P+", bar)
+    for bar in frame(730, 730, width - 730, PERIPHERY - 730, 290):
+        shapes += tap("N+ ring", "N+", bar)
+    shapes += [Shape("N+ ring", tech.NWELL, bar) for bar in frame(550, 550, width - 550, PERIPHERY - 550, 670)]
+    shapes.append(Shape("periphery", tech.NWELL, (550, 2500, width - 550, 3700)))
+    for x in range(MARGIN, width - MARGIN, PITCH):
+        shapes += diffusion("periphery", "n", (x + 135, 1600, x + 2525, 2000))
+        shapes += diffusion("periphery p", "p", (x + 135, 2900, x + 2525, 3300))
+        for y0, y1 in ((1400, 2200), (2700, 3500)):
+            shapes.append(Shape("periphery", tech.POLY, (x + 1255, y0, x + 1405, y1)))
+    return shapes
+
+
+def row(name: str, columns: int, y: int) -> list:
+    """A bitcell row: word-line poly and pin, and a column's P+ tap, n-diffusion, p-diffusion and N+ tap."""
+    width = columns * PITCH + 2 * MARGIN
+    shapes = [Shape(name, tech.POLY, (MARGIN, y + 1100, width - MARGIN, y + 1250)),
+              Shape(name, tech.NWELL, (0, y + 1400, width, y + ROW)),
+              Shape(name, tech.MET2_PIN, (0, y + 1100, width, y + 1250)),
+              Shape(name, tech.MET2_LABEL, (100, y + 1175, 100, y + 1175), name)]
+    for column, x in enumerate(range(MARGIN, width - MARGIN, PITCH)):
+        shapes += tap(f"{name} P+ {column}", "P+", (x + 1030, y + 150, x + 1630, y + 450))
+        shapes += diffusion(f"{name} n {column}", "n", (x + 135, y + 700, x + 2525, y + 1000))
+        shapes += diffusion(f"{name} p {column}", "p", (x + 135, y + 1550, x + 2525, y + 1700))
+        shapes += tap(f"{name} N+ {column}", "N+", (x + 1030, y + 1950, x + 1630, y + 2250))
+    return shapes
+
+
+def strip(part: str, columns: int, y: int) -> list:
+    """An N+ tap row in n-well under a P+ tap row, one abutting piece of each a column."""
+    width = columns * PITCH + 2 * MARGIN
+    shapes = [Shape(part, tech.NWELL, (0, y, width, y + 700))]
+    for column, x in enumerate(range(MARGIN, width - MARGIN, PITCH)):
+        shapes += tap(f"{part} N+ {column}", "N+", (x, y + 180, x + PITCH, y + 520))
+        shapes += tap(f"{part} P+ {column}", "P+", (x, y + 830, x + PITCH, y + 1170))
+    return shapes
+
+
+def array(columns: int = 1, runs: tuple = (8, 8), south_up: bool = True, ringed: bool = True, spacer: int = 0) -> list:
+    """The ringed periphery, then runs of rows between strips, south to north, word-lines numbered from the south."""
+    shapes = periphery(columns) if ringed else []
+    y = PERIPHERY + spacer if ringed else 0
     total = sum(runs)
-    parts = [strip(width)] if top else []
-    first = total
-    for number, count in enumerate(runs):
-        first -= count
-        parts.append(rows(first if south_up else total - first - count, count, south_up))
-        if number < len(runs) - 1 or bottom:
-            parts.append(strip(width))
-    if ring is not None:
-        parts.append(ring)
-    return compose("column", parts)
+    number = 0
+    for index, run in enumerate(runs):
+        shapes += strip(f"strip {index}", columns, y)
+        y += STRIP
+        for _ in range(run):
+            shapes += row(f"WL{number if south_up else total - 1 - number}", columns, y)
+            y += ROW
+            number += 1
+    shapes += strip(f"strip {len(runs)}", columns, y)
+    shapes.append(Shape("outline", tech.BOUNDARY, (0, 0, columns * PITCH + 2 * MARGIN, y + STRIP)))
+    return shapes
 
 
-def compose(name: str, parts: list) -> Drawing:
-    """Place drawings north to south at x = 0 under one boundary."""
-    width = max(part.width for part in parts)
-    drawing = Drawing(name, width, sum(part.height for part in parts))
-    y = drawing.height
-    for part in parts:
-        y -= part.height
-        drawing.place(part, 0, y, pins=True)
-    drawing.shapes = [shape for shape in drawing.shapes if shape.layer != tech.BOUNDARY]
-    drawing.rect(tech.BOUNDARY, 0, 0, drawing.width, drawing.height)
-    return drawing
+def without(shapes: list, part: str, layer: tech.Layer = None) -> list:
+    """Leave out the shapes of a part, or only its shapes on one layer."""
+    return [shape for shape in shapes if not (shape.part == part and layer in (None, shape.layer))]
 
 
-def corners(box: Box) -> tuple:
-    return (box.x0, box.y0, box.x1, box.y1)
-
-
-def written(drawing: Drawing, tmp_path):
-    path = tmp_path / f"{drawing.name}.gds"
-    gds.write(drawing, path)
+def written(shapes: list, tmp_path, name: str = "cell"):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    cell = layout.create_cell(name)
+    for shape in shapes:
+        target = cell.shapes(layout.layer(shape.layer.gds, shape.layer.datatype))
+        target.insert(db.Text(shape.text, *shape.box[:2]) if shape.text else db.Box(*shape.box))
+    path = tmp_path / f"{name}.gds"
+    layout.write(str(path))
     return path
 
 
-def checked(drawing: Drawing, tmp_path):
-    report = check_taps(written(drawing, tmp_path))
+def checked(shapes: list, tmp_path):
+    report = check_taps(written(shapes, tmp_path))
     print("\n".join(report.lines()))
     return report
 
 
-def replace(drawing: Drawing, layer: tech.Layer, old: Box, new: list) -> Drawing:
-    """Swap one box of a drawing for others."""
-    index = drawing.shapes.index(Shape(layer, old))
-    drawing.shapes[index:index + 1] = [Shape(layer, box) for box in new]
-    return drawing
+# Correct slice and array
 
-
-def ring_bar(drawing: Drawing, implant: tech.Layer) -> Box:
-    """The south bar of a ring: the widest tap box under an implant."""
-    over = drawing.boxes(implant)
-    return max((box for box in drawing.boxes(tech.TAP)
-                if any(o.x0 <= box.x0 and box.x1 <= o.x1 and o.y0 <= box.y0 and box.y1 <= o.y1 for o in over)),
-               key=lambda box: (box.width, -box.y0))
-
-
-# Strips and rows
-
-def test_column_passes(tmp_path):
-    print("16 rows in two runs of 8 between three strips, over the ringed periphery")
-    report = checked(column([8, 8]), tmp_path)
+@pytest.mark.parametrize("columns, runs, width, gaps", [(1, (8, 8), 5.1, [8, 8]), (8, (8,), 23.72, [8])])
+def test_correct_slice_and_array_pass(columns, runs, width, gaps, tmp_path):
+    print(f"{columns} column(s) of {sum(runs)} rows; the ring's south bars make a band of their own")
+    report = checked(array(columns, runs), tmp_path)
     assert report.passed, report.failures
-    assert (len(report.rows), len(report.strips), report.gaps) == (16, 3, [8, 8])
-    assert (report.p_rings, report.n_rings, report.out_of_reach) == (1, 1, 0)
-    assert report.diffusions == 16 * len(BITCELL.boxes(tech.DIFF)) + len(RING.boxes(tech.DIFF))
-    assert report.width == pytest.approx(8.49)
+    assert report.width == pytest.approx(width)
+    assert report.extent == pytest.approx((MARGIN / 1000 + 0.135, width - MARGIN / 1000 - 0.135))
+    assert (len(report.rows), report.gaps, report.p_rings, report.n_rings) == (sum(runs), gaps, 1, 1)
+    assert (report.out_of_reach, report.untied_wells) == (0, 0)
+    assert report.pieces["P+"][1] == report.pieces["N+"][1] == 0
+    assert report.lines()[-1] == "taps: PASS"
 
 
-@pytest.mark.parametrize("runs", [[9, 7], [7, 9]])
-def test_nine_row_gap_fails(runs, tmp_path):
-    print(f"runs of {runs[0]} and {runs[1]} rows, north to south")
-    report = checked(column(runs), tmp_path)
-    assert report.gaps == list(reversed(runs))
-    assert len(report.failures) == 1
-    found = re.fullmatch(r"9 rows between the tap strips at y = ([\d.]+) and ([\d.]+) um, more than 8", report.failures[0])
-    assert found
+# Strips
+
+@pytest.mark.parametrize("kinds", [("P+",), ("N+",), ("P+", "N+")])
+def test_strip_without_licons_is_no_strip(kinds, tmp_path):
+    print(f"the top strip's {' and '.join(kinds)} taps drawn without licons")
+    shapes = array()
+    for kind in kinds:
+        shapes = without(shapes, f"strip 2 {kind} 0", tech.LICON)
+    report = checked(shapes, tmp_path)
+    assert report.failures == ["no tap strip above the top word-line WL15"]
+    assert [report.pieces[kind][1] for kind in ("P+", "N+")] == [int(kind in kinds) for kind in ("P+", "N+")]
+
+
+@pytest.mark.parametrize("kind", ["P+", "N+"])
+@pytest.mark.parametrize("short", [PITCH, 5])
+def test_strip_short_of_one_column_fails(kind, short, tmp_path):
+    print(f"8 columns, the top strip's {kind} piece of column 3 {short} nm short")
+    shapes = array(8, (8,))
+    piece = next(shape for shape in shapes if shape.part == f"strip 1 {kind} 3" and shape.layer == tech.TAP)
+    if short == PITCH:
+        shapes = without(shapes, piece.part)
+    else:
+        x0, y0, x1, y1 = piece.box
+        shapes[shapes.index(piece)] = replace(piece, box=(x0, y0, x1 - short, y1))
+    report = checked(shapes, tmp_path)
+    assert report.failures == ["no tap strip above the top word-line WL7"]
+
+
+@pytest.mark.parametrize("side", ["west", "east"])
+@pytest.mark.parametrize("past, ok", [(0, True), (5, False)])
+def test_diffusion_past_strip_end(side, past, ok, tmp_path):
+    print(f"row WL3's n-diffusion widened to {past} nm past the strips' {side} end")
+    x0, y0, x1, y1 = next(shape.box for shape in array() if shape.part == "WL3 n 0" and shape.layer == tech.DIFF)
+    box = (MARGIN - past, y0, x1, y1) if side == "west" else (x0, y0, MARGIN + PITCH + past, y1)
+    report = checked(without(array(), "WL3 n 0") + diffusion("WL3 n 0", "n", box), tmp_path)
+    assert report.passed == ok
+    if not ok:
+        assert "no tap strip above the top word-line WL15" in report.failures
+        assert not report.strips
+
+
+@pytest.mark.parametrize("runs", [(9, 7), (7, 9)])
+def test_nine_rows_between_strips_fail(runs, tmp_path):
+    print(f"runs of {runs[0]} and {runs[1]} rows, south to north")
+    report = checked(array(runs=runs), tmp_path)
+    assert report.gaps == list(runs)
     centers = [strip.center for strip in report.strips]
-    pair = (centers[0], centers[1]) if runs[1] == 9 else (centers[1], centers[2])
-    assert (float(found[1]), float(found[2])) == pytest.approx(pair, abs=1e-3)
+    pair = (centers[0], centers[1]) if runs[0] == 9 else (centers[1], centers[2])
+    assert report.failures == [f"9 rows between the tap strips at y = {pair[0]:.3f} and {pair[1]:.3f} um, more than 8"]
 
 
 @pytest.mark.parametrize("south_up", [True, False])
 def test_missing_end_strips_name_the_word_line(south_up, tmp_path):
-    print(f"no strip at either end, word-lines numbered from the {'south' if south_up else 'north'}")
-    report = checked(column([8], top=False, bottom=False, south_up=south_up), tmp_path)
+    print(f"8 rows with no strip and no ring, word-lines numbered from the {'south' if south_up else 'north'}")
+    shapes = array(runs=(8,), south_up=south_up, ringed=False)
+    shapes = [shape for shape in shapes if not shape.part.startswith("strip")]
+    report = checked(shapes, tmp_path)
     low, high = ("WL0", "WL7") if south_up else ("WL7", "WL0")
     assert f"no tap strip below the bottom word-line {low}" in report.failures
     assert f"no tap strip above the top word-line {high}" in report.failures
-    assert report.strips == []
+    assert report.strips == [] and report.out_of_reach == 0
 
 
-def test_bitcell_stack_has_no_strip(tmp_path):
-    print("16 bitcells tiled with no strip: facing bitcell taps make no strip")
-    report = checked(rows(0, 16), tmp_path)
-    assert (len(report.rows), len(report.strips), report.gaps) == (16, 0, [])
-    assert "no tap strip below the bottom word-line WL0" in report.failures
-    assert "no tap strip above the top word-line WL15" in report.failures
-    assert report.out_of_reach == 0
+def test_word_line_pins(tmp_path):
+    print("the periphery alone, then a WL text with no met2.pin box")
+    report = checked(periphery(1), tmp_path)
+    assert "no word-line pin" in report.failures
+    shapes = array() + [Shape("WL16", tech.MET2_LABEL, (100, 500, 100, 500), "WL16")]
+    report = checked(shapes, tmp_path)
+    assert report.failures == ["word-line text WL16 at x = 0.100, y = 0.500 um stands on no met2.pin box"]
 
 
-def test_guard_ring_bar_is_no_strip(tmp_path):
-    print("the ring's full P+ bar beside its partial N+ bar, with no strip below the rows")
-    report = checked(column([8], bottom=False), tmp_path)
-    assert len(report.strips) == 1
-    assert report.failures == ["no tap strip below the bottom word-line WL0"]
+# Wells and reach
+
+def test_well_without_contacted_tap_fails(tmp_path):
+    print("row WL3's N+ tap drawn without its licon")
+    report = checked(without(array(), "WL3 N+ 0", tech.LICON), tmp_path)
+    y = PERIPHERY + STRIP + 3 * ROW
+    assert report.failures == [
+        f"n-well at x = 0.000..5.100, y = {(y + 1400) / 1000:.3f}..{(y + ROW) / 1000:.3f} um holds no contacted N+ tap",
+        f"p-diffusion at x = 1.355..3.745, y = {(y + 1550) / 1000:.3f}..{(y + 1700) / 1000:.3f} um "
+        f"has no contacted N+ tap in its n-well within 15 um"]
+    assert (report.untied_wells, report.out_of_reach, report.pieces["N+"][1]) == (1, 1, 1)
 
 
-def test_bitcell_wide_strip_is_no_strip(tmp_path):
-    print("tap strips only as wide as a bitcell: their taps cover 89.8 % (P+) and 86.5 % (N+) of 2.66 um, under 90 %")
-    narrow = strip(BITCELL.width)
-    tiles = [Tile(narrow)] + [Tile(BITCELL, mirror=index % 2 == 1, rename={"WL": f"WL{7 - index}"})
-                              for index in range(8)] + [Tile(narrow, mirror=True)]
-    report = checked(stack("narrow", tiles), tmp_path)
-    assert report.strips == []
+def reach_failures(shapes: list, tmp_path) -> list:
+    failures = checked(shapes, tmp_path).failures
+    return [failure for failure in failures if "diffusion at" in failure or "n-well at" in failure]
 
 
-def test_real_column_passes(tmp_path):
-    print("the column generator's 16-row column")
-    drawing = Column().layout()
-    report = checked(drawing, tmp_path)
-    assert report.passed, report.failures
-    assert (len(report.rows), len(report.strips), report.gaps, report.p_rings, report.n_rings) == (16, 3, [8, 8], 1, 1)
+@pytest.mark.parametrize("dx, dy, ok", [(15000, 0, True), (15005, 0, False), (9000, 12000, True), (9005, 12000, False)])
+def test_diffusion_reach_limit(dx, dy, ok, tmp_path):
+    print(f"far corner of an n-diffusion {dx} nm east and {dy} nm north of its contacted P+ tap")
+    diff = (1000 + dx, 1000 + dy, 1500 + dx, 1500 + dy)
+    failures = reach_failures(tap("tap", "P+", (500, 500, 1500, 1500)) + diffusion("diff", "n", diff), tmp_path)
+    expected = [] if ok else [f"n-diffusion at x = {diff[0] / 1000:.3f}..{diff[2] / 1000:.3f}, "
+                              f"y = {diff[1] / 1000:.3f}..{diff[3] / 1000:.3f} um has no contacted P+ tap within 15 um"]
+    assert failures == expected
 
 
-def band_case(ptaps: list, ntaps: list, split: bool = False) -> Drawing:
-    """A 10 um wide band between two poly lines, holding P+ and N+ tap pieces given as x spans."""
-    drawing = Drawing("band", 10000, 4000)
-    drawing.rect(tech.POLY, 1000, 0, 2000, 500)
-    drawing.rect(tech.POLY, 1000, 3500, 2000, 4000)
-    if split:
-        drawing.rect(tech.POLY, 1000, 1900, 2000, 2050)
-    drawing.rect(tech.NWELL, 0, 600, 10000, 1800)
-    drawing.rect(tech.NSDM, 0, 600, 10000, 1700)
-    drawing.rect(tech.PSDM, 0, 2300, 10000, 3000)
-    for x0, x1 in ptaps:
-        drawing.rect(tech.TAP, x0, 2500, x1, 2800)
-    for x0, x1 in ntaps:
-        drawing.rect(tech.TAP, x0, 1000, x1, 1300)
-    drawing.rect(tech.BOUNDARY, 0, 0, 10000, 4000)
-    return drawing
+@pytest.mark.parametrize("order", ["near first", "far first"])
+def test_nearest_contacted_tap_serves(order, tmp_path):
+    print(f"a near and a far contacted P+ tap, {order}, then the near one without its licon")
+    near = tap("near", "P+", (1000, 1000, 1500, 1500))
+    far = tap("far", "P+", (30000, 1000, 30500, 1500))
+    diff = diffusion("diff", "n", (1500, 14000, 2000, 14500))
+    taps = near + far if order == "near first" else far + near
+    assert reach_failures(taps + diff, tmp_path) == []
+    assert len(reach_failures(without(taps, "near", tech.LICON) + diff, tmp_path)) == 1
 
 
-FULL = [(500, 9500)]
+@pytest.mark.parametrize("joined", [False, True])
+def test_p_diffusion_needs_tap_of_its_own_well(joined, tmp_path):
+    print(f"a p-diffusion 3 um from the only N+ tap, in {'the same' if joined else 'another'} n-well")
+    wells = [(1000, 1000, 9000, 4000)] if joined else [(1000, 1000, 4000, 4000), (5270, 1000, 9000, 4000)]
+    shapes = diffusion("diff", "p", (2000, 2000, 2500, 2500)) + tap("tap", "N+", (5500, 2000, 6000, 2500))
+    failures = reach_failures(shapes + [Shape("well", tech.NWELL, well) for well in wells], tmp_path)
+    expected = ["n-well at x = 1.000..4.000, y = 1.000..4.000 um holds no contacted N+ tap",
+                "p-diffusion at x = 2.000..2.500, y = 2.000..2.500 um has no contacted N+ tap in its n-well "
+                "within 15 um"]
+    assert failures == ([] if joined else expected)
 
 
-@pytest.mark.parametrize("ptaps, ntaps, split, strips", [
-    (FULL, FULL, False, 1),
-    ([(500, 9495)], FULL, False, 0),
-    (FULL, [(505, 9500)], False, 0),
-    ([(0, 4500), (5500, 10000)], FULL, False, 1),
-    ([(500, 5000), (4000, 9000)], FULL, False, 0),
-    (FULL, [(0, 4000), (3500, 8995)], False, 0),
-    (FULL, FULL, True, 0)])
-def test_strip_cover_limit(ptaps, ntaps, split, strips, tmp_path):
-    print(f"P+ at {ptaps}, N+ at {ntaps} of 10 um{', a poly line between them' if split else ''}")
-    report = checked(band_case(ptaps, ntaps, split), tmp_path)
-    assert len(report.strips) == strips
-
-
-def test_no_word_line_pin_fails(tmp_path):
-    print("the ringed periphery alone")
-    report = checked(RING, tmp_path)
-    assert "no word-line pin" in report.failures and not report.passed
-
-
-def test_word_line_text_without_pin_fails(tmp_path):
-    print("a WL text with no met2.pin box")
-    drawing = column([8, 8])
-    drawing.label(tech.MET2, "WL16", 100, drawing.height - 100)
-    report = checked(drawing, tmp_path)
-    assert len(report.rows) == 16
-    assert any(failure.startswith("word-line text WL16 at ") for failure in report.failures)
+def test_p_diffusion_outside_well_fails(tmp_path):
+    print("a p-diffusion beside an n-well that holds a contacted N+ tap")
+    shapes = diffusion("diff", "p", (2000, 2000, 2500, 2500)) + [Shape("well", tech.NWELL, (10000, 1000, 12000, 4000))]
+    shapes += tap("tap", "N+", (10500, 2000, 11000, 2500))
+    failures = reach_failures(shapes, tmp_path)
+    assert failures == ["p-diffusion at x = 2.000..2.500, y = 2.000..2.500 um lies in no n-well"]
 
 
 # Rings
 
-@pytest.mark.parametrize("implant, kind", [(tech.PSDM, "P+"), (tech.NSDM, "N+")])
-def test_ring_with_one_grid_gap_fails(implant, kind, tmp_path):
-    print(f"a 5 nm gap cut in the south bar of the {kind} ring")
-    ring = enclose(SenseInverterCore().layout(), "ringed")
-    bar = ring_bar(ring, implant)
-    middle = bar.x0 + (bar.width // 2) // 5 * 5
-    replace(ring, tech.TAP, bar, [Box(bar.x0, bar.y0, middle, bar.y1), Box(middle + 5, bar.y0, bar.x1, bar.y1)])
-    report = checked(column([8, 8], ring=ring), tmp_path)
+@pytest.mark.parametrize("kind", ["P+", "N+"])
+@pytest.mark.parametrize("fault", ["licons", "gap"])
+def test_broken_ring_fails(kind, fault, tmp_path):
+    print(f"the {kind} ring {'drawn without licons' if fault == 'licons' else 'with a 5 nm gap in its south bar'}")
+    shapes = array()
+    if fault == "licons":
+        shapes = without(shapes, f"{kind} ring", tech.LICON)
+    else:
+        bar = next(shape for shape in shapes if shape.part == f"{kind} ring" and shape.layer == tech.TAP)
+        x0, y0, x1, y1 = bar.box
+        index = shapes.index(bar)
+        shapes[index:index + 1] = [replace(bar, box=(x0, y0, x0 + 1000, y1)), replace(bar, box=(x0 + 1005, y0, x1, y1))]
+    report = checked(shapes, tmp_path)
     assert f"closed {kind} rings: 0, need exactly 1" in report.failures
     assert (report.p_rings, report.n_rings) == ((0, 1) if kind == "P+" else (1, 0))
 
 
-def test_ring_drawn_twice_fails(tmp_path):
-    print("a second P+ ring drawn round the first, 270 nm out")
-    space, width, over = tech.RULES.diff_space, 290, tech.RULES.implant_over_diff
-    margin = width + space
-    doubled = Drawing("doubled", RING.width + 2 * margin, RING.height + 2 * margin)
-    doubled.place(RING, margin, margin, pins=True)
-    outer = Box(0, 0, doubled.width, doubled.height).grown(-tech.RULES.diff_space // 2)
-    inner = outer.grown(-width)
-    for bar in (Box(outer.x0, outer.y0, outer.x1, inner.y0), Box(outer.x0, inner.y1, outer.x1, outer.y1),
-                Box(outer.x0, inner.y0, inner.x0, inner.y1), Box(inner.x1, inner.y0, outer.x1, inner.y1)):
-        doubled.rect(tech.TAP, bar.x0, bar.y0, bar.x1, bar.y1)
-        doubled.rect(tech.PSDM, bar.x0 - over, bar.y0 - over, bar.x1 + over, bar.y1 + over)
-    report = checked(column([8, 8], ring=doubled), tmp_path)
+def test_second_p_ring_fails(tmp_path):
+    print("a second closed P+ ring beside row WL5")
+    y = PERIPHERY + STRIP + 5 * ROW
+    shapes = array()
+    for bar in frame(130, y + 150, 1000, y + 1000, 290):
+        shapes += tap("second ring", "P+", bar)
+    report = checked(shapes, tmp_path)
     assert report.p_rings == 2
     assert "closed P+ rings: 2, need exactly 1" in report.failures
-    assert len(report.strips) == 3
 
 
 def test_n_ring_without_p_diffusion_fails(tmp_path):
-    print("the periphery's pMOS diffusions left out, its N+ ring kept")
-    ring = enclose(SenseInverterCore().layout(), "ringed")
-    implants = ring.boxes(tech.PSDM)
-    for box in ring.boxes(tech.DIFF):
-        if any(o.x0 <= box.x0 and box.x1 <= o.x1 and o.y0 <= box.y0 and box.y1 <= o.y1 for o in implants):
-            replace(ring, tech.DIFF, box, [])
-    report = checked(column([8, 8], ring=ring), tmp_path)
+    print("the periphery's pMOS diffusion left out, its N+ ring kept")
+    report = checked(without(array(), "periphery p"), tmp_path)
     assert report.failures == ["closed N+ rings: 1, need 0, as the P+ ring holds no p-diffusion"]
 
 
 def test_p_diffusion_outside_n_ring_fails(tmp_path):
-    print("a pMOS diffusion in its own n-well, with its own N+ tap, inside the P+ ring but outside the N+ ring")
-    ring = enclose(SenseInverterCore().layout(), "ringed")
-    over = tech.RULES.implant_over_diff
-    ring.rect(tech.NWELL, 6600, 900, 7900, 3700)
-    for layer, implant, box in ((tech.DIFF, tech.PSDM, Box(6900, 1200, 7300, 1600)),
-                                (tech.TAP, tech.NSDM, Box(6900, 2800, 7300, 3100))):
-        ring.rect(layer, *corners(box))
-        ring.rect(implant, *corners(box.grown(over)))
-    report = checked(column([8, 8], ring=ring), tmp_path)
-    assert ("p-diffusion at x = 6.900..7.300, y = 1.200..1.600 um inside the P+ ring lies outside the N+ ring"
-            in report.failures)
+    print("a p-diffusion in the ring's n-well under the N+ ring's south bar, inside the P+ ring")
+    report = checked(array() + diffusion("stray", "p", (1355, 560, 2000, 710)), tmp_path)
+    assert report.failures == ["p-diffusion at x = 1.355..2.000, y = 0.560..0.710 um inside the P+ ring "
+                               "lies outside the N+ ring"]
+
+
+def test_n_ring_outside_p_ring_fails(tmp_path):
+    print("an N+ ring round the P+ ring, which holds a p-diffusion in a well with its own N+ tap")
+    shapes = [Shape("well", tech.NWELL, bar) for bar in frame(0, 0, 12000, 12000, 2000)]
+    shapes += [shape for bar in frame(500, 500, 11500, 11500, 290) for shape in tap("N+ ring", "N+", bar)]
+    shapes += [shape for bar in frame(3000, 3000, 9000, 9000, 290) for shape in tap("P+ ring", "P+", bar)]
+    shapes += [Shape("well", tech.NWELL, (4500, 4500, 7500, 7500))] + tap("tap", "N+", (6500, 6500, 7000, 7000))
+    report = checked(shapes + diffusion("diff", "p", (5000, 5000, 5500, 5500)), tmp_path)
+    assert (report.p_rings, report.n_rings) == (1, 1)
+    assert "the N+ ring at x = 0.500..11.500, y = 0.500..11.500 um lies outside the P+ ring" in report.failures
 
 
 def test_word_line_inside_ring_fails(tmp_path):
     print("a word-line pin drawn inside the guard ring")
-    ring = enclose(SenseInverterCore().layout(), "ringed")
-    ring.pin("WL16", tech.MET2, Box(6800, 3500, 7600, 3640))
-    report = checked(column([8, 8], ring=ring), tmp_path)
-    assert any(failure.startswith("the P+ ring encloses word-line WL16 at y = ") for failure in report.failures)
+    pin = [Shape("WL16", tech.MET2_PIN, (1400, 2300, 2400, 2440)),
+           Shape("WL16", tech.MET2_LABEL, (1500, 2370, 1500, 2370), "WL16")]
+    report = checked(array() + pin, tmp_path)
+    assert "the P+ ring encloses word-line WL16 at y = 2.370 um" in report.failures
 
 
-def test_diffusion_below_strip_outside_ring_fails(tmp_path):
-    print("an nMOS diffusion with its own P+ tap between the lowest strip and the ring")
-    spacer = Drawing("spacer", RING.width, 2000)
-    over = tech.RULES.implant_over_diff
-    for layer, box in ((tech.DIFF, Box(1000, 800, 1500, 1300)), (tech.TAP, Box(2000, 800, 2500, 1300))):
-        spacer.rect(layer, *corners(box))
-        spacer.rect(tech.NSDM if layer == tech.DIFF else tech.PSDM, *corners(box.grown(over)))
-    drawing = column([8, 8], ring=compose("lower", [spacer, RING]))
-    report = checked(drawing, tmp_path)
-    y = RING.height + 800
-    assert report.failures == [f"diffusion at x = 1.000..1.500, y = {y / 1000:.3f}..{(y + 500) / 1000:.3f} um below the "
-                               f"lowest tap strip lies outside the P+ ring"]
-
-
-# Latch-up reach
-
-def reach_case(name: str, diffs: list, ptaps: list = (), wells: list = (), ntaps: list = ()) -> Drawing:
-    """A cell of n-diffusions and P+ taps, or of p-diffusions in n-wells and N+ taps."""
-    drawing = Drawing(name, 40000, 40000)
-    over = tech.RULES.implant_over_diff
-    kind = tech.PSDM if wells else tech.NSDM
-    for box in diffs:
-        drawing.rect(tech.DIFF, *box)
-        drawing.rect(kind, *corners(Box(*box).grown(over)))
-    for box in ptaps:
-        drawing.rect(tech.TAP, *box)
-        drawing.rect(tech.PSDM, *corners(Box(*box).grown(over)))
-    for box in ntaps:
-        drawing.rect(tech.TAP, *box)
-        drawing.rect(tech.NSDM, *corners(Box(*box).grown(over)))
-    for box in wells:
-        drawing.rect(tech.NWELL, *box)
-    return drawing
-
-
-def reach_failures(report) -> list:
-    return [failure for failure in report.failures if "diffusion" in failure]
-
-
-@pytest.mark.parametrize("dx, dy, ok", [(14995, 0, True), (15000, 0, True), (15005, 0, False), (9000, 12000, True), (9005, 12000, False)])
-def test_diffusion_reach_limit(dx, dy, ok, tmp_path):
-    print(f"far corner of an n-diffusion {dx} nm east and {dy} nm north of its P+ tap")
-    tap = (1000, 1000, 1500, 1500)
-    diff = (tap[2] + dx - 500, tap[3] + dy - 500, tap[2] + dx, tap[3] + dy)
-    report = checked(reach_case("reach", [diff], ptaps=[tap]), tmp_path)
-    assert report.diffusions == 1
-    assert report.out_of_reach == (0 if ok else 1)
-    if not ok:
-        assert reach_failures(report) == [f"n-diffusion at x = {diff[0] / 1000:.3f}..{diff[2] / 1000:.3f}, "
-                                          f"y = {diff[1] / 1000:.3f}..{diff[3] / 1000:.3f} um has no P+ tap within 15 um"]
-
-
-@pytest.mark.parametrize("order", ["near first", "far first"])
-def test_nearest_tap_is_found(order, tmp_path):
-    print(f"two P+ taps, {order}: the near one serves")
-    near, far = (1000, 1000, 1500, 1500), (30000, 1000, 30500, 1500)
-    taps = [near, far] if order == "near first" else [far, near]
-    report = checked(reach_case("reach", [(1500, 14000, 2000, 14500)], ptaps=taps), tmp_path)
-    assert report.out_of_reach == 0
-
-
-def test_taps_that_share_a_diffusion_fail(tmp_path):
-    print("a long diffusion that two taps reach only together, which the check refuses on the safe side")
-    report = checked(reach_case("reach", [(1000, 2000, 33000, 2500)],
-                                ptaps=[(1000, 1000, 1500, 1500), (32500, 1000, 33000, 1500)]), tmp_path)
-    assert report.out_of_reach == 1
-
-
-def test_p_diffusion_needs_tap_of_its_own_well(tmp_path):
-    print("a p-diffusion whose only N+ tap, 3 um away, sits in another n-well")
-    diff = (2000, 2000, 2500, 2500)
-    apart = reach_case("apart", [diff], wells=[(1000, 1000, 4000, 4000), (5270, 1000, 9000, 4000)],
-                       ntaps=[(5500, 2000, 6000, 2500)])
-    report = checked(apart, tmp_path)
-    assert reach_failures(report) == ["p-diffusion at x = 2.000..2.500, y = 2.000..2.500 um has no N+ tap "
-                                      "in its n-well within 15 um"]
-    print("the same with the wells joined")
-    joined = reach_case("joined", [diff], wells=[(1000, 1000, 9000, 4000)], ntaps=[(5500, 2000, 6000, 2500)])
-    assert checked(joined, tmp_path).out_of_reach == 0
-
-
-def test_p_diffusion_outside_well_fails(tmp_path):
-    report = checked(reach_case("bare", [(2000, 2000, 2500, 2500)], wells=[(10000, 1000, 12000, 4000)]), tmp_path)
-    assert reach_failures(report) == ["p-diffusion at x = 2.000..2.500, y = 2.000..2.500 um lies in no n-well"]
+def test_diffusion_below_stack_strip_outside_ring_fails(tmp_path):
+    print("an nMOS diffusion between the P+ ring and the stack's lowest strip, under the ring's own strip-like bars")
+    shapes = array(spacer=2000) + diffusion("stray", "n", (1355, 5300, 2000, 5700))
+    report = checked(shapes, tmp_path)
+    assert report.failures == ["diffusion at x = 1.355..2.000, y = 5.300..5.700 um below the bitcell stack's lowest "
+                               "tap strip lies outside the P+ ring"]
 
 
 # Inputs that can't be checked
 
-def test_missing_and_garbled_files_raise(tmp_path):
-    print("a missing file, a garbled file, an empty file, a missing cell and an empty cell")
+def test_unreadable_inputs_raise(tmp_path):
+    print("a missing file, a garbled file, an empty file, a missing cell, two top cells, an empty cell, a slanted tap")
     with pytest.raises(TapError, match="no such GDS file"):
         check_taps(tmp_path / "none.gds")
     garbled = tmp_path / "garbled.gds"
@@ -378,11 +363,9 @@ def test_missing_and_garbled_files_raise(tmp_path):
     empty_file.write_bytes(b"")
     with pytest.raises(TapError, match="not a readable GDS file"):
         check_taps(empty_file)
-    path = written(RING, tmp_path)
     with pytest.raises(TapError, match="no cell nocell"):
-        check_taps(path, "nocell")
+        check_taps(written(array(), tmp_path), "nocell")
     layout = db.Layout()
-    layout.dbu = 0.001
     layout.create_cell("blank")
     layout.create_cell("other")
     blank = tmp_path / "blank.gds"
@@ -391,19 +374,119 @@ def test_missing_and_garbled_files_raise(tmp_path):
         check_taps(blank)
     with pytest.raises(TapError, match="cell blank is empty"):
         check_taps(blank, "blank")
+    slanted = written(array(), tmp_path, "slanted")
+    layout = db.Layout()
+    layout.read(str(slanted))
+    layer = layout.layer(tech.TAP.gds, tech.TAP.datatype)
+    layout.top_cell().shapes(layer).insert(db.Polygon([db.Point(0, -3000), db.Point(1000, -3000), db.Point(0, -2000)]))
+    layout.write(str(slanted))
+    with pytest.raises(TapError, match="is not Manhattan"):
+        check_taps(slanted)
 
 
-def test_command_line(tmp_path, capsys):
-    print("python -m wiscell check on a passing column, a failing one and a missing file")
-    good = written(column([8, 8]), tmp_path)
-    assert cli.main(["check", str(good)]) == 0
-    out = capsys.readouterr().out.splitlines()
-    assert out[-1] == "taps: PASS" and "tap strips: 3" in out and "closed P+ rings: 1" in out
-    bad = tmp_path / "bad"
-    bad.mkdir()
-    assert cli.main(["check", str(written(rows(0, 16), bad)), "--cell", "rows"]) == 1
-    out = capsys.readouterr().out.splitlines()
-    assert out[-1] == "taps: FAIL" and "fail: no tap strip above the top word-line WL15" in out
-    assert cli.main(["check", str(tmp_path / "none.gds")]) == 2
-    captured = capsys.readouterr()
-    assert captured.out.splitlines()[-1] == "taps: FAIL" and "no such GDS file" in captured.err
+def test_command_line(tmp_path, root):
+    print("python -m wiscell check on a passing slice, a failing one and a missing file")
+    good = written(array(), tmp_path, "good")
+    bad = written(without(array(), "strip 2 N+ 0", tech.LICON), tmp_path, "bad")
+    for path, code, last, line in ((good, 0, "taps: PASS", "closed P+ rings: 1"),
+                                   (bad, 1, "taps: FAIL", "fail: no tap strip above the top word-line WL15"),
+                                   (tmp_path / "none.gds", 2, "taps: FAIL", "taps: FAIL")):
+        run = subprocess.run([sys.executable, "-m", "wiscell", "check", str(path)], cwd=root,
+                             capture_output=True, text=True)
+        print(path.name, run.returncode, run.stdout.splitlines()[-1:] , run.stderr.strip())
+        assert run.returncode == code
+        assert run.stdout.splitlines()[-1] == last and line in run.stdout.splitlines()
+
+
+# The generator's own outputs
+
+GENERATED = {"wiscell_column16": (16, 1), "wiscell_array8x8": (8, 8)}
+
+
+@pytest.fixture(scope="module")
+def generated(tmp_path_factory):
+    from wiscell.primitives.column import Array
+    from wiscell.views import gds
+    folder = tmp_path_factory.mktemp("generated")
+    paths = {}
+    for name, (rows, columns) in GENERATED.items():
+        paths[name] = folder / f"{name}.gds"
+        gds.write(Array(rows, columns, name).layout(), paths[name])
+    return paths
+
+
+def edited(source, target, layer: tech.Layer, change) -> str:
+    """Copy a GDS with the shapes of one layer replaced by change(region of that layer)."""
+    layout = db.Layout()
+    layout.read(str(source))
+    cell = layout.top_cells()[0]
+    index = layout.layer(layer.gds, layer.datatype)
+    # Copy the shapes out first: a region read through a shape iterator follows the cell as it changes
+    shapes = db.Region(list(db.Region(cell.begin_shapes_rec(index)).each()))
+    cell.shapes(index).clear()
+    cell.shapes(index).insert(change(shapes, layout, cell))
+    layout.write(str(target))
+    return str(target)
+
+
+@pytest.mark.parametrize("name", GENERATED)
+def test_generator_outputs_pass(name, generated):
+    report = check_taps(generated[name])
+    print("\n".join(report.lines()))
+    assert report.passed
+    assert (report.p_rings, report.n_rings) == (1, 1)
+
+
+def test_array_strip_with_one_column_left_out(generated, tmp_path):
+    print("the strip above row 7 of the 8-column array loses column 5's piece of both tap rows")
+    report = check_taps(generated["wiscell_array8x8"])
+    top = report.strips[-1]
+    from wiscell.primitives.guard_ring import MARGIN
+    from wiscell.primitives.periphery import PITCH
+
+    def cut(taps, layout, cell):
+        scale = 1 / layout.dbu / 1000
+        x0 = MARGIN + 5 * PITCH
+        hole = db.Box(int(x0 * scale), int(top.y0 * 1000 * scale), int((x0 + PITCH) * scale), int(top.y1 * 1000 * scale))
+        return taps - db.Region(hole)
+
+    path = edited(generated["wiscell_array8x8"], tmp_path / "cut.gds", tech.TAP, cut)
+    report = check_taps(path)
+    assert report.failures
+    print("\n".join(report.lines()))
+    assert len(report.strips) == len(check_taps(generated["wiscell_array8x8"]).strips) - 1
+    assert "no tap strip above the top word-line WL7" in report.failures
+
+
+def test_slice_ring_without_licons(generated, tmp_path):
+    print("the slice's guard rings lose their licons")
+    report = check_taps(generated["wiscell_column16"])
+
+    def strip_ring_licons(licons, layout, cell):
+        taps = db.Region(cell.begin_shapes_rec(layout.layer(tech.TAP.gds, tech.TAP.datatype))).merged()
+        rings = db.Region([polygon for polygon in taps.each() if polygon.holes()])
+        return licons - licons.interacting(rings)
+
+    path = edited(generated["wiscell_column16"], tmp_path / "bare.gds", tech.LICON, strip_ring_licons)
+    bare = check_taps(path)
+    print("\n".join(bare.lines()))
+    assert bare.pieces["P+"][0] > 0
+    assert report.passed and not bare.passed
+    assert "closed P+ rings: 0, need exactly 1" in bare.failures
+
+
+def test_array_without_its_bottom_strip(generated, tmp_path):
+    print("the strip between row 0 and the guard rings loses its taps; the rings' north bars must not stand in for it")
+    from wiscell.primitives.column import Array
+    array = Array(8, 8, "wiscell_array8x8")
+    bottom = array.periphery().height
+    top = bottom + array.strip_piece().height
+
+    def clear_band(shapes, layout, cell):
+        return shapes - db.Region(db.Box(0, bottom, 10 ** 6, top))
+
+    path = edited(generated["wiscell_array8x8"], tmp_path / "cut.gds", tech.TAP, clear_band)
+    report = check_taps(path)
+    print("\n".join(report.lines()))
+    assert (report.p_rings, report.n_rings) == (1, 1)
+    assert "no tap strip below the bottom word-line WL0" in report.failures

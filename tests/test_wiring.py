@@ -16,6 +16,24 @@ def test_pieces_and_capacitors(root):
     assert (b.pieces, round(b.to_ground, 6), round(b.to_others, 6)) == (2, 4.0, 0.5)
 
 
+def test_coupling_between_named_nets(root):
+    print("A and B share 0.5 fF, seen from both sides; a net asked for alone names no other")
+    a, b = loads(root / CASE, ["A", "B"], "pair")
+    assert [(net, round(amount, 6)) for net, amount in a.to_named] == [("B", 0.5)]
+    assert [(net, round(amount, 6)) for net, amount in b.to_named] == [("A", 0.5)]
+    assert "0.50 fF of them to B" in str(a)
+    (alone,) = loads(root / CASE, ["A"], "pair")
+    assert alone.to_named == () and "of them" not in str(alone)
+
+
+def test_coupling_to_a_shorted_net(tmp_path, root):
+    print("a net asked for twice over one wire is one net, and shares nothing with itself")
+    joined = tmp_path / "joined.spice"
+    joined.write_text((root / CASE).read_text().replace("RwB1 B B_n1 15", "RwB1 B B_n1 15\nRjoin A B 1"))
+    a, b = loads(joined, ["A", "B"], "pair")
+    assert a.to_named == (("B", 0.0),) and b.to_named == (("A", 0.0),)
+
+
 def test_order_of_nets_is_kept(root):
     b, a = loads(root / CASE, ["B", "A"], "pair")
     assert (b.net, a.net) == ("B", "A") and b.total > a.total
@@ -65,8 +83,8 @@ def test_command_line(root, capsys):
     capsys.readouterr()
     assert cli.main(["wiring", str(root / CASE), "pair", "A", "B"]) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "A: 4.00 fF of wiring (3.50 fF to VSS, 0.50 fF to other nets) over 3 pieces",
-        "B: 4.50 fF of wiring (4.00 fF to VSS, 0.50 fF to other nets) over 2 pieces",
+        "A: 4.00 fF of wiring (3.50 fF to VSS, 0.50 fF to other nets, 0.50 fF of them to B) over 3 pieces",
+        "B: 4.50 fF of wiring (4.00 fF to VSS, 0.50 fF to other nets, 0.50 fF of them to A) over 2 pieces",
     ]
     assert cli.main(["wiring", str(root / CASE), "pair", "C"]) == 1
     assert "C is not a port of pair" in capsys.readouterr().err

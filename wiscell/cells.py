@@ -1,7 +1,7 @@
 """The cells that the library builds"""
 
 from wiscell.primitives.bitcell import Bitcell
-from wiscell.primitives.column import Column
+from wiscell.primitives.column import Array
 from wiscell.primitives.device import FingerDevice
 from wiscell.primitives.devtest import DeviceTest
 from wiscell.primitives.pair import CrossCoupledPair
@@ -22,5 +22,6 @@ def catalogue() -> list:
         write_driver(),
         sense_inverter(),
         bitline_pullup(),
-        Column(16, "wiscell_column16"),
+        Array(16, 1, "wiscell_column16"),
+        Array(8, 8, "wiscell_array8x8"),
     ]

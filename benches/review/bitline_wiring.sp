@@ -1,7 +1,8 @@
 Wiring capacitance of BL and BLB with the devices taken out
-* A second measurement of the wiring figures of python -m wiscell wiring: the same
-* AC probe as bitline_cap.sp on the extracted slice with every transistor removed,
-* so only the extracted resistors and capacitors remain. Make its netlist first:
+* A second measurement of the wiring figures of python -m wiscell wiring, the wiring
+* between the two lines included: the same AC probe as bitline_cap.sp on the extracted
+* slice with every transistor removed, so only the extracted resistors and capacitors
+* remain. Make its netlist first:
 *   grep -v sky130_fd_pr build/extracted/wiscell_column16.spice > build/column16_wires.spice
 .include build/column16_wires.spice
 
@@ -16,6 +17,9 @@ let f = 10e6
 ac lin 1 10e6 10e6
 let c_bl = abs(imag(vbl#branch)) / (2 * pi * f) * 1e15
 echo "bl_wiring_ff = $&c_bl"
+* The current that BL's swing drives into BLB's source is the wiring between the two lines
+let c_between = abs(imag(vblb#branch)) / (2 * pi * f) * 1e15
+echo "bl_blb_wiring_ff = $&c_between"
 alter vbl ac = 0
 alter vblb ac = 1
 ac lin 1 10e6 10e6

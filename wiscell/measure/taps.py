@@ -12,9 +12,6 @@ from wiscell.tech import RULES
 # Most word-lines between two strips
 MAX_ROWS = 8
 
-# Share of the column's width, in tenths, that each tap row of a strip covers
-STRIP_COVER = 9
-
 WORD_LINE = re.compile(r"WL(\d+)")
 
 
@@ -37,12 +34,16 @@ class Strip:
 @dataclass
 class TapReport:
     cell: str
-    width: float          # column width in um
+    width: float          # cell width in um
+    extent: tuple         # x extent of the diffusion in um, or None
     rows: dict            # word-line name -> y in um
+    pieces: dict          # "P+" or "N+" -> (contacted, uncontacted) tap pieces
     strips: list          # south to north
     gaps: list            # word-lines between consecutive strips, south to north
     diffusions: int
     out_of_reach: int
+    wells: int
+    untied_wells: int
     p_rings: int
     n_rings: int
     failures: list
@@ -59,11 +60,19 @@ class TapReport:
                          f"to {ordered[-1]} at y = {self.rows[ordered[-1]]:.3f} um")
         else:
             lines.append("rows (word-lines): 0")
-        lines.append(f"tap strips: {len(self.strips)}")
+        for kind, (contacted, uncontacted) in self.pieces.items():
+            lines.append(f"{kind} tap pieces: {contacted} contacted, {uncontacted} uncontacted and not counted")
+        if self.extent:
+            lines.append(f"diffusion x extent: {self.extent[0]:.3f}..{self.extent[1]:.3f} um")
+        else:
+            lines.append("diffusion x extent: none")
+        lines.append(f"tap strips (contacted P+ and N+ each covering the whole diffusion x extent, no gap allowed): "
+                     f"{len(self.strips)}")
         for number, strip in enumerate(self.strips, 1):
             lines.append(f"  strip {number}: y = {strip.y0:.3f}..{strip.y1:.3f} um")
         lines.append(f"rows between consecutive strips: {', '.join(str(gap) for gap in self.gaps) or 'none'}")
         lines.append(f"diffusions checked: {self.diffusions}, out of reach: {self.out_of_reach}")
+        lines.append(f"n-well regions checked: {self.wells}, without a contacted N+ tap: {self.untied_wells}")
         lines.append(f"closed P+ rings: {self.p_rings}")
         lines.append(f"closed N+ rings: {self.n_rings}")
         lines += [f"fail: {failure}" for failure in self.failures]
@@ -146,8 +155,8 @@ def bands(shapes: list, bottom: int, top: int) -> list:
     return found
 
 
-def inside(box: db.Box, area: db.Region) -> bool:
-    return not db.Region(box).inside(area).is_empty()
+def inside(shape, area: db.Region) -> bool:
+    return not db.Region(shape).inside(area).is_empty()
 
 
 def holes(polygon: db.Polygon) -> db.Region:
@@ -157,7 +166,7 @@ def holes(polygon: db.Polygon) -> db.Region:
 # Check
 
 def check_taps(gds: Path, cell_name: str = None) -> TapReport:
-    """Count the tap strips, tap reach and guard rings of a column from its GDS alone."""
+    """Count the tap strips, tap reach and guard rings of a column or array from its GDS alone."""
     layout, cell = read_cell(gds, cell_name)
     dbu = layout.dbu
     failures = []
@@ -168,20 +177,31 @@ def check_taps(gds: Path, cell_name: str = None) -> TapReport:
     def where(box: db.Box) -> str:
         return f"x = {um(box.left):.3f}..{um(box.right):.3f}, y = {um(box.bottom):.3f}..{um(box.top):.3f} um"
 
-    # Layers and tap kinds
+    # Layers
     nwell = region(layout, cell, tech.NWELL).merged()
     nsdm = region(layout, cell, tech.NSDM).merged()
     psdm = region(layout, cell, tech.PSDM).merged()
     tap = region(layout, cell, tech.TAP)
+    licon = region(layout, cell, tech.LICON)
     diff = region(layout, cell, tech.DIFF)
     poly = region(layout, cell, tech.POLY)
-    ptap = ((tap & psdm) - nwell).merged()
-    ntap = (tap & nsdm & nwell).merged()
-
-    # Column outline
     outline = cell.bbox()
     boundary = region(layout, cell, tech.BOUNDARY)
-    column = boundary.bbox() if not boundary.is_empty() else outline
+    width = boundary.bbox().width() if not boundary.is_empty() else outline.width()
+
+    # Refuse a non-Manhattan tap
+    boxes(tap)
+
+    # Contacted tap pieces
+    # A merged piece counts whole once one licon lands on it, so an uncontacted tap that
+    # abuts a contacted one of its kind counts too.
+    pieces = {}
+    contacted = {}
+    for kind, drawn in (("P+", (tap & psdm) - nwell), ("N+", tap & nsdm & nwell)):
+        drawn = drawn.merged()
+        contacted[kind] = drawn.overlapping(licon)
+        pieces[kind] = (contacted[kind].count(), drawn.not_overlapping(licon).count())
+    ptap, ntap = contacted["P+"], contacted["N+"]
 
     # Word-line pins
     pin_boxes = region(layout, cell, tech.MET2_PIN)
@@ -206,13 +226,26 @@ def check_taps(gds: Path, cell_name: str = None) -> TapReport:
     if not rows:
         failures.append("no word-line pin")
 
-    # Tap strips: bands clear of poly and diff in which both tap rows span the column
+    # Diffusion extent that every strip must cover
+    diff_boxes = [polygon.bbox() for polygon in diff.each()]
+    if diff_boxes:
+        west = min(box.left for box in diff_boxes)
+        east = max(box.right for box in diff_boxes)
+    else:
+        failures.append("no diffusion to check")
+
+    # Tap strips: bands clear of poly and diff in which both tap kinds span the diffusion.
+    # Require full cover with no gap at all. A correct strip spans the whole extent, and any
+    # allowance would hide one column's missing piece on a wide enough array.
+    # A closed ring's bars are no strip, so that the rings can't stand in for a missing one.
     strips = []
-    for y0, y1 in bands([polygon.bbox() for polygon in (poly + diff).each()], outline.bottom, outline.top):
+    loose = [db.Region([polygon for polygon in taps.each() if not polygon.holes()]) for taps in (ptap, ntap)]
+    clear = bands([polygon.bbox() for polygon in (poly + diff).each()], outline.bottom, outline.top)
+    for y0, y1 in clear if diff_boxes else []:
         band = db.Region(db.Box(outline.left, y0, outline.right, y1))
-        cover = [covered([(piece.left, piece.right) for piece in boxes(taps & band)], column.left, column.right)
-                 for taps in (ptap, ntap)]
-        if all(10 * length >= STRIP_COVER * column.width() for length in cover):
+        cover = [covered([(piece.left, piece.right) for piece in boxes(taps & band)], west, east)
+                 for taps in loose]
+        if all(length == east - west for length in cover):
             strips.append((y0, y1))
     centers = [(y0 + y1) / 2 for y0, y1 in strips]
 
@@ -232,15 +265,22 @@ def check_taps(gds: Path, cell_name: str = None) -> TapReport:
                 failures.append(f"{count} rows between the tap strips at y = {um(lower):.3f} and "
                                 f"{um(upper):.3f} um, more than {MAX_ROWS}")
 
-    # Latch-up reach. Each diff box is judged against one tap box at a time: distance to a box is
-    # convex, so four corners in reach put the whole diff box in reach. A diff box that only the
-    # union of two taps covers fails, which errs on the safe side.
-    limit = RULES.tap_distance / (dbu * 1000)
-    ptap_boxes = boxes(ptap)
+    # Wells, each tied by a contacted N+ tap
     wells = list(nwell.each())
     ntap_boxes = [boxes(ntap & db.Region(well)) for well in wells]
-    # Judge a diff drawn as a polygon by its bounding box, which errs on the safe side
-    diff_boxes = [polygon.bbox() for polygon in diff.each()]
+    untied = 0
+    for well, taps in zip(wells, ntap_boxes):
+        if not taps:
+            failures.append(f"n-well at {where(well.bbox())} holds no contacted N+ tap")
+            untied += 1
+
+    # Latch-up reach. Each diff box is judged against one tap box at a time: distance to a box is
+    # convex, so four corners in reach put the whole diff box in reach. A diff box that only the
+    # union of two taps covers fails, which errs on the safe side, as does judging a diff drawn
+    # as a polygon by its bounding box.
+    limit = RULES.tap_distance / (dbu * 1000)
+    reach = f"{RULES.tap_distance / 1000:g} um"
+    ptap_boxes = boxes(ptap)
     p_diffs = []
     out_of_reach = 0
     for box in diff_boxes:
@@ -252,7 +292,7 @@ def check_taps(gds: Path, cell_name: str = None) -> TapReport:
             continue
         if is_n:
             if not any(corners_within(box, piece, limit) for piece in ptap_boxes):
-                failures.append(f"n-diffusion at {where(box)} has no P+ tap within {RULES.tap_distance / 1000:g} um")
+                failures.append(f"n-diffusion at {where(box)} has no contacted P+ tap within {reach}")
                 out_of_reach += 1
             continue
         p_diffs.append(box)
@@ -261,11 +301,8 @@ def check_taps(gds: Path, cell_name: str = None) -> TapReport:
             failures.append(f"p-diffusion at {where(box)} lies in no n-well")
             out_of_reach += 1
         elif not any(corners_within(box, piece, limit) for piece in ntap_boxes[home]):
-            failures.append(f"p-diffusion at {where(box)} has no N+ tap in its n-well within "
-                            f"{RULES.tap_distance / 1000:g} um")
+            failures.append(f"p-diffusion at {where(box)} has no contacted N+ tap in its n-well within {reach}")
             out_of_reach += 1
-    if not diff_boxes:
-        failures.append("no diffusion to check")
 
     # Closed rings
     p_rings = [polygon for polygon in ptap.each() if polygon.holes()]
@@ -282,22 +319,29 @@ def check_taps(gds: Path, cell_name: str = None) -> TapReport:
         elif not enclosed and n_rings:
             failures.append(f"closed N+ rings: {len(n_rings)}, need 0, as the P+ ring holds no p-diffusion")
         elif enclosed:
+            if not inside(n_rings[0], p_hole):
+                failures.append(f"the N+ ring at {where(n_rings[0].bbox())} lies outside the P+ ring")
             n_hole = holes(n_rings[0])
             for box in enclosed:
                 if not inside(box, n_hole):
                     failures.append(f"p-diffusion at {where(box)} inside the P+ ring lies outside the N+ ring")
 
-        # Keep the bitcells out of the ring, and the periphery in it
+        # Keep the bitcells out of the ring
         for name, point in sorted(pinned, key=lambda item: (item[1].y, item[0])):
             if any(polygon.inside(point) for polygon in p_hole.each()):
                 failures.append(f"the P+ ring encloses word-line {name} at y = {um(point.y):.3f} um")
-        below = [(y0, y1) for (y0, y1), center in zip(strips, centers) if rows and center < min(rows.values())]
-        if below:
-            floor = below[0][0]
-            for box in diff_boxes:
-                if box.top <= floor and not inside(box, p_hole):
-                    failures.append(f"diffusion at {where(box)} below the lowest tap strip lies outside the P+ ring")
 
-    return TapReport(cell.name, um(column.width()), {name: um(y) for name, y in rows.items()},
+        # Keep the periphery in the ring: the diffusion below the stack's lowest strip, which is the
+        # highest strip below the bottom word-line.
+        below = [y0 for (y0, y1), center in zip(strips, centers) if rows and center < min(rows.values())]
+        if not below:
+            failures.append("periphery not judged, for want of a tap strip below the bottom word-line")
+        for box in diff_boxes if below else []:
+            if box.top <= max(below) and not inside(box, p_hole):
+                failures.append(f"diffusion at {where(box)} below the bitcell stack's lowest tap strip "
+                                f"lies outside the P+ ring")
+
+    return TapReport(cell.name, um(width), (um(west), um(east)) if diff_boxes else None,
+                     {name: um(y) for name, y in rows.items()}, pieces,
                      [Strip(um(y0), um(y1)) for y0, y1 in strips], gaps, len(diff_boxes), out_of_reach,
-                     len(p_rings), len(n_rings), failures)
+                     len(wells), untied, len(p_rings), len(n_rings), failures)

@@ -15,14 +15,16 @@ class NetLoad:
     pieces: int         # nodes that the net's wire resistors join
     to_ground: float    # fF to VSS or node 0
     to_others: float    # fF to every other net
+    to_named: tuple = ()    # (net, fF) to each other net that was asked for, part of to_others
 
     @property
     def total(self) -> float:
         return self.to_ground + self.to_others
 
     def __str__(self) -> str:
+        named = "".join(f", {amount:.2f} fF of them to {net}" for net, amount in self.to_named)
         return (f"{self.net}: {self.total:.2f} fF of wiring ({self.to_ground:.2f} fF to VSS, "
-                f"{self.to_others:.2f} fF to other nets) over {self.pieces} pieces")
+                f"{self.to_others:.2f} fF to other nets{named}) over {self.pieces} pieces")
 
 
 def value(text: str, where: str) -> float:
@@ -102,13 +104,15 @@ def loads(path: Path, nets: list, subcircuit: str) -> list:
         raise MeasureError(f"{path}: subcircuit {subcircuit} has no .ends")
 
     grounds = {find(node) for node in ("0", "VSS") if node in ports or node == "0"}
-    results = []
     for net in nets:
         if net not in ports:
             raise MeasureError(f"{path}: {net} is not a port of {subcircuit}")
+    results = []
+    for net in nets:
         root = find(net)
         pieces = sum(1 for node in list(parent) if find(node) == root)
         to_ground = to_others = 0.0
+        named = {find(other): 0.0 for other in nets if other != net}
         for first, second, amount in capacitors:
             ends = (find(first), find(second))
             if ends.count(root) != 1:
@@ -118,7 +122,10 @@ def loads(path: Path, nets: list, subcircuit: str) -> list:
                 to_ground += amount * 1e15
             else:
                 to_others += amount * 1e15
+                if other in named:
+                    named[other] += amount * 1e15
         if pieces <= 1 and to_ground == to_others == 0.0:
             raise MeasureError(f"{path}: net {net} carries no wiring")
-        results.append(NetLoad(net, pieces, to_ground, to_others))
+        to_named = tuple((other, named[find(other)]) for other in nets if other != net)
+        results.append(NetLoad(net, pieces, to_ground, to_others, to_named))
     return results

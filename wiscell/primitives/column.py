@@ -1,31 +1,23 @@
-"""Column slice"""
+"""Columns of bitcells over their periphery"""
 
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import Box, Drawing, via1_at
+from wiscell.geometry import Drawing
 from wiscell.primitives.bitcell import Bitcell
-from wiscell.primitives.guard_ring import enclose
-from wiscell.primitives.periphery import (PrechargeCore, PullupCore, SenseInverterCore, WriteDriverCore,
-                                          bitline_pullup, precharge, sense_inverter, write_driver)
-from wiscell.primitives.tap import RAIL, Rail, TapStrip
+from wiscell.primitives.guard_ring import MARGIN, WELL_OFFSET, ring
+from wiscell.primitives.periphery import PITCH, BitlinePullup, Precharge, SenseInverter, WriteDriver
+from wiscell.primitives.tap import Rail, TapStrip
 from wiscell.tech import RULES
-from wiscell.tiler import Tile, stack
+from wiscell.tiler import Tile, side_by_side, stack
 from wiscell.units import RuleError
 from wiscell.views.spice import Instance, Subcircuit
 
 # Most rows between two tap strips
 ROWS_PER_STRIP = 8
 
-# Rails of the bitcell stack, west to east
-RAIL_NAMES = ("BL", "VSS", "VDD", "BLB")
-
-# West edge of the first control spur on metal 3
-SPUR_WEST = 500
-
-# Half-sizes of a via's metal pads: 55 nm across the run and 85 nm along it
-PAD_ACROSS = RULES.via1 // 2 + RULES.met1_over_via1
-PAD_ALONG = RULES.via1 // 2 + RULES.met1_over_via1_end
+# Layers that the end frames carry from the columns to the outline
+CARRIED = (tech.NWELL, tech.NSDM, tech.PSDM, tech.TAP)
 
 
 def edge_kinds(mirror: bool) -> tuple:
@@ -38,44 +30,68 @@ def strip_edge_kinds(mirror: bool) -> tuple:
 
 
 @dataclass(frozen=True)
-class Column:
-    """A bitcell column with tap strips, over its periphery in one guard ring.
+class Array:
+    """Columns of bitcells with tap strips, over one periphery row in one pair of guard rings.
 
-    From the north: a tap strip, then groups of at most eight rows with a tap
-    strip after each, the row with the highest word-line first. Bitcells
-    alternate in mirror so that the wells of neighbours meet, and row 0's
-    strip faces the periphery with its P+ tap. A routing tile brings the
-    bitcell rails to the periphery's rails. The periphery is the pull-up, the
-    precharge and equaliser, the write driver and the sense inverter, stacked
-    from the north in one pair of guard rings.
+    Each column is one bitcell pitch wide. From the north: a tap strip, then
+    groups of at most eight rows with a tap strip after each, the row with
+    the highest word-line first. Bitcells alternate in mirror so that the
+    wells of neighbours meet, and row 0's strip faces the periphery with its
+    P+ tap. The periphery is the pull-up, the precharge and equaliser, the
+    write driver and the sense inverter, stacked from the north, side by side
+    for every column, inside one N+ ring and one P+ ring. Frames at both ends
+    carry the rows' wells, implants, tap rows and word-lines to the outline.
     """
 
     rows: int = 16
+    columns: int = 1
     name: str = "wiscell_column16"
 
     def __post_init__(self):
-        if isinstance(self.rows, bool) or not isinstance(self.rows, int) or self.rows < 1:
-            raise RuleError(f"{self.name}: row count {self.rows!r} is not a positive whole number")
+        for field in ("rows", "columns"):
+            value = getattr(self, field)
+            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+                raise RuleError(f"{self.name}: {field[:-1]} count {value!r} is not a positive whole number")
 
     @property
     def bitcell(self) -> Bitcell:
         return Bitcell()
 
+    # Names
+
+    def column_name(self, base: str, column: int) -> str:
+        """A per-column pin name: BL for a one-column slice, BL3 in an array."""
+        return base if self.columns == 1 else f"{base}{column}"
+
+    def cell_name(self, base: str, row: int, column: int) -> str:
+        """A storage node label: Q15 in a slice, Q3_5 in an array."""
+        return f"{base}{row}" if self.columns == 1 else f"{base}{row}_{column}"
+
+    def instance(self, base: str, column: int) -> str:
+        return base if self.columns == 1 else f"{base}_{column}"
+
     @property
     def ports(self) -> tuple:
         wordlines = tuple(f"WL{row}" for row in range(self.rows))
-        return wordlines + ("PRE_B", "EQ_B", "DR_B", "WE", "DIN", "DOUT", "BL", "BLB", "VDD", "VSS")
+        data = tuple(self.column_name(base, column) for base in ("DIN", "DOUT") for column in range(self.columns))
+        lines = tuple(self.column_name(base, column) for column in range(self.columns) for base in ("BL", "BLB"))
+        return wordlines + ("PRE_B", "EQ_B", "DR_B", "WE") + data + lines + ("VDD", "VSS")
 
     def netlist(self) -> Subcircuit:
-        rows = tuple(Instance(f"R{row}", ("BL", "BLB", f"WL{row}", "VDD", "VSS"), self.bitcell.name)
-                     for row in range(self.rows))
-        periphery = (
-            Instance("PU", ("BL", "BLB", "DR_B", "VDD", "VSS"), bitline_pullup().name),
-            Instance("PC", ("BL", "BLB", "PRE_B", "EQ_B", "VDD", "VSS"), precharge().name),
-            Instance("WD", ("BL", "BLB", "WE", "DIN", "VDD", "VSS"), write_driver().name),
-            Instance("SI", ("BLB", "DOUT", "VDD", "VSS", "BL", "DIN"), sense_inverter().name),
-        )
-        return Subcircuit(self.name, self.ports, rows + periphery, f"{self.rows}-row column slice")
+        instances = ()
+        for column in range(self.columns):
+            bl, blb = self.column_name("BL", column), self.column_name("BLB", column)
+            din, dout = self.column_name("DIN", column), self.column_name("DOUT", column)
+            instances += tuple(Instance(self.instance(f"R{row}", column), (bl, blb, f"WL{row}", "VDD", "VSS"),
+                                        self.bitcell.name) for row in range(self.rows))
+            instances += (
+                Instance(self.instance("PU", column), (bl, blb, "DR_B", "VDD", "VSS"), BitlinePullup().name),
+                Instance(self.instance("PC", column), (bl, blb, "PRE_B", "EQ_B", "VDD", "VSS"), Precharge().name),
+                Instance(self.instance("WD", column), (bl, blb, "WE", din, "VDD", "VSS"), WriteDriver().name),
+                Instance(self.instance("SI", column), (blb, dout, "VDD", "VSS", bl, din), SenseInverter().name),
+            )
+        kind = f"{self.rows}-row column slice" if self.columns == 1 else f"{self.rows} x {self.columns} array"
+        return Subcircuit(self.name, self.ports, instances, kind)
 
     # Row plan
 
@@ -88,7 +104,7 @@ class Column:
         """Tiles from the north as ('strip', None) or ('row', number), with their mirror flags.
 
         The mirrors are chosen from the south up, so that row 0's strip shows its
-        P+ tap to the routing tile, which holds no n-well.
+        P+ tap to the periphery's P+ ring, which holds no n-well.
         """
         order = [("strip", None)]
         for group in self.groups():
@@ -104,124 +120,76 @@ class Column:
 
     # Tiles
 
-    def periphery(self) -> Drawing:
-        cores = [PullupCore(), PrechargeCore(), WriteDriverCore(), SenseInverterCore()]
-        drawing = enclose(stack("periphery", [Tile(core.layout()) for core in cores]), "periphery")
-        control_spurs(drawing)
-        return drawing
+    def renames(self, column: int) -> dict:
+        return {"BL": self.column_name("BL", column), "BLB": self.column_name("BLB", column),
+                "DIN": self.column_name("DIN", column), "DOUT": self.column_name("DOUT", column)}
 
-    def offset(self, periphery: Drawing) -> int:
-        """x of the bitcell stack, centring its bit-lines over the periphery's."""
-        rails = north_rails(periphery)
-        cell = self.bitcell
-        middle = (rails["BL"] + rails["BLB"]) // 2 - cell.width // 2
-        return middle - middle % 5
-
-    def row_tile(self, row: int, width: int, x: int) -> Drawing:
-        """A bitcell in a frame as wide as the column, its word-line across the frame."""
+    def strip_piece(self) -> Drawing:
+        """One column's share of a tap strip, its tap rows running to both edges."""
         cell = self.bitcell.layout()
-        drawing = Drawing(f"row{row}", width, cell.height)
-        drawing.place(cell, x, 0)
-        for pin in cell.pins:
-            box = pin.box.moved(x, 0)
-            if pin.name == "WL":
-                box = drawing.rect(tech.MET2, 0, box.y0, width, box.y1)
-            drawing.pin(pin.name, pin.layer, box, pin.direction, pin.use, "".join(sorted(pin.edges)))
-
-        # Run the n-well across the frame, so that it meets the strip's
-        for well in cell.boxes(tech.NWELL):
-            drawing.rect(tech.NWELL, 0, well.y0, width, well.y1)
-        drawing.rect(tech.BOUNDARY, 0, 0, width, cell.height)
-        return drawing
-
-    def strip_tile(self, width: int, x: int) -> Drawing:
-        cell = self.bitcell.layout()
-        rails = tuple(Rail(pin.name, pin.box.center[0] + x, pin.use) for pin in cell.pins
+        rails = tuple(Rail(pin.name, pin.box.center[0], pin.use) for pin in cell.pins
                       if pin.layer == tech.MET1 and set("NS") <= pin.edges)
-        return TapStrip(width, rails, "strip").layout()
+        return TapStrip(cell.width, rails, "strip", reach=True).layout()
 
-    def routing_tile(self, width: int, x: int, periphery: Drawing) -> Drawing:
-        """Metal that brings the bitcell rails to the periphery's rails.
+    def bitcell_row(self, kind: str, row: int) -> Drawing:
+        """A row of bitcells or strip pieces, one a column, with its end frames."""
+        cell = self.bitcell.layout() if kind == "row" else self.strip_piece()
+        tiles = []
+        for column in range(self.columns):
+            names = self.renames(column)
+            if kind == "row":
+                names.update({"WL": f"WL{row}", "Q": self.cell_name("Q", row, column),
+                              "QB": self.cell_name("QB", row, column)})
+            names = {old: new for old, new in names.items()
+                     if any(pin.name == old for pin in cell.pins) or any(label.text == old for label in cell.labels)}
+            tiles.append(Tile(cell, rename=names))
+        middle = side_by_side(f"{kind}{row}", tiles, PITCH)
+        return side_by_side(f"{kind}{row}", [Tile(end_frame(middle, "W")), Tile(middle), Tile(end_frame(middle, "E"))])
 
-        VSS and VDD leave the bitcell stack between the bit-lines, so they cross
-        the bit-lines on metal 2; then BL and BLB close in on metal 1.
-        """
-        cell = self.bitcell.layout()
-        top = {pin.name: pin.box.center[0] + x for pin in cell.pins if pin.layer == tech.MET1}
-        bottom = north_rails(periphery)
-        half = RAIL // 2
-        jog_y = RULES.met1_space + half + 60
-        vdd_y = jog_y + half + RULES.met1_space + PAD_ALONG + 5
-        vss_y = vdd_y + 2 * PAD_ACROSS + RULES.met2_space
-        height = vss_y + PAD_ALONG + 140
-        drawing = Drawing("routing", width, height)
+    def periphery(self) -> Drawing:
+        """The four cores side by side for every column, stacked from the north, in one pair of guard rings."""
+        rows = []
+        for core in (BitlinePullup(), Precharge(), WriteDriver(), SenseInverter()):
+            drawing = core.layout()
+            tiles = [Tile(drawing, rename={old: new for old, new in self.renames(column).items()
+                                           if any(pin.name == old for pin in drawing.pins)})
+                     for column in range(self.columns)]
+            rows.append(Tile(side_by_side(core.name, tiles, PITCH)))
 
-        # Supplies over the bit-lines on metal 2
-        for name, y in (("VSS", vss_y), ("VDD", vdd_y)):
-            start, end = top[name], bottom[name]
-            drawing.rect(tech.MET1, start - half, y - PAD_ALONG, start + half, height)
-            for x_via in (start, end):
-                via1_at(drawing, x_via, y)
-                drawing.rect(tech.MET1, x_via - PAD_ACROSS, y - PAD_ALONG, x_via + PAD_ACROSS, y + PAD_ALONG)
-            west, east = sorted((start, end))
-            drawing.rect(tech.MET2, west - PAD_ALONG, y - PAD_ACROSS, east + PAD_ALONG, y + PAD_ACROSS)
-            drawing.rect(tech.MET1, end - half, 0, end + half, y + PAD_ALONG)
-
-        # Bit-lines close in on metal 1
-        for name in ("BL", "BLB"):
-            start, end = top[name], bottom[name]
-            west, east = sorted((start, end))
-            drawing.rect(tech.MET1, start - half, jog_y - half, start + half, height)
-            drawing.rect(tech.MET1, west - half, jog_y - half, east + half, jog_y + half)
-            drawing.rect(tech.MET1, end - half, 0, end + half, jog_y + half)
-
-        # Pins on both edges
-        for name in RAIL_NAMES:
-            use = {"VDD": "POWER", "VSS": "GROUND"}.get(name, "SIGNAL")
-            drawing.pin(name, tech.MET1, box_at(top[name], height - 10, height), use=use, edges="N")
-            drawing.pin(name, tech.MET1, box_at(bottom[name], 0, 10), use=use, edges="S")
-        drawing.rect(tech.BOUNDARY, 0, 0, width, height)
-        return drawing
+        # Leave room north of the rings, so that their n-well keeps nwell.2a from the lowest strip's
+        strip = self.strip_piece()
+        below = strip.height - max(well.y1 for well in strip.boxes(tech.NWELL))
+        north = max(0, RULES.nwell_space - (MARGIN - WELL_OFFSET) - below)
+        return ring(stack("periphery", rows), "periphery", north)
 
     def layout(self) -> Drawing:
-        periphery = self.periphery()
-        width = periphery.width
-        x = self.offset(periphery)
-        tiles = []
-        for kind, row, mirror in self.plan():
-            if kind == "strip":
-                tiles.append(Tile(self.strip_tile(width, x), mirror=mirror))
-            else:
-                names = {"WL": f"WL{row}", "Q": f"Q{row}", "QB": f"QB{row}"}
-                tiles.append(Tile(self.row_tile(row, width, x), mirror=mirror, rename=names))
-        tiles.append(Tile(self.routing_tile(width, x, periphery)))
-        tiles.append(Tile(periphery))
+        tiles = [Tile(self.bitcell_row(kind, row), mirror=mirror) for kind, row, mirror in self.plan()]
+        tiles.append(Tile(self.periphery()))
         return stack(self.name, tiles)
 
 
-def control_spurs(drawing: Drawing) -> None:
-    """Bring each east-west control strap to the south edge on metal 3.
+def end_frame(middle: Drawing, side: str) -> Drawing:
+    """A frame that carries the wells, implants, tap rows and edge pins of a row of columns to the outline.
 
-    The straps still run across the column, so that columns side by side share
-    them, and the spurs give each control a pin at the south edge as well.
+    A tap row stops short of the outline by its well's enclosure, so that the
+    frame is clean on its own side.
     """
-    straps = sorted((pin for pin in drawing.pins if pin.layer == tech.MET2 and pin.edges == frozenset("EW")),
-                    key=lambda pin: pin.box.y0)
-    half = RULES.via2 // 2 + RULES.met3_over_via2
-    pitch = 2 * half + RULES.met3_space
-    for index, strap in enumerate(straps):
-        x = SPUR_WEST + half + index * pitch
-        y = strap.box.center[1]
-        drawing.rect(tech.VIA2, x - RULES.via2 // 2, y - RULES.via2 // 2, x + RULES.via2 // 2, y + RULES.via2 // 2)
-        spur = drawing.rect(tech.MET3, x - half, 0, x + half, y + half)
-        drawing.pin(strap.name, tech.MET3, spur, strap.direction, strap.use, "S")
-
-
-def box_at(x: int, y0: int, y1: int) -> Box:
-    return Box(x - RAIL // 2, y0, x + RAIL // 2, y1)
-
-
-def north_rails(drawing: Drawing) -> dict:
-    """Centres of the metal 1 rails that reach a drawing's north edge."""
-    return {pin.name: pin.box.center[0] for pin in drawing.pins
-            if pin.layer == tech.MET1 and "N" in pin.edges and pin.box.y1 == drawing.height}
+    drawing = Drawing(f"end{side}", MARGIN, middle.height)
+    x = 0 if side == "W" else middle.width
+    wells = [shape.box for shape in middle.shapes if shape.layer == tech.NWELL]
+    for shape in middle.shapes:
+        box = shape.box
+        if shape.layer not in CARRIED or (box.x0 if side == "W" else box.x1) != x:
+            continue
+        keep = 0
+        if shape.layer == tech.TAP:
+            in_well = any(well.y0 <= box.y0 and well.y1 >= box.y1 and well.x0 <= box.x0 <= well.x1 for well in wells)
+            keep = RULES.nwell_over_ntap if in_well else RULES.diff_space // 2
+        x0, x1 = (keep, MARGIN) if side == "W" else (0, MARGIN - keep)
+        drawing.rect(shape.layer, x0, box.y0, x1, box.y1)
+    for pin in middle.pins:
+        if side in pin.edges:
+            box = drawing.rect(pin.layer, 0, pin.box.y0, MARGIN, pin.box.y1)
+            drawing.pin(pin.name, pin.layer, box, pin.direction, pin.use, "EW")
+    drawing.rect(tech.BOUNDARY, 0, 0, MARGIN, middle.height)
+    return drawing

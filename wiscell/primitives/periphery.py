@@ -1,78 +1,70 @@
-"""Column periphery cells"""
+"""Column periphery cells at the bitcell pitch"""
 
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import Box, Drawing, mcon_at
-from wiscell.primitives.guard_ring import INNER_BAR, GuardRing
-from wiscell.primitives.strip import PAD_HALF, VIA_PAD_HALF, Gate, Node, Strip, gate_contact, li_to_met1, met1_to_met2
-from wiscell.primitives.tap import RAIL
+from wiscell.geometry import EDGE, Box, Drawing, mcon_at
+from wiscell.primitives.bitcell import Bitcell
+from wiscell.primitives.strip import PAD_HALF, Gate, Node, Strip, gate_contact, li_to_met1, met1_to_met2
+from wiscell.primitives.tap import RAIL, TAP_HEIGHT
 from wiscell.tech import RULES
 from wiscell.units import RuleError
 from wiscell.views.spice import Subcircuit
 
-# Core frame, shared by every periphery core so that cores stack. From the
-# west: the pMOS in the n-well, the pMOS gate contact lane, the BL and BLB
-# rails over the lane of the N+ ring's inner bar, the nMOS gate contact lane,
-# then the nMOS. Metal 1 over the pMOS and the nMOS is free for jumpers.
-P_EAST = 2000
-P_CONTACT = P_EAST + RULES.poly_licon_to_pdiff + RULES.licon // 2
-BL_X = P_CONTACT + PAD_HALF + RULES.met1_space + RAIL // 2
-BLB_X = BL_X + RAIL + RULES.met1_space
-N_CONTACT = BLB_X + RAIL // 2 + RULES.met1_space + PAD_HALF
-BAR_WEST = P_CONTACT + RULES.licon // 2 + RULES.poly_licon_to_diff
-BAR_EAST = BAR_WEST + INNER_BAR
-NWELL_EDGE = BAR_EAST + RULES.nwell_over_ntap
-N_WEST = max(N_CONTACT + RULES.licon // 2 + RULES.poly_licon_to_diff,
-             BAR_EAST + 2 * RULES.implant_over_diff + RULES.implant_space)
-CORE_WIDTH = 6400
+# Frame of every core, one bitcell pitch wide. BL, VSS, VDD and BLB run north to
+# south on metal 1 at the bitcell's rails. Metal 1 is free in two lanes, west
+# between BL and VSS and east between VDD and BLB, where gates and rows drop to
+# metal 1 and climb to the metal 2 straps and the metal 3 tracks.
+PITCH = Bitcell().width
+RAILS = {pin.name: pin.box.center[0] for pin in Bitcell().layout().pins if pin.layer == tech.MET1}
+WEST_LANE = (RAILS["BL"] + RAILS["VSS"]) // 2 - 5
+EAST_LANE = (RAILS["VDD"] + RAILS["BLB"]) // 2 + 5
 
-# Metal 1 rails that run through every core
-RAILS = {"VDD": 250, "BL": BL_X, "BLB": BLB_X, "VSS": CORE_WIDTH - 250}
+# West edge of a strip whose gates are contacted in the west lane
+STRIP_WEST = WEST_LANE + RULES.licon // 2 + RULES.poly_licon_to_pdiff
 
-# Metal 2 tracks of the bottom cores, and the write driver's WE jumper on metal 1
-DOUT_X = 4400
-DIN_X = 4900
-WE_X = 5400
+# Metal 3 tracks: DOUT in the sense inverter; WE, WEB and DIN in the write driver
+WE_TRACK = WEST_LANE
+WEB_TRACK = PITCH // 2
+DIN_TRACK = EAST_LANE
+DOUT_TRACK = WEST_LANE
 
-# Bottom of the devices
-BOTTOM = RULES.ndiff_to_nwell
+# Gate contacts under the bit-line rails, joined to them by one mcon
+BL_GATE = RAILS["BL"] + 100
+BLB_GATE = RAILS["BLB"]
+
+# Tap rows keep their well's enclosure inside the core on the east and west edges
+NTAP_INSET = RULES.nwell_over_ntap
+PTAP_INSET = EDGE
+
+# Half-sizes of the via 2 pads on metal 2 and metal 3
+VIA2_M2_HALF = RULES.via2 // 2 + RULES.met2_over_via2_end
+VIA2_M3_HALF = RULES.via2 // 2 + RULES.met3_over_via2
 
 
-def draw_frame(drawing: Drawing) -> None:
-    """Draw the n-well and the through rails with their pins."""
-    drawing.rect(tech.NWELL, 0, 0, NWELL_EDGE, drawing.height)
+# Frame
+
+def draw_rails(drawing: Drawing) -> None:
+    """Draw the metal 1 rails through the core, with their pins."""
     for name, x in RAILS.items():
         use = {"VDD": "POWER", "VSS": "GROUND"}.get(name, "SIGNAL")
         box = drawing.rect(tech.MET1, x - RAIL // 2, 0, x + RAIL // 2, drawing.height)
         drawing.pin(name, tech.MET1, box, use=use, edges="NS")
 
 
-def gate_in_lane(drawing: Drawing, strip: Strip, gates: list, lane_x: int, y: int) -> Box:
-    """Join gates of a strip by poly in a contact lane and contact them there at height y; return the licon."""
+def tap_row(drawing: Drawing, kind: str, y0: int, implant_y0: int, implant_y1: int) -> None:
+    """Draw a contacted tap row across the core, tied to its supply rail."""
+    inset = NTAP_INSET if kind == "n" else PTAP_INSET
+    supply = "VDD" if kind == "n" else "VSS"
+    drawing.rect(tech.TAP, inset, y0, PITCH - inset, y0 + TAP_HEIGHT)
+    drawing.rect(tech.NSDM if kind == "n" else tech.PSDM, 0, implant_y0, PITCH, implant_y1)
     half = RULES.licon // 2
-    west = lane_x - half - RULES.poly_over_licon
-    east = lane_x + half + RULES.poly_over_licon
-    lows, highs = [y - half - RULES.poly_over_licon_end], [y + half + RULES.poly_over_licon_end]
-    for index in gates:
-        box = strip.gate_box(index)
-        if lane_x < strip.x0:
-            drawing.rect(tech.POLY, west, box.y0, strip.x0, box.y1)
-        else:
-            drawing.rect(tech.POLY, strip.x1, box.y0, east, box.y1)
-        lows.append(box.y0)
-        highs.append(box.y1)
-    drawing.rect(tech.POLY, west, min(lows), east, max(highs))
-    pad = gate_contact(drawing, lane_x, y)
-    return Box(pad.x0, pad.y0 + RULES.li_over_licon_end, pad.x1, pad.y1 - RULES.li_over_licon_end)
-
-
-def li_run(drawing: Drawing, licon: Box, x: int, mcon: bool = True) -> None:
-    """Run li east or west from a licon row to a rail at x, and drop an mcon under the rail."""
-    reach = RULES.mcon // 2 + RULES.li_over_licon_end
-    drawing.rect(tech.LI, min(licon.x0, x - reach), licon.y0, max(licon.x1, x + reach), licon.y1)
-    if mcon:
-        mcon_at(drawing, x, licon.center[1])
+    end = RULES.li_over_licon_end
+    y = y0 + TAP_HEIGHT // 2
+    x = RAILS[supply]
+    drawing.rect(tech.LICON, x - half, y - half, x + half, y + half)
+    drawing.rect(tech.LI, x - half - end, y - half, x + half + end, y + half)
+    mcon_at(drawing, x, y)
 
 
 def implant_cover(drawing: Drawing, strips: list) -> None:
@@ -83,213 +75,318 @@ def implant_cover(drawing: Drawing, strips: list) -> None:
                  max(s.x1 for s in strips) + over, max(s.y1 for s in strips) + over)
 
 
-def jumper(drawing: Drawing, x: int, rows: list) -> Box:
-    """Join node rows by a metal 1 jumper at x, with an mcon on each."""
-    for row in rows:
-        li_to_met1(drawing, x, row.center[1])
-    low = min(row.center[1] for row in rows) - PAD_HALF
-    high = max(row.center[1] for row in rows) + PAD_HALF
-    return drawing.rect(tech.MET1, x - PAD_HALF, low, x + PAD_HALF, high)
-
-
-def lane_control(drawing: Drawing, strip: Strip, gates: list, name: str, y: int) -> Box:
-    """Contact gates in the pMOS lane at height y and bring them up to their control strap."""
-    gate_in_lane(drawing, strip, gates, P_CONTACT, y)
-    li_to_met1(drawing, P_CONTACT, y)
-    # Set the via 20 nm west, so that its pad keeps met1.2 from the BL rail.
-    return control_strap(drawing, name, P_CONTACT - 20, y)
-
-
-def control_strap(drawing: Drawing, name: str, x: int, y: int) -> Box:
-    """Bring a gate's metal 1 pad up to an east-west metal 2 strap that carries the pin."""
-    via = met1_to_met2(drawing, x, y)
-    strap = drawing.rect(tech.MET2, 0, via.y0, drawing.width, via.y1)
-    drawing.pin(name, tech.MET2, strap, direction="INPUT", edges="EW")
-    return strap
+def stacked(y: int, specs: list) -> list:
+    """Strips stacked north from y, one diffusion space apart; specs are (kind, x0, width, items, prefix)."""
+    strips = []
+    for kind, x0, width, items, prefix in specs:
+        strip = Strip(kind, x0, y, width, items, prefix)
+        strips.append(strip)
+        y = strip.y1 + RULES.diff_space
+    return strips
 
 
 @dataclass(frozen=True)
-class SenseInverterCore:
-    """LO-skewed inverter on BLB driving DOUT.
+class Bands:
+    """Where the tap rows, strips and n-well of a core sit.
 
-    One pMOS finger against an nMOS in two fingers. The gates are contacted
-    level with the bottom row in both lanes and joined to the BLB rail on li.
-    DOUT leaves on metal 2 at the south edge, and DIN passes through on metal 2
-    for the write driver above. Above the inverter, the same devices with their
-    gates on BL and their sources and drains on their own supply load BL as
-    the inverter loads BLB, so that the equaliser and the pull-up see balanced
-    lines.
+    A core holds an n-well band of pMOS and a p band of nMOS, one above the
+    other, each tied by a contacted tap row at the core's edge. With n_first
+    the p band lies to the south (P+ row at the south edge), else to the north.
+    """
+
+    n_specs: tuple
+    p_specs: tuple
+    n_first: bool
+
+    def plan(self) -> tuple:
+        """(n strips, p strips, n-well y0, n-well y1, height)."""
+        gap = RULES.diff_space
+        if not self.n_specs:
+            p = stacked(RULES.nwell_over_pdiff, self.p_specs)
+            height = p[-1].y1 + gap + TAP_HEIGHT + RULES.nwell_over_ntap
+            return [], p, 0, height, height
+        if self.n_first:
+            n = stacked(PTAP_INSET + TAP_HEIGHT + gap, self.n_specs)
+            well = n[-1].y1 + RULES.ndiff_to_nwell
+            p = stacked(well + RULES.nwell_over_pdiff, self.p_specs)
+            height = p[-1].y1 + gap + TAP_HEIGHT + RULES.nwell_over_ntap
+            return n, p, well, height, height
+        p = stacked(NTAP_INSET + TAP_HEIGHT + gap, self.p_specs)
+        well = p[-1].y1 + RULES.nwell_over_pdiff
+        n = stacked(well + RULES.ndiff_to_nwell, self.n_specs)
+        height = n[-1].y1 + gap + TAP_HEIGHT + PTAP_INSET
+        return n, p, 0, well, height
+
+    def draw(self, drawing: Drawing) -> tuple:
+        """Draw the strips, implants, n-well, tap rows and rails; return the li rows of each strip."""
+        n, p, well_y0, well_y1, height = self.plan()
+        over = RULES.implant_over_diff
+        rows = {strip.prefix: strip.draw(drawing) for strip in n + p}
+        for strips in (n, p):
+            if strips:
+                implant_cover(drawing, strips)
+        drawing.rect(tech.NWELL, 0, well_y0, PITCH, well_y1)
+
+        # N+ row in the n-well and P+ row in the p band, each at its edge
+        if well_y1 == height:
+            y0 = height - RULES.nwell_over_ntap - TAP_HEIGHT
+            tap_row(drawing, "n", y0, y0 - over, height)
+        else:
+            tap_row(drawing, "n", NTAP_INSET, 0, NTAP_INSET + TAP_HEIGHT + over)
+        if n and self.n_first:
+            tap_row(drawing, "p", PTAP_INSET, 0, PTAP_INSET + TAP_HEIGHT + over)
+        elif n:
+            y0 = height - PTAP_INSET - TAP_HEIGHT
+            tap_row(drawing, "p", y0, y0 - over, height)
+        draw_rails(drawing)
+        return rows
+
+
+def strip_of(bands: Bands, prefix: str) -> Strip:
+    n, p, *_ = bands.plan()
+    return next(strip for strip in n + p if strip.prefix == prefix)
+
+
+# Wiring
+
+def li_run(drawing: Drawing, row: Box, x: int, mcon: bool = True) -> Box:
+    """Run li east or west from a licon row to x, and drop an mcon there."""
+    reach = RULES.mcon // 2 + RULES.li_over_licon_end
+    box = drawing.rect(tech.LI, min(row.x0, x - reach), row.y0, max(row.x1, x + reach), row.y1)
+    if mcon:
+        mcon_at(drawing, x, row.center[1])
+    return box
+
+
+def spine(drawing: Drawing, strip: Strip, gates: list, x: int, y: int) -> Box:
+    """Join gates of a strip by poly to a spine at x, contact the spine at height y; return the contact's li pad.
+
+    The spine is one poly width wide, so that it keeps poly.2 from the end caps of
+    the strip's other gates; only the contact's pad is wider.
+    """
+    half = RULES.poly_width // 2
+    west, east = x - half, x + half
+    west -= west % 5
+    east = west + RULES.poly_width
+    lows, highs = [y], [y]
+    for index in gates:
+        box = strip.gate_box(index)
+        if x < strip.x0:
+            drawing.rect(tech.POLY, west, box.y0, strip.x0, box.y1)
+        else:
+            drawing.rect(tech.POLY, strip.x1, box.y0, east, box.y1)
+        lows.append(box.y0)
+        highs.append(box.y1)
+    drawing.rect(tech.POLY, west, min(lows), east, max(highs))
+    return gate_contact(drawing, x, y)
+
+
+def jumper(drawing: Drawing, x: int, ys: list) -> Box:
+    """Join li at heights ys by a metal 1 jumper at x, with an mcon at each."""
+    for y in ys:
+        li_to_met1(drawing, x, y)
+    return drawing.rect(tech.MET1, x - PAD_HALF, min(ys) - PAD_HALF, x + PAD_HALF, max(ys) + PAD_HALF)
+
+
+def met2_to_met3(drawing: Drawing, x: int, y: int) -> Box:
+    """One via 2 with its metal 2 and metal 3 pads."""
+    half = RULES.via2 // 2
+    drawing.rect(tech.VIA2, x - half, y - half, x + half, y + half)
+    drawing.rect(tech.MET2, x - VIA2_M2_HALF, y - VIA2_M2_HALF, x + VIA2_M2_HALF, y + VIA2_M2_HALF)
+    return drawing.rect(tech.MET3, x - VIA2_M3_HALF, y - VIA2_M3_HALF, x + VIA2_M3_HALF, y + VIA2_M3_HALF)
+
+
+def climb(drawing: Drawing, x: int, y: int, track: int) -> None:
+    """Climb from metal 1 at (x, y) to the metal 3 track at x = track, jogging on metal 2."""
+    met1_to_met2(drawing, x, y)
+    half = RULES.via1 // 2 + RULES.met2_over_via1
+    if track != x:
+        drawing.rect(tech.MET2, min(x, track), y - half, max(x, track), y + half)
+    met2_to_met3(drawing, track, y)
+
+
+def track(drawing: Drawing, name: str, x: int, y0: int, y1: int, direction: str, edges: str) -> Box:
+    """A metal 3 track from y0 to y1 at x, with its pin."""
+    half = RULES.met3_width // 2
+    box = drawing.rect(tech.MET3, x - half, y0, x + half, y1)
+    drawing.pin(name, tech.MET3, box, direction=direction, edges=edges)
+    return box
+
+
+def strap(drawing: Drawing, name: str, y: int) -> Box:
+    """An east-west control strap on metal 2 at height y, with its pin."""
+    half = RULES.via1 // 2 + RULES.met2_over_via1_end
+    box = drawing.rect(tech.MET2, 0, y - half, PITCH, y + half)
+    drawing.pin(name, tech.MET2, box, direction="INPUT", edges="EW")
+    return box
+
+
+def row_y(strip: Strip, index: int) -> int:
+    return strip.node_row(index).center[1]
+
+
+def gate_y(strip: Strip, index: int) -> int:
+    return strip.gate_box(index).center[1]
+
+
+def items(*names) -> tuple:
+    """Strip items from a compact spelling: nets of nodes and gates alternate; '~' marks an uncontacted node."""
+    built = []
+    for index, name in enumerate(names):
+        if index % 2:
+            built.append(Gate(*name) if isinstance(name, tuple) else Gate(name))
+        elif name.startswith("~"):
+            built.append(Node(name[1:], False))
+        else:
+            built.append(Node(name))
+    return tuple(built)
+
+
+def devices(bands: Bands) -> tuple:
+    n, p, *_ = bands.plan()
+    found = ()
+    for strip in n + p:
+        found += strip.devices()
+    return found
+
+
+# Cells
+
+@dataclass(frozen=True)
+class SenseInverter:
+    """LO-skewed inverter on BLB driving DOUT, with a matching dummy load on BL.
+
+    The nMOS is one strip of two fingers and the pMOS one finger. Their gates
+    are contacted under the BLB rail, the dummies' under the BL rail. DOUT
+    joins the two output rows on a metal 1 jumper in the west lane and leaves
+    at the south edge on metal 3, and DIN passes through on metal 3 for the
+    write driver above.
     """
 
     p_width: int = 420
     n_width: int = 1000
-    name: str = "wiscell_sense_inverter_core"
+    name: str = "wiscell_sense_inverter"
 
     @property
-    def p_strip(self) -> Strip:
-        return Strip("p", P_EAST - self.p_width, BOTTOM, self.p_width, (Node("VDD"), Gate("BLB"), Node("DOUT")), "MP")
-
-    @property
-    def n_strip(self) -> Strip:
-        return Strip("n", N_WEST, BOTTOM, self.n_width,
-                     (Node("VSS"), Gate("BLB"), Node("DOUT"), Gate("BLB"), Node("VSS")), "MN")
-
-    @property
-    def dummy_y(self) -> int:
-        return max(self.p_strip.y1, self.n_strip.y1) + RULES.diff_space
-
-    @property
-    def p_dummy(self) -> Strip:
-        return Strip("p", P_EAST - self.p_width, self.dummy_y, self.p_width, (Node("VDD"), Gate("BL"), Node("VDD")), "MDP")
-
-    @property
-    def n_dummy(self) -> Strip:
-        return Strip("n", N_WEST, self.dummy_y, self.n_width,
-                     (Node("VSS"), Gate("BL"), Node("VSS"), Gate("BL"), Node("VSS")), "MDN")
+    def bands(self) -> Bands:
+        n = (("n", STRIP_WEST, self.n_width, items("VSS", "BL", "VSS", "BL", "VSS"), "MDN"),
+             ("n", STRIP_WEST, self.n_width, items("VSS", "BLB", "DOUT", "BLB", "VSS"), "MN"))
+        p = (("p", STRIP_WEST, self.p_width, items("VDD", "BLB", "DOUT"), "MP"),
+             ("p", STRIP_WEST, self.p_width, items("VDD", "BL", "VDD"), "MDP"))
+        return Bands(n, p, True)
 
     @property
     def ports(self) -> tuple:
         return ("BLB", "DOUT", "VDD", "VSS", "BL", "DIN")
 
     def netlist(self) -> Subcircuit:
-        devices = self.p_strip.devices() + self.n_strip.devices() + self.p_dummy.devices() + self.n_dummy.devices()
-        return Subcircuit(self.name, self.ports, devices, "LO-skewed sense inverter, with its dummy load on BL")
-
-    @property
-    def height(self) -> int:
-        return self.n_dummy.y1 + RULES.ndiff_to_nwell
+        return Subcircuit(self.name, self.ports, devices(self.bands), "LO-skewed sense inverter, with its dummy load on BL")
 
     def layout(self) -> Drawing:
-        drawing = Drawing(self.name, CORE_WIDTH, self.height)
-        p_strip, n_strip = self.p_strip, self.n_strip
-        p_rows = p_strip.draw(drawing)
-        n_rows = n_strip.draw(drawing)
-        draw_frame(drawing)
+        bands = self.bands
+        *_, height = bands.plan()
+        drawing = Drawing(self.name, PITCH, height)
+        rows = bands.draw(drawing)
+        dummy_n, inverter_n = strip_of(bands, "MDN"), strip_of(bands, "MN")
+        inverter_p, dummy_p = strip_of(bands, "MP"), strip_of(bands, "MDP")
 
-        # Sources to the rails
-        li_run(drawing, p_rows[0], RAILS["VDD"])
-        li_run(drawing, n_rows[0], RAILS["VSS"])
-        li_run(drawing, n_rows[4], RAILS["VSS"])
+        # Supply rows
+        for prefix, indices, rail in (("MDN", (0, 2, 4), "VSS"), ("MN", (0, 4), "VSS"),
+                                      ("MP", (0,), "VDD"), ("MDP", (0, 2), "VDD")):
+            for index in indices:
+                li_run(drawing, rows[prefix][index], RAILS[rail])
 
-        # Gates contacted level with the bottom row, joined to the BLB rail on li
-        y = p_rows[0].center[1]
-        west = gate_in_lane(drawing, p_strip, [1], P_CONTACT, y)
-        east = gate_in_lane(drawing, n_strip, [1, 3], N_CONTACT, y)
-        drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
-        mcon_at(drawing, RAILS["BLB"], y)
+        # Gates on BLB and BL, each to its rail
+        mcon_at(drawing, RAILS["BLB"], row_y(inverter_n, 2))
+        spine(drawing, inverter_n, [1, 3], BLB_GATE, row_y(inverter_n, 2))
+        mcon_at(drawing, RAILS["BLB"], gate_y(inverter_p, 1))
+        spine(drawing, inverter_p, [1], BLB_GATE, gate_y(inverter_p, 1))
+        for strip, gates, y in ((dummy_n, [1, 3], row_y(dummy_n, 2)), (dummy_p, [1], gate_y(dummy_p, 1))):
+            pad = spine(drawing, strip, gates, BL_GATE, y)
+            drawing.rect(tech.LI, RAILS["BL"] - RULES.mcon // 2, pad.y0, pad.x1, pad.y0 + RULES.licon)
+            mcon_at(drawing, RAILS["BL"], pad.y0 + RULES.licon // 2)
 
-        # DOUT row across both strips, down to the south edge on metal 2
-        dout = n_rows[2]
-        li_run(drawing, Box(p_rows[2].x0, dout.y0, dout.x1, dout.y1), DOUT_X)
-        li_to_met1(drawing, DOUT_X, dout.center[1])
-        via = met1_to_met2(drawing, DOUT_X, dout.center[1])
-        track = drawing.rect(tech.MET2, via.x0, 0, via.x1, via.y1)
-        drawing.pin("DOUT", tech.MET2, track, direction="OUTPUT", edges="S")
-
-        # Dummy load on BL, its gates joined to the BL rail on li
-        p_dummy, n_dummy = self.p_dummy, self.n_dummy
-        p_rows = p_dummy.draw(drawing)
-        n_rows = n_dummy.draw(drawing)
-        implant_cover(drawing, [p_strip, p_dummy])
-        implant_cover(drawing, [n_strip, n_dummy])
-        for row in (p_rows[0], p_rows[2]):
-            li_run(drawing, row, RAILS["VDD"])
-        for row in (n_rows[0], n_rows[2], n_rows[4]):
-            li_run(drawing, row, RAILS["VSS"])
-        y = p_rows[0].center[1]
-        west = gate_in_lane(drawing, p_dummy, [1], P_CONTACT, y)
-        east = gate_in_lane(drawing, n_dummy, [1, 3], N_CONTACT, y)
-        drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
-        mcon_at(drawing, RAILS["BL"], y)
+        # DOUT rows joined in the west lane, down to the south edge on metal 3
+        low, high = row_y(inverter_n, 2), row_y(inverter_p, 2)
+        li_run(drawing, rows["MN"][2], DOUT_TRACK, False)
+        li_run(drawing, rows["MP"][2], DOUT_TRACK, False)
+        jumper(drawing, DOUT_TRACK, [low, high])
+        climb(drawing, DOUT_TRACK, low, DOUT_TRACK)
+        track(drawing, "DOUT", DOUT_TRACK, 0, low, "OUTPUT", "S")
 
         # DIN passes through
-        din = drawing.rect(tech.MET2, DIN_X - VIA_PAD_HALF, 0, DIN_X + VIA_PAD_HALF, self.height)
-        drawing.pin("DIN", tech.MET2, din, direction="INPUT", edges="NS")
+        track(drawing, "DIN", DIN_TRACK, 0, height, "INPUT", "NS")
         return drawing
 
 
-def sense_inverter() -> GuardRing:
-    return GuardRing(SenseInverterCore(), "wiscell_sense_inverter")
-
-
 @dataclass(frozen=True)
-class PullupCore:
+class BitlinePullup:
     """Three-transistor cross-coupled bit-line pull-up.
 
-    Three strips stacked from the south: the DR_B device (VDD, DR_B, X), then
-    each half of the cross-coupled pair (X, BLB, BL and X, BL, BLB). A metal 1
-    jumper joins the three X rows. Each gate is contacted in the lane east of
-    its strip.
+    Three pMOS strips stacked from the south in one n-well: the DR_B device
+    (VDD, DR_B, X), then each half of the cross-coupled pair (X, BLB, BL and
+    X, BL, BLB). A metal 1 jumper in the east lane joins the three X rows.
     """
 
     pair_width: int = 420
     drive_width: int = 840
-    name: str = "wiscell_bitline_pullup_core"
+    name: str = "wiscell_bitline_pullup"
 
     @property
-    def drive(self) -> Strip:
-        return Strip("p", P_EAST - self.drive_width, BOTTOM, self.drive_width,
-                     (Node("VDD"), Gate("DR_B"), Node("X")), "MD")
-
-    @property
-    def pair(self) -> tuple:
-        first = Strip("p", P_EAST - self.pair_width, self.drive.y1 + RULES.diff_space, self.pair_width,
-                      (Node("X"), Gate("BLB"), Node("BL")), "MP")
-        second = Strip("p", P_EAST - self.pair_width, first.y1 + RULES.diff_space, self.pair_width,
-                       (Node("X"), Gate("BL"), Node("BLB")), "MQ")
-        return first, second
+    def bands(self) -> Bands:
+        p = (("p", STRIP_WEST, self.drive_width, items("VDD", "DR_B", "X"), "MD"),
+             ("p", STRIP_WEST, self.pair_width, items("X", "BLB", "BL"), "MP"),
+             ("p", STRIP_WEST, self.pair_width, items("X", "BL", "BLB"), "MQ"))
+        return Bands((), p, False)
 
     @property
     def ports(self) -> tuple:
         return ("BL", "BLB", "DR_B", "VDD", "VSS")
 
     def netlist(self) -> Subcircuit:
-        first, second = self.pair
-        return Subcircuit(self.name, self.ports, self.drive.devices() + first.devices() + second.devices(),
-                          "cross-coupled bit-line pull-up")
-
-    @property
-    def height(self) -> int:
-        return self.pair[1].y1 + RULES.ndiff_to_nwell
+        return Subcircuit(self.name, self.ports, devices(self.bands), "cross-coupled bit-line pull-up")
 
     def layout(self) -> Drawing:
-        drawing = Drawing(self.name, CORE_WIDTH, self.height)
-        drive = self.drive
-        first, second = self.pair
-        d = drive.draw(drawing)
-        a = first.draw(drawing)
-        b = second.draw(drawing)
-        implant_cover(drawing, [drive, first, second])
-        draw_frame(drawing)
+        bands = self.bands
+        *_, height = bands.plan()
+        drawing = Drawing(self.name, PITCH, height)
+        rows = bands.draw(drawing)
+        drive, first, second = (strip_of(bands, prefix) for prefix in ("MD", "MP", "MQ"))
 
         # Rows to the rails, and the X jumper
-        li_run(drawing, d[0], RAILS["VDD"])
-        li_run(drawing, a[2], RAILS["BL"])
-        li_run(drawing, b[2], RAILS["BLB"])
-        jumper(drawing, P_EAST - self.pair_width // 2, [d[2], a[0], b[0]])
+        li_run(drawing, rows["MD"][0], RAILS["VDD"])
+        li_run(drawing, rows["MP"][2], RAILS["BL"])
+        li_run(drawing, rows["MQ"][2], RAILS["BLB"])
+        xs = [rows["MD"][2], rows["MP"][0], rows["MQ"][0]]
+        for row in xs:
+            li_run(drawing, row, EAST_LANE, False)
+        jumper(drawing, EAST_LANE, [row.center[1] for row in xs])
 
-        # Pair gates contacted level with their X rows, on li to the opposite rail
-        li_run(drawing, gate_in_lane(drawing, first, [1], P_CONTACT, a[0].center[1]), RAILS["BLB"])
-        li_run(drawing, gate_in_lane(drawing, second, [1], P_CONTACT, b[0].center[1]), RAILS["BL"])
+        # Pair gates to the opposite rail
+        y = gate_y(first, 1)
+        spine(drawing, first, [1], BLB_GATE, y)
+        mcon_at(drawing, RAILS["BLB"], y)
+        pad = spine(drawing, second, [1], BL_GATE, gate_y(second, 1))
+        drawing.rect(tech.LI, RAILS["BL"] - RULES.mcon // 2, pad.y0, pad.x1, pad.y0 + RULES.licon)
+        mcon_at(drawing, RAILS["BL"], pad.y0 + RULES.licon // 2)
 
-        # DR_B gate up to its strap
-        lane_control(drawing, drive, [1], "DR_B", drive.gate_box(1).center[1])
+        # DR_B up to its strap
+        y = gate_y(drive, 1)
+        spine(drawing, drive, [1], WEST_LANE, y)
+        li_to_met1(drawing, WEST_LANE, y)
+        met1_to_met2(drawing, WEST_LANE, y)
+        strap(drawing, "DR_B", y)
         return drawing
 
 
-def bitline_pullup() -> GuardRing:
-    return GuardRing(PullupCore(), "wiscell_bitline_pullup")
-
-
 @dataclass(frozen=True)
-class PrechargeCore:
+class Precharge:
     """Precharge pair on PRE_B and the equaliser on EQ_B, with the inverter that makes EQ.
 
-    pMOS strips from the south: the inverter (VDD, EQ_B, EQ), the equaliser
-    fingers between alternate BL and BLB rows, and the precharge pair (BL,
-    PRE_B, VDD, PRE_B, BLB). nMOS strips: the inverter level with its pMOS,
-    then the equaliser fingers, whose rows line up with the pMOS equaliser's
-    so that rows of one net meet on its rail.
+    nMOS from the south: the equaliser fingers (BL, EQ, BLB, ...) and the
+    inverter (VSS, EQ_B, EQ); pMOS: the inverter (VDD, EQ_B, EQ), the
+    equaliser fingers and the precharge pair (BL, PRE_B, VDD, PRE_B, BLB).
+    EQ_B is contacted in the west lane, EQ in the east lane.
 
     The nMOS equaliser is 0.25 um long: near VDD/2 at ss, 1.62 V, -40 C the
     kit's models give it more current than at 0.15 um.
@@ -303,269 +400,268 @@ class PrechargeCore:
     equaliser_n_fingers: int = 4
     inverter_p_width: int = 1000
     inverter_n_width: int = 420
-    name: str = "wiscell_precharge_core"
-
-    @property
-    def inverter(self) -> tuple:
-        p = Strip("p", P_EAST - self.inverter_p_width, BOTTOM, self.inverter_p_width,
-                  (Node("VDD"), Gate("EQ_B"), Node("EQ")), "MIP")
-        n = Strip("n", N_WEST, BOTTOM, self.inverter_n_width, (Node("VSS"), Gate("EQ_B"), Node("EQ")), "MIN")
-        return p, n
+    name: str = "wiscell_precharge"
 
     @staticmethod
-    def fingers(count: int, gate: str, length: int, extra: int) -> tuple:
-        items = [Node("BL")]
+    def fingers(count: int, gate) -> tuple:
+        names = ["BL"]
         for index in range(count):
-            last = index == count - 1
-            items += [Gate(gate, length), Node("BLB" if index % 2 == 0 else "BL", True, 0 if last else extra)]
-        return tuple(items)
+            names += [gate, "BLB" if index % 2 == 0 else "BL"]
+        return items(*names)
 
     @property
-    def equaliser(self) -> tuple:
-        y = self.inverter[0].y1 + RULES.diff_space
-        extra = max(0, self.equaliser_n_length - RULES.poly_width)
-        p = Strip("p", P_EAST - self.equaliser_p_width, y + extra, self.equaliser_p_width,
-                  self.fingers(self.equaliser_p_fingers, "EQ_B", RULES.poly_width, extra), "MEP")
-        n = Strip("n", N_WEST, y, self.equaliser_n_width,
-                  self.fingers(self.equaliser_n_fingers, "EQ", self.equaliser_n_length, 0), "MEN")
-        return p, n
-
-    @property
-    def precharge(self) -> Strip:
-        y = max(strip.y1 for strip in self.equaliser) + RULES.diff_space
-        return Strip("p", P_EAST - self.precharge_width, y, self.precharge_width,
-                     (Node("BL"), Gate("PRE_B"), Node("VDD"), Gate("PRE_B"), Node("BLB")), "MPC")
+    def bands(self) -> Bands:
+        n = (("n", STRIP_WEST, self.equaliser_n_width,
+              self.fingers(self.equaliser_n_fingers, ("EQ", self.equaliser_n_length)), "MEN"),
+             ("n", STRIP_WEST, self.inverter_n_width, items("VSS", "EQ_B", "EQ"), "MIN"))
+        p = (("p", STRIP_WEST, self.inverter_p_width, items("VDD", "EQ_B", "EQ"), "MIP"),
+             ("p", STRIP_WEST, self.equaliser_p_width, self.fingers(self.equaliser_p_fingers, "EQ_B"), "MEP"),
+             ("p", STRIP_WEST, self.precharge_width, items("BL", "PRE_B", "VDD", "PRE_B", "BLB"), "MPC"))
+        return Bands(n, p, True)
 
     @property
     def ports(self) -> tuple:
         return ("BL", "BLB", "PRE_B", "EQ_B", "VDD", "VSS")
 
     def netlist(self) -> Subcircuit:
-        devices = ()
-        for strip in (*self.inverter, *self.equaliser, self.precharge):
-            devices += strip.devices()
-        return Subcircuit(self.name, self.ports, devices, "precharge pair and equaliser")
-
-    @property
-    def height(self) -> int:
-        return self.precharge.y1 + RULES.ndiff_to_nwell
+        return Subcircuit(self.name, self.ports, devices(self.bands), "precharge pair and equaliser")
 
     def layout(self) -> Drawing:
-        drawing = Drawing(self.name, CORE_WIDTH, self.height)
-        inverter_p, inverter_n = self.inverter
-        equaliser_p, equaliser_n = self.equaliser
-        precharge = self.precharge
-        if self.equaliser_p_fingers != self.equaliser_n_fingers:
-            raise RuleError(f"{self.name}: the pMOS and nMOS equalisers need the same finger count, "
-                            f"so that their rows line up")
-        ip = inverter_p.draw(drawing)
-        in_ = inverter_n.draw(drawing)
-        ep = equaliser_p.draw(drawing)
-        en = equaliser_n.draw(drawing)
-        pc = precharge.draw(drawing)
-        implant_cover(drawing, [inverter_p, equaliser_p, precharge])
-        implant_cover(drawing, [inverter_n, equaliser_n])
-        draw_frame(drawing)
+        bands = self.bands
+        *_, height = bands.plan()
+        drawing = Drawing(self.name, PITCH, height)
+        rows = bands.draw(drawing)
+        equaliser_n, inverter_n, inverter_p, equaliser_p, pair = (
+            strip_of(bands, prefix) for prefix in ("MEN", "MIN", "MIP", "MEP", "MPC"))
 
-        # Supply rows
-        li_run(drawing, ip[0], RAILS["VDD"])
-        li_run(drawing, in_[0], RAILS["VSS"])
-        li_run(drawing, pc[2], RAILS["VDD"])
+        # Supply and bit-line rows
+        li_run(drawing, rows["MIN"][0], RAILS["VSS"])
+        li_run(drawing, rows["MIP"][0], RAILS["VDD"])
+        li_run(drawing, rows["MPC"][2], RAILS["VDD"])
+        for strip in (equaliser_n, equaliser_p, pair):
+            for index, row in rows[strip.prefix].items():
+                net = strip.items[index].net
+                if net in ("BL", "BLB"):
+                    li_run(drawing, row, RAILS[net])
 
-        # Bit-line rows, from both sides onto the rails; the nMOS rows meet the pMOS rows' mcons on li
-        for strip, rows in ((equaliser_p, ep), (equaliser_n, en)):
-            for index, row in rows.items():
-                li_run(drawing, row, RAILS[strip.items[index].net], strip is equaliser_p)
-        li_run(drawing, pc[0], RAILS["BL"])
-        li_run(drawing, pc[4], RAILS["BLB"])
+        # EQ: the inverter's rows to the nMOS equaliser's gates in the east lane
+        gates = list(range(1, len(equaliser_n.items), 2))
+        y_eq = row_y(equaliser_n, 4)
+        spine(drawing, equaliser_n, gates, EAST_LANE, y_eq)
+        li_run(drawing, rows["MIN"][2], EAST_LANE, False)
+        li_run(drawing, rows["MIP"][2], EAST_LANE, False)
+        jumper(drawing, EAST_LANE, [y_eq, row_y(inverter_n, 2), row_y(inverter_p, 2)])
 
-        # Inverter: gates joined on li level with the supply rows, EQ row across
-        y = ip[0].center[1]
-        west = gate_in_lane(drawing, inverter_p, [1], P_CONTACT, y)
-        east = gate_in_lane(drawing, inverter_n, [1], N_CONTACT, y)
-        drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
-        half = RULES.licon // 2
-        pad = half + RULES.poly_over_licon
-        eq_x = N_WEST + max(self.inverter_n_width, self.equaliser_n_width) + RULES.poly_licon_to_diff + half
-        eq_x += (-eq_x) % 5
-        li_run(drawing, Box(ip[2].x0, in_[2].y0, in_[2].x1, in_[2].y1), eq_x)
+        # EQ_B: the inverter's gates and the pMOS equaliser's in the west lane, up to the strap
+        y_n, y_p = gate_y(inverter_n, 1), gate_y(inverter_p, 1)
+        y_e = row_y(equaliser_p, 2)
+        spine(drawing, inverter_n, [1], WEST_LANE, y_n)
+        spine(drawing, inverter_p, [1], WEST_LANE, y_p)
+        spine(drawing, equaliser_p, list(range(1, len(equaliser_p.items), 2)), WEST_LANE, y_e)
+        jumper(drawing, WEST_LANE, [y_n, y_p, y_e])
+        met1_to_met2(drawing, WEST_LANE, y_p)
+        strap(drawing, "EQ_B", y_p)
 
-        # EQ to the nMOS equaliser gates, joined and contacted east of their strip
-        gates = [equaliser_n.gate_box(index) for index in range(1, len(equaliser_n.items), 2)]
-        for gate in gates:
-            drawing.rect(tech.POLY, equaliser_n.x1, gate.y0, eq_x + pad, gate.y1)
-        drawing.rect(tech.POLY, eq_x - pad, gates[0].y0, eq_x + pad, gates[-1].y1)
-        y_eq = gates[0].center[1]
-        gate_contact(drawing, eq_x, y_eq)
-        jumper(drawing, eq_x, [in_[2], Box(eq_x - half, y_eq - half, eq_x + half, y_eq + half)])
-
-        # EQ_B: the pMOS equaliser gates joined west of their strip, down to the inverter's gates
-        gates = [equaliser_p.gate_box(index) for index in range(1, len(equaliser_p.items), 2)]
-        eqb_x = equaliser_p.x0 - RULES.poly_licon_to_pdiff - half
-        eqb_x -= eqb_x % 5
-        for gate in gates:
-            drawing.rect(tech.POLY, eqb_x - pad, gate.y0, equaliser_p.x0, gate.y1)
-        drawing.rect(tech.POLY, eqb_x - pad, gates[0].y0, eqb_x + pad, gates[-1].y1)
-        y_eqb = gates[0].center[1]
-        gate_contact(drawing, eqb_x, y_eqb)
-        li_to_met1(drawing, eqb_x, y_eqb)
-        li_to_met1(drawing, P_CONTACT, y)
-        drawing.rect(tech.MET1, eqb_x - PAD_HALF, y - PAD_HALF, eqb_x + PAD_HALF, y_eqb + PAD_HALF)
-        drawing.rect(tech.MET1, eqb_x - PAD_HALF, y - PAD_HALF, P_CONTACT + PAD_HALF, y + PAD_HALF)
-        control_strap(drawing, "EQ_B", eqb_x, y_eqb)
-
-        # PRE_B: both precharge gates contacted in the lane between the bit-line rows
-        y = (pc[0].y1 + pc[4].y0) // 2
-        y -= y % 5
-        lane_control(drawing, precharge, [1, 3], "PRE_B", y)
+        # PRE_B: both precharge gates, contacted level with the VDD row
+        y = row_y(pair, 2)
+        spine(drawing, pair, [1, 3], WEST_LANE, y)
+        li_to_met1(drawing, WEST_LANE, y)
+        met1_to_met2(drawing, WEST_LANE, y)
+        strap(drawing, "PRE_B", y)
         return drawing
 
 
-def precharge() -> GuardRing:
-    return GuardRing(PrechargeCore(), "wiscell_precharge")
-
-
 @dataclass(frozen=True)
-class WriteDriverCore:
+class WriteDriver:
     """Two clocked inverters onto BL and BLB, with the inverters that make DINB and WEB.
 
-    Four levels from the south, each a pMOS strip beside an nMOS strip: the
-    DIN inverter, the BL driver (VDD, DINB, WEB, BL beside two nMOS stacks
-    VSS, DINB, WE, BL, WE, DINB, VSS that share the BL row), the BLB driver
-    (the same on DIN), and the WE inverter with the WE strap.
-    DIN enters on metal 2 at the south edge. The pMOS WEB gates are contacted
-    west of their strips on a metal 1 jumper, and the nMOS WE gates east of
-    theirs on another.
+    pMOS from the south: the WE inverter, the BLB driver, the BL driver and
+    the DIN inverter; nMOS: the DIN inverter, the BL driver, the BLB driver
+    and the WE inverter. The two DIN inverter halves face each other across
+    the well edge, so DINB is local, on li in the west. DIN, WE and WEB run
+    north to south on metal 3 and drop to each gate in a lane. The BL driver's
+    nMOS sits further west than the other strips, so that it reaches the BL
+    rail and still has its WE gates in the east lane.
+
+    The drivers' devices are folded into parallel fingers of the widths below,
+    so that every strip with gates in both lanes fits between them.
     """
 
-    driver_p_width: int = 840
+    driver_p_width: int = 420
+    driver_p_fingers: int = 2
     driver_n_width: int = 1000
+    driver_n_fingers: int = 2
+    folded_n_width: int = 500
+    folded_n_fingers: int = 4
     inverter_p_width: int = 840
     inverter_n_width: int = 420
-    name: str = "wiscell_write_driver_core"
+    name: str = "wiscell_write_driver"
 
-    def inverter(self, y: int, net: str, out: str, tag: str) -> tuple:
-        p = Strip("p", P_EAST - self.inverter_p_width, y, self.inverter_p_width,
-                  (Node("VDD"), Gate(net), Node(out)), f"M{tag}P")
-        n = Strip("n", N_WEST, y, self.inverter_n_width, (Node("VSS"), Gate(net), Node(out)), f"M{tag}N")
-        return p, n
-
-    def driver(self, y: int, data: str, line: str, tag: str) -> tuple:
-        p = Strip("p", P_EAST - self.driver_p_width, y, self.driver_p_width,
-                  (Node("VDD"), Gate(data), Node(f"{tag}P", False), Gate("WEB"), Node(line)), f"M{tag}P")
-        n = Strip("n", N_WEST, y, self.driver_n_width,
-                  (Node("VSS"), Gate(data), Node(f"{tag}N", False), Gate("WE"), Node(line),
-                   Gate("WE"), Node(f"{tag}M", False), Gate(data), Node("VSS")), f"M{tag}N")
-        return p, n
+    @staticmethod
+    def stacks(count: int, supply: str, data: str, enable: str, line: str, tag: str) -> tuple:
+        """Series stacks in parallel: supply, data, node, enable, line, enable, node, data, supply, ..."""
+        names = [supply]
+        for index in range(count):
+            inner = f"~{tag}{index}"
+            if index % 2 == 0:
+                names += [data, inner, enable, line]
+            else:
+                names += [enable, inner, data, supply]
+        return items(*names)
 
     @property
-    def levels(self) -> list:
-        levels = [self.inverter(BOTTOM, "DIN", "DINB", "I")]
-        levels.append(self.driver(max(s.y1 for s in levels[-1]) + RULES.diff_space, "DINB", "BL", "A"))
-        levels.append(self.driver(max(s.y1 for s in levels[-1]) + RULES.diff_space, "DIN", "BLB", "B"))
-        levels.append(self.inverter(max(s.y1 for s in levels[-1]) + RULES.diff_space, "WE", "WEB", "W"))
-        return levels
+    def bl_driver_x(self) -> int:
+        """West edge of the BL driver's nMOS, whose WE gates are contacted in the east lane."""
+        x = EAST_LANE - RULES.licon // 2 - RULES.poly_licon_to_diff - self.driver_n_width
+        return x - x % 5
+
+    @property
+    def dinb_x(self) -> int:
+        """x of the DINB contacts, west of the BL driver's strips."""
+        x = self.bl_driver_x - RULES.poly_licon_to_diff - RULES.licon // 2
+        return x - x % 5
+
+    @property
+    def bl_p_x(self) -> int:
+        return self.dinb_x + RULES.licon // 2 + RULES.poly_licon_to_pdiff
+
+    @property
+    def bands(self) -> Bands:
+        p = (("p", STRIP_WEST, self.inverter_p_width, items("VDD", "WE", "WEB"), "MWP"),
+             ("p", STRIP_WEST, self.driver_p_width,
+              self.stacks(self.driver_p_fingers, "VDD", "DIN", "WEB", "BLB", "BP"), "MBP"),
+             ("p", self.bl_p_x, self.driver_p_width * self.driver_p_fingers, items("BL", "WEB", "~AP", "DINB", "VDD"), "MAP"),
+             ("p", self.bl_p_x, self.inverter_p_width, items("DINB", "DIN", "VDD"), "MIP"))
+        n = (("n", STRIP_WEST, self.inverter_n_width, items("VSS", "DIN", "DINB"), "MIN"),
+             ("n", self.bl_driver_x, self.driver_n_width,
+              self.stacks(self.driver_n_fingers, "VSS", "DINB", "WE", "BL", "AN"), "MAN"),
+             ("n", STRIP_WEST, self.folded_n_width,
+              self.stacks(self.folded_n_fingers, "VSS", "DIN", "WE", "BLB", "BN"), "MBN"),
+             ("n", STRIP_WEST, self.inverter_n_width, items("VSS", "WE", "WEB"), "MWN"))
+        return Bands(n, p, False)
 
     @property
     def ports(self) -> tuple:
         return ("BL", "BLB", "WE", "DIN", "VDD", "VSS")
 
     def netlist(self) -> Subcircuit:
-        devices = ()
-        for p, n in self.levels:
-            devices += p.devices() + n.devices()
-        return Subcircuit(self.name, self.ports, devices, "write driver, two clocked inverters")
-
-    @property
-    def height(self) -> int:
-        return max(s.y1 for s in self.levels[-1]) + RULES.ndiff_to_nwell
+        return Subcircuit(self.name, self.ports, devices(self.bands), "write driver, two clocked inverters")
 
     def layout(self) -> Drawing:
-        drawing = Drawing(self.name, CORE_WIDTH, self.height)
-        levels = self.levels
-        rows = [(p.draw(drawing), n.draw(drawing)) for p, n in levels]
-        implant_cover(drawing, [p for p, _ in levels])
-        implant_cover(drawing, [n for _, n in levels])
-        draw_frame(drawing)
-        half = RULES.licon // 2
-        web_x = P_EAST - self.driver_p_width - RULES.poly_endcap - RULES.poly_space - RULES.poly_over_licon - half
-        web_x -= web_x % 5
+        bands = self.bands
+        *_, height = bands.plan()
+        drawing = Drawing(self.name, PITCH, height)
+        rows = bands.draw(drawing)
+        strips = {prefix: strip_of(bands, prefix) for prefix in ("MWP", "MBP", "MAP", "MIP", "MIN", "MAN", "MBN", "MWN")}
+        we_drops, web_drops, din_drops = [], [], []
 
-        # Supply rows
-        for (p_rows, n_rows) in rows:
-            li_run(drawing, p_rows[0], RAILS["VDD"])
-            li_run(drawing, n_rows[0], RAILS["VSS"])
+        # Supply and bit-line rows
+        for prefix, strip in strips.items():
+            for index, row in rows[prefix].items():
+                net = strip.items[index].net
+                if net in RAILS:
+                    li_run(drawing, row, RAILS[net])
 
-        # DIN inverter: gates on li level with the supply rows, DIN in on metal 2
-        (ip, in_), (iw_p, iw_n) = rows[0], rows[3]
-        y = ip[0].center[1]
-        west = gate_in_lane(drawing, levels[0][0], [1], P_CONTACT, y)
-        east = gate_in_lane(drawing, levels[0][1], [1], N_CONTACT, y)
-        drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
-        li_to_met1(drawing, N_CONTACT, y)
-        drawing.rect(tech.MET1, N_CONTACT, y - PAD_HALF, DIN_X, y + PAD_HALF)
-        met1_to_met2(drawing, DIN_X, y)
-        drawing.rect(tech.LI, ip[2].x0, in_[2].y0, in_[2].x1, in_[2].y1)
+        # WE inverter halves: WE in the west lane, WEB rows to the east lane
+        for prefix in ("MWP", "MWN"):
+            strip = strips[prefix]
+            y = gate_y(strip, 1)
+            spine(drawing, strip, [1], WEST_LANE, y)
+            li_to_met1(drawing, WEST_LANE, y)
+            we_drops.append((WEST_LANE, y))
+            li_run(drawing, rows[prefix][2], EAST_LANE, False)
+            li_to_met1(drawing, EAST_LANE, row_y(strip, 2))
+            web_drops.append((EAST_LANE, row_y(strip, 2)))
 
-        # Drivers: data gates joined across both lanes, WEB west and WE east
-        web_rows, we_pads = [], []
-        for index in (1, 2):
-            p_strip, n_strip = levels[index]
-            p_rows, n_rows = rows[index]
-            line = "BL" if index == 1 else "BLB"
-            li_run(drawing, p_rows[4], RAILS[line])
-            li_run(drawing, n_rows[4], RAILS[line], False)
-            li_run(drawing, n_rows[8], RAILS["VSS"])
-            # Set the contact below the gate, so that its pad keeps poly.2 from the WEB and WE end caps.
-            y = p_strip.gate_box(1).y0 - 20
-            west = gate_in_lane(drawing, p_strip, [1], P_CONTACT, y)
-            east = gate_in_lane(drawing, n_strip, [1], N_CONTACT, y)
-            drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
+        # BLB driver: DIN in the east lane, WE or WEB in the west lane, each stack contacted beside its line row
+        for prefix, enable, drops in (("MBP", "WEB", web_drops), ("MBN", "WE", we_drops)):
+            strip = strips[prefix]
+            count = len(strip.items) // 2
+            data = [index for index in range(1, 2 * count, 2) if strip.items[index].net == "DIN"]
+            supply = [index for index, item in enumerate(strip.items) if isinstance(item, Node) and item.net in ("VDD", "VSS")]
+            middle = min(supply, key=lambda index: abs(2 * index - len(strip.items)))
+            y = row_y(strip, middle)
+            spine(drawing, strip, data, EAST_LANE, y)
+            li_to_met1(drawing, EAST_LANE, y)
+            din_drops.append((EAST_LANE, y))
+            for index, item in enumerate(strip.items):
+                if isinstance(item, Node) and item.net == "BLB":
+                    y = row_y(strip, index)
+                    spine(drawing, strip, [index - 1, index + 1], WEST_LANE, y)
+                    li_to_met1(drawing, WEST_LANE, y)
+                    drops.append((WEST_LANE, y))
 
-            # Contact the upper data gate on its own above it, clear of the WE gates' end caps
-            upper_y = n_strip.gate_box(7).y1 + 15
-            upper = gate_in_lane(drawing, n_strip, [7], N_CONTACT, upper_y)
-            jumper(drawing, N_CONTACT, [east, upper])
-            if index == 1:
-                # DINB up from the DIN inverter's output row on a jumper in the pMOS lane
-                jumper(drawing, P_CONTACT, [in_[2], west])
-            else:
-                drawing.rect(tech.MET1, N_CONTACT, y - PAD_HALF, DIN_X, y + PAD_HALF)
-                via = met1_to_met2(drawing, DIN_X, y)
-                track = drawing.rect(tech.MET2, via.x0, 0, via.x1, via.y1)
-                drawing.pin("DIN", tech.MET2, track, direction="INPUT", edges="S")
+        # BL driver pMOS: WEB in the east lane, set below its gate to keep poly.2 from the DINB gate
+        strip = strips["MAP"]
+        y = strip.gate_box(1).y1 - RULES.licon // 2 - RULES.poly_over_licon_end
+        spine(drawing, strip, [1], EAST_LANE, y)
+        li_to_met1(drawing, EAST_LANE, y)
+        web_drops.append((EAST_LANE, y))
 
-            # WEB gate west of the pMOS strip, WE gate east of the nMOS strip
-            gate = p_strip.gate_box(3)
-            drawing.rect(tech.POLY, web_x - half - RULES.poly_over_licon, gate.y0, p_strip.x0, gate.y1)
-            gate_contact(drawing, web_x, gate.center[1])
-            web_rows.append(Box(web_x - half, gate.center[1] - half, web_x + half, gate.center[1] + half))
-            pad = half + RULES.poly_over_licon
-            first, second = n_strip.gate_box(3), n_strip.gate_box(5)
-            for gate in (first, second):
-                drawing.rect(tech.POLY, n_strip.x1, gate.y0, WE_X + pad, gate.y1)
-            drawing.rect(tech.POLY, WE_X - pad, first.y0, WE_X + pad, second.y1)
-            y = n_rows[4].center[1]
-            gate_contact(drawing, WE_X, y)
-            we_pads.append(Box(WE_X - half, y - half, WE_X + half, y + half))
+        # BL driver nMOS: WE in the east lane beside the BL row
+        strip = strips["MAN"]
+        y = row_y(strip, 4)
+        spine(drawing, strip, [3, 5], EAST_LANE, y)
+        li_to_met1(drawing, EAST_LANE, y)
+        we_drops.append((EAST_LANE, y))
 
-        # WE inverter: gates on li level with the supply rows, up to the WE strap
-        y = iw_p[0].center[1]
-        west = gate_in_lane(drawing, levels[3][0], [1], P_CONTACT, y)
-        east = gate_in_lane(drawing, levels[3][1], [1], N_CONTACT, y)
-        drawing.rect(tech.LI, west.x0, west.y0, east.x1, east.y1)
-        li_to_met1(drawing, P_CONTACT, y)
-        control_strap(drawing, "WE", P_CONTACT - 20, y)
-        jumper(drawing, WE_X, we_pads)
-        drawing.rect(tech.MET1, WE_X - PAD_HALF, we_pads[0].center[1], WE_X + PAD_HALF, y + PAD_HALF)
-        met1_to_met2(drawing, WE_X, y)
+        # DIN inverter: both gates on one spine in the east lane, across the well edge
+        low, high = strips["MIP"], strips["MIN"]
+        y = (low.y1 + high.y0) // 2
+        y -= y % 5
+        drawing.rect(tech.POLY, EAST_LANE - RULES.poly_width // 2 - 5, gate_y(low, 1),
+                     EAST_LANE + RULES.poly_width // 2 - 5, gate_y(high, 1))
+        spine(drawing, low, [1], EAST_LANE, y)
+        spine(drawing, high, [1], EAST_LANE, y)
+        li_to_met1(drawing, EAST_LANE, y)
+        din_drops.append((EAST_LANE, y))
 
-        # WEB from the WE inverter's output row down to both pMOS WEB gates
-        output = Box(iw_p[2].x0, iw_n[2].y0, iw_n[2].x1, iw_n[2].y1)
-        drawing.rect(tech.LI, web_x - RULES.mcon // 2 - RULES.li_over_licon_end, output.y0, output.x1, output.y1)
-        jumper(drawing, web_x, web_rows + [output])
+        # DINB on li west of the BL driver: the inverter's rows, the pMOS gate below it and the nMOS gates above.
+        # Contact each driver's DINB gate on the side that faces the inverter, clear of its BL row.
+        x = self.dinb_x
+        li_run(drawing, rows["MIP"][0], x, False)
+        li_run(drawing, rows["MIN"][2], x, False)
+        strip = strips["MAP"]
+        pad_p = spine(drawing, strip, [3], x, strip.gate_box(3).y0 + RULES.licon // 2 + RULES.poly_over_licon_end)
+        strip = strips["MAN"]
+        gates = [index for index in range(1, len(strip.items), 2) if strip.items[index].net == "DINB"]
+        west = RAILS["BL"] - 10
+        bottom = strip.gate_box(gates[0]).y1 - RULES.licon // 2 - RULES.poly_over_licon_end
+        pad_n = spine(drawing, strip, gates, west, bottom)
+        drawing.rect(tech.LI, pad_n.x0, pad_n.y0, x + RULES.licon // 2, pad_n.y0 + RULES.licon)
+        drawing.rect(tech.LI, x - RULES.licon // 2, pad_p.y0, x + RULES.licon // 2, pad_n.y0 + RULES.licon)
+
+        # Metal 3 tracks with their drops, and the WE strap at the P+ row
+        for drops, name, x in ((we_drops, "WE", WE_TRACK), (web_drops, "WEB", WEB_TRACK), (din_drops, "DIN", DIN_TRACK)):
+            for lane, y in drops:
+                climb(drawing, lane, y, x)
+        y_strap = height - PTAP_INSET - TAP_HEIGHT // 2
+        strap(drawing, "WE", y_strap)
+        met2_to_met3(drawing, WE_TRACK, y_strap)
+        half = RULES.met3_width // 2
+        drawing.rect(tech.MET3, WE_TRACK - half, min(y for _, y in we_drops), WE_TRACK + half, y_strap)
+        drawing.rect(tech.MET3, WEB_TRACK - half, min(y for _, y in web_drops), WEB_TRACK + half,
+                     max(y for _, y in web_drops))
+        track(drawing, "DIN", DIN_TRACK, 0, max(y for _, y in din_drops), "INPUT", "S")
         return drawing
 
 
-def write_driver() -> GuardRing:
-    return GuardRing(WriteDriverCore(), "wiscell_write_driver")
+def check_width(name: str, width: int) -> None:
+    if width != PITCH:
+        raise RuleError(f"{name}: {width} nm wide, not the bitcell pitch of {PITCH} nm")
+
+
+def sense_inverter() -> SenseInverter:
+    return SenseInverter()
+
+
+def bitline_pullup() -> BitlinePullup:
+    return BitlinePullup()
+
+
+def precharge() -> Precharge:
+    return Precharge()
+
+
+def write_driver() -> WriteDriver:
+    return WriteDriver()

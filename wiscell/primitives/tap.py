@@ -56,7 +56,9 @@ class Rail:
 class TapStrip:
     """A row of an N+ tap in n-well to VDD over a P+ tap to VSS.
 
-    It is as wide as the cells it sits between. Its n-well at the south edge
+    It is as wide as the cells it sits between. With reach, its tap rows run to
+    the east and west edges, so that the strips of columns side by side make one
+    row; a lone strip keeps its wells' enclosure inside. Its n-well at the south edge
     continues the n-well at the north edge of the cell below, and its P+ tap
     at the north edge faces the P+ tap at the south edge of the cell above.
     The metal 1 rails pass through, and the VDD and VSS rails are contacted.
@@ -65,6 +67,7 @@ class TapStrip:
     width: int
     rails: tuple
     name: str = "wiscell_tap"
+    reach: bool = False
 
     def __post_init__(self):
         length("tap strip width", self.width, 2 * EDGE + TAP_HEIGHT, "difftap.3 and licon.7")
@@ -125,6 +128,7 @@ class TapStrip:
         over = RULES.implant_over_diff
         for name, implant, bottom, inset in rows:
             top = bottom + TAP_HEIGHT
+            inset = 0 if self.reach else inset
             drawing.rect(tech.TAP, inset, bottom, self.width - inset, top)
             # Run each implant to the edge it faces, so that it merges with the neighbour's.
             if name == "VDD":
