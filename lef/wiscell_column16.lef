@@ -331,19 +331,19 @@ MACRO wiscell_column16
       RECT 2.075 15.93 3.085 16.1 ;
       RECT 2.075 16.72 3.085 16.89 ;
       RECT 2.075 16.72 3.085 16.89 ;
-      RECT 2.36 17.28 2.83 17.45 ;
-      RECT 2.5 17.28 2.83 17.45 ;
+      RECT 2.36 17.28 2.82 17.45 ;
+      RECT 2.49 17.28 2.82 17.45 ;
       RECT 2.01 17.99 2.18 18.32 ;
-      RECT 2.5 18.07 2.83 18.24 ;
-      RECT 2.5 18.07 3.94 18.24 ;
+      RECT 2.49 18.07 2.82 18.24 ;
+      RECT 2.49 18.07 3.94 18.24 ;
       RECT 3.27 18.78 3.44 19.11 ;
-      RECT 2.36 18.86 2.83 19.03 ;
-      RECT 2.5 18.86 2.83 19.03 ;
+      RECT 2.36 18.86 2.82 19.03 ;
+      RECT 2.49 18.86 2.82 19.03 ;
       RECT 2.01 19.57 2.18 19.9 ;
-      RECT 2.5 19.65 2.83 19.82 ;
-      RECT 2.5 19.65 3.94 19.82 ;
-      RECT 2.36 20.44 2.83 20.61 ;
-      RECT 2.5 20.44 2.83 20.61 ;
+      RECT 2.49 19.65 2.82 19.82 ;
+      RECT 2.49 19.65 3.94 19.82 ;
+      RECT 2.36 20.44 2.82 20.61 ;
+      RECT 2.49 20.44 2.82 20.61 ;
       RECT 2.36 21 2.79 21.17 ;
       RECT 2.46 21 2.79 21.17 ;
       RECT 2.01 21.135 2.18 21.465 ;

@@ -97,19 +97,19 @@ MACRO wiscell_write_driver
       RECT 0.68 8.3 1.69 8.47 ;
       RECT 0.68 9.09 1.69 9.26 ;
       RECT 0.68 9.09 1.69 9.26 ;
-      RECT 0.965 9.65 1.435 9.82 ;
-      RECT 1.105 9.65 1.435 9.82 ;
+      RECT 0.965 9.65 1.425 9.82 ;
+      RECT 1.095 9.65 1.425 9.82 ;
       RECT 0.615 10.36 0.785 10.69 ;
-      RECT 1.105 10.44 1.435 10.61 ;
-      RECT 1.105 10.44 2.545 10.61 ;
+      RECT 1.095 10.44 1.425 10.61 ;
+      RECT 1.095 10.44 2.545 10.61 ;
       RECT 1.875 11.15 2.045 11.48 ;
-      RECT 0.965 11.23 1.435 11.4 ;
-      RECT 1.105 11.23 1.435 11.4 ;
+      RECT 0.965 11.23 1.425 11.4 ;
+      RECT 1.095 11.23 1.425 11.4 ;
       RECT 0.615 11.94 0.785 12.27 ;
-      RECT 1.105 12.02 1.435 12.19 ;
-      RECT 1.105 12.02 2.545 12.19 ;
-      RECT 0.965 12.81 1.435 12.98 ;
-      RECT 1.105 12.81 1.435 12.98 ;
+      RECT 1.095 12.02 1.425 12.19 ;
+      RECT 1.095 12.02 2.545 12.19 ;
+      RECT 0.965 12.81 1.425 12.98 ;
+      RECT 1.095 12.81 1.425 12.98 ;
       RECT 0.965 13.37 1.395 13.54 ;
       RECT 1.065 13.37 1.395 13.54 ;
       RECT 0.615 13.505 0.785 13.835 ;

@@ -36,11 +36,11 @@ def test_sizes():
     assert sizes(sense_inverter()) == [("nfet", 1000, 150)] * 4 + [("pfet", 420, 150)] * 2
 
 
-def test_write_driver_keeps_its_total_widths():
-    print("the write driver's folded fingers add up to the drawn sizes: 2 x 1.0 um nMOS and 0.84 um pMOS a driver")
+def test_write_driver_widths():
+    print("the write driver's fingers add up to 2 x 1.0 um of nMOS for BL, 4 x 0.57 um for BLB, and 0.84 um of pMOS each")
     assert total_width(write_driver()) == Counter({
-        ("nfet", "DIN", 150): 420 + 4 * 500, ("nfet", "DINB", 150): 2 * 1000,
-        ("nfet", "WE", 150): 420 + 2 * 1000 + 4 * 500,
+        ("nfet", "DIN", 150): 420 + 4 * 570, ("nfet", "DINB", 150): 2 * 1000,
+        ("nfet", "WE", 150): 420 + 2 * 1000 + 4 * 570,
         ("pfet", "DIN", 150): 840 + 2 * 420, ("pfet", "DINB", 150): 840,
         ("pfet", "WE", 150): 840, ("pfet", "WEB", 150): 840 + 2 * 420})
 

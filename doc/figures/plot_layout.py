@@ -2,6 +2,7 @@
 """Layout plot of a cell from its GDS"""
 
 import argparse
+import re
 import sys
 from pathlib import Path
 
@@ -22,6 +23,9 @@ LAYERS = [
 # Scale of the drawing, in SVG units per um
 SCALE = 10
 
+# Bit-line pins on met1, as BL in a slice and BL0 to BL7 in an array
+BIT_LINE = re.compile(r"BL\d*")
+
 
 def polygon_path(polygon, height_um: float) -> str:
     """An SVG path of one merged polygon and its holes, with y turned to run down."""
@@ -30,6 +34,24 @@ def polygon_path(polygon, height_um: float) -> str:
     parts = [ring(list(polygon.each_point_hull()))]
     parts += [ring(list(polygon.each_point_hole(hole))) for hole in range(polygon.holes())]
     return " ".join(parts)
+
+
+def bit_lines(layout, cell) -> list:
+    """(name, x in um) of each bit-line pin, west to east, from the met1 labels that stand on met1 pins."""
+    labels, pins = layout.find_layer(68, 5), layout.find_layer(68, 16)
+    if labels is None or pins is None:
+        raise SystemExit(f"plot_layout: {cell.name} has no met1 pin or label layer")
+    boxes = db.Region(cell.begin_shapes_rec(pins))
+    found = {}
+    for text in db.Texts(cell.begin_shapes_rec(labels)).each():
+        if BIT_LINE.fullmatch(text.string) and boxes.interacting(db.Texts(text)).count():
+            found.setdefault(text.string, set()).add(text.x)
+    if not found:
+        raise SystemExit(f"plot_layout: {cell.name} has no bit-line pin")
+    for name, xs in found.items():
+        if len(xs) > 1:
+            raise SystemExit(f"plot_layout: {name} stands at {len(xs)} places across the cell")
+    return sorted(((name, xs.pop() * layout.dbu) for name, xs in found.items()), key=lambda item: item[1])
 
 
 def plot(gds: Path, out: Path) -> None:
@@ -41,6 +63,11 @@ def plot(gds: Path, out: Path) -> None:
     box = cell.dbbox()
     width, height = box.width(), box.height()
     print(f"plotting {cell.name}: {width:.3f} x {height:.3f} um")
+    columns = bit_lines(layout, cell)
+    print("bit-line pins at x = " + ", ".join(f"{name} {x:.3f}" for name, x in columns) + " um")
+    if len(columns) > 1:
+        spacings = [b[1] - a[1] for a, b in zip(columns, columns[1:])]
+        print(f"column pitch: {min(spacings):.3f} to {max(spacings):.3f} um between neighbouring BL pins")
 
     lines = [
         f'<svg xmlns="http://www.w3.org/2000/svg" width="{width * SCALE:.0f}" height="{height * SCALE:.0f}" '

@@ -8,8 +8,12 @@ from wiscell.primitives.bitcell import Bitcell
 from wiscell.primitives.strip import PAD_HALF, Gate, Node, Strip, gate_contact, li_to_met1, met1_to_met2
 from wiscell.primitives.tap import RAIL, TAP_HEIGHT
 from wiscell.tech import RULES
-from wiscell.units import RuleError
+from wiscell.units import RuleError, snap_up
 from wiscell.views.spice import Subcircuit
+
+def snap_down(value: int) -> int:
+    return value - value % 5
+
 
 # Frame of every core, one bitcell pitch wide. BL, VSS, VDD and BLB run north to
 # south on metal 1 at the bitcell's rails. Metal 1 is free in two lanes, west
@@ -17,11 +21,12 @@ from wiscell.views.spice import Subcircuit
 # metal 1 and climb to the metal 2 straps and the metal 3 tracks.
 PITCH = Bitcell().width
 RAILS = {pin.name: pin.box.center[0] for pin in Bitcell().layout().pins if pin.layer == tech.MET1}
-WEST_LANE = (RAILS["BL"] + RAILS["VSS"]) // 2 - 5
-EAST_LANE = (RAILS["VDD"] + RAILS["BLB"]) // 2 + 5
+WEST_LANE = snap_down((RAILS["BL"] + RAILS["VSS"]) // 2 - 1)
+EAST_LANE = snap_up((RAILS["VDD"] + RAILS["BLB"]) // 2 + 1)
 
-# West edge of a strip whose gates are contacted in the west lane
+# West edge of a strip whose gates are contacted in the west lane, and of an nMOS strip that needs the room
 STRIP_WEST = WEST_LANE + RULES.licon // 2 + RULES.poly_licon_to_pdiff
+N_STRIP_WEST = WEST_LANE + RULES.licon // 2 + RULES.poly_licon_to_diff
 
 # Metal 3 tracks: DOUT in the sense inverter; WE, WEB and DIN in the write driver
 WE_TRACK = WEST_LANE
@@ -483,15 +488,17 @@ class WriteDriver:
     nMOS sits further west than the other strips, so that it reaches the BL
     rail and still has its WE gates in the east lane.
 
-    The drivers' devices are folded into parallel fingers of the widths below,
-    so that every strip with gates in both lanes fits between them.
+    The BLB driver's devices are folded into narrower parallel fingers than the
+    BL driver's, so that its strips have gates in both lanes. Its nMOS fingers
+    are 0.57 um, not 0.5 um: at equal total width the narrower fingers left the
+    low line 93 mV against 41 mV at fs, 1.62 V, 125 C.
     """
 
     driver_p_width: int = 420
     driver_p_fingers: int = 2
     driver_n_width: int = 1000
     driver_n_fingers: int = 2
-    folded_n_width: int = 500
+    folded_n_width: int = 570
     folded_n_fingers: int = 4
     inverter_p_width: int = 840
     inverter_n_width: int = 420
@@ -535,7 +542,7 @@ class WriteDriver:
         n = (("n", STRIP_WEST, self.inverter_n_width, items("VSS", "DIN", "DINB"), "MIN"),
              ("n", self.bl_driver_x, self.driver_n_width,
               self.stacks(self.driver_n_fingers, "VSS", "DINB", "WE", "BL", "AN"), "MAN"),
-             ("n", STRIP_WEST, self.folded_n_width,
+             ("n", N_STRIP_WEST, self.folded_n_width,
               self.stacks(self.folded_n_fingers, "VSS", "DIN", "WE", "BLB", "BN"), "MBN"),
              ("n", STRIP_WEST, self.inverter_n_width, items("VSS", "WE", "WEB"), "MWN"))
         return Bands(n, p, False)
