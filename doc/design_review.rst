@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The project's record of the findings of the plan's design review (rows 1 to 16), of the cases of a second review of the plan (rows 17 to 20) and of the review of the column slice plan (rows 21 to 25), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
+The project's record of the findings of the plan's design review (rows 1 to 16), of the cases of a second review of the plan (rows 17 to 20), of the review of the column slice plan (rows 21 to 25) and of the review of the pitch-matched periphery and array plan (rows 26 to 28), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
 
 .. list-table::
    :header-rows: 1
@@ -26,7 +26,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - The pattern bench alone can exceed CI's 60 minutes.
      - serious
      - Fixed 5 to 6 ns cycle, 50 ps maximum step, C-only extraction for the array, stop at the first wrong bit, every budget line measured.
-     - ``doc/budget.md`` holds the measured whole sign-off. The pattern bench is not covered yet (8x8 array).
+     - ``doc/budget.md`` holds the measured whole sign-off, and a four-cycle run on the 8x8 array's C extraction (row 28). The pattern bench is not covered yet.
    * - 4
      - A write with the precharge still on fails at fs and ss, 1.62 V, 125 C.
      - serious
@@ -131,9 +131,24 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - A tap count keyed to tap content takes a bitcell's own N+ tap next to the next cell's P+ tap for a strip, and "exactly one ring" rejects the correct P+ and N+ ring pair.
      - serious
      - A strip is a band with taps across the column's width and no poly or transistor diffusion. The ring rule counts one closed ring of each kind.
-     - ``wiscell/measure/taps.py`` takes as a strip only a band that holds no poly and no diffusion and in which both the P+ and the N+ taps cover at least 90 % of the column's width. In ``tests/test_taps.py`` 16 bitcells tiled with no strip count no strip and fail, strips only as wide as a bitcell (89.8 % and 86.5 %) count as none, the guard ring's bar is no strip, and a column with one P+ and one N+ ring passes while a second P+ ring fails.
+     - ``wiscell/measure/taps.py`` takes as a strip only a band that holds no poly and no diffusion and in which both the contacted P+ and the contacted N+ taps, outside the closed rings, cover the whole x extent of the cell's diffusion (row 26). In ``tests/test_taps.py`` bitcells tiled with no strip count no strip and fail, a strip that stops 5 nm short of the diffusion counts as none, the guard rings' bars are no strip (an array whose strip under row 0 is cut out fails), and a column with one P+ and one N+ ring passes while a second P+ ring fails.
    * - 25
      - Under a layout fault sign-off lets a bench reach only nets labelled in the top cell, so a bench can't set the bitcells' Q and QB.
      - serious
      - The column generator and the array tiler label every Q and QB in the top cell by row (and column, in the array), and the benches use those names.
-     - ``wiscell_column16`` labels Q0 to Q15 and QB0 to QB15 on li in its top cell, each standing on a li shape (``tests/test_column.py``). The column's benches set and probe the cells by these labels: on the extraction sign-off names the piece that carries Q15 ``xr15_q``, after the schematic's net, and a deck writes it ``xdut.xr15.q``. No fault of the slice runs a bench, so a bench under a layout fault is not tried yet. Not covered yet: the array's labels.
+     - ``wiscell_column16`` labels Q0 to Q15 and QB0 to QB15 on li in its top cell, each standing on a li shape (``tests/test_column.py``). The column's benches set and probe the cells by these labels: on the extraction sign-off names the piece that carries Q15 ``xr15_q``, after the schematic's net, and a deck writes it ``xdut.xr15.q``. No fault of the slice runs a bench, so a bench under a layout fault is not tried yet. ``wiscell_array8x8`` labels Q0_0 to Q7_7 and QB0_0 to QB7_7, each once, on li in its top cell (``tests/test_column.py``), and Magic's extraction of the array names them ``xr3_5_q`` and so on (``signoff extract``, commit 561992a). Not covered yet: the pattern bench that uses them.
+   * - 26
+     - The tap count check would fail a correct one-pitch slice: a strip must cover 90 % of the cell's width, and a 2.66 um strip in a slice about 5.45 um wide with its rings covers about 49 %, so both tap faults would fail sign-off without their patch. Word-line straps would also stop short of the outline.
+     - serious
+     - The bitcell rows' frames, word-line straps, wells and tap strips reach the ringed outline east and west, and a test runs the check on both unpatched outputs.
+     - ``Array`` ends every row of bitcells or strip pieces in a frame as wide as the guard ring that carries its wells, implants, tap rows and word-line strap to the outline (user guide, Column slice and array), and the tiler checks the frame's edge like every other east-west edge. The check measures a strip's cover against the diffusion's x extent, not the cell's width. ``tests/test_taps.py`` runs it on the generator's slice and array (both pass, each with one closed P+ and one closed N+ ring), and ``make check`` runs it on both built GDS files. In the ``signoff run -j 4`` on commit 561992a (2026-12-24) the faults check caught tap_strip_removed and guard_ring_removed, each of which passes the check without its patch, and bl_blb_short_lvs and poly_diff_spacing were caught too.
+   * - 27
+     - An N+ ring that closes only at the row's ends neither ties the n-wells nor counts as a tap, and the count check counted any tap box, contacted or not.
+     - serious
+     - Every core ties its own wells with contacted tap rows; the rings are a contacted N+ ring in a ring of n-well that the cores' bands join, and an outer contacted P+ ring; the count check counts only taps that carry a contact.
+     - Each of the four periphery cells holds a contacted N+ row in its n-well band and, where it holds nMOS, a contacted P+ row in its p band (``tests/test_periphery.py``), and each passes the kit's KLayout deck and Magic's full rules alone in the ``signoff run -j 4`` on commit 561992a. The guard ring is contacted along all four sides, its n-well ring joins the cores' bands (``tests/test_guard_ring.py``). The count check counts a merged tap piece only where a licon lands on it, and requires every n-well region to hold a contacted N+ tap. ``tests/test_taps.py``: a strip without licons counts as no strip, rings without licons fail (on a synthetic slice and on the generator's slice), and an n-well with no contacted tap fails.
+   * - 28
+     - The array's R+C extraction would undo the pattern bench's budget: about 680 devices with resistance at five corners and a fault run.
+     - serious
+     - The array is listed with C only, the column keeps R+C, and the pattern run's cycle and step are fixed from one measured run on the array's C extraction.
+     - ``signoff/wiscell.toml`` lists ``wiscell_array8x8`` with ``parasitics = "c"`` (728 devices) and ``wiscell_column16`` with ``"rc"``. ``benches/review/array_cycles.sp`` ran four 5 ns cycles (two row writes and two row reads of a checkerboard) on the array's C extraction at tt with a 50 ps maximum step in 16.3 s on one core (commit 561992a), and read every bit right (``doc/budget.md``). Not covered yet: the pattern bench, whose cycle and step follow from this run.

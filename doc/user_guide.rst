@@ -60,7 +60,7 @@ Tap strip
 
 ``wiscell_tap`` is as wide as the bitcell and 1.395 um high. Its n-well at the south edge holds an N+ tap to VDD and continues the n-well at the north edge of the cell below. Its P+ tap to VSS sits at the north edge, facing the P+ tap at the south edge of the cell above. Implants at both edges run to the edge so that they merge with the neighbour's. The metal 1 rails of the bitcell (BL, VSS, VDD, BLB) pass through at the same places, and VDD and VSS are contacted to the taps. ``TapStrip.for_cell`` derives the rails from any cell's north-south pins.
 
-A probe on 2026-12-24 (not part of CI) stacked bitcell, tap strip, three bitcells, tap strip and bitcell, and placed two such stacks side by side, and the stacks passed the kit's KLayout deck and Magic's full rules under ``signoff run --only drc``. The column slice is such a stack, signed off whole (see Column slice).
+A probe on 2026-12-24 (not part of CI) stacked bitcell, tap strip, three bitcells, tap strip and bitcell, and placed two such stacks side by side, and the stacks passed the kit's KLayout deck and Magic's full rules under ``signoff run --only drc``. The column slice is such a stack, signed off whole (see Column slice and array).
 
 Sign-off can't run LVS on the tap strip, because it refuses a cell whose schematic holds no device. The project's connectivity check (``wiscell/measure/connectivity.py``) extracts the strip's nets from its GDS with KLayout and stands in: the four rails must be four separate nets, the n-well must be tied to VDD and the P+ tap to VSS. The row ``wiscell:lvs:wiscell_tap`` in ``signoff/pending`` says so.
 
@@ -88,53 +88,60 @@ VSS       P+ tap, the nfet's body
 Guard ring
 ----------
 
-``GuardRing(cell, name)`` encloses a cell in a closed P+ ring to VSS. If the cell has an n-well, an N+ ring to VDD follows the bounding box of that well. On each side where the well reaches the cell's outline, the N+ bar lies outside the cell, contacted along its length, in an n-well band 0.84 um wide (nwell.1) that joins the cell's well. On a side inside the outline, an uncontacted N+ bar 0.15 um wide runs inside the well, 0.18 um from its edge (diff/tap.10), so the cell must keep that lane free of diffusion, poly and contacts. The P+ ring runs outside everything. The N+ ring encloses the well alone, not the whole cell, because Magic's latch-up rule grows a P+ tap's reach in 0.84 um steps that stop at any n-well (LU.2), so an N+ ring round the whole cell would cut the cell's nMOS off from the P+ ring.
+``ring(row, name)`` in ``wiscell/primitives/guard_ring.py`` draws the guard rings once around a periphery row, however many columns it holds. Next to the row's outline lies a ring of n-well 0.84 um wide (nwell.1), which the cores' n-well bands join at the row's east and west ends. It holds a closed N+ ring to VDD, 0.18 um from the row's outline (diff/tap.10). Outside the n-well, 0.13 um from it (diff/tap.11), a closed P+ ring to VSS runs round everything. Both rings carry licons and li along their whole length, and the ring adds 1.395 um on every side. The nsdm of the N+ ring reaches the row's outline, so that it merges with the nsdm of the cores' own N+ rows, and the psdm of the P+ ring reaches the new outline, so that it merges with the psdm of the tap strip above.
 
-==============================  ======================================  ============================
-Side of the cell                N+ bar                                  P+ ring, from the outline
-==============================  ======================================  ============================
-n-well reaches the outline      0.29 to 0.58 um out from the outline    0.97 to 1.26 um out
-n-well edge inside the outline  0.18 to 0.33 um inside the well's edge  0.27 to 0.56 um out
-no n-well on that side          none                                    0.27 to 0.56 um out
-==============================  ======================================  ============================
-
-Each ring is joined to the cell's VSS or VDD metal 1 pin by an mcon where the pin crosses a contacted bar, and the cell's pins that lie on its edges run out across the rings to the new outline on their own layer. The ring refuses a cell, and nothing is written, when a shape leaves the cell's outline, when the cell has more than one n-well region or a well that reaches no edge, when the well is too small for the inner bars, when an ndiff comes within 0.34 um or an nsdm within 0.215 um of a side that the band follows, when a psdm comes within 0.235 um of a side without the band, when diffusion, poly or a contact comes within its rule of an inner bar, or when no VSS or VDD pin crosses its ring.
+Each ring is joined to the row's VSS or VDD metal 1 pins by an mcon where they cross its north and south bars, and the row's pins that lie on its edges run out across the rings to the new outline on their own layer. The ring refuses a row, and nothing is written, when a shape leaves the row's outline, when an n-diffusion outside n-well lies within 0.34 um of the outline (diff/tap.9) or a P+ tap within 0.13 um (diff/tap.11), or when no VSS or VDD pin crosses its ring. Its north side can be given extra room, and the array uses 0.16 um of it, so that the ring's n-well keeps the 1.27 um of nwell.2a from the n-well of the lowest tap strip.
 
 Column tiler
 ------------
 
-``stack(name, tiles)`` in ``wiscell/tiler.py`` stacks cells north to south into one flat cell. Each ``Tile(drawing, x, mirror, rename)`` gives a cell, its offset from the stack's west edge, whether it is mirrored north to south, and new names for its pins and labels (a column turns WL into WL3 and Q into Q3). The first tile is the northmost. Before anything is returned, the tiler checks every shared edge, and it raises one error that lists every problem it found:
+``stack(name, tiles)`` in ``wiscell/tiler.py`` stacks cells north to south into one flat cell, and ``side_by_side(name, tiles, pitch)`` places them west to east. Each ``Tile(drawing, x, mirror, rename)`` gives a cell, its offset from the stack's west edge (0 side by side), whether it is mirrored north to south, and new names for its pins and labels (an array turns WL into WL3 and Q into Q3_5). The first tile is the northmost or the westmost. Before anything is returned, the tiler checks every shared edge, and it raises one error that lists every problem it found:
 
 - every pin that claims the edge touches it;
 - the pins that meet at the edge pair up with the same name, layer, width and position, and an unpaired pin is reported as a name, layer, width or position mismatch, or as missing;
-- the n-well touches the edge over the same spans from both sides;
+- at a north-south edge the n-well touches the edge over the same x spans from both sides;
+- at an east-west edge the n-well, nsdm, psdm and tap touch the edge over the same y spans from both sides, so that a well, an implant or a tap strip's tap row that stops short of the edge or sits at another height is found;
+- side by side, every tile is as tall as the first and, where a pitch is given, exactly that wide;
 - every shape lies inside its tile, and every offset is on the 5 nm grid and not negative.
 
-A pin of a tile is kept as a pin of the stack only where it touches the stack's outline. Each tile's boundary is replaced by one for the whole stack.
+A pin of a tile is kept as a pin of the result only where it touches the result's outline. Each tile's boundary is replaced by one for the whole.
 
 Periphery cells
 ---------------
 
-The four periphery cells of the column are each a core in a shared frame, enclosed by a guard ring. The cores are 6.4 um wide and stack through the tiler, so the column encloses its whole periphery in one pair of rings, while each cell is listed in sign-off alone with rings of its own. Every cell is 8.49 um wide with its rings.
+The four periphery cells are each one bitcell pitch (2.66 um) wide, and each is listed in sign-off alone as exactly the tile that the column stacks, with no rings of its own. Each holds its pMOS in an n-well band and its nMOS in a p band, one above the other, and each band runs east to west across the whole cell, so that the bands of neighbouring columns merge. Every cell ties its own wells with contacted tap rows at its edges, an N+ row to VDD in the n-well band and a P+ row to VSS in the p band, and passes Magic's rules alone.
 
-Each core holds its pMOS in an n-well along its west edge and its nMOS along its east edge. Every transistor is a strip: a north-south diffusion crossed by east-west gates, with a row of contacts on every contacted node and li from that row to where the node goes. Series devices share an uncontacted node. The gates are contacted in two lanes, one east of the pMOS and one west of the nMOS, and between the lanes run the BL and BLB rails over the lane of the N+ ring's inner bar.
+Every transistor is a strip: a north-south diffusion crossed by east-west gates, with a row of contacts on every contacted node and li from that row to where the node goes. Series devices share an uncontacted node, and the fingers of a device are stacked north to south, so the periphery grows in height, not in width. No diffusion is wider than 1.0 um. BL, VSS, VDD and BLB run north to south on metal 1 at the bitcell's rails, and metal 1 is free in two lanes between them, where gates and nodes drop to metal 1 and climb to metal 2 and metal 3.
 
 =================  =====  ==================  ===================================================
-Net                Layer  x in the core (um)  Runs
+Net                Layer  x in the cell (um)  Runs
 =================  =====  ==================  ===================================================
-VDD                met1   0.25                north to south through every core
-BL                 met1   2.72                north to south through every core
-BLB                met1   3.09                north to south through every core
-VSS                met1   6.15                north to south through every core
+BL                 met1   0.28                north to south through every cell
+VSS                met1   1.13                north to south through every cell
+VDD                met1   1.53                north to south through every cell
+BLB                met1   2.38                north to south through every cell
+west lane          met1   0.70                gate and node drops; PRE_B, EQ_B, DR_B and WE climb here
+east lane          met1   1.96                gate and node drops
 PRE_B, EQ_B, DR_B  met2   level with gates    east to west across the cell that uses it
-WE                 met2   level with gates    east to west across the write driver
-DIN                met2   4.90                from the south edge of the sense inverter to the write driver
-DOUT               met2   4.40                from the sense inverter to the south edge
+WE                 met2   at the P+ row       east to west across the write driver
+DIN                met3   1.96                from the south edge of the sense inverter into the write driver
+DOUT               met3   0.70                from the sense inverter to the south edge
 =================  =====  ==================  ===================================================
 
-The controls run east to west, so that the columns of an array share them by abutment, as the bitcells share WL. DIN and DOUT belong to one column each and leave at the south edge, so the sense inverter, which lies below the write driver, carries DIN through. The cores stack from the north as pull-up, precharge and equaliser, write driver and sense inverter. The column slice stacks the four cores through the tiler inside one guard ring, and sign-off judges that periphery in the column's drc, lvs and pex (see Column slice).
+The controls run east to west, so that the columns of an array share them by abutment, as the bitcells share WL. DIN and DOUT belong to one column each and leave at the south edge on metal 3 within the column's pitch, so the sense inverter, which lies below the write driver, carries DIN through. Gates on BL or BLB are contacted under their rail and joined to it by one mcon.
 
-The periphery is 8.49 um wide, about 3.2 bitcell pitches. The guard ring alone takes 2.09 um of it, and the two contact lanes with the bit-line rails another 1.77 um. A column therefore sets its bitcell stack above a periphery wider than itself.
+The cells stack from the north as pull-up, precharge and equaliser, write driver and sense inverter. The pull-up is one n-well band. The precharge and the sense inverter hold their p band to the south, and the write driver holds it to the north, so that the write driver's P+ row faces the precharge's and its n-well band meets the sense inverter's.
+
+============================  ================  ==========================================
+Cell                          Size (um)         Size before this layout (um, with its rings)
+============================  ================  ==========================================
+``wiscell_bitline_pullup``    2.66 x 3.62       8.49 x 6.17
+``wiscell_precharge``         2.66 x 9.775      8.49 x 8.29
+``wiscell_write_driver``      2.66 x 14.725     8.49 x 9.46
+``wiscell_sense_inverter``    2.66 x 6.235      8.49 x 6.04
+============================  ================  ==========================================
+
+The sizes are those printed by ``make`` on commit 561992a and, before, on commit a79114e. The four cells of a column are 34.355 um high together.
 
 The cells
 ~~~~~~~~~
@@ -149,8 +156,10 @@ BL BLB PRE_B EQ_B VDD VSS   equaliser pMOS, BL to BLB             4 x 1.0/0.15, 
 \                           equaliser nMOS, BL to BLB             4 x 0.5/0.25, gate EQ
 \                           inverter EQ_B to EQ                   pMOS 1.0/0.15, nMOS 0.42/0.15
 ``wiscell_write_driver``    inverters DIN to DINB and WE to WEB   pMOS 0.84/0.15, nMOS 0.42/0.15
-BL BLB WE DIN VDD VSS       pMOS stack VDD, DINB, WEB, BL         0.84/0.15 each (DIN for BLB)
-\                           nMOS stack BL, WE, DINB, VSS          2 x 1.0/0.15 each (DIN for BLB)
+BL BLB WE DIN VDD VSS       pMOS stack VDD, DINB, WEB, BL         0.84/0.15 each
+\                           nMOS stack BL, WE, DINB, VSS          2 x 1.0/0.15 each
+\                           pMOS stack VDD, DIN, WEB, BLB         2 x 0.42/0.15 each
+\                           nMOS stack BLB, WE, DIN, VSS          4 x 0.5/0.15 each
 ``wiscell_sense_inverter``  pMOS, VDD to DOUT                     0.42/0.15, gate BLB
 BLB DOUT VDD VSS BL DIN     nMOS, DOUT to VSS                     2 x 1.0/0.15, gate BLB
 \                           dummy pMOS, source and drain on VDD   0.42/0.15, gate BL
@@ -160,7 +169,7 @@ BL BLB DR_B VDD VSS         pMOS, X to BLB, gate BL               0.42/0.15
 \                           pMOS, VDD to X                        0.84/0.15, gate DR_B
 ==========================  ====================================  ==================================================
 
-The write driver's two clocked inverters drive BL to DIN and BLB to its complement, both full-swing, while WE is high, and both outputs are off while WE is low. In the sense inverter DIN only passes through. Above the inverter sit copies of its two devices with their gates on BL and their sources and drains on their own supply. They load BL as the inverter's input loads BLB and draw no current, so that the equaliser and the pull-up see lines of equal capacitance (see Column slice). They made the sense inverter 6.04 um high instead of 4.62 um. The nMOS equaliser is 0.25 um long because, near VDD/2 at ss, 1.62 V, -40 C, the kit's models give a 0.25 um device more current than a 0.15 um one (0.49 against 0.03 to 0.18 uA/um in the sizing probes).
+The write driver's two clocked inverters drive BL to DIN and BLB to its complement, both full-swing, while WE is high, and both outputs are off while WE is low. The BLB driver's devices are folded into narrower fingers than the BL driver's (4 x 0.5 um against 2 x 1.0 um of nMOS, 2 x 0.42 um against 0.84 um of pMOS), with the same total width, so that its strips have room for gate contacts in both lanes. Its drive is therefore the same as before the layout at the pitch, and the BL driver's nMOS sits further west than the other strips, so that it reaches the BL rail and still has its WE gates in the east lane. In the sense inverter DIN only passes through. Above the inverter sit copies of its two devices with their gates on BL and their sources and drains on their own supply. They load BL as the inverter's input loads BLB and draw no current, so that the equaliser and the pull-up see lines of equal capacitance (see Column slice and array). The nMOS equaliser is 0.25 um long because, near VDD/2 at ss, 1.62 V, -40 C, the kit's models give a 0.25 um device more current than a 0.15 um one (0.49 against 0.03 to 0.18 uA/um in the sizing probes).
 
 The sizes come from schematic probes on 2026-12-24 (not part of CI) with a column's load on each line (16 bitcells and 20 fF of wire). More equaliser did little at the equaliser's weakest corner: in a column at ss, 1.62 V, -40 C the gap left after a 1 ns EQ_B window was 141 mV with 4 um of pMOS, 127 mV with 6 um, 115 mV with 8 um and 95 mV with 12 um, and a 2 ns window left 91 mV with 4 um. Every finger adds junction capacitance to both bit-lines, which the binding precharge read pays for, so the equaliser stays at 4 um. The gap that the pull-up read can stand is set by its bench. The sense inverter keeps the 2 um nMOS of the plan. Its threshold at ss, 1.62 V, 125 C is 0.70 V, not 0.65 V, and a probe found 0.65 V only at about 5 um, which loads BLB so much that the read slows (850 ps at 2 um against 999 ps at 5 um for a read of 1 at that corner).
 
@@ -216,84 +225,106 @@ The bench adds its 20 fF of wire on top of the extracted rails of the bitcells a
 
 A second measurement checks the bench's Python measures. ``benches/review/periphery_meas.sp`` repeats the bench deck at tt on the schematics and measures with ngspice's own ``meas``: threshold 738.51 mV, rise 222.13 ps, driver fall 140.36 and 152.03 ps for the two writes, restore 428.01 and 482.67 ps, equaliser gap 3.30 mV (0.9978 V against 0.9945 V), pull-up 19.625 uA and leakage 0.120 nA, each the same as the bench's figure at tt above (run 2026-12-24, commit 3c83d31).
 
-Column slice
-------------
+Column slice and array
+----------------------
 
-``wiscell_column16`` is the 16-row column slice, laid out whole by the column generator (``Column`` in ``wiscell/primitives/column.py``), which takes the row count and places every tile through the column tiler, so that every shared edge is checked for pins and wells. It is 8.49 x 90.01 um (``make`` on commit 21bed2d, 2026-12-24). From the north it holds:
+``wiscell_column16`` (16 rows by 1 column) and ``wiscell_array8x8`` (8 rows by 8 columns) come from one generator, ``Array(rows, columns, name)`` in ``wiscell/primitives/column.py``, which places every tile through the column tiler, so that every shared edge is checked for pins, wells, implants and tap rows. Each column is one bitcell pitch wide, and the columns sit side by side at that pitch. From the north the generator places:
 
 - a tap strip;
-- rows 15 to 8, a tap strip, rows 7 to 0 and a tap strip, so that no more than 8 rows lie between two strips;
-- a routing tile that brings the bitcell rails to the periphery's rails;
-- the periphery, with the four cores stacked as pull-up, precharge and equaliser, write driver and sense inverter, inside one P+ ring and one N+ ring.
+- groups of at most 8 bitcell rows, the row with the highest word-line first, each followed by a tap strip;
+- the periphery row: the pull-up, the precharge and equaliser, the write driver and the sense inverter, each side by side for every column, stacked from the north, inside one N+ ring and one P+ ring (see Guard ring).
 
-The bitcells alternate in mirror from row to row, so that two neighbours share their n-well band or face each other with their P+ taps. The mirrors are chosen from the south up, so that the strip under row 0 shows its P+ tap to the routing tile, which holds no n-well. Each bitcell sits in a frame as wide as the periphery, and its word-line strap and n-well run across the frame to both edges, so the word-line pins lie on the east and west edges and slices side by side share them. The periphery is wider than a bitcell, so the bitcell stack is placed with its bit-lines centred over the periphery's. In the routing tile VSS and VDD leave the bitcell stack between the bit-lines, so they cross the bit-lines on metal 2, and then BL and BLB close in on metal 1 by the same distance.
+The bitcells alternate in mirror from row to row, so that two neighbours share their n-well band or face each other with their P+ taps. The mirrors are chosen from the south up, so that the strip under row 0 shows its P+ tap to the guard ring's P+ ring, which holds no n-well. BL, VSS, VDD and BLB run straight down from the bitcells through the periphery at the same x, so no routing tile lies between them. Each row of bitcells or strip pieces ends east and west in a frame 1.395 um wide, as wide as the guard ring, which carries the row's wells, implants, tap rows and word-line strap to the outline. The word-line pins therefore lie on the outline, and every tap strip crosses the whole width of the slice or the array. In a strip the tap rows of each column's piece run to its edges, so that the pieces of neighbouring columns make one row.
+
+==========================  ================  =================  ========================  =============================
+Cell                        Size (um)         Area (um2)         Area per bit (um2)        Before the layout at the pitch
+==========================  ================  =================  ========================  =============================
+``wiscell_column16``        5.45 x 104.29     568.38             35.52                     8.49 x 90.01, 764.18 um2
+``wiscell_array8x8``        24.07 x 71.495    1720.88            26.89                     67.92 x 57.215, 3886.0 um2
+==========================  ================  =================  ========================  =============================
+
+The sizes are those printed by ``make`` on commit 561992a, and the areas those of ``signoff run`` on that commit. Before, on commit a79114e, the slice was 3.2 pitches wide, and an array of eight 8-row slices of that design (``Column(8)`` of that commit, 8.49 x 57.215 um) side by side would have been 67.92 um wide, 60.72 um2 a bit. A bitcell is 10.44 um2 (2.66 x 3.925 um), and the rows of bitcells cost exactly that. The rest of the array's 26.89 um2 a bit is its share of the tap strips, the periphery (34.355 um high) and the guard rings, which a taller array spreads over more rows. ``make figures`` reads the x of each BL pin from the array's GDS and prints them: BL0 to BL7 lie at 1.675, 4.335, 6.995, 9.655, 12.315, 14.975, 17.635 and 20.295 um, 2.660 um apart (commit 561992a).
 
 =================  =========  =====  ===========================================================
 Pin                Direction  Layer  Where
 =================  =========  =====  ===========================================================
 WL0 to WL15        input      met2   east to west across the slice, WL0 at the south
-PRE_B, EQ_B, DR_B  input      met2   east to west across the periphery, and on met3 at the south edge
-WE                 input      met2   east to west across the periphery, and on met3 at the south edge
-DIN                input      met2   south edge
-DOUT               output     met2   south edge
+PRE_B, EQ_B, DR_B  input      met2   east to west across the periphery
+WE                 input      met2   east to west across the periphery
+DIN                input      met3   south edge
+DOUT               output     met3   south edge
 BL, BLB            inout      met1   north and south edges
 VDD, VSS           supply     met1   north and south edges
 =================  =========  =====  ===========================================================
 
-The storage nodes of every row are labelled on li in the top cell as Q0 to Q15 and QB0 to QB15, so that a bench can set and probe them by name, also under a layout fault. The schematic instantiates 16 ``wiscell_bitcell`` and one each of ``wiscell_bitline_pullup``, ``wiscell_precharge``, ``wiscell_write_driver`` and ``wiscell_sense_inverter``, written from the same descriptions as the layout, with no ``m=``. Sign-off lists the slice with ``parasitics = "rc"`` and its ports in the order WL0 to WL15, PRE_B, EQ_B, DR_B, WE, DIN, DOUT, BL, BLB, VDD, VSS.
+The array has the same pins, with WL0 to WL7, PRE_B, EQ_B, DR_B and WE shared by every column, and DIN0 to DIN7, DOUT0 to DOUT7, BL0 to BL7 and BLB0 to BLB7 one for each column, column 0 at the west. VDD and VSS have a pin on every column's rails.
+
+The storage nodes of every cell are labelled on li in the top cell, as Q0 to Q15 and QB0 to QB15 in the slice and as Q3_5 and QB3_5 for row 3, column 5 in the array, so that a bench can set and probe them by name, also under a layout fault. The schematics instantiate the own cells, 16 ``wiscell_bitcell`` and one of each periphery cell in the slice, 64 bitcells and eight of each periphery cell in the array, written from the same descriptions as the layout, with no ``m=``. Sign-off lists the slice with ``parasitics = "rc"``, because the column's rows bind its R+C extraction, and the array with ``parasitics = "c"``, which keeps the pattern bench's runs short (design review table, row 28). Both list their ports in the order WL, PRE_B, EQ_B, DR_B, WE, DIN, DOUT, BL and BLB, VDD, VSS.
 
 Bit-line capacitance
 ~~~~~~~~~~~~~~~~~~~~
 
-The equaliser and the cross-coupled pull-up see both bit-lines, so BL carries a dummy load that matches the sense inverter's input on BLB (see Periphery cells). The capacitance of each line was measured on the R+C extraction of commit 21bed2d (``signoff extract signoff/wiscell.toml wiscell_column16``, 2026-12-24) in two ways:
+The equaliser and the cross-coupled pull-up see both bit-lines, so BL carries a dummy load that matches the sense inverter's input on BLB (see Periphery cells). The capacitance of each line of the slice was measured on its R+C extraction (``signoff extract signoff/wiscell.toml wiscell_column16``) in two ways:
 
 - ``benches/review/bitline_cap.sp`` drives one line with a small signal at 10 MHz at tt, with the other line, the word-lines and the controls at fixed levels, and gives the whole load of the line, devices included;
-- ``python -m wiscell wiring build/extracted/wiscell_column16.spice wiscell_column16 BL BLB`` adds up the extracted wiring capacitors on the pieces of each line. ``benches/review/bitline_wiring.sp`` measures the same wiring a second way, by the small-signal probe on the extracted netlist with every transistor taken out.
+- ``python -m wiscell wiring build/extracted/wiscell_column16.spice wiscell_column16 BL BLB`` adds up the extracted wiring capacitors on the pieces of each line, and of them those between the two lines. ``benches/review/bitline_wiring.sp`` measures the same wiring a second way, by the small-signal probe on the extracted netlist with every transistor taken out, and the wiring between the lines as the current that BL's swing drives into BLB's source.
 
-=========================================  =========  =========
-Figure                                     BL (fF)    BLB (fF)
-=========================================  =========  =========
-whole load, lines at 1.8 V                 31.22      30.46
-whole load, lines at 0.9 V                 30.95      30.44
-wiring, ``python -m wiscell wiring``       17.26      17.03
-wiring, small-signal probe                 17.01      16.90
-=========================================  =========  =========
+The figures after the layout at the pitch are from commit 561992a. Those before are from the slice 8.49 um wide, whose periphery ran BL and BLB side by side 0.14 um apart, and whose layout stood unchanged from commit 21bed2d to commit a79114e. All ran at tt on 2026-12-24.
 
-At 1.8 V BL carries 2.5 % more than BLB, and 0.55 fF more at the equaliser's level of 0.9 V. Of the wiring, 3.69 fF lies between BL and BLB, mostly where the two lines run 0.14 um apart through the periphery. The small-signal probe of the wiring reads 1.5 % and 0.8 % less than the sum of the capacitors, because with the transistors taken out the storage nodes float and the capacitance to them is seen in series.
+=========================================  =========  =========  ===============  ===============
+Figure                                     BL (fF)    BLB (fF)   BL before (fF)   BLB before (fF)
+=========================================  =========  =========  ===============  ===============
+whole load, lines at 1.8 V                 31.57      30.70      31.22            30.46
+whole load, lines at 0.9 V                 31.37      30.67      30.95            30.44
+wiring, ``python -m wiscell wiring``       17.72      17.46      17.26            17.03
+wiring, small-signal probe                 17.60      17.10      17.01            16.90
+between BL and BLB, ``wiscell wiring``     0.41       0.41       3.69             3.69
+between BL and BLB, small-signal probe     0.49                  3.81
+=========================================  =========  =========  ===============  ===============
+
+At 1.8 V BL carries 2.8 % more than BLB (2.5 % before), and 0.70 fF more at the equaliser's level of 0.9 V (0.51 fF before). The wiring between the two lines fell from 3.69 fF to 0.41 fF, because BL and BLB now run straight down at the bitcell's rails, 2.1 um apart with VSS and VDD between them, and no longer side by side through the periphery. The small-signal probe reads the wiring between the lines 0.08 to 0.12 fF higher than the sum of the capacitors, because with the transistors taken out the storage nodes and the periphery's inner nodes float and couple the two lines through them. For the same reason it reads the wiring of each line 0.1 to 0.4 fF lower.
 
 Tap and guard-ring count
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m wiscell check GDS`` reads a column's GDS alone and holds it to a rule that it derives from the design rules and from the word-line pins that it finds, never from the description that drew the GDS. ``make check`` runs it on ``build/gds/wiscell_column16.gds``. It fails unless:
+``python -m wiscell check GDS`` reads the GDS of a slice or an array alone and holds it to a rule that it derives from the design rules and from the word-line pins that it finds, never from the description that drew the GDS. ``make check`` runs it on ``build/gds/wiscell_column16.gds`` and ``build/gds/wiscell_array8x8.gds``. It counts a tap only where it carries a licon, because Magic's latch-up rule counts only contacted taps: a merged piece of P+ or N+ tap with no licon on it counts nowhere. It fails unless:
 
 - a tap strip lies below the lowest word-line and above the highest, and no more than 8 word-lines lie between two strips;
-- every n-diffusion lies within 15 um of a P+ tap, and every p-diffusion within 15 um of an N+ tap in its own n-well;
-- the periphery lies inside exactly one closed P+ ring, and its pMOS inside exactly one closed N+ ring, with no word-line inside the P+ ring and no diffusion below the lowest strip outside it.
+- every n-diffusion lies within 15 um of a contacted P+ tap, and every p-diffusion within 15 um of a contacted N+ tap in its own n-well;
+- every n-well region holds a contacted N+ tap;
+- there is exactly one closed contacted P+ ring and one closed contacted N+ ring inside it, the periphery lies inside the P+ ring, its pMOS inside the N+ ring, no word-line lies inside the P+ ring, and no diffusion below the bitcell stack's lowest strip lies outside it.
 
-A strip is recognised by what only a strip has: a band across the column that holds no poly and no diffusion, in which both the P+ and the N+ taps cover at least 90 % of the column's width. A bitcell's own N+ tap at one edge and the next bitcell's P+ tap at the other edge look like a strip, but the band between them holds the bitcells' transistors, so a 16-row stack of bitcells with no strip counts no strip. The check prints what it counted and each requirement that fails, and a GDS that it can't read, or that has no word-line pin, fails. On the slice it prints:
+A strip is recognised by what only a strip has: a band across the cell that holds no poly and no diffusion, in which the contacted P+ taps and the contacted N+ taps that belong to no closed ring each cover the whole x extent of the cell's diffusion, with no gap. A bitcell's own N+ tap at one edge and the next bitcell's P+ tap at the other edge look like a strip, but the band between them holds the bitcells' transistors. A strip with one column's piece left out leaves a gap, and the guard rings' bars, which also cross the whole width, are no strip, so they can't stand in for a missing strip under row 0. The check prints what it counted and each requirement that fails, and a GDS that it can't read, or that has no word-line pin, fails. On the slice of commit 561992a it prints:
 
 .. code-block:: text
 
-   cell wiscell_column16: 8.490 um wide
-   rows (word-lines): 16, WL0 at y = 27.960 um to WL15 at y = 88.230 um
-   tap strips: 3
-     strip 1: y = 19.855..25.030 um
-     strip 2: y = 55.210..57.435 um
-     strip 3: y = 88.395..90.010 um
+   cell wiscell_column16: 5.450 um wide
+   rows (word-lines): 16, WL0 at y = 42.240 um to WL15 at y = 102.510 um
+   P+ tap pieces: 23 contacted, 0 uncontacted and not counted
+   N+ tap pieces: 24 contacted, 0 uncontacted and not counted
+   diffusion x extent: 1.530..3.920 um
+   tap strips (contacted P+ and N+ each covering the whole diffusion x extent, no gap allowed): 3
+     strip 1: y = 35.010..39.310 um
+     strip 2: y = 69.490..71.715 um
+     strip 3: y = 102.675..104.290 um
    rows between consecutive strips: 8, 8
    diffusions checked: 100, out of reach: 0
+   n-well regions checked: 11, without a contacted N+ tap: 0
    closed P+ rings: 1
    closed N+ rings: 1
    taps: PASS
 
-The south strip reaches down to the top of the guard ring, because the routing tile between them holds no poly or diffusion either.
+The south strip reaches down into the guard ring's north bars, because the band between them holds no poly or diffusion either. On the array it counts 2 strips (below row 0 and above row 7) with 8 rows between them, 480 diffusions in reach and one ring of each kind, and passes.
 
-Layout plot
-~~~~~~~~~~~
+Layout plots
+~~~~~~~~~~~~
 
-``doc/figures/wiscell_column16.svg`` is rendered from the GDS by ``doc/figures/plot_layout.py`` (``make figures``). It shows n-well, diffusion, tap, poly, li and metal 1 to 3, with north at the top. A count made on this plot, at the GDS of commit 21bed2d, agrees with the check's count: three bands of tap across the whole width (above row 15, between rows 8 and 7, and below row 0), 16 word-line straps with 8 between each pair of strips, one P+ ring around the periphery and one N+ ring inside it around the pMOS.
+``doc/figures/wiscell_column16.svg`` and ``doc/figures/wiscell_array8x8.svg`` are rendered from the GDS by ``doc/figures/plot_layout.py`` (``make figures``). They show n-well, diffusion, tap, poly, li and metal 1 to 3, with north at the top. The plot script also prints the x of every BL pin that it reads from the GDS, and the spacing between neighbours (see Column slice and array).
 
 .. image:: figures/wiscell_column16.svg
+   :height: 600px
+
+.. image:: figures/wiscell_array8x8.svg
    :height: 600px
 
 Faults of the slice
@@ -305,8 +336,10 @@ Sign-off applies three fault patches from ``tests/faults/`` to a copy of the pro
 Fault                   Patch                                                         Must fail
 ======================  ============================================================  ===========================================================================
 ``tap_strip_removed``   the tap strip north of the top row left out of the generator  the count check, which prints ``no tap strip above the top word-line WL15``
-``guard_ring_removed``  the guard ring left out of the generator                      the count check, which prints ``closed P+ rings: 0, need exactly 1``
-``bl_blb_short_lvs``    a metal 1 strap from BL to BLB in the routing tile            lvs of ``wiscell_column16``
+``guard_ring_removed``  the taps of both guard rings left out, wells and implants     the count check, which prints ``closed P+ rings: 0, need exactly 1``
+                        kept
+``bl_blb_short_lvs``    a metal 2 strap from BL to BLB of the first column, over the  lvs of ``wiscell_column16``
+                        top tap strip
 ======================  ============================================================  ===========================================================================
 
 Column benches
@@ -363,42 +396,62 @@ The project row pullup_read_gap holds ``eq_gap_mv`` to at most 150 mV at every c
 Figures
 ~~~~~~~
 
-From ``signoff run -j 2`` on commit ebf1534, 2026-12-24, on the R+C extraction (the table is the run's ``spec/values.csv``; threshold and split from its post logs):
+From ``signoff run -j 4`` on commit 561992a, 2026-12-24, on the R+C extraction of the slice at the bitcell pitch (the table is the run's post logs; access and swing margin are also in its ``spec/values.csv``):
 
 ======================  =========  =========  ==========  =========  =========
 Corner                  Threshold  Access     Swing       EQ gap     Split
                         (mV)       (ns)       margin      (mV)       (mV)
                                               (mV)
 ======================  =========  =========  ==========  =========  =========
-tt                      738.52     0.5525     752.56      1.45       661.68
-tt, 1.62 V, -40 C       686.96     0.6508     699.50      47.85      547.23
-tt, 1.62 V, 125 C       698.83     0.6823     709.18      1.64       479.32
-tt, 1.98 V, -40 C       784.36     0.4517     800.42      1.55       844.64
-tt, 1.98 V, 125 C       772.67     0.5216     786.82      1.73       722.49
-ss, 1.62 V, -40 C       683.64     0.8395     695.14      109.44     440.42
-ss, 1.62 V, 125 C       698.60     0.8816     704.62      3.96       386.44
-ss, 1.98 V, -40 C       798.94     0.5571     814.21      1.67       757.59
-ss, 1.98 V, 125 C       778.02     0.6494     791.09      1.59       618.98
-ff, 1.62 V, -40 C       688.55     0.5072     701.94      13.92      637.23
-ff, 1.62 V, 125 C       700.08     0.5333     709.86      1.63       567.81
-ff, 1.98 V, -40 C       769.41     0.3668     786.24      1.48       921.00
-ff, 1.98 V, 125 C       768.68     0.4211     780.17      1.96       823.79
-sf, 1.62 V, -40 C       587.77     0.6833     601.06      3.19       625.13
-sf, 1.62 V, 125 C       614.24     0.6682     626.41      1.39       555.33
-sf, 1.98 V, -40 C       698.10     0.4653     714.89      1.67       925.81
-sf, 1.98 V, 125 C       692.11     0.5121     707.88      1.59       817.22
-fs, 1.62 V, -40 C       780.20     0.6676     791.86      84.60      454.45
-fs, 1.62 V, 125 C       779.40     0.7236     785.15      2.22       408.18
-fs, 1.98 V, -40 C       865.86     0.4567     881.21      1.52       768.95
-fs, 1.98 V, 125 C       849.74     0.5453     860.36      2.00       632.09
+tt                      738.52     0.5662     752.52      6.94       689.81
+tt, 1.62 V, -40 C       686.96     0.6680     699.49      35.38      583.31
+tt, 1.62 V, 125 C       698.83     0.6995     709.43      6.16       489.81
+tt, 1.98 V, -40 C       784.36     0.4632     800.08      7.56       884.94
+tt, 1.98 V, 125 C       772.67     0.5339     786.79      6.95       751.89
+ss, 1.62 V, -40 C       683.64     0.8613     695.50      97.04      482.00
+ss, 1.62 V, 125 C       698.60     0.9044     705.14      7.22       390.59
+ss, 1.98 V, -40 C       798.94     0.5712     814.14      7.68       793.76
+ss, 1.98 V, 125 C       778.02     0.6657     791.51      7.03       635.35
+ff, 1.62 V, -40 C       688.55     0.5201     701.64      14.35      676.30
+ff, 1.62 V, 125 C       700.08     0.5461     709.70      5.99       589.78
+ff, 1.98 V, -40 C       769.41     0.3763     785.67      7.48       965.16
+ff, 1.98 V, 125 C       768.68     0.4314     779.92      6.97       864.02
+sf, 1.62 V, -40 C       587.77     0.7028     600.99      7.57       657.34
+sf, 1.62 V, 125 C       614.24     0.6856     626.67      6.21       574.15
+sf, 1.98 V, -40 C       698.10     0.4780     714.51      7.63       967.84
+sf, 1.98 V, 125 C       692.11     0.5247     707.80      7.22       851.36
+fs, 1.62 V, -40 C       780.20     0.6847     791.94      83.62      477.50
+fs, 1.62 V, 125 C       779.40     0.7423     784.95      6.02       411.49
+fs, 1.98 V, -40 C       865.86     0.4679     880.92      7.63       808.59
+fs, 1.98 V, 125 C       849.74     0.5583     860.21      6.85       656.21
 ======================  =========  =========  ==========  =========  =========
 
-- read_access: 0.8816 ns at worst (ss, 1.62 V, 125 C, row 0), against 1.5 ns. Rows 15 and 0 differ by under 1 ps at tt (0.5520 and 0.5525 ns), so the bit-line's wire resistance adds little to the access.
-- swing_margin: 601.06 mV at worst (sf, 1.62 V, -40 C), against 100 mV. At every corner the least distance is the falling BLB of a read of 1: in the 2 ns WL window BLB reaches 0 V, and at the moment WL falls through 50 % it stands 5.75 to 16.83 mV below 0 V, so the margin is a little above the threshold.
-- pullup_read_errors: 0 at all 21 corners. pullup_read_gap: 109.44 mV at worst (ss, 1.62 V, -40 C), against 150 mV.
-- read_energy: 175.44 fJ at tt (the read of 1: 129.02 fJ from VDD and 46.43 fJ of control lines; the read of 0 took 103.68 and 47.20 fJ), against 400 fJ.
-- pullup_energy_ratio (stretch): 0.9563 (167.78 fJ over 175.44 fJ), against 0.8, missed. The pull-up read of 1 took 112.96 fJ from VDD and 54.82 fJ of control lines, against 129.02 and 46.43 fJ for the precharge read: the pull-up read saves the restore of one line from 0 V but spends it again on the equaliser's gates and on the sense inverter's current while the lines sit near 0.96 V. The pull-up read study (``unbuilt:study:pullup_read``) takes this up.
-- standby_leakage: 0.9803 nA at tt with DIN high and 0.7405 nA with DIN low, the same to 0.1 pA for all ones, all zeros and the checkerboard, against 5 nA.
+- read_access: 0.9044 ns at worst (ss, 1.62 V, 125 C, row 0), against 1.5 ns. Rows 15 and 0 differ by under 1 ps at tt (0.5655 and 0.5662 ns), so the bit-line's wire resistance adds little to the access.
+- swing_margin: 600.99 mV at worst (sf, 1.62 V, -40 C), against 100 mV. At every corner the least distance is the falling BLB of a read of 1: in the 2 ns WL window BLB reaches 0 V, so the margin is a little above the threshold.
+- pullup_read_errors: 0 at all 21 corners. pullup_read_gap: 97.04 mV at worst (ss, 1.62 V, -40 C), against 150 mV.
+- read_energy: 154.75 fJ at tt (the read of 1: 131.63 fJ from VDD and 23.13 fJ of control lines; the read of 0 took 105.27 and 23.66 fJ), against 400 fJ.
+- pullup_energy_ratio (stretch): 0.9815 (151.90 fJ over 154.75 fJ), against 0.8, missed. The pull-up read of 1 took 118.79 fJ from VDD and 33.11 fJ of control lines: it saves the restore of one line from 0 V but spends it again on the equaliser's gates and on the sense inverter's current while the lines sit near VDD/2. The pull-up read study (``unbuilt:study:pullup_read``) takes this up.
+- standby_leakage: 0.9838 nA at tt with DIN high and 0.7441 nA with DIN low, the same for all ones, all zeros and the checkerboard, against 5 nA.
+
+Before and after the layout at the pitch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every row of the column that its benches met before the periphery was redrawn one pitch wide is still met. Before is the ``signoff run -j 2`` on commit ebf1534 (write_driver_low from the ``signoff run -j 4`` on commit 3c83d31, see Schematic check), after the ``signoff run -j 4`` on commit 561992a, both on 2026-12-24.
+
+==========================  ============  =====================================  =====================================
+Row                         Limit         Before                                 After
+==========================  ============  =====================================  =====================================
+read_access                 at most 1.5   0.8816 ns (ss, 1.62 V, 125 C)          0.9044 ns (ss, 1.62 V, 125 C)
+swing_margin                at least 100  601.06 mV (sf, 1.62 V, -40 C)          600.99 mV (sf, 1.62 V, -40 C)
+read_energy                 at most 400   175.44 fJ (tt)                         154.75 fJ (tt)
+standby_leakage             at most 5     0.9803 nA (tt)                         0.9838 nA (tt)
+write_driver_low            at most 100   40.651 mV (ss, 1.62 V, 125 C)          43.213 mV (fs, 1.62 V, 125 C)
+pullup_read_errors          at most 0     0                                      0
+pullup_read_gap             at most 150   109.44 mV (ss, 1.62 V, -40 C)          97.04 mV (ss, 1.62 V, -40 C)
+pullup_energy_ratio         at most 0.8   0.9563, missed (stretch)               0.9815, missed (stretch)
+==========================  ============  =====================================  =====================================
+
+The access grew by 23 ps at its worst corner, as BLB now carries 0.24 fF more (see Bit-line capacitance). The read energy fell by 20.7 fJ, nearly all of it in the control lines (46.43 fJ before, 23.13 fJ after), because each control now crosses one pitch of 2.66 um instead of a periphery 8.49 um wide, with no metal 3 spur to the south edge. The write driver's BLB nMOS was first folded into 4 x 0.5 um fingers, the same total width as the 2 x 1.0 um before, and the low line then stood at 92.803 mV at fs, 1.62 V, 125 C (``signoff run -j 4`` on commit 9547afd), against 39.577 mV there before. Narrower fingers give less current for each um, so the fingers are 0.57 um, the widest that keeps its gates in both lanes, and 2.28 um in all. That brought the row back to 43.213 mV.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
@@ -410,12 +463,12 @@ Characterisation
 - energy: the precharge read took 137.42 fJ (sf, 1.62 V, -40 C) to 231.20 fJ (fs, 1.98 V, 125 C), so read_energy's 400 fJ would hold at every corner, and 175.68 fJ at tt against 175.44 fJ at 10 ps. The pull-up read's ratio ran from 0.8752 (ss, 1.62 V, -40 C) to 1.1304 (ff, 1.98 V, 125 C), above 1 at eight corners, all at 125 C or 1.98 V.
 - leakage: 0.1616 nA (sf, 1.62 V, -40 C) to 615.65 nA (ff, 1.98 V, 125 C). The row is specified at 27 C; at 125 C the column leaks 16.78 to 615.65 nA, and at -40 C 0.16 to 0.36 nA. The target's run at every corner therefore ends in a miss of standby_leakage, which make reports and ignores; its run at tt gates the target.
 
-The corner crossing study (Corner crossings) runs the read and pull-up benches at the crossings of process and RC that the 21 corners leave out, with the slice's wiring scaled to bounds of the kit's spread, and every row held there too.
+The corner crossing study (Corner crossings) runs the read and pull-up benches at the crossings of process and RC that the 21 corners leave out, with the slice's wiring scaled to bounds of the kit's spread, and every row held there too. Neither ``make characterise`` nor the corner crossing study has been run again on the slice at the bitcell pitch, so their figures are those of the slice 8.49 um wide.
 
 Hand calculations
 ~~~~~~~~~~~~~~~~~
 
-Each kind of column figure was compared once, at tt, with a hand calculation built from parts measured alone by ``benches/review/column_hand.sp`` (on the R+C extraction of the same layout and the schematic cells, run with ``ngspice -b`` on 2026-12-24 after ``make`` and ``signoff extract`` on commit ebf1534). The made-up waveforms of ``tests/test_column_benches.py`` also check the energy integral against a hand figure (90 fJ from a steady 10 uA over 5 ns plus three control edges of 10 fF at 1.8 V, 187.2 fJ).
+Each kind of column figure was compared once, at tt, with a hand calculation built from parts measured alone by ``benches/review/column_hand.sp`` (on the R+C extraction of the same layout and the schematic cells, run with ``ngspice -b`` on 2026-12-24 after ``make`` and ``signoff extract`` on commit 561992a). The made-up waveforms of ``tests/test_column_benches.py`` also check the energy integral against a hand figure (90 fJ from a steady 10 uA over 5 ns plus three control edges of 10 fF at 1.8 V, 187.2 fJ).
 
 .. list-table::
    :header-rows: 1
@@ -427,22 +480,22 @@ Each kind of column figure was compared once, at tt, with a hand calculation bui
      - Bench
      - Difference
    * - access
-     - C(BLB) (VDD - threshold) / mean cell current, 30.46 fF x 1.0625 V / 105.92 uA = 0.3056 ns (the cell sinks 112.66 uA with BLB at VDD and 99.18 uA at the threshold), plus the inverter's rising edge into 5 fF with BLB driven down at that slope, 0.2112 ns
-     - 0.5168 ns
-     - 0.5525 ns
-     - -6.5 %
+     - C(BLB) (VDD - threshold) / mean cell current, 30.74 fF x 1.0628 V / 105.92 uA = 0.3085 ns (the cell sinks 112.66 uA with BLB at VDD and 99.18 uA at the threshold), plus the inverter's rising edge into 5 fF with BLB driven down at that slope, 0.2166 ns
+     - 0.5251 ns
+     - 0.5662 ns
+     - -7.3 %
    * - read energy
-     - (C(BLB) + C(DOUT)) VDD\ :sup:`2` for the restore of BLB from 0 V and DOUT's rise, (30.46 + 7.59) fF x 3.24 V\ :sup:`2` = 123.30 fJ, plus (C(PRE_B) + C(WL15) + C(DR_B)) VDD\ :sup:`2`, (7.19 + 2.31 + 5.17) fF x 3.24 V\ :sup:`2` = 47.52 fJ (each capacitance small-signal, the mean of its values at 0 V and at VDD)
-     - 170.81 fJ
-     - 175.44 fJ
-     - -2.6 %
+     - (C(BLB) + C(DOUT)) VDD\ :sup:`2` for the restore of BLB from 0 V and DOUT's rise, (30.74 + 8.00) fF x 3.24 V\ :sup:`2` = 125.52 fJ, plus (C(PRE_B) + C(WL15) + C(DR_B)) VDD\ :sup:`2`, (3.15 + 2.07 + 1.86) fF x 3.24 V\ :sup:`2` = 22.94 fJ (each capacitance small-signal, the mean of its values at 0 V and at VDD)
+     - 148.47 fJ
+     - 154.75 fJ
+     - -4.1 %
    * - leakage
-     - 16 bitcells at 23.69 pA each, plus the four periphery cells in standby: 602.14 pA with DIN high (362.30 pA with DIN low)
-     - 0.9812 nA (0.7414 nA)
-     - 0.9803 nA (0.7405 nA)
+     - 16 bitcells at 23.69 pA each, plus the four periphery cells in standby: 605.67 pA with DIN high (365.95 pA with DIN low)
+     - 0.9848 nA (0.7450 nA)
+     - 0.9838 nA (0.7441 nA)
      - +0.1 % (+0.1 %)
 
-The hand access takes the cell's current from two DC points with WL already high, so it leaves out the word-line's own rise, and it reads 6.5 % short. The hand energy leaves out the sense inverter's through current while BLB passes the threshold, and it reads 2.6 % low. A factor of 2 or a swapped edge (for instance the inverter's falling edge, or energy counted on the falling control edges, which the bench gives back as nearly zero) would show in each row.
+The hand access takes the cell's current from two DC points with WL already high, so it leaves out the word-line's own rise, and it reads 7.3 % short. The hand energy leaves out the sense inverter's through current while BLB passes the threshold, and it reads 4.1 % low. A factor of 2 or a swapped edge (for instance the inverter's falling edge, or energy counted on the falling control edges, which the bench gives back as nearly zero) would show in each row. Before the layout at the pitch (commit ebf1534) the same calculation gave 0.5168 ns against 0.5525 ns, 170.81 fJ against 175.44 fJ and 0.9812 nA against 0.9803 nA.
 
 Bitcell benches
 ---------------
@@ -564,4 +617,4 @@ Views and sign-off
 
 ``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/`` and LEF to ``build/lef/``. The LEF views are committed in ``lef/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after a change that moves them, run ``make views`` and commit ``lef/``.
 
-``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, and the column slice ``wiscell_column16`` with its R+C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), and five faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), and the three faults of the column slice (see Faults of the slice). The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
+``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), and five faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), and the three faults of the column slice (see Faults of the slice). The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.

@@ -26,13 +26,14 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` means signed 
 | `wiscell_devtest` | 4.885 x 2.205 | a 3-finger nfet and a 2-finger pfet beside their taps, for LVS of the finger device generator |
 | `wiscell_devtest_min` | 4.685 x 1.785 | a 1-finger nfet and a 4-finger pfet at the smallest size, 0.42/0.15 |
 | `wiscell_pair` | 1.74 x 2.51 | the cross-coupled inverter pair inside the bitcell, built but not signed off alone |
-| `wiscell_precharge` | 8.49 x 8.29 | precharge pair, and the pMOS and nMOS equaliser with its EQ_B inverter, in guard rings |
-| `wiscell_write_driver` | 8.49 x 9.46 | write driver on WE and DIN, in guard rings |
-| `wiscell_sense_inverter` | 8.49 x 6.04 | LO-skewed sense inverter on BLB driving DOUT, with its matching dummy load on BL, in guard rings |
-| `wiscell_bitline_pullup` | 8.49 x 6.17 | cross-coupled bit-line pull-up on DR_B, in guard rings |
-| `wiscell_column16` | 8.49 x 90.01 | 16 bitcells, three tap strips and the four periphery cores in one pair of guard rings |
+| `wiscell_precharge` | 2.66 x 9.775 | precharge pair, and the pMOS and nMOS equaliser with its EQ_B inverter, one bitcell pitch wide |
+| `wiscell_write_driver` | 2.66 x 14.725 | write driver on WE and DIN, one bitcell pitch wide |
+| `wiscell_sense_inverter` | 2.66 x 6.235 | LO-skewed sense inverter on BLB driving DOUT, with its matching dummy load on BL, one bitcell pitch wide |
+| `wiscell_bitline_pullup` | 2.66 x 3.62 | cross-coupled bit-line pull-up on DR_B, one bitcell pitch wide |
+| `wiscell_column16` | 5.45 x 104.29 | 16 bitcells, three tap strips and the four periphery cells in one pair of guard rings |
+| `wiscell_array8x8` | 24.07 x 71.495 | 8 x 8 bitcells, columns 2.66 um apart, two tap strips and eight columns of periphery cells in one pair of guard rings |
 
-The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the bitcell meets the kit's tap rules, the column slice with its bit-line capacitance and its tap and guard-ring count, and the bitcell and column benches with their measured figures. The corner crossing study is in `doc/corner_crossings.rst`. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
+The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the bitcell meets the kit's tap rules, the column slice and the 8x8 array with their sizes, the slice's bit-line capacitance and the tap and guard-ring count, and the bitcell and column benches with their measured figures. The corner crossing study is in `doc/corner_crossings.rst`. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
 
 ## Make targets
 
@@ -40,10 +41,10 @@ The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the b
 |---|---|
 | `make` | `python -m wiscell build`: GDS in `build/gds/`, SPICE in `build/spice/`, LEF in `build/lef/` |
 | `make views` | copies the built LEF views into `lef/`, which is committed and compared with a fresh build in sign-off |
-| `make figures` | redraws the committed layout plot `doc/figures/wiscell_column16.svg` from the built GDS |
+| `make figures` | redraws the committed layout plots `doc/figures/wiscell_column16.svg` and `doc/figures/wiscell_array8x8.svg` from the built GDS, and prints the x of each BL pin |
 | `make test` | pytest |
 | `make signoff` | `signoff run -j 2 signoff/wiscell.toml` |
-| `make check` | pytest, the column's tap and guard-ring count, the whole sign-off, then `signoff/pending` |
+| `make check` | pytest, the tap and guard-ring count of the slice and the array, the whole sign-off, then `signoff/pending` |
 | `make characterise` | every bitcell and column bench at every corner with fine steps, on the extracted netlists; not run in CI |
 | `make crossings` | the corner crossing study: the read and pull-up benches on the slice with its wiring scaled (`python -m wiscell.parasitics`), and the snm bench, at the corners of `signoff/crossings.toml`; not run in CI |
 | `make mc` | the snm bench on 500 mismatch samples at tt, then their count, mean, standard deviation, least and greatest; not run in CI |
@@ -53,8 +54,8 @@ The library's own commands:
 | Command | Does |
 |---|---|
 | `python -m wiscell build [CELL ...]` | writes GDS, SPICE and LEF of the named cells, or of every cell |
-| `python -m wiscell check GDS` | the tap and guard-ring count of a column's GDS; the last line is `taps: PASS` or `taps: FAIL` |
-| `python -m wiscell wiring NETLIST CELL NET ...` | wiring capacitance of port nets in an extracted netlist, such as BL and BLB of `build/extracted/wiscell_column16.spice` |
+| `python -m wiscell check GDS` | the tap and guard-ring count of a slice's or an array's GDS; the last line is `taps: PASS` or `taps: FAIL` |
+| `python -m wiscell wiring NETLIST CELL NET ...` | wiring capacitance of port nets in an extracted netlist, and between the nets named, such as BL and BLB of `build/extracted/wiscell_column16.spice` |
 | `python -m wiscell samples VALUES` | mismatch statistics of a sign-off `values.csv` |
 | `python -m wiscell cells` | lists the cells |
 
@@ -69,4 +70,4 @@ After a change that moves a LEF view, run `make views` and commit `lef/`, or the
 | `lef/` | committed LEF views |
 | `benches/` | ngspice decks of the bitcell benches (snm, ncurve, write, retention), the periphery bench and the column benches (read, pullup, energy, leakage) with their Python post scripts, and probe decks in `benches/review/` |
 | `tests/` | pytest, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and fault patches in `tests/faults/` |
-| `doc/` | user guide, design review table, budget, and in `doc/figures/` the layout plot with its script |
+| `doc/` | user guide, design review table, budget, and in `doc/figures/` the layout plots with their script |

@@ -10,7 +10,8 @@ Each line of the plan's budget gets a measured figure once its part exists. Time
 | One periphery bench run, not in the plan's list | a column transient a few seconds | about 88 s a run on the schematics: 21 runs took 30.9 CPU minutes (8.6 minutes on four cores). Sign-off runs it at four corners for the row write_driver_low | 2026-12-24, commit 3c83d31, `taskset -c 0-3 signoff sim signoff/wiscell.toml periphery --schematic --samples 0` |
 | One column bench run on the slice's R+C extraction, not in the plan's list | a minute or more a column transient | read 50 s, pullup 23 to 28 s, energy 49 s, leakage 11 s at tt; read took 19.6 CPU minutes for 21 corners (5.3 minutes on four cores), pullup 7.6 CPU minutes (2.2 minutes on four cores). A DC sweep of the whole slice takes about 75 ms a point under sign-off's ngspice settings, so the read bench finds the sense threshold on the lone sense inverter cell, first in 20 mV and then in 0.5 mV steps | 2026-12-24, the decks of commit ebf1534, `signoff sim signoff/wiscell.toml BENCH --corner tt` on one core (`taskset -c 2`, `-c 6` or `-c 7`) and `-j 4` on `taskset -c 2-5` for 21 corners |
 | Bench runs per sign-off | about 7 benches x 21 corners, 40 mismatch samples, 5 pattern runs | 191 runs: the bitcell's 143 (snm and retention at 21 corners and 40 samples each, write at 21 corners), the periphery bench at 4 corners, read and pullup at 21 corners each, energy and leakage at tt; spec took 1365 s on two cores. The pattern bench is not built yet | 2026-12-24, commit ebf1534, `taskset -c 2,3`. The bitcell's 143 runs alone took 534 s (commit aad0caf, `taskset -c 0,1`) |
-| Pattern run | 4 to 12 min for 48 cycles | not measured yet, because the array is not built | |
+| Pattern run | 4 to 12 min for 48 cycles | not measured yet, because the pattern bench is not built. Four 5 ns cycles on the array's C extraction (`benches/review/array_cycles.sp`: two row writes and two row reads of a checkerboard at tt, 50 ps maximum step, 728 devices) took 16.3 s on one core, 0.81 s per simulated ns, and read every bit right. At that rate 48 such cycles would take about 3.3 min a corner, and the five corners of the pattern rows about 16 core-minutes | 2026-12-24, commit 561992a, `taskset -c 7 ngspice -b benches/review/array_cycles.sp` after `signoff extract signoff/wiscell.toml wiscell_array8x8` (2.9 s) |
+| drc and lvs of `wiscell_array8x8`, not in the plan's list | no line | drc 7 s (the kit's KLayout deck and Magic's full rules) and lvs 5 s (728 devices, 46 ports), together with the five cells that it holds | 2026-12-24, commit 561992a, `signoff run --only drc,lvs -j 2` of a configuration that lists the array and its cells, `taskset -c 6,7` |
 | `make characterise`, not in CI | no line | 51.8 min (3108 s): the four bitcell benches and the periphery bench, then read and pullup at 21 corners with 2 ps steps, energy and leakage at 21 corners. Before the periphery and column benches (commit 8eaee37) it took 10.3 min (620 s) on six cores | 2026-12-24, commit 52a2b16, `make characterise JOBS=4` under `taskset -c 4-7` (four cores; the bitcell lines use one), while other runs used other cores |
 | `make mc`, not in CI | no line | 16.3 min (977 s) for 500 snm runs | 2026-12-24, commit aad0caf, `taskset -c 2-7` (six cores) |
 
