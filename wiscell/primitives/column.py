@@ -140,9 +140,7 @@ class Array:
             if kind == "row":
                 names.update({"WL": f"WL{row}", "Q": self.cell_name("Q", row, column),
                               "QB": self.cell_name("QB", row, column)})
-            names = {old: new for old, new in names.items()
-                     if any(pin.name == old for pin in cell.pins) or any(label.text == old for label in cell.labels)}
-            tiles.append(Tile(cell, rename=names))
+            tiles.append(Tile(cell, rename=present(names, cell)))
         middle = side_by_side(f"{kind}{row}", tiles, PITCH)
         return side_by_side(f"{kind}{row}", [Tile(end_frame(middle, "W")), Tile(middle), Tile(end_frame(middle, "E"))])
 
@@ -151,9 +149,7 @@ class Array:
         rows = []
         for core in (BitlinePullup(), Precharge(), WriteDriver(), SenseInverter()):
             drawing = core.layout()
-            tiles = [Tile(drawing, rename={old: new for old, new in self.renames(column).items()
-                                           if any(pin.name == old for pin in drawing.pins)})
-                     for column in range(self.columns)]
+            tiles = [Tile(drawing, rename=present(self.renames(column), drawing)) for column in range(self.columns)]
             rows.append(Tile(side_by_side(core.name, tiles, PITCH)))
 
         # Leave room north of the rings, so that their n-well keeps nwell.2a from the lowest strip's
@@ -166,6 +162,12 @@ class Array:
         tiles = [Tile(self.bitcell_row(kind, row), mirror=mirror) for kind, row, mirror in self.plan()]
         tiles.append(Tile(self.periphery()))
         return stack(self.name, tiles)
+
+
+def present(names: dict, drawing: Drawing) -> dict:
+    """The renames whose old name a pin or label of the drawing carries, as the tiler refuses the others."""
+    found = {pin.name for pin in drawing.pins} | {label.text for label in drawing.labels}
+    return {old: new for old, new in names.items() if old in found}
 
 
 def end_frame(middle: Drawing, side: str) -> Drawing:

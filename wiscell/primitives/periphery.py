@@ -8,7 +8,7 @@ from wiscell.primitives.bitcell import Bitcell
 from wiscell.primitives.strip import PAD_HALF, Gate, Node, Strip, gate_contact, li_to_met1, met1_to_met2
 from wiscell.primitives.tap import RAIL, TAP_HEIGHT
 from wiscell.tech import RULES
-from wiscell.units import RuleError, snap_up
+from wiscell.units import snap_up
 from wiscell.views.spice import Subcircuit
 
 def snap_down(value: int) -> int:
@@ -651,11 +651,6 @@ class WriteDriver:
                      max(y for _, y in web_drops))
         track(drawing, "DIN", DIN_TRACK, 0, max(y for _, y in din_drops), "INPUT", "S")
         return drawing
-
-
-def check_width(name: str, width: int) -> None:
-    if width != PITCH:
-        raise RuleError(f"{name}: {width} nm wide, not the bitcell pitch of {PITCH} nm")
 
 
 def sense_inverter() -> SenseInverter:
