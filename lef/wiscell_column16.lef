@@ -317,7 +317,6 @@ MACRO wiscell_column16
       RECT 2.21 13.34 2.88 13.51 ;
       RECT 2.21 13.34 3.09 13.51 ;
       RECT 3.27 13.665 3.44 13.995 ;
-      RECT 3.27 13.665 3.44 13.995 ;
       RECT 2.36 14.15 2.79 14.32 ;
       RECT 2.46 14.15 2.79 14.32 ;
       RECT 1.64 14.58 2.79 14.75 ;

@@ -83,7 +83,6 @@ MACRO wiscell_write_driver
       RECT 0.815 5.71 1.485 5.88 ;
       RECT 0.815 5.71 1.695 5.88 ;
       RECT 1.875 6.035 2.045 6.365 ;
-      RECT 1.875 6.035 2.045 6.365 ;
       RECT 0.965 6.52 1.395 6.69 ;
       RECT 1.065 6.52 1.395 6.69 ;
       RECT 0.245 6.95 1.395 7.12 ;

@@ -164,10 +164,16 @@ def li_run(drawing: Drawing, row: Box, x: int, mcon: bool = True) -> Box:
 
 
 def spine(drawing: Drawing, strip: Strip, gates: list, x: int, y: int) -> Box:
-    """Join gates of a strip by poly to a spine at x, contact the spine at height y; return the contact's li pad.
+    """Join gates of a strip by poly to a spine at x, contact the spine at height y; return the contact's li pad."""
+    join(drawing, strip, gates, x, y)
+    return gate_contact(drawing, x, y)
+
+
+def join(drawing: Drawing, strip: Strip, gates: list, x: int, y: int) -> None:
+    """Join gates of a strip by poly to a spine at x that reaches height y.
 
     The spine is one poly width wide, so that it keeps poly.2 from the end caps of
-    the strip's other gates; only the contact's pad is wider.
+    the strip's other gates; only a contact's pad is wider.
     """
     half = RULES.poly_width // 2
     west, east = x - half, x + half
@@ -183,7 +189,6 @@ def spine(drawing: Drawing, strip: Strip, gates: list, x: int, y: int) -> Box:
         lows.append(box.y0)
         highs.append(box.y1)
     drawing.rect(tech.POLY, west, min(lows), east, max(highs))
-    return gate_contact(drawing, x, y)
 
 
 def jumper(drawing: Drawing, x: int, ys: list) -> Box:
@@ -616,9 +621,7 @@ class WriteDriver:
         low, high = strips["MIP"], strips["MIN"]
         y = (low.y1 + high.y0) // 2
         y -= y % 5
-        drawing.rect(tech.POLY, EAST_LANE - RULES.poly_width // 2 - 5, gate_y(low, 1),
-                     EAST_LANE + RULES.poly_width // 2 - 5, gate_y(high, 1))
-        spine(drawing, low, [1], EAST_LANE, y)
+        join(drawing, low, [1], EAST_LANE, y)
         spine(drawing, high, [1], EAST_LANE, y)
         li_to_met1(drawing, EAST_LANE, y)
         din_drops.append((EAST_LANE, y))
