@@ -71,3 +71,10 @@ def test_bad_pins_fail(plot_layout, tmp_path, pins, message):
 def test_missing_gds_fails(plot_layout, tmp_path):
     with pytest.raises(SystemExit, match="no such GDS file"):
         plot_layout.plot(tmp_path / "none.gds", tmp_path / "none.svg")
+
+
+def test_garbled_gds_fails(plot_layout, tmp_path):
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a layout\n" * 10)
+    with pytest.raises(SystemExit, match="not a readable GDS file"):
+        plot_layout.plot(garbled, tmp_path / "garbled.svg")

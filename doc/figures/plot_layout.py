@@ -58,7 +58,10 @@ def plot(gds: Path, out: Path) -> None:
     if not gds.is_file():
         raise SystemExit(f"plot_layout: {gds}: no such GDS file")
     layout = db.Layout()
-    layout.read(str(gds))
+    try:
+        layout.read(str(gds))
+    except RuntimeError as error:
+        raise SystemExit(f"plot_layout: {gds}: not a readable GDS file ({error})") from error
     cell = layout.top_cell()
     box = cell.dbbox()
     width, height = box.width(), box.height()
