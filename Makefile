@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all views figures test signoff check characterise crossings mc periphery clean
+.PHONY: all views decks figures test signoff check characterise crossings mc periphery clean
 
 # Build every layout, netlist and LEF view from source
 all:
@@ -13,6 +13,10 @@ all:
 # Refresh the committed LEF views from the build
 views: all
 	cp $(BUILD)/lef/*.lef lef/
+
+# Rewrite the pattern bench's deck and its meas copy from their writer
+decks:
+	$(PYTHON) benches/pattern_deck.py
 
 # Redraw the committed layout plots of the slice and the array from their GDS
 figures: all
@@ -38,7 +42,8 @@ check: all
 CORNERS = tt,tt_1v62_m40c,tt_1v62_125c,tt_1v98_m40c,tt_1v98_125c,ss_1v62_m40c,ss_1v62_125c,ss_1v98_m40c,ss_1v98_125c,ff_1v62_m40c,ff_1v62_125c,ff_1v98_m40c,ff_1v98_125c,sf_1v62_m40c,sf_1v62_125c,sf_1v98_m40c,sf_1v98_125c,fs_1v62_m40c,fs_1v62_125c,fs_1v98_m40c,fs_1v98_125c
 
 # Every bench at every corner with fine steps, on the extracted netlists: the bitcell's benches, the periphery
-# bench, and the column's read, pull-up, energy and leakage benches (2 ps steps, 0.1 mV sense sweep; not run in CI)
+# bench, the column's read, pull-up, energy and leakage benches (2 ps steps, 0.1 mV sense sweep), and the
+# array's pattern bench at its own 50 ps step (not run in CI)
 characterise: all
 	signoff sim signoff/wiscell.toml snm --samples 0 --at curve_step=0.25m --at loop_step=0.5m
 	signoff sim signoff/wiscell.toml ncurve --samples 0 --at q_step=0.25m
@@ -49,6 +54,7 @@ characterise: all
 	signoff sim signoff/wiscell.toml pullup -j $(JOBS) --samples 0 --at max_step=2p
 	signoff sim signoff/wiscell.toml energy -j $(JOBS) --samples 0 --corner $(CORNERS) --at max_step=2p
 	signoff sim signoff/wiscell.toml leakage -j $(JOBS) --samples 0
+	signoff sim signoff/wiscell.toml pattern -j $(JOBS) --samples 0 --corner $(CORNERS)
 	@echo "leakage at every corner: standby_leakage is specified at tt only, and at 125 C the column leaks 17 to 616 nA, so this run ends in a miss that make reports and ignores"
 	-signoff sim signoff/wiscell.toml leakage -j $(JOBS) --samples 0 --corner $(CORNERS) --out $(BUILD)/signoff/wiscell.sim.leakage_corners
 

@@ -107,11 +107,11 @@ def test_columns_at_the_bitcell_pitch(array_drawing, drawing):
 
 
 def test_cell_labels_by_row(drawing):
-    print("Q and QB of every row are labelled on li, on a li shape")
+    print("Q and QB of every row are labelled on li, on a li shape, by their flattened schematic names XR15_Q")
     labels = {label.text: label for label in drawing.labels}
     li = drawing.boxes(tech.LI)
     for row in range(16):
-        for name in (f"Q{row}", f"QB{row}"):
+        for name in (f"XR{row}_Q", f"XR{row}_QB"):
             label = labels[name]
             assert label.layer == tech.LI_LABEL
             assert any(box.x0 <= label.x <= box.x1 and box.y0 <= label.y <= box.y1 for box in li)
@@ -119,17 +119,17 @@ def test_cell_labels_by_row(drawing):
 
 
 def test_array_labels_by_row_and_column(array_drawing):
-    print("Q3_5 and QB3_5 name row 3, column 5, each once, rows counting up from the south and columns from the west")
+    print("XR3_5_Q and XR3_5_QB name row 3, column 5, each once, rows counting up from the south and columns from the west")
     texts = [label.text for label in array_drawing.labels]
-    names = [f"{base}{row}_{column}" for base in ("Q", "QB") for row in range(8) for column in range(8)]
+    names = [f"XR{row}_{column}_{base}" for base in ("Q", "QB") for row in range(8) for column in range(8)]
     assert sorted(texts) == sorted(names)
     at = {label.text: (label.x, label.y) for label in array_drawing.labels}
-    assert at["Q3_5"][0] - at["Q3_4"][0] == PITCH and at["Q4_5"][1] > at["Q3_5"][1]
+    assert at["XR3_5_Q"][0] - at["XR3_4_Q"][0] == PITCH and at["XR4_5_Q"][1] > at["XR3_5_Q"][1]
     assert all(label.layer == tech.LI_LABEL for label in array_drawing.labels)
 
 
 def test_rows_count_up_from_the_south(drawing):
-    ys = [next(label.y for label in drawing.labels if label.text == f"Q{row}") for row in range(16)]
+    ys = [next(label.y for label in drawing.labels if label.text == f"XR{row}_Q") for row in range(16)]
     assert ys == sorted(ys)
 
 

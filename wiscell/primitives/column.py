@@ -64,8 +64,13 @@ class Array:
         return base if self.columns == 1 else f"{base}{column}"
 
     def cell_name(self, base: str, row: int, column: int) -> str:
-        """A storage node label: Q15 in a slice, Q3_5 in an array."""
-        return f"{base}{row}" if self.columns == 1 else f"{base}{row}_{column}"
+        """A storage node label, the node's flattened name in the schematic: XR15_Q in a slice, XR3_5_Q in an array.
+
+        Under a layout fault sign-off names each net after its label in the top
+        cell and reads a deck's xdut.xr3_5.q as xr3_5_q, so the label carries
+        that name and a bench reaches the cell with or without the fault.
+        """
+        return f"X{self.instance(f'R{row}', column)}_{base}"
 
     def instance(self, base: str, column: int) -> str:
         return base if self.columns == 1 else f"{base}_{column}"
