@@ -55,7 +55,7 @@ cdout dout 0 5f
 * The lines: precharged, or as a read of 0 leaves them
 .ic v(bl)={vdd*(1-pullup)} v(blb)={vdd}
 
-* Every cell, by the Q and QB labels of the top cell (Q15 is the schematic's xr15.q)
+* Every cell, by the Q and QB labels of the top cell (XR15_Q, the schematic's xr15.q)
 .ic v(xdut.xr0.q)=0 v(xdut.xr0.qb)={vdd} v(xdut.xr1.q)={vdd} v(xdut.xr1.qb)=0 v(xdut.xr2.q)=0 v(xdut.xr2.qb)={vdd} v(xdut.xr3.q)={vdd} v(xdut.xr3.qb)=0
 .ic v(xdut.xr4.q)=0 v(xdut.xr4.qb)={vdd} v(xdut.xr5.q)={vdd} v(xdut.xr5.qb)=0 v(xdut.xr6.q)=0 v(xdut.xr6.qb)={vdd} v(xdut.xr7.q)={vdd} v(xdut.xr7.qb)=0
 .ic v(xdut.xr8.q)=0 v(xdut.xr8.qb)={vdd} v(xdut.xr9.q)={vdd} v(xdut.xr9.qb)=0 v(xdut.xr10.q)=0 v(xdut.xr10.qb)={vdd} v(xdut.xr11.q)={vdd} v(xdut.xr11.qb)=0

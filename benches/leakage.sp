@@ -22,7 +22,7 @@ vdin din 0 {vdd*din_level}
 xdut wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre_b eq_b dr_b we din dout bl blb vdd vss wiscell_column16
 cdout dout 0 5f
 
-* Every cell, by the Q and QB labels of the top cell (Q15 is the schematic's xr15.q); even rows take even, odd rows odd
+* Every cell, by the Q and QB labels of the top cell (XR15_Q, the schematic's xr15.q); even rows take even, odd rows odd
 .nodeset v(xdut.xr0.q)={vdd*even} v(xdut.xr0.qb)={vdd*(1-even)} v(xdut.xr1.q)={vdd*odd} v(xdut.xr1.qb)={vdd*(1-odd)} v(xdut.xr2.q)={vdd*even} v(xdut.xr2.qb)={vdd*(1-even)} v(xdut.xr3.q)={vdd*odd} v(xdut.xr3.qb)={vdd*(1-odd)}
 .nodeset v(xdut.xr4.q)={vdd*even} v(xdut.xr4.qb)={vdd*(1-even)} v(xdut.xr5.q)={vdd*odd} v(xdut.xr5.qb)={vdd*(1-odd)} v(xdut.xr6.q)={vdd*even} v(xdut.xr6.qb)={vdd*(1-even)} v(xdut.xr7.q)={vdd*odd} v(xdut.xr7.qb)={vdd*(1-odd)}
 .nodeset v(xdut.xr8.q)={vdd*even} v(xdut.xr8.qb)={vdd*(1-even)} v(xdut.xr9.q)={vdd*odd} v(xdut.xr9.qb)={vdd*(1-odd)} v(xdut.xr10.q)={vdd*even} v(xdut.xr10.qb)={vdd*(1-even)} v(xdut.xr11.q)={vdd*odd} v(xdut.xr11.qb)={vdd*(1-odd)}

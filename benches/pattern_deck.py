@@ -169,7 +169,7 @@ def bench_deck() -> str:
     lines += ["", *sources(cycles), ""]
     marks = " ".join(f"{{{at}}} {number % 2} {{{at} + 1p}} {(number + 1) % 2}"
                      for number, (_, _, at, _, _) in enumerate(found))
-    lines += ["* Places a time point at every check, so that the run stops there and not a step later",
+    lines += ["* Puts a time point on every check, so that the run stops within one short step after it",
               f"vmark mark 0 pwl(0 0 {marks})", "", *dut(), "", *initial_conditions(), ""]
 
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", ""]

@@ -64,7 +64,7 @@ vsense sense_in 0 {vdd}
 xsense sense_in sense_out vdd vss vss vss wiscell_sense_inverter
 csense sense_out 0 5f
 
-* Every cell, by the Q and QB labels of the top cell (Q15 is the schematic's xr15.q)
+* Every cell, by the Q and QB labels of the top cell (XR15_Q, the schematic's xr15.q)
 .ic v(xdut.xr0.q)={vdd*stored} v(xdut.xr0.qb)={vdd*(1-stored)} v(xdut.xr1.q)={vdd*(1-stored)} v(xdut.xr1.qb)={vdd*stored} v(xdut.xr2.q)={vdd*(1-stored)} v(xdut.xr2.qb)={vdd*stored} v(xdut.xr3.q)={vdd*(1-stored)} v(xdut.xr3.qb)={vdd*stored}
 .ic v(xdut.xr4.q)={vdd*(1-stored)} v(xdut.xr4.qb)={vdd*stored} v(xdut.xr5.q)={vdd*(1-stored)} v(xdut.xr5.qb)={vdd*stored} v(xdut.xr6.q)={vdd*(1-stored)} v(xdut.xr6.qb)={vdd*stored} v(xdut.xr7.q)={vdd*(1-stored)} v(xdut.xr7.qb)={vdd*stored}
 .ic v(xdut.xr8.q)={vdd*(1-stored)} v(xdut.xr8.qb)={vdd*stored} v(xdut.xr9.q)={vdd*(1-stored)} v(xdut.xr9.qb)={vdd*stored} v(xdut.xr10.q)={vdd*(1-stored)} v(xdut.xr10.qb)={vdd*stored} v(xdut.xr11.q)={vdd*(1-stored)} v(xdut.xr11.qb)={vdd*stored}

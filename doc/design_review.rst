@@ -21,17 +21,17 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - A cell that no bench sets solves to Q = QB near 0.8 V and draws 15 uA, which falsifies leakage, energy and the write trip.
      - serious
      - Every bench sets every cell and fails unless each starts with \|Q - QB\| of at least 0.9 VDD. The write bench also fails unless Q and QB cross exactly once.
-     - The bitcell benches (snm, ncurve, write, retention): each sets every cell with ``.nodeset`` through the ``q`` and ``qb`` labels that Magic's extraction keeps, and its post script fails the run unless the operating point with WL low has \|Q - QB\| of at least 0.9 VDD (``start_check`` in ``wiscell/measure/curves.py``, tested just past the limit in ``tests/test_curves.py``). The write bench fails unless Q and QB cross exactly once (tested with a curve that crosses twice and one that never flips). Every bench ran at all 21 corners under ``signoff run`` on 2026-12-24, commit aad0caf, with no failed start. The column's read, pull-up, energy and leakage benches set every cell through the top cell's Q and QB labels and fail unless each starts with \|Q - QB\| of at least 0.9 VDD and ends holding its value (``cell_states`` in ``wiscell/measure/column.py``, tested in ``tests/test_waves.py`` and ``tests/test_column_benches.py``); they ran with no failed start in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534, where standby_leakage read 0.9803 nA at tt.
+     - The bitcell benches (snm, ncurve, write, retention): each sets every cell with ``.nodeset`` through the ``q`` and ``qb`` labels that Magic's extraction keeps, and its post script fails the run unless the operating point with WL low has \|Q - QB\| of at least 0.9 VDD (``start_check`` in ``wiscell/measure/curves.py``, tested just past the limit in ``tests/test_curves.py``). The write bench fails unless Q and QB cross exactly once (tested with a curve that crosses twice and one that never flips). Every bench ran at all 21 corners under ``signoff run`` on 2026-12-24, commit aad0caf, with no failed start. The column's read, pull-up, energy and leakage benches set every cell through the top cell's Q and QB labels and fail unless each starts with \|Q - QB\| of at least 0.9 VDD and ends holding its value (``cell_states`` in ``wiscell/measure/column.py``, tested in ``tests/test_waves.py`` and ``tests/test_column_benches.py``); they ran with no failed start in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534, where standby_leakage read 0.9803 nA at tt. The pattern bench sets all 64 cells of the array by ``.ic`` on their labels and fails unless each starts with \|Q - QB\| of at least 0.9 VDD at the complement of the checkerboard (``check_start`` in ``wiscell/measure/pattern.py``, tested in ``tests/test_pattern_bench.py``); it ran with no failed start at its five corners in the CI run on a clean clone of commit 2a321c5 (2026-12-25) and at all 21 corners on the same commit (user guide, Pattern bench).
    * - 3
      - The pattern bench alone can exceed CI's 60 minutes.
      - serious
      - Fixed 5 to 6 ns cycle, 50 ps maximum step, C-only extraction for the array, stop at the first wrong bit, every budget line measured.
-     - ``doc/budget.md`` holds the measured whole sign-off, and a four-cycle run on the 8x8 array's C extraction (row 28). The pattern bench is not covered yet.
+     - The pattern bench runs 48 cycles of 5 ns on the array's C extraction with a 50 ps maximum step, and its deck stops at the first wrong bit. Each run took 70 to 87 s at the five corners of its rows in the CI run on a clean clone of commit 2a321c5 (2026-12-25), the fault's runs stopped after 9 cycles in 15 to 31 s, and the whole CI took 28.7 minutes (1722 s) on two cores with it (``doc/budget.md``).
    * - 4
      - A write with the precharge still on fails at fs and ss, 1.62 V, 125 C.
      - serious
      - A write begins with PRE_B rising, and the driver takes the low bit-line below 0.1 V at fs, 1.62 V, 125 C.
-     - The write driver ``wiscell_write_driver`` takes the low line of a column to 0.923 mV within 0.5 ns of WE at fs, 1.62 V, 125 C with the precharge off (periphery bench, schematic, commit 3c83d31, 2026-12-24), and the project row ``write_driver_low`` holds it below 100 mV on the extracted netlists at tt, the two slow extremes and fs, 1.62 V, 125 C in every ``signoff run``. The read bench's writes raise PRE_B first, then WE and DIN, then WL, and its post script fails the run unless the line that the write takes low is below 0.1 VDD when WL falls; they ran at all 21 corners on the column's R+C extraction in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534. Not covered yet: the pattern bench.
+     - The write driver ``wiscell_write_driver`` takes the low line of a column to 0.923 mV within 0.5 ns of WE at fs, 1.62 V, 125 C with the precharge off (periphery bench, schematic, commit 3c83d31, 2026-12-24), and the project row ``write_driver_low`` holds it below 100 mV on the extracted netlists at tt, the two slow extremes and fs, 1.62 V, 125 C in every ``signoff run``. The read bench's writes raise PRE_B first, then WE and DIN, then WL, and its post script fails the run unless the line that the write takes low is below 0.1 VDD when WL falls; they ran at all 21 corners on the column's R+C extraction in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534. The pattern bench's 24 writes on the array raise PRE_B, then WE and DIN, then WL, and every cell must hold its bit after each pattern's writes; no bit was wrong at fs, 1.62 V, 125 C and the other corners of its rows in the CI run on a clean clone of commit 2a321c5 (2026-12-25), nor at any of the 21 corners on that commit.
    * - 5
      - A tap count that compares the GDS with its own description can't catch a strip left out of the generator.
      - serious
@@ -136,7 +136,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - Under a layout fault sign-off lets a bench reach only nets labelled in the top cell, so a bench can't set the bitcells' Q and QB.
      - serious
      - The column generator and the array tiler label every Q and QB in the top cell by row (and column, in the array), and the benches use those names.
-     - ``wiscell_column16`` labels Q0 to Q15 and QB0 to QB15 on li in its top cell, each standing on a li shape (``tests/test_column.py``). The column's benches set and probe the cells by these labels: on the extraction sign-off names the piece that carries Q15 ``xr15_q``, after the schematic's net, and a deck writes it ``xdut.xr15.q``. No fault of the slice runs a bench, so a bench under a layout fault is not tried yet. ``wiscell_array8x8`` labels Q0_0 to Q7_7 and QB0_0 to QB7_7, each once, on li in its top cell (``tests/test_column.py``), and Magic's extraction of the array names them ``xr3_5_q`` and so on (``signoff extract``, commit 561992a). Not covered yet: the pattern bench that uses them.
+     - ``wiscell_column16`` labelled Q0 to Q15 and QB0 to QB15 on li in its top cell, each standing on a li shape (``tests/test_column.py``). The column's benches set and probe the cells by these labels: on the extraction sign-off names the piece that carries the label of row 15 ``xr15_q``, after the schematic's net, and a deck writes it ``xdut.xr15.q``. No fault of the slice runs a bench, so a bench under a layout fault is not tried yet. ``wiscell_array8x8`` labelled Q0_0 to Q7_7 and QB0_0 to QB7_7, each once, on li in its top cell (``tests/test_column.py``), and Magic's extraction of the array names them ``xr3_5_q`` and so on (``signoff extract``, commit 561992a). Under the fault ``bl_blb_short_pattern`` those labels were not enough: with no match to the schematic, sign-off named the nets after their labels (``q0_0``) and read the deck's ``xdut.xr0_0.q`` as ``xr0_0_q``, so the ``.ic`` failed and the run was void. Since commit 2a321c5 each label carries the node's flattened schematic name (XR3_5_Q in the array, XR15_Q in the slice, ``tests/test_column.py``), which both runs resolve, and in the CI run on a clean clone of commit 2a321c5 (2026-12-25) the pattern bench set and probed every cell on the clean array and under the fault, which it caught at all five corners (user guide, Pattern bench).
    * - 26
      - The tap count check would fail a correct one-pitch slice: a strip must cover 90 % of the cell's width, and a 2.66 um strip in a slice about 5.45 um wide with its rings covers about 49 %, so both tap faults would fail sign-off without their patch. Word-line straps would also stop short of the outline.
      - serious
@@ -151,4 +151,4 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - The array's R+C extraction would undo the pattern bench's budget: about 680 devices with resistance at five corners and a fault run.
      - serious
      - The array is listed with C only, the column keeps R+C, and the pattern run's cycle and step are fixed from one measured run on the array's C extraction.
-     - ``signoff/wiscell.toml`` lists ``wiscell_array8x8`` with ``parasitics = "c"`` (728 devices) and ``wiscell_column16`` with ``"rc"``. ``benches/review/array_cycles.sp`` ran four 5 ns cycles (two row writes and two row reads of a checkerboard) on the array's C extraction at tt with a 50 ps maximum step in 16.3 s on one core (commit 561992a), and read every bit right (``doc/budget.md``). Not covered yet: the pattern bench, whose cycle and step follow from this run.
+     - ``signoff/wiscell.toml`` lists ``wiscell_array8x8`` with ``parasitics = "c"`` (728 devices) and ``wiscell_column16`` with ``"rc"``. ``benches/review/array_cycles.sp`` ran four 5 ns cycles (two row writes and two row reads of a checkerboard) on the array's C extraction at tt with a 50 ps maximum step in 16.3 s on one core (commit 561992a), and read every bit right (``doc/budget.md``). The pattern bench keeps that 5 ns cycle and 50 ps step: at tt and ss, 1.62 V, 125 C a 10 ps step gave the same 192 bits and DOUT samples within 0.004 mV, in about three times the run time (user guide, Pattern bench). A whole pattern run took 70 to 87 s a corner in the CI run on a clean clone of commit 2a321c5 (2026-12-25).

@@ -95,7 +95,7 @@ Each ring is joined to the row's VSS or VDD metal 1 pins by an mcon where they c
 Column tiler
 ------------
 
-``stack(name, tiles)`` in ``wiscell/tiler.py`` stacks cells north to south into one flat cell, and ``side_by_side(name, tiles, pitch)`` places them west to east. Each ``Tile(drawing, x, mirror, rename)`` gives a cell, its offset from the stack's west edge (0 side by side), whether it is mirrored north to south, and new names for its pins and labels (an array turns WL into WL3 and Q into Q3_5). The first tile is the northmost or the westmost. Before anything is returned, the tiler checks every shared edge, and it raises one error that lists every problem it found:
+``stack(name, tiles)`` in ``wiscell/tiler.py`` stacks cells north to south into one flat cell, and ``side_by_side(name, tiles, pitch)`` places them west to east. Each ``Tile(drawing, x, mirror, rename)`` gives a cell, its offset from the stack's west edge (0 side by side), whether it is mirrored north to south, and new names for its pins and labels (an array turns WL into WL3 and Q into XR3_5_Q). The first tile is the northmost or the westmost. Before anything is returned, the tiler checks every shared edge, and it raises one error that lists every problem it found:
 
 - every pin that claims the edge touches it;
 - the pins that meet at the edge pair up with the same name, layer, width and position, and an unpaired pin is reported as a name, layer, width or position mismatch, or as missing;
@@ -259,7 +259,7 @@ VDD, VSS           supply     met1   north and south edges
 
 The array has the same pins, with WL0 to WL7, PRE_B, EQ_B, DR_B and WE shared by every column, and DIN0 to DIN7, DOUT0 to DOUT7, BL0 to BL7 and BLB0 to BLB7 one for each column, column 0 at the west. VDD and VSS have a pin on every column's rails.
 
-The storage nodes of every cell are labelled on li in the top cell, as Q0 to Q15 and QB0 to QB15 in the slice and as Q3_5 and QB3_5 for row 3, column 5 in the array, so that a bench can set and probe them by name, also under a layout fault. The schematics instantiate the own cells, 16 ``wiscell_bitcell`` and one of each periphery cell in the slice, 64 bitcells and eight of each periphery cell in the array, written from the same descriptions as the layout, with no ``m=``. Sign-off lists the slice with ``parasitics = "rc"``, because the column's rows bind its R+C extraction, and the array with ``parasitics = "c"``, which keeps the pattern bench's runs short (design review table, row 28). Both list their ports in the order WL, PRE_B, EQ_B, DR_B, WE, DIN, DOUT, BL and BLB, VDD, VSS.
+The storage nodes of every cell are labelled on li in the top cell by their flattened names in the schematic, as XR0_Q to XR15_Q and XR0_QB to XR15_QB in the slice and as XR3_5_Q and XR3_5_QB for row 3, column 5 in the array, so that a bench can set and probe them by name, also under a layout fault. A deck names the cell as the schematic does, ``xdut.xr3_5.q``. On a clean layout sign-off matches the extraction to the schematic and calls that net ``xr3_5_q``. Under a layout fault it can't match, so it names every net after its label in the top cell and reads the deck's name as ``xr3_5_q`` again, which is why the label carries that name. Labels named by row alone (Q3_5) reached the cells on the clean layout only. Under the fault ``bl_blb_short_pattern`` the pattern bench's ``.ic`` then named a net that did not exist, and the run was void (see Pattern bench). The schematics instantiate the own cells, 16 ``wiscell_bitcell`` and one of each periphery cell in the slice, 64 bitcells and eight of each periphery cell in the array, written from the same descriptions as the layout, with no ``m=``. Sign-off lists the slice with ``parasitics = "rc"``, because the column's rows bind its R+C extraction, and the array with ``parasitics = "c"``, which keeps the pattern bench's runs short (design review table, row 28). Both list their ports in the order WL, PRE_B, EQ_B, DR_B, WE, DIN, DOUT, BL and BLB, VDD, VSS.
 
 Bit-line capacitance
 ~~~~~~~~~~~~~~~~~~~~
@@ -342,10 +342,12 @@ Fault                   Patch                                                   
                         top tap strip
 ======================  ============================================================  ===========================================================================
 
+The array's fault ``bl_blb_short_pattern``, which the pattern bench must catch, is described with that bench (see Pattern bench).
+
 Column benches
 --------------
 
-Four benches under ``benches/`` run on the R+C extraction of ``wiscell_column16``, each an ngspice deck with a Python post script. Their crossings, integrals, swing distances and stored-bit checks are in ``wiscell/measure/waves.py`` and ``wiscell/measure/column.py``, with short tests in ``tests/test_waves.py`` and ``tests/test_column_benches.py``. Every deck sets every cell through the Q and QB labels of the top cell (``.ic`` in the transients, ``.nodeset`` in the leakage bench) and its post script fails the run unless every cell starts with \|Q - QB\| of at least 0.9 VDD and ends holding its value. In a deck a cell is named as in the schematic, ``xdut.xr15.q`` for the label Q15; on the extraction, sign-off gives the piece that carries the label the name ``xr15_q``, and the post scripts read both spellings.
+Four benches under ``benches/`` run on the R+C extraction of ``wiscell_column16``, each an ngspice deck with a Python post script. Their crossings, integrals, swing distances and stored-bit checks are in ``wiscell/measure/waves.py`` and ``wiscell/measure/column.py``, with short tests in ``tests/test_waves.py`` and ``tests/test_column_benches.py``. Every deck sets every cell through the Q and QB labels of the top cell (``.ic`` in the transients, ``.nodeset`` in the leakage bench) and its post script fails the run unless every cell starts with \|Q - QB\| of at least 0.9 VDD and ends holding its value. In a deck a cell is named as in the schematic, ``xdut.xr15.q`` for the label XR15_Q. On the extraction sign-off gives the piece that carries the label the name ``xr15_q``, and the post scripts read both spellings.
 
 =========  ====================================  ==================================================================
 Bench      Prints                                Rows
@@ -496,6 +498,59 @@ Each kind of column figure was compared once, at tt, with a hand calculation bui
      - +0.1 % (+0.1 %)
 
 The hand access takes the cell's current from two DC points with WL already high, so it leaves out the word-line's own rise, and it reads 7.3 % short. The hand energy leaves out the sense inverter's through current while BLB passes the threshold, and it reads 4.1 % low. A factor of 2 or a swapped edge (for instance the inverter's falling edge, or energy counted on the falling control edges, which the bench gives back as nearly zero) would show in each row. Before the layout at the pitch (commit ebf1534) the same calculation gave 0.5168 ns against 0.5525 ns, 170.81 fJ against 175.44 fJ and 0.9812 nA against 0.9803 nA.
+
+Pattern bench
+-------------
+
+The pattern bench writes and reads three patterns through the transistor-level ``wiscell_array8x8`` on its C extraction, and it is the array's acceptance test. Its deck ``benches/pattern.sp`` is written by ``benches/pattern_deck.py`` from the plan in ``wiscell/measure/pattern.py`` (``make decks``), and ``tests/test_pattern_bench.py`` fails if the committed deck differs from what the writer gives. The post script ``benches/pattern.py`` prints ``errors`` and ``bits_checked`` for the rows pattern (no error) and pattern_coverage (at least 192 bits), which sign-off runs at tt, ss, 1.62 V, 125 C, ff, 1.98 V, -40 C, sf, 1.62 V, 125 C and fs, 1.62 V, 125 C.
+
+=============  =========================================
+Pattern        Row r, column c holds
+=============  =========================================
+checkerboard   (r + c) mod 2
+inverse        1 - (r + c) mod 2
+walking one    1 in column r, 0 elsewhere
+=============  =========================================
+
+Each pattern is written row by row from row 0 to row 7 and then read in the same order, 16 cycles, so the run holds 48 cycles and reads 192 bits. Before the first write every cell is set by ``.ic`` on its labels to the complement of the checkerboard, so that the first writes flip every cell. The cycle is the column's read bench cycle (see Timing of the column), with the same ``.param`` values, which a test holds equal. A write raises PRE_B, then WE with DIN 0.2 ns before WL, and lowers them in reverse. DIN of a column rises and falls with WE in a write of 1 and stays low otherwise. A read raises PRE_B and WL, lowers DR_B 0.5 ns after WL rises, and raises it 0.1 ns after WL falls. EQ_B stays high, and each DOUT carries 5 fF. The run lasts 240 ns with a 50 ps maximum step.
+
+The post script judges the run as follows:
+
+- every cell must start with \|Q - QB\| of at least 0.9 VDD, at the complement of the checkerboard, or the run fails;
+- each cycle must raise the planned word-line, with WE high in a write and low in a read, or the run fails;
+- DOUT of each column is sampled 50 ps before the read's WL falls through VDD/2. At least 0.6 VDD reads 1, at most 0.4 VDD reads 0, and a level in between or a wrong value is an error;
+- after each pattern's writes (when its first read's WL rises) and after its reads (when the next pattern's first WL rises, or at the end of the run), every cell must hold the pattern's bit with \|Q - QB\| of at least 0.5 VDD, and each cell that does not is an error. The check after the reads catches a read that flips a cell, which the next pattern's writes would hide.
+
+Each error is printed in the run's log with its pattern, row and column. To keep a fault's run short, the deck stops the transient at each of its 29 checks (ngspice's ``stop`` and ``resume``) and counts wrong bits with the same bounds. After the first wrong bit it runs to the end of that cycle and ends. A time point is placed on every check, so the deck judges within one short step after the time that the post script samples. The post script counts only the reads of the cycles that the run finished, so a stopped run prints fewer than 192 bits and fails pattern_coverage as well. A run that ends before its last cycle without a wrong bit fails.
+
+The run's cycle and step were fixed from one measured run. At tt and at ss, 1.62 V, 125 C the bench gave the same 192 bits with a 10 ps maximum step as with 50 ps, and every sampled DOUT within 0.004 mV of the 50 ps run's, while a run took 306 s and 272 s against 99 s and 89 s (``signoff sim signoff/wiscell.toml pattern --at max_step=10p`` on commit 2a321c5, against the 21-corner run below).
+
+Figures
+~~~~~~~
+
+In the sign-off run of CI on a clean clone of commit 2a321c5 (2026-12-25, ``bash .ci/run`` under ``taskset -c 0,1``) the bench read every bit right at its five corners:
+
+======================  ======  ============  =============
+Corner                  errors  bits_checked  Run time (s)
+======================  ======  ============  =============
+tt                      0       192           83
+ss, 1.62 V, 125 C       0       192           82
+ff, 1.98 V, -40 C       0       192           87
+sf, 1.62 V, 125 C       0       192           80
+fs, 1.62 V, 125 C       0       192           70
+======================  ======  ============  =============
+
+The run at every corner that ``make characterise`` makes (``signoff sim signoff/wiscell.toml pattern -j 2 --samples 0`` at the 21 corners, commit 2a321c5, ``taskset -c 6,7``, 15.5 minutes) also gave no error and 192 bits at each corner, with runs of 73 to 99 s. Every sampled DOUT lay within 0.07 mV of its rail at all 21 corners (the lowest 1 was 1.619959 V and the highest 0 was 0.065 mV, both at ss, 1.62 V, 125 C), because the 2 ns WL window leaves DOUT time to settle. On the slice, whose bit-lines carry twice as many cells, the slowest access was 0.9044 ns (ss, 1.62 V, 125 C, Figures of the column benches above). The bench checks function at the column's published cycle. It does not measure how much of that window is spare; the timing checks of the views take that up.
+
+Second measurement
+~~~~~~~~~~~~~~~~~~
+
+``benches/review/pattern_meas.sp``, written by the same writer, repeats the bench's stimulus at tt on the array's C extraction for the checkerboard's 16 cycles, and reads DOUT with ngspice's own ``meas``: it finds each read's WL fall with ``meas ... when``, samples every DOUT 50 ps earlier with ``meas ... find ... at``, and counts the wrong bits in the control language. Run with ``ngspice -b`` after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` on commit 2a321c5, it read the same 64 bits as the post script's log of the CI run above (32 ones, no wrong bit, 64 bits compared), at the same sample times to the 1 ps that the log prints (42.450 ns for row 0), and with levels within 0.003 mV of the post script's.
+
+Fault
+~~~~~
+
+``bl_blb_short_pattern`` draws the metal 2 strap of ``bl_blb_short_lvs`` from BL3 to BLB3 of the array, over the top tap strip, and sign-off requires spec:pattern to fail with it. Sign-off refuses to extract a cell whose two ports lie on one net ("the ports BL3 and BLB3 are shorted"), and a run that can't be extracted is no catch. The strap's middle therefore carries the metal 2 resistor marker (69/13), so that Magic extracts the strap as a ``sky130_fd_pr__res_generic_m2`` of w = 0.26 um and l = 1.3 um, about 0.6 ohm at 0.124 ohm a square, which is a short beside the write driver. In the CI run above the faults check caught it at all five corners: in column 3 the writes of 1 into rows 0, 2, 4 and 6 did not land, and each run stopped after 9 of its 48 cycles with 4 or 5 errors and 8 bits compared, in 15 to 31 s. With both lines joined, a cell holding 0 pulls BLB down with BL, so a read of column 3 tends to return 1 (DOUT3 was 1.7775 V in the read of row 0 at tt), and the stored-bit check finds the fault before the first read of 0 does.
 
 Bitcell benches
 ---------------

@@ -33,7 +33,7 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` means signed 
 | `wiscell_column16` | 5.45 x 104.29 | 16 bitcells, three tap strips and the four periphery cells in one pair of guard rings |
 | `wiscell_array8x8` | 24.07 x 71.495 | 8 x 8 bitcells, columns 2.66 um apart, two tap strips and eight columns of periphery cells in one pair of guard rings |
 
-The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the bitcell meets the kit's tap rules, the column slice and the 8x8 array with their sizes, the slice's bit-line capacitance and the tap and guard-ring count, and the bitcell and column benches with their measured figures. The corner crossing study is in `doc/corner_crossings.rst`. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
+The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the bitcell meets the kit's tap rules, the column slice and the 8x8 array with their sizes, the slice's bit-line capacitance and the tap and guard-ring count, the bitcell and column benches and the array's pattern bench with their measured figures. The corner crossing study is in `doc/corner_crossings.rst`. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
 
 ## Make targets
 
@@ -41,11 +41,12 @@ The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the b
 |---|---|
 | `make` | `python -m wiscell build`: GDS in `build/gds/`, SPICE in `build/spice/`, LEF in `build/lef/` |
 | `make views` | copies the built LEF views into `lef/`, which is committed and compared with a fresh build in sign-off |
+| `make decks` | rewrites the pattern bench's deck `benches/pattern.sp` and its meas copy `benches/review/pattern_meas.sp` from `benches/pattern_deck.py`; a test compares the committed decks with the writer |
 | `make figures` | redraws the committed layout plots `doc/figures/wiscell_column16.svg` and `doc/figures/wiscell_array8x8.svg` from the built GDS, and prints the x of each BL pin |
 | `make test` | pytest |
 | `make signoff` | `signoff run -j 2 signoff/wiscell.toml` |
 | `make check` | pytest, the tap and guard-ring count of the slice and the array, the whole sign-off, then `signoff/pending` |
-| `make characterise` | every bitcell and column bench at every corner with fine steps, on the extracted netlists; not run in CI |
+| `make characterise` | every bitcell and column bench at every corner with fine steps, and the array's pattern bench at every corner, on the extracted netlists; not run in CI |
 | `make crossings` | the corner crossing study: the read and pull-up benches on the slice with its wiring scaled (`python -m wiscell.parasitics`), and the snm bench, at the corners of `signoff/crossings.toml`; not run in CI |
 | `make mc` | the snm bench on 500 mismatch samples at tt, then their count, mean, standard deviation, least and greatest; not run in CI |
 
@@ -68,6 +69,6 @@ After a change that moves a LEF view, run `make views` and commit `lef/`, or the
 | `wiscell/` | the library: units, rules and layers, geometry, primitives, view writers, checks, and in `wiscell/measure/` the measures that the benches' post scripts use |
 | `signoff/` | `wiscell.toml`, the locked `wiscell.limits.toml`, `pending`, and `crossings.toml` for the corner crossing study |
 | `lef/` | committed LEF views |
-| `benches/` | ngspice decks of the bitcell benches (snm, ncurve, write, retention), the periphery bench and the column benches (read, pullup, energy, leakage) with their Python post scripts, and probe decks in `benches/review/` |
+| `benches/` | ngspice decks of the bitcell benches (snm, ncurve, write, retention), the periphery bench, the column benches (read, pullup, energy, leakage) and the array's pattern bench with their Python post scripts, the pattern deck's writer, and probe decks in `benches/review/` |
 | `tests/` | pytest, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and fault patches in `tests/faults/` |
 | `doc/` | user guide, design review table, budget, and in `doc/figures/` the layout plots with their script |

@@ -13,3 +13,4 @@ Short ngspice decks that check a case of a plan review on one block at one corne
 | `bitline_wiring.sp` | the wiring figures of `python -m wiscell wiring` measured a second way | the same probe on the extracted slice with every transistor taken out, and the wiring between BL and BLB |
 | `column_hand.sp` | the parts of the column benches' hand calculations | at tt: the sense threshold, the cell current, the capacitance of BLB, DOUT and the control lines, the inverter's rising edge at the hand slope, and the standby current of a bitcell and of the periphery cells, with the hand access, read energy and leakage (run `make` and `signoff extract signoff/wiscell.toml wiscell_column16` first) |
 | `array_cycles.sp` | the pattern bench's budget before its cycle is fixed | DOUT of every column at two row reads after two row writes of a checkerboard, four 5 ns cycles at tt with a 50 ps maximum step, on the array's C extraction (run `signoff extract signoff/wiscell.toml wiscell_array8x8` first); its run time is the budget's figure |
+| `pattern_meas.sp` | the pattern bench's post script measured a second way | DOUT of every column at each checkerboard read, 50 ps before its WL falls as ngspice's `meas` finds it, with the count of wrong bits and of bits compared, at tt on the array's C extraction (written by `benches/pattern_deck.py`; run `signoff extract signoff/wiscell.toml wiscell_array8x8` first) |
