@@ -111,7 +111,7 @@ def initial_conditions(name=lambda label: label) -> list:
 
 
 def checks(cycles: list) -> list:
-    """Each check in time order as (csparam time, csparam end of its cycle, label, kind, cycle)."""
+    """Each check in time order as (kind, cycle, time expression, label, pattern whose bits it wants)."""
     found = []
     for cycle in cycles:
         first = cycle.index % CYCLES_PER_PATTERN
@@ -173,7 +173,7 @@ def bench_deck() -> str:
               f"vmark mark 0 pwl(0 0 {marks})", "", *dut(), "", *initial_conditions(), ""]
 
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", ""]
-    lines += ["* Stop at every check and count its wrong bits; after a wrong bit, finish its cycle and end",
+    lines += ["* Stop at each check and count its wrong bits, and after a wrong bit finish its cycle and end",
               "let wrong = 0", "let until = stop_time"]
     for number, (kind, cycle, at, label, pattern) in enumerate(found):
         lines += ["", f"* {label.capitalize()}"]
