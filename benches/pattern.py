@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from wiscell.measure.curves import MeasureError, read_table
-from wiscell.measure.pattern import check_run
+from wiscell.measure.pattern import check_run, plan
 from wiscell.measure.waves import supply
 
 
@@ -27,7 +27,7 @@ def main() -> int:
         print(f"pattern: {sample.pattern} read of row {sample.row} at {sample.time * 1e9:.3f} ns, DOUT0 to DOUT7 {levels} V")
     for miss in result.misses:
         print(f"pattern: wrong bit, {miss}")
-    print(f"pattern: {result.cycles} of 48 cycles run, {result.bits_checked} bits read and compared")
+    print(f"pattern: {result.cycles} of {len(plan())} cycles run, {result.bits_checked} bits read and compared")
     print(f"errors = {result.errors}")
     print(f"bits_checked = {result.bits_checked}")
     return 0

@@ -7,13 +7,14 @@ from pathlib import Path
 # Import this checkout's wiscell, installed or not, and never another checkout's
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wiscell.measure.pattern import COLUMNS, CYCLES_PER_PATTERN, ROWS, initial, plan, storage_label, stored
+from wiscell.measure.pattern import (CELL_SPLIT, COLUMNS, CYCLES_PER_PATTERN, DOUT_HIGH, DOUT_LOW, ROWS,
+                                     SAMPLE_BEFORE, initial, plan, storage_label, stored)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/pattern.sp"
 MEAS_DECK = ROOT / "benches/review/pattern_meas.sp"
 
-TIMING = """\
+TIMING_TEMPLATE = """\
 * Edges and cycle
 .param edge=40p
 .param lead=0.2n
@@ -27,11 +28,15 @@ TIMING = """\
 .param drb_delay=0.5n
 .param drb_hold=0.1n
 .param preb_after=0.2n
-.param sample_before=50p
+.param sample_before={sample_before}
 
 * Simulation
 .param max_step=50p
 """
+
+# The deck samples and judges with the post script's own bounds
+TIMING = TIMING_TEMPLATE.replace("{sample_before}", f"{SAMPLE_BEFORE * 1e12:g}p")
+LEVELS = (f".csparam high={{{DOUT_HIGH}*vdd}}", f".csparam low={{{DOUT_LOW}*vdd}}")
 
 
 def wl_rise(cycle: int) -> str:
@@ -161,7 +166,7 @@ def bench_deck() -> str:
              "* Written by benches/pattern_deck.py from the plan in wiscell/measure/pattern.py (make decks)", "",
              TIMING.rstrip(), "",
              "* Levels and times for the control block",
-             ".csparam high={0.6*vdd}", ".csparam low={0.4*vdd}", ".csparam split={0.5*vdd}",
+             *LEVELS, f".csparam split={{{CELL_SPLIT}*vdd}}",
              ".csparam max_stepv={max_step}", f".csparam stop_time={{{end}}}"]
     for number, (kind, cycle, at, label, pattern) in enumerate(found):
         lines.append(f".csparam check{number}={{{at}}}")
@@ -211,7 +216,7 @@ def meas_deck() -> str:
              '.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt',
              ".include build/extracted/wiscell_array8x8.spice",
              ".param vdd=1.8", ".option temp=27", "", TIMING.rstrip(), "",
-             ".csparam half={vdd/2}", ".csparam high={0.6*vdd}", ".csparam low={0.4*vdd}",
+             ".csparam half={vdd/2}", *LEVELS,
              ".csparam sample_beforev={sample_before}", ".csparam max_stepv={max_step}",
              f".csparam stop_time={{lead + {CYCLES_PER_PATTERN}*cycle}}", "",
              *sources(cycles), "", *dut(), "", *initial_conditions(extracted), "",

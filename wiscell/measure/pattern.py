@@ -10,7 +10,6 @@ ROWS = 8
 COLUMNS = 8
 PATTERNS = ("checkerboard", "inverse", "walking_one")
 CYCLES_PER_PATTERN = 2 * ROWS
-BITS = len(PATTERNS) * ROWS * COLUMNS
 
 DOUT_HIGH = 0.6         # of VDD: a sampled DOUT at or above this reads 1
 DOUT_LOW = 0.4          # of VDD: a sampled DOUT at or below this reads 0
