@@ -7,17 +7,12 @@ from pathlib import Path
 # Import this checkout's wiscell, installed or not, and never another checkout's
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wiscell.measure.column import cell_states, sampled_bit, word_line_window, worst
+from wiscell.measure.column import CHECKERBOARD, ROWS, SAMPLE_BEFORE, cell_states, sampled_bit, worst
 from wiscell.measure.curves import MeasureError, read_table
 from wiscell.measure.waves import crossings, rising_charge, supply, supply_energy, value_at
 
-ROWS = 16
 GUARD = 0.1e-9              # s, a read's window opens this long before PRE_B rises (or EQ_B falls)
-SAMPLE_BEFORE = 50e-12      # s, DOUT is sampled this long before WL falls through VDD/2
 CONTROLS = ("pre_b", "eq_b", "dr_b", "we", "din", "wl14", "wl1", "wl15", "wl0")
-
-# Row r holds r mod 2
-EXPECTED = [row % 2 for row in range(ROWS)]
 
 # Reads whose energy counts: word-line, stored value, and which of its word-line's windows
 PRECHARGE_READS = (("wl15", 1, 0), ("wl0", 0, 0))
@@ -73,9 +68,9 @@ def check_reads(times: list, run, wl: str, stored: int, count: int, vdd: float) 
 def check_cells(table, vdd: float, mode: str) -> None:
     """Every cell starts set as the checkerboard and keeps its value."""
     first, last = cell_states(table, vdd, ROWS)
-    if first != EXPECTED:
-        raise MeasureError(f"{mode}: the cells start as {first}, not {EXPECTED}")
-    lost = [row for row in range(ROWS) if last[row] != EXPECTED[row]]
+    if first != CHECKERBOARD:
+        raise MeasureError(f"{mode}: the cells start as {first}, not {CHECKERBOARD}")
+    lost = [row for row in range(ROWS) if last[row] != CHECKERBOARD[row]]
     if lost:
         raise MeasureError(f"{mode}: rows {lost} lost their values")
 

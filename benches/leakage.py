@@ -7,17 +7,15 @@ from pathlib import Path
 # Import this checkout's wiscell, installed or not, and never another checkout's
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wiscell.measure.column import cell_states, worst
+from wiscell.measure.column import CHECKERBOARD, ROWS, cell_states, worst
 from wiscell.measure.curves import MeasureError, read_table
 from wiscell.measure.waves import supply
-
-ROWS = 16
 
 # Each operating point: data file stem and the value of every row
 PATTERNS = {
     "ones": [1] * ROWS,
     "zeros": [0] * ROWS,
-    "checkerboard": [row % 2 for row in range(ROWS)],
+    "checkerboard": CHECKERBOARD,
 }
 POINTS = {f"{name}_din{din}": pattern for name, pattern in PATTERNS.items() for din in (0, 1)}
 

@@ -7,16 +7,11 @@ from pathlib import Path
 # Import this checkout's wiscell, installed or not, and never another checkout's
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wiscell.measure.column import cell_states, sampled_bit, word_line_window, worst
+from wiscell.measure.column import CHECKERBOARD, ROWS, SAMPLE_BEFORE, cell_states, sampled_bit, worst
 from wiscell.measure.curves import MeasureError, read_table
 from wiscell.measure.waves import crossings, supply, value_at
 
-ROWS = 16
 READS = 4                   # pull-up reads in the run, alternating row 15 and row 0
-SAMPLE_BEFORE = 50e-12      # s, DOUT is sampled this long before WL falls through VDD/2
-
-# Row r holds r mod 2
-EXPECTED = [row % 2 for row in range(ROWS)]
 
 
 def read_order() -> list:
@@ -77,9 +72,9 @@ def main() -> int:
         times = run["time"]
         wrong = read_errors(times, run, vdd)
         first, last = cell_states(read_table(folder / "cells.txt"), vdd, ROWS)
-        if first != EXPECTED:
-            raise MeasureError(f"the cells start as {first}, not {EXPECTED}")
-        lost = [row for row in range(ROWS) if last[row] != EXPECTED[row]]
+        if first != CHECKERBOARD:
+            raise MeasureError(f"the cells start as {first}, not {CHECKERBOARD}")
+        lost = [row for row in range(ROWS) if last[row] != CHECKERBOARD[row]]
         gaps = equaliser_gaps(times, run["v(eq_b)"], run["v(bl)"], run["v(blb)"], vdd)
         split = splits(times, run["v(dr_b)"], run["v(bl)"], run["v(blb)"], vdd)
         gap_at, gap = worst({f"read {k}": value for k, value in enumerate(gaps)}, largest=True)
@@ -90,7 +85,7 @@ def main() -> int:
     for line in wrong:
         print(f"pullup: wrong read, {line}")
     for row in lost:
-        print(f"pullup: row {row} lost its value {EXPECTED[row]}")
+        print(f"pullup: row {row} lost its value {CHECKERBOARD[row]}")
     print(f"pullup: widest gap at {gap_at}, least split at {split_at}")
     print(f"errors = {len(wrong) + len(lost)}")
     print(f"eq_gap_mv = {gap * 1e3:.2f}")

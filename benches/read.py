@@ -7,13 +7,11 @@ from pathlib import Path
 # Import this checkout's wiscell, installed or not, and never another checkout's
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wiscell.measure.column import (access_time, cell_states, sampled_bit, sense_threshold, swing,
-                                    word_line_window, worst)
+from wiscell.measure.column import (ROWS, SAMPLE_BEFORE, access_time, cell_states, sampled_bit, sense_threshold,
+                                    swing, word_line_window, worst)
 from wiscell.measure.curves import MeasureError, read_table
 from wiscell.measure.waves import supply, value_at
 
-ROWS = 16
-SAMPLE_BEFORE = 50e-12      # s, DOUT is sampled this long before WL falls through VDD/2
 WRITE_LOW = 0.1             # of VDD, level that the written low line must reach before its WL falls
 
 # Each run: (data file name, stored value in the rows read); each cycle: (WL, kind)

@@ -63,7 +63,7 @@ def test_wells_meet_and_row0_strip_shows_its_p_tap(rows):
 
 @pytest.mark.parametrize("rows, columns", [(0, 1), (-1, 1), (True, 1), (2.5, 1), (8, 0), (8, False), (8, "8")])
 def test_bad_counts_fail(rows, columns):
-    with pytest.raises(RuleError, match="is not a positive whole number"):
+    with pytest.raises(RuleError, match="(row|column) count = .* (is not a whole number|is below the minimum of 1)"):
         Array(rows, columns, "column")
 
 

@@ -6,6 +6,8 @@ from pathlib import Path
 
 import pytest
 
+from wiscell.measure.column import CHECKERBOARD
+
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
 ROWS = 16
@@ -270,7 +272,7 @@ def pullup_folder(folder: Path, gaps=(0.05, 0.05, 0.05, 0.05), splits=(0.4, 0.4,
         "v(wl0)": pulses([(6.3e-9, 8.3e-9), (16.3e-9, 18.3e-9)]),
         "v(bl)": bl, "v(blb)": blb, "v(dout)": dout,
     })
-    cells(folder, "cells.txt", pullup_post.EXPECTED, end or pullup_post.EXPECTED, extracted=False)
+    cells(folder, "cells.txt", CHECKERBOARD, end or CHECKERBOARD, extracted=False)
     return folder
 
 
@@ -299,7 +301,7 @@ def test_pullup_wrong_and_mid_rail_reads_count_as_errors(tmp_path, monkeypatch, 
 
 
 def test_pullup_lost_bit_counts_as_an_error(tmp_path, monkeypatch, capsys):
-    end = list(pullup_post.EXPECTED)
+    end = list(CHECKERBOARD)
     end[0] = 1
     code, figures, _ = run_post(pullup_post, pullup_folder(tmp_path, end=end), monkeypatch, capsys)
     assert code == 0 and figures["errors"] == 1
@@ -376,7 +378,7 @@ def energy_run(folder: Path, mode: str, supply_amps: tuple, douts=None) -> None:
         columns[f"i(v{name.replace('_', '')})"] = amps
     columns.update({"v(bl)": [VDD] * len(TIMES), "v(blb)": [VDD] * len(TIMES), "v(dout)": dout})
     write(folder, f"{mode}.txt", columns)
-    cells(folder, f"{mode}_cells.txt", energy_post.EXPECTED, energy_post.EXPECTED)
+    cells(folder, f"{mode}_cells.txt", CHECKERBOARD, CHECKERBOARD)
 
 
 def energy_folder(folder: Path, precharge=(10e-6, 10e-6), pullup=(10e-6, 10e-6), douts=None) -> Path:
@@ -432,9 +434,9 @@ def test_energy_missing_pullup_read_fails(tmp_path, monkeypatch, capsys):
 
 def test_energy_lost_cell_fails(tmp_path, monkeypatch, capsys):
     folder = energy_folder(tmp_path)
-    end = list(energy_post.EXPECTED)
+    end = list(CHECKERBOARD)
     end[3] = 0
-    cells(folder, "pullup_cells.txt", energy_post.EXPECTED, end)
+    cells(folder, "pullup_cells.txt", CHECKERBOARD, end)
     code, figures, error = run_post(energy_post, folder, monkeypatch, capsys)
     assert code == 1 and not figures and "rows [3] lost" in error
 

@@ -2,7 +2,7 @@
 
 import pytest
 
-from wiscell.units import RuleError, count, length, snap_up, um_text
+from wiscell.units import RuleError, count, length, snap_down, snap_up, um_text
 
 
 def test_length_accepts_grid_values():
@@ -51,3 +51,9 @@ def test_um_text():
 def test_snap_up():
     assert snap_up(151) == 155
     assert snap_up(150) == 150
+
+
+def test_snap_down():
+    assert snap_down(154) == 150
+    assert snap_down(150) == 150
+    assert snap_down(-1) == -5

@@ -4,7 +4,7 @@ from dataclasses import dataclass, field
 
 from wiscell import tech
 from wiscell.tech import RULES
-from wiscell.units import RuleError, length
+from wiscell.units import GRID_NM, RuleError, length, snap_down
 
 EDGES = frozenset("NSEW")
 
@@ -22,8 +22,8 @@ class Box:
     def __post_init__(self):
         for name in ("x0", "y0", "x1", "y1"):
             value = getattr(self, name)
-            if isinstance(value, bool) or not isinstance(value, int) or value % 5:
-                raise RuleError(f"box corner {name} = {value!r} is not on the 5 nm grid")
+            if isinstance(value, bool) or not isinstance(value, int) or value % GRID_NM:
+                raise RuleError(f"box corner {name} = {value!r} is not on the {GRID_NM} nm grid")
         if self.x1 <= self.x0 or self.y1 <= self.y0:
             raise RuleError(f"box {self} is empty")
 
@@ -136,8 +136,7 @@ def licon_column(drawing: Drawing, x_center: int, y0: int, y1: int, enclosure: i
     if stack > span:
         raise RuleError(f"{drawing.name}: diffusion span {y1 - y0} nm holds no licon with {enclosure} nm enclosure (licon.5a)")
     half = RULES.licon // 2
-    bottom = y0 + (y1 - y0 - stack) // 2
-    bottom -= bottom % 5
+    bottom = snap_down(y0 + (y1 - y0 - stack) // 2)
     boxes = []
     for index in range(count):
         base = bottom + index * pitch
@@ -178,18 +177,8 @@ def mcon_column(drawing: Drawing, x_center: int, y0: int, y1: int) -> list:
     stack = count * RULES.mcon + (count - 1) * RULES.mcon_space
     if stack > y1 - y0:
         raise RuleError(f"{drawing.name}: li span {y1 - y0} nm holds no mcon (ct.1)")
-    bottom = y0 + (y1 - y0 - stack) // 2
-    bottom -= bottom % 5
+    bottom = snap_down(y0 + (y1 - y0 - stack) // 2)
     half = RULES.mcon // 2
     return [drawing.rect(tech.MCON, x_center - half, bottom + index * pitch, x_center + half, bottom + index * pitch + RULES.mcon)
             for index in range(count)]
 
-
-def mcon_at(drawing: Drawing, x_center: int, y_center: int) -> Box:
-    half = RULES.mcon // 2
-    return drawing.rect(tech.MCON, x_center - half, y_center - half, x_center + half, y_center + half)
-
-
-def via1_at(drawing: Drawing, x_center: int, y_center: int) -> Box:
-    half = RULES.via1 // 2
-    return drawing.rect(tech.VIA1, x_center - half, y_center - half, x_center + half, y_center + half)

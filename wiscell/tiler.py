@@ -1,4 +1,4 @@
-"""Column tiler"""
+"""Tiling of cells north to south and west to east"""
 
 from collections.abc import Mapping
 from dataclasses import dataclass, field
@@ -8,6 +8,9 @@ from wiscell.geometry import Box, Drawing, Label, Pin, Shape
 from wiscell.units import GRID_NM, RuleError, length
 
 EDGE_NAME = {"N": "north", "S": "south", "E": "east", "W": "west"}
+
+# Layers that continue across every east-west edge: wells, implants and the tap rows of strips
+ACROSS = (tech.NWELL, tech.NSDM, tech.PSDM, tech.TAP)
 
 
 class TilingError(RuleError):
@@ -75,13 +78,10 @@ def check_tile(number: int, tile) -> list:
     title = f"{drawing.name} (tile {number})"
     problems = []
 
-    x = tile.x
-    if isinstance(x, bool) or not isinstance(x, int):
-        problems.append(f"{title}: x offset = {x!r} is not an integer length in nm")
-    elif x < 0:
-        problems.append(f"{title}: x offset = {x} nm is negative")
-    elif x % GRID_NM:
-        problems.append(f"{title}: x offset = {x} nm is off the {GRID_NM} nm grid")
+    try:
+        length("x offset", tile.x)
+    except RuleError as error:
+        problems.append(f"{title}: {error}")
     if not isinstance(tile.mirror, bool):
         problems.append(f"{title}: mirror = {tile.mirror!r} is not True or False")
 
@@ -257,9 +257,6 @@ def check_north_south(upper: Placed, lower: Placed) -> list:
                         f"n-well at x {span_list(well_below)} below")
     return problems
 
-
-# Layers that must continue across every east-west edge: wells, implants and the tap rows of strips
-ACROSS = (tech.NWELL, tech.NSDM, tech.PSDM, tech.TAP)
 
 
 def check_east_west(west: Placed, east: Placed) -> list:

@@ -48,3 +48,8 @@ def um_text(value_nm: int) -> str:
 def snap_up(value_nm: int) -> int:
     """Round a length up to the grid."""
     return -(-value_nm // GRID_NM) * GRID_NM
+
+
+def snap_down(value_nm: int) -> int:
+    """Round a length down to the grid."""
+    return value_nm - value_nm % GRID_NM

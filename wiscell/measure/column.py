@@ -9,6 +9,13 @@ from wiscell.measure.waves import crossing, value_at
 DOUT_HIGH = 0.9     # of VDD: a sampled DOUT at or above this reads 1
 DOUT_LOW = 0.1      # of VDD: a sampled DOUT at or below this reads 0
 
+# Rows of the slice, and the DOUT sample before WL falls through VDD/2
+ROWS = 16
+SAMPLE_BEFORE = 50e-12      # s
+
+# Row r holds r mod 2
+CHECKERBOARD = [row % 2 for row in range(ROWS)]
+
 
 def sense_threshold(blb: list, dout: list, vdd: float) -> float:
     """BLB where DOUT crosses VDD/2 in a DC sweep; it must cross exactly once."""

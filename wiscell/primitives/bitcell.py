@@ -3,9 +3,10 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import EDGE, Drawing, li_over, licon_column, mcon_at, poly_contact, via1_at
+from wiscell.geometry import EDGE, Drawing, li_over, licon_column, poly_contact
 from wiscell.primitives.pair import CrossCoupledPair
 from wiscell.primitives.tap import RAIL
+from wiscell.routing import mcon_at, via1_at
 from wiscell.tech import RULES
 from wiscell.units import RuleError
 from wiscell.views.spice import Mosfet, Subcircuit

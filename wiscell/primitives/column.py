@@ -9,15 +9,12 @@ from wiscell.primitives.guard_ring import MARGIN, WELL_OFFSET, ring
 from wiscell.primitives.periphery import PITCH, BitlinePullup, Precharge, SenseInverter, WriteDriver
 from wiscell.primitives.tap import Rail, TapStrip
 from wiscell.tech import RULES
-from wiscell.tiler import Tile, side_by_side, stack
-from wiscell.units import RuleError
+from wiscell.tiler import ACROSS, Tile, side_by_side, stack
+from wiscell.units import count
 from wiscell.views.spice import Instance, Subcircuit
 
 # Most rows between two tap strips
 ROWS_PER_STRIP = 8
-
-# Layers that the end frames carry from the columns to the outline
-CARRIED = (tech.NWELL, tech.NSDM, tech.PSDM, tech.TAP)
 
 
 def edge_kinds(mirror: bool) -> tuple:
@@ -48,10 +45,8 @@ class Array:
     name: str = "wiscell_column16"
 
     def __post_init__(self):
-        for field in ("rows", "columns"):
-            value = getattr(self, field)
-            if isinstance(value, bool) or not isinstance(value, int) or value < 1:
-                raise RuleError(f"{self.name}: {field[:-1]} count {value!r} is not a positive whole number")
+        count(f"{self.name}: row count", self.rows)
+        count(f"{self.name}: column count", self.columns)
 
     @property
     def bitcell(self) -> Bitcell:
@@ -186,7 +181,7 @@ def end_frame(middle: Drawing, side: str) -> Drawing:
     wells = [shape.box for shape in middle.shapes if shape.layer == tech.NWELL]
     for shape in middle.shapes:
         box = shape.box
-        if shape.layer not in CARRIED or (box.x0 if side == "W" else box.x1) != x:
+        if shape.layer not in ACROSS or (box.x0 if side == "W" else box.x1) != x:
             continue
         keep = 0
         if shape.layer == tech.TAP:

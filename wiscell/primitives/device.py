@@ -3,13 +3,11 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import EDGE, Drawing, li_over, licon_column, mcon_at, mcon_column, poly_contact
+from wiscell.geometry import EDGE, Drawing, li_over, licon_column, mcon_column, poly_contact
+from wiscell.routing import PAD_HALF, mcon_at
 from wiscell.tech import RULES
-from wiscell.units import RuleError, count
+from wiscell.units import count
 from wiscell.views.spice import Mosfet, Subcircuit
-
-# Half-size of a metal 1 pad over one mcon, square so that m1.5 holds both ways and m1.6 is met
-PAD_HALF = RULES.mcon // 2 + RULES.met1_over_mcon_end
 
 
 @dataclass(frozen=True)

@@ -1,10 +1,11 @@
 """Guard rings around a periphery row"""
 
 from wiscell import tech
-from wiscell.geometry import EDGE, Box, Drawing, Label, mcon_at
+from wiscell.geometry import EDGE, Box, Drawing, Label
 from wiscell.primitives.tap import TAP_HEIGHT
+from wiscell.routing import mcon_at
 from wiscell.tech import RULES
-from wiscell.units import RuleError, length
+from wiscell.units import RuleError, length, snap_down
 
 SIDES = ("S", "N", "W", "E")
 
@@ -160,7 +161,7 @@ def ring(enclosed: Drawing, name: str, north: int = 0) -> Drawing:
                 if x1 - x0 >= RULES.mcon and y1 - y0 >= RULES.mcon:
                     x = (x0 + x1) // 2
                     y = (y0 + y1) // 2
-                    mcon_at(drawing, x - x % 5, y - y % 5)
+                    mcon_at(drawing, snap_down(x), snap_down(y))
                     joined += 1
         if not joined:
             raise RuleError(f"guard ring: no metal 1 {supply} pin of {enclosed.name} crosses its ring, "

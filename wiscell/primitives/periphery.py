@@ -3,17 +3,15 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import EDGE, Box, Drawing, mcon_at
+from wiscell.geometry import EDGE, Drawing
 from wiscell.primitives.bitcell import Bitcell
-from wiscell.primitives.strip import PAD_HALF, Gate, Node, Strip, gate_contact, li_to_met1, met1_to_met2
+from wiscell.primitives.strip import Gate, Node, Strip
 from wiscell.primitives.tap import RAIL, TAP_HEIGHT
+from wiscell.routing import (climb, join, jumper, li_run, li_to_met1, mcon_at, met1_to_met2, met2_to_met3,
+                             spine, strap, track)
 from wiscell.tech import RULES
-from wiscell.units import snap_up
+from wiscell.units import snap_down, snap_up
 from wiscell.views.spice import Subcircuit
-
-def snap_down(value: int) -> int:
-    return value - value % 5
-
 
 # Frame of every core, one bitcell pitch wide. BL, VSS, VDD and BLB run north to
 # south on metal 1 at the bitcell's rails. Metal 1 is free in two lanes, west
@@ -41,10 +39,6 @@ BLB_GATE = RAILS["BLB"]
 # Tap rows keep their well's enclosure inside the core on the east and west edges
 NTAP_INSET = RULES.nwell_over_ntap
 PTAP_INSET = EDGE
-
-# Half-sizes of the via 2 pads on metal 2 and metal 3
-VIA2_M2_HALF = RULES.via2 // 2 + RULES.met2_over_via2_end
-VIA2_M3_HALF = RULES.via2 // 2 + RULES.met3_over_via2
 
 
 # Frame
@@ -152,84 +146,7 @@ def strip_of(bands: Bands, prefix: str) -> Strip:
     return next(strip for strip in n + p if strip.prefix == prefix)
 
 
-# Wiring
-
-def li_run(drawing: Drawing, row: Box, x: int, mcon: bool = True) -> Box:
-    """Run li east or west from a licon row to x, and drop an mcon there."""
-    reach = RULES.mcon // 2 + RULES.li_over_licon_end
-    box = drawing.rect(tech.LI, min(row.x0, x - reach), row.y0, max(row.x1, x + reach), row.y1)
-    if mcon:
-        mcon_at(drawing, x, row.center[1])
-    return box
-
-
-def spine(drawing: Drawing, strip: Strip, gates: list, x: int, y: int) -> Box:
-    """Join gates of a strip by poly to a spine at x, contact the spine at height y; return the contact's li pad."""
-    join(drawing, strip, gates, x, y)
-    return gate_contact(drawing, x, y)
-
-
-def join(drawing: Drawing, strip: Strip, gates: list, x: int, y: int) -> None:
-    """Join gates of a strip by poly to a spine at x that reaches height y.
-
-    The spine is one poly width wide, so that it keeps poly.2 from the end caps of
-    the strip's other gates; only a contact's pad is wider.
-    """
-    half = RULES.poly_width // 2
-    west, east = x - half, x + half
-    west -= west % 5
-    east = west + RULES.poly_width
-    lows, highs = [y], [y]
-    for index in gates:
-        box = strip.gate_box(index)
-        if x < strip.x0:
-            drawing.rect(tech.POLY, west, box.y0, strip.x0, box.y1)
-        else:
-            drawing.rect(tech.POLY, strip.x1, box.y0, east, box.y1)
-        lows.append(box.y0)
-        highs.append(box.y1)
-    drawing.rect(tech.POLY, west, min(lows), east, max(highs))
-
-
-def jumper(drawing: Drawing, x: int, ys: list) -> Box:
-    """Join li at heights ys by a metal 1 jumper at x, with an mcon at each."""
-    for y in ys:
-        li_to_met1(drawing, x, y)
-    return drawing.rect(tech.MET1, x - PAD_HALF, min(ys) - PAD_HALF, x + PAD_HALF, max(ys) + PAD_HALF)
-
-
-def met2_to_met3(drawing: Drawing, x: int, y: int) -> Box:
-    """One via 2 with its metal 2 and metal 3 pads."""
-    half = RULES.via2 // 2
-    drawing.rect(tech.VIA2, x - half, y - half, x + half, y + half)
-    drawing.rect(tech.MET2, x - VIA2_M2_HALF, y - VIA2_M2_HALF, x + VIA2_M2_HALF, y + VIA2_M2_HALF)
-    return drawing.rect(tech.MET3, x - VIA2_M3_HALF, y - VIA2_M3_HALF, x + VIA2_M3_HALF, y + VIA2_M3_HALF)
-
-
-def climb(drawing: Drawing, x: int, y: int, track: int) -> None:
-    """Climb from metal 1 at (x, y) to the metal 3 track at x = track, jogging on metal 2."""
-    met1_to_met2(drawing, x, y)
-    half = RULES.via1 // 2 + RULES.met2_over_via1
-    if track != x:
-        drawing.rect(tech.MET2, min(x, track), y - half, max(x, track), y + half)
-    met2_to_met3(drawing, track, y)
-
-
-def track(drawing: Drawing, name: str, x: int, y0: int, y1: int, direction: str, edges: str) -> Box:
-    """A metal 3 track from y0 to y1 at x, with its pin."""
-    half = RULES.met3_width // 2
-    box = drawing.rect(tech.MET3, x - half, y0, x + half, y1)
-    drawing.pin(name, tech.MET3, box, direction=direction, edges=edges)
-    return box
-
-
-def strap(drawing: Drawing, name: str, y: int) -> Box:
-    """An east-west control strap on metal 2 at height y, with its pin."""
-    half = RULES.via1 // 2 + RULES.met2_over_via1_end
-    box = drawing.rect(tech.MET2, 0, y - half, PITCH, y + half)
-    drawing.pin(name, tech.MET2, box, direction="INPUT", edges="EW")
-    return box
-
+# Strip helpers
 
 def row_y(strip: Strip, index: int) -> int:
     return strip.node_row(index).center[1]
@@ -495,8 +412,9 @@ class WriteDriver:
 
     The BLB driver's devices are folded into narrower parallel fingers than the
     BL driver's, so that its strips have gates in both lanes. Its nMOS fingers
-    are 0.57 um, not 0.5 um: at equal total width the narrower fingers left the
-    low line 93 mV against 41 mV at fs, 1.62 V, 125 C.
+    are 0.57 um, not 0.5 um, because 0.5 um fingers leave the extracted cell's
+    low line about twice as high at fs, 1.62 V, 125 C, close to the limit of
+    write_driver_low.
     """
 
     driver_p_width: int = 420
@@ -524,14 +442,12 @@ class WriteDriver:
     @property
     def bl_driver_x(self) -> int:
         """West edge of the BL driver's nMOS, whose WE gates are contacted in the east lane."""
-        x = EAST_LANE - RULES.licon // 2 - RULES.poly_licon_to_diff - self.driver_n_width
-        return x - x % 5
+        return snap_down(EAST_LANE - RULES.licon // 2 - RULES.poly_licon_to_diff - self.driver_n_width)
 
     @property
     def dinb_x(self) -> int:
         """x of the DINB contacts, west of the BL driver's strips."""
-        x = self.bl_driver_x - RULES.poly_licon_to_diff - RULES.licon // 2
-        return x - x % 5
+        return snap_down(self.bl_driver_x - RULES.poly_licon_to_diff - RULES.licon // 2)
 
     @property
     def bl_p_x(self) -> int:
@@ -619,8 +535,7 @@ class WriteDriver:
 
         # DIN inverter: both gates on one spine in the east lane, across the well edge
         low, high = strips["MIP"], strips["MIN"]
-        y = (low.y1 + high.y0) // 2
-        y -= y % 5
+        y = snap_down((low.y1 + high.y0) // 2)
         join(drawing, low, [1], EAST_LANE, y)
         spine(drawing, high, [1], EAST_LANE, y)
         li_to_met1(drawing, EAST_LANE, y)

@@ -3,9 +3,9 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import Box, Drawing, mcon_at, poly_contact, via1_at
+from wiscell.geometry import Box, Drawing
 from wiscell.tech import RULES
-from wiscell.units import RuleError, count, length
+from wiscell.units import RuleError, count, length, snap_down
 from wiscell.views.spice import Mosfet
 
 # Diffusion from the end of a strip to the nearest gate, past one licon row
@@ -140,48 +140,11 @@ class Strip:
             room = row.width - RULES.licon
             number = room // pitch + 1
             spread = (number - 1) * pitch + RULES.licon
-            x = row.x0 + (row.width - spread) // 2
-            x -= x % 5
-            for _ in range(number):
+            first = snap_down(row.x0 + (row.width - spread) // 2)
+            for number_index in range(number):
+                x = first + number_index * pitch
                 drawing.rect(tech.LICON, x, row.y0, x + RULES.licon, row.y1)
-                x += pitch
             end = RULES.li_over_licon_end
-            first = row.x0 + (row.width - spread) // 2
-            first -= first % 5
             bars[index] = drawing.rect(tech.LI, first - end, row.y0, first + spread + end, row.y1)
         return bars
 
-
-# Wiring helpers
-
-def li_bar(drawing: Drawing, y0: int, y1: int, x0: int, x1: int) -> Box:
-    return drawing.rect(tech.LI, min(x0, x1), y0, max(x0, x1), y1)
-
-
-def gate_contact(drawing: Drawing, x_center: int, y_center: int) -> Box:
-    """Poly pad with one licon, its nitride cut, and an li pad; the caller runs the poly to it."""
-    half = RULES.licon // 2
-    x0 = x_center - half
-    y0 = y_center - half
-    x0 -= x0 % 5
-    y0 -= y0 % 5
-    enclosure = RULES.poly_over_licon_end
-    licon = poly_contact(drawing, x0, y0, RULES.poly_over_licon, RULES.poly_over_licon, enclosure, enclosure)
-    cut = RULES.npc_over_poly_licon
-    drawing.rect(tech.NPC, licon.x0 - cut, licon.y0 - cut, licon.x1 + cut, licon.y1 + cut)
-    end = RULES.li_over_licon_end
-    return drawing.rect(tech.LI, licon.x0, licon.y0 - end, licon.x1, licon.y1 + end)
-
-
-def li_to_met1(drawing: Drawing, x_center: int, y_center: int) -> Box:
-    """One mcon with a square metal 1 pad."""
-    mcon_at(drawing, x_center, y_center)
-    return drawing.rect(tech.MET1, x_center - PAD_HALF, y_center - PAD_HALF, x_center + PAD_HALF, y_center + PAD_HALF)
-
-
-def met1_to_met2(drawing: Drawing, x_center: int, y_center: int) -> Box:
-    """One via with metal 1 and metal 2 pads that keep via.5a and m2.5 on all sides."""
-    via1_at(drawing, x_center, y_center)
-    half = VIA_PAD_HALF
-    drawing.rect(tech.MET1, x_center - half, y_center - half, x_center + half, y_center + half)
-    return drawing.rect(tech.MET2, x_center - half, y_center - half, x_center + half, y_center + half)

@@ -3,7 +3,8 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import EDGE, Box, Drawing, li_over, licon_column, mcon_at, mcon_column
+from wiscell.geometry import EDGE, Box, Drawing, li_over, licon_column, mcon_column
+from wiscell.routing import PAD_HALF, mcon_at
 from wiscell.tech import RULES
 from wiscell.units import RuleError, length
 
@@ -38,9 +39,8 @@ def body_tap(drawing: Drawing, kind: str, box: Box, pin: str) -> Box:
     licons = licon_column(drawing, x, box.y0, box.y1, RULES.tap_over_licon_end)
     li_over(drawing, licons)
     mcons = mcon_column(drawing, x, licons[0].y0, licons[-1].y1)
-    half = RULES.mcon // 2 + RULES.met1_over_mcon_end
-    pad = drawing.rect(tech.MET1, x - half, mcons[0].y0 - RULES.met1_over_mcon_end,
-                       x + half, mcons[-1].y1 + RULES.met1_over_mcon_end)
+    pad = drawing.rect(tech.MET1, x - PAD_HALF, mcons[0].y0 - RULES.met1_over_mcon_end,
+                       x + PAD_HALF, mcons[-1].y1 + RULES.met1_over_mcon_end)
     drawing.pin(pin, tech.MET1, pad, use="GROUND" if kind == "p" else "POWER")
     return pad
 
