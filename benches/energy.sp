@@ -1,31 +1,28 @@
 Energy bench: supply and control energy of the precharge read and of the pull-up read
-* The column holds a checkerboard: row r holds r mod 2, so row 15 (top) holds 1
-* and row 0 (bottom) holds 0. DOUT carries 5 fF. Two transients:
-*   precharge reads (pullup=0), the read bench's cycle: write 0 into row 14,
-*     read row 15, write 1 into row 1, read row 0; each write leaves the line
-*     that the next read holds high at 0 V;
-*   pull-up reads (pullup=1), the pull-up bench's cycle, PRE_B high
-*     throughout: read row 15, row 0, row 15, row 0, the first from BL at 0 V
-*     and BLB at VDD.
-* The post script takes the energy of each read over one whole cycle, from
-* 0.1 ns before PRE_B rises (EQ_B falls) to one cycle later, so the
-* precharge's restore after the read is inside it. Timing as in the read
-* bench and the pull-up bench (a test holds the three decks to the same values).
 
+* Edge and step
 .param edge=40p
 .param max_step=10p
+
+* Cycle and word-line window
 .param lead=0.2n
 .param cycle=5n
 .param separation=0.3n
 .param wl_high=2n
+
+* Controls of the precharge read
 .param setup=0.2n
 .param we_hold=0.1n
 .param drb_delay=0.5n
 .param drb_hold=0.1n
 .param preb_after=0.2n
+
+* Controls of the pull-up read
 .param eq_low=1n
 .param eq_to_wl=0.1n
 .param pullup_drb_delay=0.3n
+
+* Read, 0 for precharge or 1 for pull-up
 .param pullup=0
 
 .csparam supply={vdd}
@@ -35,27 +32,29 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vzero zero 0 0
 
-* Precharge reads: PRE_B rises every cycle, EQ_B stays high. Pull-up reads: PRE_B stays high, EQ_B falls every cycle
+* PRE_B pulses in the precharge reads and EQ_B in the pull-up reads. The other source pulses
+* between equal levels, so it stays high.
 vpreb pre_b 0 pulse({vdd*pullup} {vdd} {lead - edge/2} {edge} {edge} {separation + wl_high + preb_after - edge} {cycle})
 veqb eq_b 0 pulse({vdd} {vdd*(1-pullup)} {lead - edge/2} {edge} {edge} {eq_low - edge} {cycle})
-* DR_B: precharge reads in cycles 1 and 3; pull-up reads in every cycle
+* DR_B in cycles 1 and 3 of the precharge reads, and in every pull-up read
 vdrb dr_b 0 pulse({vdd} 0 {pullup ? lead + eq_low + eq_to_wl + pullup_drb_delay - edge/2 : lead + cycle + separation + drb_delay - edge/2} {edge} {edge} {pullup ? wl_high - pullup_drb_delay + drb_hold - edge : wl_high - drb_delay + drb_hold - edge} {pullup ? cycle : 2*cycle})
-* Writes in cycles 0 and 2 of the precharge reads: 0 into row 14, then 1 into row 1
+* Writes of 0 into row 14 and of 1 into row 1, in cycles 0 and 2 of the precharge reads
 vwe we 0 pulse(0 {vdd*(1-pullup)} {lead + separation - setup - edge/2} {edge} {edge} {setup + wl_high + we_hold - edge} {2*cycle})
 vdin din 0 pulse(0 {vdd*(1-pullup)} {lead + 2*cycle + separation - setup - edge/2} {edge} {edge} {setup + wl_high + we_hold - edge} {100*cycle})
 vwl14 wl14 0 pulse(0 {vdd*(1-pullup)} {lead + separation - edge/2} {edge} {edge} {wl_high - edge} {100*cycle})
 vwl1 wl1 0 pulse(0 {vdd*(1-pullup)} {lead + 2*cycle + separation - edge/2} {edge} {edge} {wl_high - edge} {100*cycle})
-* Reads: row 15 in cycle 1 (precharge) or cycles 0 and 2 (pull-up); row 0 in cycle 3 (precharge) or cycles 1 and 3 (pull-up)
+* Reads of row 15 in cycle 1, or in cycles 0 and 2 of the pull-up reads
 vwl15 wl15 0 pulse(0 {vdd} {pullup ? lead + eq_low + eq_to_wl - edge/2 : lead + cycle + separation - edge/2} {edge} {edge} {wl_high - edge} {pullup ? 2*cycle : 100*cycle})
+* Reads of row 0 in cycle 3, or in cycles 1 and 3 of the pull-up reads
 vwl0 wl0 0 pulse(0 {vdd} {pullup ? lead + cycle + eq_low + eq_to_wl - edge/2 : lead + 3*cycle + separation - edge/2} {edge} {edge} {wl_high - edge} {2*cycle})
 
 xdut wl0 wl1 zero zero zero zero zero zero zero zero zero zero zero zero wl14 wl15 pre_b eq_b dr_b we din dout bl blb vdd vss wiscell_column16
 cdout dout 0 5f
 
-* The lines: precharged, or as a read of 0 leaves them
+* The lines precharged, or as a read of 0 leaves them
 .ic v(bl)={vdd*(1-pullup)} v(blb)={vdd}
 
-* Every cell, by the Q and QB labels of the top cell (XR15_Q, the schematic's xr15.q)
+* Set every cell by the top cell's Q and QB labels (XR15_Q is the schematic's xr15.q)
 .ic v(xdut.xr0.q)=0 v(xdut.xr0.qb)={vdd} v(xdut.xr1.q)={vdd} v(xdut.xr1.qb)=0 v(xdut.xr2.q)=0 v(xdut.xr2.qb)={vdd} v(xdut.xr3.q)={vdd} v(xdut.xr3.qb)=0
 .ic v(xdut.xr4.q)=0 v(xdut.xr4.qb)={vdd} v(xdut.xr5.q)={vdd} v(xdut.xr5.qb)=0 v(xdut.xr6.q)=0 v(xdut.xr6.qb)={vdd} v(xdut.xr7.q)={vdd} v(xdut.xr7.qb)=0
 .ic v(xdut.xr8.q)=0 v(xdut.xr8.qb)={vdd} v(xdut.xr9.q)={vdd} v(xdut.xr9.qb)=0 v(xdut.xr10.q)=0 v(xdut.xr10.qb)={vdd} v(xdut.xr11.q)={vdd} v(xdut.xr11.qb)=0

@@ -1,15 +1,11 @@
 Leakage bench: supply current of the idle column slice
-* The standby operating point of the column (architecture, Operations): every
-* word-line low, PRE_B low (precharge on), EQ_B high, DR_B high, WE low. Every
-* cell is set by .nodeset for all ones, all zeros and a checkerboard (row r
-* holds r mod 2), each with DIN low and with DIN high, because DIN sets which
-* devices of the write driver's inverter leak. standby_na is the largest
-* supply current of the six.
 
+* Cell pattern and DIN
 .param even=1
 .param odd=1
 .param din_level=0
 
+* Supplies and standby controls, the precharge on
 vdd vdd 0 {vdd}
 vss vss 0 0
 vwl wl 0 0
@@ -22,7 +18,8 @@ vdin din 0 {vdd*din_level}
 xdut wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl wl pre_b eq_b dr_b we din dout bl blb vdd vss wiscell_column16
 cdout dout 0 5f
 
-* Every cell, by the Q and QB labels of the top cell (XR15_Q, the schematic's xr15.q); even rows take even, odd rows odd
+* Set every cell by the top cell's Q and QB labels (XR15_Q is the schematic's xr15.q), the even
+* rows to the parameter even and the odd rows to odd
 .nodeset v(xdut.xr0.q)={vdd*even} v(xdut.xr0.qb)={vdd*(1-even)} v(xdut.xr1.q)={vdd*odd} v(xdut.xr1.qb)={vdd*(1-odd)} v(xdut.xr2.q)={vdd*even} v(xdut.xr2.qb)={vdd*(1-even)} v(xdut.xr3.q)={vdd*odd} v(xdut.xr3.qb)={vdd*(1-odd)}
 .nodeset v(xdut.xr4.q)={vdd*even} v(xdut.xr4.qb)={vdd*(1-even)} v(xdut.xr5.q)={vdd*odd} v(xdut.xr5.qb)={vdd*(1-odd)} v(xdut.xr6.q)={vdd*even} v(xdut.xr6.qb)={vdd*(1-even)} v(xdut.xr7.q)={vdd*odd} v(xdut.xr7.qb)={vdd*(1-odd)}
 .nodeset v(xdut.xr8.q)={vdd*even} v(xdut.xr8.qb)={vdd*(1-even)} v(xdut.xr9.q)={vdd*odd} v(xdut.xr9.qb)={vdd*(1-odd)} v(xdut.xr10.q)={vdd*even} v(xdut.xr10.qb)={vdd*(1-even)} v(xdut.xr11.q)={vdd*odd} v(xdut.xr11.qb)={vdd*(1-odd)}

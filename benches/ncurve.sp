@@ -1,7 +1,4 @@
 N-curve bench: current into Q of wiscell_bitcell swept with the cell intact
-* WL and both bit-lines sit at VDD. vq forces Q from just below VSS to just
-* above VDD, and the current that it pushes into the cell is the N-curve. The
-* post script takes SVNM, SINM, WTV and WTI from its zero crossings.
 
 .param q_step=1m
 .csparam q_stepv={q_step}
@@ -13,6 +10,7 @@ vwl wl 0 {vdd}
 vbl bl 0 {vdd}
 
 xd bl bl wl vdd vss wiscell_bitcell
+* Force Q
 vq xd.q 0 dc 0
 
 .nodeset v(xd.qb)={vdd}

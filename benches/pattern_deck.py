@@ -7,8 +7,9 @@ from pathlib import Path
 # Import this checkout's wiscell, installed or not, and never another checkout's
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wiscell.measure.pattern import (CELL_SPLIT, COLUMNS, CYCLES_PER_PATTERN, DOUT_HIGH, DOUT_LOW, ROWS,
-                                     SAMPLE_BEFORE, initial, plan, storage_label, stored)
+from wiscell.measure.column import SAMPLE_BEFORE
+from wiscell.measure.pattern import (CELL_SPLIT, COLUMNS, CYCLES_PER_PATTERN, DOUT_HIGH, DOUT_LOW, ROWS, initial, plan,
+                                     storage_label, stored)
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/pattern.sp"
@@ -20,7 +21,7 @@ TIMING_TEMPLATE = """\
 .param lead=0.2n
 .param cycle=5n
 
-* Edges within a cycle, from PRE_B rising
+* Intervals within a cycle
 .param separation=0.3n
 .param wl_high=2n
 .param setup=0.2n
@@ -163,7 +164,7 @@ def bench_deck() -> str:
     found = checks(cycles)
     end = f"{len(cycles)}*cycle"
     lines = ["Pattern bench: checkerboard, its inverse and a walking one through the 8x8 array",
-             "* Written by benches/pattern_deck.py from the plan in wiscell/measure/pattern.py (make decks)", "",
+             "* Written by benches/pattern_deck.py from wiscell/measure/pattern.py (make decks)", "",
              TIMING.rstrip(), "",
              "* Levels and times for the control block",
              *LEVELS, f".csparam split={{{CELL_SPLIT}*vdd}}",
@@ -174,7 +175,7 @@ def bench_deck() -> str:
     lines += ["", *sources(cycles), ""]
     marks = " ".join(f"{{{at}}} {number % 2} {{{at} + 1p}} {(number + 1) % 2}"
                      for number, (_, _, at, _, _) in enumerate(found))
-    lines += ["* Puts a time point on every check, so that the run stops within one short step after it",
+    lines += ["* Put a time point on every check, so that the run stops within one short step after it",
               f"vmark mark 0 pwl(0 0 {marks})", "", *dut(), "", *initial_conditions(), ""]
 
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", ""]
@@ -211,9 +212,9 @@ def meas_deck() -> str:
     cycles = plan()
     reads = [c for c in cycles[:CYCLES_PER_PATTERN] if c.kind == "read"]
     lines = ["Pattern bench's checkerboard read by ngspice's meas, a second measurement of its post script",
-             "* Written by benches/pattern_deck.py (make decks). Run `signoff extract signoff/wiscell.toml",
-             "* wiscell_array8x8` first; it writes the C netlist that this deck includes.",
+             "* Written by benches/pattern_deck.py (make decks)",
              '.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt',
+             "* Run `signoff extract signoff/wiscell.toml wiscell_array8x8` first, which writes this netlist",
              ".include build/extracted/wiscell_array8x8.spice",
              ".param vdd=1.8", ".option temp=27", "", TIMING.rstrip(), "",
              ".csparam half={vdd/2}", *LEVELS,

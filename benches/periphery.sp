@@ -1,7 +1,4 @@
 Periphery bench: sense inverter, write driver, precharge, equaliser and bit-line pull-up
-* Each column of 16 bitcells carries every periphery cell and 20 fF of wire on
-* each line. Row 0 of columns zero and one holds the value that the driver
-* writes over, and every other row holds the value that leaks into the low line.
 
 .csparam supply={vdd}
 
@@ -116,7 +113,8 @@ xequal15 bl_equal blb_equal vss vdd vss wiscell_bitcell
 .ic v(bl_zero)={vdd} v(blb_zero)={vdd} v(bl_one)={vdd} v(blb_one)={vdd}
 .ic v(bl_equal)=0 v(blb_equal)={vdd}
 
-* Set every cell
+* Set every cell. The rows off the word-line hold the value that leaks into the line that the
+* driver pulls low.
 .ic v(xzero0.q)={vdd} v(xzero0.qb)=0 v(xzero1.q)={vdd} v(xzero1.qb)=0 v(xzero2.q)={vdd} v(xzero2.qb)=0 v(xzero3.q)={vdd} v(xzero3.qb)=0
 .ic v(xzero4.q)={vdd} v(xzero4.qb)=0 v(xzero5.q)={vdd} v(xzero5.qb)=0 v(xzero6.q)={vdd} v(xzero6.qb)=0 v(xzero7.q)={vdd} v(xzero7.qb)=0
 .ic v(xzero8.q)={vdd} v(xzero8.qb)=0 v(xzero9.q)={vdd} v(xzero9.qb)=0 v(xzero10.q)={vdd} v(xzero10.qb)=0 v(xzero11.q)={vdd} v(xzero11.qb)=0

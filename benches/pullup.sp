@@ -1,25 +1,15 @@
 Pull-up bench: back-to-back pull-up reads of the column slice, the precharge off throughout
-* The column holds a checkerboard: row r holds r mod 2, so row 15 (top) holds 1
-* and row 0 (bottom) holds 0. Four pull-up reads alternate row 15 and row 0,
-* so every read starts from the lines that the read before it left, one at
-* VDD and one near 0 V; the first starts from BL at 0 V and BLB at VDD, as
-* after a read of 0. PRE_B stays high (precharge off) throughout. DOUT
-* carries 5 fF.
-*
-* The pull-up read's timing, stated once here (the energy bench uses the
-* same). Edges are 50 % to 50 %, every edge takes 40 ps from 0 to 100 %.
-*   cycle             5 ns   EQ_B fall to EQ_B fall
-*   EQ_B low          1 ns   equaliser window (width)
-*   EQ_B to WL        0.1 ns EQ_B rising to WL rising
-*   WL high           2 ns   WL rising to WL falling (width)
-*   DR_B              0.3 ns WL rising to DR_B falling; DR_B rises 0.1 ns after WL falls
-* DOUT is sampled 50 ps before WL falls.
 
+* Edge and step
 .param edge=40p
 .param max_step=10p
+
+* Cycle and equaliser window
 .param lead=0.2n
 .param cycle=5n
 .param eq_low=1n
+
+* Word-line and DR_B
 .param eq_to_wl=0.1n
 .param wl_high=2n
 .param pullup_drb_delay=0.3n
@@ -47,7 +37,7 @@ cdout dout 0 5f
 * The lines as a read of 0 leaves them
 .ic v(bl)=0 v(blb)={vdd}
 
-* Every cell, by the Q and QB labels of the top cell (XR15_Q, the schematic's xr15.q)
+* Set every cell by the top cell's Q and QB labels (XR15_Q is the schematic's xr15.q)
 .ic v(xdut.xr0.q)=0 v(xdut.xr0.qb)={vdd} v(xdut.xr1.q)={vdd} v(xdut.xr1.qb)=0 v(xdut.xr2.q)=0 v(xdut.xr2.qb)={vdd} v(xdut.xr3.q)={vdd} v(xdut.xr3.qb)=0
 .ic v(xdut.xr4.q)=0 v(xdut.xr4.qb)={vdd} v(xdut.xr5.q)={vdd} v(xdut.xr5.qb)=0 v(xdut.xr6.q)=0 v(xdut.xr6.qb)={vdd} v(xdut.xr7.q)={vdd} v(xdut.xr7.qb)=0
 .ic v(xdut.xr8.q)=0 v(xdut.xr8.qb)={vdd} v(xdut.xr9.q)={vdd} v(xdut.xr9.qb)=0 v(xdut.xr10.q)=0 v(xdut.xr10.qb)={vdd} v(xdut.xr11.q)={vdd} v(xdut.xr11.qb)=0

@@ -1,35 +1,24 @@
 Read bench: precharge reads of the column slice, each after a write of the opposite value
-* Two transients, one for each stored value. In each, rows 15 (top, farthest
-* from the sense inverter) and 0 (bottom) hold the value read, and every other
-* row holds its opposite. Four cycles: write the opposite value into row 14,
-* read row 15, write the opposite value into row 1, read row 0. The write
-* leaves the line that the read must hold high at 0 V, so the precharge must
-* restore it first. DOUT carries 5 fF.
-*
-* The column's timing, stated once here; the views publish these as its
-* minimums. Edges are 50 % to 50 %, every edge takes 40 ps from 0 to 100 %.
-*   cycle             5 ns   PRE_B rise to PRE_B rise
-*   PRE_B to WL       0.3 ns PRE_B rising to WL rising (separation)
-*   WL high           2 ns   WL rising to WL falling (width)
-*   DIN, WE setup     0.2 ns DIN and WE rising to WL rising
-*   WE hold           0.1 ns WL falling to WE falling
-*   DR_B              0.5 ns WL rising to DR_B falling; DR_B rises 0.1 ns after WL falls
-*   PRE_B after WL    0.2 ns WL falling to PRE_B falling
-*   PRE_B low         2.5 ns PRE_B falling to PRE_B rising (width)
-* DOUT is sampled 50 ps before WL falls, inside its valid window.
 
+* Edge and steps
 .param edge=40p
 .param max_step=10p
 .param sense_step=0.5m
+
+* Cycle and word-line window
 .param lead=0.2n
 .param cycle=5n
 .param separation=0.3n
 .param wl_high=2n
+
+* Controls around the word-line
 .param setup=0.2n
 .param we_hold=0.1n
 .param drb_delay=0.5n
 .param drb_hold=0.1n
 .param preb_after=0.2n
+
+* Value read, 1 or 0
 .param stored=1
 
 .csparam supply={vdd}
@@ -47,10 +36,10 @@ vpreb pre_b 0 pulse(0 {vdd} {lead - edge/2} {edge} {edge} {separation + wl_high 
 veqb eq_b 0 {vdd}
 * DR_B falls in the read cycles 1 and 3
 vdrb dr_b 0 pulse({vdd} 0 {lead + cycle + separation + drb_delay - edge/2} {edge} {edge} {wl_high - drb_delay + drb_hold - edge} {2*cycle})
-* WE and DIN rise in the write cycles 0 and 2; DIN carries the opposite of the stored value
+* Writes of the opposite value in cycles 0 and 2
 vwe we 0 pulse(0 {vdd} {lead + separation - setup - edge/2} {edge} {edge} {setup + wl_high + we_hold - edge} {2*cycle})
 vdin din 0 pulse(0 {vdd*(1-stored)} {lead + separation - setup - edge/2} {edge} {edge} {setup + wl_high + we_hold - edge} {2*cycle})
-* Word-lines: row 14 written in cycle 0, row 15 read in cycle 1, row 1 written in cycle 2, row 0 read in cycle 3
+* Word-lines of rows 14, 15, 1 and 0, one a cycle
 vwl14 wl14 0 pulse(0 {vdd} {lead + separation - edge/2} {edge} {edge} {wl_high - edge} {100*cycle})
 vwl15 wl15 0 pulse(0 {vdd} {lead + cycle + separation - edge/2} {edge} {edge} {wl_high - edge} {100*cycle})
 vwl1 wl1 0 pulse(0 {vdd} {lead + 2*cycle + separation - edge/2} {edge} {edge} {wl_high - edge} {100*cycle})
@@ -59,12 +48,13 @@ vwl0 wl0 0 pulse(0 {vdd} {lead + 3*cycle + separation - edge/2} {edge} {edge} {w
 xdut wl0 wl1 zero zero zero zero zero zero zero zero zero zero zero zero wl14 wl15 pre_b eq_b dr_b we din dout bl blb vdd vss wiscell_column16
 cdout dout 0 5f
 
-* The sense inverter alone, drawn from the same description as the column's, for its switching point
+* Find the threshold on a lone sense inverter with the column's devices, because a DC sweep
+* of the whole extracted column is slow
 vsense sense_in 0 {vdd}
 xsense sense_in sense_out vdd vss vss vss wiscell_sense_inverter
 csense sense_out 0 5f
 
-* Every cell, by the Q and QB labels of the top cell (XR15_Q, the schematic's xr15.q)
+* Set every cell by the top cell's Q and QB labels (XR15_Q is the schematic's xr15.q)
 .ic v(xdut.xr0.q)={vdd*stored} v(xdut.xr0.qb)={vdd*(1-stored)} v(xdut.xr1.q)={vdd*(1-stored)} v(xdut.xr1.qb)={vdd*stored} v(xdut.xr2.q)={vdd*(1-stored)} v(xdut.xr2.qb)={vdd*stored} v(xdut.xr3.q)={vdd*(1-stored)} v(xdut.xr3.qb)={vdd*stored}
 .ic v(xdut.xr4.q)={vdd*(1-stored)} v(xdut.xr4.qb)={vdd*stored} v(xdut.xr5.q)={vdd*(1-stored)} v(xdut.xr5.qb)={vdd*stored} v(xdut.xr6.q)={vdd*(1-stored)} v(xdut.xr6.qb)={vdd*stored} v(xdut.xr7.q)={vdd*(1-stored)} v(xdut.xr7.qb)={vdd*stored}
 .ic v(xdut.xr8.q)={vdd*(1-stored)} v(xdut.xr8.qb)={vdd*stored} v(xdut.xr9.q)={vdd*(1-stored)} v(xdut.xr9.qb)={vdd*stored} v(xdut.xr10.q)={vdd*(1-stored)} v(xdut.xr10.qb)={vdd*stored} v(xdut.xr11.q)={vdd*(1-stored)} v(xdut.xr11.qb)={vdd*stored}
@@ -76,7 +66,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* Switching point of the sense inverter: a 20 mV sweep, then steps of sense_step within 20 mV of its crossing
+* Sweep the sense inverter in 20 mV steps, then in sense_step steps within 20 mV of its crossing
 dc vsense 0 $&supply 20m
 wrdata sense_coarse.txt v(sense_in) v(sense_out) v(vdd)
 meas dc coarse when v(sense_out)=$&half

@@ -1,9 +1,4 @@
 Retention bench: lowest supply at which wiscell_bitcell still holds its state
-* Two copies in hold (WL at VSS, bit-lines at the supply) are closed into a
-* loop with no noise, QB(B) = QB(A). The hold SNM is above zero exactly while
-* the loop residual v(xb.q) - v(xa.q) crosses zero three times, so the supply
-* is bisected for the lowest value at which it does. The post script recounts
-* the crossings of the final bracket.
 
 .param sweep_points=300
 .csparam sweep_pointsv={sweep_points}
@@ -13,11 +8,13 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vwl wl 0 0
 
+* Two copies in hold, their bit-lines on the supply that the search moves
 xa vdd vdd wl vdd vss wiscell_bitcell
 xb vdd vdd wl vdd vss wiscell_bitcell
 
-* Forcing sources
+* Force Q of copy A
 vqa xa.q 0 dc 0
+* Force QB of copy B to vnb plus the gain times QB(A), the gain 0 until the loop closes
 eqb xb.qb nb xa.qb 0 0
 vnb nb 0 dc {vdd}
 

@@ -1,14 +1,6 @@
 SNM bench: read and hold butterflies and noise-source loops of wiscell_bitcell
-* Copy A has Q forced by vqa and gives QB = f1(Q). Copy B has QB forced through
-* eqb and vnb and gives Q = f2(QB). Both bit-lines sit at VDD, WL at VDD for
-* read and at VSS for hold.
-*
-* Method 1 writes the two curves of each butterfly, and the post script takes
-* the largest square by rotated axes. Method 2 closes the same two copies into
-* a loop, QB(B) = QB(A) + vn, and bisects vn for the largest value at which the
-* loop residual v(xb.q) - vn - v(xa.q) still crosses zero three times, once for
-* each sign of vn. The post script recounts the crossings of the final bracket.
 
+* Sweep steps
 .param curve_step=1m
 .param loop_step=5m
 .csparam curve_stepv={curve_step}
@@ -23,8 +15,9 @@ vbl bl 0 {vdd}
 xa bl bl wl vdd vss wiscell_bitcell
 xb bl bl wl vdd vss wiscell_bitcell
 
-* Forcing sources
+* Force Q of copy A
 vqa xa.q 0 dc 0
+* Force QB of copy B to vnb plus the gain times QB(A), the gain 0 for the butterfly and 1 for the loop
 eqb xb.qb nb xa.qb 0 0
 vnb nb 0 dc {vdd}
 

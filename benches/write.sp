@@ -1,7 +1,4 @@
 Write bench: write trip of wiscell_bitcell by a DC sweep of BL
-* The cell is set to 1 (Q high) by .nodeset. WL and BLB sit at VDD while BL
-* falls from VDD to VSS. The trip is the BL voltage where Q and QB cross, and
-* the post script fails the run unless they cross exactly once.
 
 .param bl_step=1m
 .csparam bl_stepv={bl_step}
@@ -15,6 +12,7 @@ vblb blb 0 {vdd}
 
 xd bl blb wl vdd vss wiscell_bitcell
 
+* Set the cell to 1
 .nodeset v(xd.q)={vdd} v(xd.qb)=0
 
 .control

@@ -6,7 +6,7 @@ The specification's 21 corners pair slow transistors with high RC and fast trans
 What RC means here
 ------------------
 
-In sign-off a corner's ``res`` and ``cap`` choose the kit's resistor and capacitor model files (``res_high__cap_high.spice`` and the like). Those set the parameters of the kit's resistor and capacitor devices, which this design does not use. The wiring that Magic extracts from the slice enters the netlist as plain resistors and capacitors with fixed values, the same at every corner: the netlists of the read bench in the sign-off run at tt and at ss, 1.62 V, 125 C hold the same 2572 wiring elements with the same values (for instance ``Rw0`` is 56.1036 ohm in both). A corner's RC therefore moves nothing in the column's figures, and the crossings would only repeat the 21 corners.
+In sign-off a corner's ``res`` and ``cap`` choose the kit's resistor and capacitor model files (``res_high__cap_high.spice`` and the like). Those set the parameters of the kit's resistor and capacitor devices, which this design does not use. The wiring that Magic extracts from the slice enters the netlist as plain resistors and capacitors with fixed values, the same at every corner: the netlists of the read bench in the ``signoff run -j 2`` of commit ebf1534 at tt and at ss, 1.62 V, 125 C hold the same 2572 wiring elements with the same values (for instance ``Rw0`` is 56.1036 ohm in both). A corner's RC therefore moves nothing in the column's figures, and the crossings would only repeat the 21 corners.
 
 So the study bounds the wiring's spread by scaling the extraction. ``python -m wiscell.parasitics`` (``wiscell/parasitics.py``, with its tests in ``tests/test_parasitics.py``) writes a copy of the slice's R+C netlist with every wiring resistor and every wiring capacitor multiplied by one factor each, and ``signoff/crossings.toml`` gives that copy to sign-off as the slice's extraction (``extracted``). The factors come from the kit's model files:
 
@@ -18,12 +18,12 @@ Every resistor takes a contact's ratio, which is far from the sheets', so these 
 Runs
 ----
 
-``make crossings JOBS=2`` on 2026-12-24 (``taskset -c 0,1``, 9.8 minutes), on commit 52a2b16 with the files that this document was committed with (``signoff/crossings.toml``, ``wiscell/parasitics.py`` and the ``crossings`` target of the Makefile): ``signoff sim`` of the read and pull-up benches at the 12 high-RC corners and the 4 low-RC corners, and of the snm bench at two corners.
+``make crossings JOBS=2`` on 2026-12-24 (``taskset -c 0,1``, 9.8 minutes) ran ``signoff sim`` of the read and pull-up benches at the 12 high-RC corners and the 4 low-RC corners, and of the snm bench at two corners. It ran on commit 52a2b16 with the files that this document was committed with (``signoff/crossings.toml``, ``wiscell/parasitics.py`` and the ``crossings`` target of the Makefile). The slice of that commit is the one before the layout at the pitch, 8.49 um wide, whose layout is that of commit ebf1534. The study has not been run on the slice at the bitcell pitch.
 
 Read and pull-up benches
 ------------------------
 
-Each crossing beside the corner of the specification with the same transistors, supply and temperature (that corner's figures are from the ``signoff run -j 2`` of commit ebf1534, user guide, Column benches).
+Each crossing stands beside the corner of the specification with the same transistors, supply and temperature. That corner's figures are from the ``signoff run -j 2`` of commit ebf1534, 2026-12-24, on the same layout.
 
 =========================  ==========  ==========  ===========  ===========  ==========  ==========  ===========
 Transistors, supply,       Access      Access      Swing        Swing        EQ gap      EQ gap      Split
@@ -49,7 +49,7 @@ fs, 1.98 V, 125 C, high    0.6458      0.5453      855.95       860.36       5.8
 =========================  ==========  ==========  ===========  ===========  ==========  ==========  ===========
 
 - Every crossing met read_access and swing_margin. The slowest read is 0.8442 ns (fs, 1.62 V, 125 C, high RC), 17 % slower than at its corner and still under the 0.8816 ns of ss, 1.62 V, 125 C, so the worst access of the 21 corners stays the worst. The least swing margin is 598.74 mV (sf, 1.62 V, -40 C, high RC), 2.32 mV under its corner's.
-- Every crossing read no error in the pull-up bench, and the widest gap, 100.08 mV (ss, 1.62 V, -40 C, low RC), is under the 109.44 mV of the corner. With the wiring at its high bound the cell's own split by DR_B's fall (split plus gap) drops to 350.20 mV (fs, 1.62 V, 125 C: 345.62 plus 4.58 mV), against 390.40 mV over the 21 corners, so the 150 mV gap limit is 43 % of the least split here, against 38 % at the corners (user guide, The pull-up gap limit).
+- Every crossing read no error in the pull-up bench, and the widest gap, 100.08 mV (ss, 1.62 V, -40 C, low RC), is under the 109.44 mV of the corner. With the wiring at its high bound the cell's split by DR_B's fall (split plus gap) drops to 350.20 mV at fs, 1.62 V, 125 C, high RC, against 390.40 mV over the 21 corners in the run of commit ebf1534 (386.44 mV split plus 3.96 mV gap at ss, 1.62 V, 125 C). The 150 mV gap limit is therefore 43 % of the least split here, against 38 % at the corners (user guide, The pull-up gap limit, gives the limit's reason).
 - With the high-RC wiring the access grows by 0.09 to 0.15 ns (ff, sf and fs), and with the low-RC wiring it shrinks by 0.07 to 0.10 ns (ss).
 
 Nothing stopped working and no row was missed, so nothing was mended and no case was added to the project's configuration.
@@ -65,7 +65,7 @@ slow and cold: ss, 1.62 V, -40 C, low RC  386.55      681.29      1.81
 fast and hot: ff, 1.62 V, 125 C, high RC  333.21      598.99      0.20
 ========================================  ==========  ==========  ==============
 
-These equal the figures of the corners ss, 1.62 V, -40 C and ff, 1.62 V, 125 C in the sign-off run to the last digit. The snm bench is a DC bench on the bitcell's C extraction, so neither RC nor the wiring scaling enters it; slow and cold and fast and hot at low supply are corners of the specification already.
+These equal the figures of the corners ss, 1.62 V, -40 C and ff, 1.62 V, 125 C in the ``signoff run -j 2`` of commit ebf1534 to the last digit. The snm bench is a DC bench on the bitcell's C extraction, so neither RC nor the wiring scaling enters it, and slow and cold and fast and hot at low supply are corners of the specification already.
 
 What was not run
 ----------------

@@ -16,7 +16,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - Read access misses 1.5 ns at ss, 1.62 V, 125 C with a sense threshold near 0.55 V, because DOUT rising is the inverter's weak edge.
      - serious
      - Access is budgeted as bit-line fall plus inverter delay into 5 fF, with a mildly LO-skewed sense inverter (pMOS 0.42/0.15, nMOS about 2/0.15) with its threshold set from the extracted BLB capacitance.
-     - The sense inverter ``wiscell_sense_inverter`` (pMOS 0.42/0.15, nMOS 2 x 1.0/0.15) has a threshold of 698.60 mV and a rising delay of 284.30 ps into 5 fF at ss, 1.62 V, 125 C (periphery bench, schematic, commit 3c83d31, 2026-12-24; user guide, Schematic check). The read bench on the R+C extraction of ``wiscell_column16`` (user guide, Column benches) met read_access at all 21 corners in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534: 0.8816 ns at worst (ss, 1.62 V, 125 C) against 1.5 ns, with the threshold at 698.60 mV there. At tt a hand calculation from the extracted BLB capacitance (30.46 fF), the cell current and the inverter's rising edge gives 0.5168 ns against the bench's 0.5525 ns.
+     - The sense inverter ``wiscell_sense_inverter`` (pMOS 0.42/0.15, nMOS 2 x 1.0/0.15) has a threshold of 698.60 mV and a rising delay of 284.30 ps into 5 fF at ss, 1.62 V, 125 C (periphery bench, schematic, commit 3c83d31, 2026-12-24; user guide, Schematic check). The read bench on the R+C extraction of ``wiscell_column16`` (user guide, Column benches) met read_access at all 21 corners in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534: 0.8816 ns at worst (ss, 1.62 V, 125 C) against 1.5 ns, with the threshold at 698.60 mV there. At tt on that commit a hand calculation from the extracted BLB capacitance (30.46 fF), the cell current and the inverter's rising edge gives 0.5168 ns against the bench's 0.5525 ns (user guide, Hand calculations).
    * - 2
      - A cell that no bench sets solves to Q = QB near 0.8 V and draws 15 uA, which falsifies leakage, energy and the write trip.
      - serious
@@ -26,7 +26,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - The pattern bench alone can exceed CI's 60 minutes.
      - serious
      - Fixed 5 to 6 ns cycle, 50 ps maximum step, C-only extraction for the array, stop at the first wrong bit, every budget line measured.
-     - The pattern bench runs 48 cycles of 5 ns on the array's C extraction with a 50 ps maximum step, and its deck stops at the first wrong bit. Each run took 70 to 87 s at the five corners of its rows in the CI run on a clean clone of commit 2a321c5 (2026-12-25), the fault's runs stopped after 9 cycles in 15 to 31 s, and the whole CI took 28.7 minutes (1722 s) on two cores with it, and 27.4 minutes (1644 s) on commit 1e79537 with the other cores idle (``doc/budget.md``).
+     - The pattern bench runs 48 cycles of 5 ns on the array's C extraction with a 50 ps maximum step, and its deck stops at the first wrong bit. Each run took 70 to 87 s at the five corners of its rows in the CI run on a clean clone of commit 2a321c5 (2026-12-25), the fault's runs stopped after 9 cycles in 15 to 31 s, and the whole CI took 28.7 minutes (1722 s) on two cores with it, and 27.4 minutes (1644 s) on commit 1e79537 with the other cores idle (Run-time budget).
    * - 4
      - A write with the precharge still on fails at fs and ss, 1.62 V, 125 C.
      - serious
@@ -36,7 +36,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - A tap count that compares the GDS with its own description can't catch a strip left out of the generator.
      - serious
      - The check reads the GDS alone and derives its requirement from the rules and the row count.
-     - ``python -m wiscell check`` (``wiscell/measure/taps.py``) reads the column's GDS alone and takes the row count from the word-line pins that it finds. ``make check`` runs it on ``wiscell_column16``, where it counts three strips with 8 rows between them and one ring of each kind. The faults ``tap_strip_removed`` and ``guard_ring_removed`` plant their bug in the generator, so the GDS and the description both lose the strip or the ring, and sign-off's faults check requires the count to fail on each; it did in the ``signoff run -j 2`` of 2026-12-24 on commit 21bed2d. ``tests/test_taps.py`` runs it on columns built from the real cells: a 9-row gap fails in both orders, 8-row gaps pass, and missing end strips, a ring with a one-grid gap, a ring drawn twice, no word-line pin and a missing or garbled GDS fail.
+     - ``python -m wiscell check`` (``wiscell/measure/taps.py``) reads the column's GDS alone and takes the row count from the word-line pins that it finds. ``make check`` runs it on ``wiscell_column16`` and ``wiscell_array8x8``. On commit 6766542 it counts three strips on the slice and two on the array, with 8 rows between strips and one ring of each kind on both (user guide, Tap and guard-ring count). The faults ``tap_strip_removed`` and ``guard_ring_removed`` plant their bug in the generator, so the GDS and the description both lose the strip or the ring, and sign-off's faults check requires the count to fail on each; it did in the ``signoff run -j 2`` of 2026-12-24 on commit 21bed2d. ``tests/test_taps.py`` runs it on columns built from the real cells: a 9-row gap fails in both orders, 8-row gaps pass, and missing end strips, a ring with a one-grid gap, a ring drawn twice, no word-line pin and a missing or garbled GDS fail.
    * - 6
      - With PD sized as AX the read SNM stays above 120 mV, so the fault can't fail read_snm.
      - serious
@@ -61,7 +61,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - An ideal control source takes its charge back on the falling edge, so v times i counts it as nearly zero.
      - minor
      - Each control line is counted as its rising charge times VDD.
-     - The energy bench counts each control source's charge only while its voltage rises (``rising_charge`` in ``wiscell/measure/waves.py``; ``tests/test_waves.py`` gives a 10 fF load 18 fC on its rising edge and none on its falling edge). read_energy read 175.44 fJ at tt, 46.43 fJ of it control lines, in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534, and a hand calculation gives 170.81 fJ (user guide, Hand calculations).
+     - The energy bench counts each control source's charge only while its voltage rises (``rising_charge`` in ``wiscell/measure/waves.py``; ``tests/test_waves.py`` gives a 10 fF load 18 fC on its rising edge and none on its falling edge). read_energy read 175.44 fJ at tt, 46.43 fJ of it control lines, in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534, and a hand calculation on that commit gives 170.81 fJ (user guide, Hand calculations).
    * - 11
      - An unsigned swing margin passes a bit-line on the wrong side of the threshold.
      - minor
@@ -76,7 +76,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - The pattern row's corners missed the worst write trip and read SNM.
      - minor
      - The locked corners include fs and sf at 1.62 V and 125 C.
-     - The locked specification. The pattern bench is not built yet.
+     - The locked specification. The pattern bench runs at these corners, and it read every bit right at fs, 1.62 V, 125 C and sf, 1.62 V, 125 C in the CI run on a clean clone of commit 2a321c5 (2026-12-25, user guide, Pattern bench).
    * - 14
      - The retention voltage without mismatch is that of a symmetric cell.
      - minor
@@ -96,22 +96,22 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - The views set no pulse-width, setup or order limits. A PRE_B pulse too short after a write of 0 leaves BL low, and the next read overwrites a cell that holds 1, while timing analysis and the Verilog pass.
      - serious
      - The Liberty view will carry minimum WL-high and PRE_B-low widths, DIN and WE setup and hold to WL, and a PRE_B-to-WL separation, each characterised. The Verilog model will corrupt the row's data when one is broken.
-     - Held in a probe (``benches/review/short_precharge.sp``, tt, 1.8 V, 27 C, schematic bitcell, 25 fF bit-lines, run 2026-12-24): after a PRE_B pulse of 0.05 ns BL was 0.44 V when WL crossed 50 % and the cell's Q fell from 1.8 V to 0 V. After 1 ns the cell kept its 1. Not covered yet: the Liberty and Verilog views (their pending rows name the limits).
+     - Held in a probe (``benches/review/short_precharge.sp``, tt, 1.8 V, 27 C, schematic bitcell, 25 fF bit-lines, run 2026-12-24, commit a04c60e): after a PRE_B pulse of 0.05 ns BL was 0.44 V when WL crossed 50 % and the cell's Q fell from 1.8 V to 0 V. After 1 ns the cell kept its 1. Not covered yet: the Liberty and Verilog views (their pending rows name the limits).
    * - 18
      - DOUT is promised until PRE_B falls, but after WL falls and DR_B rises it rests on a bit-line that nothing drives, and leakage moves that bit-line across the threshold.
      - serious
      - DOUT is valid only until WL falls, and DR_B stays low until then. The views and the benches' sample times will use this window.
-     - Held in a probe (``benches/review/floating_blb.sp``, ff, 1.98 V, 125 C, run 2026-12-24): a floating 25 fF BLB at 0.55 V rose 100 mV in 29 ns through an off 1 um precharge pMOS and 15 off access devices, which is about 87 nA (25 fF x 0.1 V / 29 ns), and a BLB at VDD fell 100 mV in 5.4 us. The column slice ``wiscell_column16`` is built. The read, pull-up and energy benches sample DOUT 50 ps before WL falls, and DR_B rises only after WL falls (user guide, Timing of the column). Not covered yet: its views.
+     - Held in a probe (``benches/review/floating_blb.sp``, ff, 1.98 V, 125 C, run 2026-12-24, commit a04c60e): a floating 25 fF BLB at 0.55 V rose 100 mV in 29 ns through an off 1 um precharge pMOS and 15 off access devices, which is about 87 nA (25 fF x 0.1 V / 29 ns), and a BLB at VDD fell 100 mV in 5.4 us. The column slice ``wiscell_column16`` is built. The read, pull-up and energy benches sample DOUT 50 ps before WL falls, and DR_B rises only after WL falls (user guide, Timing of the column). Not covered yet: its views.
    * - 19
      - A lone pMOS equaliser can't bring one line at 0 V and the other at VDD together near VDD/2 at a slow, cold corner, so the next pull-up read starts from the old value.
      - serious
      - An nMOS beside the equaliser, driven by EQ_B inverted in the periphery, and sized so that the lines meet in the EQ_B window at ss, 1.62 V, -40 C. The energy bench will fail unless alternating pull-up reads return and keep the stored values.
-     - Held in a probe (``benches/review/equaliser.sp``, ss, 1.62 V, -40 C, 25 fF lines, run 2026-12-24): a 1 um pMOS left BL at 0.64 V and BLB at 1.02 V after 2 ns and 0.75 V and 0.92 V after 20 ns. A 1 um nMOS beside it left 0.76 V and 0.94 V after 2 ns, so the pair still needs sizing. At 125 C the lone pMOS met within 8 mV. The precharge cell ``wiscell_precharge`` now has a 4 x 1.0/0.15 pMOS beside a 4 x 0.5/0.25 nMOS on EQ, made by an inverter in the cell. In a column with 20 fF of wire per line it left a gap of 143.05 mV after a 1 ns window at ss, 1.62 V, -40 C and at most 76.69 mV at the other corners (periphery bench, schematic, commit 3c83d31, 2026-12-24). Probes with 6, 8 and 12 um of pMOS left 127, 115 and 95 mV, so the lines do not meet within 1 ns at that corner. In the column slice BL carries a dummy load that matches the sense inverter's input on BLB, and on the R+C extraction the two lines carry 30.95 and 30.44 fF at 0.9 V (commit 21bed2d, 2026-12-24; user guide, Bit-line capacitance). The pull-up bench runs back-to-back pull-up reads that alternate a 1 and a 0 at all 21 corners on the R+C extraction, with the project rows pullup_read_errors and pullup_read_gap; in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534 it read no error and left a gap of at most 109.44 mV (ss, 1.62 V, -40 C) after the 1 ns window, against the 150 mV limit. The energy bench fails unless its pull-up reads return and keep their values, and it ran at tt in the same run.
+     - Held in a probe (``benches/review/equaliser.sp``, ss, 1.62 V, -40 C, 25 fF lines, run 2026-12-24, commit a04c60e): a 1 um pMOS left BL at 0.64 V and BLB at 1.02 V after 2 ns and 0.75 V and 0.92 V after 20 ns. A 1 um nMOS beside it left 0.76 V and 0.94 V after 2 ns, so the pair still needs sizing. At 125 C the lone pMOS met within 8 mV. The precharge cell ``wiscell_precharge`` now has a 4 x 1.0/0.15 pMOS beside a 4 x 0.5/0.25 nMOS on EQ, made by an inverter in the cell. In a column with 20 fF of wire per line it left a gap of 143.05 mV after a 1 ns window at ss, 1.62 V, -40 C and at most 76.69 mV at the other corners (periphery bench, schematic, commit 3c83d31, 2026-12-24). The schematic probes from which commit 3c83d31 took the periphery sizes (not kept in the repository) narrowed that gap only a little with up to 12 um of pMOS, so the lines do not meet within 1 ns at that corner. In the column slice BL carries a dummy load that matches the sense inverter's input on BLB, and on the R+C extraction the two lines carry 30.95 and 30.44 fF at 0.9 V (commit 21bed2d, 2026-12-24; user guide, Bit-line capacitance). The pull-up bench runs back-to-back pull-up reads that alternate a 1 and a 0 at all 21 corners on the R+C extraction, with the project rows pullup_read_errors and pullup_read_gap; in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534 it read no error and left a gap of at most 109.44 mV (ss, 1.62 V, -40 C) after the 1 ns window, against the 150 mV limit. The energy bench fails unless its pull-up reads return and keep their values, and it ran at tt in the same run.
    * - 20
      - The Liberty view is characterised at one 5 fF DOUT load, so a heavier load is timed too fast.
      - serious
      - Delay and transition over a grid of DOUT loads and input slews, max_capacitance on DOUT set to the largest load, and the ngspice comparison made at a load other than 5 fF.
-     - Held in a probe (``benches/review/sense_load.sp``, ss, 1.62 V, 125 C, schematic inverter, run 2026-12-24): the rising delay was 0.25 ns into 5 fF and 0.51 ns into 20 fF, and the 20 to 80 % slew 0.17 ns and 0.53 ns. The extra 15 fF took 0.26 ns, which is a mean pMOS current of 47 uA (15 fF x 0.81 V / 0.26 ns). Not covered yet: the Liberty view and its comparison.
+     - Held in a probe (``benches/review/sense_load.sp``, ss, 1.62 V, 125 C, schematic inverter, run 2026-12-24, commit a04c60e): the rising delay was 0.25 ns into 5 fF and 0.51 ns into 20 fF, and the 20 to 80 % slew 0.17 ns and 0.53 ns. The extra 15 fF took 0.26 ns, which is a mean pMOS current of 47 uA (15 fF x 0.81 V / 0.26 ns). Not covered yet: the Liberty view and its comparison.
    * - 21
      - Timing checks taken from three corners miss sf and fs, where a read after a write of 0 and the slowest write need the longest widths.
      - serious
@@ -136,7 +136,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - Under a layout fault sign-off lets a bench reach only nets labelled in the top cell, so a bench can't set the bitcells' Q and QB.
      - serious
      - The column generator and the array tiler label every Q and QB in the top cell by row (and column, in the array), and the benches use those names.
-     - ``wiscell_column16`` labelled Q0 to Q15 and QB0 to QB15 on li in its top cell, each standing on a li shape (``tests/test_column.py``). The column's benches set and probe the cells by these labels: on the extraction sign-off names the piece that carries the label of row 15 ``xr15_q``, after the schematic's net, and a deck writes it ``xdut.xr15.q``. No fault of the slice runs a bench, so a bench under a layout fault is not tried yet. ``wiscell_array8x8`` labelled Q0_0 to Q7_7 and QB0_0 to QB7_7, each once, on li in its top cell (``tests/test_column.py``), and Magic's extraction of the array names them ``xr3_5_q`` and so on (``signoff extract``, commit 561992a). Under the fault ``bl_blb_short_pattern`` those labels were not enough: with no match to the schematic, sign-off named the nets after their labels (``q0_0``) and read the deck's ``xdut.xr0_0.q`` as ``xr0_0_q``, so the ``.ic`` failed and the run was void. Since commit 2a321c5 each label carries the node's flattened schematic name (XR3_5_Q in the array, XR15_Q in the slice, ``tests/test_column.py``), which both runs resolve, and in the CI run on a clean clone of commit 2a321c5 (2026-12-25) the pattern bench set and probed every cell on the clean array and under the fault, which it caught at all five corners (user guide, Pattern bench).
+     - Since commit 2a321c5 the generator labels each Q and QB on li in the top cell by the node's flattened schematic name, XR15_Q in the slice and XR3_5_Q in the array, each once and each standing on a li shape (``tests/test_column.py``). A deck writes the node ``xdut.xr15.q``, and sign-off resolves that name both on a clean layout, where it names the net after the schematic, and under a layout fault, where it names the net after its label. Until that commit the labels were named by row alone (Q15 in the slice, Q0_0 to Q7_7 in the array). They served the column's benches on the clean slice, but under the fault ``bl_blb_short_pattern`` sign-off named the nets after those labels (``q0_0``) and read the deck's ``xdut.xr0_0.q`` as ``xr0_0_q``, so the ``.ic`` failed and the run was void. No fault of the slice runs a bench. In the CI run on a clean clone of commit 2a321c5 (2026-12-25) the pattern bench set and probed every cell on the clean array and under the fault, which it caught at all five corners (user guide, Pattern bench).
    * - 26
      - The tap count check would fail a correct one-pitch slice: a strip must cover 90 % of the cell's width, and a 2.66 um strip in a slice about 5.45 um wide with its rings covers about 49 %, so both tap faults would fail sign-off without their patch. Word-line straps would also stop short of the outline.
      - serious
@@ -151,4 +151,4 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - The array's R+C extraction would undo the pattern bench's budget: about 680 devices with resistance at five corners and a fault run.
      - serious
      - The array is listed with C only, the column keeps R+C, and the pattern run's cycle and step are fixed from one measured run on the array's C extraction.
-     - ``signoff/wiscell.toml`` lists ``wiscell_array8x8`` with ``parasitics = "c"`` (728 devices) and ``wiscell_column16`` with ``"rc"``. ``benches/review/array_cycles.sp`` ran four 5 ns cycles (two row writes and two row reads of a checkerboard) on the array's C extraction at tt with a 50 ps maximum step in 16.3 s on one core (commit 561992a), and read every bit right (``doc/budget.md``). The pattern bench keeps that 5 ns cycle and 50 ps step: at tt and ss, 1.62 V, 125 C a 10 ps step gave the same 192 bits and DOUT samples within 0.004 mV, in about three times the run time (user guide, Pattern bench). A whole pattern run took 70 to 87 s a corner in the CI run on a clean clone of commit 2a321c5 (2026-12-25).
+     - ``signoff/wiscell.toml`` lists ``wiscell_array8x8`` with ``parasitics = "c"`` (728 devices) and ``wiscell_column16`` with ``"rc"``. ``benches/review/array_cycles.sp`` ran four 5 ns cycles (two row writes and two row reads of a checkerboard) on the array's C extraction at tt with a 50 ps maximum step in 16.3 s on one core (commit 561992a), and read every bit right (Run-time budget). The pattern bench keeps that 5 ns cycle and 50 ps step: at tt and ss, 1.62 V, 125 C a 10 ps step gave the same 192 bits and DOUT samples within 0.004 mV, in about three times the run time (user guide, Pattern bench). A whole pattern run took 70 to 87 s a corner in the CI run on a clean clone of commit 2a321c5 (2026-12-25).

@@ -1,19 +1,19 @@
 wiscell user guide
 ==================
 
-wiscell draws SRAM leaf cells for SKY130 from typed Python descriptions. Each cell is a frozen dataclass whose lengths are integers in nm on the 5 nm grid. From one description the library writes the cell's SPICE subcircuit, its GDS and its LEF, so the three views can't drift apart. Every cell uses ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8`` only and is drawn under the kit's ordinary logic rules, with no SRAM special-rule layer.
+wiscell draws SRAM leaf cells for SKY130 from typed Python descriptions. Each cell is a frozen dataclass whose lengths are integers in nm on the 5 nm grid. From one description the library writes the cell's SPICE subcircuit, its GDS and its LEF, so the three views can't drift apart. The cells use ``sky130_fd_pr__nfet_01v8`` and ``sky130_fd_pr__pfet_01v8`` only and are drawn under the kit's ordinary logic rules, with no SRAM special-rule layer.
 
 Building the cells
 ------------------
 
-Run ``make`` to write every view into ``build/``, and ``make check`` to run the tests and the whole sign-off. ``python -m wiscell build [CELL ...]`` builds single cells. A length that is off the grid, negative, or below the rule that applies raises an error that names the value and the rule, and then nothing is written.
+Run ``make`` to write all the views into ``build/``, and ``make check`` to run the tests and the whole sign-off. To build single cells, run ``python -m wiscell build [CELL ...]``. If you give a length that is off the grid, negative, or below the rule that applies, the build raises an error that names the value and the rule, and nothing is written.
 
-Rule values live in ``wiscell/tech.py``. Each one names the rule number that the kit's DRC decks print for it, and a test compares every value with the deck it names, so a mistyped rule fails the tests.
+Rule values live in ``wiscell/tech.py``. Each one names the rule number that the kit's DRC decks print for it, and a test compares each value with the deck it names, so a mistyped rule fails the tests.
 
 Bitcell
 -------
 
-``wiscell_bitcell`` is a 6T cell of 2.66 x 3.925 um (10.44 um\ :sup:`2`, printed by the stretch row ``bitcell_area`` in sign-off). Its rows, from the south edge, are:
+``wiscell_bitcell`` is a 6T cell of 2.66 x 3.925 um (10.44 um\ :sup:`2`), the size that ``make`` prints on commit 6766542. Sign-off judges its area in the stretch row ``bitcell_area``. Its rows, from the south edge, are:
 
 =====================  ==================================================================
 Row                    Holds
@@ -46,30 +46,30 @@ VDD    power      met1   north to south, abuts N and S
 WL     input      met2   east to west, abuts E and W
 =====  =========  =====  ===================================
 
-Every size is a parameter, and the plan of the cell follows from the sizes and the rules. A probe on 2026-12-24 (not part of CI) built the cell with the pull-down sized as the access device (0.42/0.18) and with PD 0.84/0.15, PU 0.55/0.18 and AX 0.55/0.15, and both passed the kit's KLayout deck, Magic's full rules and LVS under ``signoff run --only drc,lvs``.
+You can change any size, and the plan of the cell follows from the sizes and the rules. A probe recorded with commit 9e2585d (2026-12-24, not part of CI) built the cell with the pull-down sized as the access device (0.42/0.18) and with PD 0.84/0.15, PU 0.55/0.18 and AX 0.55/0.15, and both passed the kit's KLayout deck, Magic's full rules and LVS under ``signoff run --only drc,lvs``. The configuration that listed the probe's cells is not kept in the repository.
 
-The storage nodes are labelled Q and QB on li. Q is on the BL side, and the cell stores 1 when Q is high. Magic's extraction names them ``q`` and ``qb``, which ngspice reads as the same names, so a bench probes and sets ``xdut.q``.
+The storage nodes are labelled Q and QB on li. Q is on the BL side, and the cell stores 1 when Q is high. Magic's extraction names them ``q`` and ``qb``, which ngspice reads as the same names, so in a bench you probe and set ``xdut.q``.
 
 Taps of the bitcell
 ~~~~~~~~~~~~~~~~~~~
 
-The bitcell carries its own taps. Magic's full rules require a metal-connected N+ tap in every n-well (nwell.4) and a tap within 15 um of every diffusion, and sign-off runs them on every listed cell alone. In this layout the pMOS row lies above the nMOS row, so the n-well is a band that runs east to west across the cell. Cells stacked north to south in a column therefore have separate n-wells, and a tap cell above or below can't share them, which rules out listing the bitcell as a row cell between tap cells. The own taps cost two tap rows, about 0.9 um of the cell's height. Because every cell ties its own wells, the tap strips of a column are not needed for the tap rules, and they stay in the column's plan as extra well ties.
+The bitcell carries its own taps. Magic's full rules require a metal-connected N+ tap in each n-well (nwell.4) and a tap within 15 um of each diffusion, and sign-off runs them on each listed cell alone. In this layout the pMOS row lies above the nMOS row, so the n-well is a band that runs east to west across the cell. Cells stacked north to south in a column therefore have separate n-wells, and a tap cell above or below can't share them, which rules out listing the bitcell as a row cell between tap cells. Its own taps cost two tap rows, about 0.9 um of the cell's height. Because each bitcell ties its wells, the tap strips of a column are not needed for the tap rules, and they stay in the column's plan as extra well ties.
 
 Tap strip
 ---------
 
-``wiscell_tap`` is as wide as the bitcell and 1.395 um high. Its n-well at the south edge holds an N+ tap to VDD and continues the n-well at the north edge of the cell below. Its P+ tap to VSS sits at the north edge, facing the P+ tap at the south edge of the cell above. Implants at both edges run to the edge so that they merge with the neighbour's. The metal 1 rails of the bitcell (BL, VSS, VDD, BLB) pass through at the same places, and VDD and VSS are contacted to the taps. ``TapStrip.for_cell`` derives the rails from any cell's north-south pins.
+``wiscell_tap`` is as wide as the bitcell and 1.395 um high. Its n-well at the south edge holds an N+ tap to VDD and continues the n-well at the north edge of the cell below. Its P+ tap to VSS sits at the north edge, facing the P+ tap at the south edge of the cell above. Implants at both edges run to the edge so that they merge with the neighbour's. The metal 1 rails of the bitcell (BL, VSS, VDD, BLB) pass through at the same places, and VDD and VSS are contacted to the taps. For another cell, ``TapStrip.for_cell`` derives the rails from that cell's north-south pins.
 
-A probe on 2026-12-24 (not part of CI) stacked bitcell, tap strip, three bitcells, tap strip and bitcell, and placed two such stacks side by side, and the stacks passed the kit's KLayout deck and Magic's full rules under ``signoff run --only drc``. The column slice is such a stack, signed off whole (see Column slice and array).
+A probe recorded with commit 5c387e1 (2026-12-24, not part of CI) stacked bitcell, tap strip, three bitcells, tap strip and bitcell, and placed two such stacks side by side, and the stacks passed the kit's KLayout deck and Magic's full rules under ``signoff run --only drc``. Its configuration is not kept in the repository. The column slice is such a stack, signed off whole (see Column slice and array).
 
-Sign-off can't run LVS on the tap strip, because it refuses a cell whose schematic holds no device. The project's connectivity check (``wiscell/measure/connectivity.py``) extracts the strip's nets from its GDS with KLayout and stands in: the four rails must be four separate nets, the n-well must be tied to VDD and the P+ tap to VSS. The row ``wiscell:lvs:wiscell_tap`` in ``signoff/pending`` says so.
+Sign-off can't run LVS on the tap strip, because it refuses a cell whose schematic holds no device. The project's connectivity check (``wiscell/measure/connectivity.py``) extracts the strip's nets from its GDS with KLayout and stands in. It requires the four rails to be four separate nets, the n-well to be tied to VDD and the P+ tap to VSS. The row ``wiscell:lvs:wiscell_tap`` in ``signoff/pending`` says so.
 
 Finger device
 -------------
 
 ``FingerDevice(kind, width, length, fingers)`` draws an nfet_01v8 (``"n"``) or pfet_01v8 (``"p"``) of several gate fingers on one diffusion, with width per finger. Sources and drains alternate from a source at the west end. The sources are joined by a li strap below the diffusion, the drains by a metal 1 strap over it, and the gates by a poly strap above it with one contact. Its pins D, G and S are on metal 1. The cell that holds the device draws its well and body tap.
 
-Its netlist writes one instance per finger, so that the schematic matches the drawing finger by finger. Netgen merges the parallel fingers before it compares sizes. A probe on 2026-12-24 (not part of CI) drew two more device test cells, a 5-finger nfet of 1.0/0.5 with a 1-finger pfet of 2.0/0.15 and a 2-finger nfet of 0.64/0.18 with a 6-finger pfet of 1.26/0.3, and both passed drc and lvs under ``signoff run --only drc,lvs``.
+Its netlist writes one instance per finger, so that the schematic matches the drawing finger by finger. Netgen merges the parallel fingers before it compares sizes. A probe recorded with commit a2f4281 (2026-12-24, not part of CI) drew two more device test cells, a 5-finger nfet of 1.0/0.5 with a 1-finger pfet of 2.0/0.15 and a 2-finger nfet of 0.64/0.18 with a 6-finger pfet of 1.26/0.3, and both passed drc and lvs under ``signoff run --only drc,lvs``. Its configuration is not kept in the repository.
 
 Device test cell
 ----------------
@@ -88,30 +88,30 @@ VSS       P+ tap, the nfet's body
 Guard ring
 ----------
 
-``ring(row, name)`` in ``wiscell/primitives/guard_ring.py`` draws the guard rings once around a periphery row, however many columns it holds. Next to the row's outline lies a ring of n-well 0.84 um wide (nwell.1), which the cores' n-well bands join at the row's east and west ends. It holds a closed N+ ring to VDD, 0.18 um from the row's outline (diff/tap.10). Outside the n-well, 0.13 um from it (diff/tap.11), a closed P+ ring to VSS runs round everything. Both rings carry licons and li along their whole length, and the ring adds 1.395 um on every side. The nsdm of the N+ ring reaches the row's outline, so that it merges with the nsdm of the cores' own N+ rows, and the psdm of the P+ ring reaches the new outline, so that it merges with the psdm of the tap strip above.
+``ring(row, name)`` in ``wiscell/primitives/guard_ring.py`` draws the guard rings once around a periphery row, however many columns it holds. Next to the row's outline lies a ring of n-well 0.84 um wide (nwell.1), which the cores' n-well bands join at the row's east and west ends. It holds a closed N+ ring to VDD, 0.18 um from the row's outline (diff/tap.10). Outside the n-well, 0.13 um from it (diff/tap.11), a closed P+ ring to VSS runs round everything. Both rings carry licons and li along their whole length, and the ring adds 1.395 um on each side. The nsdm of the N+ ring reaches the row's outline, so that it merges with the nsdm of the cores' N+ rows, and the psdm of the P+ ring reaches the new outline, so that it merges with the psdm of the tap strip above.
 
-Each ring is joined to the row's VSS or VDD metal 1 pins by an mcon where they cross its north and south bars, and the row's pins that lie on its edges run out across the rings to the new outline on their own layer. The ring refuses a row, and nothing is written, when a shape leaves the row's outline, when an n-diffusion outside n-well lies within 0.34 um of the outline (diff/tap.9) or a P+ tap within 0.13 um (diff/tap.11), or when no VSS or VDD pin crosses its ring. Its north side can be given extra room, and the array uses 0.16 um of it, so that the ring's n-well keeps the 1.27 um of nwell.2a from the n-well of the lowest tap strip.
+Each ring is joined to the row's VSS or VDD metal 1 pins by an mcon where they cross its north and south bars, and the row's pins that lie on its edges run out across the rings to the new outline on the same layer. The ring refuses a row, and nothing is written, when a shape leaves the row's outline, when an n-diffusion outside n-well lies within 0.34 um of the outline (diff/tap.9) or a P+ tap within 0.13 um (diff/tap.11), or when no VSS or VDD pin crosses its ring. Its north side can be given extra room, and the slice and the array use 0.16 um of it, so that the ring's n-well keeps the 1.27 um of nwell.2a from the n-well of the lowest tap strip.
 
 Column tiler
 ------------
 
-``stack(name, tiles)`` in ``wiscell/tiler.py`` stacks cells north to south into one flat cell, and ``side_by_side(name, tiles, pitch)`` places them west to east. Each ``Tile(drawing, x, mirror, rename)`` gives a cell, its offset from the stack's west edge (0 side by side), whether it is mirrored north to south, and new names for its pins and labels (an array turns WL into WL3 and Q into XR3_5_Q). The first tile is the northmost or the westmost. Before anything is returned, the tiler checks every shared edge, and it raises one error that lists every problem it found:
+``stack(name, tiles)`` in ``wiscell/tiler.py`` stacks cells north to south into one flat cell, and ``side_by_side(name, tiles, pitch)`` places them west to east. Each ``Tile(drawing, x, mirror, rename)`` gives a cell, its offset from the stack's west edge (0 side by side), whether it is mirrored north to south, and new names for its pins and labels (an array turns WL into WL3 and Q into XR3_5_Q). The first tile is the northmost or the westmost. Before anything is returned, the tiler checks each shared edge, and it raises one error that lists all the problems it found:
 
-- every pin that claims the edge touches it;
+- each pin that claims the edge touches it;
 - the pins that meet at the edge pair up with the same name, layer, width and position, and an unpaired pin is reported as a name, layer, width or position mismatch, or as missing;
 - at a north-south edge the n-well touches the edge over the same x spans from both sides;
 - at an east-west edge the n-well, nsdm, psdm and tap touch the edge over the same y spans from both sides, so that a well, an implant or a tap strip's tap row that stops short of the edge or sits at another height is found;
-- side by side, every tile is as tall as the first and, where a pitch is given, exactly that wide;
-- every shape lies inside its tile, and every offset is on the 5 nm grid and not negative.
+- side by side, each tile is as tall as the first and, where a pitch is given, that wide;
+- each shape lies inside its tile, and each offset is on the 5 nm grid and not negative.
 
 A pin of a tile is kept as a pin of the result only where it touches the result's outline. Each tile's boundary is replaced by one for the whole.
 
 Periphery cells
 ---------------
 
-The four periphery cells are each one bitcell pitch (2.66 um) wide, and each is listed in sign-off alone as exactly the tile that the column stacks, with no rings of its own. Each holds its pMOS in an n-well band and its nMOS in a p band, one above the other, and each band runs east to west across the whole cell, so that the bands of neighbouring columns merge. Every cell ties its own wells with contacted tap rows at its edges, an N+ row to VDD in the n-well band and a P+ row to VSS in the p band, and passes Magic's rules alone.
+The four periphery cells are each one bitcell pitch (2.66 um) wide, and each is listed in sign-off alone as the same tile that the column stacks, with no rings. Each holds its pMOS in an n-well band and its nMOS in a p band, one above the other, and each band runs east to west across the whole cell, so that the bands of neighbouring columns merge. Each cell ties its wells with contacted tap rows at its edges, an N+ row to VDD in the n-well band and a P+ row to VSS in the p band, and passes Magic's rules alone.
 
-Every transistor is a strip: a north-south diffusion crossed by east-west gates, with a row of contacts on every contacted node and li from that row to where the node goes. Series devices share an uncontacted node, and the fingers of a device are stacked north to south, so the periphery grows in height, not in width. No diffusion is wider than 1.0 um. BL, VSS, VDD and BLB run north to south on metal 1 at the bitcell's rails, and metal 1 is free in two lanes between them, where gates and nodes drop to metal 1 and climb to metal 2 and metal 3.
+Each transistor is a strip, a north-south diffusion crossed by east-west gates, with a row of contacts on each contacted node and li from that row to where the node goes. Series devices share an uncontacted node, and the fingers of a device are stacked north to south, so the periphery grows in height, not in width. No diffusion is wider than 1.0 um. BL, VSS, VDD and BLB run north to south on metal 1 at the bitcell's rails, and metal 1 is free in two lanes between them, where gates and nodes drop to metal 1 and climb to metal 2 and metal 3.
 
 =================  =====  ==================  ===================================================
 Net                Layer  x in the cell (um)  Runs
@@ -159,7 +159,7 @@ BL BLB PRE_B EQ_B VDD VSS   equaliser pMOS, BL to BLB             4 x 1.0/0.15, 
 BL BLB WE DIN VDD VSS       pMOS stack VDD, DINB, WEB, BL         0.84/0.15 each
 \                           nMOS stack BL, WE, DINB, VSS          2 x 1.0/0.15 each
 \                           pMOS stack VDD, DIN, WEB, BLB         2 x 0.42/0.15 each
-\                           nMOS stack BLB, WE, DIN, VSS          4 x 0.5/0.15 each
+\                           nMOS stack BLB, WE, DIN, VSS          4 x 0.57/0.15 each
 ``wiscell_sense_inverter``  pMOS, VDD to DOUT                     0.42/0.15, gate BLB
 BLB DOUT VDD VSS BL DIN     nMOS, DOUT to VSS                     2 x 1.0/0.15, gate BLB
 \                           dummy pMOS, source and drain on VDD   0.42/0.15, gate BL
@@ -169,14 +169,14 @@ BL BLB DR_B VDD VSS         pMOS, X to BLB, gate BL               0.42/0.15
 \                           pMOS, VDD to X                        0.84/0.15, gate DR_B
 ==========================  ====================================  ==================================================
 
-The write driver's two clocked inverters drive BL to DIN and BLB to its complement, both full-swing, while WE is high, and both outputs are off while WE is low. The BLB driver's devices are folded into narrower fingers than the BL driver's (4 x 0.5 um against 2 x 1.0 um of nMOS, 2 x 0.42 um against 0.84 um of pMOS), with the same total width, so that its strips have room for gate contacts in both lanes. Its drive is therefore the same as before the layout at the pitch, and the BL driver's nMOS sits further west than the other strips, so that it reaches the BL rail and still has its WE gates in the east lane. In the sense inverter DIN only passes through. Above the inverter sit copies of its two devices with their gates on BL and their sources and drains on their own supply. They load BL as the inverter's input loads BLB and draw no current, so that the equaliser and the pull-up see lines of equal capacitance (see Column slice and array). The nMOS equaliser is 0.25 um long because, near VDD/2 at ss, 1.62 V, -40 C, the kit's models give a 0.25 um device more current than a 0.15 um one (0.49 against 0.03 to 0.18 uA/um in the sizing probes).
+The write driver's two clocked inverters drive BL to DIN and BLB to its complement, both full-swing, while WE is high, and both outputs are off while WE is low. The BLB driver's devices are folded into more, narrower fingers than the BL driver's (see the table), so that its strips have room for gate contacts in both lanes. Its pMOS keeps the BL driver's total width. Its nMOS is wider in all, 2.28 um against 2.0 um, because narrower fingers give less current for each um (see Before and after the layout at the pitch). The BL driver's nMOS sits further west than the other strips, so that it reaches the BL rail and still has its WE gates in the east lane. In the sense inverter DIN only passes through. Above the inverter sit copies of its two devices with their gates on BL and their sources and drains on their supply rail. They load BL as the inverter's input loads BLB and draw no current, so that the equaliser and the pull-up see lines of equal capacitance (see Column slice and array). The nMOS equaliser is 0.25 um long because, near VDD/2 at ss, 1.62 V, -40 C, the kit's models give a 0.25 um device more current for each um of width than a 0.15 um one, as the sizing probes below found.
 
-The sizes come from schematic probes on 2026-12-24 (not part of CI) with a column's load on each line (16 bitcells and 20 fF of wire). More equaliser did little at the equaliser's weakest corner: in a column at ss, 1.62 V, -40 C the gap left after a 1 ns EQ_B window was 141 mV with 4 um of pMOS, 127 mV with 6 um, 115 mV with 8 um and 95 mV with 12 um, and a 2 ns window left 91 mV with 4 um. Every finger adds junction capacitance to both bit-lines, which the binding precharge read pays for, so the equaliser stays at 4 um. The gap that the pull-up read can stand is set by its bench. The sense inverter keeps the 2 um nMOS of the plan. Its threshold at ss, 1.62 V, 125 C is 0.70 V, not 0.65 V, and a probe found 0.65 V only at about 5 um, which loads BLB so much that the read slows (850 ps at 2 um against 999 ps at 5 um for a read of 1 at that corner).
+Commit 3c83d31 took these sizes from schematic probes with a column's load on each line (16 bitcells and 20 fF of wire). The probes were not part of CI, and their decks and figures are not kept in the repository, so only their conclusions are given here. At the equaliser's weakest corner (ss, 1.62 V, -40 C) a wider pMOS equaliser, up to 12 um, or a 2 ns EQ_B window narrowed the gap left between the lines only a little. Each finger adds junction capacitance to both bit-lines, which the binding precharge read pays for, so the equaliser stays at 4 um. The gap that the pull-up read can stand is set by its bench (see The pull-up gap limit). The sense inverter keeps the 2 um nMOS of the plan. Its threshold at ss, 1.62 V, 125 C is about 0.70 V (see Schematic check), not the 0.65 V of the plan. The probes reached 0.65 V only with a far wider nMOS, which loaded BLB so much that a read of 1 at that corner was slower than with 2 um.
 
 Schematic check
 ~~~~~~~~~~~~~~~
 
-The periphery bench (``benches/periphery.sp`` with ``benches/periphery.py``) holds three columns of 16 bitcells and 20 fF of wire per line, each with all four periphery cells, plus a lone sense inverter and two lone pull-ups. Column zero writes a 0 into row 0 and then precharges, column one writes a 1, and the third column equalises from BL at 0 V and BLB at VDD with the precharge, driver and pull-up off. In the two writes the row's WL rises 50 ps before WE, so the driver starts against the cell that it overwrites, which is harder than the column's write order (WE with DIN first, then WL). The run fails unless every cell starts with \|Q - QB\| of at least 0.9 VDD, both written cells flip, every other cell keeps its value, and every figure can be measured.
+The periphery bench (``benches/periphery.sp`` with ``benches/periphery.py``) holds three columns of 16 bitcells and 20 fF of wire per line, each with all four periphery cells, plus a lone sense inverter and two lone pull-ups. Column zero writes a 0 into row 0 and then precharges, column one writes a 1, and the third column equalises from BL at 0 V and BLB at VDD with the precharge, driver and pull-up off. In the two writes the row's WL rises 50 ps before WE, so the driver starts against the cell that it overwrites, which is harder than the column's write order (WE with DIN first, then WL). In the two written columns each row off the word-line holds the value that the driver writes over, so that each of their access devices leaks into the line that the driver pulls low. Each cell of the third column holds 1. The run fails unless each cell starts with \|Q - QB\| of at least 0.9 VDD, both written cells flip, the other cells keep their values, and each figure can be measured.
 
 ======================  ==========================================================================
 Figure                  Meaning
@@ -191,7 +191,7 @@ eq_gap_mv               \|BL - BLB\| when EQ_B rises at the end of a 1 ns window
 precharge_restore_ps    PRE_B at VDD/2 to the written low line at VDD - 0.1 V, the slower line
 ======================  ==========================================================================
 
-``make periphery`` runs it on the schematics at tt and at the corners below. The figures of ``signoff sim signoff/wiscell.toml periphery --schematic --samples 0`` over all 21 corners on commit 3c83d31, 2026-12-24:
+``make periphery`` runs it on the schematics at tt, at the two slow extremes and at fs, 1.62 V, 125 C. The figures of ``signoff sim signoff/wiscell.toml periphery --schematic --samples 0`` over all 21 corners on commit 3c83d31, 2026-12-24:
 
 =====================  =========  =======  =======  =======  =======  =======  =======  ========
 Corner                 Threshold  Rise     Low      Fall     Pull-up  Leakage  EQ gap   Restore
@@ -205,11 +205,11 @@ sf, 1.62 V, -40 C      587.77     381.49   0.886    127.11   12.204   0.007    1
 ff, 1.98 V, 125 C      768.68     114.96   0.341    148.50   25.700   72.27    4.99     388.62
 =====================  =========  =======  =======  =======  =======  =======  =======  ========
 
-Over the 21 corners the threshold ran from 587.77 mV (sf, 1.62 V, -40 C) to 865.86 mV (fs, 1.98 V, -40 C), the rise from 114.96 to 406.22 ps, and the driver's low line 0.5 ns after WE from 0.177 to 2.072 mV, so every write corner meets the 0.1 V level of the architecture with room. The driver's fall is slowest at fs, 1.62 V, 125 C (257.83 ps). The equaliser leaves 143.05 mV at ss, 1.62 V, -40 C and at most 76.69 mV elsewhere (tt, 1.62 V, -40 C). The pull-up's leakage is largest at ff, 1.98 V, 125 C (72.27 nA). The slowest precharge restore is 722.13 ps (sf, 1.62 V, -40 C).
+Over the 21 corners the threshold ran from 587.77 mV (sf, 1.62 V, -40 C) to 865.86 mV (fs, 1.98 V, -40 C), the rise from 114.96 to 406.22 ps, and the driver's low line 0.5 ns after WE from 0.177 to 2.072 mV, so each write corner meets the 0.1 V level of the architecture with room. The driver's fall is slowest at fs, 1.62 V, 125 C (257.83 ps). The equaliser leaves 143.05 mV at ss, 1.62 V, -40 C and at most 76.69 mV elsewhere (tt, 1.62 V, -40 C). The pull-up's leakage is largest at ff, 1.98 V, 125 C (72.27 nA). The slowest precharge restore is 722.13 ps (sf, 1.62 V, -40 C).
 
-Sign-off holds the write driver to a project row, ``write_driver_low``: the low line at most 100 mV at tt, at the two slow extremes and at fs, 1.62 V, 125 C, on the extracted netlists. The bench takes about 90 s a run with the kit's models, so the row names four corners, not 21. ``make characterise`` runs the bench at every corner on the extracted netlists.
+Sign-off holds the write driver to a project row, ``write_driver_low``, which allows the low line at most 100 mV at tt, at the two slow extremes and at fs, 1.62 V, 125 C, on the extracted netlists. The bench takes about 90 s a run with the kit's models (Run-time budget), so the row names four corners, not 21. ``make characterise`` runs the bench at every corner on the extracted netlists.
 
-On the extracted netlists the cells' own capacitance adds to the lines, and the edges slow down. ``signoff run -j 4 signoff/wiscell.toml`` on commit 3c83d31, 2026-12-24, printed these figures of the bench at the row's four corners, and the row was met with 40.651 mV at worst:
+On the extracted netlists the cells' capacitance adds to the lines, and the edges slow down. ``signoff run -j 4 signoff/wiscell.toml`` on commit 3c83d31, 2026-12-24, printed these figures of the bench at the row's four corners, and the row was met with 40.651 mV at worst:
 
 =====================  =========  =======  =======  =======  =======  =======  =======  ========
 Corner                 Threshold  Rise     Low      Fall     Pull-up  Leakage  EQ gap   Restore
@@ -221,20 +221,36 @@ ss, 1.62 V, 125 C      698.60     325.01   40.651   421.51   14.720   2.793    0
 fs, 1.62 V, 125 C      779.40     241.83   39.577   426.39   19.677   40.65    2.97     795.18
 =====================  =========  =======  =======  =======  =======  =======  =======  ========
 
-The bench adds its 20 fF of wire on top of the extracted rails of the bitcells and the periphery cells, so part of the bit-line wire is counted twice and these figures lean to the slow side. The column's own benches will take the lines from the extracted column alone.
+The bench adds its 20 fF of wire on top of the extracted rails of the bitcells and the periphery cells, so part of the bit-line wire is counted twice and these figures lean to the slow side. The column benches take the lines from the R+C extraction of the slice alone (see Column benches).
 
-A second measurement checks the bench's Python measures. ``benches/review/periphery_meas.sp`` repeats the bench deck at tt on the schematics and measures with ngspice's own ``meas``: threshold 738.51 mV, rise 222.13 ps, driver fall 140.36 and 152.03 ps for the two writes, restore 428.01 and 482.67 ps, equaliser gap 3.30 mV (0.9978 V against 0.9945 V), pull-up 19.625 uA and leakage 0.120 nA, each the same as the bench's figure at tt above (run 2026-12-24, commit 3c83d31).
+Both tables are of the cells of commit 3c83d31, before the layout at the pitch. In those cells the BLB driver's nMOS had the BL driver's 2 x 1.0 um, and the sense inverter had no dummy load on BL, which came with commit c155d86. The row's figures on the cells at the pitch are in Before and after the layout at the pitch.
+
+A second measurement checks the bench's Python measures. ``benches/review/periphery_meas.sp`` repeats the bench deck at tt on the schematics and measures with ngspice's ``meas``. Run with ``ngspice -b`` after ``make`` on commit 3c83d31, 2026-12-24, it gave these figures.
+
+======================  ==========================================
+Figure                  ngspice ``meas``
+======================  ==========================================
+sense_threshold_mv      738.51 mV
+sense_rise_ps           222.13 ps
+driver_fall_ps          140.36 and 152.03 ps for the two writes
+precharge_restore_ps    428.01 and 482.67 ps for the two lines
+eq_gap_mv               3.30 mV (0.9978 V against 0.9945 V)
+pullup_ua               19.625 uA
+pullup_leak_na          0.120 nA
+======================  ==========================================
+
+Each is the bench's figure at tt above, where the bench takes the worse of two, to within 0.01 mV for the threshold.
 
 Column slice and array
 ----------------------
 
-``wiscell_column16`` (16 rows by 1 column) and ``wiscell_array8x8`` (8 rows by 8 columns) come from one generator, ``Array(rows, columns, name)`` in ``wiscell/primitives/column.py``, which places every tile through the column tiler, so that every shared edge is checked for pins, wells, implants and tap rows. Each column is one bitcell pitch wide, and the columns sit side by side at that pitch. From the north the generator places:
+``wiscell_column16`` (16 rows by 1 column) and ``wiscell_array8x8`` (8 rows by 8 columns) come from one generator, ``Array(rows, columns, name)`` in ``wiscell/primitives/column.py``, which places each tile through the column tiler, so that each shared edge is checked for pins, wells, implants and tap rows. Each column is one bitcell pitch wide, and the columns sit side by side at that pitch. From the north the generator places:
 
 - a tap strip;
 - groups of at most 8 bitcell rows, the row with the highest word-line first, each followed by a tap strip;
-- the periphery row: the pull-up, the precharge and equaliser, the write driver and the sense inverter, each side by side for every column, stacked from the north, inside one N+ ring and one P+ ring (see Guard ring).
+- the periphery row, which holds the pull-up, the precharge and equaliser, the write driver and the sense inverter, each side by side for all the columns, stacked from the north, inside one N+ ring and one P+ ring (see Guard ring).
 
-The bitcells alternate in mirror from row to row, so that two neighbours share their n-well band or face each other with their P+ taps. The mirrors are chosen from the south up, so that the strip under row 0 shows its P+ tap to the guard ring's P+ ring, which holds no n-well. BL, VSS, VDD and BLB run straight down from the bitcells through the periphery at the same x, so no routing tile lies between them. Each row of bitcells or strip pieces ends east and west in a frame 1.395 um wide, as wide as the guard ring, which carries the row's wells, implants, tap rows and word-line strap to the outline. The word-line pins therefore lie on the outline, and every tap strip crosses the whole width of the slice or the array. In a strip the tap rows of each column's piece run to its edges, so that the pieces of neighbouring columns make one row.
+The bitcells alternate in mirror from row to row, so that two neighbours share their n-well band or face each other with their P+ taps. The mirrors are chosen from the south up, so that the strip under row 0 shows its P+ tap to the guard ring's P+ ring, which holds no n-well. BL, VSS, VDD and BLB run straight down from the bitcells through the periphery at the same x, so no routing tile lies between them. Each row of bitcells or strip pieces ends east and west in a frame 1.395 um wide, as wide as the guard ring, which carries the row's wells, implants, tap rows and word-line strap to the outline. The word-line pins therefore lie on the outline, and each tap strip crosses the whole width of the slice or the array. In a strip the tap rows of each column's piece run to its edges, so that the pieces of neighbouring columns make one row.
 
 ==========================  ================  =================  ========================  =============================
 Cell                        Size (um)         Area (um2)         Area per bit (um2)        Before the layout at the pitch
@@ -243,7 +259,7 @@ Cell                        Size (um)         Area (um2)         Area per bit (u
 ``wiscell_array8x8``        24.07 x 71.495    1720.88            26.89                     67.92 x 57.215, 3886.0 um2
 ==========================  ================  =================  ========================  =============================
 
-The sizes are those printed by ``make`` on commit 561992a, and the areas those of ``signoff run`` on that commit. Before, on commit a79114e, the slice was 3.2 pitches wide, and an array of eight 8-row slices of that design (``Column(8)`` of that commit, 8.49 x 57.215 um) side by side would have been 67.92 um wide, 60.72 um2 a bit. A bitcell is 10.44 um2 (2.66 x 3.925 um), and the rows of bitcells cost exactly that. The rest of the array's 26.89 um2 a bit is its share of the tap strips, the periphery (34.355 um high) and the guard rings, which a taller array spreads over more rows. ``make figures`` reads the x of each BL pin from the array's GDS and prints them: BL0 to BL7 lie at 1.675, 4.335, 6.995, 9.655, 12.315, 14.975, 17.635 and 20.295 um, 2.660 um apart (commit 561992a).
+The sizes are those printed by ``make`` on commit 561992a, and the areas those of ``signoff run`` on that commit. Before, on commit a79114e, the slice was 3.2 pitches wide, and an array of eight 8-row slices of that design (``Column(8)`` of that commit, 8.49 x 57.215 um) side by side would have been 67.92 um wide, 60.72 um2 a bit. Of the array's area a bit in the table, the rows of bitcells take one bitcell's area (see Bitcell). The rest is the bit's share of the tap strips, the periphery and the guard rings, which a taller array spreads over more rows. ``make figures`` reads the x of each BL pin from the array's GDS and prints them: BL0 to BL7 lie at 1.675, 4.335, 6.995, 9.655, 12.315, 14.975, 17.635 and 20.295 um, 2.660 um apart (commit 561992a).
 
 =================  =========  =====  ===========================================================
 Pin                Direction  Layer  Where
@@ -257,9 +273,9 @@ BL, BLB            inout      met1   north and south edges
 VDD, VSS           supply     met1   north and south edges
 =================  =========  =====  ===========================================================
 
-The array has the same pins, with WL0 to WL7, PRE_B, EQ_B, DR_B and WE shared by every column, and DIN0 to DIN7, DOUT0 to DOUT7, BL0 to BL7 and BLB0 to BLB7 one for each column, column 0 at the west. VDD and VSS have a pin on every column's rails.
+The array has the same pins, with WL0 to WL7, PRE_B, EQ_B, DR_B and WE shared by all the columns, and DIN0 to DIN7, DOUT0 to DOUT7, BL0 to BL7 and BLB0 to BLB7 one for each column, column 0 at the west. VDD and VSS have a pin on each column's rails.
 
-The storage nodes of every cell are labelled on li in the top cell by their flattened names in the schematic, as XR0_Q to XR15_Q and XR0_QB to XR15_QB in the slice and as XR3_5_Q and XR3_5_QB for row 3, column 5 in the array, so that a bench can set and probe them by name, also under a layout fault. A deck names the cell as the schematic does, ``xdut.xr3_5.q``. On a clean layout sign-off matches the extraction to the schematic and calls that net ``xr3_5_q``. Under a layout fault it can't match, so it names every net after its label in the top cell and reads the deck's name as ``xr3_5_q`` again, which is why the label carries that name. Labels named by row alone (Q3_5) reached the cells on the clean layout only. Under the fault ``bl_blb_short_pattern`` the pattern bench's ``.ic`` then named a net that did not exist, and the run was void (see Pattern bench). The schematics instantiate the own cells, 16 ``wiscell_bitcell`` and one of each periphery cell in the slice, 64 bitcells and eight of each periphery cell in the array, written from the same descriptions as the layout, with no ``m=``. Sign-off lists the slice with ``parasitics = "rc"``, because the column's rows bind its R+C extraction, and the array with ``parasitics = "c"``, which keeps the pattern bench's runs short (design review table, row 28). Both list their ports in the order WL, PRE_B, EQ_B, DR_B, WE, DIN, DOUT, BL and BLB, VDD, VSS.
+The storage nodes of each cell are labelled on li in the top cell by their flattened names in the schematic, as XR0_Q to XR15_Q and XR0_QB to XR15_QB in the slice and as XR3_5_Q and XR3_5_QB for row 3, column 5 in the array, so that you can set and probe them by name in a bench, also under a layout fault. In a deck you name the cell as the schematic does, ``xdut.xr3_5.q``. On a clean layout sign-off matches the extraction to the schematic and calls that net ``xr3_5_q``. Under a layout fault it can't match, so it names each net after its label in the top cell and reads the deck's name as ``xr3_5_q`` again, which is why the label carries that name. Labels named by row alone (Q3_5) reached the cells on the clean layout only. Under the fault ``bl_blb_short_pattern`` the pattern bench's ``.ic`` then named a net that did not exist, and the run was void (see Pattern bench). The schematics instantiate the library's cells, 16 ``wiscell_bitcell`` and one of each periphery cell in the slice, 64 bitcells and eight of each periphery cell in the array, written from the same descriptions as the layout, with no ``m=``. Sign-off lists the slice with ``parasitics = "rc"``, because the column's rows bind its R+C extraction, and the array with ``parasitics = "c"``, which keeps the pattern bench's runs short (design review table, row 28). Both list their ports in the order WL, PRE_B, EQ_B, DR_B, WE, DIN, DOUT, BL and BLB, VDD, VSS.
 
 Bit-line capacitance
 ~~~~~~~~~~~~~~~~~~~~
@@ -267,7 +283,7 @@ Bit-line capacitance
 The equaliser and the cross-coupled pull-up see both bit-lines, so BL carries a dummy load that matches the sense inverter's input on BLB (see Periphery cells). The capacitance of each line of the slice was measured on its R+C extraction (``signoff extract signoff/wiscell.toml wiscell_column16``) in two ways:
 
 - ``benches/review/bitline_cap.sp`` drives one line with a small signal at 10 MHz at tt, with the other line, the word-lines and the controls at fixed levels, and gives the whole load of the line, devices included;
-- ``python -m wiscell wiring build/extracted/wiscell_column16.spice wiscell_column16 BL BLB`` adds up the extracted wiring capacitors on the pieces of each line, and of them those between the two lines. ``benches/review/bitline_wiring.sp`` measures the same wiring a second way, by the small-signal probe on the extracted netlist with every transistor taken out, and the wiring between the lines as the current that BL's swing drives into BLB's source.
+- ``python -m wiscell wiring build/extracted/wiscell_column16.spice wiscell_column16 BL BLB`` adds up the extracted wiring capacitors on the pieces of each line, and of them those between the two lines. ``benches/review/bitline_wiring.sp`` measures the same wiring a second way, by the small-signal probe on the extracted netlist with the transistors taken out, and the wiring between the lines as the current that BL's swing drives into BLB's source.
 
 The figures after the layout at the pitch are from commit 561992a. Those before are from the slice 8.49 um wide, whose periphery ran BL and BLB side by side 0.14 um apart, and whose layout stood unchanged from commit 21bed2d to commit a79114e. All ran at tt on 2026-12-24.
 
@@ -287,14 +303,14 @@ At 1.8 V BL carries 2.8 % more than BLB (2.5 % before), and 0.70 fF more at the 
 Tap and guard-ring count
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-``python -m wiscell check GDS`` reads the GDS of a slice or an array alone and holds it to a rule that it derives from the design rules and from the word-line pins that it finds, never from the description that drew the GDS. ``make check`` runs it on ``build/gds/wiscell_column16.gds`` and ``build/gds/wiscell_array8x8.gds``. It counts a tap only where it carries a licon, because Magic's latch-up rule counts only contacted taps: a merged piece of P+ or N+ tap with no licon on it counts nowhere. It fails unless:
+``python -m wiscell check GDS`` reads the GDS of a slice or an array alone and holds it to a rule that it derives from the design rules and from the word-line pins that it finds, never from the description that drew the GDS. ``make check`` runs it on ``build/gds/wiscell_column16.gds`` and ``build/gds/wiscell_array8x8.gds``. It counts a tap only where it carries a licon, because Magic's latch-up rule counts only contacted taps, so a merged piece of P+ or N+ tap with no licon on it counts nowhere. It fails unless:
 
 - a tap strip lies below the lowest word-line and above the highest, and no more than 8 word-lines lie between two strips;
-- every n-diffusion lies within 15 um of a contacted P+ tap, and every p-diffusion within 15 um of a contacted N+ tap in its own n-well;
-- every n-well region holds a contacted N+ tap;
+- each n-diffusion lies within 15 um of a contacted P+ tap, and each p-diffusion within 15 um of a contacted N+ tap in its n-well;
+- each n-well region holds a contacted N+ tap;
 - there is exactly one closed contacted P+ ring and one closed contacted N+ ring inside it, the periphery lies inside the P+ ring, its pMOS inside the N+ ring, no word-line lies inside the P+ ring, and no diffusion below the bitcell stack's lowest strip lies outside it.
 
-A strip is recognised by what only a strip has: a band across the cell that holds no poly and no diffusion, in which the contacted P+ taps and the contacted N+ taps that belong to no closed ring each cover the whole x extent of the cell's diffusion, with no gap. A bitcell's own N+ tap at one edge and the next bitcell's P+ tap at the other edge look like a strip, but the band between them holds the bitcells' transistors. A strip with one column's piece left out leaves a gap, and the guard rings' bars, which also cross the whole width, are no strip, so they can't stand in for a missing strip under row 0. The check prints what it counted and each requirement that fails, and a GDS that it can't read, or that has no word-line pin, fails. On the slice of commit 561992a it prints:
+A strip is recognised by what only a strip has, a band across the cell that holds no poly and no diffusion, in which the contacted P+ taps and the contacted N+ taps that belong to no closed ring each cover the whole x extent of the cell's diffusion, with no gap. A bitcell's N+ tap at one edge and the next bitcell's P+ tap at the other edge look like a strip, but the band between them holds the bitcells' transistors. A strip with one column's piece left out leaves a gap, and the guard rings' bars, which also cross the whole width, are no strip, so they can't stand in for a missing strip under row 0. The check prints what it counted and each requirement that fails, and a GDS that it can't read, or that has no word-line pin, fails. On the slice, ``python3 -m wiscell check build/gds/wiscell_column16.gds`` after ``make`` prints the following, the same on commit 561992a and on commit 6766542:
 
 .. code-block:: text
 
@@ -314,12 +330,29 @@ A strip is recognised by what only a strip has: a band across the cell that hold
    closed N+ rings: 1
    taps: PASS
 
-The south strip reaches down into the guard ring's north bars, because the band between them holds no poly or diffusion either. On the array it counts 2 strips (below row 0 and above row 7) with 8 rows between them, 480 diffusions in reach and one ring of each kind, and passes.
+The south strip reaches down into the guard ring's north bars, because the band between them holds no poly or diffusion either. On the array, ``python3 -m wiscell check build/gds/wiscell_array8x8.gds`` after ``make`` on commit 6766542 prints:
+
+.. code-block:: text
+
+   cell wiscell_array8x8: 24.070 um wide
+   rows (word-lines): 8, WL0 at y = 42.240 um to WL7 at y = 66.560 um
+   P+ tap pieces: 91 contacted, 0 uncontacted and not counted
+   N+ tap pieces: 99 contacted, 0 uncontacted and not counted
+   diffusion x extent: 1.530..22.540 um
+   tap strips (contacted P+ and N+ each covering the whole diffusion x extent, no gap allowed): 2
+     strip 1: y = 35.010..39.310 um
+     strip 2: y = 69.490..71.495 um
+   rows between consecutive strips: 8
+   diffusions checked: 480, out of reach: 0
+   n-well regions checked: 6, without a contacted N+ tap: 0
+   closed P+ rings: 1
+   closed N+ rings: 1
+   taps: PASS
 
 Layout plots
 ~~~~~~~~~~~~
 
-``doc/figures/wiscell_column16.svg`` and ``doc/figures/wiscell_array8x8.svg`` are rendered from the GDS by ``doc/figures/plot_layout.py`` (``make figures``). They show n-well, diffusion, tap, poly, li and metal 1 to 3, with north at the top. The plot script also prints the x of every BL pin that it reads from the GDS, and the spacing between neighbours (see Column slice and array).
+``doc/figures/wiscell_column16.svg`` and ``doc/figures/wiscell_array8x8.svg`` are rendered from the GDS by ``doc/figures/plot_layout.py``. After a change to the layout, run ``make figures`` to render them again. They show n-well, diffusion, tap, poly, li and metal 1 to 3, with north at the top. The plot script also prints the x of each BL pin that it reads from the GDS, and the spacing between neighbours (see Column slice and array).
 
 .. image:: figures/wiscell_column16.svg
    :height: 600px
@@ -347,7 +380,7 @@ The array's fault ``bl_blb_short_pattern``, which the pattern bench must catch, 
 Column benches
 --------------
 
-Four benches under ``benches/`` run on the R+C extraction of ``wiscell_column16``, each an ngspice deck with a Python post script. Their crossings, integrals, swing distances and stored-bit checks are in ``wiscell/measure/waves.py`` and ``wiscell/measure/column.py``, with short tests in ``tests/test_waves.py`` and ``tests/test_column_benches.py``. Every deck sets every cell through the Q and QB labels of the top cell (``.ic`` in the transients, ``.nodeset`` in the leakage bench) and its post script fails the run unless every cell starts with \|Q - QB\| of at least 0.9 VDD and ends holding its value. In a deck a cell is named as in the schematic, ``xdut.xr15.q`` for the label XR15_Q. On the extraction sign-off gives the piece that carries the label the name ``xr15_q``, and the post scripts read both spellings.
+Four benches under ``benches/`` run on the R+C extraction of ``wiscell_column16``, each an ngspice deck with a Python post script. Their crossings, integrals, swing distances and stored-bit checks are in ``wiscell/measure/waves.py`` and ``wiscell/measure/column.py``, with short tests in ``tests/test_waves.py`` and ``tests/test_column_benches.py``. Each deck sets all the cells through the Q and QB labels of the top cell (``.ic`` in the transients, ``.nodeset`` in the leakage bench), and its post script fails the run unless each cell starts with \|Q - QB\| of at least 0.9 VDD and ends holding its value. In a deck you name a cell as in the schematic, ``xdut.xr15.q`` for the label XR15_Q. On the extraction sign-off gives the piece that carries the label the name ``xr15_q``, and the post scripts read both spellings. In each column bench DOUT carries the specification's load of 5 fF, and so does the lone sense inverter of the read bench.
 
 =========  ====================================  ==================================================================
 Bench      Prints                                Rows
@@ -364,41 +397,44 @@ leakage    ``standby_na``                        standby_leakage at tt
 Timing of the column
 ~~~~~~~~~~~~~~~~~~~~
 
-The read bench states the column's timing once at its top, and the views will publish these as its minimums. Every edge takes 40 ps from 0 to 100 %, and each time below is from 50 % to 50 %.
+The column's timing is held in the ``.param`` lines of the read bench (``benches/read.sp``), and the table names the parameter of each interval. Every edge takes 40 ps (``edge``) from 0 to 100 %, and each time below is from 50 % to 50 %. The first cycle starts 0.2 ns (``lead``) into the run.
 
-=======================  ========  ===================================================
-Interval                 Value     From, to
-=======================  ========  ===================================================
-cycle                    5 ns      PRE_B rising to PRE_B rising
-PRE_B to WL              0.3 ns    PRE_B rising to WL rising
-WL high                  2 ns      WL rising to WL falling
-DIN and WE setup         0.2 ns    DIN and WE rising to WL rising, in a write
-WE hold                  0.1 ns    WL falling to WE falling
-DR_B                     0.5 ns    WL rising to DR_B falling; DR_B rises 0.1 ns after WL falls
-PRE_B after WL           0.2 ns    WL falling to PRE_B falling
-PRE_B low                2.5 ns    PRE_B falling to PRE_B rising
-DOUT sample              50 ps     before WL falls, inside DOUT's valid window
-=======================  ========  ===================================================
+================  ======  ===========================================  ==================================================
+Interval          Value   From, to                                     Parameter
+================  ======  ===========================================  ==================================================
+cycle             5 ns    PRE_B rising to PRE_B rising                 ``cycle``
+PRE_B to WL       0.3 ns  PRE_B rising to WL rising                    ``separation``
+WL high           2 ns    WL rising to WL falling                      ``wl_high``
+DIN and WE setup  0.2 ns  DIN and WE rising to WL rising, in a write   ``setup``
+WE hold           0.1 ns  WL falling to WE falling                     ``we_hold``
+DR_B delay        0.5 ns  WL rising to DR_B falling, in a read         ``drb_delay``
+DR_B hold         0.1 ns  WL falling to DR_B rising                    ``drb_hold``
+PRE_B after WL    0.2 ns  WL falling to PRE_B falling                  ``preb_after``
+PRE_B low         2.5 ns  PRE_B falling to PRE_B rising                the rest of the cycle
+DOUT sample       50 ps   before WL falls, inside DOUT's valid window  ``SAMPLE_BEFORE`` in ``wiscell/measure/column.py``
+================  ======  ===========================================  ==================================================
 
 The pull-up read has its own cycle, stated in the pull-up bench: 5 ns from EQ_B falling to EQ_B falling, EQ_B low for 1 ns, WL rising 0.1 ns after EQ_B rises, WL high for 2 ns, DR_B falling 0.3 ns after WL rises and rising 0.1 ns after WL falls, and PRE_B high throughout. The energy bench uses both cycles, and a test (``tests/test_column_benches.py``) holds the three decks to the same values.
+
+The pull-up bench names its own intervals ``eq_low`` (EQ_B low), ``eq_to_wl`` (EQ_B rising to WL rising) and ``pullup_drb_delay`` (WL rising to DR_B falling), and it shares ``edge``, ``lead``, ``cycle``, ``wl_high`` and ``drb_hold`` with the read bench. To change the column's timing, you change the ``.param`` lines of ``benches/read.sp`` or ``benches/pullup.sp`` and the same lines of ``benches/energy.sp``, which runs both cycles. For the read cycle you also change the timing in ``benches/pattern_deck.py`` and run ``make decks``, which rewrites ``benches/pattern.sp``. ``tests/test_column_benches.py`` fails when the read, pull-up and energy decks disagree, and ``tests/test_pattern_bench.py`` fails when the pattern deck disagrees with the read bench. The DOUT sample is set outside the decks, by ``SAMPLE_BEFORE`` in ``wiscell/measure/column.py``, which the post scripts of the column benches and of the pattern bench share and which the pattern deck's writer copies into its deck.
 
 What each bench does
 ~~~~~~~~~~~~~~~~~~~~
 
 - read: two transients, one for each stored value. Rows 15 (farthest from the sense inverter) and 0 hold the value read and every other row holds its opposite. The four cycles write the opposite value into row 14, read row 15, write the opposite value into row 1 and read row 0, so each read follows a write that leaves the line to be held high at 0 V, and the post script checks that it is below 0.1 VDD when the write's WL falls. A read returns its value when DOUT, sampled 50 ps before WL falls, is at least 0.9 VDD for a 1 or at most 0.1 VDD for a 0; any other level fails the run. ``access_ns`` is WL at 50 % to DOUT at 50 % in a read of 1, the slower of the two rows, and a DOUT that does not rise before WL falls fails the run. ``swing_margin_mv`` is the least of eight signed distances when WL falls through 50 %: in each of the four reads, the threshold less the falling line and the held line less the threshold. The threshold is where DOUT of ``wiscell_sense_inverter``, the cell drawn from the same description as the column's inverter, crosses VDD/2 in a DC sweep in the same run: 20 mV steps, then 0.5 mV steps within 20 mV of the crossing, each of which must cross once. The sweep uses the lone cell because a DC sweep of the whole extracted column takes about 75 ms a point under sign-off's ngspice settings, and the column's own inverter has the same devices: at tt the column's inverter switched at 737.48 mV in the hand-calculation probe below, against 738.52 mV for the lone cell.
 - pullup: the column holds a checkerboard (row r holds r mod 2), and four pull-up reads alternate row 15 (a 1) and row 0 (a 0), the first from BL at 0 V and BLB at VDD. Every read therefore starts from the lines that a read of the opposite value left, and the gap that the equaliser leaves works against it. ``errors`` counts the wrong reads (DOUT sampled 50 ps before WL falls, a level between 0.1 and 0.9 VDD counting as wrong) and the rows that end without their value. ``eq_gap_mv`` is the widest \|BL - BLB\| when EQ_B rises through 50 %, and ``split_mv`` the least split of the lines in the direction of the stored value when DR_B falls through 50 %.
-- energy: at tt, one transient in the read bench's cycle (write 0 into row 14, read row 15, write 1 into row 1, read row 0, on the checkerboard) and one in the pull-up bench's cycle. Each read's energy is taken over one whole cycle from 0.1 ns before PRE_B rises (or EQ_B falls), so the precharge's restore after the read is inside it: the energy from VDD (the integral of -v i) plus, for each control source, the charge it delivers while its voltage rises, times VDD. ``read_fj`` is the larger of the reads of 1 and 0, ``pullup_fj`` the larger of the last two pull-up reads (a 1 after a 0, a 0 after a 1), and the run fails unless every read returns its value and every cell keeps it (design review table, row 19).
-- leakage: at tt, six operating points in standby (every WL low, PRE_B low, EQ_B high, DR_B high, WE low): all ones, all zeros and the checkerboard, each with DIN low and high, because DIN decides which device of the write driver's DIN inverter leaks. ``standby_na`` is the largest supply current, and every cell must settle with its pattern's value.
+- energy: at tt, one transient in the read bench's cycle (write 0 into row 14, read row 15, write 1 into row 1, read row 0, on the checkerboard) and one in the pull-up bench's cycle. Each read's energy is taken over one whole cycle from 0.1 ns before PRE_B rises (or EQ_B falls), so the precharge's restore after the read is inside it: the energy from VDD (the integral of -v i) plus, for each control source, the charge it delivers while its voltage rises, times VDD. ``read_fj`` is the larger of the reads of 1 and 0, ``pullup_fj`` the larger of the last two pull-up reads (a 1 after a 0, a 0 after a 1), and the run fails unless every read returns its value and every cell keeps it (design review table, row 19). The deck runs the two transients with its ``pullup`` parameter at 0 and then at 1.
+- leakage: at tt, six operating points in standby (every WL low, PRE_B low, EQ_B high, DR_B high, WE low): all ones, all zeros and the checkerboard, each with DIN low and high, because DIN decides which device of the write driver's DIN inverter leaks. These are the levels of the standby operation in the wiscell architecture (Operations). ``standby_na`` is the largest supply current, and every cell must settle with its pattern's value.
 
 The pull-up gap limit
 ~~~~~~~~~~~~~~~~~~~~~
 
-The project row pullup_read_gap holds ``eq_gap_mv`` to at most 150 mV at every corner. Every read of the pullup bench follows a read of the opposite value, so the cell must turn the gap round before DR_B falls and the cross-coupled pull-up amplifies whatever split it finds. In the sign-off run below the cell's own split by then, the bench's ``split_mv`` plus the gap, was at least 390.40 mV (ss, 1.62 V, 125 C: 386.44 mV split plus 3.96 mV gap). A limit of 150 mV keeps the gap under about 40 % of that, and the widest gap measured, 109.44 mV at ss, 1.62 V, -40 C, is 40.56 mV inside it.
+The project row pullup_read_gap holds ``eq_gap_mv`` to at most 150 mV at all 21 corners. Each read of the pullup bench follows a read of the opposite value, so the cell must turn the gap round before DR_B falls and the cross-coupled pull-up amplifies whatever split it finds. In the sign-off run of commit 561992a (see Figures below) the cell's split by then, the bench's ``split_mv`` plus the gap, was at least 397.81 mV, the sum of the two at ss, 1.62 V, 125 C. A limit of 150 mV keeps the gap under about 40 % of that, and the widest gap in that run, at ss, 1.62 V, -40 C, is 52.96 mV inside it.
 
 Figures
 ~~~~~~~
 
-From ``signoff run -j 4`` on commit 561992a, 2026-12-24, on the R+C extraction of the slice at the bitcell pitch (the table is the run's post logs; access and swing margin are also in its ``spec/values.csv``):
+The table gives the figures that the post scripts printed in ``signoff run -j 4`` on commit 561992a, 2026-12-24, on the R+C extraction of the slice at the bitcell pitch. Access and swing margin are also in the run's ``spec/values.csv``.
 
 ======================  =========  =========  ==========  =========  =========
 Corner                  Threshold  Access     Swing       EQ gap     Split
@@ -428,17 +464,30 @@ fs, 1.98 V, -40 C       865.86     0.4679     880.92      7.63       808.59
 fs, 1.98 V, 125 C       849.74     0.5583     860.21      6.85       656.21
 ======================  =========  =========  ==========  =========  =========
 
-- read_access: 0.9044 ns at worst (ss, 1.62 V, 125 C, row 0), against 1.5 ns. Rows 15 and 0 differ by under 1 ps at tt (0.5655 and 0.5662 ns), so the bit-line's wire resistance adds little to the access.
-- swing_margin: 600.99 mV at worst (sf, 1.62 V, -40 C), against 100 mV. At every corner the least distance is the falling BLB of a read of 1: in the 2 ns WL window BLB reaches 0 V, so the margin is a little above the threshold.
-- pullup_read_errors: 0 at all 21 corners. pullup_read_gap: 97.04 mV at worst (ss, 1.62 V, -40 C), against 150 mV.
-- read_energy: 154.75 fJ at tt (the read of 1: 131.63 fJ from VDD and 23.13 fJ of control lines; the read of 0 took 105.27 and 23.66 fJ), against 400 fJ.
-- pullup_energy_ratio (stretch): 0.9815 (151.90 fJ over 154.75 fJ), against 0.8, missed. The pull-up read of 1 took 118.79 fJ from VDD and 33.11 fJ of control lines: it saves the restore of one line from 0 V but spends it again on the equaliser's gates and on the sense inverter's current while the lines sit near VDD/2. The pull-up read study (``unbuilt:study:pullup_read``) takes this up.
-- standby_leakage: 0.9838 nA at tt with DIN high and 0.7441 nA with DIN low, the same for all ones, all zeros and the checkerboard, against 5 nA.
+The run met each row of the column except the stretch row pullup_energy_ratio, which it missed. The worst figure of each row is in the After column of the table in Before and after the layout at the pitch, and the following holds in the same run.
+
+======================  ==========================================================================================
+Row                     In the run of commit 561992a
+======================  ==========================================================================================
+read_access             The worst access is a read of row 0. At tt rows 15 and 0 differ by under 1 ps (0.5655 and
+                        0.5662 ns), so the bit-line's wire resistance adds little to the access.
+swing_margin            At each corner the least distance is the falling BLB of a read of 1. In the 2 ns WL window
+                        BLB reaches 0 V, so the margin is a little above the threshold.
+pullup_read_errors      No error at any of the 21 corners.
+read_energy             The read of 1 is the larger, 131.63 fJ from VDD and 23.13 fJ of control lines. The read of
+                        0 took 105.27 fJ and 23.66 fJ.
+pullup_energy_ratio     A stretch row. The pull-up read of 1 took 151.90 fJ, 118.79 fJ from VDD and 33.11 fJ of
+                        control lines.
+standby_leakage         The figure is with DIN high. With DIN low the column draws 0.7441 nA, and the three patterns
+                        draw the same.
+======================  ==========================================================================================
+
+The pull-up read saves the restore of one line from 0 V, but it spends that energy again on the equaliser's gates and on the sense inverter's current while the lines sit near VDD/2. The pull-up read study (``unbuilt:study:pullup_read``) takes this up.
 
 Before and after the layout at the pitch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every row of the column that its benches met before the periphery was redrawn one pitch wide is still met. Before is the ``signoff run -j 2`` on commit ebf1534 (write_driver_low from the ``signoff run -j 4`` on commit 3c83d31, see Schematic check), after the ``signoff run -j 4`` on commit 561992a, both on 2026-12-24.
+Each row of the column that its benches met before the periphery was redrawn one pitch wide is still met. Before is the ``signoff run -j 2`` on commit ebf1534 (write_driver_low from the ``signoff run -j 4`` on commit 3c83d31, see Schematic check), after the ``signoff run -j 4`` on commit 561992a, both on 2026-12-24.
 
 ==========================  ============  =====================================  =====================================
 Row                         Limit         Before                                 After
@@ -453,19 +502,35 @@ pullup_read_gap             at most 150   109.44 mV (ss, 1.62 V, -40 C)         
 pullup_energy_ratio         at most 0.8   0.9563, missed (stretch)               0.9815, missed (stretch)
 ==========================  ============  =====================================  =====================================
 
-The access grew by 23 ps at its worst corner, as BLB now carries 0.24 fF more (see Bit-line capacitance). The read energy fell by 20.7 fJ, nearly all of it in the control lines (46.43 fJ before, 23.13 fJ after), because each control now crosses one pitch of 2.66 um instead of a periphery 8.49 um wide, with no metal 3 spur to the south edge. The write driver's BLB nMOS was first folded into 4 x 0.5 um fingers, the same total width as the 2 x 1.0 um before, and the low line then stood at 92.803 mV at fs, 1.62 V, 125 C (``signoff run -j 4`` on commit 9547afd), against 39.577 mV there before. Narrower fingers give less current for each um, so the fingers are 0.57 um, the widest that keeps its gates in both lanes, and 2.28 um in all. That brought the row back to 43.213 mV.
+The access grew by 23 ps at its worst corner, as BLB now carries 0.24 fF more (see Bit-line capacitance). The read energy fell by 20.7 fJ, nearly all of it in the control lines (46.43 fJ before, 23.13 fJ after), because each control now crosses one pitch of 2.66 um instead of a periphery 8.49 um wide, with no metal 3 spur to the south edge. The write driver's BLB nMOS was first folded into 4 x 0.5 um fingers, the same total width as the 2 x 1.0 um before, and the low line then stood at 92.803 mV at fs, 1.62 V, 125 C in the ``signoff run -j 4`` on commit 9547afd, against 39.577 mV there in the ``signoff run -j 4`` on commit 3c83d31 (see Schematic check). Narrower fingers give less current for each um, so from commit 561992a the fingers are 0.57 um, the widest that keeps their gates in both lanes, and 2.28 um in all. That brought the row back to the figure in the After column. The same probe on 2026-12-25, ``signoff sim signoff/wiscell.toml periphery --corner fs_1v62_125c --samples 0`` on the extracted cells of commit 6766542 and of a copy with ``folded_n_width`` set to 500, gave 43.213 mV with 0.57 um fingers and 92.933 mV with 0.5 um fingers.
 
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-``make characterise`` runs the read and pull-up benches at every corner with a 2 ps maximum step (sign-off uses 10 ps) and the sense sweep in 0.1 mV steps, and the energy and leakage benches at every corner, on the R+C extraction. One run on commit 52a2b16, 2026-12-24 (``make characterise JOBS=4`` under ``taskset -c 4-7``, 51.8 minutes with the bitcell benches, while other runs used other cores):
+``make characterise`` runs the read and pull-up benches at all 21 corners with a 2 ps maximum step (sign-off uses 10 ps) and the sense sweep in 0.1 mV steps, and the energy and leakage benches at all 21 corners, on the R+C extraction. One run on commit 52a2b16, 2026-12-24 (``make characterise JOBS=4`` under ``taskset -c 4-7``, 51.8 minutes with the bitcell benches, while other runs used other cores), on the layout of commit ebf1534, gave the following against the ``signoff run -j 2`` on commit ebf1534.
 
-- read: the same thresholds to 0.01 mV as with the 0.5 mV sweep; access 0.8820 ns at worst (ss, 1.62 V, 125 C) against 0.8816 ns at 10 ps, and no corner moved by more than 0.5 ps; swing margin 601.19 mV at worst (sf, 1.62 V, -40 C) against 601.06 mV.
-- pullup: no error at any corner; the widest gap 109.79 mV (ss, 1.62 V, -40 C) against 109.44 mV.
-- energy: the precharge read took 137.42 fJ (sf, 1.62 V, -40 C) to 231.20 fJ (fs, 1.98 V, 125 C), so read_energy's 400 fJ would hold at every corner, and 175.68 fJ at tt against 175.44 fJ at 10 ps. The pull-up read's ratio ran from 0.8752 (ss, 1.62 V, -40 C) to 1.1304 (ff, 1.98 V, 125 C), above 1 at eight corners, all at 125 C or 1.98 V.
-- leakage: 0.1616 nA (sf, 1.62 V, -40 C) to 615.65 nA (ff, 1.98 V, 125 C). The row is specified at 27 C; at 125 C the column leaks 16.78 to 615.65 nA, and at -40 C 0.16 to 0.36 nA. The target's run at every corner therefore ends in a miss of standby_leakage, which make reports and ignores; its run at tt gates the target.
+=====================  =====================  =================  ==================
+Figure                 ``make characterise``  Sign-off (10 ps)   Where
+=====================  =====================  =================  ==================
+access, worst          0.8820 ns              0.8816 ns          ss, 1.62 V, 125 C
+swing margin, least    601.19 mV              601.06 mV          sf, 1.62 V, -40 C
+EQ gap, widest         109.79 mV              109.44 mV          ss, 1.62 V, -40 C
+read energy            175.68 fJ              175.44 fJ          tt
+=====================  =====================  =================  ==================
 
-The corner crossing study (Corner crossings) runs the read and pull-up benches at the crossings of process and RC that the 21 corners leave out, with the slice's wiring scaled to bounds of the kit's spread, and every row held there too. Neither ``make characterise`` nor the corner crossing study has been run again on the slice at the bitcell pitch, so their figures are those of the slice 8.49 um wide.
+The thresholds were the same to 0.01 mV as with the 0.5 mV sweep, no corner's access moved by more than 0.5 ps, and the pull-up bench read no error at any corner. Over the 21 corners, of which sign-off runs only tt for energy and leakage, the energy and leakage benches gave these ranges.
+
+=========================  ==================================  ==================================
+Figure                     Least                               Greatest
+=========================  ==================================  ==================================
+precharge read energy      137.42 fJ at sf, 1.62 V, -40 C      231.20 fJ at fs, 1.98 V, 125 C
+pull-up energy ratio       0.8752 at ss, 1.62 V, -40 C         1.1304 at ff, 1.98 V, 125 C
+standby leakage            0.1616 nA at sf, 1.62 V, -40 C      615.65 nA at ff, 1.98 V, 125 C
+=========================  ==================================  ==================================
+
+The 400 fJ of read_energy would therefore hold at all 21 corners. The pull-up read's ratio was above 1 at eight corners, all at 125 C or 1.98 V. The column leaks 16.78 to 615.65 nA at 125 C and 0.16 to 0.36 nA at -40 C. Because standby_leakage is specified at 27 C, the target's leakage run at all 21 corners ends in a miss of that row, which make reports and ignores, and its run at tt gates the target.
+
+The corner crossing study (Corner crossings) runs the read and pull-up benches at the crossings of process and RC that the 21 corners leave out, with the slice's wiring scaled to bounds of the kit's spread, and each row held there too. Neither ``make characterise`` nor the corner crossing study has been run again on the slice at the bitcell pitch, so their figures are those of the slice 8.49 um wide.
 
 Hand calculations
 ~~~~~~~~~~~~~~~~~
@@ -487,7 +552,7 @@ Each kind of column figure was compared once, at tt, with a hand calculation bui
      - 0.5662 ns
      - -7.3 %
    * - read energy
-     - (C(BLB) + C(DOUT)) VDD\ :sup:`2` for the restore of BLB from 0 V and DOUT's rise, (30.74 + 8.00) fF x 3.24 V\ :sup:`2` = 125.52 fJ, plus (C(PRE_B) + C(WL15) + C(DR_B)) VDD\ :sup:`2`, (3.15 + 2.07 + 1.86) fF x 3.24 V\ :sup:`2` = 22.94 fJ (each capacitance small-signal, the mean of its values at 0 V and at VDD)
+     - (C(BLB) + C(DOUT)) VDD\ :sup:`2` for the restore of BLB from 0 V and DOUT's rise, (30.74 + 8.00) fF x 3.24 V\ :sup:`2` = 125.52 fJ, plus (C(PRE_B) + C(WL15) + C(DR_B)) VDD\ :sup:`2`, (3.15 + 2.07 + 1.86) fF x 3.24 V\ :sup:`2` = 22.94 fJ (each capacitance small-signal, C(BLB) the mean of its values at VDD and at VDD/2, C(DOUT) the mean of DOUT low and DOUT high, the others the mean of their values at 0 V and at VDD)
      - 148.47 fJ
      - 154.75 fJ
      - -4.1 %
@@ -497,12 +562,36 @@ Each kind of column figure was compared once, at tt, with a hand calculation bui
      - 0.9838 nA (0.7441 nA)
      - +0.1 % (+0.1 %)
 
-The hand access takes the cell's current from two DC points with WL already high, so it leaves out the word-line's own rise, and it reads 7.3 % short. The hand energy leaves out the sense inverter's through current while BLB passes the threshold, and it reads 4.1 % low. A factor of 2 or a swapped edge (for instance the inverter's falling edge, or energy counted on the falling control edges, which the bench gives back as nearly zero) would show in each row. Before the layout at the pitch (commit ebf1534) the same calculation gave 0.5168 ns against 0.5525 ns, 170.81 fJ against 175.44 fJ and 0.9812 nA against 0.9803 nA.
+You run the deck from the project root with ``ngspice -b benches/review/column_hand.sp`` after ``make`` and ``signoff extract signoff/wiscell.toml wiscell_column16``. It runs at tt, 1.8 V, 27 C on the R+C extraction of the slice, and the leakage parts run on the schematic cells in ``build/spice``. It prints these figures in its log:
+
+==========================  =======================================================================================
+Printed name                Meaning
+==========================  =======================================================================================
+``threshold_v``             BLB where DOUT of the column crosses VDD/2, with PRE_B off and every WL low
+``cell_ua_at_vdd``          current that row 15, holding 1, sinks from BLB held at VDD with WL15 high
+``cell_ua_at_vth``          the same with BLB held at the threshold
+``c_blb_ff``                small-signal capacitance of BLB, the mean of its values at VDD and at VDD/2
+``fall_ns``                 C(BLB) (VDD - threshold) / mean cell current, the hand estimate of BLB's fall
+``inverter_ns``             BLB driven down at the hand slope, from BLB at the threshold to DOUT at VDD/2
+``access_hand_ns``          ``fall_ns`` plus ``inverter_ns``
+``c_pre_b_ff``              small-signal capacitance of PRE_B, the mean of its values at 0 V and at VDD
+``c_wl15_ff``               the same for WL15
+``c_dr_b_ff``               the same for DR_B
+``c_dout_ff``               small-signal capacitance of DOUT with its 5 fF load, the mean of DOUT low and DOUT high
+``read_hand_fj``            (C(BLB) + C(DOUT) + C(PRE_B) + C(WL15) + C(DR_B)) VDD\ :sup:`2`
+``cell_leak_pa``            supply current of one bitcell in standby (WL low, BL and BLB at VDD)
+``periphery_leak_din0_pa``  supply current of the four periphery cells in standby, with DIN low
+``periphery_leak_din1_pa``  the same with DIN high
+``leakage_hand_din0_na``    16 bitcells plus the periphery, with DIN low
+``leakage_hand_din1_na``    the same with DIN high
+==========================  =======================================================================================
+
+The hand access takes the cell's current from two DC points with WL already high, so it leaves out the word-line's rise, and it reads 7.3 % short. The hand energy leaves out the sense inverter's through current while BLB passes the threshold, and it reads 4.1 % low. A factor of 2 or a swapped edge (for instance the inverter's falling edge, or energy counted on the falling control edges, which the bench gives back as nearly zero) would show in each row. Before the layout at the pitch (commit ebf1534) the same calculation gave 0.5168 ns against 0.5525 ns, 170.81 fJ against 175.44 fJ and 0.9812 nA against 0.9803 nA.
 
 Pattern bench
 -------------
 
-The pattern bench writes and reads three patterns through the transistor-level ``wiscell_array8x8`` on its C extraction, and it is the array's acceptance test. Its deck ``benches/pattern.sp`` is written by ``benches/pattern_deck.py`` from the plan in ``wiscell/measure/pattern.py`` (``make decks``), and ``tests/test_pattern_bench.py`` fails if the committed deck differs from what the writer gives. The post script ``benches/pattern.py`` prints ``errors`` and ``bits_checked`` for the rows pattern (no error) and pattern_coverage (at least 192 bits), which sign-off runs at tt, ss, 1.62 V, 125 C, ff, 1.98 V, -40 C, sf, 1.62 V, 125 C and fs, 1.62 V, 125 C.
+The pattern bench writes and reads three patterns through the transistor-level ``wiscell_array8x8`` on its C extraction, and it is the array's acceptance test. Its deck ``benches/pattern.sp`` is written by ``benches/pattern_deck.py`` from the plan in ``wiscell/measure/pattern.py``. After you change the plan or the writer, run ``make decks`` and commit the deck, because ``tests/test_pattern_bench.py`` fails if the committed deck differs from what the writer gives. The post script ``benches/pattern.py`` prints ``errors`` and ``bits_checked`` for the rows pattern (no error) and pattern_coverage (at least 192 bits), which sign-off runs at tt, ss, 1.62 V, 125 C, ff, 1.98 V, -40 C, sf, 1.62 V, 125 C and fs, 1.62 V, 125 C.
 
 =============  =========================================
 Pattern        Row r, column c holds
@@ -519,9 +608,9 @@ The post script judges the run as follows:
 - every cell must start with \|Q - QB\| of at least 0.9 VDD, at the complement of the checkerboard, or the run fails;
 - each cycle must raise the planned word-line, with WE high in a write and low in a read, or the run fails;
 - DOUT of each column is sampled 50 ps before the read's WL falls through VDD/2. At least 0.6 VDD reads 1, at most 0.4 VDD reads 0, and a level in between or a wrong value is an error;
-- after each pattern's writes (when its first read's WL rises) and after its reads (when the next pattern's first WL rises, or at the end of the run), every cell must hold the pattern's bit with \|Q - QB\| of at least 0.5 VDD, and each cell that does not is an error. The check after the reads catches a read that flips a cell, which the next pattern's writes would hide.
+- after each pattern's writes (when its first read's WL rises) and after its reads (when the next pattern's first WL rises, or at the end of the run), each cell must hold the pattern's bit with \|Q - QB\| of at least 0.5 VDD, and each cell that does not is an error. The check after the reads catches a read that flips a cell, which the next pattern's writes would hide.
 
-Each error is printed in the run's log with its pattern, row and column. To keep a fault's run short, the deck stops the transient at each of its 29 checks (ngspice's ``stop`` and ``resume``) and counts wrong bits with the same bounds. After the first wrong bit it runs to the end of that cycle and ends. A time point is placed on every check, so the deck judges within one short step after the time that the post script samples. The post script counts only the reads of the cycles that the run finished, so a stopped run prints fewer than 192 bits and fails pattern_coverage as well. A run that ends before its last cycle without a wrong bit fails.
+You find each error in the run's log with its pattern, row and column. To keep a fault's run short, the deck stops the transient at each of its 29 checks (ngspice's ``stop`` and ``resume``) and counts wrong bits with the same bounds. After the first wrong bit it runs to the end of that cycle and ends. A time point is placed on each check, so the deck judges within one short step after the time that the post script samples. The post script counts only the reads of the cycles that the run finished, so a stopped run prints fewer than 192 bits and fails pattern_coverage as well. A run that ends before its last cycle without a wrong bit fails.
 
 The run's cycle and step were fixed from one measured run. At tt and at ss, 1.62 V, 125 C the bench gave the same 192 bits with a 10 ps maximum step as with 50 ps, and every sampled DOUT within 0.004 mV of the 50 ps run's, while a run took 306 s and 272 s against 99 s and 89 s (``signoff sim signoff/wiscell.toml pattern --at max_step=10p`` on commit 2a321c5, against the 21-corner run below).
 
@@ -540,22 +629,22 @@ sf, 1.62 V, 125 C       0       192           80
 fs, 1.62 V, 125 C       0       192           70
 ======================  ======  ============  =============
 
-The run at every corner that ``make characterise`` makes (``signoff sim signoff/wiscell.toml pattern -j 2 --samples 0`` at the 21 corners, commit 2a321c5, ``taskset -c 6,7``, 15.5 minutes) also gave no error and 192 bits at each corner, with runs of 73 to 99 s. Every sampled DOUT lay within 0.07 mV of its rail at all 21 corners (the lowest 1 was 1.619959 V and the highest 0 was 0.065 mV, both at ss, 1.62 V, 125 C), because the 2 ns WL window leaves DOUT time to settle. On the slice, whose bit-lines carry twice as many cells, the slowest access was 0.9044 ns (ss, 1.62 V, 125 C, Figures of the column benches above). The bench checks function at the column's published cycle. It does not measure how much of that window is spare; the timing checks of the views take that up.
+The run at all 21 corners that ``make characterise`` makes (``signoff sim signoff/wiscell.toml pattern -j 2 --samples 0`` at the 21 corners, commit 2a321c5, ``taskset -c 6,7``, 15.5 minutes) also gave no error and 192 bits at each corner, with runs of 73 to 99 s. Each sampled DOUT lay within 0.07 mV of its rail at all 21 corners (the lowest 1 was 1.619959 V and the highest 0 was 0.065 mV, both at ss, 1.62 V, 125 C), because the 2 ns WL window leaves DOUT time to settle. On the slice, whose bit-lines carry twice as many cells, the slowest access was 0.9044 ns (ss, 1.62 V, 125 C, Figures of the column benches above). The bench checks function at the column's cycle (see Timing of the column). It does not measure how much of that window is spare, which is left to the timing checks of the views, not built yet.
 
 Second measurement
 ~~~~~~~~~~~~~~~~~~
 
-``benches/review/pattern_meas.sp``, written by the same writer, repeats the bench's stimulus at tt on the array's C extraction for the checkerboard's 16 cycles, and reads DOUT with ngspice's own ``meas``: it finds each read's WL fall with ``meas ... when``, samples every DOUT 50 ps earlier with ``meas ... find ... at``, and counts the wrong bits in the control language. Run with ``ngspice -b`` after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` on commit 2a321c5, it read the same 64 bits as the post script's log of the CI run above (32 ones, no wrong bit, 64 bits compared), at the same sample times to the 1 ps that the log prints (42.450 ns for row 0), and with levels within 0.003 mV of the post script's.
+``benches/review/pattern_meas.sp``, written by the same writer, repeats the bench's stimulus at tt on the array's C extraction for the checkerboard's 16 cycles, and reads DOUT with ngspice's ``meas``. It finds each read's WL fall with ``meas ... when``, samples every DOUT 50 ps earlier with ``meas ... find ... at``, and counts the wrong bits in the control language. Run with ``ngspice -b`` after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` on commit 2a321c5, it read the same 64 bits as the post script's log of the CI run above (32 ones, no wrong bit, 64 bits compared), at the same sample times to the 1 ps that the log prints (42.450 ns for row 0), and with levels within 0.003 mV of the post script's.
 
 Fault
 ~~~~~
 
-``bl_blb_short_pattern`` draws the metal 2 strap of ``bl_blb_short_lvs`` from BL3 to BLB3 of the array, over the top tap strip, and sign-off requires spec:pattern to fail with it. Sign-off refuses to extract a cell whose two ports lie on one net ("the ports BL3 and BLB3 are shorted"), and a run that can't be extracted is no catch. The strap's middle therefore carries the metal 2 resistor marker (69/13), so that Magic extracts the strap as a ``sky130_fd_pr__res_generic_m2`` of w = 0.26 um and l = 1.3 um, about 0.6 ohm at 0.124 ohm a square, which is a short beside the write driver. In the CI run above the faults check caught it at all five corners: in column 3 the writes of 1 into rows 0, 2, 4 and 6 did not land, and each run stopped after 9 of its 48 cycles with 4 or 5 errors and 8 bits compared, in 15 to 31 s. With both lines joined, a cell holding 0 pulls BLB down with BL, so a read of column 3 tends to return 1 (DOUT3 was 1.7775 V in the read of row 0 at tt), and the stored-bit check finds the fault before the first read of 0 does.
+``bl_blb_short_pattern`` draws the metal 2 strap of ``bl_blb_short_lvs`` from BL3 to BLB3 of the array, over the top tap strip, and sign-off requires spec:pattern to fail with it. Sign-off refuses to extract a cell whose two ports lie on one net ("the ports BL3 and BLB3 are shorted"), and a run that can't be extracted is no catch. The strap's middle therefore carries the metal 2 resistor marker (69/13), so that Magic extracts the strap as a ``sky130_fd_pr__res_generic_m2`` of w = 0.26 um and l = 1.3 um, about 0.6 ohm at 0.124 ohm a square, which is a short beside the write driver. In the CI run above the faults check caught it at all five corners. In column 3 the writes of 1 into rows 0, 2, 4 and 6 did not land, and each run stopped after 9 of its 48 cycles with 4 or 5 errors and 8 bits compared, in 15 to 31 s. With both lines joined, a cell holding 0 pulls BLB down with BL, so a read of column 3 tends to return 1 (DOUT3 was 1.7775 V in the read of row 0 at tt), and the stored-bit check finds the fault before the first read of 0 does.
 
 Bitcell benches
 ---------------
 
-Four benches under ``benches/`` characterise ``wiscell_bitcell``. Each is an ngspice deck with a Python post script that reads the deck's data files and prints the figures. Sign-off runs them on the extracted netlist at every corner of the specification, and the snm and retention benches also on 40 fixed-seed mismatch samples at tt. The ncurve bench feeds no row of the specification, so sign-off skips it, and ``make characterise`` runs it.
+Four benches under ``benches/`` characterise ``wiscell_bitcell``. Each is an ngspice deck with a Python post script that reads the deck's data files and prints the figures. Sign-off runs them on the extracted netlist at the 21 corners of the specification, and the snm and retention benches also on 40 fixed-seed mismatch samples at tt. The ncurve bench feeds no row of the specification, so sign-off skips it, and ``make characterise`` runs it.
 
 =========  ===========================================  ==============================================
 Bench      Prints                                       Rows of the specification
@@ -567,7 +656,7 @@ write      ``trip_mv``                                  write_trip
 retention  ``drv_mv``                                   retention_voltage, retention_voltage_mc (stretch)
 =========  ===========================================  ==============================================
 
-Every deck sets every cell with ``.nodeset`` and first writes an operating point with WL low. The post script fails the run unless that point has \|Q - QB\| of at least 0.9 VDD, because a symmetric cell that nothing sets solves to Q = QB near 0.8 V. Each deck uses one ngspice thread and ``reltol=1e-5`` with ``vntol=1e-8``, because at the default tolerance the swept curves are not monotone to the millivolt.
+Each deck sets its cells with ``.nodeset`` and first writes an operating point with WL low. The post script fails the run unless that point has \|Q - QB\| of at least 0.9 VDD, because a symmetric cell that nothing sets solves to Q = QB near 0.8 V. Each deck uses one ngspice thread and ``reltol=1e-5`` with ``vntol=1e-8``, because at the default tolerance the swept curves are not monotone to the millivolt.
 
 Static noise margin
 ~~~~~~~~~~~~~~~~~~~
@@ -604,12 +693,12 @@ The write bench sets the cell to 1, holds WL and BLB at VDD and sweeps BL from V
 Retention voltage
 ~~~~~~~~~~~~~~~~~
 
-The retention bench closes two hold copies into a loop with no noise voltage and bisects the supply to 1 mV for the lowest value at which the loop residual still crosses zero three times, which is where the hold SNM reaches zero. ``drv_mv`` is the upper end of the final bracket, the lowest supply that was seen to hold.
+The retention bench closes two hold copies into a loop with no noise voltage and bisects the supply to 1 mV for the lowest value at which the loop residual still crosses zero three times, which is where the hold SNM reaches zero. Both copies sit in hold, with WL at VSS and their bit-lines tied to the supply that the bisection moves. ``drv_mv`` is the upper end of the final bracket, the lowest supply that was seen to hold.
 
 Running the benches
 ~~~~~~~~~~~~~~~~~~~
 
-``signoff sim signoff/wiscell.toml snm --corner tt`` runs one bench and prints its figures (add ``--schematic`` to run on the schematic while designing). ``make characterise`` runs all four benches at every corner with finer steps than sign-off uses (curve step 0.25 mV, loop step 0.5 mV, Q step 0.25 mV, BL step 0.1 mV, 3000 supply points), and the periphery and column benches too (see Column benches, Characterisation). ``make mc`` runs the snm bench on 500 mismatch samples at tt and prints their count, mean, sample standard deviation, least and greatest. Neither target runs in CI.
+To run one bench and print its figures, run ``signoff sim signoff/wiscell.toml snm --corner tt``, and add ``--schematic`` to run it on the schematic while you design. ``make characterise`` runs all four benches at all 21 corners with finer steps than sign-off uses (curve step 0.25 mV, loop step 0.5 mV, Q step 0.25 mV, BL step 0.1 mV, 3000 supply points), and the periphery and column benches too (see Column benches, Characterisation). ``make mc`` runs the snm bench on 500 mismatch samples at tt and prints their count, mean, sample standard deviation, least and greatest. Neither target runs in CI.
 
 Measured figures
 ~~~~~~~~~~~~~~~~
@@ -630,9 +719,9 @@ retention_voltage      <= 700 mV    439.9 mV    fs, 1.98 V, 125 C   183.7 mV    
 retention_voltage_mc   <= 700 mV    275.1 mV    tt, sample 5                    144.1 to 275.1
 =====================  ===========  ==========  ==================  ==========  ==================
 
-The retention voltage does not depend on the corner's supply, because the bench sets the supply itself: each pair of corners that differ only in supply gave figures within 0.6 mV of each other in that run.
+The retention voltage does not depend on the corner's supply, because the bench sets the supply itself. In that run each pair of corners that differ only in supply gave figures within 0.6 mV of each other.
 
-The ncurve bench, which no row uses, gave at tt on the extracted netlist (``signoff sim signoff/wiscell.toml ncurve --corner tt``, 2026-12-24) an SVNM of 644.64 mV, an SINM of 207.43 uA, a WTV of 957.57 mV and a WTI of 29.44 uA.
+The ncurve bench, which no row uses, gave at tt on the extracted netlist (``signoff sim signoff/wiscell.toml ncurve --corner tt`` on commit 6766542, 2026-12-25) an SVNM of 644.64 mV, an SINM of 207.43 uA, a WTV of 957.57 mV and a WTI of 29.44 uA.
 
 One ``make mc`` run on commit aad0caf, 2026-12-24 (500 fixed-seed mismatch samples at tt on the extracted netlist, 16 minutes under ``taskset -c 2-7``):
 
@@ -643,9 +732,21 @@ read SNM           373.87 mV  18.74 mV               306.37 mV, sample 403  417.
 method difference  0.62 mV    0.21 mV                0.06 mV, sample 14     1.02 mV, sample 208
 =================  =========  =====================  =====================  =====================
 
-The hold SNM of the same samples ranged from 653.29 to 733.25 mV (standard deviation 14.7 mV). The mean read SNM less three standard deviations is 317.7 mV, above the 240 mV design margin of read_snm_margin, and the least of the 500 samples is 306.37 mV against the 60 mV limit of read_snm_mc. The tt figures without mismatch in that run were the same as in the sign-off run (read 394.94 mV, hold 711.61 mV).
+The hold SNM of the same samples ranged from 653.29 to 733.25 mV (standard deviation 14.7 mV). The mean read SNM less three standard deviations is 317.7 mV, above the 240 mV design margin of read_snm_margin, and the least of the 500 samples is 306.37 mV against the 60 mV limit of read_snm_mc. The tt figures without mismatch in that run were the same as in the sign-off run.
 
-One ``make characterise`` run on commit 8eaee37, 2026-12-24 (every corner, extracted netlist, the fine steps above, 10.3 minutes under ``taskset -c 2-7``) gave the same worst figures as the sign-off run to within the coarser steps: read SNM 295.87 mV (sf, 1.62 V, 125 C), hold SNM 582.74 mV (sf, 1.62 V, -40 C), agreement of the two methods 0.96 mV at worst (sf, 1.98 V, 125 C; the sign-off steps gave 1.81 mV at worst), write trip 372.27 mV (fs, 1.62 V, 125 C; 372.65 mV at the sign-off step) and retention voltage 439.9 mV (fs, 1.98 V, 125 C). Its N-curve figures over the 21 corners ranged as follows.
+One ``make characterise`` run on commit 8eaee37, 2026-12-24 (the 21 corners, extracted netlist, the fine steps above, 10.3 minutes under ``taskset -c 2-7``) gave the same worst figures as the sign-off run to within the coarser steps.
+
+=====================  ==========  ==================  ==========================================
+Figure                 Worst       Where               At the sign-off steps (commit aad0caf)
+=====================  ==========  ==================  ==========================================
+read SNM               295.87 mV   sf, 1.62 V, 125 C   the same
+hold SNM               582.74 mV   sf, 1.62 V, -40 C   the same
+method difference      0.96 mV     sf, 1.98 V, 125 C   larger (see Measured figures)
+write trip             372.27 mV   fs, 1.62 V, 125 C   higher (see Measured figures)
+retention voltage      439.9 mV    fs, 1.98 V, 125 C   the same
+=====================  ==========  ==================  ==========================================
+
+Its N-curve figures over the 21 corners ranged as follows.
 
 =======  ==================================  ==================================
 Figure   Least                               Greatest
@@ -659,7 +760,7 @@ WTI      10.00 uA at sf, 1.62 V, -40 C       52.42 uA at ff, 1.98 V, 125 C
 Checks of the measures
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Each kind of figure is compared once with a hand calculation or a second simulation, in the project's tests (``tests/test_curves.py`` and ``tests/test_bench_checks.py``, which run in CI; the figures below are from a run of them on 2026-12-24).
+Each kind of figure is compared once with a hand calculation or a second simulation, in the project's tests (``tests/test_curves.py`` and ``tests/test_bench_checks.py``, which run in CI). The simulated figures below are those that ``python3 -m pytest -s tests/test_bench_checks.py`` printed on commit 6766542, 2026-12-25.
 
 - Largest square: two piecewise-linear inverters have lobes of 316.7 mV and 416.7 mV by the hand calculation in the test's comments, and the code finds both and takes the smaller, with the curves given in either order. The noise-source loop on the same curves brackets 316.7 mV.
 - N-curve: on the schematic at tt, SVNM 644.64 mV against 644.64 mV from the butterfly's crossings, WTV 957.57 mV against 957.58 mV, SINM 207.43 uA against 207.40 uA, the current at which a source into Q flips the cell, and WTI 29.44 uA against 29.40 uA, the current out of Q that flips it.
@@ -670,6 +771,6 @@ Each kind of figure is compared once with a hand calculation or a second simulat
 Views and sign-off
 ------------------
 
-``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/`` and LEF to ``build/lef/``. The LEF views are committed in ``lef/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after a change that moves them, run ``make views`` and commit ``lef/``.
+``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/`` and LEF to ``build/lef/``. The LEF views are committed in ``lef/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after you change a cell in a way that moves them, run ``make views`` and commit ``lef/``.
 
-``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), and five faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), and the three faults of the column slice (see Faults of the slice). The rows of the specification that have no bench yet, and every item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps every ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
+``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), the array's pattern bench (see Pattern bench), and six faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), the three faults of the column slice (see Faults of the slice), and ``bl_blb_short_pattern`` must fail the row pattern (see Pattern bench). The rows of the specification that have no bench yet, and each item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps each ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.

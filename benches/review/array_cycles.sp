@@ -1,16 +1,14 @@
 Four cycles of the 8x8 array on its C extraction, for the pattern bench's budget
-* Write a checkerboard into row 0 and its inverse into row 1, then read both rows,
-* at tt with the column's read timing and a 50 ps maximum step. It prints DOUT of
-* every column at each read's sample time; the run time, measured outside, sets the
-* budget line of the pattern bench. Run `signoff extract signoff/wiscell.toml
-* wiscell_array8x8` first; it writes the C netlist that this deck includes.
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+* Run `signoff extract signoff/wiscell.toml wiscell_array8x8` first, which writes this netlist
 .include build/extracted/wiscell_array8x8.spice
 .param vdd=1.8
 .option temp=27
+* Edge and cycle
 .param edge=40p
 .param lead=0.2n
 .param cycle=5n
+* Intervals within a cycle
 .param separation=0.3n
 .param wl_high=2n
 .param setup=0.2n
@@ -23,17 +21,18 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vzero zero 0 0
 
-* PRE_B rises at the start of every cycle; WE in the write cycles 0 and 1; DR_B in the read cycles 2 and 3
+* PRE_B in every cycle, WE in the write cycles 0 and 1, DR_B in the read cycles 2 and 3
 vpreb pre_b 0 pulse(0 {vdd} {lead - edge/2} {edge} {edge} {separation + wl_high + preb_after - edge} {cycle})
 veqb eq_b 0 {vdd}
 vwe we 0 pwl(0 0 {lead + separation - setup - edge/2} 0 {lead + separation - setup + edge/2} {vdd}
 + {lead + cycle + separation + wl_high + we_hold - edge/2} {vdd} {lead + cycle + separation + wl_high + we_hold + edge/2} 0)
 vdrb dr_b 0 pwl(0 {vdd} {lead + 2*cycle + separation + drb_delay - edge/2} {vdd} {lead + 2*cycle + separation + drb_delay + edge/2} 0
 + {lead + 3*cycle + separation + wl_high + drb_hold - edge/2} 0 {lead + 3*cycle + separation + wl_high + drb_hold + edge/2} {vdd})
-* Row 0 written in cycle 0 and read in cycle 2; row 1 written in cycle 1 and read in cycle 3
+* Row 0 written in cycle 0 and read in cycle 2, row 1 written in cycle 1 and read in cycle 3
 vwl0 wl0 0 pulse(0 {vdd} {lead + separation - edge/2} {edge} {edge} {wl_high - edge} {2*cycle})
 vwl1 wl1 0 pulse(0 {vdd} {lead + cycle + separation - edge/2} {edge} {edge} {wl_high - edge} {2*cycle})
 
+* DIN of the checkerboard, for row 0 in cycle 0 and row 1 in cycle 1
 vdin0 din0 0 pwl(0 0 {lead + cycle - edge/2} 0 {lead + cycle + edge/2} {vdd})
 vdin1 din1 0 pwl(0 {vdd} {lead + cycle - edge/2} {vdd} {lead + cycle + edge/2} 0)
 vdin2 din2 0 pwl(0 0 {lead + cycle - edge/2} 0 {lead + cycle + edge/2} {vdd})
@@ -74,6 +73,7 @@ cdout7 dout7 0 5f
 set num_threads=1
 tran 10p 20.2n 0 50p
 
+* Sample DOUT 50 ps before each read's WL falls
 meas tran r0_c0 find v(dout0) at=12.45n
 meas tran r0_c1 find v(dout1) at=12.45n
 meas tran r0_c2 find v(dout2) at=12.45n

@@ -1,8 +1,6 @@
 Bit-line capacitance of the extracted column slice
-* Small-signal capacitance of BL and of BLB at tt, each line with its devices and
-* wiring, at VDD and at VDD/2. Run `signoff extract signoff/wiscell.toml wiscell_column16`
-* first; it writes the R+C netlist that this deck includes.
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+* Run `signoff extract signoff/wiscell.toml wiscell_column16` first, which writes this netlist
 .include build/extracted/wiscell_column16.spice
 .param vdd=1.8
 .option temp=27
@@ -26,6 +24,7 @@ xcol 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_b eq_b dr_b we din dout bl blb vdd vss 
 set num_threads=1
 let f = 10e6
 foreach level 1.8 0.9
+  * Probe BL, then BLB, at each level
   alter vbl dc = $level
   alter vblb dc = $level
   alter vbl ac = 1

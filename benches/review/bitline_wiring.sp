@@ -1,8 +1,5 @@
 Wiring capacitance of BL and BLB with the devices taken out
-* A second measurement of the wiring figures of python -m wiscell wiring, the wiring
-* between the two lines included: the same AC probe as bitline_cap.sp on the extracted
-* slice with every transistor removed, so only the extracted resistors and capacitors
-* remain. Make its netlist first:
+* Make this netlist first from the R+C extraction with every transistor taken out:
 *   grep -v sky130_fd_pr build/extracted/wiscell_column16.spice > build/column16_wires.spice
 .include build/column16_wires.spice
 

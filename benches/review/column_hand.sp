@@ -1,21 +1,6 @@
 Parts of the column's read access, read energy and standby leakage, for their hand calculations
-* At tt, 1.8 V, 27 C. The column is the R+C extraction (run `signoff extract
-* signoff/wiscell.toml wiscell_column16` first); the leakage parts are the
-* schematic cells that `make` writes into build/spice. Prints:
-*   threshold_v         BLB where DOUT crosses VDD/2, PRE_B off, every WL low
-*   cell_ua_at_vdd      current that row 15 (holding 1) sinks from BLB held at VDD, WL15 high
-*   cell_ua_at_vth      the same with BLB held at the threshold
-*   c_blb_ff            small-signal capacitance of BLB, mean of its values at VDD and at VDD/2
-*   fall_ns             C(BLB) (VDD - threshold) / mean cell current, the hand estimate of BLB's fall
-*   inverter_ns         BLB driven down at the hand slope: BLB at the threshold to DOUT at VDD/2
-*   access_hand_ns      fall_ns + inverter_ns
-*   c_*_ff              small-signal capacitance of PRE_B, WL15, DR_B and DOUT, mean of 0 V and VDD
-*   read_hand_fj        (C(BLB) + C(DOUT)) VDD^2 + (C(PRE_B) + C(WL15) + C(DR_B)) VDD^2
-*   cell_leak_pa        supply current of one bitcell in standby (WL low, BL and BLB at VDD)
-*   periphery_leak_din0_pa, periphery_leak_din1_pa
-*                       supply current of the four periphery cells in standby, DIN low or high
-*   leakage_hand_din*_na  16 cells plus the periphery
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+* Run `signoff extract signoff/wiscell.toml wiscell_column16` first, which writes this netlist
 .include build/extracted/wiscell_column16.spice
 .include build/spice/wiscell_bitcell.spice
 .include build/spice/wiscell_precharge.spice
@@ -26,7 +11,7 @@ Parts of the column's read access, read energy and standby leakage, for their ha
 .param ramp=0.5n
 .option temp=27
 
-* The column: precharge, equaliser, pull-up and driver off; BL and BLB held by sources
+* The column with the precharge, equaliser, pull-up and driver off, and BL and BLB held by sources
 vdd vdd 0 {vdd}
 vss vss 0 0
 vpre pre_b 0 dc {vdd} ac 0
@@ -142,7 +127,7 @@ ac lin 1 10e6 10e6
 let c_dr_now = ($c_lo + abs(imag(vdr#branch)) / $w) / 2
 set c_dr = "$&c_dr_now"
 alter vdr ac = 0
-* DOUT with BLB at VDD (DOUT low) and at 0 V (DOUT high); the 5 fF load is part of it
+* DOUT with BLB at VDD (DOUT low) and at 0 V (DOUT high), its 5 fF load included
 alter vdout ac = 1
 ac lin 1 10e6 10e6
 let c_lo_now = abs(imag(vdout#branch)) / $w
@@ -186,6 +171,7 @@ echo "leakage_hand_din1_na = $&hand1"
 let ramp_s = 1.8 * $fall / (1.8 - $vth)
 alterparam ramp = $&ramp_s
 reset
+* Open the 1 F probe capacitor, which would hold DOUT at its DC level in the transient
 alter cblock = 1e-21
 tran 1p 3n
 meas tran t_th when v(blb)=$vth fall=1

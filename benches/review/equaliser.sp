@@ -1,7 +1,5 @@
 Equaliser probe: a lone pMOS against a pMOS with an nMOS beside it
-* BL starts at 0 V and BLB at VDD on 25 fF each, the equaliser turns on at
-* 0.1 ns, and the lines are read at 2 ns and 20 ns, at ss, 1.62 V and -40 C,
-* where the devices are slowest near mid-rail.
+* Run at ss, 1.62 V, -40 C, where the devices are slowest near mid-rail
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" ss
 .param vdd=1.62
 .option temp=-40
@@ -22,6 +20,7 @@ xn2 blb eq blbb 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
 cblb blb 0 25f
 cblbb blbb 0 25f
 
+* BL at 0 V and BLB at VDD
 .ic v(bla)=0 v(blba)={vdd} v(blb)=0 v(blbb)={vdd}
 
 .control

@@ -1,7 +1,7 @@
 Pattern bench's checkerboard read by ngspice's meas, a second measurement of its post script
-* Written by benches/pattern_deck.py (make decks). Run `signoff extract signoff/wiscell.toml
-* wiscell_array8x8` first; it writes the C netlist that this deck includes.
+* Written by benches/pattern_deck.py (make decks)
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+* Run `signoff extract signoff/wiscell.toml wiscell_array8x8` first, which writes this netlist
 .include build/extracted/wiscell_array8x8.spice
 .param vdd=1.8
 .option temp=27
@@ -11,7 +11,7 @@ Pattern bench's checkerboard read by ngspice's meas, a second measurement of its
 .param lead=0.2n
 .param cycle=5n
 
-* Edges within a cycle, from PRE_B rising
+* Intervals within a cycle
 .param separation=0.3n
 .param wl_high=2n
 .param setup=0.2n

@@ -1,8 +1,4 @@
 Short precharge probe: a read that follows a write after too short a PRE_B pulse
-* At tt, 1.8 V, 27 C, a write of 0 has left BL at 0 V and BLB at VDD on 25 fF
-* each. PRE_B pulses low for PW through 1 um precharge
-* pMOS, then WL of a cell that holds 1 rises for 2 ns. The cell is the schematic
-* of wiscell_bitcell; run from the project root after make.
 .lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "build/spice/wiscell_bitcell.spice"
 .param vdd=1.8
@@ -20,13 +16,16 @@ cbl bl 0 25f
 cblb blb 0 25f
 xdut bl blb wl vdd vss wiscell_bitcell
 
+* The lines as a write of 0 leaves them, the cell holding 1
 .ic v(bl)=0 v(blb)={vdd} v(xdut.q)={vdd} v(xdut.qb)=0
 
 .control
 set num_threads=1
+* BL as WL rises through VDD/2, and Q after WL has fallen, for a 0.05 ns PRE_B pulse
 tran 2p 4n uic
 meas tran q_after_short find v(xdut.q) at=3.5n
 meas tran bl_at_wl_short find v(bl) at=0.275n
+* The same for a 1 ns PRE_B pulse
 alterparam pw=1n
 reset
 tran 2p 5n uic

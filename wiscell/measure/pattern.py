@@ -3,6 +3,7 @@
 import re
 from dataclasses import dataclass
 
+from wiscell.measure.column import SAMPLE_BEFORE
 from wiscell.measure.curves import MeasureError, Table, start_check
 from wiscell.measure.waves import crossings, value_at
 
@@ -14,7 +15,6 @@ CYCLES_PER_PATTERN = 2 * ROWS
 DOUT_HIGH = 0.6         # of VDD: a sampled DOUT at or above this reads 1
 DOUT_LOW = 0.4          # of VDD: a sampled DOUT at or below this reads 0
 CELL_SPLIT = 0.5        # of VDD: |Q - QB| at or above this gives a stored bit
-SAMPLE_BEFORE = 50e-12  # s, DOUT is sampled this long before WL falls through VDD/2
 
 
 def stored(pattern: str, row: int, column: int) -> int:

@@ -33,6 +33,8 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` means signed 
 | `wiscell_column16` | 5.45 x 104.29 | 16 bitcells, three tap strips and the four periphery cells in one pair of guard rings |
 | `wiscell_array8x8` | 24.07 x 71.495 | 8 x 8 bitcells, columns 2.66 um apart, two tap strips and eight columns of periphery cells in one pair of guard rings |
 
+The sizes are those that `make` prints on commit 6766542.
+
 The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the bitcell meets the kit's tap rules, the column slice and the 8x8 array with their sizes, the slice's bit-line capacitance and the tap and guard-ring count, the bitcell and column benches and the array's pattern bench with their measured figures. The corner crossing study is in `doc/corner_crossings.rst`. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
 
 ## Make targets
@@ -66,7 +68,7 @@ After a change that moves a LEF view, run `make views` and commit `lef/`, or the
 
 | Folder | Holds |
 |---|---|
-| `wiscell/` | the library: units, rules and layers, geometry, primitives, view writers, checks, and in `wiscell/measure/` the measures that the benches' post scripts use |
+| `wiscell/` | the library: units, rules and layers, geometry, the via stack and routing, primitives, view writers, checks, and in `wiscell/measure/` the measures that the benches' post scripts use |
 | `signoff/` | `wiscell.toml`, the locked `wiscell.limits.toml`, `pending`, and `crossings.toml` for the corner crossing study |
 | `lef/` | committed LEF views |
 | `benches/` | ngspice decks of the bitcell benches (snm, ncurve, write, retention), the periphery bench, the column benches (read, pullup, energy, leakage) and the array's pattern bench with their Python post scripts, the pattern deck's writer, and probe decks in `benches/review/` |

@@ -1,11 +1,11 @@
 # Run-time budget
 
-Each line of the plan's budget gets a measured figure once its part exists. Times are wall-clock on two cores (`taskset -c 0,1`), with the run's date and commit.
+Each line of the plan's budget gets a measured figure once its part exists. Times are wall-clock, with the run's date, commit and cores. CI's budget is for two cores (`taskset -c 0,1`).
 
 | Budget | Plan | Measured | Run |
 |---|---|---|---|
 | CI, whole `.ci/run` from a clean clone with an empty HOME | 60 min on 2 cores, aim for 40 | 27.4 min (1644 s): pytest 39 s (539 tests), the tap and guard-ring count of the slice and the array, sign-off spec 1407 s (the pattern bench's five runs among them, 69 to 79 s each) and faults 191 s (bl_blb_short_pattern among them) | 2026-12-25, a clean clone of commit 1e79537 with an empty HOME, `taskset -c 0,1`, the other cores idle. On commit 2a321c5 (the same circuits and decks) it took 28.7 min (1722 s): pytest 46 s, spec 1490 s and faults 178 s, while pattern runs used cores 4 to 7. Before the pattern bench, with the periphery at the pitch and the 8x8 array listed (commit d009687) it took 28.0 min (1680 s): pytest 49 s (498 tests), spec 1422 s and faults 201 s, while a whole sign-off ran on two other cores. With the column's benches and before the layout at the pitch (commit 18ebec9) it took 25.7 min (1541 s). With the column slice and before its benches (commit f78d1cb) it took 14.2 min (850 s), with the periphery cells and before the column (commit 1b53b60) 12.3 min (740 s), and before the periphery (commit 8eaee37) 15.1 min (908 s) |
-| One whole `signoff run -j 2` | no line yet | 27.4 min (1646 s, after `make`): spec 1463 s (the same 191 bench runs), faults 183 s, drc, lvs, pex and lef of ten cells, the array among them, under 10 s each | 2026-12-24, commit 97e46ca (the layout of d009687), a clean clone, `taskset -c 2,3`, while CI ran on cores 0 and 1. Before the layout at the pitch (commit ebf1534) it took 26.3 min (1575 s, `make` included): spec 1365 s, faults 208 s. With the column slice and before its benches (commit 21bed2d, `taskset -c 0,1`) it took 15.4 min (925 s), and before the column and the periphery (commit aad0caf) 12.8 min (766 s) |
+| One whole `signoff run -j 2` | no line yet | 27.4 min (1646 s, after `make`): spec 1463 s (the same 191 bench runs), faults 183 s, drc, lvs, pex and lef of ten cells, the array among them, under 10 s each | 2026-12-24, commit 97e46ca (the layout of d009687), a clean clone, `taskset -c 2,3`, while CI ran on cores 0 and 1. Before the layout at the pitch (commit ebf1534) it took 26.3 min (1575 s, `make` included): spec 1365 s, faults 208 s. With the column slice and before its benches (commit 21bed2d, `taskset -c 0,1`) it took 15.4 min (925 s), of which drc, lvs, pex and lef of nine cells took 24 s and the faults check 241 s, most of it for pulldown_equals_access and its 21 snm runs, while the column's three faults had all ended 15 s into the check. Before the column and the periphery (commit aad0caf) it took 12.8 min (766 s) |
 | One signoff bench run | about 1 s for a DC bench on a bitcell | snm 11.6 s, ncurve 1.7 s, write 1.9 s, retention 7.0 s, each one run at tt on the extracted bitcell, on one core | 2026-12-24, commit aad0caf, `taskset -c 0`, `signoff sim signoff/wiscell.toml BENCH --corner tt --samples 0` |
 | One periphery bench run, not in the plan's list | a column transient a few seconds | about 88 s a run on the schematics: 21 runs took 30.9 CPU minutes (8.6 minutes on four cores). Sign-off runs it at four corners for the row write_driver_low | 2026-12-24, commit 3c83d31, `taskset -c 0-3 signoff sim signoff/wiscell.toml periphery --schematic --samples 0` |
 | One column bench run on the slice's R+C extraction, not in the plan's list | a minute or more a column transient | read 50 s, pullup 23 to 28 s, energy 49 s, leakage 11 s at tt; read took 19.6 CPU minutes for 21 corners (5.3 minutes on four cores), pullup 7.6 CPU minutes (2.2 minutes on four cores). A DC sweep of the whole slice takes about 75 ms a point under sign-off's ngspice settings, so the read bench finds the sense threshold on the lone sense inverter cell, first in 20 mV and then in 0.5 mV steps | 2026-12-24, the decks of commit ebf1534, `signoff sim signoff/wiscell.toml BENCH --corner tt` on one core (`taskset -c 2`, `-c 6` or `-c 7`) and `-j 4` on `taskset -c 2-5` for 21 corners |
@@ -16,4 +16,4 @@ Each line of the plan's budget gets a measured figure once its part exists. Time
 | `make characterise`, not in CI | no line | 51.8 min (3108 s): the four bitcell benches and the periphery bench, then read and pullup at 21 corners with 2 ps steps, energy and leakage at 21 corners. Before the periphery and column benches (commit 8eaee37) it took 10.3 min (620 s) on six cores | 2026-12-24, commit 52a2b16, `make characterise JOBS=4` under `taskset -c 4-7` (four cores; the bitcell lines use one), while other runs used other cores |
 | `make mc`, not in CI | no line | 16.3 min (977 s) for 500 snm runs | 2026-12-24, commit aad0caf, `taskset -c 2-7` (six cores) |
 
-The snm bench takes about ten times the plan's line for a DC bench, because its second method bisects the noise voltage to 1 mV for each sign of the noise, read and hold, with one DC sweep of the loop at each step. The whole sign-off took 15.4 of CI's 60 minutes with the column slice and before its benches, and 26.3 minutes with them (commit ebf1534); the read and pullup benches at 21 corners add about 13.6 minutes on two cores. The pattern bench's five runs took 6.7 core-minutes (70 to 87 s each), under the 16 core-minutes that the four-cycle array run had put them at, and CI took 27.4 minutes with them and with the fault's five short runs (commit 1e79537), which leaves about 32 of its 60 minutes for the views. The drc, lvs, pex and lef checks of the nine cells, the column included, took 24 s before the array was listed, and the column's three faults had all ended 15 s into the faults check, whose 241 s go mostly to pulldown_equals_access and its 21 snm runs.
+The snm bench takes about ten times the plan's line for a DC bench, because its second method bisects the noise voltage to 1 mV for each sign of the noise, read and hold, with one DC sweep of the loop at each step. The read and pullup benches at 21 corners come to about 13.6 minutes on two cores, from their CPU minutes in the column bench line. In the CI run of commit 2a321c5 the pattern bench's five runs took 6.7 core-minutes, under the 16 core-minutes that the four-cycle array run had put them at (its 16.3 s for four cycles, scaled to 48 cycles and five corners). The CI run of commit 1e79537 leaves about 32 of CI's 60 minutes for the views.
