@@ -8,7 +8,7 @@ from wiscell.primitives.pair import CrossCoupledPair
 from wiscell.primitives.tap import RAIL
 from wiscell.routing import mcon_at, via1_at
 from wiscell.tech import RULES
-from wiscell.units import RuleError
+from wiscell.units import RuleError, snap_down
 from wiscell.views.spice import Mosfet, Subcircuit
 
 # Offset of the VSS and VDD rails from the cell centre
@@ -187,8 +187,7 @@ class Bitcell:
             drawing.pin(name, tech.MET1, rail, use=use, edges="NS")
 
         # Word-line contact between the BL and VSS rails, strapped on metal 2
-        wl_x = (self.bl_x + rail_half + center - RAIL_OFFSET - rail_half) // 2
-        wl_x -= wl_x % 5
+        wl_x = snap_down((self.bl_x + rail_half + center - RAIL_OFFSET - rail_half) // 2)
         # Set the licon 30 nm below the word-line poly, so that its pad overlaps the poly by 50 nm.
         licon_y = self.wl_bottom - 30 - RULES.licon
         licon = poly_contact(drawing, wl_x - half, licon_y, RULES.poly_over_licon, RULES.poly_over_licon,

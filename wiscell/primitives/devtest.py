@@ -7,6 +7,7 @@ from wiscell.geometry import EDGE, Box, Drawing
 from wiscell.primitives.device import FingerDevice
 from wiscell.primitives.tap import TAP_HEIGHT, body_tap
 from wiscell.tech import RULES
+from wiscell.units import snap_down
 from wiscell.views.spice import Subcircuit
 
 
@@ -14,8 +15,7 @@ def tap_span(device: FingerDevice) -> tuple:
     """Bottom and top of a body tap beside a device, centred on its diffusion and tall enough for licon.7."""
     height = max(device.width, RULES.licon + 2 * RULES.tap_over_licon_end)
     middle = (device.diff_bottom + device.diff_top) // 2
-    bottom = middle - height // 2
-    bottom -= bottom % 5
+    bottom = snap_down(middle - height // 2)
     return bottom, bottom + height
 
 
