@@ -49,7 +49,7 @@ characterise: all
 	signoff sim signoff/wiscell.toml ncurve --samples 0 --at q_step=0.25m
 	signoff sim signoff/wiscell.toml write --samples 0 --at bl_step=0.1m
 	signoff sim signoff/wiscell.toml retention --samples 0 --at sweep_points=3000
-	signoff sim signoff/wiscell.toml periphery --samples 0
+	signoff sim signoff/wiscell.toml periphery -j $(JOBS) --samples 0 --corner $(CORNERS)
 	signoff sim signoff/wiscell.toml read -j $(JOBS) --samples 0 --at max_step=2p --at sense_step=0.1m
 	signoff sim signoff/wiscell.toml pullup -j $(JOBS) --samples 0 --at max_step=2p
 	signoff sim signoff/wiscell.toml energy -j $(JOBS) --samples 0 --corner $(CORNERS) --at max_step=2p

@@ -13,7 +13,7 @@ Each line of the plan's budget gets a measured figure once its part exists. Time
 | Pattern run | 4 to 12 min for 48 cycles | 70 to 87 s a run at the five corners of the pattern rows in sign-off (48 cycles of 5 ns, 240 ns, 50 ps maximum step, about 7,300 time points), and 73 to 99 s at each of the 21 corners. With a 10 ps step a run took 306 s at tt and 272 s at ss, 1.62 V, 125 C. Before the bench, four 5 ns cycles of `benches/review/array_cycles.sp` took 16.3 s on one core (commit 561992a) | 2026-12-25, commit 2a321c5: the CI run above for the five corners; `taskset -c 6,7 signoff sim signoff/wiscell.toml pattern -j 2 --samples 0` at the 21 corners (15.5 min, 29.6 CPU minutes); `taskset -c 4,5 ... --at max_step=10p` at two corners |
 | Run of the fault bl_blb_short_pattern, not in the plan's list | no line | 15 to 31 s a corner at the five corners (sign-off runs them one at a time): each run stops after 9 of its 48 cycles, at the end of the cycle of its first wrong bit. The faults check took 178 s for all six faults | 2026-12-25, the CI run on a clean clone of commit 2a321c5 above |
 | drc and lvs of `wiscell_array8x8`, not in the plan's list | no line | drc 7 s (the kit's KLayout deck and Magic's full rules) and lvs 5 s (728 devices, 46 ports), together with the five cells that it holds | 2026-12-24, commit 561992a, `signoff run --only drc,lvs -j 2` of a configuration that lists the array and its cells, `taskset -c 6,7` |
-| `make characterise`, not in CI | no line | 51.8 min (3108 s): the four bitcell benches and the periphery bench, then read and pullup at 21 corners with 2 ps steps, energy and leakage at 21 corners. Before the periphery and column benches (commit 8eaee37) it took 10.3 min (620 s) on six cores | 2026-12-24, commit 52a2b16, `make characterise JOBS=4` under `taskset -c 4-7` (four cores; the bitcell lines use one), while other runs used other cores |
+| `make characterise`, not in CI | no line | 51.8 min (3108 s): the four bitcell benches and the periphery bench, then read and pullup at 21 corners with 2 ps steps, energy and leakage at 21 corners. Before the periphery and column benches (commit 8eaee37) it took 10.3 min (620 s) on six cores | 2026-12-24, commit 52a2b16, `make characterise JOBS=4` under `taskset -c 4-7` (four cores; the bitcell lines use one), while other runs used other cores. In that run the periphery line gave no corner, so it ran at the four corners of write_driver_low. The target now names all 21 corners for it, and no run of the changed target is recorded yet |
 | `make mc`, not in CI | no line | 16.3 min (977 s) for 500 snm runs | 2026-12-24, commit aad0caf, `taskset -c 2-7` (six cores) |
 
 The snm bench takes about ten times the plan's line for a DC bench, because its second method bisects the noise voltage to 1 mV for each sign of the noise, read and hold, with one DC sweep of the loop at each step. The read and pullup benches at 21 corners come to about 13.6 minutes on two cores, from their CPU minutes in the column bench line. In the CI run of commit 2a321c5 the pattern bench's five runs took 6.7 core-minutes, under the 16 core-minutes that the four-cycle array run had put them at (its 16.3 s for four cycles, scaled to 48 cycles and five corners). The CI run of commit 1e79537 leaves about 32 of CI's 60 minutes for the views.
