@@ -3,7 +3,7 @@
 import pytest
 
 from wiscell import tech
-from wiscell.geometry import Box, Drawing, Pin, licon_column, mcon_column, poly_contact
+from wiscell.geometry import Box, Drawing, Pin, licon_column, poly_contact
 from wiscell.tech import RULES
 from wiscell.units import RuleError
 
@@ -48,19 +48,6 @@ def test_licon_column_encloses():
     assert boxes[0].y0 >= RULES.diff_over_licon
     assert 640 - boxes[-1].y1 >= RULES.diff_over_licon
     assert boxes[1].y0 - boxes[0].y1 >= RULES.licon_space
-
-
-@pytest.mark.parametrize("span, mcons", [(170, 1), (530, 2), (525, 1)])
-def test_mcon_column_counts(span, mcons):
-    boxes = mcon_column(Drawing("t"), 500, 0, span)
-    assert len(boxes) == mcons
-    if mcons > 1:
-        assert boxes[1].y0 - boxes[0].y1 >= RULES.mcon_space
-
-
-def test_mcon_column_too_short():
-    with pytest.raises(RuleError, match="holds no mcon"):
-        mcon_column(Drawing("t"), 500, 0, 165)
 
 
 def test_poly_contact_enclosures():

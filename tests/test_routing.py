@@ -1,10 +1,13 @@
 """Via stack and routing"""
 
+import pytest
+
 from wiscell import tech
 from wiscell.geometry import Drawing
 from wiscell.primitives.strip import Gate, Node, Strip
-from wiscell.routing import PAD_HALF, climb, gate_contact, join, li_to_met1, met1_to_met2, strap
+from wiscell.routing import PAD_HALF, climb, gate_contact, join, li_to_met1, mcon_column, met1_to_met2, strap
 from wiscell.tech import RULES
+from wiscell.units import RuleError
 
 
 def test_gate_contact_snaps_to_the_grid():
@@ -54,3 +57,16 @@ def test_strap_spans_the_cell():
     box = strap(drawing, "WE", 1000)
     assert (box.x0, box.x1) == (0, 2660)
     assert drawing.pins[0].edges == frozenset("EW")
+
+
+@pytest.mark.parametrize("span, mcons", [(170, 1), (530, 2), (525, 1)])
+def test_mcon_column_counts(span, mcons):
+    boxes = mcon_column(Drawing("t"), 500, 0, span)
+    assert len(boxes) == mcons
+    if mcons > 1:
+        assert boxes[1].y0 - boxes[0].y1 >= RULES.mcon_space
+
+
+def test_mcon_column_too_short():
+    with pytest.raises(RuleError, match="holds no mcon"):
+        mcon_column(Drawing("t"), 500, 0, 165)

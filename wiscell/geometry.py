@@ -168,17 +168,3 @@ def poly_contact(drawing: Drawing, x0: int, y0: int, left: int, right: int, belo
     licon = drawing.rect(tech.LICON, x0, y0, x0 + size, y0 + size)
     drawing.rect(tech.POLY, x0 - left, y0 - below, x0 + size + right, y0 + size + above)
     return licon
-
-
-def mcon_column(drawing: Drawing, x_center: int, y0: int, y1: int) -> list:
-    """Place a column of mcons centred on x_center inside the li span y0..y1."""
-    pitch = RULES.mcon + RULES.mcon_space
-    count = max(1, (y1 - y0 + RULES.mcon_space) // pitch)
-    stack = count * RULES.mcon + (count - 1) * RULES.mcon_space
-    if stack > y1 - y0:
-        raise RuleError(f"{drawing.name}: li span {y1 - y0} nm holds no mcon (ct.1)")
-    bottom = snap_down(y0 + (y1 - y0 - stack) // 2)
-    half = RULES.mcon // 2
-    return [drawing.rect(tech.MCON, x_center - half, bottom + index * pitch, x_center + half, bottom + index * pitch + RULES.mcon)
-            for index in range(count)]
-

@@ -3,7 +3,7 @@
 from wiscell import tech
 from wiscell.geometry import Box, Drawing, poly_contact
 from wiscell.tech import RULES
-from wiscell.units import snap_down
+from wiscell.units import RuleError, snap_down
 
 # Half-size of a metal 1 pad over one mcon, square so that m1.5 holds both ways and m1.6 is met
 PAD_HALF = RULES.mcon // 2 + RULES.met1_over_mcon_end
@@ -29,6 +29,19 @@ def gate_contact(drawing: Drawing, x_center: int, y_center: int) -> Box:
     drawing.rect(tech.NPC, licon.x0 - cut, licon.y0 - cut, licon.x1 + cut, licon.y1 + cut)
     end = RULES.li_over_licon_end
     return drawing.rect(tech.LI, licon.x0, licon.y0 - end, licon.x1, licon.y1 + end)
+
+
+def mcon_column(drawing: Drawing, x_center: int, y0: int, y1: int) -> list:
+    """Place a column of mcons centred on x_center inside the li span y0..y1."""
+    pitch = RULES.mcon + RULES.mcon_space
+    count = max(1, (y1 - y0 + RULES.mcon_space) // pitch)
+    stack = count * RULES.mcon + (count - 1) * RULES.mcon_space
+    if stack > y1 - y0:
+        raise RuleError(f"{drawing.name}: li span {y1 - y0} nm holds no mcon (ct.1)")
+    bottom = snap_down(y0 + (y1 - y0 - stack) // 2)
+    half = RULES.mcon // 2
+    return [drawing.rect(tech.MCON, x_center - half, bottom + index * pitch, x_center + half, bottom + index * pitch + RULES.mcon)
+            for index in range(count)]
 
 
 def mcon_at(drawing: Drawing, x_center: int, y_center: int) -> Box:

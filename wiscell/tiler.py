@@ -258,7 +258,6 @@ def check_north_south(upper: Placed, lower: Placed) -> list:
     return problems
 
 
-
 def check_east_west(west: Placed, east: Placed) -> list:
     where = f"east edge of {west.title} against west edge of {east.title}"
     problems = [f"{where}: {problem}" for problem in pair_pins(edge_pins(west, "E"), edge_pins(east, "W"))]

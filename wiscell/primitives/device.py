@@ -3,8 +3,8 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import EDGE, Drawing, li_over, licon_column, mcon_column, poly_contact
-from wiscell.routing import PAD_HALF, mcon_at
+from wiscell.geometry import EDGE, Drawing, li_over, licon_column, poly_contact
+from wiscell.routing import PAD_HALF, mcon_at, mcon_column
 from wiscell.tech import RULES
 from wiscell.units import count
 from wiscell.views.spice import Mosfet, Subcircuit

@@ -141,8 +141,8 @@ class Strip:
             number = room // pitch + 1
             spread = (number - 1) * pitch + RULES.licon
             first = snap_down(row.x0 + (row.width - spread) // 2)
-            for number_index in range(number):
-                x = first + number_index * pitch
+            for step in range(number):
+                x = first + step * pitch
                 drawing.rect(tech.LICON, x, row.y0, x + RULES.licon, row.y1)
             end = RULES.li_over_licon_end
             bars[index] = drawing.rect(tech.LI, first - end, row.y0, first + spread + end, row.y1)
