@@ -1,8 +1,12 @@
 Energy bench: supply and control energy of the precharge read and of the pull-up read
 
+* KLU solves the extracted column about three times faster here, with the same figures
+.option klu
+
 * Edge and step
 .param edge=40p
-.param max_step=10p
+* Every figure at 20 ps is within 1 % (or 1 ps, 1 mV) of a run at 2 ps, at all 21 corners
+.param max_step=20p
 
 * Cycle and word-line window
 .param lead=0.2n

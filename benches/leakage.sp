@@ -1,5 +1,7 @@
 Leakage bench: supply current of the idle column slice
 
+* No KLU: it gains nothing measurable on these four operating points
+
 * Cell pattern and DIN
 .param even=1
 .param odd=1

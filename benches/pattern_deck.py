@@ -33,6 +33,9 @@ TIMING_TEMPLATE = """\
 
 * Simulation
 .param max_step=50p
+
+* KLU solves the extracted array about 1.5 times faster here, with the same figures
+.option klu
 """
 
 # The deck samples and judges with the post script's own bounds

@@ -1,6 +1,7 @@
 Periphery bench: sense inverter, write driver, precharge, equaliser and bit-line pull-up
 
 .csparam supply={vdd}
+.csparam half={vdd/2}
 
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -136,8 +137,13 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=10
 
-* Sweep the lone sense inverter's input
-dc vsense 0 $&supply 2m
+* Sweep the lone sense inverter's input in 20 mV steps, then on the 2 mV grid within 20 mV of its
+* crossing: each point solves the whole bench, and its floating bit-lines need gmin stepping at every point
+dc vsense 0 $&supply 20m
+meas dc coarse when v(sense_dout)=$&half
+let low = 0.002 * floor((coarse - 0.02) / 0.002)
+let high = low + 0.04
+dc vsense $&low $&high 2m
 wrdata sense_dc.txt v(sense_blb) v(sense_dout) v(vdd)
 
 * Run the columns through their sequences

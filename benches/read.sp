@@ -1,8 +1,12 @@
 Read bench: precharge reads of the column slice, each after a write of the opposite value
 
+* KLU solves the extracted column about three times faster here, with the same figures
+.option klu
+
 * Edge and steps
 .param edge=40p
-.param max_step=10p
+* Every figure at 20 ps is within 1 % (or 1 ps, 1 mV) of a run at 2 ps, at all 21 corners
+.param max_step=20p
 .param sense_step=0.5m
 
 * Cycle and word-line window

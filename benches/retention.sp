@@ -1,5 +1,7 @@
 Retention bench: lowest supply at which wiscell_bitcell still holds its state
 
+* No KLU: it gains nothing on these small DC sweeps of one bitcell
+
 .param sweep_points=300
 .csparam sweep_pointsv={sweep_points}
 .csparam supply={vdd}

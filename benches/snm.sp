@@ -1,5 +1,7 @@
 SNM bench: read and hold butterflies and noise-source loops of wiscell_bitcell
 
+* No KLU: it slows these small DC sweeps of two bitcells
+
 * Sweep steps
 .param curve_step=1m
 .param loop_step=5m

@@ -1,5 +1,7 @@
 Write bench: write trip of wiscell_bitcell by a DC sweep of BL
 
+* No KLU: it slows this small DC sweep of one bitcell
+
 .param bl_step=1m
 .csparam bl_stepv={bl_step}
 .csparam supply={vdd}

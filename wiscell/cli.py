@@ -7,6 +7,7 @@ from pathlib import Path
 from wiscell.cells import catalogue
 from wiscell.measure.curves import MeasureError
 from wiscell.measure.samples import summarise
+from wiscell.measure.steps import compare_files
 from wiscell.measure.taps import TapError, check_taps
 from wiscell.measure.wiring import loads
 from wiscell.units import RuleError
@@ -64,6 +65,18 @@ def check(path: Path, cell: str) -> int:
     return 0 if report.passed else 1
 
 
+def steps(bench: str, reference: Path, trial: Path) -> int:
+    """Print each figure's largest difference between two runs of a bench, and whether all are within."""
+    try:
+        lines = compare_files(bench, reference, trial)
+    except MeasureError as error:
+        print(f"wiscell steps: {error}", file=sys.stderr)
+        return 2
+    for line in lines:
+        print(line)
+    return 0 if lines[-1].endswith("PASS") else 1
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m wiscell", description="wiscell SRAM leaf cells for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -80,6 +93,10 @@ def main(argv=None) -> int:
     wiring_parser.add_argument("netlist", type=Path, help="extracted SPICE netlist, such as build/extracted/CELL.spice")
     wiring_parser.add_argument("cell", help="subcircuit to read")
     wiring_parser.add_argument("nets", nargs="+", help="port nets to measure")
+    steps_parser = commands.add_parser("steps", help="compare a bench's figures at two time steps")
+    steps_parser.add_argument("bench", help="bench whose runs to compare")
+    steps_parser.add_argument("reference", type=Path, help="what signoff sim printed at the reference step")
+    steps_parser.add_argument("trial", type=Path, help="what signoff sim printed at the step tried")
     args = parser.parse_args(argv)
 
     if args.command == "build":
@@ -88,6 +105,8 @@ def main(argv=None) -> int:
         return printed("samples", summarise, args.values)
     if args.command == "check":
         return check(args.gds, args.cell)
+    if args.command == "steps":
+        return steps(args.bench, args.reference, args.trial)
     if args.command == "wiring":
         return printed("wiring", loads, args.netlist, args.nets, args.cell)
     for cell in catalogue():
