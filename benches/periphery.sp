@@ -1,5 +1,8 @@
 Periphery bench: sense inverter, write driver, precharge, equaliser and bit-line pull-up
 
+* KLU runs this bench about a third faster, with the same figures
+.option klu
+
 .csparam supply={vdd}
 .csparam half={vdd/2}
 
