@@ -1,6 +1,6 @@
 Energy bench: supply and control energy of the precharge read and of the pull-up read
 
-* KLU solves the extracted column about three times faster here, with the same figures
+* KLU solves the extracted column about 2.6 times faster here, with the same figures
 .option klu
 
 * Edge and step

@@ -34,7 +34,7 @@ TIMING_TEMPLATE = """\
 * Simulation
 .param max_step=50p
 
-* KLU solves the extracted array about 1.5 times faster here, with the same figures
+* KLU solves the extracted array about 1.4 times faster here, with the same figures
 .option klu
 """
 

@@ -1,6 +1,6 @@
 Periphery bench: sense inverter, write driver, precharge, equaliser and bit-line pull-up
 
-* KLU runs this bench about a third faster, with the same figures
+* KLU runs this bench about 1.25 times faster, with the same figures
 .option klu
 
 .csparam supply={vdd}
@@ -141,11 +141,11 @@ set wr_vecnames
 option numdgt=10
 
 * Sweep the lone sense inverter's input in 20 mV steps, then on the 2 mV grid within 20 mV of its
-* crossing: each point solves the whole bench, and its floating bit-lines need gmin stepping at every point
+* crossing. Each point solves the whole bench, and its floating bit-lines need gmin stepping at every point.
 dc vsense 0 $&supply 20m
 meas dc coarse when v(sense_dout)=$&half
 let low = 0.002 * floor((coarse - 0.02) / 0.002)
-let high = low + 0.04
+let high = low + 0.044
 dc vsense $&low $&high 2m
 wrdata sense_dc.txt v(sense_blb) v(sense_dout) v(vdd)
 

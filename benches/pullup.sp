@@ -1,6 +1,6 @@
 Pull-up bench: back-to-back pull-up reads of the column slice, the precharge off throughout
 
-* KLU solves the extracted column about three times faster here, with the same figures
+* KLU solves the extracted column about 2.6 times faster here, with the same figures
 .option klu
 
 * Edge and step

@@ -1,6 +1,6 @@
 Read bench: precharge reads of the column slice, each after a write of the opposite value
 
-* KLU solves the extracted column about three times faster here, with the same figures
+* KLU solves the extracted column about 2.6 times faster here, with the same figures
 .option klu
 
 * Edge and steps

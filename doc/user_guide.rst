@@ -207,7 +207,7 @@ ff, 1.98 V, 125 C      768.68     114.96   0.341    148.50   25.700   72.27    4
 
 Over the 21 corners the threshold ran from 587.77 mV (sf, 1.62 V, -40 C) to 865.86 mV (fs, 1.98 V, -40 C), the rise from 114.96 to 406.22 ps, and the driver's low line 0.5 ns after WE from 0.177 to 2.072 mV, so each write corner meets the 0.1 V level of the architecture with room. The driver's fall is slowest at fs, 1.62 V, 125 C (257.83 ps). The equaliser leaves 143.05 mV at ss, 1.62 V, -40 C and at most 76.69 mV elsewhere (tt, 1.62 V, -40 C). The pull-up's leakage is largest at ff, 1.98 V, 125 C (72.27 nA). The slowest precharge restore is 722.13 ps (sf, 1.62 V, -40 C).
 
-Sign-off holds the write driver to a project row, ``write_driver_low``, which allows the low line at most 100 mV at tt, at the two slow extremes and at fs, 1.62 V, 125 C, on the extracted netlists. The bench takes about 90 s a run with the kit's models (Run-time budget), so the row names four corners, not 21. ``make characterise`` runs the bench at every corner on the extracted netlists.
+Sign-off holds the write driver to a project row, ``write_driver_low``, which allows the low line at most 100 mV at tt, at the two slow extremes and at fs, 1.62 V, 125 C, on the extracted netlists. The row names these four corners to keep CI short, and ``make characterise`` runs the bench at every corner on the extracted netlists.
 
 On the extracted netlists the cells' capacitance adds to the lines, and the edges slow down. ``signoff run -j 4 signoff/wiscell.toml`` on commit 3c83d31, 2026-12-24, printed these figures of the bench at the row's four corners, and the row was met with 40.651 mV at worst:
 
@@ -507,7 +507,7 @@ The access grew by 23 ps at its worst corner, as BLB now carries 0.24 fF more (s
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-``make characterise`` runs the read and pull-up benches at all 21 corners with a 2 ps maximum step (sign-off uses 10 ps) and the sense sweep in 0.1 mV steps, and the energy and leakage benches at all 21 corners, on the R+C extraction. One run on commit 52a2b16, 2026-12-24 (``make characterise JOBS=4`` under ``taskset -c 4-7``, 51.8 minutes with the bitcell benches, while other runs used other cores), on the layout of commit ebf1534, gave the following against the ``signoff run -j 2`` on commit ebf1534.
+``make characterise`` runs the read and pull-up benches at all 21 corners with a 2 ps maximum step (sign-off used 10 ps then, and uses 20 ps now, see Sign-off time) and the sense sweep in 0.1 mV steps, and the energy and leakage benches at all 21 corners, on the R+C extraction. One run on commit 52a2b16, 2026-12-24 (``make characterise JOBS=4`` under ``taskset -c 4-7``, 51.8 minutes with the bitcell benches, while other runs used other cores), on the layout of commit ebf1534, gave the following against the ``signoff run -j 2`` on commit ebf1534.
 
 =====================  =====================  =================  ==================
 Figure                 ``make characterise``  Sign-off (10 ps)   Where
@@ -767,6 +767,7 @@ Each kind of figure is compared once with a hand calculation or a second simulat
 - Write trip: on the schematic at tt the trip is 626.6 mV. A transient that holds BL 20 mV above it for 100 ns keeps the 1 (Q - QB = 1.134 V), and one 20 mV below flips the cell.
 - Retention voltage: on the schematic at tt the retention voltage is 183.7 mV. The hold butterfly 3 mV above it has a square of 0.62 mV and three crossings, and 3 mV below it has a square of 0.
 - The two SNM methods check each other at every corner and sample through snm_agreement and snm_agreement_mc.
+- Step comparison (``python3 -m wiscell steps``, see Sign-off time): ``tests/test_steps.py`` gives it hand values just inside and just past each allowance (1 mV on a 7 mV gap, 1 % of 154.75 fJ, a count that must not move), and it finds the same largest difference with the corners in either order.
 
 Views and sign-off
 ------------------
@@ -774,3 +775,83 @@ Views and sign-off
 ``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/`` and LEF to ``build/lef/``. The LEF views are committed in ``lef/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after you change a cell in a way that moves them, run ``make views`` and commit ``lef/``.
 
 ``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), the array's pattern bench (see Pattern bench), and six faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), the three faults of the column slice (see Faults of the slice), and ``bl_blb_short_pattern`` must fail the row pattern (see Pattern bench). The rows of the specification that have no bench yet, and each item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps each ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
+
+Sign-off time
+-------------
+
+CI runs the whole sign-off on two cores and must end within 60 minutes, and most of that time goes to the benches. Three changes keep the benches short without moving a figure beyond the tolerance stated below: ngspice's KLU solver in the decks of the extracted column, periphery and array, a 20 ps maximum step in the column's transients, and a sense sweep in the periphery bench that takes 2 mV steps only near the crossing. ``doc/budget.md`` gives the minutes of CI and of each bench.
+
+Solver
+~~~~~~
+
+The read, pullup, energy, periphery and pattern decks hold ``.option klu``, with a line that says why. The leakage, snm, write and retention decks leave it out and say why in their first lines. Each run in the table below is one sign-off run folder of the 21-corner runs at the end of this section, run again with ``ngspice -b`` under sign-off's start-up file, once as written and once with the ``.option klu`` line removed (or added), the two side by side on two cores while other runs used the other cores. In each pair every figure that the deck and its post script printed was equal, and so was the whole of the post script's output.
+
+=========  ===========  ============  ======================  ======================
+Bench      tt without   tt with KLU   ss, 1.62 V, 125 C       ss, 1.62 V, 125 C
+           KLU (s)      (s)           without KLU (s)         with KLU (s)
+=========  ===========  ============  ======================  ======================
+read       31.0         12.0          35.8                    10.9
+pullup     15.0         5.7           15.4                    4.9
+energy     27.6         10.2          26.9                    9.3
+periphery  26.9         21.5          9.1                     7.2
+pattern    144.9        103.2         155.9                   109.0
+leakage    3.2, 2.8     3.1, 2.7      2.4, 3.2                3.1, 2.7
+=========  ===========  ============  ======================  ======================
+
+The periphery bench at ss, 1.62 V, -40 C, its longest run, took 51.2 s without KLU and 40.0 s with it. The leakage bench solves four operating points, and most of its run is the loading of the models, so KLU gained nothing that two repeats could tell from the spread. On the extracted bitcell (the run folders of the CI run of commit 9d11c6e), KLU slowed the snm bench (12.0 s against 14.2 s at tt, 9.9 s against 12.3 s at ss, 1.62 V, 125 C) and the write bench (0.52 s against 0.81 s at tt), and gained nothing on the retention bench (3.8 s against 3.6 s at tt, 4.0 s against 4.1 s at ss, 1.62 V, 125 C). The figures were equal there too.
+
+Time step of the column
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The read, pullup and energy benches run with a 20 ps maximum step. A step is used only where every figure that the bench prints stays within 1 % of a run at 2 ps, or within 1 ps or 1 mV, at each of the 21 corners. Each bench ran at 2, 10, 20 and 25 ps, with ``signoff sim signoff/wiscell.toml BENCH -j 2 --samples 0 --corner`` and the 21 corners ``--at max_step=STEP``, on the decks of commit 9ccd98a (with KLU), and ``python3 -m wiscell steps BENCH FINE TRIAL`` compared what each run printed with the 2 ps run. The table gives the largest difference of each figure from the 2 ps run over the 21 corners, with its corner.
+
+===================  ==============================  ==============================  ==============================
+Figure               10 ps                           20 ps                           25 ps
+===================  ==============================  ==============================  ==============================
+``access_ns``        -0.4 ps (fs, 1.98 V, -40 C)     -1.2 ps (ff, 1.62 V, -40 C)     -2.4 ps (fs, 1.62 V, -40 C)
+``swing_margin_mv``  -0.28 mV (fs, 1.62 V, -40 C)    -0.64 mV (ss, 1.62 V, -40 C)    -0.50 mV (ss, 1.62 V, -40 C)
+``threshold_mv``     0                               0                               0
+``errors``           0                               0                               0
+``eq_gap_mv``        -0.27 mV (ss, 1.62 V, -40 C)    +0.83 mV (ff, 1.98 V, -40 C)    +0.93 mV (sf, 1.98 V, -40 C)
+``split_mv``         +0.63 mV (fs, 1.62 V, 125 C)    +1.67 mV (fs, 1.62 V, 125 C)    +2.28 mV (fs, 1.62 V, 125 C)
+``read_fj``          -0.14 fJ (tt, 1.62 V, -40 C)    -0.32 fJ (sf, 1.62 V, -40 C)    -0.43 fJ (sf, 1.62 V, -40 C)
+``pullup_fj``        -0.19 fJ (ss, 1.62 V, -40 C)    -0.50 fJ (ss, 1.62 V, -40 C)    -1.23 fJ (sf, 1.98 V, -40 C)
+``pullup_ratio``     -0.0005 (sf, 1.62 V, -40 C)     -0.0019 (tt, 1.62 V, -40 C)     -0.0037 (sf, 1.98 V, -40 C)
+===================  ==============================  ==============================  ==============================
+
+Every step met the rule. The 21 corners took 546, 168, 126 and 129 s for the read bench at 2, 10, 20 and 25 ps, 288, 81, 49 and 39 s for the pullup bench, and 490, 124, 90 and 80 s for the energy bench, each with ``-j 2`` on two cores while other runs used the other cores. The read bench gains nothing from 25 ps, because its sense sweeps and the loading of the models take a fixed part of each run, and at 25 ps the pull-up gap moves by 0.93 mV of its 1 mV allowance, so all three benches use 20 ps. The pull-up gap moves by 0.83 mV at 20 ps, close to its allowance. After you change the column, run the comparison again, and go back to 10 ps if a figure leaves its allowance. ``make characterise`` still runs these benches at 2 ps.
+
+Sense sweep of the periphery bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The periphery bench finds the lone sense inverter's threshold in a DC sweep, and each point of that sweep solves the whole bench. Sign-off starts ngspice in its HSPICE compatibility mode (``set ngbehavior=hsa``), and in that mode the bit-lines of the idle columns, which only off devices hold, need gmin stepping at every point. The sweep of 901 points of 2 mV therefore took most of the run. In the CI run of commit 9d11c6e the bench took 200 s at tt, nearly all of it in the sweep, and 363 s at ss, 1.62 V, -40 C. A copy of its tt deck that ran only the sweep took 210 s on one core, and 0.3 s when the deck held the lone inverter alone. The bench now sweeps in 20 mV steps, and then in 2 mV steps within 20 mV of the crossing, on the same 2 mV grid as before (the window starts at a multiple of 2 mV). The threshold lies within one 20 mV step of the coarse crossing, so the window always holds it. Every figure of the bench was equal at all 21 corners before and after the change (table below).
+
+Other time
+~~~~~~~~~~
+
+- The post scripts took 0.1 to 1.4 s a run, 40 s in all over the 196 runs of the CI run of commit 9d11c6e, against about 4000 s of simulation.
+- Sign-off orders its runs by the rows of the specification, and the project's rows come last. In the CI run of commit 9d11c6e the spec check's wall time was within 25 s of half its runs' summed time, so the order left under 1 % of two cores idle. No run is made twice, because the rows that share a bench and a corner share its run.
+- The read bench's sense sweep takes 0.5 mV steps within 20 mV of the coarse crossing. A copy of its tt deck from the CI run of commit 9d11c6e that ran only the two sweeps took 6.9 s with KLU (18.2 s without), the loading of the models included, and a window of 5 mV would save about 1.7 s a run. The coarse crossing is only known to within its 20 mV step, so the window was kept.
+
+Each bench at the 21 corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each bench ran at the 21 corners with ``signoff sim signoff/wiscell.toml BENCH -j 2 --samples 0 --corner`` and the 21 corners, before on a clean clone of commit 5499725 and after on one of commit 9ccd98a (the periphery bench with its deck of commit c941884), on 2026-12-25. Each run had two cores of its own (``taskset``), and four such runs shared the machine's eight cores. The time is the run's wall time, and the core time is the sum of its ngspice runs and post scripts.
+
+=========  ===================  ===================  =====================================================
+Bench      Before, s (core      After, s (core       Figures after
+           minutes)             minutes)
+=========  ===================  ===================  =====================================================
+read       601 (19.3)           142 (4.5)            within the rule of Time step of the column, the access
+                                                     at most 0.8 ps and the swing margin 0.42 mV from before
+pullup     254 (8.0)            49 (1.5)             within the rule, the gap at most 0.62 mV from before
+energy     400 (12.8)           94 (2.9)             within the rule, at most 0.31 fJ from before
+leakage    29 (0.8)             31 (0.9)             equal
+periphery  1803 (58.4)          201 (6.5)            equal (it also prints the coarse crossing now)
+pattern    1458 (47.4)          1098 (35.0)          equal
+snm        102 (3.3)            108 (3.5)            equal
+retention  35 (1.1)             37 (1.1)             equal
+write      8 (0.2)              9 (0.2)              equal
+=========  ===================  ===================  =====================================================
+
+Sign-off runs fewer corners of some of these benches (the periphery bench at four, the energy and leakage benches at tt, the pattern bench at five), and it runs the snm and retention benches on 40 mismatch samples too.

@@ -24,7 +24,7 @@ Pattern bench's checkerboard read by ngspice's meas, a second measurement of its
 * Simulation
 .param max_step=50p
 
-* KLU solves the extracted array about 1.5 times faster here, with the same figures
+* KLU solves the extracted array about 1.4 times faster here, with the same figures
 .option klu
 
 .csparam half={vdd/2}
