@@ -507,30 +507,32 @@ The access grew by 23 ps at its worst corner, as BLB now carries 0.24 fF more (s
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-``make characterise`` runs the read and pull-up benches at all 21 corners with a 2 ps maximum step (sign-off used 10 ps then, and uses 20 ps now, see Sign-off time) and the sense sweep in 0.1 mV steps, and the energy and leakage benches at all 21 corners, on the R+C extraction. One run on commit 52a2b16, 2026-12-24 (``make characterise JOBS=4`` under ``taskset -c 4-7``, 51.8 minutes with the bitcell benches, while other runs used other cores), on the layout of commit ebf1534, gave the following against the ``signoff run -j 2`` on commit ebf1534.
+``make characterise`` runs the read, pull-up and energy benches at all 21 corners with a 2 ps maximum step (sign-off uses 20 ps, see Sign-off time) and the sense sweep in 0.1 mV steps, and the leakage bench at all 21 corners, on the R+C extraction. One run on a clean clone of commit c941884, 2026-12-25 (``make characterise JOBS=2`` under ``taskset -c 2,3``, 53.8 minutes with the bitcell, periphery and pattern benches), on the layout at the bitcell pitch, gave the following against the CI run of the same commit (``doc/budget.md``).
 
 =====================  =====================  =================  ==================
-Figure                 ``make characterise``  Sign-off (10 ps)   Where
+Figure                 ``make characterise``  Sign-off (20 ps)   Where
 =====================  =====================  =================  ==================
-access, worst          0.8820 ns              0.8816 ns          ss, 1.62 V, 125 C
-swing margin, least    601.19 mV              601.06 mV          sf, 1.62 V, -40 C
-EQ gap, widest         109.79 mV              109.44 mV          ss, 1.62 V, -40 C
-read energy            175.68 fJ              175.44 fJ          tt
+access, worst          0.9049 ns              0.9038 ns          ss, 1.62 V, 125 C
+swing margin, least    601.13 mV              600.74 mV          sf, 1.62 V, -40 C
+EQ gap, widest         97.31 mV               97.06 mV           ss, 1.62 V, -40 C
+read energy            154.90 fJ              154.59 fJ          tt
 =====================  =====================  =================  ==================
 
-The thresholds were the same to 0.01 mV as with the 0.5 mV sweep, no corner's access moved by more than 0.5 ps, and the pull-up bench read no error at any corner. Over the 21 corners, of which sign-off runs only tt for energy and leakage, the energy and leakage benches gave these ranges.
+The thresholds were the same to 0.01 mV as with the 0.5 mV sweep, and the pull-up bench read no error at any corner. Against the 20 ps runs of Sign-off time, every figure of the three benches stayed within the rule there, and the read, pull-up and energy figures equal those of its 2 ps runs (which used the 0.5 mV sweep). Over the 21 corners, of which sign-off runs only tt for energy and leakage, the energy and leakage benches gave these ranges.
 
 =========================  ==================================  ==================================
 Figure                     Least                               Greatest
 =========================  ==================================  ==================================
-precharge read energy      137.42 fJ at sf, 1.62 V, -40 C      231.20 fJ at fs, 1.98 V, 125 C
-pull-up energy ratio       0.8752 at ss, 1.62 V, -40 C         1.1304 at ff, 1.98 V, 125 C
-standby leakage            0.1616 nA at sf, 1.62 V, -40 C      615.65 nA at ff, 1.98 V, 125 C
+precharge read energy      120.52 fJ at sf, 1.62 V, -40 C      206.94 fJ at fs, 1.98 V, 125 C
+pull-up energy ratio       0.8920 at ss, 1.62 V, -40 C         1.1713 at ff, 1.98 V, 125 C
+standby leakage            0.1649 nA at sf, 1.62 V, -40 C      615.68 nA at ff, 1.98 V, 125 C
 =========================  ==================================  ==================================
 
-The 400 fJ of read_energy would therefore hold at all 21 corners. The pull-up read's ratio was above 1 at eight corners, all at 125 C or 1.98 V. The column leaks 16.78 to 615.65 nA at 125 C and 0.16 to 0.36 nA at -40 C. Because standby_leakage is specified at 27 C, the target's leakage run at all 21 corners ends in a miss of that row, which make reports and ignores, and its run at tt gates the target.
+The 400 fJ of read_energy would therefore hold at all 21 corners. The pull-up read's ratio was above 1 at ten corners, all at 125 C or 1.98 V. The column leaks 16.96 to 615.68 nA at 125 C and 0.16 to 0.36 nA at -40 C. Because standby_leakage is specified at 27 C, the target's leakage run at all 21 corners ends in a miss of that row, which make reports and ignores, and its run at tt gates the target. The same run's pattern bench read every bit right at the 21 corners (no error, 192 bits each).
 
-The corner crossing study (Corner crossings) runs the read and pull-up benches at the crossings of process and RC that the 21 corners leave out, with the slice's wiring scaled to bounds of the kit's spread, and each row held there too. Neither ``make characterise`` nor the corner crossing study has been run again on the slice at the bitcell pitch, so their figures are those of the slice 8.49 um wide.
+The run on commit 52a2b16, 2026-12-24, on the slice 8.49 um wide (layout of commit ebf1534, 10 ps in sign-off then), gave 0.8820 ns, 601.19 mV, 109.79 mV and 175.68 fJ for the four figures of the first table, and no corner's access moved by more than 0.5 ps from its sign-off run.
+
+The corner crossing study (Corner crossings) runs the read and pull-up benches at the crossings of process and RC that the 21 corners leave out, with the slice's wiring scaled to bounds of the kit's spread, and each row held there too. The corner crossing study has not been run again on the slice at the bitcell pitch, so its figures are those of the slice 8.49 um wide.
 
 Hand calculations
 ~~~~~~~~~~~~~~~~~
@@ -824,12 +826,12 @@ Every step met the rule. The 21 corners took 546, 168, 126 and 129 s for the rea
 Sense sweep of the periphery bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The periphery bench finds the lone sense inverter's threshold in a DC sweep, and each point of that sweep solves the whole bench. Sign-off starts ngspice in its HSPICE compatibility mode (``set ngbehavior=hsa``), and in that mode the bit-lines of the idle columns, which only off devices hold, need gmin stepping at every point. The sweep of 901 points of 2 mV therefore took most of the run. In the CI run of commit 9d11c6e the bench took 200 s at tt, nearly all of it in the sweep, and 363 s at ss, 1.62 V, -40 C. A copy of its tt deck that ran only the sweep took 210 s on one core, and 0.3 s when the deck held the lone inverter alone. The bench now sweeps in 20 mV steps, and then in 2 mV steps within 20 mV of the crossing, on the same 2 mV grid as before (the window starts at a multiple of 2 mV). The threshold lies within one 20 mV step of the coarse crossing, so the window always holds it. Every figure of the bench was equal at all 21 corners before and after the change (table below).
+The periphery bench finds the lone sense inverter's threshold in a DC sweep, and each point of that sweep solves the whole bench. Sign-off starts ngspice in its HSPICE compatibility mode (``set ngbehavior=hsa``), and in that mode the bit-lines of the idle columns, which only off devices hold, need gmin stepping at every point. The sweep of 901 points of 2 mV therefore took most of the run. In the CI run of commit 9d11c6e the bench took 200 s at tt, nearly all of it in the sweep, and 363 s at ss, 1.62 V, -40 C. A copy of its tt deck that ran only the sweep took 210 s on one core, and 0.3 s when the deck held the lone inverter alone. The bench now sweeps in 20 mV steps, and then in 2 mV steps within 20 mV of the crossing, on the same 2 mV grid as before (the window starts at a multiple of 2 mV). The threshold lies within one 20 mV step of the coarse crossing, so the window always holds it. Every figure of the bench was equal at all 21 corners before and after the change (table below). Commit ff7e95a widens the fine window by 4 mV, so that it holds a whole coarse step on either side of the crossing whatever the rounding to the grid, and the bench again gave the same figures at the 21 corners (163 s on two cores).
 
 Other time
 ~~~~~~~~~~
 
-- The post scripts took 0.1 to 1.4 s a run, 40 s in all over the 196 runs of the CI run of commit 9d11c6e, against about 4000 s of simulation.
+- The post scripts took at most 1.4 s a run and at most 40 s in all over the 196 runs of the CI run of commit 9d11c6e, against about 4000 s of simulation. These times run from the post script's command file to its log, so they include any wait for a free core.
 - Sign-off orders its runs by the rows of the specification, and the project's rows come last. In the CI run of commit 9d11c6e the spec check's wall time was within 25 s of half its runs' summed time, so the order left under 1 % of two cores idle. No run is made twice, because the rows that share a bench and a corner share its run.
 - The read bench's sense sweep takes 0.5 mV steps within 20 mV of the coarse crossing. A copy of its tt deck from the CI run of commit 9d11c6e that ran only the two sweeps took 6.9 s with KLU (18.2 s without), the loading of the models included, and a window of 5 mV would save about 1.7 s a run. The coarse crossing is only known to within its 20 mV step, so the window was kept.
 
@@ -855,3 +857,18 @@ write      8 (0.2)              9 (0.2)              equal
 =========  ===================  ===================  =====================================================
 
 Sign-off runs fewer corners of some of these benches (the periphery bench at four, the energy and leakage benches at tt, the pattern bench at five), and it runs the snm and retention benches on 40 mismatch samples too.
+
+Rows of the sign-off
+~~~~~~~~~~~~~~~~~~~~
+
+The two CI runs of ``doc/budget.md``, on clean clones of commits 5499725 (before) and c941884 (after), gave the same figure for every row of the specification and of the project at every corner and sample, except these five, each within the rule of Time step of the column. Every row was met in both.
+
+=====================  ====================================  ====================================  ====================================
+Row                    Worst before                          Worst after                           Largest change at one corner
+=====================  ====================================  ====================================  ====================================
+read_access            0.9044 ns (ss, 1.62 V, 125 C)         0.9038 ns (ss, 1.62 V, 125 C)         -1.0 ps (fs, 1.62 V, -40 C)
+swing_margin           600.99 mV (sf, 1.62 V, -40 C)         600.74 mV (sf, 1.62 V, -40 C)         -0.42 mV (fs, 1.62 V, -40 C)
+read_energy            154.75 fJ (tt)                        154.59 fJ (tt)                        -0.16 fJ (tt)
+pullup_read_gap        97.04 mV (ss, 1.62 V, -40 C)          97.06 mV (ss, 1.62 V, -40 C)          +0.62 mV (ff, 1.98 V, -40 C)
+pullup_energy_ratio    0.9815 (tt, stretch, missed)          0.9803 (tt, stretch, missed)          -0.0012 (tt)
+=====================  ====================================  ====================================  ====================================
