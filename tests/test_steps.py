@@ -101,7 +101,7 @@ def test_command_exit_codes(tmp_path, capsys):
     near = printed(tmp_path, "near.txt", ["pullup tt max_step=25p: errors=0, eq_gap_mv=8.2"])
     far = printed(tmp_path, "far.txt", ["pullup tt max_step=25p: errors=0, eq_gap_mv=8.3"])
     assert main(["steps", "pullup", str(reference), str(near)]) == 0
-    assert capsys.readouterr().out.rstrip().endswith("steps: PASS")
+    assert capsys.readouterr().out.rstrip().endswith("steps: PASS over 1 corner")
     assert main(["steps", "pullup", str(reference), str(far)]) == 1
     assert "OUTSIDE" in capsys.readouterr().out
     assert main(["steps", "pullup", str(reference), str(tmp_path / "absent.txt")]) == 2

@@ -74,7 +74,7 @@ def steps(bench: str, reference: Path, trial: Path) -> int:
         return 2
     for line in lines:
         print(line)
-    return 0 if lines[-1].endswith("PASS") else 1
+    return 0 if lines[-1].startswith("steps: PASS") else 1
 
 
 def main(argv=None) -> int:

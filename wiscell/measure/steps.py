@@ -104,6 +104,7 @@ def compare(reference: dict, trial: dict) -> list:
 
 def compare_files(bench: str, reference: Path, trial: Path) -> list:
     """Lines of the comparison of a bench's printed figures in two signoff sim outputs."""
-    differences = compare(read_figures(reference, bench), read_figures(trial, bench))
+    runs = read_figures(reference, bench)
+    differences = compare(runs, read_figures(trial, bench))
     verdict = "PASS" if all(difference.within for difference in differences) else "FAIL"
-    return [str(difference) for difference in differences] + [f"steps: {verdict}"]
+    return [str(difference) for difference in differences] + [f"steps: {verdict} over {len(runs)} corner{'' if len(runs) == 1 else 's'}"]

@@ -60,7 +60,7 @@ The library's own commands:
 | `python -m wiscell check GDS` | the tap and guard-ring count of a slice's or an array's GDS; the last line is `taps: PASS` or `taps: FAIL` |
 | `python -m wiscell wiring NETLIST CELL NET ...` | wiring capacitance of port nets in an extracted netlist, and between the nets named, such as BL and BLB of `build/extracted/wiscell_column16.spice` |
 | `python -m wiscell samples VALUES` | mismatch statistics of a sign-off `values.csv` |
-| `python -m wiscell steps BENCH FINE TRIAL` | compares what `signoff sim` printed for a bench in two runs, such as 2 ps and 20 ps maximum steps at the 21 corners, and prints each figure's largest difference and whether it stays within 1 % (or 1 ps, 1 mV); the last line is `steps: PASS` or `steps: FAIL` |
+| `python -m wiscell steps BENCH FINE TRIAL` | compares what `signoff sim` printed for a bench in two runs, such as 2 ps and 20 ps maximum steps at the 21 corners, and prints each figure's largest difference and whether it stays within 1 % (or 1 ps, 1 mV); the last line is `steps: PASS` or `steps: FAIL` with the number of corners compared, so that a corner missing from both runs shows |
 | `python -m wiscell cells` | lists the cells |
 
 After a change that moves a LEF view, run `make views` and commit `lef/`, or the sign-off's `rebuilt` check fails.
