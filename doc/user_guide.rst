@@ -636,7 +636,7 @@ The run at all 21 corners that ``make characterise`` makes (``signoff sim signof
 Second measurement
 ~~~~~~~~~~~~~~~~~~
 
-``benches/review/pattern_meas.sp``, written by the same writer, repeats the bench's stimulus at tt on the array's C extraction for the checkerboard's 16 cycles, and reads DOUT with ngspice's ``meas``. It finds each read's WL fall with ``meas ... when``, samples every DOUT 50 ps earlier with ``meas ... find ... at``, and counts the wrong bits in the control language. Run with ``ngspice -b`` after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` on commit 2a321c5, it read the same 64 bits as the post script's log of the CI run above (32 ones, no wrong bit, 64 bits compared), at the same sample times to the 1 ps that the log prints (42.450 ns for row 0), and with levels within 0.003 mV of the post script's.
+``benches/review/pattern_meas.sp``, written by the same writer, repeats the bench's stimulus at tt on the array's C extraction for the checkerboard's 16 cycles, and reads DOUT with ngspice's ``meas``. It finds each read's WL fall with ``meas ... when``, samples every DOUT 50 ps earlier with ``meas ... find ... at``, and counts the wrong bits in the control language. Run with ``ngspice -b`` after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` on commit 2a321c5, it read the same 64 bits as the post script's log of the CI run above (32 ones, no wrong bit, 64 bits compared), at the same sample times to the 1 ps that the log prints (42.450 ns for row 0), and with levels within 0.003 mV of the post script's. The writer gives this deck the pattern bench's KLU line too. On commit 83317b8, after ``signoff extract signoff/wiscell.toml wiscell_array8x8``, the deck printed the same 72 measures with its KLU line as without it (no wrong bit, 64 bits compared), in 21.1 s against 29.9 s, each run with ``ngspice -b`` on one core under sign-off's start-up file, the two side by side.
 
 Fault
 ~~~~~
