@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from wiscell.measure.curves import MeasureError, read_table
-from wiscell.measure.pattern import check_run, plan
+from wiscell.measure.pattern import check_run, extreme_read, plan
 from wiscell.measure.waves import supply
 
 
@@ -28,8 +28,23 @@ def main() -> int:
     for miss in result.misses:
         print(f"pattern: wrong bit, {miss}")
     print(f"pattern: {result.cycles} of {len(plan())} cycles run, {result.bits_checked} bits read and compared")
+
+    # Name the reads closest to the bounds
+    extremes = {}
+    for bit, name, which in ((1, "dout_one_least_mv", "lowest DOUT read of a 1"),
+                             (0, "dout_zero_greatest_mv", "highest DOUT read of a 0")):
+        found = extreme_read(result.samples, bit)
+        if found is None:
+            print(f"pattern: no read of a {bit}, so no {which}")
+            continue
+        sample = found.sample
+        print(f"pattern: {which}, {found.level:.6f} V in the {sample.pattern} read of row {sample.row}, "
+              f"column {found.column}, at {sample.time * 1e9:.3f} ns")
+        extremes[name] = found.level * 1e3
     print(f"errors = {result.errors}")
     print(f"bits_checked = {result.bits_checked}")
+    for name, value in extremes.items():
+        print(f"{name} = {value:.4f}")
     return 0
 
 

@@ -7,8 +7,8 @@ from pathlib import Path
 # Import this checkout's wiscell, installed or not, and never another checkout's
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from wiscell.measure.column import SAMPLE_BEFORE
-from wiscell.measure.pattern import (CELL_SPLIT, COLUMNS, CYCLES_PER_PATTERN, DOUT_HIGH, DOUT_LOW, ROWS, initial, plan,
+from wiscell.measure.column import DOUT_HIGH, DOUT_LOW, SAMPLE_BEFORE
+from wiscell.measure.pattern import (CELL_SPLIT, COLUMNS, CYCLES_PER_PATTERN, ROWS, initial, plan, schedule,
                                      storage_label, stored)
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -120,19 +120,16 @@ def initial_conditions(name=lambda label: label) -> list:
 
 
 def checks(cycles: list) -> list:
-    """Each check in time order as (kind, cycle, time expression, label, pattern whose bits it wants)."""
+    """Each check of the schedule as (kind, cycle, time expression, label, pattern whose bits it wants)."""
     found = []
-    for cycle in cycles:
-        first = cycle.index % CYCLES_PER_PATTERN
-        if first == ROWS:
-            found.append(("cells", cycle, f"{wl_rise(cycle.index)}", f"cells after the {cycle.pattern} writes",
-                          cycle.pattern))
-        if first == 0 and cycle.index > 0:
-            previous = cycles[cycle.index - 1].pattern
-            found.append(("cells", cycle, f"{wl_rise(cycle.index)}", f"cells after the {previous} reads", previous))
-        if cycle.kind == "read":
+    for check in schedule(cycles):
+        cycle = check.cycle
+        if check.kind == "cells":
+            label = f"cells {check.after.replace('the ', f'the {check.pattern} ')}"
+            found.append(("cells", cycle, f"{wl_rise(cycle.index)}", label, check.pattern))
+        else:
             found.append(("read", cycle, f"{wl_rise(cycle.index)} + wl_high - sample_before",
-                          f"read of row {cycle.row}, {cycle.pattern}", cycle.pattern))
+                          f"read of row {cycle.row}, {cycle.pattern}", check.pattern))
     return found
 
 
@@ -216,7 +213,8 @@ def meas_deck() -> str:
     reads = [c for c in cycles[:CYCLES_PER_PATTERN] if c.kind == "read"]
     lines = ["Pattern bench's checkerboard read by ngspice's meas, a second measurement of its post script",
              "* Written by benches/pattern_deck.py (make decks)",
-             '.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt',
+             "* ngspice takes the kit's folder from PDK_ROOT in the environment",
+             '.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt',
              "* Run `signoff extract signoff/wiscell.toml wiscell_array8x8` first, which writes this netlist",
              ".include build/extracted/wiscell_array8x8.spice",
              ".param vdd=1.8", ".option temp=27", "", TIMING.rstrip(), "",

@@ -8,7 +8,9 @@ from pathlib import Path
 
 import pytest
 
-from wiscell.measure.pattern import COLUMNS, PATTERNS, ROWS, cell_bit, initial, plan, read_bit, stored
+from wiscell.measure.column import DOUT_HIGH, DOUT_LOW
+from wiscell.measure.pattern import (COLUMNS, PATTERNS, ROWS, Sample, cell_bit, extreme_read, initial, plan, read_bit,
+                                     schedule, stored)
 
 ROOT = Path(__file__).resolve().parent.parent
 VDD = 1.8
@@ -162,11 +164,18 @@ def test_patterns():
     assert all(initial(r, c) != stored("checkerboard", r, c) for r in range(8) for c in range(8))
 
 
-@pytest.mark.parametrize("fraction, bit", [(0.61, 1), (0.6, 1), (0.59, None), (0.5, None), (0.41, None),
-                                           (0.4, 0), (0.39, 0)])
+@pytest.mark.parametrize("fraction, bit", [(0.91, 1), (0.9, 1), (0.89, None), (0.5, None), (0.11, None),
+                                           (0.1, 0), (0.09, 0)])
 def test_read_bit_limits(fraction, bit):
     print(f"DOUT at {fraction} of VDD reads {bit}")
     assert read_bit(fraction * VDD, VDD) == bit
+
+
+def test_bounds_are_the_read_bench_bounds():
+    print(f"the pattern bench reads DOUT at the column's {DOUT_LOW} and {DOUT_HIGH} of VDD, in the deck too")
+    assert (DOUT_LOW, DOUT_HIGH) == (0.1, 0.9)
+    text = (ROOT / "benches/pattern.sp").read_text()
+    assert ".csparam high={0.9*vdd}" in text and ".csparam low={0.1*vdd}" in text
 
 
 @pytest.mark.parametrize("q, qb, bit", [(0.76, 0.0, 1), (0.74, 0.0, None), (0.0, 0.76, 0), (0.0, 0.74, None)])
@@ -211,7 +220,7 @@ def test_wrong_last_bit(tmp_path, monkeypatch, capsys):
     assert "walking_one, row 7, column 7: read 0" in out
 
 
-@pytest.mark.parametrize("fraction, errors", [(0.5, 1), (0.59, 1), (0.61, 0)])
+@pytest.mark.parametrize("fraction, errors", [(0.5, 1), (0.65, 1), (0.89, 1), (0.91, 0)])
 def test_dout_between_the_bounds(tmp_path, monkeypatch, capsys, fraction, errors):
     print(f"a read of 1 with DOUT at {fraction} of VDD gives {errors} error")
     target = next(c for c in plan() if c.pattern == "inverse" and c.kind == "read" and c.row == 3)
@@ -226,12 +235,12 @@ def test_dout_between_the_bounds(tmp_path, monkeypatch, capsys, fraction, errors
 
 
 def test_low_dout_just_past_its_bound(tmp_path, monkeypatch, capsys):
-    print("a read of 0 with DOUT at 0.41 of VDD is wrong")
+    print("a read of 0 with DOUT at 0.11 of VDD is wrong")
     target = next(c for c in plan() if c.pattern == "checkerboard" and c.kind == "read" and c.row == 0)
     assert stored("checkerboard", 0, 0) == 0
 
     def dout(cycle, column, level):
-        return 0.41 * VDD if cycle.index == target.index and column == 0 else level
+        return 0.11 * VDD if cycle.index == target.index and column == 0 else level
     made_up_run(tmp_path, dout=dout)
     code, figures, out = run_post(tmp_path, monkeypatch, capsys)
     assert figures["errors"] == 1
@@ -388,3 +397,61 @@ def test_deck_uses_the_read_bench_edges():
               "preb_after"]
     assert all(read[name] == pattern[name] for name in shared)
     assert pattern["max_step"] == "50p" and pattern["sample_before"] == "50p"
+
+
+# Reads nearest the bounds
+
+def samples_of(levels_by_read: list) -> tuple:
+    """Samples of the checkerboard's reads of rows 0 and 1, whose column 0 holds 0 and 1."""
+    return tuple(Sample("checkerboard", row, 1e-9 * row, levels) for row, levels in enumerate(levels_by_read))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_extreme_reads_in_both_orders(order):
+    print(f"the lowest 1 and the highest 0 are found whichever read comes first ({order})")
+    row0 = (0.002, 1.79, 0.001, 1.80, 0.0, 1.80, 0.0, 1.80)      # row 0 holds 0 1 0 1 ...
+    row1 = (1.78, 0.0, 1.80, 0.003, 1.80, 0.0, 1.80, 0.0)        # row 1 holds 1 0 1 0 ...
+    reads = [row0, row1]
+    found = samples_of(reads)
+    ordered = tuple(found[k] for k in order)
+    lowest, highest = extreme_read(ordered, 1), extreme_read(ordered, 0)
+    assert (lowest.level, lowest.sample.row, lowest.column) == (1.78, 1, 0)
+    assert (highest.level, highest.sample.row, highest.column) == (0.003, 1, 3)
+
+
+def test_extreme_read_of_a_wrong_bit_and_of_no_read():
+    print("a read of 1 that DOUT got wrong is the lowest 1, and no read gives no extreme")
+    row0 = (0.0, 0.2, 0.0, 1.8, 0.0, 1.8, 0.0, 1.8)
+    assert extreme_read(samples_of([row0]), 1).level == 0.2
+    assert extreme_read((), 1) is None and extreme_read((), 0) is None
+
+
+def test_post_script_prints_the_reads_nearest_the_bounds(tmp_path, monkeypatch, capsys):
+    print("the post script prints the lowest DOUT read as 1 and the highest read as 0, in mV")
+    target = next(c for c in plan() if c.pattern == "inverse" and c.kind == "read" and c.row == 3)
+
+    def dout(cycle, column, level):
+        if cycle.index == target.index and column == 1:
+            return 0.95 * VDD
+        return level
+    made_up_run(tmp_path, dout=dout)
+    code, figures, out = run_post(tmp_path, monkeypatch, capsys)
+    assert code == 0 and figures["errors"] == 0
+    values = dict(re.findall(r"^(dout_\w+_mv) = (\S+)$", out, re.M))
+    assert float(values["dout_one_least_mv"]) == pytest.approx(0.95 * VDD * 1e3, abs=0.01)
+    assert float(values["dout_zero_greatest_mv"]) == pytest.approx(0.0, abs=0.01)
+    assert "inverse read of row 3, column 1" in out
+
+
+# Schedule of checks
+
+def test_schedule_of_checks():
+    print("29 checks inside the run: 24 reads, the cells after each pattern's writes and after the first two's reads")
+    found = schedule(plan())
+    assert len(found) == 29
+    assert sum(check.kind == "read" for check in found) == 24
+    cells = [(check.cycle.index, check.pattern, check.after) for check in found if check.kind == "cells"]
+    assert cells == [(8, "checkerboard", "after the writes"), (16, "checkerboard", "after the reads"),
+                     (24, "inverse", "after the writes"), (32, "inverse", "after the reads"),
+                     (40, "walking_one", "after the writes")]
+    assert [check.cycle.index for check in found] == sorted(check.cycle.index for check in found)

@@ -3,7 +3,8 @@
 import pytest
 
 from wiscell.measure.column import (
-    DOUT_HIGH, DOUT_LOW, Swing, access_time, cell_states, sampled_bit, sense_threshold, swing, worst,
+    DOUT_HIGH, DOUT_LOW, Swing, access_time, cell_states, read_bit, sampled_bit, sense_threshold, slice_node,
+    storage_nodes, swing, worst,
 )
 from wiscell.measure.curves import MeasureError, Table
 from wiscell.measure.waves import (
@@ -187,6 +188,14 @@ def test_sampled_bit_just_past_each_bound():
         sampled_bit(DOUT_LOW * VDD + 1e-4, VDD, "read")
 
 
+def test_read_bit_gives_none_between_the_bounds():
+    print("read_bit, which the pattern bench shares, reads 1, 0 or neither at the same bounds")
+    assert read_bit(DOUT_HIGH * VDD + 1e-4, VDD) == 1
+    assert read_bit(DOUT_LOW * VDD - 1e-4, VDD) == 0
+    assert read_bit(DOUT_HIGH * VDD - 1e-4, VDD) is None
+    assert read_bit(DOUT_LOW * VDD + 1e-4, VDD) is None
+
+
 def test_worst_in_both_orders():
     assert worst({"a": 1.0, "b": 2.0}, largest=True) == ("b", 2.0)
     assert worst({"b": 2.0, "a": 1.0}, largest=True) == ("b", 2.0)
@@ -227,3 +236,32 @@ def test_cell_states_refuse_missing_unset_or_extra_cells():
     table.columns["v(xdut.xr0.qx)"] = [0.0, 0.0]
     with pytest.raises(MeasureError, match="no storage node"):
         cell_states(table, VDD, 2)
+
+
+def test_storage_nodes_keep_only_the_columns_asked_for():
+    print("a slice's bench ignores its other columns, and an array's table holds nothing else")
+    table = cells_table([1, 0], [1, 0])
+    table.columns["v(bl)"] = [VDD, VDD]
+    assert set(storage_nodes(table, 2, keep=slice_node)) == {(0, "q"), (0, "qb"), (1, "q"), (1, "qb")}
+    with pytest.raises(MeasureError, match=r"v\(bl\) is no storage node of a row"):
+        storage_nodes(table, 2)
+
+
+def test_storage_nodes_of_an_array_by_row_and_column():
+    print("an array's cells come by row and column, in both spellings, and a slice's name is no cell of it")
+    columns = {"time": [0.0], "v(xdut.xr0_0.q)": [VDD], "v(xdut.xr0_0_qb)": [0.0],
+               "v(xdut.xr0_1_q)": [0.0], "v(xdut.xr0_1.qb)": [VDD]}
+    nodes = storage_nodes(Table("cells", columns), 1, 2)
+    assert nodes[(0, 1, "qb")] == [VDD]
+    with pytest.raises(MeasureError, match="no storage node of a row"):
+        storage_nodes(Table("cells", columns), 1)
+    columns["v(xdut.xr1_q)"] = [0.0]
+    with pytest.raises(MeasureError, match="no storage node of a cell"):
+        storage_nodes(Table("cells", columns), 1, 2)
+    del columns["v(xdut.xr1_q)"]
+    columns["v(xdut.xr0_1_qb)"] = [VDD]
+    with pytest.raises(MeasureError, match="row 0, column 1 qb stands twice"):
+        storage_nodes(Table("cells", columns), 1, 2)
+    del columns["v(xdut.xr0_1_qb)"]
+    with pytest.raises(MeasureError, match="4 storage nodes where an array of 1 x 3 has 6"):
+        storage_nodes(Table("cells", columns), 1, 3)

@@ -1,6 +1,7 @@
 Pattern bench's checkerboard read by ngspice's meas, a second measurement of its post script
 * Written by benches/pattern_deck.py (make decks)
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+* ngspice takes the kit's folder from PDK_ROOT in the environment
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 * Run `signoff extract signoff/wiscell.toml wiscell_array8x8` first, which writes this netlist
 .include build/extracted/wiscell_array8x8.spice
 .param vdd=1.8
@@ -28,8 +29,8 @@ Pattern bench's checkerboard read by ngspice's meas, a second measurement of its
 .option klu
 
 .csparam half={vdd/2}
-.csparam high={0.6*vdd}
-.csparam low={0.4*vdd}
+.csparam high={0.9*vdd}
+.csparam low={0.1*vdd}
 .csparam sample_beforev={sample_before}
 .csparam max_stepv={max_step}
 .csparam stop_time={lead + 16*cycle}

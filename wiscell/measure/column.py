@@ -66,13 +66,21 @@ def swing(times: list, wl: list, falling: list, held: list, threshold: float, vd
                  held=value_at(times, held, closed) - threshold)
 
 
-def sampled_bit(level: float, vdd: float, what: str) -> int:
-    """The bit that a sampled DOUT reads; a level between the two bounds is an error."""
+def read_bit(level: float, vdd: float):
+    """The bit that a sampled DOUT reads, or None for a level between the two bounds."""
     if level >= DOUT_HIGH * vdd:
         return 1
     if level <= DOUT_LOW * vdd:
         return 0
-    raise MeasureError(f"{what}: DOUT at {level:.4f} V lies between {DOUT_LOW} and {DOUT_HIGH} of VDD")
+    return None
+
+
+def sampled_bit(level: float, vdd: float, what: str) -> int:
+    """The bit that a sampled DOUT reads; a level between the two bounds is an error."""
+    bit = read_bit(level, vdd)
+    if bit is None:
+        raise MeasureError(f"{what}: DOUT at {level:.4f} V lies between {DOUT_LOW} and {DOUT_HIGH} of VDD")
+    return bit
 
 
 def worst(figures: dict, largest: bool) -> tuple:
@@ -84,30 +92,52 @@ def worst(figures: dict, largest: bool) -> tuple:
     return name, figures[name]
 
 
-STORAGE_NODE = re.compile(r"v\(xdut\.xr(\d+)[._](q|qb)\)")
+STORAGE_NODE = re.compile(r"v\(xdut\.xr(\d+)(?:_(\d+))?[._](q|qb)\)")
 
 
-def storage_nodes(table: Table, rows: int) -> dict:
-    """Columns of Q and QB by (row, node), from v(xdut.xrN.q) on a schematic or v(xdut.xrN_q) on an extraction.
+def every_column(name: str) -> bool:
+    """Every column of a table but time."""
+    return name != "time"
 
-    The table must hold Q and QB of every row and no other storage node.
+
+def storage_nodes(table: Table, rows: int, columns: int = None, keep=every_column) -> dict:
+    """Columns of Q and QB of every cell, from the schematic's v(xdut.xr3.q) or the extraction's v(xdut.xr3_q).
+
+    A slice (columns None) gives them by (row, node), and an array by
+    (row, column, node), from v(xdut.xr3_5.q) or v(xdut.xr3_5_q). Each table
+    column for which keep is true must be a storage node, and every cell
+    must have both.
     """
     found = {}
     for name in table.columns:
-        if not name.startswith("v(xdut.xr"):
+        if not keep(name):
             continue
         match = STORAGE_NODE.fullmatch(name)
-        if match is None:
-            raise MeasureError(f"{table.path}: {name} is no storage node of a row")
-        key = (int(match.group(1)), match.group(2))
+        if match is None or (match.group(2) is None) != (columns is None):
+            raise MeasureError(f"{table.path}: {name} is no storage node of a {'row' if columns is None else 'cell'}")
+        if columns is None:
+            key = (int(match.group(1)), match.group(3))
+        else:
+            key = (int(match.group(1)), int(match.group(2)), match.group(3))
         if key in found:
-            raise MeasureError(f"{table.path}: row {key[0]} {key[1]} stands twice")
+            place = f"row {key[0]}" if columns is None else f"row {key[0]}, column {key[1]}"
+            raise MeasureError(f"{table.path}: {place} {key[-1]} stands twice")
         found[key] = table[name]
-    wanted = {(row, node) for row in range(rows) for node in ("q", "qb")}
+    if columns is None:
+        wanted = {(row, node) for row in range(rows) for node in ("q", "qb")}
+        block = f"a column of {rows} rows"
+    else:
+        wanted = {(row, column, node) for row in range(rows) for column in range(columns) for node in ("q", "qb")}
+        block = f"an array of {rows} x {columns}"
     if set(found) != wanted:
-        raise MeasureError(f"{table.path}: {len(found)} storage nodes where a column of {rows} rows has {len(wanted)}, "
+        raise MeasureError(f"{table.path}: {len(found)} storage nodes where {block} has {len(wanted)}, "
                            f"missing {sorted(wanted - set(found))[:4]}, extra {sorted(set(found) - wanted)[:4]}")
     return found
+
+
+def slice_node(name: str) -> bool:
+    """Columns of a slice's table that name a cell of the device under test."""
+    return name.startswith("v(xdut.xr")
 
 
 def cell_states(table: Table, vdd: float, rows: int) -> tuple:
@@ -115,7 +145,7 @@ def cell_states(table: Table, vdd: float, rows: int) -> tuple:
 
     Each cell must start and end with |Q - QB| of at least 0.9 VDD.
     """
-    nodes = storage_nodes(table, rows)
+    nodes = storage_nodes(table, rows, keep=slice_node)
     first, last = [], []
     for row in range(rows):
         q, qb = nodes[(row, "q")], nodes[(row, "qb")]

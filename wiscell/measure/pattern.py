@@ -1,9 +1,8 @@
 """Pattern test of the 8x8 array: patterns, cycle plan and bit checks"""
 
-import re
 from dataclasses import dataclass
 
-from wiscell.measure.column import SAMPLE_BEFORE
+from wiscell.measure.column import SAMPLE_BEFORE, read_bit, storage_nodes
 from wiscell.measure.curves import MeasureError, Table, start_check
 from wiscell.measure.waves import crossings, value_at
 
@@ -12,8 +11,6 @@ COLUMNS = 8
 PATTERNS = ("checkerboard", "inverse", "walking_one")
 CYCLES_PER_PATTERN = 2 * ROWS
 
-DOUT_HIGH = 0.6         # of VDD: a sampled DOUT at or above this reads 1
-DOUT_LOW = 0.4          # of VDD: a sampled DOUT at or below this reads 0
 CELL_SPLIT = 0.5        # of VDD: |Q - QB| at or above this gives a stored bit
 
 
@@ -51,13 +48,33 @@ def plan() -> list:
     return found
 
 
-def read_bit(level: float, vdd: float) -> int:
-    """The bit that a sampled DOUT reads, or None between 0.4 and 0.6 of VDD."""
-    if level >= DOUT_HIGH * vdd:
-        return 1
-    if level <= DOUT_LOW * vdd:
-        return 0
-    return None
+@dataclass(frozen=True)
+class Check:
+    kind: str       # cells, when the cycle's WL rises, or read, before the cycle's WL falls
+    cycle: Cycle
+    pattern: str    # the pattern whose bits the check wants
+    after: str      # for the cells: after the writes or after the reads
+
+
+def schedule(cycles: list) -> list:
+    """The checks that fall inside the run, in time order.
+
+    When the WL of a pattern's first read rises, every cell must hold the
+    pattern's bits (after its writes); when the WL of the next pattern's
+    first write rises, every cell must still hold them (after its reads).
+    Each read's DOUT is sampled before its WL falls. The check of the cells
+    after the last pattern's reads falls at the run's end, outside this list.
+    """
+    found = []
+    for cycle in cycles:
+        first = cycle.index % CYCLES_PER_PATTERN
+        if first == ROWS:
+            found.append(Check("cells", cycle, cycle.pattern, "after the writes"))
+        if first == 0 and cycle.index > 0:
+            found.append(Check("cells", cycle, cycles[cycle.index - 1].pattern, "after the reads"))
+        if cycle.kind == "read":
+            found.append(Check("read", cycle, cycle.pattern, ""))
+    return found
 
 
 def cell_bit(q: float, qb: float, vdd: float) -> int:
@@ -72,32 +89,6 @@ def cell_bit(q: float, qb: float, vdd: float) -> int:
 def storage_label(row: int, column: int, node: str) -> str:
     """A cell's Q or QB as a deck names it, by the schematic: v(xdut.xr3_5.q) for the label XR3_5_Q."""
     return f"v(xdut.xr{row}_{column}.{node})"
-
-
-STORAGE_NODE = re.compile(r"v\(xdut\.xr(\d+)_(\d+)[._](q|qb)\)")
-
-
-def storage_nodes(cells: Table) -> dict:
-    """Columns of Q and QB by (row, column, node), from v(xdut.xr3_5.q) or, as sign-off writes it, v(xdut.xr3_5_q).
-
-    The table must hold Q and QB of every cell of the array and nothing else but time.
-    """
-    found = {}
-    for name in cells.columns:
-        if name == "time":
-            continue
-        match = STORAGE_NODE.fullmatch(name)
-        if match is None:
-            raise MeasureError(f"{cells.path}: {name} is no storage node of a cell")
-        key = (int(match.group(1)), int(match.group(2)), match.group(3))
-        if key in found:
-            raise MeasureError(f"{cells.path}: row {key[0]}, column {key[1]} {key[2]} stands twice")
-        found[key] = cells[name]
-    wanted = {(row, column, node) for row in range(ROWS) for column in range(COLUMNS) for node in ("q", "qb")}
-    if set(found) != wanted:
-        raise MeasureError(f"{cells.path}: {len(found)} storage nodes where the array has {len(wanted)}, "
-                           f"missing {sorted(wanted - set(found))[:4]}, extra {sorted(set(found) - wanted)[:4]}")
-    return found
 
 
 @dataclass(frozen=True)
@@ -163,6 +154,28 @@ class Result:
         return len(self.misses)
 
 
+@dataclass(frozen=True)
+class Extreme:
+    level: float    # V
+    sample: Sample
+    column: int
+
+
+def extreme_read(samples: tuple, bit: int):
+    """The lowest DOUT sampled in a read of a stored 1, or the highest in a read of a stored 0.
+
+    None where the run holds no read of that bit.
+    """
+    found = None
+    for sample in samples:
+        for column, level in enumerate(sample.levels):
+            if stored(sample.pattern, sample.row, column) != bit:
+                continue
+            if found is None or (level < found.level if bit else level > found.level):
+                found = Extreme(level, sample, column)
+    return found
+
+
 def check_cells(cells: Table, nodes: dict, t: float, pattern: str, when: str, vdd: float) -> list:
     """Every cell whose stored bit at time t is not the pattern's."""
     times = cells["time"]
@@ -202,7 +215,7 @@ def check_run(run: Table, cells: Table, vdd: float) -> Result:
     times = run["time"]
     if abs(cells["time"][-1] - times[-1]) > 1e-15 or cells["time"][0] != times[0]:
         raise MeasureError("the cell data and the run data cover different times")
-    nodes = storage_nodes(cells)
+    nodes = storage_nodes(cells, ROWS, COLUMNS)
     check_start(nodes, vdd)
     windows = word_line_windows(run, vdd)
     cycles = plan()
@@ -215,28 +228,27 @@ def check_run(run: Table, cells: Table, vdd: float) -> Result:
         if (we > vdd / 2) != (cycle.kind == "write"):
             raise MeasureError(f"cycle {cycle.index} ({cycle.kind} of row {cycle.row}) has WE at {we:.4f} V")
 
-    misses, samples, bits, closed = [], [], 0, 0
+    misses, samples, bits = [], [], 0
     end = times[-1]
-    for cycle, window in zip(cycles, windows):
-        first = cycle.index % CYCLES_PER_PATTERN
-        if first == ROWS:
-            misses += check_cells(cells, nodes, window.opened, cycle.pattern, "after the writes", vdd)
-        if first == 0 and cycle.index > 0:
-            misses += check_cells(cells, nodes, window.opened, cycles[cycle.index - 1].pattern, "after the reads", vdd)
-        if window.closed is None or window.closed > end:
+    closed = sum(1 for window in windows if window.closed is not None and window.closed <= end)
+    for check in schedule(cycles):
+        # Stop at the first check that the run did not reach: a WL that never rose, or a read whose WL never fell
+        reached = len(windows) if check.kind == "cells" else closed
+        if check.cycle.index >= reached:
             break
-        closed += 1
-        if cycle.kind != "read":
+        window = windows[check.cycle.index]
+        if check.kind == "cells":
+            misses += check_cells(cells, nodes, window.opened, check.pattern, check.after, vdd)
             continue
         sample = window.closed - SAMPLE_BEFORE
         levels = tuple(value_at(times, run[f"v(dout{column})"], sample) for column in range(COLUMNS))
-        samples.append(Sample(cycle.pattern, cycle.row, sample, levels))
+        samples.append(Sample(check.pattern, check.cycle.row, sample, levels))
         for column, level in enumerate(levels):
             bit = read_bit(level, vdd)
-            expected = stored(cycle.pattern, cycle.row, column)
+            expected = stored(check.pattern, check.cycle.row, column)
             if bit != expected:
                 shown = "neither value" if bit is None else str(bit)
-                misses.append(Miss(cycle.pattern, cycle.row, column, "read",
+                misses.append(Miss(check.pattern, check.cycle.row, column, "read",
                                    f"{shown} at {sample * 1e9:.3f} ns (DOUT {level:.4f} V), not {expected}"))
         bits += COLUMNS
     if closed == len(cycles):
