@@ -1,6 +1,6 @@
 Leakage bench: supply current of the idle column slice
 
-* No KLU: it gains nothing measurable on these four operating points
+* No KLU: it gains nothing measurable on these six operating points
 
 * Cell pattern and DIN
 .param even=1

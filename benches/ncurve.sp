@@ -1,5 +1,7 @@
 N-curve bench: current into Q of wiscell_bitcell swept with the cell intact
 
+* No KLU: it gains nothing on this small DC sweep of one bitcell
+
 .param q_step=1m
 .csparam q_stepv={q_step}
 .csparam supply={vdd}

@@ -1,6 +1,6 @@
 Retention bench: lowest supply at which wiscell_bitcell still holds its state
 
-* No KLU: it gains nothing on these small DC sweeps of one bitcell
+* No KLU: it gains nothing on these small DC sweeps of two bitcells
 
 .param sweep_points=300
 .csparam sweep_pointsv={sweep_points}

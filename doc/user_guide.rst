@@ -507,7 +507,7 @@ The access grew by 23 ps at its worst corner, as BLB now carries 0.24 fF more (s
 Characterisation
 ~~~~~~~~~~~~~~~~
 
-``make characterise`` runs the read, pull-up and energy benches at all 21 corners with a 2 ps maximum step (sign-off uses 20 ps, see Sign-off time) and the sense sweep in 0.1 mV steps, and the leakage bench at all 21 corners, on the R+C extraction. One run on a clean clone of commit c941884, 2026-12-25 (``make characterise JOBS=2`` under ``taskset -c 2,3``, 53.8 minutes with the bitcell, periphery and pattern benches), on the layout at the bitcell pitch, gave the following against the CI run of the same commit (``doc/budget.md``).
+``make characterise`` runs the read, pull-up and energy benches at all 21 corners with a 2 ps maximum step (sign-off uses 20 ps, see Sign-off time) and the sense sweep in 0.1 mV steps, and the leakage bench at all 21 corners, on the R+C extraction. One run on a clean clone of commit c941884, 2026-12-25 (``make characterise JOBS=2`` under ``taskset -c 2,3``, 53.8 minutes with the bitcell, periphery and pattern benches), on the layout at the bitcell pitch, gave the following against the CI run of the same commit (Run-time budget).
 
 =====================  =====================  =================  ==================
 Figure                 ``make characterise``  Sign-off (20 ps)   Where
@@ -593,7 +593,7 @@ The hand access takes the cell's current from two DC points with WL already high
 Pattern bench
 -------------
 
-The pattern bench writes and reads three patterns through the transistor-level ``wiscell_array8x8`` on its C extraction, and it is the array's acceptance test. Its deck ``benches/pattern.sp`` is written by ``benches/pattern_deck.py`` from the plan in ``wiscell/measure/pattern.py``. After you change the plan or the writer, run ``make decks`` and commit the deck, because ``tests/test_pattern_bench.py`` fails if the committed deck differs from what the writer gives. The post script ``benches/pattern.py`` prints ``errors`` and ``bits_checked`` for the rows pattern (no error) and pattern_coverage (at least 192 bits), which sign-off runs at tt, ss, 1.62 V, 125 C, ff, 1.98 V, -40 C, sf, 1.62 V, 125 C and fs, 1.62 V, 125 C.
+The pattern bench writes and reads three patterns through the transistor-level ``wiscell_array8x8`` on its C extraction, and it is the array's acceptance test. Its deck ``benches/pattern.sp`` is written by ``benches/pattern_deck.py`` from the plan in ``wiscell/measure/pattern.py``. After you change the plan or the writer, run ``make decks`` and commit the deck, because ``tests/test_pattern_bench.py`` fails if the committed deck differs from what the writer gives. The post script ``benches/pattern.py`` prints ``errors`` and ``bits_checked`` for the rows pattern (no error) and pattern_coverage (at least 192 bits), which sign-off runs at tt, ss, 1.62 V, 125 C, ff, 1.98 V, -40 C, sf, 1.62 V, 125 C and fs, 1.62 V, 125 C. It also prints ``dout_one_least_mv``, the lowest DOUT sampled in a read of a stored 1, and ``dout_zero_greatest_mv``, the highest in a read of a stored 0, each with its read and column in the log. No row judges these two, and they show how far the reads stay from the bounds.
 
 =============  =========================================
 Pattern        Row r, column c holds
@@ -609,10 +609,10 @@ The post script judges the run as follows:
 
 - every cell must start with \|Q - QB\| of at least 0.9 VDD, at the complement of the checkerboard, or the run fails;
 - each cycle must raise the planned word-line, with WE high in a write and low in a read, or the run fails;
-- DOUT of each column is sampled 50 ps before the read's WL falls through VDD/2. At least 0.6 VDD reads 1, at most 0.4 VDD reads 0, and a level in between or a wrong value is an error;
+- DOUT of each column is sampled 50 ps before the read's WL falls through VDD/2. At least 0.9 VDD reads 1, at most 0.1 VDD reads 0, and a level in between or a wrong value is an error. These are the read bench's bounds, from the one definition in ``wiscell/measure/column.py``, because a DOUT that has not passed them at the sample is a read too slow for the cycle;
 - after each pattern's writes (when its first read's WL rises) and after its reads (when the next pattern's first WL rises, or at the end of the run), each cell must hold the pattern's bit with \|Q - QB\| of at least 0.5 VDD, and each cell that does not is an error. The check after the reads catches a read that flips a cell, which the next pattern's writes would hide.
 
-You find each error in the run's log with its pattern, row and column. To keep a fault's run short, the deck stops the transient at each of its 29 checks (ngspice's ``stop`` and ``resume``) and counts wrong bits with the same bounds. After the first wrong bit it runs to the end of that cycle and ends. A time point is placed on each check, so the deck judges within one short step after the time that the post script samples. The post script counts only the reads of the cycles that the run finished, so a stopped run prints fewer than 192 bits and fails pattern_coverage as well. A run that ends before its last cycle without a wrong bit fails.
+You find each error in the run's log with its pattern, row and column. To keep a fault's run short, the deck stops the transient at each of its 29 checks (ngspice's ``stop`` and ``resume``) and counts wrong bits with the same bounds. The deck's writer and the post script take these checks from one schedule (``schedule`` in ``wiscell/measure/pattern.py``), so that they can't fall at different times. After the first wrong bit it runs to the end of that cycle and ends. A time point is placed on each check, so the deck judges within one short step after the time that the post script samples. The post script counts only the reads of the cycles that the run finished, so a stopped run prints fewer than 192 bits and fails pattern_coverage as well. A run that ends before its last cycle without a wrong bit fails.
 
 The run's cycle and step were fixed from one measured run. At tt and at ss, 1.62 V, 125 C the bench gave the same 192 bits with a 10 ps maximum step as with 50 ps, and every sampled DOUT within 0.004 mV of the 50 ps run's, while a run took 306 s and 272 s against 99 s and 89 s (``signoff sim signoff/wiscell.toml pattern --at max_step=10p`` on commit 2a321c5, against the 21-corner run below).
 
@@ -769,7 +769,7 @@ Each kind of figure is compared once with a hand calculation or a second simulat
 - Write trip: on the schematic at tt the trip is 626.6 mV. A transient that holds BL 20 mV above it for 100 ns keeps the 1 (Q - QB = 1.134 V), and one 20 mV below flips the cell.
 - Retention voltage: on the schematic at tt the retention voltage is 183.7 mV. The hold butterfly 3 mV above it has a square of 0.62 mV and three crossings, and 3 mV below it has a square of 0.
 - The two SNM methods check each other at every corner and sample through snm_agreement and snm_agreement_mc.
-- Step comparison (``python3 -m wiscell steps``, see Sign-off time): ``tests/test_steps.py`` gives it hand values just inside and just past each allowance (1 mV on a 7 mV gap, 1 % of 154.75 fJ, a count that must not move), and it finds the same largest difference with the corners in either order.
+- Step comparison (``python3 -m wiscell steps``, see Sign-off time): ``tests/test_steps.py`` gives it hand values just inside and just past each allowance (1 mV on a 7 mV gap, 1 % of 154.75 fJ, a count that must not move), and it finds the same largest difference with the corners in either order. Two made-up corners, 1.7 mV on a 400 mV split and 3.0 mV on a 960 mV split, given in both orders, show that it names the 3.0 mV as the largest difference and the 1.7 mV as the difference nearest its allowance (42 % of 4 mV).
 
 Views and sign-off
 ------------------
@@ -781,12 +781,12 @@ Views and sign-off
 Sign-off time
 -------------
 
-CI runs the whole sign-off on two cores and must end within 60 minutes, and most of that time goes to the benches. Three changes keep the benches short without moving a figure beyond the tolerance stated below: ngspice's KLU solver in the decks of the extracted column, periphery and array, a 20 ps maximum step in the column's transients, and a sense sweep in the periphery bench that takes 2 mV steps only near the crossing. ``doc/budget.md`` gives the minutes of CI and of each bench.
+CI runs the whole sign-off on two cores and must end within 60 minutes, and most of that time goes to the benches. Three changes keep the benches short without moving a figure beyond the tolerance stated below: ngspice's KLU solver in the decks of the extracted column, periphery and array, a 20 ps maximum step in the column's transients, and a sense sweep in the periphery bench that takes 2 mV steps only near the crossing. The Run-time budget gives the minutes of CI and of each bench.
 
 Solver
 ~~~~~~
 
-The read, pullup, energy, periphery and pattern decks hold ``.option klu``, with a line that says why. The leakage, snm, write and retention decks leave it out and say why in their first lines. Each run in the table below is one sign-off run folder of the 21-corner runs at the end of this section, run again with ``ngspice -b`` under sign-off's start-up file, once as written and once with the ``.option klu`` line removed (or added), the two side by side on two cores while other runs used the other cores. In each pair every figure that the deck and its post script printed was equal, and so was the whole of the post script's output.
+The read, pullup, energy, periphery and pattern decks hold ``.option klu``, with a line that says why. The leakage, snm, write, retention and ncurve decks leave it out and say why in their first lines. Each run in the table below is one sign-off run folder of the 21-corner runs at the end of this section, run again with ``ngspice -b`` under sign-off's start-up file, once as written and once with the ``.option klu`` line removed (or added), the two side by side on two cores while other runs used the other cores. In each pair every figure that the deck and its post script printed was equal, and so was the whole of the post script's output.
 
 =========  ===========  ============  ======================  ======================
 Bench      tt without   tt with KLU   ss, 1.62 V, 125 C       ss, 1.62 V, 125 C
@@ -800,7 +800,7 @@ pattern    144.9        103.2         155.9                   109.0
 leakage    3.2, 2.8     3.1, 2.7      2.4, 3.2                3.1, 2.7
 =========  ===========  ============  ======================  ======================
 
-The periphery bench at ss, 1.62 V, -40 C, its longest run, took 51.2 s without KLU and 40.0 s with it. The leakage bench solves four operating points, and most of its run is the loading of the models, so KLU gained nothing that two repeats could tell from the spread. On the extracted bitcell (the run folders of the CI run of commit 9d11c6e), KLU slowed the snm bench (12.0 s against 14.2 s at tt, 9.9 s against 12.3 s at ss, 1.62 V, 125 C) and the write bench (0.52 s against 0.81 s at tt), and gained nothing on the retention bench (3.8 s against 3.6 s at tt, 4.0 s against 4.1 s at ss, 1.62 V, 125 C). The figures were equal there too.
+The periphery bench at ss, 1.62 V, -40 C, its longest run, took 51.2 s without KLU and 40.0 s with it. The leakage bench solves six operating points, and most of its run is the loading of the models, so KLU gained nothing that two repeats could tell from the spread. On the extracted bitcell (the run folders of the CI run of commit 9d11c6e), KLU slowed the snm bench (12.0 s against 14.2 s at tt, 9.9 s against 12.3 s at ss, 1.62 V, 125 C) and the write bench (0.52 s against 0.81 s at tt), and gained nothing on the retention bench (3.8 s against 3.6 s at tt, 4.0 s against 4.1 s at ss, 1.62 V, 125 C). The figures were equal there too. The ncurve bench sweeps one bitcell, and nearly all of its run is the loading of the models. Its run folders at tt and at ss, 1.62 V, 125 C of ``signoff sim signoff/wiscell.toml ncurve --samples 0`` on commit 53b38e9 (2026-12-25), each run three times in turn on one core, took 0.32 to 0.37 s and 0.27 to 0.37 s as written, against 0.34 to 0.44 s and 0.28 to 0.41 s with KLU, with the same four figures, so its deck has no KLU line either.
 
 Time step of the column
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -832,7 +832,7 @@ Other time
 ~~~~~~~~~~
 
 - The post scripts took at most 1.4 s a run and at most 40 s in all over the 196 runs of the CI run of commit 9d11c6e, against about 4000 s of simulation. These times run from the post script's command file to its log, so they include any wait for a free core.
-- Sign-off orders its runs by the rows of the specification, and the project's rows come last. In the CI run of commit 9d11c6e the spec check's wall time was within 25 s of half its runs' summed time, so the order left under 1 % of two cores idle. No run is made twice, because the rows that share a bench and a corner share its run.
+- Sign-off orders its runs by the rows of the specification, and the project's rows come last. In the CI run of commit 9d11c6e the spec check's wall time was within 25 s of half its runs' summed time, so the order left about 1.2 % of the two cores' time idle (at most 50 core-seconds of about 4050). No run is made twice, because the rows that share a bench and a corner share its run.
 - The read bench's sense sweep takes 0.5 mV steps within 20 mV of the coarse crossing. A copy of its tt deck from the CI run of commit 9d11c6e that ran only the two sweeps took 6.9 s with KLU (18.2 s without), the loading of the models included, and a window of 5 mV would save about 1.7 s a run. The coarse crossing is only known to within its 20 mV step, so the window was kept.
 
 Each bench at the 21 corners
@@ -861,7 +861,7 @@ Sign-off runs fewer corners of some of these benches (the periphery bench at fou
 Rows of the sign-off
 ~~~~~~~~~~~~~~~~~~~~
 
-The two CI runs of ``doc/budget.md``, on clean clones of commits 5499725 (before) and c941884 (after), gave the same figure for every row of the specification and of the project at every corner and sample, except these five, each within the rule of Time step of the column. Every row was met in both.
+The two CI runs of the Run-time budget, on clean clones of commits 5499725 (before) and c941884 (after), gave the same figure for every row of the specification and of the project at every corner and sample, except these five, each within the rule of Time step of the column. Every row was met in both.
 
 =====================  ====================================  ====================================  ====================================
 Row                    Worst before                          Worst after                           Largest change at one corner

@@ -11,6 +11,7 @@ from wiscell.units import RuleError
 
 
 def test_gate_contact_snaps_to_the_grid():
+    print("a gate contact asked for off the grid lands on it")
     drawing = Drawing("probe", 2000, 2000)
     pad = gate_contact(drawing, 1003, 1003)
     licon = drawing.boxes(tech.LICON)[0]
@@ -21,6 +22,7 @@ def test_gate_contact_snaps_to_the_grid():
 
 
 def test_via_stack_pads_are_square_and_centred():
+    print("li to met1 and met1 to met2 pads are square and centred")
     drawing = Drawing("probe", 2000, 2000)
     pad = li_to_met1(drawing, 1000, 1000)
     assert (pad.width, pad.height, pad.center) == (2 * PAD_HALF, 2 * PAD_HALF, (1000, 1000))
@@ -29,6 +31,7 @@ def test_via_stack_pads_are_square_and_centred():
 
 
 def test_join_runs_poly_to_the_spine_on_the_strip_side():
+    print("the poly stub runs from the gate to the spine on its side")
     strip = Strip("n", 1000, 200, 420, (Node("A"), Gate("G"), Node("B")), "M")
     for x, side in ((500, "west"), (1900, "east")):
         drawing = Drawing("probe", 3000, 3000)
@@ -43,6 +46,7 @@ def test_join_runs_poly_to_the_spine_on_the_strip_side():
 
 
 def test_climb_jogs_on_metal2_only_off_the_track():
+    print("a climb on its track has no jog, and one off its track jogs on met2")
     drawing = Drawing("probe", 3000, 3000)
     climb(drawing, 1000, 1000, 1000)
     assert len(drawing.boxes(tech.MET2)) == 2
@@ -53,6 +57,7 @@ def test_climb_jogs_on_metal2_only_off_the_track():
 
 
 def test_strap_spans_the_cell():
+    print("a met2 strap spans the cell and its pin claims the east and west edges")
     drawing = Drawing("probe", 2660, 3000)
     box = strap(drawing, "WE", 1000)
     assert (box.x0, box.x1) == (0, 2660)
@@ -61,6 +66,7 @@ def test_strap_spans_the_cell():
 
 @pytest.mark.parametrize("span, mcons", [(170, 1), (530, 2), (525, 1)])
 def test_mcon_column_counts(span, mcons):
+    print(f"a span of {span} nm holds {mcons} mcon")
     boxes = mcon_column(Drawing("t"), 500, 0, span)
     assert len(boxes) == mcons
     if mcons > 1:
@@ -68,5 +74,6 @@ def test_mcon_column_counts(span, mcons):
 
 
 def test_mcon_column_too_short():
+    print("a span of 165 nm holds no mcon")
     with pytest.raises(RuleError, match="holds no mcon"):
         mcon_column(Drawing("t"), 500, 0, 165)

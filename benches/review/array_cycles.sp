@@ -1,5 +1,5 @@
 Four cycles of the 8x8 array on its C extraction, for the pattern bench's budget
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 * Run `signoff extract signoff/wiscell.toml wiscell_array8x8` first, which writes this netlist
 .include build/extracted/wiscell_array8x8.spice
 .param vdd=1.8

@@ -1,5 +1,5 @@
 Bit-line capacitance of the extracted column slice
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 * Run `signoff extract signoff/wiscell.toml wiscell_column16` first, which writes this netlist
 .include build/extracted/wiscell_column16.spice
 .param vdd=1.8

@@ -1,6 +1,6 @@
 Equaliser probe: a lone pMOS against a pMOS with an nMOS beside it
 * Run at ss, 1.62 V, -40 C, where the devices are slowest near mid-rail
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" ss
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ss
 .param vdd=1.62
 .option temp=-40
 .temp -40

@@ -1,5 +1,5 @@
 Floating bit-line probe: how long BLB keeps its read level once nothing drives it
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" ff
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ff
 .param vdd=1.98
 .option temp=125
 .temp 125

@@ -1,6 +1,5 @@
 Pattern bench's checkerboard read by ngspice's meas, a second measurement of its post script
 * Written by benches/pattern_deck.py (make decks)
-* ngspice takes the kit's folder from PDK_ROOT in the environment
 .lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 * Run `signoff extract signoff/wiscell.toml wiscell_array8x8` first, which writes this netlist
 .include build/extracted/wiscell_array8x8.spice

@@ -1,5 +1,5 @@
 Periphery bench measured by ngspice: a second measurement of the periphery bench's figures
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .param vdd=1.8
 .include build/spice/wiscell_bitcell.spice
 .include build/spice/wiscell_sense_inverter.spice

@@ -1,5 +1,5 @@
 Sense inverter probe: DOUT rising delay into 5 fF and into 20 fF
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" ss
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" ss
 .param vdd=1.62
 .option temp=125
 .temp 125

@@ -1,5 +1,5 @@
 Short precharge probe: a read that follows a write after too short a PRE_B pulse
-.lib "/opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice" tt
+.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt
 .include "build/spice/wiscell_bitcell.spice"
 .param vdd=1.8
 .param pw=0.05n

@@ -23,20 +23,42 @@ class Difference:
     allowed: float
 
     @property
+    def gap(self) -> float:
+        return self.trial - self.reference
+
+    @property
     def ratio(self) -> float:
-        gap = abs(self.trial - self.reference)
         if self.allowed:
-            return gap / self.allowed
-        return math.inf if gap else 0.0
+            return abs(self.gap) / self.allowed
+        return math.inf if self.gap else 0.0
 
     @property
     def within(self) -> bool:
         return self.ratio <= 1.0
 
+
+@dataclass(frozen=True)
+class Comparison:
+    """One figure over the corners: its largest difference, and the difference nearest its allowance."""
+    largest: Difference
+    nearest: Difference
+
+    @property
+    def figure(self) -> str:
+        return self.largest.figure
+
+    @property
+    def within(self) -> bool:
+        return self.nearest.within
+
     def __str__(self) -> str:
+        largest, nearest = self.largest, self.nearest
         verdict = "within" if self.within else "OUTSIDE"
-        return (f"{self.figure}: largest difference {self.trial - self.reference:+.6g} at {self.corner} "
-                f"({self.reference:.6g} against {self.trial:.6g}, allowed {self.allowed:.6g}), {verdict}")
+        share = "all" if math.isinf(nearest.ratio) else f"{nearest.ratio:.0%}"
+        return (f"{self.figure}: largest difference {largest.gap:+.6g} at {largest.corner} "
+                f"({largest.reference:.6g} against {largest.trial:.6g}); nearest its allowance {nearest.gap:+.6g} "
+                f"at {nearest.corner} ({nearest.reference:.6g} against {nearest.trial:.6g}, allowed "
+                f"{nearest.allowed:.6g}, {share} of it), {verdict}")
 
 
 def allowed(figure: str, reference: float) -> float:
@@ -83,28 +105,31 @@ def read_figures(path: Path, bench: str) -> dict:
 
 
 def compare(reference: dict, trial: dict) -> list:
-    """The largest difference of every figure over the corners, measured against its allowance.
+    """The comparison of every figure over the corners, in the order of the figures' names.
 
-    Both runs must hold the same corners and the same figures at each.
+    Both runs must hold the same corners and the same figures at each. Of
+    corners that tie, the first in the order of their names is kept.
     """
     if set(reference) != set(trial):
         missing = sorted(set(reference) ^ set(trial))
         raise MeasureError(f"the runs differ in corners: {', '.join(missing)}")
-    worst = {}
+    largest, nearest = {}, {}
     for corner in sorted(reference):
         if set(reference[corner]) != set(trial[corner]):
             missing = sorted(set(reference[corner]) ^ set(trial[corner]))
             raise MeasureError(f"at {corner} the runs differ in figures: {', '.join(missing)}")
         for figure, value in reference[corner].items():
             difference = Difference(figure, corner, value, trial[corner][figure], allowed(figure, value))
-            if figure not in worst or difference.ratio > worst[figure].ratio:
-                worst[figure] = difference
-    return [worst[figure] for figure in sorted(worst)]
+            if figure not in largest or abs(difference.gap) > abs(largest[figure].gap):
+                largest[figure] = difference
+            if figure not in nearest or difference.ratio > nearest[figure].ratio:
+                nearest[figure] = difference
+    return [Comparison(largest[figure], nearest[figure]) for figure in sorted(largest)]
 
 
 def compare_files(bench: str, reference: Path, trial: Path) -> list:
     """Lines of the comparison of a bench's printed figures in two signoff sim outputs."""
     runs = read_figures(reference, bench)
-    differences = compare(runs, read_figures(trial, bench))
-    verdict = "PASS" if all(difference.within for difference in differences) else "FAIL"
-    return [str(difference) for difference in differences] + [f"steps: {verdict} over {len(runs)} corner{'' if len(runs) == 1 else 's'}"]
+    comparisons = compare(runs, read_figures(trial, bench))
+    verdict = "PASS" if all(comparison.within for comparison in comparisons) else "FAIL"
+    return [str(comparison) for comparison in comparisons] + [f"steps: {verdict} over {len(runs)} corner{'' if len(runs) == 1 else 's'}"]

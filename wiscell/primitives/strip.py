@@ -15,10 +15,6 @@ END = max(RULES.diff_over_licon_end + RULES.licon + RULES.licon_to_gate, RULES.d
 CONTACTED = max(2 * RULES.licon_to_gate + RULES.licon, RULES.poly_space)
 SERIES = RULES.poly_space
 
-# Half-size of a square metal 1 pad over one mcon, and of a via pad
-PAD_HALF = RULES.mcon // 2 + RULES.met1_over_mcon_end
-VIA_PAD_HALF = RULES.via1 // 2 + RULES.met1_over_via1_end
-
 
 @dataclass(frozen=True)
 class Node:

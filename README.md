@@ -41,26 +41,26 @@ The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the b
 
 | Target | Does |
 |---|---|
-| `make` | `python -m wiscell build`: GDS in `build/gds/`, SPICE in `build/spice/`, LEF in `build/lef/` |
+| `make` | runs `python -m wiscell build`, which writes GDS to `build/gds/`, SPICE to `build/spice/` and LEF to `build/lef/` |
 | `make views` | copies the built LEF views into `lef/`, which is committed and compared with a fresh build in sign-off |
-| `make decks` | rewrites the pattern bench's deck `benches/pattern.sp` and its meas copy `benches/review/pattern_meas.sp` from `benches/pattern_deck.py`; a test compares the committed decks with the writer |
+| `make decks` | rewrites the pattern bench's deck `benches/pattern.sp` and its meas copy `benches/review/pattern_meas.sp` from `benches/pattern_deck.py`. A test compares the committed decks with the writer. |
 | `make figures` | redraws the committed layout plots `doc/figures/wiscell_column16.svg` and `doc/figures/wiscell_array8x8.svg` from the built GDS, and prints the x of each BL pin |
 | `make test` | pytest |
 | `make signoff` | `signoff run -j 2 signoff/wiscell.toml` |
 | `make check` | pytest, the tap and guard-ring count of the slice and the array, the whole sign-off, then `signoff/pending` |
-| `make characterise` | every bitcell and column bench at every corner with fine steps, and the array's pattern bench at every corner, on the extracted netlists; not run in CI |
-| `make crossings` | the corner crossing study: the read and pull-up benches on the slice with its wiring scaled (`python -m wiscell.parasitics`), and the snm bench, at the corners of `signoff/crossings.toml`; not run in CI |
-| `make mc` | the snm bench on 500 mismatch samples at tt, then their count, mean, standard deviation, least and greatest; not run in CI |
+| `make characterise` | runs every bitcell bench, the periphery bench and every column bench at every corner with fine steps, and the array's pattern bench at every corner, on the extracted netlists. CI does not run it. |
+| `make crossings` | runs the corner crossing study, which runs the read and pull-up benches on the slice with its wiring scaled (`python -m wiscell.parasitics`) and the snm bench at the corners of `signoff/crossings.toml`. CI does not run it. |
+| `make mc` | runs the snm bench on 500 mismatch samples at tt, then prints their count, mean, standard deviation, least and greatest. CI does not run it. |
 
 The library's own commands:
 
 | Command | Does |
 |---|---|
 | `python -m wiscell build [CELL ...]` | writes GDS, SPICE and LEF of the named cells, or of every cell |
-| `python -m wiscell check GDS` | the tap and guard-ring count of a slice's or an array's GDS; the last line is `taps: PASS` or `taps: FAIL` |
+| `python -m wiscell check GDS` | counts the taps and guard rings of a slice's or an array's GDS. The last line is `taps: PASS` or `taps: FAIL`. |
 | `python -m wiscell wiring NETLIST CELL NET ...` | wiring capacitance of port nets in an extracted netlist, and between the nets named, such as BL and BLB of `build/extracted/wiscell_column16.spice` |
 | `python -m wiscell samples VALUES` | mismatch statistics of a sign-off `values.csv` |
-| `python -m wiscell steps BENCH FINE TRIAL` | compares what `signoff sim` printed for a bench in two runs, such as 2 ps and 20 ps maximum steps at the 21 corners, and prints each figure's largest difference and whether it stays within 1 % (or 1 ps, 1 mV); the last line is `steps: PASS` or `steps: FAIL` with the number of corners compared, so that a corner missing from both runs shows |
+| `python -m wiscell steps BENCH FINE TRIAL` | compares what `signoff sim` printed for a bench in two runs, such as 2 ps and 20 ps maximum steps at the 21 corners. For each figure it prints the largest difference with its corner, and the difference nearest its allowance of 1 % (or 1 ps, 1 mV) with its corner and whether it stays within. The last line is `steps: PASS` or `steps: FAIL` with the number of corners compared, so that a corner missing from both runs shows. |
 | `python -m wiscell cells` | lists the cells |
 
 After a change that moves a LEF view, run `make views` and commit `lef/`, or the sign-off's `rebuilt` check fails.
