@@ -236,6 +236,12 @@ def meas_deck() -> str:
         lines += [f"let wrong = wrong + {' + '.join(terms)}", "let bits = bits + 8",
                   f"echo \"checkerboard read of row {cycle.row} at\" $&sample \"s, DOUT0 to DOUT7:\" "
                   + " ".join(f"$&dout{cycle.row}_{column}" for column in range(COLUMNS))]
+    ones = [f"dout{c.row}_{column}" for c in reads for column in range(COLUMNS) if stored(c.pattern, c.row, column)]
+    zeros = [f"dout{c.row}_{column}" for c in reads for column in range(COLUMNS) if not stored(c.pattern, c.row, column)]
+    lines += ["", "* Lowest DOUT read as 1 and highest read as 0, the post script's dout_one_least_mv and dout_zero_greatest_mv",
+              "compose ones values " + " ".join(ones), "compose zeros values " + " ".join(zeros),
+              "let one_least = vecmin(ones)", "let zero_greatest = vecmax(zeros)", "set numdgt=10",
+              "print one_least zero_greatest"]
     lines += ["", "echo \"wrong bits:\" $&wrong", "echo \"bits compared:\" $&bits", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 

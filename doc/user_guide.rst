@@ -619,24 +619,40 @@ The run's cycle and step were fixed from one measured run. At tt and at ss, 1.62
 Figures
 ~~~~~~~
 
-In the sign-off run of CI on a clean clone of commit 2a321c5 (2026-12-25, ``bash .ci/run`` under ``taskset -c 0,1``) the bench read every bit right at its five corners:
+The run at all 21 corners that ``make characterise`` makes (``signoff sim signoff/wiscell.toml pattern -j 2 --samples 0`` at the 21 corners, commit 53b38e9, 2026-12-25, ``taskset -c 6,7`` while other runs used four other cores, 700 s) read every bit right at each corner with the bounds of 0.9 and 0.1 VDD. The table gives each corner's ``dout_one_least_mv`` and ``dout_zero_greatest_mv`` in V and mV, and sign-off's five corners are among them.
 
-======================  ======  ============  =============
-Corner                  errors  bits_checked  Run time (s)
-======================  ======  ============  =============
-tt                      0       192           83
-ss, 1.62 V, 125 C       0       192           82
-ff, 1.98 V, -40 C       0       192           87
-sf, 1.62 V, 125 C       0       192           80
-fs, 1.62 V, 125 C       0       192           70
-======================  ======  ============  =============
+======================  ======  ============  ============  ==============  ============
+Corner                  errors  bits_checked  Lowest 1 (V)  Highest 0 (mV)  Run time (s)
+======================  ======  ============  ============  ==============  ============
+tt, 1.8 V, 27 C         0       192           1.800002      0.016           70
+tt, 1.62 V, -40 C       0       192           1.620001      0.020           62
+tt, 1.62 V, 125 C       0       192           1.619999      0.034           58
+tt, 1.98 V, -40 C       0       192           1.980001      0.009           59
+tt, 1.98 V, 125 C       0       192           1.980001      0.019           68
+ss, 1.62 V, -40 C       0       192           1.619996      0.035           61
+ss, 1.62 V, 125 C       0       192           1.619959      0.065           51
+ss, 1.98 V, -40 C       0       192           1.980002      0.017           55
+ss, 1.98 V, 125 C       0       192           1.979999      0.034           54
+ff, 1.62 V, -40 C       0       192           1.620001      0.011           60
+ff, 1.62 V, 125 C       0       192           1.619999      0.022           65
+ff, 1.98 V, -40 C       0       192           1.980000      0.005           83
+ff, 1.98 V, 125 C       0       192           1.979997      0.015           78
+sf, 1.62 V, -40 C       0       192           1.620001      0.029           68
+sf, 1.62 V, 125 C       0       192           1.619998      0.037           68
+sf, 1.98 V, -40 C       0       192           1.980002      0.014           67
+sf, 1.98 V, 125 C       0       192           1.979999      0.022           63
+fs, 1.62 V, -40 C       0       192           1.620001      0.015           59
+fs, 1.62 V, 125 C       0       192           1.619992      0.047           59
+fs, 1.98 V, -40 C       0       192           1.980001      0.006           62
+fs, 1.98 V, 125 C       0       192           1.980001      0.027           73
+======================  ======  ============  ============  ==============  ============
 
-The run at all 21 corners that ``make characterise`` makes (``signoff sim signoff/wiscell.toml pattern -j 2 --samples 0`` at the 21 corners, commit 2a321c5, ``taskset -c 6,7``, 15.5 minutes) also gave no error and 192 bits at each corner, with runs of 73 to 99 s. Each sampled DOUT lay within 0.07 mV of its rail at all 21 corners (the lowest 1 was 1.619959 V and the highest 0 was 0.065 mV, both at ss, 1.62 V, 125 C), because the 2 ns WL window leaves DOUT time to settle. On the slice, whose bit-lines carry twice as many cells, the slowest access was 0.9044 ns (ss, 1.62 V, 125 C, Figures of the column benches above). The bench checks function at the column's cycle (see Timing of the column). It does not measure how much of that window is spare, which is left to the timing checks of the views, not built yet.
+The lowest DOUT read as 1 was 1.619959 V, 0.041 mV under VDD, in the checkerboard read of row 0, column 7 at ss, 1.62 V, 125 C, and the highest DOUT read as 0 was 0.065 mV, in the walking-one read of row 0, column 6 at the same corner. Both lie far inside the bounds (1.458 V and 162 mV at 1.62 V), because the 2 ns WL window leaves DOUT time to settle. At several corners the lowest 1 lies 1 or 2 uV above VDD. The same bench with the bounds of 0.6 and 0.4 VDD read the same levels on commit 2a321c5, so the stricter bounds change no verdict. On the slice, whose bit-lines carry twice as many cells, the slowest access was 0.9044 ns (ss, 1.62 V, 125 C, Figures of the column benches above). The bench checks function at the column's cycle (see Timing of the column). It does not measure how much of that window is spare, which is left to the timing checks of the views, not built yet.
 
 Second measurement
 ~~~~~~~~~~~~~~~~~~
 
-``benches/review/pattern_meas.sp``, written by the same writer, repeats the bench's stimulus at tt on the array's C extraction for the checkerboard's 16 cycles, and reads DOUT with ngspice's ``meas``. It finds each read's WL fall with ``meas ... when``, samples every DOUT 50 ps earlier with ``meas ... find ... at``, and counts the wrong bits in the control language. Run with ``ngspice -b`` after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` on commit 2a321c5, it read the same 64 bits as the post script's log of the CI run above (32 ones, no wrong bit, 64 bits compared), at the same sample times to the 1 ps that the log prints (42.450 ns for row 0), and with levels within 0.003 mV of the post script's. The writer gives this deck the pattern bench's KLU line too. On commit 83317b8, after ``signoff extract signoff/wiscell.toml wiscell_array8x8``, the deck printed the same 72 measures with its KLU line as without it (no wrong bit, 64 bits compared), in 21.1 s against 29.9 s, each run with ``ngspice -b`` on one core under sign-off's start-up file, the two side by side.
+``benches/review/pattern_meas.sp``, written by the same writer, repeats the bench's stimulus at tt on the array's C extraction for the checkerboard's 16 cycles, and reads DOUT with ngspice's ``meas``. It finds each read's WL fall with ``meas ... when``, samples every DOUT 50 ps earlier with ``meas ... find ... at``, and counts the wrong bits in the control language. Run with ``ngspice -b`` after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` on commit 2a321c5, it read the same 64 bits as the post script's log of the CI run above (32 ones, no wrong bit, 64 bits compared), at the same sample times to the 1 ps that the log prints (42.450 ns for row 0), and with levels within 0.003 mV of the post script's. The writer gives this deck the pattern bench's KLU line too. On commit 83317b8, after ``signoff extract signoff/wiscell.toml wiscell_array8x8``, the deck printed the same 72 measures with its KLU line as without it (no wrong bit, 64 bits compared), in 21.1 s against 29.9 s, each run with ``ngspice -b`` on one core under sign-off's start-up file, the two side by side. The deck also prints the lowest DOUT of the checkerboard's reads of 1 and the highest of its reads of 0 (``vecmin`` and ``vecmax`` of the measures), a second measurement of the post script's ``dout_one_least_mv`` and ``dout_zero_greatest_mv``. Run with ``ngspice -b`` on commit 53b38e9 after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` (its extraction equals that of the sign-off runs, because no layout changed), it printed 1.800002 V and 0.53 uV. The post script's log of the tt run in the table above gives 1.800002 V as the lowest of the same 32 reads of 1 and 0.000001 V, at its 1 uV resolution, as the highest of the 32 reads of 0.
 
 Fault
 ~~~~~

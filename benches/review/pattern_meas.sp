@@ -388,6 +388,14 @@ let wrong = wrong + (dout7_0 lt high) + (dout7_1 gt low) + (dout7_2 lt high) + (
 let bits = bits + 8
 echo "checkerboard read of row 7 at" $&sample "s, DOUT0 to DOUT7:" $&dout7_0 $&dout7_1 $&dout7_2 $&dout7_3 $&dout7_4 $&dout7_5 $&dout7_6 $&dout7_7
 
+* Lowest DOUT read as 1 and highest read as 0, the post script's dout_one_least_mv and dout_zero_greatest_mv
+compose ones values dout0_1 dout0_3 dout0_5 dout0_7 dout1_0 dout1_2 dout1_4 dout1_6 dout2_1 dout2_3 dout2_5 dout2_7 dout3_0 dout3_2 dout3_4 dout3_6 dout4_1 dout4_3 dout4_5 dout4_7 dout5_0 dout5_2 dout5_4 dout5_6 dout6_1 dout6_3 dout6_5 dout6_7 dout7_0 dout7_2 dout7_4 dout7_6
+compose zeros values dout0_0 dout0_2 dout0_4 dout0_6 dout1_1 dout1_3 dout1_5 dout1_7 dout2_0 dout2_2 dout2_4 dout2_6 dout3_1 dout3_3 dout3_5 dout3_7 dout4_0 dout4_2 dout4_4 dout4_6 dout5_1 dout5_3 dout5_5 dout5_7 dout6_0 dout6_2 dout6_4 dout6_6 dout7_1 dout7_3 dout7_5 dout7_7
+let one_least = vecmin(ones)
+let zero_greatest = vecmax(zeros)
+set numdgt=10
+print one_least zero_greatest
+
 echo "wrong bits:" $&wrong
 echo "bits compared:" $&bits
 quit
