@@ -652,7 +652,7 @@ The lowest DOUT read as 1 was 1.619959 V, 0.041 mV under VDD, in the checkerboar
 Second measurement
 ~~~~~~~~~~~~~~~~~~
 
-``benches/review/pattern_meas.sp``, written by the same writer, repeats the bench's stimulus at tt on the array's C extraction for the checkerboard's 16 cycles, and reads DOUT with ngspice's ``meas``. It finds each read's WL fall with ``meas ... when``, samples every DOUT 50 ps earlier with ``meas ... find ... at``, and counts the wrong bits in the control language. Run with ``ngspice -b`` after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` on commit 2a321c5, it read the same 64 bits as the post script's log of the CI run above (32 ones, no wrong bit, 64 bits compared), at the same sample times to the 1 ps that the log prints (42.450 ns for row 0), and with levels within 0.003 mV of the post script's. The writer gives this deck the pattern bench's KLU line too. On commit 83317b8, after ``signoff extract signoff/wiscell.toml wiscell_array8x8``, the deck printed the same 72 measures with its KLU line as without it (no wrong bit, 64 bits compared), in 21.1 s against 29.9 s, each run with ``ngspice -b`` on one core under sign-off's start-up file, the two side by side. The deck also prints the lowest DOUT of the checkerboard's reads of 1 and the highest of its reads of 0 (``vecmin`` and ``vecmax`` of the measures), a second measurement of the post script's ``dout_one_least_mv`` and ``dout_zero_greatest_mv``. Run with ``ngspice -b`` on commit 53b38e9 after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` (its extraction equals that of the sign-off runs, because no layout changed), it printed 1.800002 V and 0.53 uV. The post script's log of the tt run in the table above gives 1.800002 V as the lowest of the same 32 reads of 1 and 0.000001 V, at its 1 uV resolution, as the highest of the 32 reads of 0.
+``benches/review/pattern_meas.sp``, written by the same writer, repeats the bench's stimulus at tt on the array's C extraction for the checkerboard's 16 cycles, and reads DOUT with ngspice's ``meas``. It finds each read's WL fall with ``meas ... when``, samples every DOUT 50 ps earlier with ``meas ... find ... at``, and counts the wrong bits in the control language. Run with ``ngspice -b`` after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` on commit 2a321c5, it read the same 64 bits as the post script's log of the CI run above (32 ones, no wrong bit, 64 bits compared), at the same sample times to the 1 ps that the log prints (42.450 ns for row 0), and with levels within 0.003 mV of the post script's. The writer gives this deck the pattern bench's KLU line too. On commit 83317b8, after ``signoff extract signoff/wiscell.toml wiscell_array8x8``, the deck printed the same 72 measures with its KLU line as without it (no wrong bit, 64 bits compared), in 21.1 s against 29.9 s, each run with ``ngspice -b`` on one core under sign-off's start-up file, the two side by side. The deck also prints the lowest DOUT of the checkerboard's reads of 1 and the highest of its reads of 0 (``vecmin`` and ``vecmax`` of the measures), a second measurement of the post script's ``dout_one_least_mv`` and ``dout_zero_greatest_mv``. Run with ``ngspice -b`` on the deck of commit e86c219 after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` (its extraction equals that of the sign-off runs, because no layout changed), it printed 1.800002 V and 0.53 uV. The post script's log of the tt run in the table above gives 1.800002 V as the lowest of the same 32 reads of 1 and 0.000001 V, at its 1 uV resolution, as the highest of the 32 reads of 0.
 
 Fault
 ~~~~~
@@ -821,23 +821,23 @@ The periphery bench at ss, 1.62 V, -40 C, its longest run, took 51.2 s without K
 Time step of the column
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-The read, pullup and energy benches run with a 20 ps maximum step. A step is used only where every figure that the bench prints stays within 1 % of a run at 2 ps, or within 1 ps or 1 mV, at each of the 21 corners. Each bench ran at 2, 10, 20 and 25 ps, with ``signoff sim signoff/wiscell.toml BENCH -j 2 --samples 0 --corner`` and the 21 corners ``--at max_step=STEP``, on the decks of commit 9ccd98a (with KLU), and ``python3 -m wiscell steps BENCH FINE TRIAL`` compared what each run printed with the 2 ps run. The table gives the largest difference of each figure from the 2 ps run over the 21 corners, with its corner.
+The read, pullup and energy benches run with a 20 ps maximum step. A step is used only where every figure that the bench prints stays within 1 % of a run at 2 ps, or within 1 ps or 1 mV, at each of the 21 corners. Each bench ran at 2, 10, 20 and 25 ps, with ``signoff sim signoff/wiscell.toml BENCH -j 2 --samples 0 --corner`` and the 21 corners ``--at max_step=STEP``, on a clean clone of commit 53b38e9 (2026-12-25), whose read, pullup and energy decks differ from those of commit 9ccd98a in a comment line only. ``python3 -m wiscell steps BENCH FINE TRIAL`` of commit 4578db5 compared what each run printed with the 2 ps run. The table gives the largest difference of each figure from the 2 ps run over the 21 corners, with its corner. Before commit 4578db5 the command printed, under that name, the difference nearest its allowance, and the table then gave that in fifteen of its entries. Two of them, ``pullup_ratio`` at 10 and 20 ps, are ties at the printed precision that now name another corner.
 
 ===================  ==============================  ==============================  ==============================
 Figure               10 ps                           20 ps                           25 ps
 ===================  ==============================  ==============================  ==============================
-``access_ns``        -0.4 ps (fs, 1.98 V, -40 C)     -1.2 ps (ff, 1.62 V, -40 C)     -2.4 ps (fs, 1.62 V, -40 C)
-``swing_margin_mv``  -0.28 mV (fs, 1.62 V, -40 C)    -0.64 mV (ss, 1.62 V, -40 C)    -0.50 mV (ss, 1.62 V, -40 C)
+``access_ns``        -0.5 ps (sf, 1.62 V, -40 C)     -1.4 ps (fs, 1.62 V, -40 C)     -2.4 ps (fs, 1.62 V, -40 C)
+``swing_margin_mv``  -0.28 mV (fs, 1.62 V, -40 C)    -0.70 mV (fs, 1.62 V, -40 C)    -0.53 mV (fs, 1.98 V, -40 C)
 ``threshold_mv``     0                               0                               0
 ``errors``           0                               0                               0
 ``eq_gap_mv``        -0.27 mV (ss, 1.62 V, -40 C)    +0.83 mV (ff, 1.98 V, -40 C)    +0.93 mV (sf, 1.98 V, -40 C)
-``split_mv``         +0.63 mV (fs, 1.62 V, 125 C)    +1.67 mV (fs, 1.62 V, 125 C)    +2.28 mV (fs, 1.62 V, 125 C)
-``read_fj``          -0.14 fJ (tt, 1.62 V, -40 C)    -0.32 fJ (sf, 1.62 V, -40 C)    -0.43 fJ (sf, 1.62 V, -40 C)
-``pullup_fj``        -0.19 fJ (ss, 1.62 V, -40 C)    -0.50 fJ (ss, 1.62 V, -40 C)    -1.23 fJ (sf, 1.98 V, -40 C)
-``pullup_ratio``     -0.0005 (sf, 1.62 V, -40 C)     -0.0019 (tt, 1.62 V, -40 C)     -0.0037 (sf, 1.98 V, -40 C)
+``split_mv``         +0.84 mV (fs, 1.98 V, 125 C)    +2.09 mV (fs, 1.98 V, 125 C)    +2.28 mV (fs, 1.62 V, 125 C)
+``read_fj``          -0.20 fJ (ss, 1.98 V, -40 C)    -0.40 fJ (fs, 1.98 V, 125 C)    -0.60 fJ (sf, 1.98 V, -40 C)
+``pullup_fj``        -0.28 fJ (sf, 1.98 V, -40 C)    -0.79 fJ (ff, 1.98 V, 125 C)    -1.25 fJ (tt, 1.98 V, -40 C)
+``pullup_ratio``     -0.0005 (sf, 1.98 V, -40 C)     -0.0019 (ff, 1.98 V, -40 C)     -0.0038 (ff, 1.98 V, -40 C)
 ===================  ==============================  ==============================  ==============================
 
-Every step met the rule. The 21 corners took 546, 168, 126 and 129 s for the read bench at 2, 10, 20 and 25 ps, 288, 81, 49 and 39 s for the pullup bench, and 490, 124, 90 and 80 s for the energy bench, each with ``-j 2`` on two cores while other runs used the other cores. The read bench gains nothing from 25 ps, because its sense sweeps and the loading of the models take a fixed part of each run, and at 25 ps the pull-up gap moves by 0.93 mV of its 1 mV allowance, so all three benches use 20 ps. The pull-up gap moves by 0.83 mV at 20 ps, close to its allowance. After you change the column, run the comparison again, and go back to 10 ps if a figure leaves its allowance. ``make characterise`` still runs these benches at 2 ps.
+Every step met the rule, and the difference nearest its allowance was the pull-up gap's at 20 and 25 ps (83 % and 93 % of 1 mV). The 21 corners took 362, 115, 100 and 85 s for the read bench at 2, 10, 20 and 25 ps, 181, 48, 33 and 31 s for the pullup bench, and 343, 109, 64 and 51 s for the energy bench, each with ``-j 2`` under ``taskset -c 2,3`` while other runs used four other cores. In the earlier runs on the decks of commit 9ccd98a, while other runs used the other cores, the same runs took 546, 168, 126 and 129 s, 288, 81, 49 and 39 s, and 490, 124, 90 and 80 s. A 25 ps step saves about a tenth of the read bench's time, because its sense sweeps and the loading of the models take a fixed part of each run, and at 25 ps the pull-up gap moves by 0.93 mV of its 1 mV allowance, so all three benches use 20 ps. The pull-up gap moves by 0.83 mV at 20 ps, close to its allowance. After you change the column, run the comparison again, and go back to 10 ps if a figure leaves its allowance. ``make characterise`` still runs these benches at 2 ps.
 
 Sense sweep of the periphery bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -861,9 +861,9 @@ Bench      Before, s (core      After, s (core       Figures after
            minutes)             minutes)
 =========  ===================  ===================  =====================================================
 read       601 (19.3)           142 (4.5)            within the rule of Time step of the column, the access
-                                                     at most 0.8 ps and the swing margin 0.42 mV from before
+                                                     at most 1.0 ps and the swing margin 0.42 mV from before
 pullup     254 (8.0)            49 (1.5)             within the rule, the gap at most 0.62 mV from before
-energy     400 (12.8)           94 (2.9)             within the rule, at most 0.31 fJ from before
+energy     400 (12.8)           94 (2.9)             within the rule, at most 0.57 fJ from before
 leakage    29 (0.8)             31 (0.9)             equal
 periphery  1803 (58.4)          201 (6.5)            equal (it also prints the coarse crossing now)
 pattern    1458 (47.4)          1098 (35.0)          equal
@@ -872,7 +872,7 @@ retention  35 (1.1)             37 (1.1)             equal
 write      8 (0.2)              9 (0.2)              equal
 =========  ===================  ===================  =====================================================
 
-Sign-off runs fewer corners of some of these benches (the periphery bench at four, the energy and leakage benches at tt, the pattern bench at five), and it runs the snm and retention benches on 40 mismatch samples too.
+Sign-off runs fewer corners of some of these benches (the periphery bench at four, the energy and leakage benches at tt, the pattern bench at five), and it runs the snm and retention benches on 40 mismatch samples too. The differences of the read, pullup and energy figures from before were read again with ``python3 -m wiscell steps`` of commit 4578db5, from runs of these benches at the 21 corners on clean clones of commits 5499725 and 53b38e9 (2026-12-25), whose decks equal those of the two runs in the table but for comment lines. The largest moves were 1.0 ps of access (fs, 1.62 V, -40 C), 0.42 mV of swing margin (fs, 1.62 V, -40 C), 0.62 mV of pull-up gap (ff, 1.98 V, -40 C) and 0.57 fJ of energy (``pullup_fj`` at ff, 1.98 V, 125 C).
 
 Rows of the sign-off
 ~~~~~~~~~~~~~~~~~~~~

@@ -2,7 +2,7 @@
 
 The decks in this folder are short ngspice probes. Each checks one case of the design review table, or measures a bench's figures a second way, on one block at one corner with the kit's combined models. They are not sign-off benches, and neither CI nor `make` runs them.
 
-Run each from the project root after `make`, for example `ngspice -b benches/review/equaliser.sp`. A deck that includes an extraction needs `signoff extract` first, as the table says. Each deck prints its figures in the ngspice log.
+Run each from the project root after `make`, for example `ngspice -b benches/review/equaliser.sp`. Each deck loads the kit's models from `$PDK_ROOT/sky130A`, which ngspice expands from the environment, so `PDK_ROOT` must be set. A deck that includes an extraction needs `signoff extract` first, as the table says. Each deck prints its figures in the ngspice log.
 
 | Deck | Case | Setup | Prints |
 |---|---|---|---|
@@ -15,4 +15,4 @@ Run each from the project root after `make`, for example `ngspice -b benches/rev
 | `bitline_wiring.sp` | the wiring figures of `python -m wiscell wiring` measured a second way | the slice's R+C extraction with every transistor taken out, so that only its resistors and capacitors remain. Make that netlist first, after `signoff extract signoff/wiscell.toml wiscell_column16`, with `grep -v sky130_fd_pr build/extracted/wiscell_column16.spice > build/column16_wires.spice`. | the wiring capacitance of each line by the probe of `bitline_cap.sp`, and the wiring between BL and BLB |
 | `column_hand.sp` | the parts of the column benches' hand calculations | tt, 1.8 V, 27 C, the slice's R+C extraction (run `signoff extract signoff/wiscell.toml wiscell_column16` first) and the schematic cells | the sense threshold, the cell current, the capacitance of BLB, DOUT and the control lines, the inverter's rising edge at the hand slope, and the standby current of a bitcell and of the periphery cells, with the hand access, read energy and leakage |
 | `array_cycles.sp` | the pattern bench's budget before its cycle was fixed (design review table, row 28) | tt, the array's C extraction (run `signoff extract signoff/wiscell.toml wiscell_array8x8` first). Row 0 and row 1 are written with a checkerboard and then read, four 5 ns cycles of the column's read timing with a 50 ps maximum step. | DOUT of every column at each read, 50 ps before its WL falls. The run time, measured outside ngspice, is the budget's figure. |
-| `pattern_meas.sp` | the pattern bench's post script measured a second way | tt, the array's C extraction (run `signoff extract signoff/wiscell.toml wiscell_array8x8` first). The bench's stimulus for the checkerboard's 16 cycles. The deck is written by `benches/pattern_deck.py` (`make decks`). | DOUT of every column at each checkerboard read, 50 ps before its WL falls as ngspice's `meas` finds it, with the count of wrong bits and of bits compared |
+| `pattern_meas.sp` | the pattern bench's post script measured a second way | tt, the array's C extraction (run `signoff extract signoff/wiscell.toml wiscell_array8x8` first). The bench's stimulus for the checkerboard's 16 cycles. The deck is written by `benches/pattern_deck.py` (`make decks`). | DOUT of every column at each checkerboard read, 50 ps before its WL falls as ngspice's `meas` finds it, the lowest DOUT read as 1 and the highest read as 0, and the count of wrong bits and of bits compared |
