@@ -49,7 +49,7 @@ def test_a_count_must_not_move():
     print("an error count that moves by one is outside, and one that stays is within")
     (comparison,) = compare({"tt": {"errors": 0.0}}, {"tt": {"errors": 1.0}})
     assert not comparison.within
-    assert "all of it" in str(comparison)
+    assert str(comparison).endswith("(0 against 1, allowed 0), OUTSIDE")
     (same,) = compare({"tt": {"errors": 0.0}}, {"tt": {"errors": 0.0}})
     assert same.within and same.nearest.ratio == 0
 

@@ -54,11 +54,11 @@ class Comparison:
     def __str__(self) -> str:
         largest, nearest = self.largest, self.nearest
         verdict = "within" if self.within else "OUTSIDE"
-        share = "all" if math.isinf(nearest.ratio) else f"{nearest.ratio:.0%}"
+        share = f", {nearest.ratio:.0%} of it" if nearest.allowed else ""
         return (f"{self.figure}: largest difference {largest.gap:+.6g} at {largest.corner} "
                 f"({largest.reference:.6g} against {largest.trial:.6g}); nearest its allowance {nearest.gap:+.6g} "
                 f"at {nearest.corner} ({nearest.reference:.6g} against {nearest.trial:.6g}, allowed "
-                f"{nearest.allowed:.6g}, {share} of it), {verdict}")
+                f"{nearest.allowed:.6g}{share}), {verdict}")
 
 
 def allowed(figure: str, reference: float) -> float:
