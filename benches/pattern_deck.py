@@ -125,8 +125,8 @@ def checks(cycles: list) -> list:
     for check in schedule(cycles):
         cycle = check.cycle
         if check.kind == "cells":
-            label = f"cells {check.after.replace('the ', f'the {check.pattern} ')}"
-            found.append(("cells", cycle, f"{wl_rise(cycle.index)}", label, check.pattern))
+            found.append(("cells", cycle, f"{wl_rise(cycle.index)}", f"cells after the {check.pattern} {check.after}",
+                          check.pattern))
         else:
             found.append(("read", cycle, f"{wl_rise(cycle.index)} + wl_high - sample_before",
                           f"read of row {cycle.row}, {cycle.pattern}", check.pattern))

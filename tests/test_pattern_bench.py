@@ -451,7 +451,6 @@ def test_schedule_of_checks():
     assert len(found) == 29
     assert sum(check.kind == "read" for check in found) == 24
     cells = [(check.cycle.index, check.pattern, check.after) for check in found if check.kind == "cells"]
-    assert cells == [(8, "checkerboard", "after the writes"), (16, "checkerboard", "after the reads"),
-                     (24, "inverse", "after the writes"), (32, "inverse", "after the reads"),
-                     (40, "walking_one", "after the writes")]
+    assert cells == [(8, "checkerboard", "writes"), (16, "checkerboard", "reads"), (24, "inverse", "writes"),
+                     (32, "inverse", "reads"), (40, "walking_one", "writes")]
     assert [check.cycle.index for check in found] == sorted(check.cycle.index for check in found)

@@ -53,7 +53,7 @@ class Check:
     kind: str       # cells, when the cycle's WL rises, or read, before the cycle's WL falls
     cycle: Cycle
     pattern: str    # the pattern whose bits the check wants
-    after: str      # for the cells: after the writes or after the reads
+    after: str      # for the cells: writes or reads, those of the pattern that the cells must hold
 
 
 def schedule(cycles: list) -> list:
@@ -69,9 +69,9 @@ def schedule(cycles: list) -> list:
     for cycle in cycles:
         first = cycle.index % CYCLES_PER_PATTERN
         if first == ROWS:
-            found.append(Check("cells", cycle, cycle.pattern, "after the writes"))
+            found.append(Check("cells", cycle, cycle.pattern, "writes"))
         if first == 0 and cycle.index > 0:
-            found.append(Check("cells", cycle, cycles[cycle.index - 1].pattern, "after the reads"))
+            found.append(Check("cells", cycle, cycles[cycle.index - 1].pattern, "reads"))
         if cycle.kind == "read":
             found.append(Check("read", cycle, cycle.pattern, ""))
     return found
@@ -238,7 +238,7 @@ def check_run(run: Table, cells: Table, vdd: float) -> Result:
             break
         window = windows[check.cycle.index]
         if check.kind == "cells":
-            misses += check_cells(cells, nodes, window.opened, check.pattern, check.after, vdd)
+            misses += check_cells(cells, nodes, window.opened, check.pattern, f"after the {check.after}", vdd)
             continue
         sample = window.closed - SAMPLE_BEFORE
         levels = tuple(value_at(times, run[f"v(dout{column})"], sample) for column in range(COLUMNS))
