@@ -614,7 +614,7 @@ The post script judges the run as follows:
 
 You find each error in the run's log with its pattern, row and column. To keep a fault's run short, the deck stops the transient at each of its 29 checks (ngspice's ``stop`` and ``resume``) and counts wrong bits with the same bounds. The deck's writer and the post script take these checks from one schedule (``schedule`` in ``wiscell/measure/pattern.py``), so that they can't fall at different times. After the first wrong bit it runs to the end of that cycle and ends. A time point is placed on each check, so the deck judges within one short step after the time that the post script samples. The post script counts only the reads of the cycles that the run finished, so a stopped run prints fewer than 192 bits and fails pattern_coverage as well. A run that ends before its last cycle without a wrong bit fails.
 
-The run's cycle and step were fixed from one measured run. At tt and at ss, 1.62 V, 125 C the bench gave the same 192 bits with a 10 ps maximum step as with 50 ps, and every sampled DOUT within 0.004 mV of the 50 ps run's, while a run took 306 s and 272 s against 99 s and 89 s (``signoff sim signoff/wiscell.toml pattern --at max_step=10p`` on commit 2a321c5, against the 21-corner run below).
+The run's cycle and step were fixed from one measured run. At tt and at ss, 1.62 V, 125 C the bench gave the same 192 bits with a 10 ps maximum step as with 50 ps, and every sampled DOUT within 0.004 mV of the 50 ps run's, while a run took 306 s and 272 s against 99 s and 89 s (``signoff sim signoff/wiscell.toml pattern --at max_step=10p`` on commit 2a321c5, against a 21-corner run at 50 ps on the same commit).
 
 Figures
 ~~~~~~~
@@ -647,12 +647,12 @@ fs, 1.98 V, -40 C       0       192           1.980001      0.006           62
 fs, 1.98 V, 125 C       0       192           1.980001      0.027           73
 ======================  ======  ============  ============  ==============  ============
 
-The lowest DOUT read as 1 was 1.619959 V, 0.041 mV under VDD, in the checkerboard read of row 0, column 7 at ss, 1.62 V, 125 C, and the highest DOUT read as 0 was 0.065 mV, in the walking-one read of row 0, column 6 at the same corner. Both lie far inside the bounds (1.458 V and 162 mV at 1.62 V), because the 2 ns WL window leaves DOUT time to settle. At several corners the lowest 1 lies 1 or 2 uV above VDD. The same bench with the bounds of 0.6 and 0.4 VDD read the same levels on commit 2a321c5, so the stricter bounds change no verdict. On the slice, whose bit-lines carry twice as many cells, the slowest access was 0.9044 ns (ss, 1.62 V, 125 C, Figures of the column benches above). The bench checks function at the column's cycle (see Timing of the column). It does not measure how much of that window is spare, which is left to the timing checks of the views, not built yet.
+The lowest DOUT read as 1 was 1.619959 V, 0.041 mV under VDD, in the checkerboard read of row 0, column 7 at ss, 1.62 V, 125 C, and the highest DOUT read as 0 was 0.065 mV, in the walking-one read of row 0, column 6 at the same corner. Both lie far inside the bounds (1.458 V and 162 mV at 1.62 V), because the 2 ns WL window leaves DOUT time to settle. At several corners the lowest 1 lies 1 or 2 uV above VDD. Every sampled DOUT lay within 0.07 mV of its rail, so the bounds of 0.9 and 0.1 VDD change no verdict at these corners against the bounds of 0.6 and 0.4 VDD that the bench used before. On the slice, whose bit-lines carry twice as many cells, the slowest access was 0.9044 ns (ss, 1.62 V, 125 C, Figures of the column benches above). The bench checks function at the column's cycle (see Timing of the column). It does not measure how much of that window is spare, which is left to the timing checks of the views, not built yet.
 
 Second measurement
 ~~~~~~~~~~~~~~~~~~
 
-``benches/review/pattern_meas.sp``, written by the same writer, repeats the bench's stimulus at tt on the array's C extraction for the checkerboard's 16 cycles, and reads DOUT with ngspice's ``meas``. It finds each read's WL fall with ``meas ... when``, samples every DOUT 50 ps earlier with ``meas ... find ... at``, and counts the wrong bits in the control language. Run with ``ngspice -b`` after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` on commit 2a321c5, it read the same 64 bits as the post script's log of the CI run above (32 ones, no wrong bit, 64 bits compared), at the same sample times to the 1 ps that the log prints (42.450 ns for row 0), and with levels within 0.003 mV of the post script's. The writer gives this deck the pattern bench's KLU line too. On commit 83317b8, after ``signoff extract signoff/wiscell.toml wiscell_array8x8``, the deck printed the same 72 measures with its KLU line as without it (no wrong bit, 64 bits compared), in 21.1 s against 29.9 s, each run with ``ngspice -b`` on one core under sign-off's start-up file, the two side by side. The deck also prints the lowest DOUT of the checkerboard's reads of 1 and the highest of its reads of 0 (``vecmin`` and ``vecmax`` of the measures), a second measurement of the post script's ``dout_one_least_mv`` and ``dout_zero_greatest_mv``. Run with ``ngspice -b`` on the deck of commit e86c219 after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` (its extraction equals that of the sign-off runs, because no layout changed), it printed 1.800002 V and 0.53 uV. The post script's log of the tt run in the table above gives 1.800002 V as the lowest of the same 32 reads of 1 and 0.000001 V, at its 1 uV resolution, as the highest of the 32 reads of 0.
+``benches/review/pattern_meas.sp``, written by the same writer, repeats the bench's stimulus at tt on the array's C extraction for the checkerboard's 16 cycles, and reads DOUT with ngspice's ``meas``. It finds each read's WL fall with ``meas ... when``, samples every DOUT 50 ps earlier with ``meas ... find ... at``, and counts the wrong bits in the control language. Run with ``ngspice -b`` after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` on commit 2a321c5, it read the same 64 bits as the post script's log of the CI run on that commit (32 ones, no wrong bit, 64 bits compared), at the same sample times to the 1 ps that the log prints (42.450 ns for row 0), and with levels within 0.003 mV of the post script's. The writer gives this deck the pattern bench's KLU line too. On commit 83317b8, after ``signoff extract signoff/wiscell.toml wiscell_array8x8``, the deck printed the same 72 measures with its KLU line as without it (no wrong bit, 64 bits compared), in 21.1 s against 29.9 s, each run with ``ngspice -b`` on one core under sign-off's start-up file, the two side by side. The deck also prints the lowest DOUT of the checkerboard's reads of 1 and the highest of its reads of 0 (``vecmin`` and ``vecmax`` of the measures), a second measurement of the post script's ``dout_one_least_mv`` and ``dout_zero_greatest_mv``. Run with ``ngspice -b`` on the deck of commit e86c219 after ``signoff extract signoff/wiscell.toml wiscell_array8x8`` (its extraction equals that of the sign-off runs, because no layout changed), it printed 1.800002 V and 0.53 uV. The post script's log of the tt run in the table above gives 1.800002 V as the lowest of the same 32 reads of 1 and 0.000001 V, at its 1 uV resolution, as the highest of the 32 reads of 0.
 
 Fault
 ~~~~~
