@@ -26,7 +26,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - The pattern bench alone can exceed CI's 60 minutes.
      - serious
      - Fixed 5 to 6 ns cycle, 50 ps maximum step, C-only extraction for the array, stop at the first wrong bit, every budget line measured.
-     - The pattern bench runs 48 cycles of 5 ns on the array's C extraction with a 50 ps maximum step, and its deck stops at the first wrong bit. Each run took 71 to 97 s at the five corners of its rows in the CI run on a clean clone of commit c941884 (2026-12-25), the fault's runs stopped after 9 cycles in 16 to 42 s, and the whole CI took 18.6 minutes (1115 s) on two cores with it (Run-time budget).
+     - The pattern bench runs 48 cycles of 5 ns on the array's C extraction with a 50 ps maximum step, and its deck stops at the first wrong bit. Each run took 71 to 97 s at the five corners of its rows in the CI run on a clean clone of commit c941884 (2026-12-25), the fault's runs stopped after 9 cycles in 16 to 42 s, and the whole CI took 18.6 minutes (1115 s) on two cores with it while other runs shared the machine. On commit aaea089, with the pattern bench's stricter DOUT bounds and the machine otherwise idle, the runs took 57 to 70 s, the fault's runs 11 to 45 s, and the whole CI 13.8 minutes (825 s) (Run-time budget).
    * - 4
      - A write with the precharge still on fails at fs and ss, 1.62 V, 125 C.
      - serious

@@ -647,7 +647,7 @@ fs, 1.98 V, -40 C       0       192           1.980001      0.006           62
 fs, 1.98 V, 125 C       0       192           1.980001      0.027           73
 ======================  ======  ============  ============  ==============  ============
 
-The lowest DOUT read as 1 was 1.619959 V, 0.041 mV under VDD, in the checkerboard read of row 0, column 7 at ss, 1.62 V, 125 C, and the highest DOUT read as 0 was 0.065 mV, in the walking-one read of row 0, column 6 at the same corner. Both lie far inside the bounds (1.458 V and 162 mV at 1.62 V), because the 2 ns WL window leaves DOUT time to settle. At several corners the lowest 1 lies 1 or 2 uV above VDD. Every sampled DOUT lay within 0.07 mV of its rail, so the bounds of 0.9 and 0.1 VDD change no verdict at these corners against the bounds of 0.6 and 0.4 VDD that the bench used before. On the slice, whose bit-lines carry twice as many cells, the slowest access was 0.9044 ns (ss, 1.62 V, 125 C, Figures of the column benches above). The bench checks function at the column's cycle (see Timing of the column). It does not measure how much of that window is spare, which is left to the timing checks of the views, not built yet.
+The lowest DOUT read as 1 was 1.619959 V, 0.041 mV under VDD, in the checkerboard read of row 0, column 7 at ss, 1.62 V, 125 C, and the highest DOUT read as 0 was 0.065 mV, in the walking-one read of row 0, column 6 at the same corner. Both lie far inside the bounds (1.458 V and 162 mV at 1.62 V), because the 2 ns WL window leaves DOUT time to settle. At several corners the lowest 1 lies 1 or 2 uV above VDD. Every sampled DOUT lay within 0.07 mV of its rail, so the bounds of 0.9 and 0.1 VDD change no verdict at these corners against the bounds of 0.6 and 0.4 VDD that the bench used before. In the CI run of commit aaea089 (Run-time budget) the bench read every bit right at its five corners, with the same lowest 1 and highest 0 as the table gives there, in 57 to 70 s a run. On the slice, whose bit-lines carry twice as many cells, the slowest access was 0.9044 ns (ss, 1.62 V, 125 C, Figures of the column benches above). The bench checks function at the column's cycle (see Timing of the column). It does not measure how much of that window is spare, which is left to the timing checks of the views, not built yet.
 
 Second measurement
 ~~~~~~~~~~~~~~~~~~
@@ -657,7 +657,7 @@ Second measurement
 Fault
 ~~~~~
 
-``bl_blb_short_pattern`` draws the metal 2 strap of ``bl_blb_short_lvs`` from BL3 to BLB3 of the array, over the top tap strip, and sign-off requires spec:pattern to fail with it. Sign-off refuses to extract a cell whose two ports lie on one net ("the ports BL3 and BLB3 are shorted"), and a run that can't be extracted is no catch. The strap's middle therefore carries the metal 2 resistor marker (69/13), so that Magic extracts the strap as a ``sky130_fd_pr__res_generic_m2`` of w = 0.26 um and l = 1.3 um, about 0.6 ohm at 0.124 ohm a square, which is a short beside the write driver. In the CI run above the faults check caught it at all five corners. In column 3 the writes of 1 into rows 0, 2, 4 and 6 did not land, and each run stopped after 9 of its 48 cycles with 4 or 5 errors and 8 bits compared, in 15 to 31 s. With both lines joined, a cell holding 0 pulls BLB down with BL, so a read of column 3 tends to return 1 (DOUT3 was 1.7775 V in the read of row 0 at tt), and the stored-bit check finds the fault before the first read of 0 does.
+``bl_blb_short_pattern`` draws the metal 2 strap of ``bl_blb_short_lvs`` from BL3 to BLB3 of the array, over the top tap strip, and sign-off requires spec:pattern to fail with it. Sign-off refuses to extract a cell whose two ports lie on one net ("the ports BL3 and BLB3 are shorted"), and a run that can't be extracted is no catch. The strap's middle therefore carries the metal 2 resistor marker (69/13), so that Magic extracts the strap as a ``sky130_fd_pr__res_generic_m2`` of w = 0.26 um and l = 1.3 um, about 0.6 ohm at 0.124 ohm a square, which is a short beside the write driver. In the CI run of commit aaea089 (Run-time budget) the faults check caught it at all five corners. In column 3 the writes of 1 into rows 0, 2, 4 and 6 did not land, and each run stopped after 9 of its 48 cycles with 4 or 5 errors and 8 bits compared, in 11 to 45 s. With both lines joined, a cell holding 0 pulls BLB down with BL, so a read of column 3 tends to return 1 (DOUT3 was 1.7775 V in the read of row 0 at tt), and the stored-bit check finds the fault before the first read of 0 does.
 
 Bitcell benches
 ---------------

@@ -4,16 +4,16 @@ Each line of the plan's budget gets a measured figure once its part exists. Time
 
 | Budget | Plan | Measured | Run |
 |---|---|---|---|
-| CI, whole `.ci/run` from a clean clone with an empty HOME | 60 min on 2 cores, aim for 40 | After the changes CI took 18.6 min (1115 s). Of that, pytest took 56 s (561 tests), sign-off's spec check 843 s and its faults check 207 s. Before them it took 33.4 min (2004 s), with pytest 60 s (545 tests), spec 1742 s and faults 192 s. | 2026-12-25, clean clones of commits c941884 and 5499725, each with an empty HOME and two cores of its own (`taskset -c 4,5` and `-c 0,1`). The two ran at the same time while a third CI (the line below) used two more cores, and for the last 14 minutes of the run before, `make characterise` and `make mc` used four. Commit ff7e95a, which widens the periphery bench's sense window by 4 mV and moves no figure, took 17.2 min (1032 s) with pytest 51 s, spec 777 s and faults 195 s, on `taskset -c 6,7` while `make characterise` and `make mc` used four other cores. On an idle machine commit 1e79537, whose circuits and decks differ from 5499725's only in comment lines, took 27.4 min (1644 s). |
+| CI, whole `.ci/run` from a clean clone with an empty HOME | 60 min on 2 cores, aim for 40 | After the changes CI took 18.6 min (1115 s). Of that, pytest took 56 s (561 tests), sign-off's spec check 843 s and its faults check 207 s. Before them it took 33.4 min (2004 s), with pytest 60 s (545 tests), spec 1742 s and faults 192 s. | 2026-12-25, clean clones of commits c941884 and 5499725, each with an empty HOME and two cores of its own (`taskset -c 4,5` and `-c 0,1`). The two ran at the same time while a third CI (the line below) used two more cores, and for the last 14 minutes of the run before, `make characterise` and `make mc` used four. Commit ff7e95a, which widens the periphery bench's sense window by 4 mV and moves no figure, took 17.2 min (1032 s) with pytest 51 s, spec 777 s and faults 195 s, on `taskset -c 6,7` while `make characterise` and `make mc` used four other cores. On an idle machine commit 1e79537, whose circuits and decks differ from 5499725's only in comment lines, took 27.4 min (1644 s). Commit aaea089, whose pattern bench reads DOUT at the read bench's bounds, took 13.8 min (825 s) on 2026-12-25, with pytest 41 s (581 tests), spec 630 s and faults 147 s, on `taskset -c 0,1` of a clean clone with an empty HOME while the machine was otherwise idle. |
 | CI without the pattern bench, not in the plan's list | no line | 15.2 min (913 s), with pytest 63 s, spec 628 s and faults 212 s. The pattern bench therefore costs about 3.4 minutes of CI. | 2026-12-25, a clean clone of commit c941884 whose `signoff/wiscell.toml` left out the pattern bench and its fault, run at the same time as the two CIs above on cores 6 and 7. Without the bench the rows pattern and pattern_coverage fail, and so do eight tests of `tests/test_pending.py`, so the run is a measurement only. |
-| Minutes left for the views | no line | 41 minutes are left under the 60, and 21 minutes under the plan's aim of 40. | the CI run of commit c941884 above |
+| Minutes left for the views | no line | 41 minutes are left under the 60, and 21 minutes under the plan's aim of 40, when CI shares the machine. On an idle machine 46 and 26 minutes are left. | the CI runs of commits c941884 and aaea089 above |
 | One whole `signoff run -j 2` | no line yet | The sign-off part of the CI run above took 843 s for spec (196 bench runs) and 207 s for faults. The drc, lvs, pex, lef and rebuilt checks of the ten cells took under 10 s each. | the CI run of commit c941884 above |
 | One signoff bench run | about 1 s for a DC bench on a bitcell | On the extracted bitcell at tt, on one core, snm took 11.0 s, ncurve 0.7 s, write 0.7 s and retention 5.1 s. | 2026-12-25, commit c941884, `taskset -c 6 signoff sim signoff/wiscell.toml BENCH --corner tt --samples 0 -j 1`, while six other cores ran the CI before and `make characterise` and `make mc` |
 | One periphery bench run, not in the plan's list | a column transient a few seconds | On the extracted cells the bench took 14 s at tt, 5 s at ss, 1.62 V, 125 C and 29 s at ss, 1.62 V, -40 C after the changes. Before them (the 901-point sense sweep, no KLU) it took 132 s, 34 s and 220 s, with the same figures. Run alone with `ngspice -b` on one core, the deck of commit c941884 took 21.5 s, 7.2 s and 40.0 s, and 26.9 s, 9.1 s and 51.2 s without its KLU line. At the 21 corners the bench took 201 s on two cores (6.5 core-minutes) after, and 1803 s (58.4 core-minutes) before. | 2026-12-25. The three-corner runs are `signoff sim signoff/wiscell.toml periphery -j 2 --samples 0` at those corners, on commit 4578db5 (`taskset -c 0,1`) and on a clean clone of commit 5499725 (`taskset -c 4,5`), while other runs used four other cores, each time from the run's command file to its post script's log. The one-core runs are those of the user guide's Solver table, and the 21-corner runs those of its Each bench at the 21 corners, with the deck of commit c941884 after. |
 | One column bench run on the slice's R+C extraction, not in the plan's list | a minute or more a column transient | After the changes (20 ps step, KLU) read took 12.0 s, pullup 5.7 s and energy 10.2 s at tt, and read 10.9 s, pullup 4.9 s and energy 9.3 s at ss, 1.62 V, 125 C. The leakage deck has no KLU line and took 3.2 s and 2.8 s in two runs at tt. Before (10 ps step, no KLU) read took 57.0 s, pullup 24.0 s and energy 37.9 s at tt, and read 62.7 s and pullup 28.4 s at ss, 1.62 V, 125 C. At the 21 corners on two cores, read took 142 s after and 601 s before, pullup 49 s and 254 s, and energy 94 s and 400 s. In a second pair of 21-corner runs, read took 100 s after and 375 s before, pullup 33 s and 166 s, and energy 64 s and 285 s. | 2026-12-25. The one-core runs after are those of the user guide's Solver table, on the decks of commit 9ccd98a. The runs before are the run folders of the CI run of commit 9d11c6e, on the decks of 5499725. The first 21-corner pair is that of the user guide's Each bench at the 21 corners. The second pair ran on clean clones of commits 53b38e9 (`taskset -c 2,3`, the 20 ps runs of Time step of the column) and 5499725 (`taskset -c 4,5`), while other runs used four other cores. |
 | Bench runs per sign-off | about 7 benches x 21 corners, 40 mismatch samples, 5 pattern runs | A sign-off makes 196 bench runs. The bitcell has 143 (snm and retention at 21 corners and 40 samples each, write at 21 corners), the periphery bench 4, read and pullup 21 each, energy and leakage one each at tt, and the pattern bench 5. After the changes they took 1654 core-seconds (snm 601, pattern 414, read 254, retention 198, pullup 87, periphery 77, write 14, energy 7 and leakage 2). Before, they took 3439 core-seconds (read 1115, snm 577, periphery 566, pattern 529, pullup 415, retention 186, energy 33, write 16 and leakage 2). | the two CI runs above, each run's time from its ngspice start to the end of its post script |
-| Pattern run | 4 to 12 min for 48 cycles | A run took 103 s at tt and 109 s at ss, 1.62 V, 125 C on one core, against 145 s and 156 s without KLU. At the five corners of sign-off a run took 71 to 97 s. The 21 corners took 1098 s on two cores (35.0 core-minutes) after the changes, against 1458 s (47.4) before. With the read bench's DOUT bounds the 21 corners took 700 s on two cores, 51 to 83 s a run. With a 10 ps step a run took 306 s at tt and 272 s at ss, 1.62 V, 125 C, without KLU. | 2026-12-25. The one-core runs are those of the user guide's Solver table (decks of commit 9ccd98a), and the five corners those of the CI run of commit c941884 above. The 21-corner runs before and after are those of the user guide's Each bench at the 21 corners. The run with the read bench's bounds is that of the user guide's Pattern bench, on commit 53b38e9 (`taskset -c 6,7` while other runs used four other cores). The 10 ps runs are of commit 2a321c5. |
-| Run of the fault bl_blb_short_pattern, not in the plan's list | no line | Each run took 16 to 42 s at the five corners and stopped after 9 of its 48 cycles. The faults check took 207 s for all six faults, most of it for pulldown_equals_access and its 21 snm runs. | the CI run of commit c941884 above, where the six faults shared the two cores |
+| Pattern run | 4 to 12 min for 48 cycles | A run took 103 s at tt and 109 s at ss, 1.62 V, 125 C on one core, against 145 s and 156 s without KLU. At the five corners of sign-off a run took 71 to 97 s, and 57 to 70 s on an idle machine. The 21 corners took 1098 s on two cores (35.0 core-minutes) after the changes, against 1458 s (47.4) before. With the read bench's DOUT bounds the 21 corners took 700 s on two cores, 51 to 83 s a run. With a 10 ps step a run took 306 s at tt and 272 s at ss, 1.62 V, 125 C, without KLU. | 2026-12-25. The one-core runs are those of the user guide's Solver table (decks of commit 9ccd98a), and the five corners those of the CI run of commit c941884 above. The 21-corner runs before and after are those of the user guide's Each bench at the 21 corners. The run with the read bench's bounds is that of the user guide's Pattern bench, on commit 53b38e9 (`taskset -c 6,7` while other runs used four other cores). The five corners on an idle machine are those of the CI run of commit aaea089. The 10 ps runs are of commit 2a321c5. |
+| Run of the fault bl_blb_short_pattern, not in the plan's list | no line | Each run took 16 to 42 s at the five corners and stopped after 9 of its 48 cycles. The faults check took 207 s for all six faults, most of it for pulldown_equals_access and its 21 snm runs. With the stricter DOUT bounds on an idle machine, each run took 11 to 45 s and the faults check 147 s. | the CI runs of commits c941884 and aaea089 above, where the six faults shared the two cores |
 | drc and lvs of `wiscell_array8x8`, not in the plan's list | no line | drc took 9 s and lvs 8 s for all ten cells, the array (728 devices, 46 ports) among them. | the CI run of commit c941884 above |
 | `make characterise`, not in CI | no line | It took 53.8 min (3229 s) on two cores. Of that, snm took 802 s, read 584 s, pattern 575 s, energy 442 s, retention 297 s, pullup 261 s, periphery 171 s, write 36 s, leakage at tt and at the 21 corners 25 s, and ncurve 13 s. Before the changes above, commit 52a2b16 (before the periphery bench's 21 corners and the pattern bench) took 51.8 min (3108 s) on four cores. | 2026-12-25, a clean clone of commit c941884, `taskset -c 2,3 make characterise JOBS=2`. CI runs and `make mc` used four other cores for about its first 40 minutes, and the machine was otherwise idle for the rest. The time of each line is from its first ngspice run to its last file. Commit 52a2b16 ran on 2026-12-24 under `taskset -c 4-7`. |
 | `make mc`, not in CI | no line | It took 39.5 min (2367 s) on two cores for 500 snm runs, with the same statistics as the run on commit aad0caf (read SNM mean 373.87 mV, sigma 18.74 mV, least 306.37 mV at sample 403). On six cores commit aad0caf took 16.3 min (977 s). | 2026-12-25, a clean clone of commit c941884, `taskset -c 4,5 make mc`, while CI runs and `make characterise` used other cores |
