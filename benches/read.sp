@@ -25,6 +25,9 @@ Read bench: precharge reads of the column slice, each after a write of the oppos
 * Value read, 1 or 0
 .param stored=1
 
+* DOUT load: the specification's 5 fF; make timing sweeps it to find max_capacitance
+.param dout_load=5f
+
 .csparam supply={vdd}
 .csparam max_stepv={max_step}
 .csparam sense_stepv={sense_step}
@@ -50,7 +53,7 @@ vwl1 wl1 0 pulse(0 {vdd} {lead + 2*cycle + separation - edge/2} {edge} {edge} {w
 vwl0 wl0 0 pulse(0 {vdd} {lead + 3*cycle + separation - edge/2} {edge} {edge} {wl_high - edge} {100*cycle})
 
 xdut wl0 wl1 zero zero zero zero zero zero zero zero zero zero zero zero wl14 wl15 pre_b eq_b dr_b we din dout bl blb vdd vss wiscell_column16
-cdout dout 0 5f
+cdout dout 0 {dout_load}
 
 * Find the threshold on a lone sense inverter with the column's devices, because a DC sweep
 * of the whole extracted column is slow

@@ -77,6 +77,22 @@ def steps(bench: str, reference: Path, trial: Path) -> int:
     return 0 if lines[-1].startswith("steps: PASS") else 1
 
 
+def timing(action: str, run: Path) -> int:
+    """Write the max_capacitance table or the timing table and its page from a make timing run."""
+    from wiscell import timing_table
+    try:
+        if action == "loads":
+            value = timing_table.gather_loads(run)
+            print(f"max_capacitance = {value:g} fF, written to {timing_table.LOADS}")
+        else:
+            timing_table.gather_checks(run)
+            print(f"wrote {timing_table.TABLE} and {timing_table.PAGE}")
+    except MeasureError as error:
+        print(f"wiscell timing: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv=None) -> int:
     parser = argparse.ArgumentParser(prog="python -m wiscell", description="wiscell SRAM leaf cells for SKY130")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -97,6 +113,10 @@ def main(argv=None) -> int:
     steps_parser.add_argument("bench", help="bench whose runs to compare")
     steps_parser.add_argument("reference", type=Path, help="what signoff sim printed at the reference step")
     steps_parser.add_argument("trial", type=Path, help="what signoff sim printed at the step tried")
+    timing_parser = commands.add_parser("timing", help="write the timing tables from a make timing run")
+    timing_parser.add_argument("action", choices=("loads", "checks"),
+                               help="loads: the max_capacitance table; checks: the timing table and its page")
+    timing_parser.add_argument("run", type=Path, help="signoff sim run folder, such as build/signoff/timing.sim.timing")
     args = parser.parse_args(argv)
 
     if args.command == "build":
@@ -107,6 +127,8 @@ def main(argv=None) -> int:
         return check(args.gds, args.cell)
     if args.command == "steps":
         return steps(args.bench, args.reference, args.trial)
+    if args.command == "timing":
+        return timing(args.action, args.run)
     if args.command == "wiring":
         return printed("wiring", loads, args.netlist, args.nets, args.cell)
     for cell in catalogue():

@@ -1,0 +1,255 @@
+"""Timing checks of the column at one corner, by bisection on its extraction"""
+
+import argparse
+import os
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+# Import this checkout's wiscell, installed or not, and never another checkout's
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from timing_deck import SLEW_SHARE, Cycles, deck
+from wiscell.measure.column import ROWS
+from wiscell.measure.curves import MeasureError, read_table
+from wiscell.measure.timing import (CHECKS, CONDITIONS, MAX_SLEW_PS, Entry, bisect, held_line, held_values, judge,
+                                    read_max_capacitance, write_table)
+from wiscell.measure.waves import crossing, supply
+
+# ngspice start-up lines, as sign-off's own runs use them
+SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10", "set ngbehavior=hsa")
+
+FAR, NEAR = ROWS - 1, ROWS - 2      # the row farthest from the periphery, and its neighbour
+LOAD_SWEEP_WL_PS = 4000             # WL high in the load sweep, long enough for DOUT to settle at any load swept
+
+
+@dataclass(frozen=True)
+class Setup:
+    """What one case runs: its accesses, the cells before and after, the lines at the start."""
+    start: list
+    end: list
+    lines: tuple
+    wl_ramp: float
+    dout_low_at_preb_rise: bool
+
+
+def plan(check: str, case: str, timing: dict, wl_ramp: float = MAX_SLEW_PS / SLEW_SHARE) -> tuple:
+    """The cycles of one case of a check at the given timing, and its setup.
+
+    wl_ramp is the ramp (0 to 100 %) of the read's word-line in the read-width
+    check, by default the largest input transition.
+    """
+    edge = float(timing["edge"])
+    if check == "wl_high_read":
+        # Row 15 holds the 1 read and every other row the opposite; the write of 0 into row 14 leaves BL at 0 V
+        cycles = Cycles(timing, wl_ramp=wl_ramp)
+        start = [0] * ROWS
+        start[FAR] = 1
+        cycles.write(NEAR, 0)
+        cycles.read(FAR, 1)
+        return cycles, Setup(start, list(start), (1, 1), wl_ramp, False)
+    if check == "preb_low":
+        # Write into row 14, then read row 15, which holds the opposite; the other rows hold the bit written
+        bit = int(case[-1])
+        start = [bit] * ROWS
+        start[NEAR] = start[FAR] = 1 - bit
+        end = list(start)
+        end[NEAR] = bit
+        cycles = Cycles(timing)
+        cycles.write(NEAR, bit)
+        cycles.read(FAR, 1 - bit)
+        return cycles, Setup(start, end, (1, 1), edge, True)
+    if case.startswith("write_"):
+        # Write row 15 over the opposite held in every row, then read it back
+        bit = int(case[-1])
+        start = [1 - bit] * ROWS
+        end = list(start)
+        end[FAR] = bit
+        cycles = Cycles(timing)
+        cycles.write(FAR, bit)
+        cycles.read(FAR, bit)
+        return cycles, Setup(start, end, (1, 1), edge, False)
+    if case.startswith("read_"):
+        # A pull-up read of row 15 from the lines that a read of the opposite value left
+        bit = int(case[-1])
+        start = [1 - bit] * ROWS
+        start[FAR] = bit
+        cycles = Cycles(timing)
+        cycles.pullup(FAR, bit)
+        lines = (0, 1) if bit == 1 else (1, 0)
+        return cycles, Setup(start, list(start), lines, edge, False)
+    raise MeasureError(f"no plan for {check} {case}")
+
+
+class Runner:
+    """Runs decks at one corner, one folder a run, and keeps a log line a run."""
+
+    def __init__(self, folder: Path, includes: list, load_ff: float, log):
+        self.folder = folder
+        self.includes = includes
+        self.load_ff = load_ff
+        self.log = log
+        self.count = 0
+
+    def run(self, name: str, cycles: Cycles, setup: Setup) -> tuple:
+        """Simulate one deck and return its waves and cells."""
+        self.count += 1
+        here = self.folder / name
+        here.mkdir(parents=True, exist_ok=True)
+        (here / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
+        text = deck(f"Timing check run {name}", cycles, setup.start, setup.lines, self.load_ff, self.includes)
+        (here / "run.sp").write_text(text)
+        env = dict(os.environ, SPICE_USERINIT_DIR=str(here))
+        with open(here / "run.log", "w") as out:
+            done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=here, env=env, stdout=out,
+                                  stderr=subprocess.STDOUT)
+        if done.returncode != 0:
+            raise MeasureError(f"{name}: ngspice ended with {done.returncode} (see {here / 'run.log'})")
+        waves = read_table(here / "waves.txt")
+        cells = read_table(here / "cells.txt")
+        return waves, cells
+
+    def tidy(self, name: str) -> None:
+        """Drop a run's waveforms once judged; its deck and log stay."""
+        for file in ("waves.txt", "cells.txt"):
+            (self.folder / name / file).unlink(missing_ok=True)
+
+
+def find(runner: Runner, check, case: str, held: dict, corner: str) -> tuple:
+    """Bisect one case of a check; the delays that its first run shows come back with it."""
+    delays = {}
+
+    def passes(value: float) -> bool:
+        timing = dict(CONDITIONS, **held)
+        timing[check.key] = value
+        cycles, setup = plan(check.key, case, timing)
+        name = f"{check.key}/{case}/{len(tried_names):02d}"
+        tried_names.append(name)
+        waves, cells = runner.run(name, cycles, setup)
+        verdict = judge(waves, cells, cycles.accesses, setup.start, setup.end, setup.dout_low_at_preb_rise)
+        if len(tried_names) == 1:
+            delays.update(measure_delays(check.key, case, waves, cycles))
+        runner.tidy(name)
+        why = "" if verdict.passed else " (" + "; ".join(verdict.reasons) + ")"
+        print(f"timing {corner}: {check.key} {case} at {value:g} ps {'passes' if verdict.passed else 'fails'}{why}",
+              file=runner.log, flush=True)
+        return verdict.passed
+
+    tried_names = []
+    result = bisect(passes, check.low_ps, check.high_ps)
+    return result, delays
+
+
+def access_time(waves, access) -> float:
+    """WL rise to DOUT rise through VDD/2 in one read, after that read's PRE_B rise (ps)."""
+    vdd = supply(waves)
+    times = waves["time"]
+    rise = crossing(times, waves[f"v(wl{access.row})"], vdd / 2, rising=True, after=access.preb_rise * 1e-12)
+    return (crossing(times, waves["v(dout)"], vdd / 2, rising=True, after=rise) - rise) * 1e12
+
+
+def measure_delays(check: str, case: str, waves, cycles: Cycles) -> dict:
+    """WL to DOUT rising in the read-width case, and PRE_B to DOUT falling after a write of 1 (ps)."""
+    vdd = supply(waves)
+    times = waves["time"]
+    if check == "wl_high_read":
+        return {"wl_to_dout": access_time(waves, cycles.accesses[-1])}
+    if check == "preb_low" and case == "after_write_1":
+        write = cycles.accesses[0]
+        fall = crossing(times, waves["v(pre_b)"], vdd / 2, rising=False, after=write.wl_fall * 1e-12)
+        dout = crossing(times, waves["v(dout)"], vdd / 2, rising=False, after=write.wl_rise * 1e-12)
+        if dout < fall:
+            raise MeasureError(f"DOUT falls at {dout * 1e9:.4f} ns, before PRE_B falls at {fall * 1e9:.4f} ns")
+        return {"preb_to_dout": (dout - fall) * 1e12}
+    return {}
+
+
+def sweep_loads(runner: Runner, loads: list, corner: str) -> dict:
+    """Access of the slower read of 1 at each DOUT load (ps), as the read bench reads: a write of 0 into row 14,
+    a read of row 15, a write of 0 into row 1 and a read of row 0, at its cycle with a 4 ns word-line."""
+    timing = dict(CONDITIONS, **held_values(None))
+    timing["wl_high_read"] = LOAD_SWEEP_WL_PS
+    start = [0] * ROWS
+    start[0] = start[FAR] = 1
+    setup = Setup(start, list(start), (1, 1), float(timing["edge"]), False)
+    found = {}
+    for load in loads:
+        runner.load_ff = load
+        cycles = Cycles(timing)
+        for row, read in ((NEAR, FAR), (1, 0)):
+            cycles.write(row, 0)
+            cycles.read(read, 1)
+        name = f"load/{load:g}f"
+        waves, cells = runner.run(name, cycles, setup)
+        verdict = judge(waves, cells, cycles.accesses, setup.start, setup.end)
+        if not verdict.passed:
+            raise MeasureError(f"the read at {load:g} fF fails: {'; '.join(verdict.reasons)}")
+        reads = [access for access in cycles.accesses if access.kind == "read"]
+        times = {access.row: access_time(waves, access) for access in reads}
+        found[load] = max(times.values())
+        runner.tidy(name)
+        rows = ", ".join(f"row {row} {value:.1f} ps" for row, value in times.items())
+        print(f"timing {corner}: access at {load:g} fF: {rows}", file=runner.log, flush=True)
+    return found
+
+
+def main() -> int:
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--held", default="seed", help="published timing table whose values the runs hold, "
+                                                     "or seed for each check's seed value")
+    parser.add_argument("--load", type=Path, help="max_capacitance table, whose load DOUT carries")
+    parser.add_argument("--loads", type=float, nargs=3, metavar=("FIRST", "LAST", "STEP"),
+                        help="sweep DOUT's load (fF) instead, for max_capacitance")
+    parser.add_argument("--only", nargs="*", help="checks to run, every check without it")
+    options = parser.parse_args()
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
+    if options.loads:
+        first, last, step = options.loads
+        loads = [first + k * step for k in range(int(round((last - first) / step)) + 1)]
+        try:
+            with open(folder / "timing.log", "w") as log:
+                runner = Runner(folder, includes, loads[0], log)
+                found = sweep_loads(runner, loads, corner)
+            lines = ["load_ff,access_ps"] + [f"{load:g},{access:.1f}" for load, access in found.items()]
+            (folder / "loads.csv").write_text("\n".join(lines) + "\n")
+        except (MeasureError, KeyError, OSError) as error:
+            print(f"timing: {error}", file=sys.stderr)
+            return 1
+        for load, access in found.items():
+            print(f"access_{load:g}f_ps = {access:.1f}")
+        return 0
+    try:
+        load_ff = read_max_capacitance(options.load)
+        held = held_values(None if options.held == "seed" else Path(options.held))
+        checks = [check for check in CHECKS if not options.only or check.key in options.only]
+        entries, delays = [], {}
+        with open(folder / "timing.log", "w") as log:
+            runner = Runner(folder, includes, load_ff, log)
+            for check in checks:
+                for case in check.cases:
+                    result, found = find(runner, check, case, held, corner)
+                    delays.update(found)
+                    entries.append(Entry(check.key, case, corner, result.value_ps, len(result.tried),
+                                         result.low_end))
+        for name, value in delays.items():
+            entries.append(Entry(name, "", corner, round(value, 1), 0, False))
+        write_table(folder / "timing.csv", entries, [f"Timing checks at {corner}, written by benches/timing.py",
+                                                     held_line(held)])
+    except (MeasureError, KeyError, OSError) as error:
+        print(f"timing: {error}", file=sys.stderr)
+        return 1
+    for check in checks:
+        values = [entry.value_ps for entry in entries if entry.item == check.key]
+        print(f"{check.key}_ps = {max(values):g}")
+    for name, value in delays.items():
+        print(f"{name}_ps = {value:.1f}")
+    print(f"runs = {runner.count}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
