@@ -4,7 +4,7 @@ PYTHON ?= python3
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all views decks figures test signoff check characterise crossings mc periphery clean
+.PHONY: all views decks figures test signoff check characterise crossings mc periphery timing clean
 
 # Build every layout, netlist and LEF view from source
 all:
@@ -14,9 +14,10 @@ all:
 views: all
 	cp $(BUILD)/lef/*.lef lef/
 
-# Rewrite the pattern bench's deck and its meas copy from their writer
+# Rewrite the pattern bench's deck and its meas copy, and the published-timing bench's deck, from their writers
 decks:
 	$(PYTHON) benches/pattern_deck.py
+	$(PYTHON) benches/published_deck.py
 
 # Redraw the committed layout plots of the slice and the array from their GDS
 figures: all
@@ -72,6 +73,17 @@ crossings: all
 	signoff sim signoff/crossings.toml read pullup -D rc=low -j $(JOBS) --samples 0 --corner $(LOW_RC)
 	signoff sim signoff/crossings.toml snm -D rc=low --samples 0 --corner x_ss_lowrc_1v62_m40c
 	signoff sim signoff/crossings.toml snm -D rc=high --samples 0 --corner x_ff_highrc_1v62_125c
+
+# The column's timing checks at the 21 corners (not run in CI): DOUT's load swept at ss, 1.62 V, 125 C for
+# max_capacitance, then every check bisected at every corner with the other checks held at the committed
+# table's values (HELD=seed holds each check's seed instead); then make decks and make views
+HELD ?= doc/timing/checks.csv
+
+timing: all
+	signoff sim signoff/timing.toml loads --samples 0 --corner ss_1v62_125c
+	$(PYTHON) -m wiscell timing loads $(BUILD)/signoff/timing.sim.loads
+	signoff sim signoff/timing.toml timing -j $(JOBS) --samples 0 --corner $(CORNERS) -D held=$(HELD)
+	$(PYTHON) -m wiscell timing checks $(BUILD)/signoff/timing.sim.timing
 
 # The periphery cells' schematic check at tt, the two slow extremes and the write driver's corner (not run in CI)
 periphery: all

@@ -189,7 +189,17 @@ def pwl_line(name: str, node: str, wave: Wave) -> str:
     return f"{name} {node} 0 pwl({points})"
 
 
-def cell_ic(cells: list) -> list:
+def extracted_label(row: int, node: str) -> str:
+    """A storage node as the extraction names it, for a deck that plain ngspice reads."""
+    return f"xdut.xr{row}_{node}"
+
+
+def schematic_label(row: int, node: str) -> str:
+    """A storage node as a sign-off deck names it, which signoff maps onto the extraction."""
+    return f"xdut.xr{row}.{node}"
+
+
+def cell_ic(cells: list, label=extracted_label) -> list:
     """.ic lines that set every cell of the column by the top cell's Q and QB labels."""
     if len(cells) != ROWS or any(bit not in (0, 1) for bit in cells):
         raise MeasureError(f"the column needs {ROWS} stored bits, not {cells}")
@@ -197,19 +207,22 @@ def cell_ic(cells: list) -> list:
     for first in range(0, ROWS, 4):
         terms = []
         for row in range(first, first + 4):
-            terms.append(f"v(xdut.xr{row}_q)={{{cells[row]}*vdd}} v(xdut.xr{row}_qb)={{{1 - cells[row]}*vdd}}")
+            terms.append(f"v({label(row, 'q')})={{{cells[row]}*vdd}} v({label(row, 'qb')})={{{1 - cells[row]}*vdd}}")
         lines.append(".ic " + " ".join(terms))
     return lines
 
 
-CELL_VECTORS = " ".join(f"v(xdut.xr{row}_q) v(xdut.xr{row}_qb)" for row in range(ROWS))
+def cell_vectors(label=extracted_label) -> str:
+    return " ".join(f"v({label(row, 'q')}) v({label(row, 'qb')})" for row in range(ROWS))
+
+
 WAVE_VECTORS = ("v(vdd) v(pre_b) v(eq_b) v(dr_b) v(we) v(din) v(bl) v(blb) v(dout) "
                 + " ".join(f"v(wl{row})" for row in range(ROWS)))
 
 
 def deck(title: str, cycles: Cycles, cells: list, lines: tuple, load_ff: float, includes: list,
-         max_step_ps: float = 20) -> str:
-    """A whole deck: the runs' header and netlist, the sources, the DOUT load, the .ic and one transient.
+         max_step_ps: float = 20, label=extracted_label) -> str:
+    """A whole deck: the includes, the sources, the DOUT load, the .ic and one transient.
 
     lines holds BL and BLB at the start as fractions of VDD.
     """
@@ -221,12 +234,12 @@ def deck(title: str, cycles: Cycles, cells: list, lines: tuple, load_ff: float, 
     text += ["", "xdut " + " ".join(f"wl{row}" for row in range(ROWS))
              + " pre_b eq_b dr_b we din dout bl blb vdd vss wiscell_column16",
              f"cdout dout 0 {load_ff:g}f", ""]
-    text += cell_ic(cells)
+    text += cell_ic(cells, label)
     text += [f".ic v(bl)={{{bl:g}*vdd}} v(blb)={{{blb:g}*vdd}}", ""]
     text += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10",
              f"tran 5p {cycles.end:.3f}p 0 {max_step_ps:g}p",
              f"wrdata waves.txt {WAVE_VECTORS}",
-             f"wrdata cells.txt {CELL_VECTORS}",
+             f"wrdata cells.txt {cell_vectors(label)}",
              "quit", ".endc", ".end", ""]
     return "\n".join(text)
 

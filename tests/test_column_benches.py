@@ -498,8 +498,10 @@ def deck_params(name: str) -> dict:
 def test_the_three_column_decks_state_the_same_timing():
     read, pullup, energy = deck_params("read"), deck_params("pullup"), deck_params("energy")
     for name, value in read.items():
-        if name not in ("stored", "sense_step"):
+        if name not in ("stored", "sense_step", "dout_load"):
             assert energy.get(name) == value, name
     for name, value in pullup.items():
         assert energy.get(name) == value, name
     assert read["cycle"] == pullup["cycle"] == "5n"
+    # The read bench's load is a parameter so that make timing can sweep it; the energy bench keeps 5 fF
+    assert read["dout_load"] == "5f"

@@ -237,10 +237,17 @@ def per_corner(entries: list, corners: tuple = CORNERS) -> dict:
 
 @dataclass(frozen=True)
 class Published:
-    """The value the views carry: the most demanding corner's value rounded up, and that corner."""
+    """The value the views carry, the most demanding corner's value and that corner.
+
+    The value is the most demanding one rounded up to 10 ps, or the value
+    at which the runs held this check while finding the others, if that is
+    larger: no published value is shorter than one the other checks were
+    found with.
+    """
     value_ps: int
     found_ps: float
     corner: str
+    held_ps: float = 0.0
 
 
 def most_demanding(by_corner: dict) -> tuple:
@@ -251,13 +258,20 @@ def most_demanding(by_corner: dict) -> tuple:
     return corner, by_corner[corner]
 
 
-def published(entries: list, corners: tuple = CORNERS) -> dict:
-    """{item: Published} for every check and delay of a timing table."""
+def published(entries: list, held: dict = None, corners: tuple = CORNERS) -> dict:
+    """{item: Published} for every check and delay of a timing table, with the values its runs held."""
+    held = held or {}
     result = {}
     for item, by_corner in per_corner(entries, corners).items():
         corner, value = most_demanding(by_corner)
-        result[item] = Published(round_up(value), value, corner)
+        kept = float(held.get(item, 0.0))
+        result[item] = Published(max(round_up(value), round_up(kept)), value, corner, kept)
     return result
+
+
+def published_table(path: Path) -> dict:
+    """{item: Published} of a timing table file, with the held values it records."""
+    return published(read_table(path), read_held(path))
 
 
 def held_line(held: dict) -> str:
@@ -283,7 +297,8 @@ def read_held(path: Path) -> dict:
 
 
 def held_values(path: Path = None) -> dict:
-    """Values (ps) at which the runs hold every check: the published table's, or each check's seed."""
+    """Values (ps) at which the next runs hold every check: each check's seed, or the most demanding value
+    of a timing table rounded up to 10 ps, as found and without the values that its own runs held."""
     if path is None:
         return {item.key: item.seed_ps for item in CHECKS}
     found = published(read_table(path))
@@ -361,7 +376,7 @@ def judge(waves: Table, cells: Table, accesses: list, start: list, end: list,
             if dout > DOUT_LOW * vdd:
                 reasons.append(f"DOUT {dout:.4f} V above {DOUT_LOW} VDD as PRE_B rises at {preb_rise * 1e9:.4f} ns "
                                f"before the read of row {access.row}")
-    last = cell_bits(nodes, len(times) - 1, vdd, rows)
+    last = cell_bits(nodes, -1, vdd, rows)
     if last != list(end):
         changed = [row for row in range(rows) if last[row] != end[row]]
         reasons.append(f"rows {changed} end as {[last[row] for row in changed]}, not "
@@ -421,3 +436,93 @@ def read_load_sweep(path: Path) -> dict:
 def read_max_capacitance(path: Path) -> float:
     """DOUT's max_capacitance (fF) from its sweep table."""
     return max_capacitance(read_load_sweep(path))
+
+
+# Intervals of a run against the values it must hold
+
+INTERVAL_TOLERANCE_PS = 1.0
+
+
+@dataclass(frozen=True)
+class Interval:
+    """One interval of a run: the check it stands for, where, and its measured and wanted length (ps)."""
+    check: str
+    where: str
+    measured_ps: float
+    wanted_ps: float
+
+    @property
+    def off(self) -> bool:
+        return abs(self.measured_ps - self.wanted_ps) > INTERVAL_TOLERANCE_PS
+
+
+def last_before(times: list, wave: list, vdd: float, rising: bool, t: float, what: str) -> float:
+    """The last crossing of VDD/2 in one direction before t."""
+    found = [x for x in crossings(times, wave, vdd / 2, rising) if x < t]
+    if not found:
+        raise MeasureError(f"{what} does not cross VDD/2 before {t * 1e9:.4f} ns")
+    return found[-1]
+
+
+def first_after(times: list, wave: list, vdd: float, rising: bool, t: float, what: str) -> float:
+    """The first crossing of VDD/2 in one direction after t."""
+    found = [x for x in crossings(times, wave, vdd / 2, rising) if x > t]
+    if not found:
+        raise MeasureError(f"{what} does not cross VDD/2 after {t * 1e9:.4f} ns")
+    return found[0]
+
+
+def slew(times: list, wave: list, vdd: float, rising: bool, t: float) -> float:
+    """10 to 90 % time of the edge through VDD/2 at t (s)."""
+    low, high = (0.1, 0.9) if rising else (0.9, 0.1)
+    before = [x for x in crossings(times, wave, low * vdd, rising) if x <= t]
+    after = [x for x in crossings(times, wave, high * vdd, rising) if x >= t]
+    if not before or not after:
+        raise MeasureError(f"the edge at {t * 1e9:.4f} ns does not pass 10 and 90 % of VDD")
+    return after[0] - before[-1]
+
+
+def intervals(waves: Table, accesses: list, wanted: dict, read_slew_ps: float) -> list:
+    """Every interval of the checks that a run of planned accesses shows, beside the value it must have.
+
+    wanted holds each check's value in ps; read_slew_ps is the 10 to 90 %
+    time of the word-lines of precharge reads.
+    """
+    vdd = supply(waves)
+    times = waves["time"]
+    found = []
+    seen = {}
+
+    def add(check_key: str, where: str, seconds: float) -> None:
+        found.append(Interval(check_key, where, seconds * 1e12, float(wanted[check_key])))
+
+    for access in accesses:
+        wl = waves[f"v(wl{access.row})"]
+        pulses = windows(times, wl, vdd)
+        index = seen.get(access.row, 0)
+        seen[access.row] = index + 1
+        if index >= len(pulses):
+            raise MeasureError(f"WL{access.row} has {len(pulses)} pulses, fewer than its accesses")
+        rise, fall = pulses[index]
+        where = f"{access.kind} of row {access.row}"
+        if access.kind == "pullup":
+            eq_rise = last_before(times, waves["v(eq_b)"], vdd, True, rise, "EQ_B")
+            add("eq_to_wl", where, rise - eq_rise)
+            add("drb_after_wl", where, first_after(times, waves["v(dr_b)"], vdd, False, rise, "DR_B") - rise)
+            continue
+        preb_rise = last_before(times, waves["v(pre_b)"], vdd, True, rise, "PRE_B")
+        add("preb_to_wl", where, rise - preb_rise)
+        falls = [x for x in crossings(times, waves["v(pre_b)"], vdd / 2, False) if x < preb_rise]
+        if falls and falls[-1] > times[0] + 1e-15:
+            add("preb_low", where, preb_rise - falls[-1])
+        if access.kind == "read":
+            add("wl_high_read", where, fall - rise)
+            found.append(Interval("slew", where, slew(times, wl, vdd, True, rise) * 1e12, float(read_slew_ps)))
+            continue
+        din_rising = access.bit == 1
+        add("wl_high_write", where, fall - rise)
+        add("we_setup", where, rise - last_before(times, waves["v(we)"], vdd, True, rise, "WE"))
+        add("din_setup", where, rise - last_before(times, waves["v(din)"], vdd, din_rising, rise, "DIN"))
+        add("we_hold", where, first_after(times, waves["v(we)"], vdd, False, fall, "WE") - fall)
+        add("din_hold", where, first_after(times, waves["v(din)"], vdd, not din_rising, fall, "DIN") - fall)
+    return found

@@ -43,13 +43,14 @@ The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the b
 |---|---|
 | `make` | runs `python -m wiscell build`, which writes GDS to `build/gds/`, SPICE to `build/spice/` and LEF to `build/lef/` |
 | `make views` | copies the built LEF views into `lef/`, which is committed and compared with a fresh build in sign-off |
-| `make decks` | rewrites the pattern bench's deck `benches/pattern.sp` and its meas copy `benches/review/pattern_meas.sp` from `benches/pattern_deck.py`. A test compares the committed decks with the writer. |
+| `make decks` | rewrites the pattern bench's deck `benches/pattern.sp` and its meas copy `benches/review/pattern_meas.sp` from `benches/pattern_deck.py`, and the published-timing bench's deck `benches/published.sp` from `benches/published_deck.py` and the timing table. A test compares the committed decks with their writers. |
 | `make figures` | redraws the committed layout plots `doc/figures/wiscell_column16.svg` and `doc/figures/wiscell_array8x8.svg` from the built GDS, and prints the x of each BL pin |
 | `make test` | pytest |
 | `make signoff` | `signoff run -j 2 signoff/wiscell.toml` |
 | `make check` | pytest, the tap and guard-ring count of the slice and the array, the whole sign-off, then `signoff/pending` |
 | `make characterise` | runs every bitcell bench, the periphery bench and every column bench at every corner with fine steps, and the array's pattern bench at every corner, on the extracted netlists. CI does not run it. |
 | `make crossings` | runs the corner crossing study, which runs the read and pull-up benches on the slice with its wiring scaled (`python -m wiscell.parasitics`) and the snm bench at the corners of `signoff/crossings.toml`. CI does not run it. |
+| `make timing` | sweeps DOUT's load at ss, 1.62 V, 125 C for max_capacitance, then finds every timing check of the column by bisection at the 21 corners on its R+C extraction (`signoff/timing.toml`, `benches/timing.py`), and writes `doc/timing/max_capacitance.csv`, `doc/timing/checks.csv` and the page `doc/timing/timing.rst`. It runs in parallel over corners (`JOBS`, default 2) and prints a line per corner. After it, run `make decks` and `make views`. CI does not run it. |
 | `make mc` | runs the snm bench on 500 mismatch samples at tt, then prints their count, mean, standard deviation, least and greatest. CI does not run it. |
 
 The library's own commands:
@@ -61,6 +62,7 @@ The library's own commands:
 | `python -m wiscell wiring NETLIST CELL NET ...` | wiring capacitance of port nets in an extracted netlist, and between the nets named, such as BL and BLB of `build/extracted/wiscell_column16.spice` |
 | `python -m wiscell samples VALUES` | mismatch statistics of a sign-off `values.csv` |
 | `python -m wiscell steps BENCH FINE TRIAL` | compares what `signoff sim` printed for a bench in two runs, such as 2 ps and 20 ps maximum steps at the 21 corners. For each figure it prints the largest difference with its corner, and the difference nearest its allowance of 1 % (or 1 ps, 1 mV) with its corner and whether it stays within. The last line is `steps: PASS` or `steps: FAIL` with the number of corners compared, so that a corner missing from both runs shows. |
+| `python -m wiscell timing loads RUN` and `python -m wiscell timing checks RUN` | write the max_capacitance table, or the timing table and its page, from the run folder of `make timing`'s load sweep or checks |
 | `python -m wiscell cells` | lists the cells |
 
 After a change that moves a LEF view, run `make views` and commit `lef/`, or the sign-off's `rebuilt` check fails.
@@ -72,6 +74,6 @@ After a change that moves a LEF view, run `make views` and commit `lef/`, or the
 | `wiscell/` | the library: units, rules and layers, geometry, the via stack and routing, primitives, view writers, checks, and in `wiscell/measure/` the measures that the benches' post scripts use |
 | `signoff/` | `wiscell.toml`, the locked `wiscell.limits.toml`, `pending`, and `crossings.toml` for the corner crossing study |
 | `lef/` | committed LEF views |
-| `benches/` | ngspice decks of the bitcell benches (snm, ncurve, write, retention), the periphery bench, the column benches (read, pullup, energy, leakage) and the array's pattern bench with their Python post scripts, the pattern deck's writer, and probe decks in `benches/review/` |
+| `benches/` | ngspice decks of the bitcell benches (snm, ncurve, write, retention), the periphery bench, the column benches (read, pullup, energy, leakage) and the array's pattern bench with their Python post scripts, the pattern deck's writer, the published-timing bench with its deck writer, the timing checks' per-corner script `benches/timing.py` with its cycle builder `benches/timing_deck.py`, and probe decks in `benches/review/` |
 | `tests/` | pytest, with own inputs in `tests/cases/`, files from elsewhere in `tests/fixtures/` and fault patches in `tests/faults/` |
-| `doc/` | user guide, design review table, budget, and in `doc/figures/` the layout plots with their script |
+| `doc/` | user guide, design review table, budget, in `doc/figures/` the layout plots with their script, and in `doc/timing/` the generated timing table and max_capacitance sweep with their page |
