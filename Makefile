@@ -10,9 +10,10 @@ JOBS ?= 2
 all:
 	$(PYTHON) -m wiscell build --out $(BUILD)
 
-# Refresh the committed LEF views from the build
+# Refresh the committed LEF views and xschem symbols from the build
 views: all
 	cp $(BUILD)/lef/*.lef lef/
+	cp $(BUILD)/xschem/*.sym xschem/
 
 # Rewrite the pattern bench's deck and its meas copy from their writer
 decks:

@@ -794,6 +794,37 @@ Views and sign-off
 
 ``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), the array's pattern bench (see Pattern bench), and six faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), the three faults of the column slice (see Faults of the slice), and ``bl_blb_short_pattern`` must fail the row pattern (see Pattern bench). The rows of the specification that have no bench yet, and each item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps each ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
 
+Schematic symbols
+~~~~~~~~~~~~~~~~~
+
+``make`` also writes an xschem symbol for each cell that ``signoff/wiscell.toml`` lists, to ``build/xschem/CELL.sym``. The symbols are committed in ``xschem/``, and sign-off's ``rebuilt`` check and ``tests/test_xschem.py`` compare them with a fresh build. They are written from the cell's subcircuit and layout pins by ``wiscell/views/xschem.py``, so don't edit them. After you change a cell's ports or pins, run ``make views`` and commit ``xschem/``. The list of cells is ``LISTED`` in ``wiscell/cells.py``, and a test keeps it equal to the configuration.
+
+To use the symbols, add the repository's ``xschem/`` folder to ``XSCHEM_LIBRARY_PATH`` in your ``xschemrc`` (``append XSCHEM_LIBRARY_PATH :/path/to/wiscell/xschem``). Then insert a symbol such as ``wiscell_column16.sym`` with Insert symbol and wire it as usual. An instance netlists as ``x1 NET ... wiscell_column16``, with its nets in the subcircuit's port order. The symbol has no schematic below it (``spice_primitive=true``), so the netlist doesn't define the subcircuit. Include ``build/spice/CELL.spice`` and the netlists of the cells that it instantiates in a code block.
+
+=====================================================  ================================================
+Pins                                                   Side of the symbol
+=====================================================  ================================================
+inputs (WL, PRE_B, EQ_B, DR_B, WE, DIN, NG, PG)        left
+outputs (DOUT)                                         right, at the top
+inout signals (BL, BLB, and ND, NS, PD, PS)            right, below the outputs after one free pitch
+POWER (VDD)                                            top
+GROUND (VSS)                                           bottom
+=====================================================  ================================================
+
+The inout signals sit on the right, where xschem's own Make symbol puts them, so the bit-lines of a column or array come out beside DOUT, ready for a probe or a load. On each side the pins follow the port order, 20 units apart, and every pin and the cell are named on the symbol.
+
+``xschem/wiscell_column16_tb.sch`` is a testbench of the column. It drives each port from a source, puts 5 fF on DOUT, and does a precharge read of a 1 that ``.ic`` stores in row 15, with the other rows holding 0, at tt and 1.8 V. The read follows the timing of the read bench (Timing of the column). Its code block loads the kit's models with ``.lib "$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice" tt``, and ngspice expands ``PDK_ROOT`` from the environment. The code block also includes ``build/spice/wiscell_column16.spice`` and the netlists of its five cells. Those paths are relative to the folder in which ngspice starts, so start ngspice in the folder that holds ``build/``, normally the repository's root after ``make``:
+
+.. code-block:: sh
+
+   make
+   mkdir -p build/xschem_tb
+   xschem -q -n -s -x --tcl 'set XSCHEM_LIBRARY_PATH xschem:${XSCHEM_SHAREDIR}/xschem_library/devices' \
+       -o build/xschem_tb xschem/wiscell_column16_tb.sch
+   ngspice -b build/xschem_tb/wiscell_column16_tb.spice
+
+ngspice prints ``dout_before`` (DOUT just before WL15 rises), ``dout_sample`` (50 ps before WL15 falls, which must be at least 0.9 VDD for a 1), ``vdd_sample``, and ``q15_end`` and ``qb15_end`` (the cell after the read). ``tests/test_xschem.py`` runs the same steps in a temporary folder.
+
 Sign-off time
 -------------
 

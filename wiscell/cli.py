@@ -4,14 +4,14 @@ import argparse
 import sys
 from pathlib import Path
 
-from wiscell.cells import catalogue
+from wiscell.cells import LISTED, catalogue
 from wiscell.measure.curves import MeasureError
 from wiscell.measure.samples import summarise
 from wiscell.measure.steps import compare_files
 from wiscell.measure.taps import TapError, check_taps
 from wiscell.measure.wiring import loads
 from wiscell.units import RuleError
-from wiscell.views import gds, lef, spice
+from wiscell.views import gds, lef, spice, xschem
 
 
 def build(out: Path, names: list) -> int:
@@ -26,6 +26,7 @@ def build(out: Path, names: list) -> int:
     # Draw every cell first, so that a rule error writes nothing
     try:
         views = [(cell, cell.layout(), cell.netlist()) for cell in chosen]
+        symbols = {cell.name: xschem.text(netlist, drawing) for cell, drawing, netlist in views if cell.name in LISTED}
     except RuleError as error:
         print(f"wiscell build: {error}", file=sys.stderr)
         return 1
@@ -36,6 +37,9 @@ def build(out: Path, names: list) -> int:
         gds.write(drawing, out / "gds" / f"{cell.name}.gds")
         spice.write(netlist, out / "spice" / f"{cell.name}.spice")
         lef.write(drawing, out / "lef" / f"{cell.name}.lef")
+        if cell.name in symbols:  # the xschem symbols of the cells that sign-off lists
+            (out / "xschem").mkdir(exist_ok=True)
+            (out / "xschem" / f"{cell.name}.sym").write_text(symbols[cell.name])
         print(f"built {cell.name}: {drawing.width / 1000:.3f} x {drawing.height / 1000:.3f} um")
     return 0
 
