@@ -42,6 +42,13 @@ def plan(check: str, case: str, timing: dict, wl_ramp: float = MAX_SLEW_PS / SLE
     check, by default the largest input transition.
     """
     edge = float(timing["edge"])
+    if check == "wl_high_read" and case == "pullup_1":
+        # A pull-up read of the 1 in row 15 from the lines that a read of 0 left, every other row holding 0
+        cycles = Cycles(timing, wl_ramp=wl_ramp)
+        start = [0] * ROWS
+        start[FAR] = 1
+        cycles.pullup(FAR, 1)
+        return cycles, Setup(start, list(start), (0, 1), wl_ramp, False)
     if check == "wl_high_read":
         # Row 15 holds the 1 read and every other row the opposite; the write of 0 into row 14 leaves BL at 0 V
         cycles = Cycles(timing, wl_ramp=wl_ramp)
@@ -154,7 +161,7 @@ def measure_delays(check: str, case: str, waves, cycles: Cycles) -> dict:
     """WL to DOUT rising in the read-width case, and PRE_B to DOUT falling after a write of 1 (ps)."""
     vdd = supply(waves)
     times = waves["time"]
-    if check == "wl_high_read":
+    if check == "wl_high_read" and case == "read_1":
         return {"wl_to_dout": access_time(waves, cycles.accesses[-1])}
     if check == "preb_low" and case == "after_write_1":
         write = cycles.accesses[0]

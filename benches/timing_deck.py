@@ -65,8 +65,9 @@ class Cycles:
     timing holds every interval in ps: the checks of wiscell.measure.timing
     (wl_high_read, wl_high_write, preb_low, preb_to_wl, eq_to_wl, din_setup,
     we_setup, din_hold, we_hold, drb_after_wl) and its conditions (edge,
-    lead, drb_delay, drb_hold, preb_after, eq_low, pullup_wl_high, settle).
-    wl_ramp is the ramp of the word-lines of precharge reads, 0 to 100 %.
+    lead, drb_delay, drb_hold, preb_after, eq_low, settle). Both kinds of
+    read hold WL high for wl_high_read. wl_ramp is the ramp of the
+    word-lines of reads, 0 to 100 %.
     """
 
     def __init__(self, timing: dict, wl_ramp: float = None):
@@ -149,12 +150,12 @@ class Cycles:
             start = self.interval("lead") + self.edge
         eq_rise = start + self.interval("eq_low")
         wl_rise = eq_rise + self.interval("eq_to_wl")
-        wl_fall = wl_rise + self.interval("pullup_wl_high")
+        wl_fall = wl_rise + self.interval("wl_high_read")
         self.waves["eq_b"].to(start, 0, self.edge, "EQ_B fall")
         self.waves["eq_b"].to(eq_rise, 1, self.edge, "EQ_B rise")
         wl = self.word_line(row)
-        wl.to(wl_rise, 1, self.edge, f"WL{row} rise")
-        wl.to(wl_fall, 0, self.edge, f"WL{row} fall")
+        wl.to(wl_rise, 1, self.wl_ramp, f"WL{row} rise")
+        wl.to(wl_fall, 0, self.wl_ramp, f"WL{row} fall")
         self.waves["dr_b"].to(wl_rise + self.interval("drb_after_wl"), 0, self.edge, "DR_B fall")
         self.waves["dr_b"].to(wl_fall + self.interval("drb_hold"), 1, self.edge, "DR_B rise")
         self.next_start = wl_fall + self.interval("preb_after")

@@ -461,3 +461,21 @@ def test_held_values_are_the_found_values_without_their_own_held_values(tmp_path
     path = written(tmp_path, entries(lambda item, case, corner: 42.0))
     assert held_values(path) == {key: 50 for key in CHECK_KEYS}
     assert held_values(None) == {item.key: item.seed_ps for item in CHECKS}
+
+
+# Committed files of the published-timing bench
+
+def test_the_committed_published_deck_is_its_writers():
+    assert (ROOT / "benches/published.sp").read_text() == published_deck.text()
+
+
+def test_the_published_rows_run_at_tt_and_where_each_check_is_most_demanding():
+    import tomllib
+    from wiscell.measure.timing import published_table
+    config = tomllib.loads((ROOT / "signoff/wiscell.toml").read_text())
+    rows = [row for row in config["spec"] if row["figure"].startswith("published.")]
+    found = published_table(ROOT / "doc/timing/checks.csv")
+    wanted = {"tt"} | {found[key].corner for key in CHECK_KEYS}
+    print(f"published rows at {sorted(wanted)}")
+    assert rows and all(set(row["corners"]) == wanted for row in rows)
+    assert {bench["name"]: bench["deck"] for bench in config["bench"]}["published"] == "benches/published.sp"

@@ -48,8 +48,9 @@ READS = ("read_0", "read_1")
 
 CHECKS = (
     Check("wl_high_read", "WL high, read", "WL rise to WL fall",
-          "DOUT below 0.9 VDD for a stored 1 at the sample before WL falls, DOUT at max_capacitance and WL at the "
-          "largest input transition", "precharge", ("read_1",), 640, 5120, 3000),
+          "DOUT below 0.9 VDD for a stored 1 at the sample before WL falls, in a precharge read and in a pull-up "
+          "read, DOUT at max_capacitance and WL at the largest input transition", "precharge",
+          ("read_1", "pullup_1"), 640, 5120, 3000),
     Check("wl_high_write", "WL high, write", "WL rise to WL fall",
           "the cell does not flip and settle", "precharge", WRITES, 40, 2600, 2000),
     Check("preb_low", "PRE_B low", "PRE_B fall to PRE_B rise",
@@ -86,7 +87,6 @@ CONDITIONS = {
     "drb_hold": 100,        # WL fall to DR_B rise
     "preb_after": 200,      # WL fall to PRE_B fall
     "eq_low": 1000,         # EQ_B fall to EQ_B rise, pull-up read
-    "pullup_wl_high": 2000,  # WL rise to WL fall, pull-up read
     "settle": 1500,         # last PRE_B fall to the end of the run
 }
 
