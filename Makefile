@@ -10,9 +10,11 @@ JOBS ?= 2
 all:
 	$(PYTHON) -m wiscell build --out $(BUILD)
 
-# Refresh the committed LEF views from the build
+# Refresh the committed LEF views and behavioural models from the build
 views: all
 	cp $(BUILD)/lef/*.lef lef/
+	mkdir -p verilog
+	cp $(BUILD)/verilog/*.v verilog/
 
 # Rewrite the pattern bench's deck and its meas copy from their writer
 decks:

@@ -794,6 +794,49 @@ Views and sign-off
 
 ``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), the array's pattern bench (see Pattern bench), and six faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), the three faults of the column slice (see Faults of the slice), and ``bl_blb_short_pattern`` must fail the row pattern (see Pattern bench). The rows of the specification that have no bench yet, and each item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps each ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
 
+Behavioural model
+-----------------
+
+``python -m wiscell build`` writes a behavioural Verilog model of ``wiscell_column16`` and of ``wiscell_array8x8`` into ``build/verilog/``, and ``make views`` copies them into ``verilog/``. The generator (``wiscell/views/verilog.py``) takes the ports in the order of the cell's subcircuit and their directions from its layout pins, and the timing values from the timing table ``doc/timing/checks.csv``. Each value is the published one, the most demanding corner's value rounded up to 10 ps (see Timing checks of the column), in ns under ```timescale 1ns/1ps``. The build fails, and writes nothing, when the table is missing or garbled or lacks a value at one of the 21 corners. The array's model carries the column's values, which are conservative for the array's bit-lines of 8 cells.
+
+The memory starts at X. A write stores DIN into the row as its WL falls, when PRE_B and WE are high and one WL is high. DOUT is valid only until WL falls, because after that it rests on a bit-line that nothing drives (design review table, row 18):
+
+==============  ==================================================================================================
+DOUT            When
+==============  ==================================================================================================
+stored bit      from wl_to_dout after WL rises in a read, until WL falls
+0               from preb_to_dout after PRE_B falls, while PRE_B stays low
+X               at all other times, such as in a write, before the access delay and between WL falling and the 0
+==============  ==================================================================================================
+
+The model puts X into the cells and onto DOUT in these cases, and prints a line that names the cause, the time and the row:
+
+=============================================================  =======================================================
+Cause                                                          X goes into
+=============================================================  =======================================================
+PRE_B low for less than preb_low                               the next row accessed, and DOUT
+any other timing check of the table broken                     the row accessed, and DOUT until the next access
+PRE_B, EQ_B or DR_B (in a read) low as WL rises                the row accessed, and DOUT
+PRE_B, EQ_B or WE changing, or DIN in a write, while WL high   the row accessed (for DIN its column only), and DOUT
+two word-lines high, or a word-line at X                       every row whose word-line is high, and DOUT
+VDD not 1 or VSS not 0                                         every cell, and DOUT
+=============================================================  =======================================================
+
+The model takes the bit-lines as precharged at the start, so the PRE_B low that begins at time 0 is not timed. The DR_B check applies to reads only, and the DIN checks to writes only.
+
+The ``specify`` block carries the path delays from WL rising and from PRE_B falling to DOUT, and each check of the table as ``$width``, ``$setup``, ``$hold`` and ``$nochange``, with ``&&& WE`` or ``&&& ~WE`` where a check applies to a write or a read only. Each check changes a notifier, and the model then loses the same data as its own check does. In a write, keep WE high until WL has fallen, because the checks take WE at both WL edges as the sign of a write. A simulator that runs timing checks runs both the ``specify`` checks and the model's own. Icarus Verilog warns "Timing checks are not supported" and ignores the ``specify`` checks, so the model's own checks are the ones that it runs. With ``-gspecify`` it applies the path delays too. The model already holds DOUT back until each path delay has passed, so DOUT changes at the same times with ``-gspecify`` as without it, and an SDF file that lengthens a path moves DOUT only under ``-gspecify``.
+
+You compile a bench against a model and run it as follows:
+
+.. code-block:: sh
+
+   iverilog -o bench.vvp bench.v build/verilog/wiscell_array8x8.v
+   vvp -n bench.vvp
+
+Add ``-gspecify`` to the first line to apply the path delays, and call ``$sdf_annotate`` in the bench to annotate them.
+
+``tests/test_verilog.py`` generates both models from a made-up table in ``tests/cases/timing/`` and simulates them with Icarus Verilog. It replays the pattern bench's 48 cycles through the array model at the bench's edges and reads every one of the 192 bits right at the bench's sample times. It runs each check of the table on the column model 2 ps past its limit, which loses the row, and 2 ps inside, which keeps it. It also covers the illegal operations of the table above, the DOUT window, the notifiers, and the DOUT times with and without ``-gspecify``. The pattern bench holds WL high for 2 ns in a read, which is less than the made-up table's wl_high_read of 2630 ps, so the model loses each row after its read. The replay's check that the cells keep their bits therefore fails, and it stands in the tests as a listed miss.
+
 Sign-off time
 -------------
 

@@ -11,11 +11,14 @@ from wiscell.measure.steps import compare_files
 from wiscell.measure.taps import TapError, check_taps
 from wiscell.measure.wiring import loads
 from wiscell.units import RuleError
-from wiscell.views import gds, lef, spice
+from wiscell.views import gds, lef, spice, verilog
+
+# Timing table that the behavioural models carry
+TIMING_TABLE = Path("doc/timing/checks.csv")
 
 
 def build(out: Path, names: list) -> int:
-    """Write GDS, SPICE and LEF of the named cells, or of every cell, under out."""
+    """Write GDS, SPICE and LEF of the named cells, or of every cell, and the models of those modelled, under out."""
     cells = {cell.name: cell for cell in catalogue()}
     unknown = [name for name in names if name not in cells]
     if unknown:
@@ -23,10 +26,11 @@ def build(out: Path, names: list) -> int:
         return 2
     chosen = [cells[name] for name in names] if names else list(cells.values())
 
-    # Draw every cell first, so that a rule error writes nothing
+    # Draw every cell and model first, so that a rule error or a missing timing table writes nothing
     try:
         views = [(cell, cell.layout(), cell.netlist()) for cell in chosen]
-    except RuleError as error:
+        models = verilog.models(views, TIMING_TABLE)
+    except (RuleError, MeasureError, verilog.ModelError) as error:
         print(f"wiscell build: {error}", file=sys.stderr)
         return 1
 
@@ -37,6 +41,10 @@ def build(out: Path, names: list) -> int:
         spice.write(netlist, out / "spice" / f"{cell.name}.spice")
         lef.write(drawing, out / "lef" / f"{cell.name}.lef")
         print(f"built {cell.name}: {drawing.width / 1000:.3f} x {drawing.height / 1000:.3f} um")
+    for name, text in models.items():
+        (out / "verilog").mkdir(parents=True, exist_ok=True)
+        verilog.write(text, out / "verilog" / f"{name}.v")
+        print(f"modelled {name} from {TIMING_TABLE}")
     return 0
 
 
