@@ -10,10 +10,12 @@ JOBS ?= 2
 all:
 	$(PYTHON) -m wiscell build --out $(BUILD)
 
-# Refresh the committed LEF views and xschem symbols from the build
+# Refresh the committed LEF views, xschem symbols and behavioural models from the build
 views: all
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/xschem/*.sym xschem/
+	mkdir -p verilog
+	cp $(BUILD)/verilog/*.v verilog/
 
 # Rewrite the pattern bench's deck and its meas copy, and the published-timing bench's deck, from their writers
 decks:
