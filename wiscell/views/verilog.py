@@ -4,7 +4,7 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
-from wiscell.measure.timing import CHECKS, DELAYS, published, read_table
+from wiscell.measure.timing import CHECKS, DELAYS, published_table
 from wiscell.primitives.column import Array
 
 # The cell on which the timing table is characterised
@@ -516,7 +516,7 @@ def models(views: list, table: Path) -> dict:
     chosen = [(cell, drawing, netlist) for cell, drawing, netlist in views if modelled(cell)]
     if not chosen:
         return {}
-    values = published(read_table(table))
+    values = published_table(table)
     return {cell.name: text(cell.name, ports(drawing, netlist), values, table) for cell, drawing, netlist in chosen}
 
 
