@@ -10,10 +10,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from wiscell.measure.column import DOUT_HIGH, DOUT_LOW, SAMPLE_BEFORE
 from wiscell.measure.pattern import (CELL_SPLIT, COLUMNS, CYCLES_PER_PATTERN, ROWS, initial, plan, schedule,
                                      storage_label, stored)
+from wiscell.measure.timing import published_table
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches/pattern.sp"
 MEAS_DECK = ROOT / "benches/review/pattern_meas.sp"
+TABLE = ROOT / "doc/timing/checks.csv"
 
 TIMING_TEMPLATE = """\
 * Edges and cycle
@@ -21,9 +23,9 @@ TIMING_TEMPLATE = """\
 .param lead=0.2n
 .param cycle=5n
 
-* Intervals within a cycle
+* Intervals within a cycle; WL high is the published read width, which also serves the writes
 .param separation=0.3n
-.param wl_high=2n
+.param wl_high={wl_high}
 .param setup=0.2n
 .param we_hold=0.1n
 .param drb_delay=0.5n
@@ -38,8 +40,9 @@ TIMING_TEMPLATE = """\
 .option klu
 """
 
-# The deck samples and judges with the post script's own bounds
-TIMING = TIMING_TEMPLATE.replace("{sample_before}", f"{SAMPLE_BEFORE * 1e12:g}p")
+# The deck samples and judges with the post script's own bounds, and keeps WL high for the published read width
+TIMING = (TIMING_TEMPLATE.replace("{sample_before}", f"{SAMPLE_BEFORE * 1e12:g}p")
+          .replace("{wl_high}", f"{published_table(TABLE)['wl_high_read'].value_ps}p"))
 LEVELS = (f".csparam high={{{DOUT_HIGH}*vdd}}", f".csparam low={{{DOUT_LOW}*vdd}}")
 
 

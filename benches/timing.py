@@ -14,8 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from timing_deck import SLEW_SHARE, Cycles, deck
 from wiscell.measure.column import ROWS
 from wiscell.measure.curves import MeasureError, read_table
-from wiscell.measure.timing import (CHECKS, CONDITIONS, MAX_SLEW_PS, Entry, bisect, held_line, held_values, judge,
-                                    read_max_capacitance, write_table)
+from wiscell.measure.timing import (CHECKS, CONDITIONS, MAX_SLEW_PS, SWEEPS, Entry, bisect, judge,
+                                    read_max_capacitance, start_line, start_values, write_table)
 from wiscell.measure.waves import crossing, supply
 
 # ngspice start-up lines, as sign-off's own runs use them
@@ -124,15 +124,16 @@ class Runner:
             (self.folder / name / file).unlink(missing_ok=True)
 
 
-def find(runner: Runner, check, case: str, held: dict, corner: str) -> tuple:
-    """Bisect one case of a check; the delays that its first run shows come back with it."""
+def find(runner: Runner, check, case: str, others: dict, corner: str, sweep: int) -> tuple:
+    """Bisect one case of a check with the others at their given values; the delays that its first run shows
+    come back with it."""
     delays = {}
 
     def passes(value: float) -> bool:
-        timing = dict(CONDITIONS, **held)
+        timing = dict(CONDITIONS, **others)
         timing[check.key] = value
         cycles, setup = plan(check.key, case, timing)
-        name = f"{check.key}/{case}/{len(tried_names):02d}"
+        name = f"sweep{sweep}/{check.key}/{case}/{len(tried_names):02d}"
         tried_names.append(name)
         waves, cells = runner.run(name, cycles, setup)
         verdict = judge(waves, cells, cycles.accesses, setup.start, setup.end, setup.dout_low_at_preb_rise)
@@ -140,7 +141,8 @@ def find(runner: Runner, check, case: str, held: dict, corner: str) -> tuple:
             delays.update(measure_delays(check.key, case, waves, cycles))
         runner.tidy(name)
         why = "" if verdict.passed else " (" + "; ".join(verdict.reasons) + ")"
-        print(f"timing {corner}: {check.key} {case} at {value:g} ps {'passes' if verdict.passed else 'fails'}{why}",
+        print(f"timing {corner}: sweep {sweep}, {check.key} {case} at {value:g} ps "
+              f"{'passes' if verdict.passed else 'fails'}{why}",
               file=runner.log, flush=True)
         return verdict.passed
 
@@ -158,25 +160,23 @@ def access_time(waves, access) -> float:
 
 
 def measure_delays(check: str, case: str, waves, cycles: Cycles) -> dict:
-    """WL to DOUT rising in the read-width case, and PRE_B to DOUT falling after a write of 1 (ps)."""
+    """WL to DOUT rising, and PRE_B to DOUT falling after it, in the read-width check's read of 1 (ps)."""
+    if check != "wl_high_read" or case != "read_1":
+        return {}
     vdd = supply(waves)
     times = waves["time"]
-    if check == "wl_high_read" and case == "read_1":
-        return {"wl_to_dout": access_time(waves, cycles.accesses[-1])}
-    if check == "preb_low" and case == "after_write_1":
-        write = cycles.accesses[0]
-        fall = crossing(times, waves["v(pre_b)"], vdd / 2, rising=False, after=write.wl_fall * 1e-12)
-        dout = crossing(times, waves["v(dout)"], vdd / 2, rising=False, after=write.wl_rise * 1e-12)
-        if dout < fall:
-            raise MeasureError(f"DOUT falls at {dout * 1e9:.4f} ns, before PRE_B falls at {fall * 1e9:.4f} ns")
-        return {"preb_to_dout": (dout - fall) * 1e12}
-    return {}
+    read = cycles.accesses[-1]
+    fall = crossing(times, waves["v(pre_b)"], vdd / 2, rising=False, after=read.wl_fall * 1e-12)
+    dout = crossing(times, waves["v(dout)"], vdd / 2, rising=False, after=read.wl_rise * 1e-12)
+    if dout < fall:
+        raise MeasureError(f"DOUT falls at {dout * 1e9:.4f} ns, before PRE_B falls at {fall * 1e9:.4f} ns")
+    return {"wl_to_dout": access_time(waves, read), "preb_to_dout": (dout - fall) * 1e12}
 
 
 def sweep_loads(runner: Runner, loads: list, corner: str) -> dict:
     """Access of the slower read of 1 at each DOUT load (ps), as the read bench reads: a write of 0 into row 14,
     a read of row 15, a write of 0 into row 1 and a read of row 0, at its cycle with a 4 ns word-line."""
-    timing = dict(CONDITIONS, **held_values(None))
+    timing = dict(CONDITIONS, **start_values(None))
     timing["wl_high_read"] = LOAD_SWEEP_WL_PS
     start = [0] * ROWS
     start[0] = start[FAR] = 1
@@ -204,8 +204,8 @@ def sweep_loads(runner: Runner, loads: list, corner: str) -> dict:
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--held", default="seed", help="published timing table whose values the runs hold, "
-                                                     "or seed for each check's seed value")
+    parser.add_argument("--start", default="seed", help="timing table whose published values the sweeps start "
+                                                      "from, or seed for each check's seed value")
     parser.add_argument("--load", type=Path, help="max_capacitance table, whose load DOUT carries")
     parser.add_argument("--loads", type=float, nargs=3, metavar=("FIRST", "LAST", "STEP"),
                         help="sweep DOUT's load (fF) instead, for max_capacitance")
@@ -231,21 +231,28 @@ def main() -> int:
         return 0
     try:
         load_ff = read_max_capacitance(options.load)
-        held = held_values(None if options.held == "seed" else Path(options.held))
+        current = start_values(None if options.start == "seed" else Path(options.start))
+        start = dict(current)
         checks = [check for check in CHECKS if not options.only or check.key in options.only]
-        entries, delays = [], {}
+        found, delays = {}, {}
         with open(folder / "timing.log", "w") as log:
             runner = Runner(folder, includes, load_ff, log)
-            for check in checks:
-                for case in check.cases:
-                    result, found = find(runner, check, case, held, corner)
-                    delays.update(found)
-                    entries.append(Entry(check.key, case, corner, result.value_ps, len(result.tried),
-                                         result.low_end))
-        for name, value in delays.items():
-            entries.append(Entry(name, "", corner, round(value, 1), 0, False))
+            for sweep in range(1, SWEEPS + 1):
+                for check in checks:
+                    values = []
+                    for case in check.cases:
+                        result, measured = find(runner, check, case, current, corner, sweep)
+                        delays.update(measured)
+                        values.append(result.value_ps)
+                        value, runs, low_end = found.get((check.key, case), (0.0, 0, True))
+                        found[(check.key, case)] = (max(value, result.value_ps), runs + len(result.tried),
+                                                    low_end and result.low_end)
+                    current[check.key] = max(values)
+        entries = [Entry(key, case, corner, value, runs, low_end) for (key, case), (value, runs, low_end)
+                   in found.items()]
+        entries += [Entry(name, "", corner, round(value, 1), 0, False) for name, value in delays.items()]
         write_table(folder / "timing.csv", entries, [f"Timing checks at {corner}, written by benches/timing.py",
-                                                     held_line(held)])
+                                                     start_line(start)])
     except (MeasureError, KeyError, OSError) as error:
         print(f"timing: {error}", file=sys.stderr)
         return 1
@@ -256,7 +263,6 @@ def main() -> int:
         print(f"{name}_ps = {value:.1f}")
     print(f"runs = {runner.count}")
     return 0
-
 
 if __name__ == "__main__":
     sys.exit(main())

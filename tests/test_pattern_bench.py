@@ -387,16 +387,30 @@ def test_deck_sets_every_cell_and_checks_every_read():
     assert not re.search(r"^\s*let .*[<>]", text, re.M)
 
 
+def params(name: str) -> dict:
+    return dict(re.findall(r"^\.param (\w+)=(\S+)$", (ROOT / f"benches/{name}.sp").read_text(), re.M))
+
+
 def test_deck_uses_the_read_bench_edges():
     print("the pattern deck states the read bench's edges and widths where the two overlap")
-
-    def params(name):
-        return dict(re.findall(r"^\.param (\w+)=(\S+)$", (ROOT / f"benches/{name}.sp").read_text(), re.M))
     read, pattern = params("read"), params("pattern")
-    shared = ["edge", "lead", "cycle", "separation", "wl_high", "setup", "we_hold", "drb_delay", "drb_hold",
-              "preb_after"]
+    shared = ["edge", "lead", "cycle", "separation", "setup", "we_hold", "drb_delay", "drb_hold", "preb_after"]
     assert all(read[name] == pattern[name] for name in shared)
     assert pattern["max_step"] == "50p" and pattern["sample_before"] == "50p"
+
+
+def test_deck_holds_the_published_timing_checks():
+    from wiscell.measure.timing import published_table
+    values = {key: item.value_ps for key, item in published_table(ROOT / "doc/timing/checks.csv").items()}
+    pattern = {name: float(value[:-1]) * {"p": 1, "n": 1000}[value[-1]] for name, value in params("pattern").items()
+               if value[-1] in "pn"}
+    preb_low = pattern["cycle"] - pattern["separation"] - pattern["wl_high"] - pattern["preb_after"]
+    print(f"pattern cycle: WL high {pattern['wl_high']:g} ps, PRE_B low {preb_low:g} ps, published {values}")
+    assert pattern["wl_high"] == values["wl_high_read"] >= values["wl_high_write"]
+    assert pattern["separation"] >= values["preb_to_wl"]
+    assert preb_low >= values["preb_low"]
+    assert pattern["setup"] >= max(values["din_setup"], values["we_setup"])
+    assert pattern["we_hold"] >= max(values["din_hold"], values["we_hold"])
 
 
 # Reads nearest the bounds

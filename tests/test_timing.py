@@ -7,9 +7,9 @@ import pytest
 
 from wiscell.measure.curves import MeasureError, read_table as read_waves
 from wiscell.measure.timing import (CHECK_KEYS, CHECKS, CONDITIONS, CORNERS, DELAYS, MAX_SLEW_PS, Entry, bisect,
-                                    bisection_steps, check, held_line, intervals, judge, max_capacitance,
-                                    most_demanding, per_corner, published, read_held, read_load_sweep, read_table,
-                                    round_up, write_table)
+                                    bisection_steps, check, intervals, judge, max_capacitance,
+                                    most_demanding, per_corner, published, read_load_sweep, read_start, read_table,
+                                    round_up, start_line, write_table)
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -92,14 +92,14 @@ def entries(value=lambda item, case, corner: 100.0) -> list:
 
 def written(tmp_path, found, name="checks.csv") -> Path:
     path = tmp_path / name
-    write_table(path, found, ["made-up table of a test", held_line({key: 100 for key in CHECK_KEYS})])
+    write_table(path, found, ["made-up table of a test", start_line({key: 100 for key in CHECK_KEYS})])
     return path
 
 
 def test_a_table_reads_back_as_written(tmp_path):
     found = entries(lambda item, case, corner: 10.0 * CORNERS.index(corner) + len(case))
     assert read_table(written(tmp_path, found)) == found
-    assert read_held(written(tmp_path, found)) == {key: 100 for key in CHECK_KEYS}
+    assert read_start(written(tmp_path, found)) == {key: 100 for key in CHECK_KEYS}
 
 
 def test_published_takes_the_largest_case_and_corner_and_rounds_up(tmp_path):
@@ -162,14 +162,14 @@ def test_a_table_missing_one_corner_fails(tmp_path):
         per_corner(read_table(written(tmp_path, found)))
 
 
-def test_garbled_held_values_fail(tmp_path):
+def test_garbled_start_values_fail(tmp_path):
     path = written(tmp_path, entries())
     path.write_text(path.read_text().replace("we_hold=100", "we_hold=long"))
     with pytest.raises(MeasureError, match="no number"):
-        read_held(path)
-    path.write_text(path.read_text().replace("# held", "# kept"))
-    with pytest.raises(MeasureError, match="0 lines of held values"):
-        read_held(path)
+        read_start(path)
+    path.write_text(path.read_text().replace("# start", "# begin"))
+    with pytest.raises(MeasureError, match="0 lines of start values"):
+        read_start(path)
 
 
 # max_capacitance
@@ -337,15 +337,18 @@ def test_judge_refuses_a_missing_wave(tmp_path):
 
 # Published-timing bench
 
-def published_table(tmp_path) -> Path:
+def published_table(tmp_path, zero_orders: bool = False) -> Path:
     values = base_timing()
+    if zero_orders:
+        values.update(preb_to_wl=0, eq_to_wl=0, din_setup=0, we_setup=0, din_hold=0, we_hold=0, drb_after_wl=0)
     delays = {"wl_to_dout": 1640.0, "preb_to_dout": 440.0}
     return written(tmp_path, entries(lambda item, case, corner: float(values.get(item, delays.get(item)))),
                    "published.csv")
 
 
-def test_the_published_bench_passes_a_run_at_exactly_the_published_values(tmp_path):
-    table = published_table(tmp_path)
+@pytest.mark.parametrize("zero_orders", [False, True])
+def test_the_published_bench_passes_a_run_at_exactly_the_published_values(tmp_path, zero_orders):
+    table = published_table(tmp_path, zero_orders)
     cycles = published_deck.plan(table)
     write_run(tmp_path / "run", cycles, published_deck.start_cells(), published_deck.end_cells())
     accesses, found, verdict = published_post.measure(tmp_path / "run", table)
@@ -394,14 +397,14 @@ def test_check_names_are_known():
 
 # Gathering a make timing run
 
-def fake_run(tmp_path, value=lambda item, case, corner: 100.0, held=None) -> Path:
+def fake_run(tmp_path, value=lambda item, case, corner: 100.0) -> Path:
     """A made-up make timing run: one table a corner, as benches/timing.py writes them."""
     run = tmp_path / "timing.sim.timing"
-    held = held or {key: 200 for key in CHECK_KEYS}
+    start = {key: 200 for key in CHECK_KEYS}
     for corner in CORNERS:
         found = [entry for entry in entries(value) if entry.corner == corner]
         path = run / "spec" / "timing" / corner / "timing.csv"
-        write_table(path, found, [f"made-up corner {corner}", held_line(held)])
+        write_table(path, found, [f"made-up corner {corner}", start_line(start)])
     return run
 
 
@@ -426,18 +429,18 @@ def test_gather_writes_the_table_and_a_page_with_the_published_values(tmp_path):
     print(text)
     assert "WL high, write is most demanding at fs, 1.62 V, 125 C, as the plan expects." in text
     assert "PRE_B low is most demanding at ss, 1.62 V, -40 C, where the plan expects sf." in text
-    found = published(read_table(tmp_path / "checks.csv"), read_held(tmp_path / "checks.csv"))
+    found = published(read_table(tmp_path / "checks.csv"))
     assert found["wl_high_write"].value_ps == 340 and found["preb_low"].value_ps == 560
-    assert found["we_hold"].value_ps == 200     # held at 200 ps while the others were found
+    assert found["we_hold"].value_ps == 150
     assert "32 fF" in text
 
 
-def test_gather_refuses_corners_that_held_other_values(tmp_path):
+def test_gather_refuses_corners_that_started_from_other_values(tmp_path):
     from wiscell import timing_table
     run = fake_run(tmp_path)
     path = run / "spec" / "timing" / "sf_1v62_125c" / "timing.csv"
     path.write_text(path.read_text().replace("we_hold=200", "we_hold=190"))
-    with pytest.raises(MeasureError, match="held other values"):
+    with pytest.raises(MeasureError, match="started from other values"):
         timing_table.gather_checks(run, tmp_path / "checks.csv", tmp_path / "timing.rst", fake_loads(tmp_path))
 
 
@@ -456,11 +459,11 @@ def test_corner_names():
     assert corner_name("fs_1v98_125c") == "fs, 1.98 V, 125 C"
 
 
-def test_held_values_are_the_found_values_without_their_own_held_values(tmp_path):
-    from wiscell.measure.timing import held_values
+def test_start_values_are_a_tables_published_values_or_the_seeds(tmp_path):
+    from wiscell.measure.timing import start_values
     path = written(tmp_path, entries(lambda item, case, corner: 42.0))
-    assert held_values(path) == {key: 50 for key in CHECK_KEYS}
-    assert held_values(None) == {item.key: item.seed_ps for item in CHECKS}
+    assert start_values(path) == {key: 50 for key in CHECK_KEYS}
+    assert start_values(None) == {item.key: item.seed_ps for item in CHECKS}
 
 
 # Committed files of the published-timing bench

@@ -49,6 +49,16 @@ def iverilog() -> str:
 
 
 @pytest.fixture(scope="session")
+def committed_models() -> dict:
+    """{cell name: the committed model}, which make views writes from the committed timing table."""
+    found = {name: ROOT / "verilog" / f"{name}.v" for name in NAMES}
+    missing = [str(path) for path in found.values() if not path.is_file()]
+    if missing:
+        pytest.fail(f"no committed model {', '.join(missing)}: run make views")
+    return found
+
+
+@pytest.fixture(scope="session")
 def models(tmp_path_factory) -> dict:
     """{cell name: model file}, generated from the made-up table."""
     folder = tmp_path_factory.mktemp("verilog")
@@ -456,11 +466,18 @@ def pattern_bench() -> tuple:
     return bench, expected, timing
 
 
-def test_pattern_bench_replay_returns_every_bit(iverilog, models, tmp_path):
+def test_committed_models_are_those_of_the_committed_table():
+    views = [(cell, cell.layout(), cell.netlist()) for cell in CELLS.values()]
+    for name, text in verilog.models(views, ROOT / "doc/timing/checks.csv").items():
+        print(f"comparing verilog/{name}.v with a model written from doc/timing/checks.csv")
+        assert (ROOT / "verilog" / f"{name}.v").read_text() == text
+
+
+def test_pattern_bench_replay_returns_every_bit(iverilog, committed_models, tmp_path):
     bench, expected, timing = pattern_bench()
     bench.probes += [(timing["lead"], "start", row) for row in range(ROWS)]
     print(f"replaying {len(plan())} cycles of {timing['cycle']} ps through wiscell_array8x8")
-    run = bench.run(tmp_path, models["wiscell_array8x8"])
+    run = bench.run(tmp_path, committed_models["wiscell_array8x8"])
     print(f"every cell before the first write: {set(run.probes().values())}")
     assert run.probes() == {("start", row): "x" * COLUMNS for row in range(ROWS)}
     found = run.samples()
@@ -472,10 +489,7 @@ def test_pattern_bench_replay_returns_every_bit(iverilog, models, tmp_path):
     print(f"{8 * len(found)} bits read right")
 
 
-@pytest.mark.xfail(strict=True, reason="the pattern bench holds WL high for 2 ns in a read, under the published "
-                   "wl_high_read of 2630 ps in the test table (found at max_capacitance and the largest input "
-                   "transition), so the model loses each row after its read")
-def test_pattern_bench_replay_keeps_every_cell(iverilog, models, tmp_path):
+def test_pattern_bench_replay_keeps_every_cell(iverilog, committed_models, tmp_path):
     bench, expected, timing = pattern_bench()
     cycles = plan()
     for check in schedule(cycles):
@@ -486,7 +500,7 @@ def test_pattern_bench_replay_keeps_every_cell(iverilog, models, tmp_path):
     end = timing["lead"] + len(cycles) * timing["cycle"]
     bench.probes += [(end, "walking_one_reads", row) for row in range(ROWS)]
     print("replaying the pattern bench and probing the cells where the bench checks them")
-    run = bench.run(tmp_path, models["wiscell_array8x8"])
+    run = bench.run(tmp_path, committed_models["wiscell_array8x8"])
     for line in run.losses()[:3]:
         print(line)
     wrong = [(label, row, bits) for (label, row), bits in run.probes().items()

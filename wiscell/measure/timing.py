@@ -26,7 +26,7 @@ CORNERS = ("tt", "tt_1v62_m40c", "tt_1v62_125c", "tt_1v98_m40c", "tt_1v98_125c",
 
 @dataclass(frozen=True)
 class Check:
-    """One timing check: the interval bisected, its cases, its range and the value held before it is found."""
+    """One timing check: the interval bisected, its cases, its range and its value before it is first found."""
     key: str
     title: str
     span: str           # from, to
@@ -35,7 +35,7 @@ class Check:
     cases: tuple        # names of the runs whose largest value is the corner's
     low_ps: int
     high_ps: int
-    seed_ps: int        # held value before any published table exists: the read and pull-up benches' cycle
+    seed_ps: int        # value before it is first found, from the read and pull-up benches' cycles
 
     @property
     def steps(self) -> int:
@@ -76,7 +76,7 @@ CHECKS = (
 DELAYS = {
     "wl_to_dout": "WL rise to DOUT rise through VDD/2, read of 1, DOUT at max_capacitance, WL at the largest "
                   "input transition",
-    "preb_to_dout": "PRE_B fall to DOUT fall through VDD/2, after a write of 1, DOUT at max_capacitance",
+    "preb_to_dout": "PRE_B fall to DOUT fall through VDD/2, after that read of 1",
 }
 
 # Intervals that no check bisects, held at the read and pull-up benches' values in every run (ps)
@@ -91,6 +91,9 @@ CONDITIONS = {
 }
 
 CHECK_KEYS = tuple(check.key for check in CHECKS)
+
+# Sweeps over the checks at each corner, each check found with the others at their latest values there
+SWEEPS = 2
 FIELDS = ("item", "case", "corner", "value_ps", "runs", "low_end")
 
 
@@ -237,17 +240,10 @@ def per_corner(entries: list, corners: tuple = CORNERS) -> dict:
 
 @dataclass(frozen=True)
 class Published:
-    """The value the views carry, the most demanding corner's value and that corner.
-
-    The value is the most demanding one rounded up to 10 ps, or the value
-    at which the runs held this check while finding the others, if that is
-    larger: no published value is shorter than one the other checks were
-    found with.
-    """
+    """The value the views carry (the most demanding corner's value rounded up to 10 ps), that value and corner."""
     value_ps: int
     found_ps: float
     corner: str
-    held_ps: float = 0.0
 
 
 def most_demanding(by_corner: dict) -> tuple:
@@ -258,47 +254,44 @@ def most_demanding(by_corner: dict) -> tuple:
     return corner, by_corner[corner]
 
 
-def published(entries: list, held: dict = None, corners: tuple = CORNERS) -> dict:
-    """{item: Published} for every check and delay of a timing table, with the values its runs held."""
-    held = held or {}
+def published(entries: list, corners: tuple = CORNERS) -> dict:
+    """{item: Published} for every check and delay of a timing table."""
     result = {}
     for item, by_corner in per_corner(entries, corners).items():
         corner, value = most_demanding(by_corner)
-        kept = float(held.get(item, 0.0))
-        result[item] = Published(max(round_up(value), round_up(kept)), value, corner, kept)
+        result[item] = Published(round_up(value), value, corner)
     return result
 
 
 def published_table(path: Path) -> dict:
-    """{item: Published} of a timing table file, with the held values it records."""
-    return published(read_table(path), read_held(path))
+    """{item: Published} of a timing table file."""
+    return published(read_table(path))
 
 
-def held_line(held: dict) -> str:
-    """The comment line of a corner's table that records the values its runs held."""
-    return "held " + " ".join(f"{key}={held[key]:g}" for key in CHECK_KEYS)
+def start_line(start: dict) -> str:
+    """The comment line of a table that records the values from which each corner's sweeps started."""
+    return "start " + " ".join(f"{key}={start[key]:g}" for key in CHECK_KEYS)
 
 
-def read_held(path: Path) -> dict:
-    """The held values recorded in a corner's table; a missing or garbled line is an error."""
-    found = [line[2:] for line in Path(path).read_text().splitlines() if line.startswith("# held ")]
+def read_start(path: Path) -> dict:
+    """The start values recorded in a table; a missing or garbled line is an error."""
+    found = [line[2:] for line in Path(path).read_text().splitlines() if line.startswith("# start ")]
     if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} lines of held values, not one")
-    held = {}
+        raise MeasureError(f"{path}: {len(found)} lines of start values, not one")
+    start = {}
     for term in found[0].split()[1:]:
         key, _, value = term.partition("=")
         try:
-            held[key] = float(value)
+            start[key] = float(value)
         except ValueError:
-            raise MeasureError(f"{path}: held value {term!r} is no number") from None
-    if set(held) != set(CHECK_KEYS):
-        raise MeasureError(f"{path}: the held values name {sorted(held)}, not every check")
-    return held
+            raise MeasureError(f"{path}: start value {term!r} is no number") from None
+    if set(start) != set(CHECK_KEYS):
+        raise MeasureError(f"{path}: the start values name {sorted(start)}, not every check")
+    return start
 
 
-def held_values(path: Path = None) -> dict:
-    """Values (ps) at which the next runs hold every check: each check's seed, or the most demanding value
-    of a timing table rounded up to 10 ps, as found and without the values that its own runs held."""
+def start_values(path: Path = None) -> dict:
+    """Values (ps) from which a corner's sweeps start: each check's seed, or a timing table's published values."""
     if path is None:
         return {item.key: item.seed_ps for item in CHECKS}
     found = published(read_table(path))
@@ -441,6 +434,7 @@ def read_max_capacitance(path: Path) -> float:
 # Intervals of a run against the values it must hold
 
 INTERVAL_TOLERANCE_PS = 1.0
+SAME_TIME = 1e-15       # s: two crossings this close stand at the same time
 
 
 @dataclass(frozen=True)
@@ -457,16 +451,16 @@ class Interval:
 
 
 def last_before(times: list, wave: list, vdd: float, rising: bool, t: float, what: str) -> float:
-    """The last crossing of VDD/2 in one direction before t."""
-    found = [x for x in crossings(times, wave, vdd / 2, rising) if x < t]
+    """The last crossing of VDD/2 in one direction at or before t (a published interval may be 0)."""
+    found = [x for x in crossings(times, wave, vdd / 2, rising) if x <= t + SAME_TIME]
     if not found:
         raise MeasureError(f"{what} does not cross VDD/2 before {t * 1e9:.4f} ns")
     return found[-1]
 
 
 def first_after(times: list, wave: list, vdd: float, rising: bool, t: float, what: str) -> float:
-    """The first crossing of VDD/2 in one direction after t."""
-    found = [x for x in crossings(times, wave, vdd / 2, rising) if x > t]
+    """The first crossing of VDD/2 in one direction at or after t (a published interval may be 0)."""
+    found = [x for x in crossings(times, wave, vdd / 2, rising) if x >= t - SAME_TIME]
     if not found:
         raise MeasureError(f"{what} does not cross VDD/2 after {t * 1e9:.4f} ns")
     return found[0]

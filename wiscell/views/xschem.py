@@ -1,10 +1,4 @@
-"""xschem symbols
-
-A cell's symbol is written from its subcircuit's ports and its layout's pins: the pin boxes stand in the
-subcircuit's port order, because xschem lists the nets of an instance (@pinlist) in the order of the
-symbol's pin boxes. Inputs stand on the left, outputs on the right with the inout signals below them (the
-sides of xschem's own Make symbol), POWER pins on top and GROUND pins at the bottom.
-"""
+"""xschem symbols"""
 
 import math
 import re

@@ -50,7 +50,7 @@ The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the b
 | `make check` | pytest, the tap and guard-ring count of the slice and the array, the whole sign-off, then `signoff/pending` |
 | `make characterise` | runs every bitcell bench, the periphery bench and every column bench at every corner with fine steps, and the array's pattern bench at every corner, on the extracted netlists. CI does not run it. |
 | `make crossings` | runs the corner crossing study, which runs the read and pull-up benches on the slice with its wiring scaled (`python -m wiscell.parasitics`) and the snm bench at the corners of `signoff/crossings.toml`. CI does not run it. |
-| `make timing` | sweeps DOUT's load at ss, 1.62 V, 125 C for max_capacitance, then finds every timing check of the column by bisection at the 21 corners on its R+C extraction (`signoff/timing.toml`, `benches/timing.py`), and writes `doc/timing/max_capacitance.csv`, `doc/timing/checks.csv` and the page `doc/timing/timing.rst`. It runs in parallel over corners (`JOBS`, default 2) and prints a line per corner. After it, run `make decks` and `make views`. CI does not run it. |
+| `make timing` | sweeps DOUT's load at ss, 1.62 V, 125 C for max_capacitance, then finds every timing check of the column by bisection at the 21 corners on its R+C extraction, in two sweeps a corner that hold the other checks at their latest values there (`signoff/timing.toml`, `benches/timing.py`), and writes `doc/timing/max_capacitance.csv`, `doc/timing/checks.csv` and the page `doc/timing/timing.rst`. It runs in parallel over corners (`JOBS`, default 2) and prints a line per corner. After it, run `make decks` and `make views`. CI does not run it. |
 | `make mc` | runs the snm bench on 500 mismatch samples at tt, then prints their count, mean, standard deviation, least and greatest. CI does not run it. |
 
 The library's own commands:
