@@ -78,15 +78,12 @@ crossings: all
 	signoff sim signoff/crossings.toml snm -D rc=high --samples 0 --corner x_ff_highrc_1v62_125c
 
 # The column's timing checks at the 21 corners (not run in CI): DOUT's load swept at ss, 1.62 V, 125 C for
-# max_capacitance, then every check found at every corner in two sweeps that start from each check's seed
-# (START=doc/timing/checks.csv starts them from the committed table); then run make decks and make views
-START ?= seed
-
+# max_capacitance, then each check found at every corner in turn, twice over, with the others held at their
+# latest published values; then run make decks and make views
 timing: all
 	signoff sim signoff/timing.toml loads --samples 0 --corner ss_1v62_125c
 	$(PYTHON) -m wiscell timing loads $(BUILD)/signoff/timing.sim.loads
-	signoff sim signoff/timing.toml timing -j $(JOBS) --samples 0 --corner $(CORNERS) -D start=$(START)
-	$(PYTHON) -m wiscell timing checks $(BUILD)/signoff/timing.sim.timing
+	$(PYTHON) -m wiscell timing sweep $(BUILD)/timing -j $(JOBS)
 
 # The periphery cells' schematic check at tt, the two slow extremes and the write driver's corner (not run in CI)
 periphery: all

@@ -9,7 +9,8 @@ Read bench: precharge reads of the column slice, each after a write of the oppos
 .param max_step=20p
 .param sense_step=0.5m
 
-* Cycle and word-line window, the bench's own and wider than every published timing check
+* The bench's own cycle and word-line window, for its reads into 5 fF; the views publish their own minimum
+* widths and separations, found by make timing at DOUT's max_capacitance
 .param lead=0.2n
 .param cycle=5n
 .param separation=0.3n

@@ -14,8 +14,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 from timing_deck import SLEW_SHARE, Cycles, deck
 from wiscell.measure.column import ROWS
 from wiscell.measure.curves import MeasureError, read_table
-from wiscell.measure.timing import (CHECKS, CONDITIONS, MAX_SLEW_PS, SWEEPS, Entry, bisect, judge,
-                                    read_max_capacitance, start_line, start_values, write_table)
+from wiscell.measure.timing import (CONDITIONS, MAX_SLEW_PS, Entry, bisect, check as find_check, judge,
+                                    read_max_capacitance, read_values, seed_values, values_line, write_table)
 from wiscell.measure.waves import crossing, supply
 
 # ngspice start-up lines, as sign-off's own runs use them
@@ -124,7 +124,7 @@ class Runner:
             (self.folder / name / file).unlink(missing_ok=True)
 
 
-def find(runner: Runner, check, case: str, others: dict, corner: str, sweep: int) -> tuple:
+def find(runner: Runner, check, case: str, others: dict, corner: str) -> tuple:
     """Bisect one case of a check with the others at their given values; the delays that its first run shows
     come back with it."""
     delays = {}
@@ -133,7 +133,7 @@ def find(runner: Runner, check, case: str, others: dict, corner: str, sweep: int
         timing = dict(CONDITIONS, **others)
         timing[check.key] = value
         cycles, setup = plan(check.key, case, timing)
-        name = f"sweep{sweep}/{check.key}/{case}/{len(tried_names):02d}"
+        name = f"{check.key}/{case}/{len(tried_names):02d}"
         tried_names.append(name)
         waves, cells = runner.run(name, cycles, setup)
         verdict = judge(waves, cells, cycles.accesses, setup.start, setup.end, setup.dout_low_at_preb_rise)
@@ -141,7 +141,7 @@ def find(runner: Runner, check, case: str, others: dict, corner: str, sweep: int
             delays.update(measure_delays(check.key, case, waves, cycles))
         runner.tidy(name)
         why = "" if verdict.passed else " (" + "; ".join(verdict.reasons) + ")"
-        print(f"timing {corner}: sweep {sweep}, {check.key} {case} at {value:g} ps "
+        print(f"timing {corner}: {check.key} {case} at {value:g} ps "
               f"{'passes' if verdict.passed else 'fails'}{why}",
               file=runner.log, flush=True)
         return verdict.passed
@@ -176,7 +176,7 @@ def measure_delays(check: str, case: str, waves, cycles: Cycles) -> dict:
 def sweep_loads(runner: Runner, loads: list, corner: str) -> dict:
     """Access of the slower read of 1 at each DOUT load (ps), as the read bench reads: a write of 0 into row 14,
     a read of row 15, a write of 0 into row 1 and a read of row 0, at its cycle with a 4 ns word-line."""
-    timing = dict(CONDITIONS, **start_values(None))
+    timing = dict(CONDITIONS, **seed_values())
     timing["wl_high_read"] = LOAD_SWEEP_WL_PS
     start = [0] * ROWS
     start[0] = start[FAR] = 1
@@ -204,12 +204,11 @@ def sweep_loads(runner: Runner, loads: list, corner: str) -> dict:
 
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--start", default="seed", help="timing table whose published values the sweeps start "
-                                                      "from, or seed for each check's seed value")
+    parser.add_argument("--check", help="the check to find")
+    parser.add_argument("--values", help="file of the values at which the other checks are held")
     parser.add_argument("--load", type=Path, help="max_capacitance table, whose load DOUT carries")
     parser.add_argument("--loads", type=float, nargs=3, metavar=("FIRST", "LAST", "STEP"),
                         help="sweep DOUT's load (fF) instead, for max_capacitance")
-    parser.add_argument("--only", nargs="*", help="checks to run, every check without it")
     options = parser.parse_args()
     folder = Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
@@ -231,38 +230,27 @@ def main() -> int:
         return 0
     try:
         load_ff = read_max_capacitance(options.load)
-        current = start_values(None if options.start == "seed" else Path(options.start))
-        start = dict(current)
-        checks = [check for check in CHECKS if not options.only or check.key in options.only]
-        found, delays = {}, {}
+        others = read_values(Path(options.values))
+        check = find_check(options.check)
+        entries, delays = [], {}
         with open(folder / "timing.log", "w") as log:
             runner = Runner(folder, includes, load_ff, log)
-            for sweep in range(1, SWEEPS + 1):
-                for check in checks:
-                    values = []
-                    for case in check.cases:
-                        result, measured = find(runner, check, case, current, corner, sweep)
-                        delays.update(measured)
-                        values.append(result.value_ps)
-                        value, runs, low_end = found.get((check.key, case), (0.0, 0, True))
-                        found[(check.key, case)] = (max(value, result.value_ps), runs + len(result.tried),
-                                                    low_end and result.low_end)
-                    current[check.key] = max(values)
-        entries = [Entry(key, case, corner, value, runs, low_end) for (key, case), (value, runs, low_end)
-                   in found.items()]
+            for case in check.cases:
+                result, measured = find(runner, check, case, others, corner)
+                delays.update(measured)
+                entries.append(Entry(check.key, case, corner, result.value_ps, len(result.tried), result.low_end))
         entries += [Entry(name, "", corner, round(value, 1), 0, False) for name, value in delays.items()]
-        write_table(folder / "timing.csv", entries, [f"Timing checks at {corner}, written by benches/timing.py",
-                                                     start_line(start)])
+        write_table(folder / "timing.csv", entries, [f"{check.key} at {corner}, written by benches/timing.py",
+                                                     values_line(others)])
     except (MeasureError, KeyError, OSError) as error:
         print(f"timing: {error}", file=sys.stderr)
         return 1
-    for check in checks:
-        values = [entry.value_ps for entry in entries if entry.item == check.key]
-        print(f"{check.key}_ps = {max(values):g}")
+    print(f"{check.key}_ps = {max(entry.value_ps for entry in entries if entry.item == check.key):g}")
     for name, value in delays.items():
         print(f"{name}_ps = {value:.1f}")
     print(f"runs = {runner.count}")
     return 0
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -8,8 +8,8 @@ import pytest
 from wiscell.measure.curves import MeasureError, read_table as read_waves
 from wiscell.measure.timing import (CHECK_KEYS, CHECKS, CONDITIONS, CORNERS, DELAYS, MAX_SLEW_PS, Entry, bisect,
                                     bisection_steps, check, intervals, judge, max_capacitance,
-                                    most_demanding, per_corner, published, read_load_sweep, read_start, read_table,
-                                    round_up, start_line, write_table)
+                                    most_demanding, per_corner, published, read_held, read_load_sweep, read_table,
+                                    read_values, round_up, values_line, write_table)
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
@@ -92,14 +92,14 @@ def entries(value=lambda item, case, corner: 100.0) -> list:
 
 def written(tmp_path, found, name="checks.csv") -> Path:
     path = tmp_path / name
-    write_table(path, found, ["made-up table of a test", start_line({key: 100 for key in CHECK_KEYS})])
+    write_table(path, found, ["made-up table of a test", values_line({key: 100 for key in CHECK_KEYS})])
     return path
 
 
 def test_a_table_reads_back_as_written(tmp_path):
     found = entries(lambda item, case, corner: 10.0 * CORNERS.index(corner) + len(case))
     assert read_table(written(tmp_path, found)) == found
-    assert read_start(written(tmp_path, found)) == {key: 100 for key in CHECK_KEYS}
+    assert read_held(written(tmp_path, found)) == {key: 100 for key in CHECK_KEYS}
 
 
 def test_published_takes_the_largest_case_and_corner_and_rounds_up(tmp_path):
@@ -162,14 +162,20 @@ def test_a_table_missing_one_corner_fails(tmp_path):
         per_corner(read_table(written(tmp_path, found)))
 
 
-def test_garbled_start_values_fail(tmp_path):
+def test_garbled_held_values_fail(tmp_path):
     path = written(tmp_path, entries())
     path.write_text(path.read_text().replace("we_hold=100", "we_hold=long"))
     with pytest.raises(MeasureError, match="no number"):
-        read_start(path)
-    path.write_text(path.read_text().replace("# start", "# begin"))
-    with pytest.raises(MeasureError, match="0 lines of start values"):
-        read_start(path)
+        read_held(path)
+    path.write_text(path.read_text().replace("# held", "# kept"))
+    with pytest.raises(MeasureError, match="0 lines of held values"):
+        read_held(path)
+    values = tmp_path / "values.txt"
+    values.write_text("held wl_high_read=100\n")
+    with pytest.raises(MeasureError, match="not every check"):
+        read_values(values)
+    with pytest.raises(MeasureError, match="no file"):
+        read_values(tmp_path / "none.txt")
 
 
 # max_capacitance
@@ -395,17 +401,110 @@ def test_check_names_are_known():
         check("wl_high")
 
 
-# Gathering a make timing run
+# Sweeps of make timing
 
-def fake_run(tmp_path, value=lambda item, case, corner: 100.0) -> Path:
-    """A made-up make timing run: one table a corner, as benches/timing.py writes them."""
-    run = tmp_path / "timing.sim.timing"
-    start = {key: 200 for key in CHECK_KEYS}
-    for corner in CORNERS:
-        found = [entry for entry in entries(value) if entry.corner == corner]
-        path = run / "spec" / "timing" / corner / "timing.csv"
-        write_table(path, found, [f"made-up corner {corner}", start_line(start)])
-    return run
+def fake_step(tmp_path, value, log=None):
+    """A step that writes made-up corner tables as signoff_step keeps them, and records what it held."""
+    def step(key, held, sweep):
+        if log is not None:
+            log.append((sweep, key, held))
+        found = []
+        for corner in CORNERS:
+            mine = [entry for entry in entries(lambda item, case, corner: value(item, case, corner, sweep, held))
+                    if entry.corner == corner and (entry.item == key or (key == "wl_high_read" and
+                                                                         entry.item in DELAYS))]
+            path = tmp_path / f"sweep{sweep}" / key / f"{corner}.csv"
+            write_table(path, mine, [f"made-up {key} at {corner}", values_line(held)])
+            found += mine
+        return found
+    return step
+
+
+def test_sweeps_hold_each_check_at_the_latest_published_values(tmp_path):
+    from wiscell import timing_table
+    log = []
+
+    def value(item, case, corner, sweep, held):
+        # A made-up write that needs 300 ps of width and setup together
+        if item == "wl_high_write":
+            return 300.0 - held["din_setup"] + (1.0 if corner == "fs_1v62_125c" else 0.0)
+        if item == "din_setup":
+            return max(0.0, 300.0 - held["wl_high_write"])
+        return 42.0
+    timing_table.run_sweeps(fake_step(tmp_path, value, log))
+    held = {(sweep, key): values for sweep, key, values in log}
+    assert held[(1, "wl_high_read")] == {item.key: item.seed_ps for item in CHECKS}
+    assert held[(1, "din_setup")]["wl_high_write"] == 110       # 300 - 200 + 1, rounded up
+    assert held[(2, "wl_high_write")]["din_setup"] == 190
+    assert held[(2, "din_setup")]["wl_high_write"] == 120
+    entries, steps = timing_table.combined(tmp_path)
+    found = published(entries)
+    print({key: item.value_ps for key, item in found.items()})
+    # Each published value is the larger of its sweeps, so every run of the last sweep held the others at or
+    # below it; the first sweep held the checks not yet found at their seeds
+    assert found["wl_high_write"].value_ps == 120 and found["din_setup"].value_ps == 190
+    assert found["wl_high_write"].corner == "fs_1v62_125c"
+    for sweep, key, values in steps:
+        if sweep == 2:
+            assert all(values[other] <= found[other].value_ps for other in CHECK_KEYS if other != key)
+
+
+def test_sweeps_fail_when_a_corner_is_missing(tmp_path):
+    from wiscell import timing_table
+
+    def short(key, held, sweep):
+        return [entry for entry in fake_step(tmp_path, lambda *args: 10.0)(key, held, sweep)
+                if entry.corner != "sf_1v62_125c"]
+    with pytest.raises(MeasureError, match="values, not"):
+        timing_table.run_sweeps(short)
+
+
+def test_gather_writes_the_table_and_a_page_with_the_published_values(tmp_path):
+    from wiscell import timing_table
+
+    def value(item, case, corner, sweep, held):
+        if item == "wl_high_write":
+            return 333.0 if corner == "fs_1v62_125c" and sweep == 2 else 100.0
+        if item == "preb_low":
+            return 555.0 if corner == "ss_1v62_m40c" and sweep == 1 else 100.0
+        return 150.0
+    timing_table.run_sweeps(fake_step(tmp_path, value))
+    (tmp_path / "commit.txt").write_text("made-up\n")
+    page = timing_table.gather_checks(tmp_path, tmp_path / "checks.csv", tmp_path / "timing.rst",
+                                      fake_loads(tmp_path))
+    text = "\n".join(page)
+    print(text)
+    assert "WL high, write is most demanding at fs, 1.62 V, 125 C, as the plan expects." in text
+    assert "PRE_B low after write 0 is most demanding at ss, 1.62 V, -40 C, where the plan expects sf." in text
+    assert "EQ_B to WL      EQ_B rise to WL rise                   150             150         every corner" in text
+    found = published(read_table(tmp_path / "checks.csv"))
+    assert found["wl_high_write"].value_ps == 340 and found["preb_low"].value_ps == 560
+    assert found["we_hold"].value_ps == 150
+    assert "32 fF" in text
+
+
+def test_gather_refuses_a_step_whose_corners_held_other_values(tmp_path):
+    from wiscell import timing_table
+    timing_table.run_sweeps(fake_step(tmp_path, lambda *args: 10.0))
+    path = tmp_path / "sweep2" / "we_hold" / "sf_1v62_125c.csv"
+    path.write_text(path.read_text().replace("din_hold=10", "din_hold=20"))
+    with pytest.raises(MeasureError, match="held other values"):
+        timing_table.combined(tmp_path)
+
+
+def test_gather_refuses_a_run_whose_commit_is_not_recorded(tmp_path):
+    from wiscell import timing_table
+    timing_table.run_sweeps(fake_step(tmp_path, lambda *args: 10.0))
+    with pytest.raises(MeasureError, match="commit is not recorded"):
+        timing_table.gather_checks(tmp_path, tmp_path / "checks.csv", tmp_path / "timing.rst", fake_loads(tmp_path))
+
+
+def test_gather_refuses_a_missing_corner(tmp_path):
+    from wiscell import timing_table
+    timing_table.run_sweeps(fake_step(tmp_path, lambda *args: 10.0))
+    (tmp_path / "sweep1" / "din_hold" / "ff_1v98_125c.csv").unlink()
+    with pytest.raises(MeasureError, match="no table"):
+        timing_table.combined(tmp_path)
 
 
 def fake_loads(tmp_path) -> Path:
@@ -414,56 +513,11 @@ def fake_loads(tmp_path) -> Path:
     return path
 
 
-def test_gather_writes_the_table_and_a_page_with_the_published_values(tmp_path):
-    from wiscell import timing_table
-
-    def value(item, case, corner):
-        if item == "wl_high_write":
-            return 333.0 if corner == "fs_1v62_125c" else 100.0
-        if item == "preb_low":
-            return 555.0 if corner == "ss_1v62_m40c" else 100.0
-        return 150.0
-    run = fake_run(tmp_path, value)
-    page = timing_table.gather_checks(run, tmp_path / "checks.csv", tmp_path / "timing.rst", fake_loads(tmp_path))
-    text = "\n".join(page)
-    print(text)
-    assert "WL high, write is most demanding at fs, 1.62 V, 125 C, as the plan expects." in text
-    assert "PRE_B low is most demanding at ss, 1.62 V, -40 C, where the plan expects sf." in text
-    found = published(read_table(tmp_path / "checks.csv"))
-    assert found["wl_high_write"].value_ps == 340 and found["preb_low"].value_ps == 560
-    assert found["we_hold"].value_ps == 150
-    assert "32 fF" in text
-
-
-def test_gather_refuses_corners_that_started_from_other_values(tmp_path):
-    from wiscell import timing_table
-    run = fake_run(tmp_path)
-    path = run / "spec" / "timing" / "sf_1v62_125c" / "timing.csv"
-    path.write_text(path.read_text().replace("we_hold=200", "we_hold=190"))
-    with pytest.raises(MeasureError, match="started from other values"):
-        timing_table.gather_checks(run, tmp_path / "checks.csv", tmp_path / "timing.rst", fake_loads(tmp_path))
-
-
-def test_gather_refuses_a_missing_corner(tmp_path):
-    from wiscell import timing_table
-    run = fake_run(tmp_path)
-    (run / "spec" / "timing" / "ff_1v98_125c" / "timing.csv").unlink()
-    with pytest.raises(MeasureError, match="no timing table"):
-        timing_table.gather_checks(run, tmp_path / "checks.csv", tmp_path / "timing.rst", fake_loads(tmp_path))
-
-
 def test_corner_names():
     from wiscell.timing_table import corner_name
     assert corner_name("tt") == "tt, 1.8 V, 27 C"
     assert corner_name("sf_1v62_m40c") == "sf, 1.62 V, -40 C"
     assert corner_name("fs_1v98_125c") == "fs, 1.98 V, 125 C"
-
-
-def test_start_values_are_a_tables_published_values_or_the_seeds(tmp_path):
-    from wiscell.measure.timing import start_values
-    path = written(tmp_path, entries(lambda item, case, corner: 42.0))
-    assert start_values(path) == {key: 50 for key in CHECK_KEYS}
-    assert start_values(None) == {item.key: item.seed_ps for item in CHECKS}
 
 
 # Committed files of the published-timing bench

@@ -89,16 +89,19 @@ def steps(bench: str, reference: Path, trial: Path) -> int:
     return 0 if lines[-1].startswith("steps: PASS") else 1
 
 
-def timing(action: str, run: Path) -> int:
-    """Write the max_capacitance table or the timing table and its page from a make timing run."""
+def timing(action: str, run: Path, jobs: int) -> int:
+    """Sweep the timing checks, or write the max_capacitance table or the timing table and its page."""
     from wiscell import timing_table
     try:
         if action == "loads":
             value = timing_table.gather_loads(run)
             print(f"max_capacitance = {value:g} fF, written to {timing_table.LOADS}")
-        else:
-            timing_table.gather_checks(run)
-            print(f"wrote {timing_table.TABLE} and {timing_table.PAGE}")
+            return 0
+        if action == "sweep":
+            timing_table.start_sweeps(run)
+            timing_table.run_sweeps(lambda key, held, sweep: timing_table.signoff_step(key, held, sweep, run, jobs))
+        timing_table.gather_checks(run)
+        print(f"wrote {timing_table.TABLE} and {timing_table.PAGE}")
     except MeasureError as error:
         print(f"wiscell timing: {error}", file=sys.stderr)
         return 1
@@ -126,9 +129,13 @@ def main(argv=None) -> int:
     steps_parser.add_argument("reference", type=Path, help="what signoff sim printed at the reference step")
     steps_parser.add_argument("trial", type=Path, help="what signoff sim printed at the step tried")
     timing_parser = commands.add_parser("timing", help="write the timing tables from a make timing run")
-    timing_parser.add_argument("action", choices=("loads", "checks"),
-                               help="loads: the max_capacitance table; checks: the timing table and its page")
-    timing_parser.add_argument("run", type=Path, help="signoff sim run folder, such as build/signoff/timing.sim.timing")
+    timing_parser.add_argument("action", choices=("loads", "sweep", "checks"),
+                               help="loads: the max_capacitance table from a load sweep's run folder; sweep: find "
+                                    "every check at every corner, keep each sweep's tables in RUN, and write the "
+                                    "timing table and its page; checks: write them again from the tables in RUN")
+    timing_parser.add_argument("run", type=Path, help="a run folder, such as build/signoff/timing.sim.loads or "
+                                                      "build/timing")
+    timing_parser.add_argument("-j", "--jobs", type=int, default=2, help="corners run at once (default 2)")
     args = parser.parse_args(argv)
 
     if args.command == "build":
@@ -140,7 +147,7 @@ def main(argv=None) -> int:
     if args.command == "steps":
         return steps(args.bench, args.reference, args.trial)
     if args.command == "timing":
-        return timing(args.action, args.run)
+        return timing(args.action, args.run, args.jobs)
     if args.command == "wiring":
         return printed("wiring", loads, args.netlist, args.nets, args.cell)
     for cell in catalogue():

@@ -4,16 +4,21 @@ import subprocess
 from pathlib import Path
 
 from wiscell.measure.curves import MeasureError
-from wiscell.measure.timing import (CHECK_KEYS, CHECKS, check, CONDITIONS, CORNERS, DELAYS, LOAD_FIELDS, MAX_SLEW_PS,
-                                    ACCESS_LIMIT_PS, SWEEPS, max_capacitance, per_corner, published, read_start, start_line,
-                                    read_load_sweep, read_table, write_table)
+from wiscell.measure.timing import (ACCESS_LIMIT_PS, CHECK_KEYS, CHECKS, CONDITIONS, CORNERS, DELAYS, LOAD_FIELDS,
+                                    MAX_SLEW_PS, SWEEPS, Entry, check, max_capacitance, per_corner, published,
+                                    read_held, read_load_sweep, read_table, round_up, seed_values, values_line,
+                                    write_table)
 
 TABLE = Path("doc/timing/checks.csv")
 LOADS = Path("doc/timing/max_capacitance.csv")
 PAGE = Path("doc/timing/timing.rst")
+RUN = Path("build/signoff/timing.sim.timing")      # signoff sim's run folder of the timing bench
+KEPT = Path("build/timing")                         # each sweep's tables, kept from signoff sim's run folder
 
-# Where the wiscell architecture expects a check to be most demanding (sf: fast nMOS, slow pMOS)
-EXPECTED = {"preb_low": "sf", "wl_high_write": "fs"}
+# Where the wiscell architecture expects a check, or one case of it, to be most demanding (sf: fast nMOS,
+# slow pMOS): after a write of 0 a fast access device against a slow pull-up flips a cell at the highest
+# bit-line level, and the lowest write trip needs the longest write
+EXPECTED = {("preb_low", "after_write_0"): "sf", ("wl_high_write", None): "fs"}
 
 
 def corner_name(corner: str) -> str:
@@ -54,62 +59,154 @@ def gather_loads(run: Path, out: Path = LOADS) -> float:
     return value
 
 
-def gather_checks(run: Path, out: Path = TABLE, page: Path = PAGE, loads: Path = LOADS) -> list:
-    """Join every corner's table of a run into the timing table, and write its page; returns the page's lines.
+def signoff_step(key: str, held: dict, sweep: int, folder: Path, jobs: int, corners: tuple = CORNERS) -> list:
+    """Find one check at every corner with signoff sim, the others held; keep each corner's table in folder."""
+    folder.mkdir(parents=True, exist_ok=True)
+    values = folder / "values.txt"
+    values.write_text(values_line(held) + "\n")
+    command = ["signoff", "sim", "signoff/timing.toml", "timing", "-j", str(jobs), "--samples", "0",
+               "--corner", ",".join(corners), "-D", f"check={key}", "-D", f"values={values}"]
+    print(f"timing: sweep {sweep}, {key}: {' '.join(command)}", flush=True)
+    subprocess.run(command, check=False)
+    entries = []
+    for corner in corners:
+        found = RUN / "spec" / "timing" / corner / "timing.csv"
+        if not found.is_file():
+            raise MeasureError(f"sweep {sweep}, {key}: no table at {corner} (see {found.parent / 'command.log'})")
+        kept = folder / f"sweep{sweep}" / key / f"{corner}.csv"
+        kept.parent.mkdir(parents=True, exist_ok=True)
+        kept.write_text(found.read_text())
+        entries += read_table(kept)
+    return entries
 
-    Every corner must have started its sweeps from the same values.
+
+def start_sweeps(folder: Path) -> None:
+    """Empty the folder that keeps the sweeps' tables, and record the commit that they run on."""
+    if folder.exists():
+        for path in sorted(folder.rglob("*"), reverse=True):
+            path.rmdir() if path.is_dir() else path.unlink()
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "commit.txt").write_text(commit() + "\n")
+
+
+def run_sweeps(step, sweeps: int = SWEEPS, corners: tuple = CORNERS) -> None:
+    """Find every check in turn, sweeps times, each with the others at their latest published values.
+
+    step(key, held, sweep) finds one check at every corner and returns
+    its entries. A check's latest published value is the most demanding
+    corner's value of its latest sweep, rounded up to 10 ps.
     """
-    entries, start = [], None
-    for corner in CORNERS:
-        path = run / "spec" / "timing" / corner / "timing.csv"
-        entries += read_table(path)
-        begun = read_start(path)
-        if start is not None and begun != start:
-            raise MeasureError(f"{path} started from other values than the corners before it")
-        start = begun
+    current = seed_values()
+    for sweep in range(1, sweeps + 1):
+        for item in CHECKS:
+            entries = step(item.key, dict(current), sweep)
+            values = [entry.value_ps for entry in entries if entry.item == item.key]
+            if len(values) != len(item.cases) * len(corners):
+                raise MeasureError(f"sweep {sweep}, {item.key}: {len(values)} values, not "
+                                   f"{len(item.cases) * len(corners)}")
+            current[item.key] = round_up(max(values))
+            print(f"timing: sweep {sweep}, {item.key} published at {current[item.key]} ps", flush=True)
+
+
+def combined(folder: Path, sweeps: int = SWEEPS, corners: tuple = CORNERS) -> tuple:
+    """The kept tables of every sweep, each entry the largest over the sweeps, and each step's held values."""
+    found, steps = {}, []
+    for sweep in range(1, sweeps + 1):
+        for item in CHECKS:
+            held = None
+            for corner in corners:
+                path = folder / f"sweep{sweep}" / item.key / f"{corner}.csv"
+                if not path.is_file():
+                    raise MeasureError(f"{path}: no table of sweep {sweep}, {item.key} at {corner}")
+                this = read_held(path)
+                if held is not None and this != held:
+                    raise MeasureError(f"{path} held other values than the corners before it")
+                held = this
+                for entry in read_table(path):
+                    if entry.corner != corner or (entry.item != item.key and entry.item not in DELAYS):
+                        raise MeasureError(f"{path}: {entry.item} at {entry.corner} does not belong here")
+                    key = (entry.item, entry.case, entry.corner)
+                    before = found.get(key)
+                    if before is None:
+                        found[key] = entry
+                    else:
+                        found[key] = Entry(entry.item, entry.case, entry.corner, max(before.value_ps, entry.value_ps),
+                                           before.runs + entry.runs, before.low_end and entry.low_end)
+            steps.append((sweep, item.key, held))
+    return list(found.values()), steps
+
+
+def gather_checks(folder: Path, out: Path = TABLE, page: Path = PAGE, loads: Path = LOADS) -> list:
+    """Join the kept tables of every sweep into the timing table, and write its page; returns the page's lines."""
+    entries, steps = combined(folder)
     found = published(entries)
-    header = [f"Timing checks of wiscell_column16 at the 21 corners, on its R+C extraction.",
-              f"Written by python -m wiscell timing checks from {run} (commit {commit()}).",
-              start_line(start)]
-    text = page_lines(entries, found, start, read_max_capacitance_table(loads), run)
+    ran = folder / "commit.txt"
+    if not ran.is_file():
+        raise MeasureError(f"{ran}: the sweeps' commit is not recorded")
+    header = ["Timing checks of wiscell_column16 at the 21 corners, on its R+C extraction.",
+              f"Written by python -m wiscell timing checks from {folder}; the sweeps ran on commit "
+              f"{ran.read_text().strip()}.",
+              "Each value is the largest of its sweeps; each sweep's runs held the other checks at:"]
+    header += [f"sweep {sweep} {key} {values_line(held)}" for sweep, key, held in steps]
+    text = page_lines(entries, found, steps, read_max_capacitance_table(loads), folder)
     write_table(out, entries, header)
     page.write_text("\n".join(text) + "\n")
     return text
+
+
+def commit_of(folder: Path) -> str:
+    return (folder / "commit.txt").read_text().strip()
 
 
 def read_max_capacitance_table(path: Path) -> float:
     return max_capacitance(read_load_sweep(path))
 
 
-def page_lines(entries: list, found: dict, start: dict, load_ff: float, run: Path) -> list:
+def page_lines(entries: list, found: dict, steps: list, load_ff: float, run: Path) -> list:
     """The generated page: the published values with their corners, then each corner's values."""
     values = per_corner(entries)
     lines = [".. Generated by python -m wiscell timing checks from the run below. Do not edit.", "",
              "Timing checks of the column", "===========================", "",
-             f"These are the timing checks of ``wiscell_column16`` found by ``make timing`` in the run "
-             f"``{run}``, on the column's R+C extraction with DOUT loaded with max_capacitance "
-             f"({load_ff:g} fF). Every run starts from ``.ic`` on every cell's Q and QB and on BL and BLB. At "
-             f"each of the 21 corners the checks are found by bisection to 5 ps in {SWEEPS} sweeps, in the "
-             f"order of the table below. Each check is found with every other check held at its latest value "
-             f"at that corner, which is its start value (the Start column) until that check is first found. "
-             f"A corner's value of a check is the larger of its sweeps, so that at each corner every check "
-             f"passes while every other check sits at that corner's value, which is at most the published "
-             f"one. The views carry the most demanding corner's value, rounded up to 10 ps.", ""]
-    rows = [("Check", "From, to", "Published (ps)", "Found (ps)", "Most demanding at", "Start (ps)")]
+             f"These are the timing checks of ``wiscell_column16``, found by ``make timing`` on commit "
+             f"{commit_of(run)} on the column's R+C extraction with DOUT loaded with max_capacitance ({load_ff:g} fF). "
+             f"Every run starts from ``.ic`` on every cell's Q and QB and on BL and BLB. Each check is found "
+             f"by bisection to 5 ps at each of the 21 corners, with every other check held at its latest "
+             f"published value, which is its seed (the read and pull-up benches' own value) until it is first "
+             f"found. The checks are found in the order of the table, and the whole order is run {SWEEPS} "
+             f"times. A check's published value is the most demanding corner's value of all its runs, rounded "
+             f"up to 10 ps, so every run of the last sweep held the other checks at or below their published "
+             f"values.", ""]
+    last = {key: held for sweep, key, held in steps if sweep == SWEEPS}
+    rows = [("Check", "From, to", "Published (ps)", "Found (ps)", "Most demanding at")]
     for item in CHECKS:
         chosen = found[item.key]
         rows.append((item.title, item.span, str(chosen.value_ps), f"{chosen.found_ps:g}",
-                     corner_name(chosen.corner), f"{start[item.key]:g}"))
+                     joined(demanding_corners(entries, item.key)[1])))
     for name, meaning in DELAYS.items():
         chosen = found[name]
         rows.append((name, meaning.split(",")[0], str(chosen.value_ps), f"{chosen.found_ps:g}",
-                     corner_name(chosen.corner), ""))
+                     joined(demanding_corners(entries, name)[1])))
     lines += table(rows) + [""]
-    for key, process in EXPECTED.items():
-        chosen = found[key]
-        where = corner_name(chosen.corner)
-        verdict = "as the plan expects" if chosen.corner.startswith(process) else f"where the plan expects {process}"
-        lines += [f"{check(key).title} is most demanding at {where}, {verdict}."]
+    lines += ["Most demanding corners of each case, where a check has more than one:", ""]
+    rows = [("Check", "Case", "Found (ps)", "Most demanding at")]
+    for item in CHECKS:
+        if len(item.cases) < 2:
+            continue
+        for case in item.cases:
+            value, corners = demanding_corners(entries, item.key, case)
+            rows.append((item.title, case.replace("_", " "), f"{value:g}", joined(corners)))
+    lines += table(rows) + [""]
+    for (key, case), process in EXPECTED.items():
+        value, corners = demanding_corners(entries, key, case)
+        what = check(key).title + (f" after {case[6:].replace('_', ' ')}" if case else "")
+        verdict = ("as the plan expects" if any(corner.startswith(process) for corner in corners)
+                   else f"where the plan expects {process}")
+        lines += [f"{what} is most demanding at {joined(corners)}, {verdict}."]
+    lines += ["", f"Values at which the runs of sweep {SWEEPS} held the other checks (ps):", ""]
+    rows = [("Check found",) + CHECK_KEYS]
+    for item in CHECKS:
+        rows.append((item.key,) + tuple("" if key == item.key else f"{last[item.key][key]:g}" for key in CHECK_KEYS))
+    lines += table(rows)
     lines += ["", "The failure that each check's criterion catches:", ""]
     lines += [f"- {item.title}: {item.guards}." for item in CHECKS]
     lines += ["", f"The read-width check drives WL with the largest input transition, {MAX_SLEW_PS} ps from "
@@ -132,6 +229,26 @@ def page_lines(entries: list, found: dict, start: dict, load_ff: float, run: Pat
         rows.append(tuple(cells))
     lines += table(rows)
     return lines
+
+
+def demanding_corners(entries: list, key: str, case: str = None) -> tuple:
+    """The greatest value of a check, or of one case of it, and every corner that has it, in corner order."""
+    values = {}
+    for entry in entries:
+        if entry.item == key and (case is None or entry.case == case):
+            values[entry.corner] = max(values.get(entry.corner, 0.0), entry.value_ps)
+    if not values:
+        raise MeasureError(f"no values of {key} {case or ''}")
+    greatest = max(values.values())
+    return greatest, [corner for corner in CORNERS if values.get(corner) == greatest]
+
+
+def joined(corners: list) -> str:
+    """Corners in words; all 21 as every corner."""
+    if len(corners) == len(CORNERS):
+        return "every corner"
+    names = [corner_name(corner) for corner in corners]
+    return names[0] if len(names) == 1 else "; ".join(names[:-1]) + " and " + names[-1]
 
 
 def table(rows: list) -> list:

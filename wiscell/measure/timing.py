@@ -34,7 +34,7 @@ class Check:
     sequence: str       # "precharge" (a write, then a read) or "pullup" (one pull-up read)
     cases: tuple        # names of the runs whose largest value is the corner's
     low_ps: int
-    high_ps: int
+    high_ps: int        # an order, setup or hold check's range ends at the benches' own value
     seed_ps: int        # value before it is first found, from the read and pull-up benches' cycles
 
     @property
@@ -57,19 +57,19 @@ CHECKS = (
           "after a write, the read of another row flips a cell or returns a wrong DOUT, or DOUT is above 0.1 VDD "
           "when PRE_B rises", "precharge", ("after_write_0", "after_write_1"), 40, 2600, 2500),
     Check("preb_to_wl", "PRE_B to WL", "PRE_B rise to WL rise",
-          "a write against the precharge fails", "precharge", WRITES, 0, 1280, 300),
+          "a write against the precharge fails", "precharge", WRITES, 0, 300, 300),
     Check("eq_to_wl", "EQ_B to WL", "EQ_B rise to WL rise",
-          "a read with the lines still joined returns the wrong value", "pullup", READS, 0, 1280, 100),
+          "a read with the lines still joined returns the wrong value", "pullup", READS, 0, 100, 100),
     Check("din_setup", "DIN setup", "DIN to WL rise",
-          "the write lands the old value", "precharge", WRITES, 0, 1280, 200),
+          "the write lands the old value", "precharge", WRITES, 0, 200, 200),
     Check("we_setup", "WE setup", "WE rise to WL rise",
-          "the write lands the old value", "precharge", WRITES, 0, 1280, 200),
+          "the write lands the old value", "precharge", WRITES, 0, 200, 200),
     Check("din_hold", "DIN hold", "WL fall to DIN",
-          "the written value changes as WL falls", "precharge", WRITES, 0, 1280, 100),
+          "the written value changes as WL falls", "precharge", WRITES, 0, 100, 100),
     Check("we_hold", "WE hold", "WL fall to WE fall",
-          "the written value changes as WL falls", "precharge", WRITES, 0, 1280, 100),
+          "the written value changes as WL falls", "precharge", WRITES, 0, 100, 100),
     Check("drb_after_wl", "DR_B after WL", "WL rise to DR_B fall, pull-up read",
-          "a pull-up read amplifies the wrong split", "pullup", READS, 0, 640, 300),
+          "a pull-up read amplifies the wrong split", "pullup", READS, 0, 300, 300),
 )
 
 # Delays that the runs measure beside the checks; the views carry the greatest
@@ -92,7 +92,7 @@ CONDITIONS = {
 
 CHECK_KEYS = tuple(check.key for check in CHECKS)
 
-# Sweeps over the checks at each corner, each check found with the others at their latest values there
+# Sweeps over the checks, each check found at every corner with the others held at their latest published values
 SWEEPS = 2
 FIELDS = ("item", "case", "corner", "value_ps", "runs", "low_end")
 
@@ -268,34 +268,43 @@ def published_table(path: Path) -> dict:
     return published(read_table(path))
 
 
-def start_line(start: dict) -> str:
-    """The comment line of a table that records the values from which each corner's sweeps started."""
-    return "start " + " ".join(f"{key}={start[key]:g}" for key in CHECK_KEYS)
+def values_line(values: dict) -> str:
+    """The comment line of a table that records the values at which its runs held the checks."""
+    return "held " + " ".join(f"{key}={values[key]:g}" for key in CHECK_KEYS)
 
 
-def read_start(path: Path) -> dict:
-    """The start values recorded in a table; a missing or garbled line is an error."""
-    found = [line[2:] for line in Path(path).read_text().splitlines() if line.startswith("# start ")]
-    if len(found) != 1:
-        raise MeasureError(f"{path}: {len(found)} lines of start values, not one")
-    start = {}
-    for term in found[0].split()[1:]:
+def parse_values(line: str, where: str) -> dict:
+    """{check: ps} of a held-values line; a garbled line, or one that misses a check, is an error."""
+    values = {}
+    for term in line.split()[1:]:
         key, _, value = term.partition("=")
         try:
-            start[key] = float(value)
+            values[key] = float(value)
         except ValueError:
-            raise MeasureError(f"{path}: start value {term!r} is no number") from None
-    if set(start) != set(CHECK_KEYS):
-        raise MeasureError(f"{path}: the start values name {sorted(start)}, not every check")
-    return start
+            raise MeasureError(f"{where}: held value {term!r} is no number") from None
+    if set(values) != set(CHECK_KEYS):
+        raise MeasureError(f"{where}: the held values name {sorted(values)}, not every check")
+    return values
 
 
-def start_values(path: Path = None) -> dict:
-    """Values (ps) from which a corner's sweeps start: each check's seed, or a timing table's published values."""
-    if path is None:
-        return {item.key: item.seed_ps for item in CHECKS}
-    found = published(read_table(path))
-    return {key: found[key].value_ps for key in CHECK_KEYS}
+def read_held(path: Path) -> dict:
+    """The held values recorded in a table's comment line."""
+    found = [line[2:] for line in Path(path).read_text().splitlines() if line.startswith("# held ")]
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} lines of held values, not one")
+    return parse_values(found[0], str(path))
+
+
+def read_values(path: Path) -> dict:
+    """Held values from their own file, one line as values_line writes it."""
+    if not Path(path).is_file():
+        raise MeasureError(f"{path}: no file of held values")
+    return parse_values(Path(path).read_text().strip(), str(path))
+
+
+def seed_values() -> dict:
+    """Each check's value before it is first found."""
+    return {item.key: item.seed_ps for item in CHECKS}
 
 
 # Judging one run

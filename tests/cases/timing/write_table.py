@@ -6,7 +6,7 @@ from pathlib import Path
 # Import this checkout's wiscell, installed or not, and never another checkout's
 sys.path.insert(0, str(Path(__file__).resolve().parents[3]))
 
-from wiscell.measure.timing import CHECKS, CORNERS, DELAYS, Entry, start_line, write_table
+from wiscell.measure.timing import CHECKS, CORNERS, DELAYS, Entry, values_line, write_table
 
 TABLE = Path(__file__).resolve().parent / "checks.csv"
 
@@ -48,7 +48,7 @@ def main() -> int:
     assert set(GREATEST) == {check.key for check in CHECKS} | set(DELAYS)
     header = ["Made-up test case, not a measurement: timing values of wiscell_column16 at the 21 corners.",
               "Written by tests/cases/timing/write_table.py; do not edit.",
-              start_line({check.key: check.seed_ps for check in CHECKS})]
+              values_line({check.key: check.seed_ps for check in CHECKS})]
     write_table(TABLE, entries(), header)
     print(f"wrote {TABLE}")
     return 0
