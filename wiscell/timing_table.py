@@ -31,16 +31,17 @@ def corner_name(corner: str) -> str:
     return f"{process}, {volts} V, {degrees} C"
 
 
-def commit() -> str:
-    """The checkout's commit, with -modified when its tree differs from it."""
+def commit(outputs: str = None) -> str:
+    """The checkout's commit, with -modified when its tree differs from it outside the folder outputs."""
     try:
         head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True,
                               check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
-                               text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True,
+                                text=True, check=True).stdout.splitlines()
     except (OSError, subprocess.CalledProcessError):
         raise MeasureError("the commit can't be read: run this in the project's checkout") from None
-    return head + ("-modified" if dirty else "")
+    changed = [line[3:] for line in status if not (outputs and line[3:].startswith(outputs))]
+    return head + ("-modified" if changed else "")
 
 
 def gather_loads(run: Path, out: Path = LOADS) -> float:
@@ -86,7 +87,8 @@ def start_sweeps(folder: Path) -> None:
         for path in sorted(folder.rglob("*"), reverse=True):
             path.rmdir() if path.is_dir() else path.unlink()
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "commit.txt").write_text(commit() + "\n")
+    # make timing has just written the max_capacitance table, which the sweeps read
+    (folder / "commit.txt").write_text(commit(outputs="doc/timing/") + "\n")
 
 
 def run_sweeps(step, sweeps: int = SWEEPS, corners: tuple = CORNERS) -> None:
