@@ -23,6 +23,7 @@ SPICEINIT = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set nu
 
 FAR, NEAR = ROWS - 1, ROWS - 2      # the row farthest from the periphery, and its neighbour
 LOAD_SWEEP_WL_PS = 4000             # WL high in the load sweep, long enough for DOUT to settle at any load swept
+SETTLED_WRITE_PS = 2000             # WL high in the write before a PRE_B-low run, the read bench's write
 
 
 @dataclass(frozen=True)
@@ -58,13 +59,15 @@ def plan(check: str, case: str, timing: dict, wl_ramp: float = MAX_SLEW_PS / SLE
         cycles.read(FAR, 1)
         return cycles, Setup(start, list(start), (1, 1), wl_ramp, False)
     if check == "preb_low":
-        # Write into row 14, then read row 15, which holds the opposite; the other rows hold the bit written
+        # Write into row 14, then read row 15, which holds the opposite; the other rows hold the bit written.
+        # Hold the write's WL high long enough for the lines and DOUT to settle at their rails, because a
+        # longer write is allowed and leaves more for the precharge to restore.
         bit = int(case[-1])
         start = [bit] * ROWS
         start[NEAR] = start[FAR] = 1 - bit
         end = list(start)
         end[NEAR] = bit
-        cycles = Cycles(timing)
+        cycles = Cycles(dict(timing, wl_high_write=max(timing["wl_high_write"], SETTLED_WRITE_PS)))
         cycles.write(NEAR, bit)
         cycles.read(FAR, 1 - bit)
         return cycles, Setup(start, end, (1, 1), edge, True)

@@ -54,8 +54,8 @@ CHECKS = (
     Check("wl_high_write", "WL high, write", "WL rise to WL fall",
           "the cell does not flip and settle", "precharge", WRITES, 40, 2600, 2000),
     Check("preb_low", "PRE_B low", "PRE_B fall to PRE_B rise",
-          "after a write, the read of another row flips a cell or returns a wrong DOUT, or DOUT is above 0.1 VDD "
-          "when PRE_B rises", "precharge", ("after_write_0", "after_write_1"), 40, 2600, 2500),
+          "after a write long enough for the lines and DOUT to settle, the read of another row flips a cell or "
+          "returns a wrong DOUT, or DOUT is above 0.1 VDD when PRE_B rises", "precharge", ("after_write_0", "after_write_1"), 40, 2600, 2500),
     Check("preb_to_wl", "PRE_B to WL", "PRE_B rise to WL rise",
           "a write against the precharge fails", "precharge", WRITES, 0, 300, 300),
     Check("eq_to_wl", "EQ_B to WL", "EQ_B rise to WL rise",
