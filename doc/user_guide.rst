@@ -603,7 +603,7 @@ inverse        1 - (r + c) mod 2
 walking one    1 in column r, 0 elsewhere
 =============  =========================================
 
-Each pattern is written row by row from row 0 to row 7 and then read in the same order, 16 cycles, so the run holds 48 cycles and reads 192 bits. Before the first write every cell is set by ``.ic`` on its labels to the complement of the checkerboard, so that the first writes flip every cell. The cycle is the column's read bench cycle (see Timing of the column), with the same ``.param`` values, which a test holds equal. A write raises PRE_B, then WE with DIN 0.2 ns before WL, and lowers them in reverse. DIN of a column rises and falls with WE in a write of 1 and stays low otherwise. A read raises PRE_B and WL, lowers DR_B 0.5 ns after WL rises, and raises it 0.1 ns after WL falls. EQ_B stays high, and each DOUT carries 5 fF. The run lasts 240 ns with a 50 ps maximum step.
+Each pattern is written row by row from row 0 to row 7 and then read in the same order, 16 cycles, so the run holds 48 cycles and reads 192 bits. Before the first write every cell is set by ``.ic`` on its labels to the complement of the checkerboard, so that the first writes flip every cell. The cycle is the column's read bench cycle (see Timing of the column), and a test holds its ``.param`` values equal to the read bench's, but for WL high. WL high is the published read width of the timing checks (Hand-over views), so the word-line stays high longer and PRE_B stays low for less than in the read bench, and a test holds the cycle to every published check. A write raises PRE_B, then WE with DIN 0.2 ns before WL, and lowers them in reverse. DIN of a column rises and falls with WE in a write of 1 and stays low otherwise. A read raises PRE_B and WL, lowers DR_B 0.5 ns after WL rises, and raises it 0.1 ns after WL falls. EQ_B stays high, and each DOUT carries 5 fF. The run lasts 240 ns with a 50 ps maximum step.
 
 The post script judges the run as follows:
 
@@ -794,6 +794,53 @@ Views and sign-off
 
 ``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), the array's pattern bench (see Pattern bench), and six faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), the three faults of the column slice (see Faults of the slice), and ``bl_blb_short_pattern`` must fail the row pattern (see Pattern bench). The rows of the specification that have no bench yet, and each item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps each ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
 
+Hand-over views
+---------------
+
+A chip team places the array behind its own row decoder and timing generator, so every WL, PRE_B, EQ_B, DR_B and WE is an input that you drive. The hand-over views describe the column and the array as you see them from there. They give the timing checks that your timing generator must keep, DOUT's max_capacitance, a behavioural Verilog model that loses data when a check is broken, and an xschem symbol of every listed cell. The Liberty files and the datasheet are not written yet, and their rows stand in ``signoff/pending``.
+
+DOUT's max_capacitance
+~~~~~~~~~~~~~~~~~~~~~~
+
+max_capacitance is the largest DOUT load at which the read access (WL at 50 % to DOUT at 50 %, as the read bench measures it) is at most 1.5 ns at ss, 1.62 V, 125 C on the column's R+C extraction. ``make timing`` sweeps the load from 20 to 40 fF in 1 fF steps in the read bench's cycle, with the word-line held high for 4 ns so that DOUT can settle at every load, and takes the slower of the reads of rows 15 and 0. The sweep is kept in ``doc/timing/max_capacitance.csv``. The access grows by about 19.3 ps a fF, from 1247.5 ps at 20 fF to 1484.9 ps at 32 fF and 1504.2 ps at 33 fF, so max_capacitance is 32 fF. Every view carries it, and every timing check below is found with DOUT at that load.
+
+As a second simulation, the read bench itself ran at 20 fF (``signoff sim signoff/wiscell.toml read --corner ss_1v62_125c --at dout_load=20f``, commit 92f1431 with the load as a parameter) and gave 1.2467 ns for row 15 and 1.2473 ns for row 0, against 1246.8 ps and 1247.5 ps from the sweep. At 22 fF and above the read bench fails its own run, because DOUT is still under 0.9 VDD when its 2 ns word-line closes, which is why the read's word-line width is a timing check of its own.
+
+.. include:: timing/timing.rst
+
+Running make timing
+~~~~~~~~~~~~~~~~~~~
+
+``make timing`` runs the load sweep (``signoff sim signoff/timing.toml loads``), writes ``doc/timing/max_capacitance.csv``, and then runs ``python -m wiscell timing sweep build/timing``. That command runs the timing bench of ``signoff/timing.toml`` once for each check in the order of the table above, twice over. Each run finds one check at the 21 corners in parallel (``JOBS``, default 2) and prints a line per corner. ``benches/timing.py`` finds the check at its corner by bisection on the column's R+C extraction, writing one deck a run from ``benches/timing_deck.py``, and drops each run's waveforms once it has judged them. The tables of every corner are kept in ``build/timing/``, and ``python -m wiscell timing checks build/timing`` writes ``doc/timing/checks.csv`` and the page above from them again. After ``make timing``, run ``make decks`` and ``make views`` and commit ``doc/timing/``, ``benches/published.sp``, ``benches/pattern.sp`` and ``verilog/``, because the published-timing bench, the pattern bench and the behavioural models take their values from the table.
+
+Each check's runs are these, each from ``.ic`` on every cell and on BL and BLB:
+
+==============  ==================================================================================================
+Check           Runs
+==============  ==================================================================================================
+WL high, read   a write of 0 into row 14 and a read of the 1 in row 15, every other row holding 0, WL at the largest input transition; and a pull-up read of that 1 from the lines that a read of 0 leaves
+WL high, write  a write of 0, and one of 1, into row 15 over the opposite held in every row, then a read of it
+PRE_B low       a write of 0 (and one of 1) into row 14 with a 2 ns word-line, then a read of row 15, which holds the opposite, every other row holding the bit written
+PRE_B to WL     as WL high, write
+EQ_B to WL      a pull-up read of row 15 holding 0 (and 1), from the lines that a read of the opposite leaves
+DIN, WE setup   as WL high, write, with DIN at the old value before its change
+DIN, WE hold    as WL high, write, with DIN back at the old value after its hold
+DR_B after WL   as EQ_B to WL
+==============  ==================================================================================================
+
+A run fails when a read's DOUT, sampled 50 ps before its WL falls, does not read its bit by the column's bounds (0.9 and 0.1 VDD), when a cell ends other than planned or with \|Q - QB\| under 0.9 VDD, or, in a PRE_B-low run, when DOUT is above 0.1 VDD as the read's PRE_B rises. A run whose cells do not start as planned is an error, never a fail. The bisection runs the top of the check's range first, which must pass, then the bottom, which ends the search when it passes too, then halves the range to 5 ps or less. The setup, hold and order checks end their range at the read and pull-up benches' own values (PRE_B to WL 300 ps, setups 200 ps, holds 100 ps, EQ_B to WL 100 ps, DR_B after WL 300 ps).
+
+Note these limits of the characterisation:
+
+- WE rising earlier than DIN changes drives the old value onto the lines first. A first run of ``make timing`` with ranges of 1.28 ns on the setups and holds failed at the top of the WE-setup range at several corners (ss, 1.62 V, 125 C and ff, 1.98 V, -40 C among them), where WE rose 1.28 ns before WL while DIN changed later. So keep DIN valid before WE rises, or WE within 200 ps of WL, which is as far as the setups were characterised.
+- The holds are characterised up to 100 ps. In the same first run a WE hold of 1.28 ns failed at most corners, because WE was still high when the next read's WL rose, which makes that read a write, as it does in the behavioural model. Lower WE before PRE_B falls.
+- A PRE_B-low run follows a write with a 2 ns word-line, which leaves DOUT at VDD after a write of 1. In an earlier run that followed the published 190 ps write, DOUT had not settled when PRE_B fell, the published PRE_B low was 500 ps, and the published-timing bench (below) failed at three corners with DOUT up to 1.01 V as PRE_B rose before a read of 0 that followed a read of 1.
+
+Published-timing bench
+~~~~~~~~~~~~~~~~~~~~~~
+
+The sign-off bench ``published`` runs the column on its R+C extraction at exactly the published values of every check, with DOUT loaded with max_capacitance and each precharge read's word-line at the largest input transition. Its deck ``benches/published.sp`` is written by ``benches/published_deck.py`` from ``doc/timing/checks.csv`` (``make decks``), and ``tests/test_timing.py`` fails when the committed deck differs from the writer. The sequence is a write of 0 into row 14 and a read of the 1 in row 15, a write of 1 into row 1 and a read of the 0 in row 0, a write of 0 into row 15 and a read of it, a write of 1 into row 0 and a read of it, and three back-to-back pull-up reads of rows 15, 0 and 15. Its post script ``benches/published.py`` first measures every interval of the run from the waveforms (each WL width, PRE_B low, PRE_B to WL, the setups and holds of each write, EQ_B to WL and DR_B after WL of each pull-up read, and the 10 to 90 % time of each precharge read's word-line) and fails the run unless each is within 1 ps of the published value. It then prints ``errors``, the wrong reads, the precharge reads before which DOUT is above 0.1 VDD as PRE_B rises, and the cells that end other than written. The project row ``published_timing_errors`` holds it to 0 at tt and at each corner where a check is most demanding. ``tests/test_timing.py`` runs the post script on made-up runs at exactly the published values, which pass, and 30 % short of each check in turn, which fail.
+
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 
@@ -835,7 +882,7 @@ You compile a bench against a model and run it as follows:
 
 Add ``-gspecify`` to the first line to apply the path delays, and call ``$sdf_annotate`` in the bench to annotate them.
 
-``tests/test_verilog.py`` generates both models from a made-up table in ``tests/cases/timing/`` and simulates them with Icarus Verilog. It replays the pattern bench's 48 cycles through the array model at the bench's edges and reads every one of the 192 bits right at the bench's sample times. It runs each check of the table on the column model 2 ps past its limit, which loses the row, and 2 ps inside, which keeps it. It also covers the illegal operations of the table above, the DOUT window, the notifiers, and the DOUT times with and without ``-gspecify``. The pattern bench holds WL high for 2 ns in a read, which is less than the made-up table's wl_high_read of 2630 ps, so the model loses each row after its read. The replay's check that the cells keep their bits therefore fails, and it stands in the tests as a listed miss.
+``tests/test_verilog.py`` generates both models from a made-up table in ``tests/cases/timing/`` and simulates them with Icarus Verilog. It replays the pattern bench's 48 cycles through the array model at the bench's edges and reads every one of the 192 bits right at the bench's sample times. It runs each check of the table on the column model 2 ps past its limit, which loses the row, and 2 ps inside, which keeps it. It also covers the illegal operations of the table above, the DOUT window, the notifiers, and the DOUT times with and without ``-gspecify``. The replay runs on the committed models of ``verilog/``, which a test holds equal to the models written from ``doc/timing/checks.csv``, so it shows that the pattern bench's cycle keeps every published check: the model reports no broken check and every cell holds its bit where the pattern bench checks the cells.
 
 Schematic symbols
 ~~~~~~~~~~~~~~~~~

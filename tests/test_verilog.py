@@ -466,9 +466,10 @@ def pattern_bench() -> tuple:
     return bench, expected, timing
 
 
-def test_committed_models_are_those_of_the_committed_table():
+def test_committed_models_are_those_of_the_committed_table(monkeypatch):
+    monkeypatch.chdir(ROOT)
     views = [(cell, cell.layout(), cell.netlist()) for cell in CELLS.values()]
-    for name, text in verilog.models(views, ROOT / "doc/timing/checks.csv").items():
+    for name, text in verilog.models(views, cli.TIMING_TABLE).items():
         print(f"comparing verilog/{name}.v with a model written from doc/timing/checks.csv")
         assert (ROOT / "verilog" / f"{name}.v").read_text() == text
 

@@ -11,9 +11,9 @@ Pattern bench's checkerboard read by ngspice's meas, a second measurement of its
 .param lead=0.2n
 .param cycle=5n
 
-* Intervals within a cycle
+* Intervals within a cycle; WL high is the published read width, which also serves the writes
 .param separation=0.3n
-.param wl_high=2n
+.param wl_high=2840p
 .param setup=0.2n
 .param we_hold=0.1n
 .param drb_delay=0.5n
