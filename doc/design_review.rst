@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The project's record of the findings of the plan's design review (rows 1 to 16), of the cases of a second review of the plan (rows 17 to 20), of the review of the column slice plan (rows 21 to 25) and of the review of the pitch-matched periphery and array plan (rows 26 to 28), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
+The project's record of the findings of the plan's design review (rows 1 to 16), of the cases of a second review of the plan (rows 17 to 20), of the review of the column slice plan (rows 21 to 25), of the review of the pitch-matched periphery and array plan (rows 26 to 28) and of the review of the hand-over views plan (rows 29 to 31, its findings 24 to 26), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - DOUT returns to zero when PRE_B falls, so a view that holds the value would disagree with the transistors.
      - serious
      - DOUT is valid from the sense edge until PRE_B falls. The arcs are WL to DOUT rising and PRE_B to DOUT falling, and a test replays the pattern vectors through the Verilog.
-     - Not covered yet: the Verilog and Liberty views and their replay test.
+     - The behavioural models ``verilog/wiscell_column16.v`` and ``verilog/wiscell_array8x8.v`` drive DOUT with the stored bit from the access delay after WL rises until WL falls, 0 from the PRE_B-to-DOUT delay after PRE_B falls, and X otherwise (user guide, Behavioural model). ``tests/test_verilog.py`` replays the pattern bench's 48 cycles through the committed array model at the bench's edges with Icarus Verilog and reads all 192 bits right at the bench's sample times. Not covered yet: the Liberty view with its WL to DOUT rising and PRE_B to DOUT falling arcs.
    * - 9
      - A lone bitcell without taps fails Magic's nwell.4 and latch-up rules.
      - serious
@@ -96,12 +96,12 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - The views set no pulse-width, setup or order limits. A PRE_B pulse too short after a write of 0 leaves BL low, and the next read overwrites a cell that holds 1, while timing analysis and the Verilog pass.
      - serious
      - The Liberty view will carry minimum WL-high and PRE_B-low widths, DIN and WE setup and hold to WL, and a PRE_B-to-WL separation, each characterised. The Verilog model will corrupt the row's data when one is broken.
-     - Held in a probe (``benches/review/short_precharge.sp``, tt, 1.8 V, 27 C, schematic bitcell, 25 fF bit-lines, run 2026-12-24, commit a04c60e): after a PRE_B pulse of 0.05 ns BL was 0.44 V when WL crossed 50 % and the cell's Q fell from 1.8 V to 0 V. After 1 ns the cell kept its 1. Not covered yet: the Liberty and Verilog views (their pending rows name the limits).
+     - Held in a probe (``benches/review/short_precharge.sp``, tt, 1.8 V, 27 C, schematic bitcell, 25 fF bit-lines, run 2026-12-24, commit a04c60e): after a PRE_B pulse of 0.05 ns BL was 0.44 V when WL crossed 50 % and the cell's Q fell from 1.8 V to 0 V. After 1 ns the cell kept its 1. ``make timing`` on commit c5a8b5b found every check of the plan's table at the 21 corners on the column's R+C extraction (user guide, Timing checks of the column), and a PRE_B pulse after a write of 0 needed at least 255 ps, at sf, 1.62 V, -40 C. The behavioural models carry every published check, and ``tests/test_verilog.py`` shows for each that a value 2 ps past its limit loses the row and 2 ps inside keeps it. Not covered yet: the Liberty view, which will carry the same values.
    * - 18
      - DOUT is promised until PRE_B falls, but after WL falls and DR_B rises it rests on a bit-line that nothing drives, and leakage moves that bit-line across the threshold.
      - serious
      - DOUT is valid only until WL falls, and DR_B stays low until then. The views and the benches' sample times will use this window.
-     - Held in a probe (``benches/review/floating_blb.sp``, ff, 1.98 V, 125 C, run 2026-12-24, commit a04c60e): a floating 25 fF BLB at 0.55 V rose 100 mV in 29 ns through an off 1 um precharge pMOS and 15 off access devices, which is about 87 nA (25 fF x 0.1 V / 29 ns), and a BLB at VDD fell 100 mV in 5.4 us. The column slice ``wiscell_column16`` is built. The read, pull-up and energy benches sample DOUT 50 ps before WL falls, and DR_B rises only after WL falls (user guide, Timing of the column). Not covered yet: its views.
+     - Held in a probe (``benches/review/floating_blb.sp``, ff, 1.98 V, 125 C, run 2026-12-24, commit a04c60e): a floating 25 fF BLB at 0.55 V rose 100 mV in 29 ns through an off 1 um precharge pMOS and 15 off access devices, which is about 87 nA (25 fF x 0.1 V / 29 ns), and a BLB at VDD fell 100 mV in 5.4 us. The column slice ``wiscell_column16`` is built. The read, pull-up and energy benches sample DOUT 50 ps before WL falls, and DR_B rises only after WL falls (user guide, Timing of the column). The behavioural models drive X on DOUT from the moment WL falls until PRE_B has been low for the PRE_B-to-DOUT delay (user guide, Behavioural model), and ``tests/test_verilog.py`` checks that window. Not covered yet: the Liberty view.
    * - 19
      - A lone pMOS equaliser can't bring one line at 0 V and the other at VDD together near VDD/2 at a slow, cold corner, so the next pull-up read starts from the old value.
      - serious
@@ -111,12 +111,12 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - The Liberty view is characterised at one 5 fF DOUT load, so a heavier load is timed too fast.
      - serious
      - Delay and transition over a grid of DOUT loads and input slews, max_capacitance on DOUT set to the largest load, and the ngspice comparison made at a load other than 5 fF.
-     - Held in a probe (``benches/review/sense_load.sp``, ss, 1.62 V, 125 C, schematic inverter, run 2026-12-24, commit a04c60e): the rising delay was 0.25 ns into 5 fF and 0.51 ns into 20 fF, and the 20 to 80 % slew 0.17 ns and 0.53 ns. The extra 15 fF took 0.26 ns, which is a mean pMOS current of 47 uA (15 fF x 0.81 V / 0.26 ns). Not covered yet: the Liberty view and its comparison.
+     - Held in a probe (``benches/review/sense_load.sp``, ss, 1.62 V, 125 C, schematic inverter, run 2026-12-24, commit a04c60e): the rising delay was 0.25 ns into 5 fF and 0.51 ns into 20 fF, and the 20 to 80 % slew 0.17 ns and 0.53 ns. The extra 15 fF took 0.26 ns, which is a mean pMOS current of 47 uA (15 fF x 0.81 V / 0.26 ns). DOUT's max_capacitance is 32 fF, the largest load at which the read's access at ss, 1.62 V, 125 C on the column's R+C extraction is at most 1.5 ns (1484.9 ps, against 1504.2 ps at 33 fF), from the load sweep of ``make timing`` on commit c5a8b5b (user guide, DOUT's max_capacitance). The read bench itself gave 1.2473 ns at 20 fF against the sweep's 1247.5 ps. Not covered yet: the Liberty view and its comparison.
    * - 21
      - Timing checks taken from three corners miss sf and fs, where a read after a write of 0 and the slowest write need the longest widths.
      - serious
      - Every timing check is characterised at all 21 corners and each Liberty file carries the most demanding value. The read bench writes the opposite value into another row before each read, at its stated cycle.
-     - The read bench writes the opposite value into another row before each read, at its stated 5 ns cycle (user guide, Timing of the column), and met read_access and swing_margin at all 21 corners, sf and fs included, in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534. Not covered yet: the timing checks, characterised at 21 corners, and the Liberty views.
+     - The read bench writes the opposite value into another row before each read, at its stated 5 ns cycle (user guide, Timing of the column), and met read_access and swing_margin at all 21 corners, sf and fs included, in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534. ``make timing`` on commit c5a8b5b found every timing check at all 21 corners (user guide, Timing checks of the column). A PRE_B pulse after a write of 0 is most demanding at sf, 1.62 V, -40 C (255 ps), and the write at fs, 1.62 V, 125 C, where it needs a 190 ps word-line as at ss, 1.62 V, 125 C, with 194 ps of DIN setup and 169 ps of WE setup. The views carry the most demanding values. Not covered yet: the Liberty views.
    * - 22
      - A swing margin measured on BLB alone reads about 1 V in a read of 0, whatever BL does.
      - serious
@@ -152,3 +152,18 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - serious
      - The array is listed with C only, the column keeps R+C, and the pattern run's cycle and step are fixed from one measured run on the array's C extraction.
      - ``signoff/wiscell.toml`` lists ``wiscell_array8x8`` with ``parasitics = "c"`` (728 devices) and ``wiscell_column16`` with ``"rc"``. ``benches/review/array_cycles.sp`` ran four 5 ns cycles (two row writes and two row reads of a checkerboard) on the array's C extraction at tt with a 50 ps maximum step in 16.3 s on one core (commit 561992a), and read every bit right (Run-time budget). The pattern bench keeps that 5 ns cycle and 50 ps step: at tt and ss, 1.62 V, 125 C a 10 ps step gave the same 192 bits and DOUT samples within 0.004 mV, in about three times the run time (user guide, Pattern bench). A whole pattern run took 70 to 87 s a corner in the CI run on a clean clone of commit 2a321c5 (2026-12-25).
+   * - 29
+     - The read's WL-high width was too short for the loads that the Liberty allows: at ss, 1.62 V, 125 C the access grows about 17 ps a fF, so at max_capacitance DOUT passes 50 % about 0.6 ns later than with the 5 fF the width was found with, and a team within max_capacitance samples an invalid DOUT while the Verilog returns data (hand-over views review, finding 24).
+     - serious
+     - The read width is bisected with DOUT at max_capacitance and the largest input transition, and the published-timing bench runs at that load.
+     - ``make timing`` on commit c5a8b5b found the read width with DOUT at max_capacitance (32 fF) and WL at 500 ps from 10 to 90 %, for a precharge read and for a pull-up read. It needs 2836.25 ps at sf, 1.62 V, -40 C, and 2840 ps is published, against the read bench's 2 ns at 5 fF (user guide, Timing checks of the column). At 22 fF and above the read bench's own 2 ns word-line no longer leaves DOUT at 0.9 VDD at its sample at ss, 1.62 V, 125 C. The sign-off bench ``published`` runs the column at exactly the published values with DOUT at 32 fF, and read every bit right with no cell lost at tt, ss, 1.62 V, -40 C, ss, 1.62 V, 125 C, sf, 1.62 V, -40 C and fs, 1.62 V, 125 C (``signoff sim signoff/wiscell.toml published`` on commit fa1f87e, 2026-12-25), and at all 21 corners in a second run of the same commit. The pattern bench holds WL high for the published width, and the behavioural model, which loses the row of a shorter read, keeps every cell in the replay of its cycles (``tests/test_verilog.py``).
+   * - 30
+     - PRE_B low was bisected only after a write of 0, while after a write of 1 BLB needs about twice the restore before DOUT returns to 0, so the next read of 0 can see DOUT still high (hand-over views review, finding 25).
+     - serious
+     - PRE_B low is bisected after writes of both values, and a run fails on a flipped cell, a wrong DOUT, or DOUT above 0.1 VDD as PRE_B rises; the larger width is published.
+     - ``make timing`` on commit c5a8b5b bisects PRE_B low after a write of 0 and after a write of 1, each with a 2 ns word-line so that the lines and DOUT settle at their rails, and fails a run on either criterion (``judge`` in ``wiscell/measure/timing.py``, tested just past 0.1 and 0.9 VDD in ``tests/test_timing.py``). After a write of 1 it needs 625 ps at ss, 1.62 V, -40 C, against 255 ps after a write of 0 at sf, 1.62 V, -40 C, and 630 ps is published. An earlier run that followed the published 190 ps write found 500 ps, because DOUT had not reached VDD in so short a write, and the published-timing bench then failed at ss, 1.62 V, -40 C, ss, 1.62 V, 125 C and sf, 1.62 V, -40 C with DOUT at up to 1.01 V as PRE_B rose before a read of 0 that followed a read of 1 (user guide, Running make timing). At 630 ps the bench met its row at its five corners.
+   * - 31
+     - Cells that the views' runs do not write start metastable, about 15 uA each, so leakage and energy read crowbar current and the side state is not the one characterised (hand-over views review, finding 26).
+     - serious
+     - Every characterisation run and the stand-in bench set every cell by ``.ic`` on its Q and QB labels, with the other rows holding the opposite of the bit read.
+     - Every run of ``make timing`` and of the published-timing bench sets all 16 cells and BL and BLB by ``.ic`` (``benches/timing_deck.py``), and ``judge`` refuses a run whose cells do not start as planned with \|Q - QB\| of at least 0.9 VDD as an error, never a fail (``tests/test_timing.py``). In the read-width and PRE_B-low runs every other row holds the opposite of the bit read. The load sweep for max_capacitance runs the read bench's rows and side state. Not covered yet: the Liberty characterisation and its stand-in bench.

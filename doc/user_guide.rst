@@ -619,35 +619,35 @@ The run's cycle and step were fixed from one measured run. At tt and at ss, 1.62
 Figures
 ~~~~~~~
 
-The run at all 21 corners that ``make characterise`` makes (``signoff sim signoff/wiscell.toml pattern -j 2 --samples 0`` at the 21 corners, commit 53b38e9, 2026-12-25, ``taskset -c 6,7`` while other runs used four other cores, 700 s) read every bit right at each corner with the bounds of 0.9 and 0.1 VDD. The table gives each corner's ``dout_one_least_mv`` and ``dout_zero_greatest_mv`` in V and mV, and sign-off's five corners are among them.
+The run at all 21 corners that ``make characterise`` makes (``signoff sim signoff/wiscell.toml pattern -j 1 --samples 0`` at the 21 corners, on the pattern deck of commit fa1f87e, whose word-line stays high for the published 2840 ps, 2026-12-25, ``taskset -c 7`` while ``make timing`` used the other seven cores, 1282 s) read every bit right at each corner with the bounds of 0.9 and 0.1 VDD. The table gives each corner's ``dout_one_least_mv`` and ``dout_zero_greatest_mv`` in V and mV, and sign-off's five corners are among them. The run times are those of a core that the timing runs shared.
 
-======================  ======  ============  ============  ==============  ============
-Corner                  errors  bits_checked  Lowest 1 (V)  Highest 0 (mV)  Run time (s)
-======================  ======  ============  ============  ==============  ============
-tt, 1.8 V, 27 C         0       192           1.800002      0.016           70
-tt, 1.62 V, -40 C       0       192           1.620001      0.020           62
-tt, 1.62 V, 125 C       0       192           1.619999      0.034           58
-tt, 1.98 V, -40 C       0       192           1.980001      0.009           59
-tt, 1.98 V, 125 C       0       192           1.980001      0.019           68
-ss, 1.62 V, -40 C       0       192           1.619996      0.035           61
-ss, 1.62 V, 125 C       0       192           1.619959      0.065           51
-ss, 1.98 V, -40 C       0       192           1.980002      0.017           55
-ss, 1.98 V, 125 C       0       192           1.979999      0.034           54
-ff, 1.62 V, -40 C       0       192           1.620001      0.011           60
-ff, 1.62 V, 125 C       0       192           1.619999      0.022           65
-ff, 1.98 V, -40 C       0       192           1.980000      0.005           83
-ff, 1.98 V, 125 C       0       192           1.979997      0.015           78
-sf, 1.62 V, -40 C       0       192           1.620001      0.029           68
-sf, 1.62 V, 125 C       0       192           1.619998      0.037           68
-sf, 1.98 V, -40 C       0       192           1.980002      0.014           67
-sf, 1.98 V, 125 C       0       192           1.979999      0.022           63
-fs, 1.62 V, -40 C       0       192           1.620001      0.015           59
-fs, 1.62 V, 125 C       0       192           1.619992      0.047           59
-fs, 1.98 V, -40 C       0       192           1.980001      0.006           62
-fs, 1.98 V, 125 C       0       192           1.980001      0.027           73
-======================  ======  ============  ============  ==============  ============
+=================  ======  ============  ============  ==============  ============
+Corner             errors  bits_checked  Lowest 1 (V)  Highest 0 (mV)  Run time (s)
+=================  ======  ============  ============  ==============  ============
+tt, 1.8 V, 27 C    0       192           1.8000002     0.0015          180
+tt, 1.62 V, -40 C  0       192           1.6199992     0.0026          135
+tt, 1.62 V, 125 C  0       192           1.6199979     0.0061          105
+tt, 1.98 V, -40 C  0       192           1.9800002     0.0007          61
+tt, 1.98 V, 125 C  0       192           1.9799993     0.0031          58
+ss, 1.62 V, -40 C  0       192           1.6199999     0.0065          122
+ss, 1.62 V, 125 C  0       192           1.6199982     0.0129          192
+ss, 1.98 V, -40 C  0       192           1.9800002     0.0017          127
+ss, 1.98 V, 125 C  0       192           1.9799997     0.0049          160
+ff, 1.62 V, -40 C  0       192           1.6200002     0.0009          161
+ff, 1.62 V, 125 C  0       192           1.6199973     0.0076          71
+ff, 1.98 V, -40 C  0       192           1.9800001     0.0003          207
+ff, 1.98 V, 125 C  0       192           1.9799968     0.0079          138
+sf, 1.62 V, -40 C  0       192           1.6200004     0.0055          105
+sf, 1.62 V, 125 C  0       192           1.6199962     0.0062          105
+sf, 1.98 V, -40 C  0       192           1.9800003     0.0016          97
+sf, 1.98 V, 125 C  0       192           1.9799973     0.0025          96
+fs, 1.62 V, -40 C  0       192           1.6199994     0.0016          100
+fs, 1.62 V, 125 C  0       192           1.6199996     0.0163          100
+fs, 1.98 V, -40 C  0       192           1.9800001     0.0004          119
+fs, 1.98 V, 125 C  0       192           1.9799998     0.0135          119
+=================  ======  ============  ============  ==============  ============
 
-The lowest DOUT read as 1 was 1.619959 V, 0.041 mV under VDD, in the checkerboard read of row 0, column 7 at ss, 1.62 V, 125 C, and the highest DOUT read as 0 was 0.065 mV, in the walking-one read of row 0, column 6 at the same corner. Both lie far inside the bounds (1.458 V and 162 mV at 1.62 V), because the 2 ns WL window leaves DOUT time to settle. At several corners the lowest 1 lies 1 or 2 uV above VDD. Every sampled DOUT lay within 0.07 mV of its rail, so the bounds of 0.9 and 0.1 VDD change no verdict at these corners against the bounds of 0.6 and 0.4 VDD that the bench used before. In the CI run of commit aaea089 (Run-time budget) the bench read every bit right at its five corners, with the same lowest 1 and highest 0 as the table gives there, in 57 to 70 s a run. On the slice, whose bit-lines carry twice as many cells, the slowest access was 0.9044 ns (ss, 1.62 V, 125 C, Figures of the column benches above). The bench checks function at the column's cycle (see Timing of the column). It does not measure how much of that window is spare, which is left to the timing checks of the views, not built yet.
+The lowest DOUT read as 1 was 1.6199962 V, 3.8 uV under VDD, at sf, 1.62 V, 125 C, in the checkerboard read of row 4, column 7, and the highest DOUT read as 0 was 0.0163 mV at fs, 1.62 V, 125 C, in the walking-one read of row 0, column 6. Both lie far inside the bounds (1.458 V and 162 mV at 1.62 V). With the read bench's 2 ns word-line (the run of commit 53b38e9, before the pattern bench took the published read width) the lowest 1 was 1.619959 V and the highest 0 was 0.065 mV, both at ss, 1.62 V, 125 C, so the longer word-line moves no verdict. On the slice, whose bit-lines carry twice as many cells, the slowest access was 0.9044 ns (ss, 1.62 V, 125 C, Figures of the column benches above). The bench checks function at the published timing, and the published-timing bench (Hand-over views) checks the column at exactly those values with DOUT at max_capacitance.
 
 Second measurement
 ~~~~~~~~~~~~~~~~~~
@@ -790,9 +790,9 @@ Each kind of figure is compared once with a hand calculation or a second simulat
 Views and sign-off
 ------------------
 
-``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/`` and LEF to ``build/lef/``. The LEF views are committed in ``lef/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after you change a cell in a way that moves them, run ``make views`` and commit ``lef/``.
+``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/``, LEF to ``build/lef/``, the xschem symbols to ``build/xschem/`` and the behavioural models to ``build/verilog/``. The LEF views, the symbols and the models are committed in ``lef/``, ``xschem/`` and ``verilog/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after you change a cell in a way that moves them, or the timing table, run ``make views`` and commit them.
 
-``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), the array's pattern bench (see Pattern bench), and six faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), the three faults of the column slice (see Faults of the slice), and ``bl_blb_short_pattern`` must fail the row pattern (see Pattern bench). The rows of the specification that have no bench yet, and each item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps each ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
+``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), the published-timing bench with the project row ``published_timing_errors`` (see Hand-over views), the array's pattern bench (see Pattern bench), and six faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), the three faults of the column slice (see Faults of the slice), and ``bl_blb_short_pattern`` must fail the row pattern (see Pattern bench). The rows of the specification that have no bench yet, and each item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps each ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
 
 Hand-over views
 ---------------
@@ -811,7 +811,7 @@ As a second simulation, the read bench itself ran at 20 fF (``signoff sim signof
 Running make timing
 ~~~~~~~~~~~~~~~~~~~
 
-``make timing`` runs the load sweep (``signoff sim signoff/timing.toml loads``), writes ``doc/timing/max_capacitance.csv``, and then runs ``python -m wiscell timing sweep build/timing``. That command runs the timing bench of ``signoff/timing.toml`` once for each check in the order of the table above, twice over. Each run finds one check at the 21 corners in parallel (``JOBS``, default 2) and prints a line per corner. ``benches/timing.py`` finds the check at its corner by bisection on the column's R+C extraction, writing one deck a run from ``benches/timing_deck.py``, and drops each run's waveforms once it has judged them. The tables of every corner are kept in ``build/timing/``, and ``python -m wiscell timing checks build/timing`` writes ``doc/timing/checks.csv`` and the page above from them again. After ``make timing``, run ``make decks`` and ``make views`` and commit ``doc/timing/``, ``benches/published.sp``, ``benches/pattern.sp`` and ``verilog/``, because the published-timing bench, the pattern bench and the behavioural models take their values from the table.
+``make timing`` runs the load sweep (``signoff sim signoff/timing.toml loads``), writes ``doc/timing/max_capacitance.csv``, and then runs ``python -m wiscell timing sweep build/timing``. That command runs the timing bench of ``signoff/timing.toml`` once for each check in the order of the table above, twice over. Each run finds one check at the 21 corners in parallel (``JOBS``, default 2) and prints a line per corner. ``benches/timing.py`` finds the check at its corner by bisection on the column's R+C extraction, writing one deck a run from ``benches/timing_deck.py``, and drops each run's waveforms once it has judged them. Its minutes are in the Run-time budget. The table above was found on commit c5a8b5b with uncommitted changes to the decks of other benches, the sign-off configuration, the documents and this page's heading, none of which the timing bench reads, and commit fa1f87e holds them. The tables of every corner are kept in ``build/timing/``, and ``python -m wiscell timing checks build/timing`` writes ``doc/timing/checks.csv`` and the page above from them again. After ``make timing``, run ``make decks`` and ``make views`` and commit ``doc/timing/``, ``benches/published.sp``, ``benches/pattern.sp`` and ``verilog/``, because the published-timing bench, the pattern bench and the behavioural models take their values from the table.
 
 Each check's runs are these, each from ``.ic`` on every cell and on BL and BLB:
 

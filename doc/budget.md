@@ -12,12 +12,13 @@ Each line of the plan's budget gets a measured figure once its part exists. Time
 | One periphery bench run, not in the plan's list | a column transient a few seconds | On the extracted cells the bench took 14 s at tt, 5 s at ss, 1.62 V, 125 C and 29 s at ss, 1.62 V, -40 C after the changes. Before them (the 901-point sense sweep, no KLU) it took 132 s, 34 s and 220 s, with the same figures. Run alone with `ngspice -b` on one core, the deck of commit c941884 took 21.5 s, 7.2 s and 40.0 s, and 26.9 s, 9.1 s and 51.2 s without its KLU line. At the 21 corners the bench took 201 s on two cores (6.5 core-minutes) after, and 1803 s (58.4 core-minutes) before. | 2026-12-25. The three-corner runs are `signoff sim signoff/wiscell.toml periphery -j 2 --samples 0` at those corners, on commit 4578db5 (`taskset -c 0,1`) and on a clean clone of commit 5499725 (`taskset -c 4,5`), while other runs used four other cores, each time from the run's command file to its post script's log. The one-core runs are those of the user guide's Solver table, and the 21-corner runs those of its Each bench at the 21 corners, with the deck of commit c941884 after. |
 | One column bench run on the slice's R+C extraction, not in the plan's list | a minute or more a column transient | After the changes (20 ps step, KLU) read took 12.0 s, pullup 5.7 s and energy 10.2 s at tt, and read 10.9 s, pullup 4.9 s and energy 9.3 s at ss, 1.62 V, 125 C. The leakage deck has no KLU line and took 3.2 s and 2.8 s in two runs at tt. Before (10 ps step, no KLU) read took 57.0 s, pullup 24.0 s and energy 37.9 s at tt, and read 62.7 s and pullup 28.4 s at ss, 1.62 V, 125 C. At the 21 corners on two cores, read took 142 s after and 601 s before, pullup 49 s and 254 s, and energy 94 s and 400 s. In a second pair of 21-corner runs, read took 100 s after and 375 s before, pullup 33 s and 166 s, and energy 64 s and 285 s. | 2026-12-25. The one-core runs after are those of the user guide's Solver table, on the decks of commit 9ccd98a. The runs before are the run folders of the CI run of commit 9d11c6e, on the decks of 5499725. The first 21-corner pair is that of the user guide's Each bench at the 21 corners. The second pair ran on clean clones of commits 53b38e9 (`taskset -c 2,3`, the 20 ps runs of Time step of the column) and 5499725 (`taskset -c 4,5`), while other runs used four other cores. |
 | Bench runs per sign-off | about 7 benches x 21 corners, 40 mismatch samples, 5 pattern runs | A sign-off makes 196 bench runs. The bitcell has 143 (snm and retention at 21 corners and 40 samples each, write at 21 corners), the periphery bench 4, read and pullup 21 each, energy and leakage one each at tt, and the pattern bench 5. After the changes they took 1654 core-seconds (snm 601, pattern 414, read 254, retention 198, pullup 87, periphery 77, write 14, energy 7 and leakage 2). Before, they took 3439 core-seconds (read 1115, snm 577, periphery 566, pattern 529, pullup 415, retention 186, energy 33, write 16 and leakage 2). | the two CI runs above, each run's time from its ngspice start to the end of its post script |
-| Pattern run | 4 to 12 min for 48 cycles | A run took 103 s at tt and 109 s at ss, 1.62 V, 125 C on one core, against 145 s and 156 s without KLU. At the five corners of sign-off a run took 71 to 97 s, and 57 to 70 s on an idle machine. The 21 corners took 1098 s on two cores (35.0 core-minutes) after the changes, against 1458 s (47.4) before. With the read bench's DOUT bounds the 21 corners took 700 s on two cores, 51 to 83 s a run. With a 10 ps step a run took 306 s at tt and 272 s at ss, 1.62 V, 125 C, without KLU. | 2026-12-25. The one-core runs are those of the user guide's Solver table (decks of commit 9ccd98a), and the five corners those of the CI run of commit c941884 above. The 21-corner runs before and after are those of the user guide's Each bench at the 21 corners. The run with the read bench's bounds is that of the user guide's Pattern bench, on commit 53b38e9 (`taskset -c 6,7` while other runs used four other cores). The five corners on an idle machine are those of the CI run of commit aaea089. The 10 ps runs are of commit 2a321c5. |
+| Pattern run | 4 to 12 min for 48 cycles | A run took 103 s at tt and 109 s at ss, 1.62 V, 125 C on one core, against 145 s and 156 s without KLU. At the five corners of sign-off a run took 71 to 97 s, and 57 to 70 s on an idle machine. The 21 corners took 1098 s on two cores (35.0 core-minutes) after the changes, against 1458 s (47.4) before. With the read bench's DOUT bounds the 21 corners took 700 s on two cores, 51 to 83 s a run. With a 10 ps step a run took 306 s at tt and 272 s at ss, 1.62 V, 125 C, without KLU. With the word-line at the published read width the 21 corners took 1282 s on one core that `make timing` shared, 58 to 207 s a run. | 2026-12-25. The one-core runs are those of the user guide's Solver table (decks of commit 9ccd98a), and the five corners those of the CI run of commit c941884 above. The 21-corner runs before and after are those of the user guide's Each bench at the 21 corners. The run with the read bench's bounds is that of the user guide's Pattern bench, on commit 53b38e9 (`taskset -c 6,7` while other runs used four other cores). The five corners on an idle machine are those of the CI run of commit aaea089. The 10 ps runs are of commit 2a321c5. The run at the published read width is that of the user guide's Pattern bench, on the deck of commit fa1f87e. |
 | Run of the fault bl_blb_short_pattern, not in the plan's list | no line | Each run took 16 to 42 s at the five corners and stopped after 9 of its 48 cycles. The faults check took 207 s for all six faults, most of it for pulldown_equals_access and its 21 snm runs. With the stricter DOUT bounds on an idle machine, each run took 11 to 45 s and the faults check 147 s. | the CI runs of commits c941884 and aaea089 above, where the six faults shared the two cores |
 | drc and lvs of `wiscell_array8x8`, not in the plan's list | no line | drc took 9 s and lvs 8 s for all ten cells, the array (728 devices, 46 ports) among them. | the CI run of commit c941884 above |
 | `make characterise`, not in CI | no line | It took 53.8 min (3229 s) on two cores. Of that, snm took 802 s, read 584 s, pattern 575 s, energy 442 s, retention 297 s, pullup 261 s, periphery 171 s, write 36 s, leakage at tt and at the 21 corners 25 s, and ncurve 13 s. Before the changes above, commit 52a2b16 (before the periphery bench's 21 corners and the pattern bench) took 51.8 min (3108 s) on four cores. | 2026-12-25, a clean clone of commit c941884, `taskset -c 2,3 make characterise JOBS=2`. CI runs and `make mc` used four other cores for about its first 40 minutes, and the machine was otherwise idle for the rest. The time of each line is from its first ngspice run to its last file. Commit 52a2b16 ran on 2026-12-24 under `taskset -c 4-7`. |
 | `make mc`, not in CI | no line | It took 39.5 min (2367 s) on two cores for 500 snm runs, with the same statistics as the run on commit aad0caf (read SNM mean 373.87 mV, sigma 18.74 mV, least 306.37 mV at sample 403). On six cores commit aad0caf took 16.3 min (977 s). | 2026-12-25, a clean clone of commit c941884, `taskset -c 4,5 make mc`, while CI runs and `make characterise` used other cores |
 | Views configuration | `liberty` about 2 s a corner, its bench a few minutes on 2 cores | no line yet, because the views are not built | |
-| `make timing`, `make liberty` | outside CI | no line yet, because the targets are not written | |
+| `make timing`, `make liberty` | outside CI | `make timing` took 19.3 min (1160 s) with `JOBS=7`: the build and the load sweep for max_capacitance (21 runs at one corner) 55 s, then the 20 steps of its two sweeps 15 to 114 s each, 561 s for the first sweep and 544 s for the second. The steps of the read and write widths and of PRE_B low, each 11 or 12 runs a case, took 94 to 114 s, and the checks that pass at the low end of their range 15 to 26 s. It was not run on two cores. By its rounds of corners (21 corners in three rounds on 7 jobs, eleven on 2) it would take about 70 minutes there, an estimate. `make liberty` is not written yet. | 2026-12-25, commit c5a8b5b with changes to other benches' decks, the sign-off configuration and the documents, none of which the timing bench reads (user guide, Running make timing), on all eight cores, while the pattern bench's 21-corner run used one core. Each step's time is from the kept tables' times in `build/timing/`. |
+| Published-timing bench, not in the plan's list | no line | A run took 4 to 5 s at each of its five corners on the R+C extraction, and the five corners took 17 s on two cores. At the 21 corners on five cores the bench took 25 s. | 2026-12-25, commit fa1f87e, `taskset -c 2,3 signoff sim signoff/wiscell.toml published -j 2` at its five corners, and `taskset -c 2-6` at the 21 corners, while a CI run used two other cores and the pattern bench one; each run's time from its command file to its post script's log |
 
 The snm bench is the largest part of the spec check (601 of 1654 core-seconds in the CI run of commit c941884) and, through pulldown_equals_access, of the faults check. Its second method bisects the noise voltage to 1 mV for each sign of the noise, read and hold, with one DC sweep of the loop at each step, and KLU slows its small sweeps (user guide, Sign-off time), so it stays as it is. The three CI runs of commits c941884, 5499725 and ff7e95a shared the machine, and an earlier CI run of commit 5499725 under heavier load took 38.7 minutes, so the 60 minutes need the margin that the plan's aim of 40 leaves.
