@@ -841,6 +841,17 @@ Published-timing bench
 
 The sign-off bench ``published`` runs the column on its R+C extraction at exactly the published values of every check, with DOUT loaded with max_capacitance and each precharge read's word-line at the largest input transition. Its deck ``benches/published.sp`` is written by ``benches/published_deck.py`` from ``doc/timing/checks.csv`` (``make decks``), and ``tests/test_timing.py`` fails when the committed deck differs from the writer. The sequence is a write of 0 into row 14 and a read of the 1 in row 15, a write of 1 into row 1 and a read of the 0 in row 0, a write of 0 into row 15 and a read of it, a write of 1 into row 0 and a read of it, and three back-to-back pull-up reads of rows 15, 0 and 15. Its post script ``benches/published.py`` first measures every interval of the run from the waveforms (each WL width, PRE_B low, PRE_B to WL, the setups and holds of each write, EQ_B to WL and DR_B after WL of each pull-up read, and the 10 to 90 % time of each precharge read's word-line) and fails the run unless each is within 1 ps of the published value. It then prints ``errors``, the wrong reads, the precharge reads before which DOUT is above 0.1 VDD as PRE_B rises, and the cells that end other than written. The project row ``published_timing_errors`` holds it to 0 at tt and at each corner where a check is most demanding. ``tests/test_timing.py`` runs the post script on made-up runs at exactly the published values, which pass, and 30 % short of each check in turn, which fail.
 
+The two delays of the table, wl_to_dout and preb_to_dout, are the ones the behavioural models carry, and no sign-off row simulates them again. As a second simulation they were read from the published-timing bench's waveforms (``signoff sim signoff/wiscell.toml published`` at its five corners, commit fa1f87e), whose reads differ from the timing runs in their row, their side state and the accesses around them:
+
+=================  =====================================  ==========  ======================================  ==========
+Corner             wl_to_dout, bench read of row 15 (ps)  Table (ps)  preb_to_dout, bench read of row 0 (ps)  Table (ps)
+=================  =====================================  ==========  ======================================  ==========
+tt, 1.8 V, 27 C    1118.5                                 1121.4      324.9                                   325.3
+ss, 1.62 V, -40 C  1708.3                                 1715.3      527.7                                   535.5
+=================  =====================================  ==========  ======================================  ==========
+
+They agree within 0.4 % and 1.5 %. The bench's read of row 0 gives a shorter wl_to_dout (1621.3 ps at ss, 1.62 V, -40 C), because row 0 lies next to the sense inverter, and the table takes row 15, the farthest. After the bench's read of row 15 the write of 1 that follows raises WE while PRE_B is still low and drives DOUT high again, so preb_to_dout is read after the read of row 0, which a pull-up read follows.
+
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 

@@ -7,7 +7,7 @@ import pytest
 
 from wiscell.measure.curves import MeasureError, read_table as read_waves
 from wiscell.measure.timing import (CHECK_KEYS, CHECKS, CONDITIONS, CORNERS, DELAYS, MAX_SLEW_PS, Entry, bisect,
-                                    bisection_steps, check, intervals, judge, max_capacitance,
+                                    bisection_steps, check, judge, max_capacitance,
                                     most_demanding, per_corner, published, read_held, read_load_sweep, read_table,
                                     read_values, round_up, values_line, write_table)
 

@@ -6,8 +6,8 @@ from pathlib import Path
 from wiscell.measure.curves import MeasureError
 from wiscell.measure.timing import (ACCESS_LIMIT_PS, CHECK_KEYS, CHECKS, CONDITIONS, CORNERS, DELAYS, LOAD_FIELDS,
                                     MAX_SLEW_PS, SWEEPS, Entry, check, max_capacitance, per_corner, published,
-                                    read_held, read_load_sweep, read_table, round_up, seed_values, values_line,
-                                    write_table)
+                                    read_held, read_load_sweep, read_max_capacitance, read_table, round_up,
+                                    seed_values, values_line, write_table)
 
 TABLE = Path("doc/timing/checks.csv")
 LOADS = Path("doc/timing/max_capacitance.csv")
@@ -150,7 +150,7 @@ def gather_checks(folder: Path, out: Path = TABLE, page: Path = PAGE, loads: Pat
               f"{ran.read_text().strip()}.",
               "Each value is the largest of its sweeps; each sweep's runs held the other checks at:"]
     header += [f"sweep {sweep} {key} {values_line(held)}" for sweep, key, held in steps]
-    text = page_lines(entries, found, steps, read_max_capacitance_table(loads), folder)
+    text = page_lines(entries, found, steps, read_max_capacitance(loads), folder)
     write_table(out, entries, header)
     page.write_text("\n".join(text) + "\n")
     return text
@@ -158,10 +158,6 @@ def gather_checks(folder: Path, out: Path = TABLE, page: Path = PAGE, loads: Pat
 
 def commit_of(folder: Path) -> str:
     return (folder / "commit.txt").read_text().strip()
-
-
-def read_max_capacitance_table(path: Path) -> float:
-    return max_capacitance(read_load_sweep(path))
 
 
 def page_lines(entries: list, found: dict, steps: list, load_ff: float, run: Path) -> list:
