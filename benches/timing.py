@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from timing_deck import SLEW_SHARE, Cycles, deck
-from wiscell.measure.column import ROWS
+from wiscell.measure.column import ROWS, access_time as column_access
 from wiscell.measure.curves import MeasureError, read_table
 from wiscell.measure.timing import (CONDITIONS, MAX_SLEW_PS, Entry, bisect, check as find_check, judge,
                                     read_max_capacitance, read_values, seed_values, values_line, write_table)
@@ -155,11 +155,9 @@ def find(runner: Runner, check, case: str, others: dict, corner: str) -> tuple:
 
 
 def access_time(waves, access) -> float:
-    """WL rise to DOUT rise through VDD/2 in one read, after that read's PRE_B rise (ps)."""
+    """The column's access of one read, whose word-line pulses once in the run (ps)."""
     vdd = supply(waves)
-    times = waves["time"]
-    rise = crossing(times, waves[f"v(wl{access.row})"], vdd / 2, rising=True, after=access.preb_rise * 1e-12)
-    return (crossing(times, waves["v(dout)"], vdd / 2, rising=True, after=rise) - rise) * 1e12
+    return column_access(waves["time"], waves[f"v(wl{access.row})"], waves["v(dout)"], vdd) * 1e12
 
 
 def measure_delays(check: str, case: str, waves, cycles: Cycles) -> dict:

@@ -396,6 +396,12 @@ def test_the_published_bench_fails_a_read_slew_other_than_the_largest(tmp_path):
         published_post.measure(tmp_path / "run", table)
 
 
+def test_corners_are_the_specifications():
+    import tomllib
+    limits = tomllib.loads((ROOT / "signoff/wiscell.limits.toml").read_text())
+    assert tuple(corner["name"] for corner in limits["corner"]) == CORNERS
+
+
 def test_check_names_are_known():
     with pytest.raises(MeasureError):
         check("wl_high")
