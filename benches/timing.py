@@ -32,7 +32,6 @@ class Setup:
     start: list
     end: list
     lines: tuple
-    wl_ramp: float
     dout_low_at_preb_rise: bool
 
 
@@ -42,14 +41,13 @@ def plan(check: str, case: str, timing: dict, wl_ramp: float = MAX_SLEW_PS / SLE
     wl_ramp is the ramp (0 to 100 %) of the read's word-line in the read-width
     check, by default the largest input transition.
     """
-    edge = float(timing["edge"])
     if check == "wl_high_read" and case == "pullup_1":
         # A pull-up read of the 1 in row 15 from the lines that a read of 0 left, every other row holding 0
         cycles = Cycles(timing, wl_ramp=wl_ramp)
         start = [0] * ROWS
         start[FAR] = 1
         cycles.pullup(FAR, 1)
-        return cycles, Setup(start, list(start), (0, 1), wl_ramp, False)
+        return cycles, Setup(start, list(start), (0, 1), False)
     if check == "wl_high_read":
         # Row 15 holds the 1 read and every other row the opposite; the write of 0 into row 14 leaves BL at 0 V
         cycles = Cycles(timing, wl_ramp=wl_ramp)
@@ -57,7 +55,7 @@ def plan(check: str, case: str, timing: dict, wl_ramp: float = MAX_SLEW_PS / SLE
         start[FAR] = 1
         cycles.write(NEAR, 0)
         cycles.read(FAR, 1)
-        return cycles, Setup(start, list(start), (1, 1), wl_ramp, False)
+        return cycles, Setup(start, list(start), (1, 1), False)
     if check == "preb_low":
         # Write into row 14, then read row 15, which holds the opposite; the other rows hold the bit written.
         # Hold the write's WL high long enough for the lines and DOUT to settle at their rails, because a
@@ -70,7 +68,7 @@ def plan(check: str, case: str, timing: dict, wl_ramp: float = MAX_SLEW_PS / SLE
         cycles = Cycles(dict(timing, wl_high_write=max(timing["wl_high_write"], SETTLED_WRITE_PS)))
         cycles.write(NEAR, bit)
         cycles.read(FAR, 1 - bit)
-        return cycles, Setup(start, end, (1, 1), edge, True)
+        return cycles, Setup(start, end, (1, 1), True)
     if case.startswith("write_"):
         # Write row 15 over the opposite held in every row, then read it back
         bit = int(case[-1])
@@ -80,7 +78,7 @@ def plan(check: str, case: str, timing: dict, wl_ramp: float = MAX_SLEW_PS / SLE
         cycles = Cycles(timing)
         cycles.write(FAR, bit)
         cycles.read(FAR, bit)
-        return cycles, Setup(start, end, (1, 1), edge, False)
+        return cycles, Setup(start, end, (1, 1), False)
     if case.startswith("read_"):
         # A pull-up read of row 15 from the lines that a read of the opposite value left
         bit = int(case[-1])
@@ -89,7 +87,7 @@ def plan(check: str, case: str, timing: dict, wl_ramp: float = MAX_SLEW_PS / SLE
         cycles = Cycles(timing)
         cycles.pullup(FAR, bit)
         lines = (0, 1) if bit == 1 else (1, 0)
-        return cycles, Setup(start, list(start), lines, edge, False)
+        return cycles, Setup(start, list(start), lines, False)
     raise MeasureError(f"no plan for {check} {case}")
 
 
@@ -181,7 +179,7 @@ def sweep_loads(runner: Runner, loads: list, corner: str) -> dict:
     timing["wl_high_read"] = LOAD_SWEEP_WL_PS
     start = [0] * ROWS
     start[0] = start[FAR] = 1
-    setup = Setup(start, list(start), (1, 1), float(timing["edge"]), False)
+    setup = Setup(start, list(start), (1, 1), False)
     found = {}
     for load in loads:
         runner.load_ff = load

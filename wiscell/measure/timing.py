@@ -31,7 +31,6 @@ class Check:
     title: str
     span: str           # from, to
     guards: str         # the failure that the criterion catches
-    sequence: str       # "precharge" (a write, then a read) or "pullup" (one pull-up read)
     cases: tuple        # names of the runs whose largest value is the corner's
     low_ps: int
     high_ps: int        # an order, setup or hold check's range ends at the benches' own value
@@ -49,27 +48,28 @@ READS = ("read_0", "read_1")
 CHECKS = (
     Check("wl_high_read", "WL high, read", "WL rise to WL fall",
           "DOUT below 0.9 VDD for a stored 1 at the sample before WL falls, in a precharge read and in a pull-up "
-          "read, DOUT at max_capacitance and WL at the largest input transition", "precharge",
+          "read, DOUT at max_capacitance and WL at the largest input transition",
           ("read_1", "pullup_1"), 640, 5120, 3000),
     Check("wl_high_write", "WL high, write", "WL rise to WL fall",
-          "the cell does not flip and settle", "precharge", WRITES, 40, 2600, 2000),
+          "the cell does not flip and settle", WRITES, 40, 2600, 2000),
     Check("preb_low", "PRE_B low", "PRE_B fall to PRE_B rise",
           "after a write long enough for the lines and DOUT to settle, the read of another row flips a cell or "
-          "returns a wrong DOUT, or DOUT is above 0.1 VDD when PRE_B rises", "precharge", ("after_write_0", "after_write_1"), 40, 2600, 2500),
+          "returns a wrong DOUT, or DOUT is above 0.1 VDD when PRE_B rises",
+          ("after_write_0", "after_write_1"), 40, 2600, 2500),
     Check("preb_to_wl", "PRE_B to WL", "PRE_B rise to WL rise",
-          "a write against the precharge fails", "precharge", WRITES, 0, 300, 300),
+          "a write against the precharge fails", WRITES, 0, 300, 300),
     Check("eq_to_wl", "EQ_B to WL", "EQ_B rise to WL rise",
-          "a read with the lines still joined returns the wrong value", "pullup", READS, 0, 100, 100),
+          "a read with the lines still joined returns the wrong value", READS, 0, 100, 100),
     Check("din_setup", "DIN setup", "DIN to WL rise",
-          "the write lands the old value", "precharge", WRITES, 0, 200, 200),
+          "the write lands the old value", WRITES, 0, 200, 200),
     Check("we_setup", "WE setup", "WE rise to WL rise",
-          "the write lands the old value", "precharge", WRITES, 0, 200, 200),
+          "the write lands the old value", WRITES, 0, 200, 200),
     Check("din_hold", "DIN hold", "WL fall to DIN",
-          "the written value changes as WL falls", "precharge", WRITES, 0, 100, 100),
+          "the written value changes as WL falls", WRITES, 0, 100, 100),
     Check("we_hold", "WE hold", "WL fall to WE fall",
-          "the written value changes as WL falls", "precharge", WRITES, 0, 100, 100),
+          "the written value changes as WL falls", WRITES, 0, 100, 100),
     Check("drb_after_wl", "DR_B after WL", "WL rise to DR_B fall, pull-up read",
-          "a pull-up read amplifies the wrong split", "pullup", READS, 0, 300, 300),
+          "a pull-up read amplifies the wrong split", READS, 0, 300, 300),
 )
 
 # Delays that the runs measure beside the checks; the views carry the greatest
