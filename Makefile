@@ -4,23 +4,26 @@ PYTHON ?= python3
 BUILD := build
 JOBS ?= 2
 
-.PHONY: all views decks figures test signoff check characterise crossings mc periphery timing clean
+.PHONY: all views decks figures test signoff check characterise crossings mc periphery timing liberty clean
 
 # Build every layout, netlist and LEF view from source
 all:
 	$(PYTHON) -m wiscell build --out $(BUILD)
 
-# Refresh the committed LEF views, xschem symbols and behavioural models from the build
+# Refresh the committed LEF views, xschem symbols, behavioural models and Liberty files from the build
 views: all
 	cp $(BUILD)/lef/*.lef lef/
 	cp $(BUILD)/xschem/*.sym xschem/
-	mkdir -p verilog
+	mkdir -p verilog liberty
 	cp $(BUILD)/verilog/*.v verilog/
+	cp $(BUILD)/liberty/*.lib liberty/
 
-# Rewrite the pattern bench's deck and its meas copy, and the published-timing bench's deck, from their writers
+# Rewrite the pattern bench's deck and its meas copy, the published-timing bench's deck and the Liberty
+# stand-in bench's deck from their writers
 decks:
 	$(PYTHON) benches/pattern_deck.py
 	$(PYTHON) benches/published_deck.py
+	$(PYTHON) benches/liberty_deck.py
 
 # Redraw the committed layout plots of the slice and the array from their GDS
 figures: all
@@ -33,13 +36,15 @@ test: all
 signoff: all
 	signoff run -j $(JOBS) signoff/wiscell.toml
 
-# Tests, the tap and guard-ring count of the slice and the array, the whole sign-off, then the open items
+# Tests, the tap and guard-ring count of the slice and the array, the whole sign-off of the cells and of the
+# array's views, then the open items
 check: all
 	status=0; \
 	$(PYTHON) -m pytest || status=$$?; \
 	$(PYTHON) -m wiscell check $(BUILD)/gds/wiscell_column16.gds || status=$$?; \
 	$(PYTHON) -m wiscell check $(BUILD)/gds/wiscell_array8x8.gds || status=$$?; \
 	signoff run -j $(JOBS) signoff/wiscell.toml || status=$$?; \
+	signoff run -j $(JOBS) signoff/wiscell_views.toml || status=$$?; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # Every corner of the specification, for the benches whose rows name fewer
@@ -84,6 +89,17 @@ timing: all
 	signoff sim signoff/timing.toml loads --samples 0 --corner ss_1v62_125c
 	$(PYTHON) -m wiscell timing loads $(BUILD)/signoff/timing.sim.loads
 	$(PYTHON) -m wiscell timing sweep $(BUILD)/timing -j $(JOBS)
+
+# The 8x8 array's Liberty at its three corners (not run in CI): the read arcs over the input transition and
+# load grid, the pin capacitances and the standby leakage on its C extraction, each corner's rows LIBERTY_JOBS
+# runs at once; then the characterisation data under liberty/data, the Liberty files and the models
+LIBERTY_CORNERS = tt,ss_1v62_125c,ff_1v98_m40c
+LIBERTY_JOBS ?= 2
+
+liberty: all
+	signoff sim signoff/timing.toml liberty --samples 0 --corner $(LIBERTY_CORNERS) -j 3 -D jobs=$(LIBERTY_JOBS)
+	$(PYTHON) -m wiscell liberty $(BUILD)/signoff/timing.sim.liberty
+	$(MAKE) views
 
 # The periphery cells' schematic check at tt, the two slow extremes and the write driver's corner (not run in CI)
 periphery: all

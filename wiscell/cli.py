@@ -11,10 +11,11 @@ from wiscell.measure.steps import compare_files
 from wiscell.measure.taps import TapError, check_taps
 from wiscell.measure.wiring import loads
 from wiscell.units import RuleError
-from wiscell.views import gds, lef, spice, verilog, xschem
+from wiscell.views import gds, lef, liberty, spice, verilog, xschem
 
 # Timing table that the behavioural models carry
 TIMING_TABLE = Path("doc/timing/checks.csv")
+LOADS_TABLE = Path("doc/timing/max_capacitance.csv")
 
 
 def build(out: Path, names: list) -> int:
@@ -30,7 +31,15 @@ def build(out: Path, names: list) -> int:
     try:
         views = [(cell, cell.layout(), cell.netlist()) for cell in chosen]
         symbols = {cell.name: xschem.text(netlist, drawing) for cell, drawing, netlist in views if cell.name in LISTED}
-        models = verilog.models(views, TIMING_TABLE)
+        libraries, delays = {}, {}
+        for cell, drawing, netlist in views:
+            if cell.name == liberty.CELL:
+                datas = [liberty.characterisation(where.name) for where in liberty.CORNERS]
+                area = drawing.width * drawing.height / 1e6
+                libraries = {liberty.file_name(data.corner): liberty.text(data, published_checks(), max_load(), area)
+                             for data in datas}
+                delays[cell.name] = (liberty.largest_entries(datas), str(liberty.DATA))
+        models = verilog.models(views, TIMING_TABLE, delays)
     except (RuleError, MeasureError, verilog.ModelError) as error:
         print(f"wiscell build: {error}", file=sys.stderr)
         return 1
@@ -49,7 +58,22 @@ def build(out: Path, names: list) -> int:
         (out / "verilog").mkdir(parents=True, exist_ok=True)
         verilog.write(text, out / "verilog" / f"{name}.v")
         print(f"modelled {name} from {TIMING_TABLE}")
+    for name, text in libraries.items():
+        (out / "liberty").mkdir(parents=True, exist_ok=True)
+        (out / "liberty" / name).write_text(text)
+        print(f"wrote the Liberty {name} from {liberty.DATA}")
     return 0
+
+
+def published_checks() -> dict:
+    """The published value (ps) of every timing check and delay."""
+    from wiscell.measure.timing import published_table
+    return {key: found.value_ps for key, found in published_table(TIMING_TABLE).items()}
+
+
+def max_load() -> float:
+    from wiscell.measure.timing import read_max_capacitance
+    return read_max_capacitance(LOADS_TABLE)
 
 
 def printed(command: str, measure, *args) -> int:
@@ -87,6 +111,18 @@ def steps(bench: str, reference: Path, trial: Path) -> int:
     for line in lines:
         print(line)
     return 0 if lines[-1].startswith("steps: PASS") else 1
+
+
+def liberty_data(run: Path) -> int:
+    """Copy a make liberty run into the Liberty's characterisation data."""
+    from wiscell import liberty_table
+    try:
+        for corner, label, percent, ps in liberty_table.gather(run):
+            print(f"{corner}: worst between grid points {percent:+.2f} % ({ps:+.1f} ps), {label}")
+    except MeasureError as error:
+        print(f"wiscell liberty: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 def timing(action: str, run: Path, jobs: int) -> int:
@@ -136,6 +172,9 @@ def main(argv=None) -> int:
     timing_parser.add_argument("run", type=Path, help="a run folder, such as build/signoff/timing.sim.loads or "
                                                       "build/timing")
     timing_parser.add_argument("-j", "--jobs", type=int, default=2, help="corners run at once (default 2)")
+    liberty_parser = commands.add_parser("liberty", help="the Liberty's characterisation data from a make liberty run")
+    liberty_parser.add_argument("run", type=Path, help="the liberty bench's run folder, such as "
+                                                       "build/signoff/timing.sim.liberty")
     args = parser.parse_args(argv)
 
     if args.command == "build":
@@ -148,6 +187,8 @@ def main(argv=None) -> int:
         return steps(args.bench, args.reference, args.trial)
     if args.command == "timing":
         return timing(args.action, args.run, args.jobs)
+    if args.command == "liberty":
+        return liberty_data(args.run)
     if args.command == "wiring":
         return printed("wiring", loads, args.netlist, args.nets, args.cell)
     for cell in catalogue():

@@ -8,8 +8,9 @@ from pathlib import Path
 from wiscell.measure.column import DOUT_HIGH, DOUT_LOW
 from wiscell.measure.curves import MeasureError, Table
 from wiscell.measure.pattern import CELL_SPLIT
-from wiscell.measure.waves import crossing, supply, value_at
+from wiscell.measure.waves import crossing, crossings, supply, value_at
 
+START_SPLIT = 0.9     # of VDD: |Q - QB| that a cell set by .ic must start with
 FIELDS = ("row", "related", "pin", "edge", "slew_ps", "load_ff", "delay_ps", "transition_ps")
 EDGES = {"rise": True, "fall": False}
 
@@ -28,20 +29,33 @@ class Measured:
 
 
 def edge_times(times: list, wave: list, vdd: float, rising: bool, after: float) -> tuple:
-    """50 % time and 10 to 90 % transition of the first edge after a time (s)."""
-    low, high = 0.1 * vdd, 0.9 * vdd
+    """50 % time of the first edge after a time, and its 10 to 90 % transition (s).
+
+    The edge's 10 % point is its last crossing before the 50 % point, which may come before the time given.
+    """
+    low, high = (0.1 * vdd, 0.9 * vdd) if rising else (0.9 * vdd, 0.1 * vdd)
     middle = crossing(times, wave, vdd / 2, rising, after)
-    first = crossing(times, wave, low if rising else high, rising, after)
-    last = crossing(times, wave, high if rising else low, rising, first)
-    return middle, last - first
+    starts = [t for t in crossings(times, wave, low, rising) if t <= middle]
+    if not starts:
+        raise MeasureError(f"the edge through VDD/2 at {middle * 1e9:.3f} ns has no 10 % point before it")
+    last = crossing(times, wave, high, rising, middle)
+    return middle, last - starts[-1]
 
 
-def measure_read(table: Table, row: int, slew_ps: float, load_ff: float, columns: int,
-                 label=lambda row, column, node: f"v(xdut.xr{row}_{column}_{node})") -> list:
+def storage(table: Table, row: int, column: int, node: str) -> list:
+    """A cell's Q or QB, named as in the extraction (xr3_5_q) or as sign-off maps it (xr3_5.q)."""
+    for name in (f"v(xdut.xr{row}_{column}_{node})", f"v(xdut.xr{row}_{column}.{node})"):
+        if name in table.columns:
+            return table[name]
+    raise MeasureError(f"{table.path}: no column for cell {row}, {column} {node.upper()}")
+
+
+def measure_read(table: Table, row: int, slew_ps: float, load_ff: float, columns: int) -> list:
     """Every WL-to-DOUT and PRE_B-to-DOUT arc of one read of 1s in row, with its checks.
 
-    DOUT must reach the read bench's high level before WL falls and its low level before the run ends,
-    and every cell of the row must still hold 1 at the end.
+    Every cell of the row must start holding 1 with |Q - QB| of at least 0.9 VDD, as its .ic sets it, and still
+    hold 1 at the end. DOUT must reach the read bench's high level before WL falls and its low level before the
+    run ends.
     """
     times = table["time"]
     vdd = supply(table)
@@ -51,6 +65,10 @@ def measure_read(table: Table, row: int, slew_ps: float, load_ff: float, columns
     preb_fall = crossing(times, table["v(pre_b)"], vdd / 2, False, wl_fall)
     found = []
     for column in range(columns):
+        q, qb = (storage(table, row, column, node)[0] for node in ("q", "qb"))
+        if q - qb < START_SPLIT * vdd:
+            raise MeasureError(f"row {row}, column {column}: the cell does not start holding 1 "
+                               f"(Q {q:.3f} V, QB {qb:.3f} V)")
         dout = table[f"v(dout{column})"]
         name = f"DOUT{column}"
         rise, rise_transition = edge_times(times, dout, vdd, True, wl_rise)
@@ -60,7 +78,7 @@ def measure_read(table: Table, row: int, slew_ps: float, load_ff: float, columns
         fall, fall_transition = edge_times(times, dout, vdd, False, preb_fall)
         if value_at(times, dout, times[-1]) > DOUT_LOW * vdd:
             raise MeasureError(f"row {row}, {name}: DOUT is above {DOUT_LOW:g} VDD at the end of the run")
-        q, qb = (table[label(row, column, node)][-1] for node in ("q", "qb"))
+        q, qb = (storage(table, row, column, node)[-1] for node in ("q", "qb"))
         if q - qb < CELL_SPLIT * vdd:
             raise MeasureError(f"row {row}, column {column}: the cell no longer holds 1 after the read")
         found.append(Measured(row, f"WL{row}", name, "rise", slew_ps, load_ff, (rise - wl_rise) * 1e12,
@@ -103,7 +121,7 @@ def read_arcs(path: Path) -> list:
 
 
 def slowest(items: list) -> dict:
-    """{(related, pin, edge, slew, load): (delay, transition)}, each the largest over the rows read.
+    """{(related, pin, edge, slew, load): the run with the longest delay}.
 
     A WL arc is measured once; the PRE_B arc of each column follows the read of every row, and the Liberty
     takes its slowest side state.
@@ -111,13 +129,13 @@ def slowest(items: list) -> dict:
     found = {}
     for m in items:
         key = (m.related, m.pin, m.edge, m.slew_ps, m.load_ff)
-        delay, transition = found.get(key, (m.delay_ps, m.transition_ps))
-        found[key] = (max(delay, m.delay_ps), max(transition, m.transition_ps))
+        if key not in found or m.delay_ps > found[key].delay_ps:
+            found[key] = m
     return found
 
 
 def grid(items: dict, related: str, pin: str, edge: str, slews: tuple, loads: tuple) -> tuple:
-    """Delay and transition grids (ps) of one arc, rows by slew; every grid point must be there."""
+    """Delay and transition grids (ps) of one arc from slowest(), rows by slew; every grid point must be there."""
     delays, transitions = [], []
     for slew in slews:
         delay_row, transition_row = [], []
@@ -125,8 +143,8 @@ def grid(items: dict, related: str, pin: str, edge: str, slews: tuple, loads: tu
             key = (related, pin, edge, slew, load)
             if key not in items:
                 raise MeasureError(f"{related} to {pin}: no run at {slew:g} ps and {load:g} fF")
-            delay_row.append(items[key][0])
-            transition_row.append(items[key][1])
+            delay_row.append(items[key].delay_ps)
+            transition_row.append(items[key].transition_ps)
         delays.append(tuple(delay_row))
         transitions.append(tuple(transition_row))
     return tuple(delays), tuple(transitions)
