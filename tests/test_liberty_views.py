@@ -362,3 +362,40 @@ def test_bench_refuses_a_missing_arc(tmp_path):
     assert count_present(arcs, expected_arcs()) == 71
     with pytest.raises(MeasureError, match="no arc from WL7 to DOUT7"):
         bench_post.compare(arcs, runs_off_by(0), sys.stdout)
+
+
+def scaled_tables(path: Path, kind: str, factor: float) -> None:
+    """Scale every value of one table kind in a written Liberty."""
+    lines = path.read_text().splitlines()
+    inside = False
+    for k, line in enumerate(lines):
+        if line.strip().startswith(f"{kind} ("):
+            inside = True
+        elif inside and line.strip() == "}":
+            inside = False
+        elif inside and line.strip().startswith('"'):
+            start, end = line.index('"'), line.rindex('"')
+            values = line[start + 1:end].split(", ")
+            lines[k] = line[:start + 1] + ", ".join(f"{float(v) * factor:.5f}" for v in values) + line[end:]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_bench_fails_a_table_6_percent_off_and_passes_one_4_percent_off(tmp_path):
+    for factor, passes in ((1.04, True), (0.96, True), (1.06, False), (0.94, False)):
+        path = written(tmp_path)
+        scaled_tables(path, "cell_rise", factor)
+        comparisons, _ = bench_post.compare(read_arcs(path), runs_off_by(0), sys.stdout)
+        worst = max(s for _, s, _, _ in comparisons)
+        print(f"cell_rise tables times {factor}: worst share {worst:.3f}")
+        assert (worst <= 1) == passes
+
+
+def test_bench_fails_on_a_missing_or_garbled_liberty(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt_1v80_27c")
+    for library in (tmp_path / "missing.lib", ROOT / "tests/cases/liberty/missing_semicolon.lib",
+                    ROOT / "tests/cases/liberty/empty.lib"):
+        monkeypatch.setattr(bench_post, "file_name", lambda where, path=library: str(path))
+        status = bench_post.main()
+        print(f"{library.name}: exit {status}, {capsys.readouterr().err.strip()}")
+        assert status == 1

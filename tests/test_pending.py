@@ -6,7 +6,8 @@ import pytest
 
 from wiscell.pending import EVIDENCE, PendingError, check, read_rows
 
-FILES = ("signoff/pending", "signoff/wiscell.toml", "Makefile", "tests/fixtures/locked_pending")
+FILES = ("signoff/pending", "signoff/wiscell.toml", "Makefile", "tests/fixtures/locked_pending", "benches/liberty.sp",
+         "liberty/wiscell_array8x8__tt_1v80_27c.lib")
 
 
 @pytest.fixture

@@ -15,7 +15,7 @@ from wiscell.measure.column import SAMPLE_BEFORE
 from wiscell.measure.curves import MeasureError
 from wiscell.measure.pattern import COLUMNS, ROWS, plan, schedule, stored
 from wiscell.measure.timing import CHECKS, published, read_table
-from wiscell.views import verilog
+from wiscell.views import liberty, verilog
 
 ROOT = Path(__file__).resolve().parent.parent
 TABLE = ROOT / "tests/cases/timing/checks.csv"
@@ -469,8 +469,8 @@ def pattern_bench() -> tuple:
 def test_committed_models_are_those_of_the_committed_table(monkeypatch):
     monkeypatch.chdir(ROOT)
     views = [(cell, cell.layout(), cell.netlist()) for cell in CELLS.values()]
-    for name, text in verilog.models(views, cli.TIMING_TABLE).items():
-        print(f"comparing verilog/{name}.v with a model written from doc/timing/checks.csv")
+    for name, text in verilog.models(views, cli.TIMING_TABLE, liberty.model_delays()).items():
+        print(f"comparing verilog/{name}.v with a model written from doc/timing/checks.csv and liberty/data")
         assert (ROOT / "verilog" / f"{name}.v").read_text() == text
 
 

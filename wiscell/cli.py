@@ -27,7 +27,7 @@ def build(out: Path, names: list) -> int:
         return 2
     chosen = [cells[name] for name in names] if names else list(cells.values())
 
-    # Draw every cell and model first, so that a rule error or a missing timing table writes nothing
+    # Draw every cell, model and Liberty first, so that a rule error or missing timing or Liberty data writes nothing
     try:
         views = [(cell, cell.layout(), cell.netlist()) for cell in chosen]
         symbols = {cell.name: xschem.text(netlist, drawing) for cell, drawing, netlist in views if cell.name in LISTED}
@@ -38,7 +38,7 @@ def build(out: Path, names: list) -> int:
                 area = drawing.width * drawing.height / 1e6
                 libraries = {liberty.file_name(data.corner): liberty.text(data, published_checks(), max_load(), area)
                              for data in datas}
-                delays[cell.name] = (liberty.largest_entries(datas), str(liberty.DATA))
+                delays = liberty.model_delays()
         models = verilog.models(views, TIMING_TABLE, delays)
     except (RuleError, MeasureError, verilog.ModelError) as error:
         print(f"wiscell build: {error}", file=sys.stderr)

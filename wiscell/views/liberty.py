@@ -271,3 +271,8 @@ def largest_entries(datas: list) -> dict:
             if slew in slews and load in loads:
                 found[(related, pin)] = max(found.get((related, pin), 0.0), m.delay_ps)
     return found
+
+
+def model_delays(data: Path = DATA) -> dict:
+    """{cell: (per-arc delays, their source)} for the behavioural models of the cells with a Liberty."""
+    return {CELL: (largest_entries([characterisation(where.name, data) for where in CORNERS]), str(data))}
