@@ -19,6 +19,7 @@ from wiscell.measure.curves import MeasureError, read_table
 from wiscell.measure.pattern import COLUMNS, ROWS
 from wiscell.measure.timing import read_max_capacitance
 from wiscell.measure.waves import integral, supply
+from wiscell.timing_table import commit
 
 LOADS = Path("doc/timing/max_capacitance.csv")
 
@@ -84,6 +85,7 @@ def main() -> int:
     corner = os.environ["SIGNOFF_CORNER"]
     includes = [os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]]
     try:
+        (folder / "commit.txt").write_text(commit() + "\n")
         check_grid(max_capacitance_ff=read_max_capacitance(LOADS))
         intervals = timing()
         jobs = {folder / f"row{row}": deck(f"Liberty tables of the 8x8 array, row {row}", grid_points(row),

@@ -399,3 +399,49 @@ def test_bench_fails_on_a_missing_or_garbled_liberty(tmp_path, monkeypatch, caps
         status = bench_post.main()
         print(f"{library.name}: exit {status}, {capsys.readouterr().err.strip()}")
         assert status == 1
+
+
+def made_up_run(tmp_path: Path, bend: float = 0.0, commit: bool = True) -> Path:
+    """A make liberty run folder of three corners; the last corner's delay bends by a share between points."""
+    from wiscell.liberty_table import CORNERS as RUN_CORNERS
+    run = tmp_path / "run"
+    for where in RUN_CORNERS:
+        folder = run / "spec" / "liberty" / where.spec
+        folder.mkdir(parents=True)
+        share = bend if where == RUN_CORNERS[-1] else 0.0
+
+        def delay(related, s, c, share=share):
+            base = 300 + s / 2 + 10 * c
+            return base * (1 + share) if (s, c) == (260, 16.5) else base
+        write_arcs(folder / "arcs.csv", made_up(delay=delay))
+        (folder / "pins.csv").write_text("pin,rise_ff,fall_ff\nWL0,15.6,15.5\n")
+        (folder / "leakage.csv").write_text("state,leakage_nw\nstandby,7.9\n")
+        if commit:
+            (folder / "commit.txt").write_text("abc1234\n")
+    return run
+
+
+def test_gather_writes_every_corner_and_names_the_commit_of_the_runs(tmp_path):
+    from wiscell.liberty_table import gather
+    data = tmp_path / "data"
+    worst_points = gather(made_up_run(tmp_path), data)
+    print(f"worst points {worst_points}")
+    assert len(worst_points) == 3
+    assert "make liberty on commit abc1234" in (data / "tt_1v80_27c" / "arcs.csv").read_text()
+    # Each PRE_B arc keeps its slowest row's run only
+    kept = read_measured(data / "ss_1v62_125c" / "arcs.csv")
+    assert {m.row for m in kept if m.related == "PRE_B"} == {7}
+
+
+def test_gather_writes_nothing_when_one_corner_misses_between_grid_points(tmp_path):
+    from wiscell.liberty_table import gather
+    data = tmp_path / "data"
+    with pytest.raises(MeasureError, match="ff_1v98_m40c"):
+        gather(made_up_run(tmp_path, bend=-0.06), data)
+    assert not data.exists()
+
+
+def test_gather_refuses_a_run_without_its_commit(tmp_path):
+    from wiscell.liberty_table import gather
+    with pytest.raises(MeasureError, match="commit"):
+        gather(made_up_run(tmp_path, commit=False), tmp_path / "data")

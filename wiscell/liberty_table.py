@@ -5,7 +5,6 @@ from pathlib import Path
 from wiscell.measure.arcs import grid, read_arcs, slowest, write_arcs
 from wiscell.measure.curves import MeasureError
 from wiscell.measure.liberty import Table, difference, worst
-from wiscell.timing_table import commit
 from wiscell.views.liberty import CORNERS, DATA, indices, read_leakage, read_pins
 
 RUN = Path("build/signoff/timing.sim.liberty")      # signoff sim's run folder of the liberty bench
@@ -47,10 +46,12 @@ def gather(run: Path = RUN, data: Path = DATA) -> list:
     Returns the worst point between grid points of each corner. A point outside 5 % and 2 ps is an error, and
     then no corner's data is written.
     """
-    source = commit(outputs=str(data))
     found = {}
     for where in CORNERS:
         folder = Path(run) / "spec" / "liberty" / where.spec
+        if not (folder / "commit.txt").is_file():
+            raise MeasureError(f"{folder}: no commit.txt, so the commit that the runs were made on is unknown")
+        source = (folder / "commit.txt").read_text().strip()
         arcs = read_arcs(folder / "arcs.csv")
         pins = read_pins(folder / "pins.csv")
         leakage = read_leakage(folder / "leakage.csv")
@@ -59,7 +60,7 @@ def gather(run: Path = RUN, data: Path = DATA) -> list:
         percent, ps = next((p, d) for l, s, p, d in points if l == label)
         print(f"liberty {where.name}: worst between grid points {label}, {percent:+.2f} % ({ps:+.1f} ps)",
               flush=True)
-        found[where] = (folder, arcs, pins, leakage, label, share, percent, ps)
+        found[where] = (folder, arcs, pins, leakage, label, share, percent, ps, source)
     missed = [(where.name, entry[4], entry[6], entry[7]) for where, entry in found.items() if entry[5] > 1]
     if missed:
         name, label, percent, ps = missed[0]
@@ -68,7 +69,7 @@ def gather(run: Path = RUN, data: Path = DATA) -> list:
                            f"delay bends")
 
     worst_points = []
-    for where, (folder, arcs, pins, leakage, label, share, percent, ps) in found.items():
+    for where, (folder, arcs, pins, leakage, label, share, percent, ps, source) in found.items():
         worst_points.append((where.name, label, percent, ps))
         out = Path(data) / where.name
         out.mkdir(parents=True, exist_ok=True)
