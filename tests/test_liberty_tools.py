@@ -71,3 +71,21 @@ def test_yosys_links_the_array_from_its_liberty(tmp_path):
     print(done.stdout[-400:])
     assert done.returncode == 0, done.stdout + done.stderr
     assert re.search(r"\b1\s+wiscell_array8x8\b", done.stdout)
+
+
+def test_each_model_path_delay_is_the_largest_entry_of_its_arc_in_the_liberty_files():
+    libraries = [read_arcs(ROOT / "liberty" / file_name(where)) for where in CORNERS]
+    largest = {}
+    for arcs in libraries:
+        for arc in arcs:
+            table = arc.tables["cell_fall" if arc.related == "PRE_B" else "cell_rise"]
+            value = max(max(row) for row in table.values_ns)
+            largest[(arc.related, arc.pin)] = max(largest.get((arc.related, arc.pin), 0.0), value)
+    model = (ROOT / "verilog" / "wiscell_array8x8.v").read_text()
+    paths = re.findall(r"\((?:posedge|negedge) (\w+) \*> \((DOUT\d) : 1'b[x0]\)\) = ([0-9.]+);", model)
+    print(f"{len(paths)} path delays in the model, {len(largest)} arcs in the Liberty files")
+    assert len(paths) == len(largest) == 72
+    for related, pin, delay in paths:
+        assert float(delay) == pytest.approx(largest[(related, pin)], abs=5e-6), (related, pin)
+    shown = float(re.search(r"localparam real WL_TO_DOUT = ([0-9.]+);", model).group(1))
+    assert shown == pytest.approx(max(v for (r, _), v in largest.items() if r != "PRE_B"), abs=5e-4)
