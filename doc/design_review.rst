@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The project's record of the findings of the plan's design review (rows 1 to 16), of the cases of a second review of the plan (rows 17 to 20), of the review of the column slice plan (rows 21 to 25), of the review of the pitch-matched periphery and array plan (rows 26 to 28) and of the review of the hand-over views plan (rows 29 to 31, its findings 24 to 26), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
+The project's record of the findings of the plan's design review (rows 1 to 16), of the cases of a second review of the plan (rows 17 to 20), of the review of the column slice plan (rows 21 to 25), of the review of the pitch-matched periphery and array plan (rows 26 to 28) and of the review of the hand-over views plan (rows 29 to 33, its findings 24, 25, 26, 22 and 23), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - DOUT returns to zero when PRE_B falls, so a view that holds the value would disagree with the transistors.
      - serious
      - DOUT is valid from the sense edge until PRE_B falls. The arcs are WL to DOUT rising and PRE_B to DOUT falling, and a test replays the pattern vectors through the Verilog.
-     - The behavioural models ``verilog/wiscell_column16.v`` and ``verilog/wiscell_array8x8.v`` drive DOUT with the stored bit from the access delay after WL rises until WL falls, 0 from the PRE_B-to-DOUT delay after PRE_B falls, and X otherwise (user guide, Behavioural model). ``tests/test_verilog.py`` replays the pattern bench's 48 cycles through the committed array model at the bench's edges with Icarus Verilog and reads all 192 bits right at the bench's sample times. Not covered yet: the Liberty view with its WL to DOUT rising and PRE_B to DOUT falling arcs.
+     - The behavioural models ``verilog/wiscell_column16.v`` and ``verilog/wiscell_array8x8.v`` drive DOUT with the stored bit from the access delay after WL rises until WL falls, 0 from the PRE_B-to-DOUT delay after PRE_B falls, and X otherwise (user guide, Behavioural model). ``tests/test_verilog.py`` replays the pattern bench's 48 cycles through the committed array model at the bench's edges with Icarus Verilog and reads all 192 bits right at the bench's sample times. The Liberty files of the array carry WLr to DOUTc as ``rising_edge`` arcs with ``cell_rise`` and ``rise_transition`` and PRE_B to DOUTc as ``falling_edge`` arcs with ``cell_fall`` and ``fall_transition`` (user guide, Liberty of the array), and the stand-in bench found every sense right and all 72 arcs at its three corners in ``signoff run signoff/wiscell_views.toml`` on the files of commit 3af26eb (2026-12-25).
    * - 9
      - A lone bitcell without taps fails Magic's nwell.4 and latch-up rules.
      - serious
@@ -96,12 +96,12 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - The views set no pulse-width, setup or order limits. A PRE_B pulse too short after a write of 0 leaves BL low, and the next read overwrites a cell that holds 1, while timing analysis and the Verilog pass.
      - serious
      - The Liberty view will carry minimum WL-high and PRE_B-low widths, DIN and WE setup and hold to WL, and a PRE_B-to-WL separation, each characterised. The Verilog model will corrupt the row's data when one is broken.
-     - Held in a probe (``benches/review/short_precharge.sp``, tt, 1.8 V, 27 C, schematic bitcell, 25 fF bit-lines, run 2026-12-24, commit a04c60e): after a PRE_B pulse of 0.05 ns BL was 0.44 V when WL crossed 50 % and the cell's Q fell from 1.8 V to 0 V. After 1 ns the cell kept its 1. ``make timing`` on commit c5a8b5b found every check of the plan's table at the 21 corners on the column's R+C extraction (user guide, Timing checks of the column), and a PRE_B pulse after a write of 0 needed at least 255 ps, at sf, 1.62 V, -40 C. The behavioural models carry every published check, and ``tests/test_verilog.py`` shows for each that a value 2 ps past its limit loses the row and 2 ps inside keeps it. Not covered yet: the Liberty view, which will carry the same values.
+     - Held in a probe (``benches/review/short_precharge.sp``, tt, 1.8 V, 27 C, schematic bitcell, 25 fF bit-lines, run 2026-12-24, commit a04c60e): after a PRE_B pulse of 0.05 ns BL was 0.44 V when WL crossed 50 % and the cell's Q fell from 1.8 V to 0 V. After 1 ns the cell kept its 1. ``make timing`` on commit c5a8b5b found every check of the plan's table at the 21 corners on the column's R+C extraction (user guide, Timing checks of the column), and a PRE_B pulse after a write of 0 needed at least 255 ps, at sf, 1.62 V, -40 C. The behavioural models carry every published check, and ``tests/test_verilog.py`` shows for each that a value 2 ps past its limit loses the row and 2 ps inside keeps it. The array's Liberty files carry the same values as ``min_pulse_width``, ``setup_rising``, ``hold_falling`` and ``hold_rising`` groups to every word-line (user guide, Liberty of the array), and signoff's ``liberty`` check found each ``specify`` check of the model equal to its Liberty constraint in ``signoff run signoff/wiscell_views.toml`` on the files of commit 3af26eb (2026-12-25).
    * - 18
      - DOUT is promised until PRE_B falls, but after WL falls and DR_B rises it rests on a bit-line that nothing drives, and leakage moves that bit-line across the threshold.
      - serious
      - DOUT is valid only until WL falls, and DR_B stays low until then. The views and the benches' sample times will use this window.
-     - Held in a probe (``benches/review/floating_blb.sp``, ff, 1.98 V, 125 C, run 2026-12-24, commit a04c60e): a floating 25 fF BLB at 0.55 V rose 100 mV in 29 ns through an off 1 um precharge pMOS and 15 off access devices, which is about 87 nA (25 fF x 0.1 V / 29 ns), and a BLB at VDD fell 100 mV in 5.4 us. The column slice ``wiscell_column16`` is built. The read, pull-up and energy benches sample DOUT 50 ps before WL falls, and DR_B rises only after WL falls (user guide, Timing of the column). The behavioural models drive X on DOUT from the moment WL falls until PRE_B has been low for the PRE_B-to-DOUT delay (user guide, Behavioural model), and ``tests/test_verilog.py`` checks that window. Not covered yet: the Liberty view.
+     - Held in a probe (``benches/review/floating_blb.sp``, ff, 1.98 V, 125 C, run 2026-12-24, commit a04c60e): a floating 25 fF BLB at 0.55 V rose 100 mV in 29 ns through an off 1 um precharge pMOS and 15 off access devices, which is about 87 nA (25 fF x 0.1 V / 29 ns), and a BLB at VDD fell 100 mV in 5.4 us. The column slice ``wiscell_column16`` is built. The read, pull-up and energy benches sample DOUT 50 ps before WL falls, and DR_B rises only after WL falls (user guide, Timing of the column). The behavioural models drive X on DOUT from the moment WL falls until PRE_B has been low for the PRE_B-to-DOUT delay (user guide, Behavioural model), and ``tests/test_verilog.py`` checks that window. The Liberty's PRE_B arcs give DOUT's fall to 0 after PRE_B falls, and its arcs from WL give DOUT's rise. The Liberty cannot state that DOUT is valid only until WL falls, so the user guide says so.
    * - 19
      - A lone pMOS equaliser can't bring one line at 0 V and the other at VDD together near VDD/2 at a slow, cold corner, so the next pull-up read starts from the old value.
      - serious
@@ -111,12 +111,12 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - The Liberty view is characterised at one 5 fF DOUT load, so a heavier load is timed too fast.
      - serious
      - Delay and transition over a grid of DOUT loads and input slews, max_capacitance on DOUT set to the largest load, and the ngspice comparison made at a load other than 5 fF.
-     - Held in a probe (``benches/review/sense_load.sp``, ss, 1.62 V, 125 C, schematic inverter, run 2026-12-24, commit a04c60e): the rising delay was 0.25 ns into 5 fF and 0.51 ns into 20 fF, and the 20 to 80 % slew 0.17 ns and 0.53 ns. The extra 15 fF took 0.26 ns, which is a mean pMOS current of 47 uA (15 fF x 0.81 V / 0.26 ns). DOUT's max_capacitance is 32 fF, the largest load at which the read's access at ss, 1.62 V, 125 C on the column's R+C extraction is at most 1.5 ns (1484.9 ps, against 1504.2 ps at 33 fF), from the load sweep of ``make timing`` on commit c5a8b5b (user guide, DOUT's max_capacitance). The read bench itself gave 1.2473 ns at 20 fF against the sweep's 1247.5 ps. Not covered yet: the Liberty view and its comparison.
+     - Held in a probe (``benches/review/sense_load.sp``, ss, 1.62 V, 125 C, schematic inverter, run 2026-12-24, commit a04c60e): the rising delay was 0.25 ns into 5 fF and 0.51 ns into 20 fF, and the 20 to 80 % slew 0.17 ns and 0.53 ns. The extra 15 fF took 0.26 ns, which is a mean pMOS current of 47 uA (15 fF x 0.81 V / 0.26 ns). DOUT's max_capacitance is 32 fF, the largest load at which the read's access at ss, 1.62 V, 125 C on the column's R+C extraction is at most 1.5 ns (1484.9 ps, against 1504.2 ps at 33 fF), from the load sweep of ``make timing`` on commit c5a8b5b (user guide, DOUT's max_capacitance). The read bench itself gave 1.2473 ns at 20 fF against the sweep's 1247.5 ps. The array's Liberty files tabulate the delay and transition over DOUT loads of 1 to 32 fF and input transitions of 20 to 500 ps, with max_capacitance on DOUT, every point between grid points within 0.63 % (delay) and 2.0 % (transition) of ngspice in ``make liberty`` on commit afb56d9. The stand-in bench compares them with ngspice at 5 fF, at 32 fF and at 27 fF with 300 ps, and found them within 0.52 % and 2.1 ps at tt, ss, 1.62 V, 125 C and ff, 1.98 V, -40 C in ``signoff run signoff/wiscell_views.toml`` on the files of commit 3af26eb (2026-12-25) (user guide, Liberty stand-in bench).
    * - 21
      - Timing checks taken from three corners miss sf and fs, where a read after a write of 0 and the slowest write need the longest widths.
      - serious
      - Every timing check is characterised at all 21 corners and each Liberty file carries the most demanding value. The read bench writes the opposite value into another row before each read, at its stated cycle.
-     - The read bench writes the opposite value into another row before each read, at its stated 5 ns cycle (user guide, Timing of the column), and met read_access and swing_margin at all 21 corners, sf and fs included, in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534. ``make timing`` on commit c5a8b5b found every timing check at all 21 corners (user guide, Timing checks of the column). A PRE_B pulse after a write of 0 is most demanding at sf, 1.62 V, -40 C (255 ps), and the write at fs, 1.62 V, 125 C, where it needs a 190 ps word-line as at ss, 1.62 V, 125 C, with 194 ps of DIN setup and 169 ps of WE setup. The views carry the most demanding values. Not covered yet: the Liberty views.
+     - The read bench writes the opposite value into another row before each read, at its stated 5 ns cycle (user guide, Timing of the column), and met read_access and swing_margin at all 21 corners, sf and fs included, in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534. ``make timing`` on commit c5a8b5b found every timing check at all 21 corners (user guide, Timing checks of the column). A PRE_B pulse after a write of 0 is most demanding at sf, 1.62 V, -40 C (255 ps), and the write at fs, 1.62 V, 125 C, where it needs a 190 ps word-line as at ss, 1.62 V, 125 C, with 194 ps of DIN setup and 169 ps of WE setup. The views carry the most demanding values, the array's Liberty files at all three of their corners among them (user guide, Liberty of the array).
    * - 22
      - A swing margin measured on BLB alone reads about 1 V in a read of 0, whatever BL does.
      - serious
@@ -166,4 +166,14 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - Cells that the views' runs do not write start metastable, about 15 uA each, so leakage and energy read crowbar current and the side state is not the one characterised (hand-over views review, finding 26).
      - serious
      - Every characterisation run and the stand-in bench set every cell by ``.ic`` on its Q and QB labels, with the other rows holding the opposite of the bit read.
-     - Every run of ``make timing`` and of the published-timing bench sets all 16 cells and BL and BLB by ``.ic`` (``benches/timing_deck.py``), and ``judge`` refuses a run whose cells do not start as planned with \|Q - QB\| of at least 0.9 VDD as an error, never a fail (``tests/test_timing.py``). In the read-width and PRE_B-low runs every other row holds the opposite of the bit read. The load sweep for max_capacitance runs the read bench's rows and side state. Not covered yet: the Liberty characterisation and its stand-in bench.
+     - Every run of ``make timing`` and of the published-timing bench sets all 16 cells and BL and BLB by ``.ic`` (``benches/timing_deck.py``), and ``judge`` refuses a run whose cells do not start as planned with \|Q - QB\| of at least 0.9 VDD as an error, never a fail (``tests/test_timing.py``). In the read-width and PRE_B-low runs every other row holds the opposite of the bit read. The load sweep for max_capacitance runs the read bench's rows and side state. Every run of ``make liberty`` and of the Liberty stand-in bench sets all 64 cells of the array by ``.ic``, the row read holding 1 and every other row 0, and ``measure_read`` in ``wiscell/measure/arcs.py`` fails a run unless every cell of the row starts with \|Q - QB\| of at least 0.9 VDD and still holds its 1 at the end (tested just past 0.9 VDD in ``tests/test_liberty_views.py``). The leakage operating point sets the cells by ``.nodeset`` and fails unless each holds its checkerboard bit. ``make liberty`` on commit afb56d9 and the stand-in bench in ``signoff run signoff/wiscell_views.toml`` on the files of commit 3af26eb (2026-12-25) ran with no failed start.
+   * - 32
+     - signoff's ``arcs`` check simulates each arc in a transient of its own, replayed through the whole vector sequence, and on the array's 72 arcs a deck of 68 transients did not finish within ngspice's 30-minute limit, so it cannot judge the array's Liberty within CI (design review, finding 22).
+     - serious
+     - The array's ``[[cell]]`` in the views configuration names a project bench with ``bench`` and a ``reason`` that gives this measurement, and the bench compares three arcs a corner with the Liberty from ``.ic``, at a grid point and between grid points.
+     - ``signoff/wiscell_views.toml`` names the bench ``liberty`` with that reason, and signoff reports ``arcs`` as not applicable, with the bench standing in. In ``signoff run signoff/wiscell_views.toml`` on the files of commit 3af26eb (2026-12-25) the bench met its three rows at tt, ss, 1.62 V, 125 C and ff, 1.98 V, -40 C (largest difference 0.52 % and 2.1 ps, against 5 % or 2 ps), its runs took 28 to 38 s each, and the whole configuration took 127 s on two cores (user guide, Liberty stand-in bench). ``tests/test_liberty_views.py`` shows that tables 6 % off fail the difference row and 4 % off pass, and ``tests/test_liberty_tools.py`` that OpenSTA reads the tables as the bench does.
+   * - 33
+     - A Liberty with ``cell_rise`` and ``cell_fall`` swapped passes every signoff check, because each arc has one output edge and the ``liberty`` check reads no sense without a function (design review, finding 23).
+     - serious
+     - The stand-in bench reads each table by its kind, requires ``cell_rise`` and ``rise_transition`` on every WL arc and ``cell_fall`` and ``fall_transition`` on every PRE_B arc, counts 72 arcs, and a row binds a sense error count of zero. The fault ``liberty_rise_fall_swapped`` must fail that row.
+     - The rows ``liberty_sense_errors`` (0) and ``liberty_arcs`` (72) of ``signoff/wiscell_views.toml``. The fault ``liberty_rise_fall_swapped`` (a patch of ``wiscell/views/liberty.py``, rebuilt with ``make views``) gave 306 sense errors at each corner and was caught in ``signoff run signoff/wiscell_views.toml`` on the files of commit 3af26eb (2026-12-25), in which signoff's own ``liberty`` check notes that it checks no senses of this cell. ``tests/test_liberty_views.py`` applies the patch to a copy of the writer (288 errors in a made-up file), and shows that one swapped arc and one missing arc fail.

@@ -797,7 +797,7 @@ Views and sign-off
 Hand-over views
 ---------------
 
-A chip team places the array behind its own row decoder and timing generator, so every WL, PRE_B, EQ_B, DR_B and WE is an input that you drive. The hand-over views describe the column and the array as you see them from there. They give the timing checks that your timing generator must keep, DOUT's max_capacitance, a behavioural Verilog model that loses data when a check is broken, and an xschem symbol of every listed cell. The Liberty files and the datasheet are not written yet, and their rows stand in ``signoff/pending``.
+A chip team places the array behind its own row decoder and timing generator, so every WL, PRE_B, EQ_B, DR_B and WE is an input that you drive. The hand-over views describe the column and the array as you see them from there. They give the timing checks that your timing generator must keep, DOUT's max_capacitance, the array's Liberty files at three corners, a behavioural Verilog model that loses data when a check is broken, and an xschem symbol of every listed cell. The datasheet is not written yet, and its row stands in ``signoff/pending``.
 
 DOUT's max_capacitance
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -852,10 +852,103 @@ ss, 1.62 V, -40 C  1708.3                                 1715.3      527.7     
 
 They agree within 0.4 % and 1.5 %. The bench's read of row 0 gives a shorter wl_to_dout (1621.3 ps at ss, 1.62 V, -40 C), because row 0 lies next to the sense inverter, and the table takes row 15, the farthest. After the bench's read of row 15 the write of 1 that follows raises WE while PRE_B is still low and drives DOUT high again, so preb_to_dout is read after the read of row 0, which a pull-up read follows.
 
+Liberty of the array
+~~~~~~~~~~~~~~~~~~~~
+
+``liberty/`` holds a Liberty file of ``wiscell_array8x8`` at each of three corners: ``wiscell_array8x8__tt_1v80_27c.lib`` (tt, 1.8 V, 27 C), ``__ss_1v62_125c.lib`` (ss, 1.62 V, 125 C) and ``__ff_1v98_m40c.lib`` (ff, 1.98 V, -40 C). Each is written by ``python -m wiscell build`` (``wiscell/views/liberty.py``) from the characterisation data in ``liberty/data/CORNER/`` and copied by ``make views``, and its header names its generator and the run of its data. Times are in ns, capacitances in pF and leakage in nW. Delays run from the input's 50 % point to DOUT's 50 % point, and transitions from 10 to 90 %, for inputs and DOUT alike.
+
+The read arcs are tables over the input transition (20, 60, 130, 220, 350 and 500 ps) and DOUT's load (1, 3, 7, 13, 22 and 32 fF, the last being max_capacitance):
+
+=============================  ==================  ======================================================
+Arc                            Timing type         Tables
+=============================  ==================  ======================================================
+WLr to DOUTc, for every r, c   ``rising_edge``     ``cell_rise`` and ``rise_transition``: a read of a 1
+PRE_B to DOUTc, for every c    ``falling_edge``    ``cell_fall`` and ``fall_transition``: DOUT's return to 0
+=============================  ==================  ======================================================
+
+Each run reads a row of 1s from ``.ic`` while every other row holds 0, the opposite of the bit read and the slowest side state. PRE_B rises 500 ps before WL crosses 50 %, DR_B falls 500 ps after it, and WL stays high for the published read width. PRE_B falls a whole input transition after WL's fall, so that its edge never overlaps WL's. WL's rise and PRE_B's fall both take the table's input transition. A WL arc is measured in the read of its own row. A PRE_B arc follows the read of each of the eight rows, and the table takes the slowest. DOUT must reach 0.9 VDD before WL falls and 0.1 VDD before the run ends, and every cell of the row must start with \|Q - QB\| of at least 0.9 VDD and still hold its 1 at the end, or the run fails.
+
+The files also carry these, from the sources named:
+
+=========================================  =================================================================
+Entry                                      From
+=========================================  =================================================================
+``area``                                   the array's drawing, as in its LEF (1720.885 um\ :sup:`2`)
+``capacitance`` of every input and         the charge that a source delivers on each edge of the pin over
+bit-line, with ``rise_capacitance`` and    VDD, each pin moving in a window of its own with the precharge off
+``fall_capacitance`` on the inputs         and every bit-line held at VDD by a source
+``cell_leakage_power``                     the power from VDD at the standby operating point (precharge on,
+                                           every other control at rest, the cells a checkerboard)
+``max_capacitance`` on DOUT                DOUT's max_capacitance (32 fF)
+``max_transition`` on WL and PRE_B         the largest input transition of the tables (500 ps)
+``min_pulse_width`` of WL                  WL high, write (``when : "WE"``) and WL high, read (``"!WE"``)
+``min_pulse_width_low`` of PRE_B           PRE_B low
+``setup_rising`` to each WL                PRE_B to WL and EQ_B to WL (rise constraints), WE setup (rise)
+                                           and DIN setup (both edges, ``when : "WE"``)
+``hold_falling`` to each WL                WE hold (fall) and DIN hold (both edges, ``when : "WE"``)
+``hold_rising`` to each WL                 DR_B after WL (fall constraint)
+=========================================  =================================================================
+
+The timing checks are the published values of the column's timing table (Timing checks of the column) at all three corners, because the views carry the most demanding value over the 21 corners. They were found on the column slice, whose bit-lines carry 16 cells against the array's 8, so they are conservative here. The Liberty has no ``function`` on DOUT, because DOUT follows a stored bit that no pin carries. The arcs time DOUT's rise after WL and its fall after PRE_B, but DOUT is valid only until WL falls (Behavioural model), which a Liberty can't state, so sample DOUT before WL falls.
+
+The read access that the files give, and that the stand-in bench's ngspice runs gave, for WL0 to DOUT0 at a 60 ps input transition, with PRE_B to DOUT3 and the standby leakage (``signoff run signoff/wiscell_views.toml`` on the files of commit 3af26eb, 2026-12-25):
+
+=================  ================  ================  =================  =================  ====================  =============
+Corner             Access, 5 fF,     Access, 5 fF,     Access, 32 fF,     Access, 32 fF,     PRE_B to DOUT3,       Leakage (nW)
+                   Liberty (ps)      ngspice (ps)      Liberty (ps)       ngspice (ps)       32 fF, Liberty (ps)
+=================  ================  ================  =================  =================  ====================  =============
+tt, 1.8 V, 27 C    471.6             472.8             849.2              849.2              270.5                 7.99
+ss, 1.62 V, 125 C  762.2             764.3             1291.9             1291.9             364.7                 126.85
+ff, 1.98 V, -40 C  309.9             310.6             582.5              582.5              213.1                 3.23
+=================  ================  ================  =================  =================  ====================  =============
+
+The slowest entry of any table is 1429.3 ps (WL0 to DOUT0 at ss, 1.62 V, 125 C, 500 ps and 32 fF), within the 1.5 ns access of the specification. DOUT7, whose column lies at the array's east edge, is about 3 % faster than the other columns. At tt a word-line carries 15.7 fF, PRE_B 24.1 fF, EQ_B 65.9 fF, DR_B 13.2 fF, WE 96.4 fF, each DIN 10.9 to 11.2 fF and each bit-line 24.3 to 27.0 fF (the lines of the two edge columns the least).
+
+Running make liberty
+~~~~~~~~~~~~~~~~~~~~
+
+``make liberty`` runs the bench ``liberty`` of ``signoff/timing.toml`` at the three corners at once (``signoff sim ... --corner tt,ss_1v62_125c,ff_1v98_m40c -j 3``) on the array's C extraction. At each corner ``benches/liberty_tables.py`` writes one deck a row from ``benches/liberty_deck.py``, which reads its row at every point of the grid and at every point between grid points in both indices (the midpoints, 25 of them), each transient from ``.ic`` after an ``alterparam`` and ``reset``. It also writes a deck for the pin capacitances and one for the standby leakage, and runs the ten decks ``LIBERTY_JOBS`` at a time (default 2), one ngspice thread each, writing a line a run to ``liberty.log`` in the corner's run folder. It records the commit that it runs on and drops each run's waveforms once it has measured them. ``python -m wiscell liberty build/signoff/timing.sim.liberty`` then interpolates the grid at every midpoint as a Liberty reader does and fails, writing nothing, when a midpoint's delay or transition differs by more than 5 % and 2 ps, which means that the grid needs a point where the delay bends. Otherwise it writes ``liberty/data/``, and ``make views`` writes the Liberty files and the models. Commit ``liberty/`` and ``verilog/`` afterwards.
+
+The transients take a 5 ps maximum step. DOUT falls in about 36 ps at ff, 1.98 V, -40 C into 1 fF, and in a first run at the read bench's 20 ps step those edges came out up to 10 ps long. Then midpoints at ff missed their interpolation by up to 9.2 % (PRE_B to DOUT7's fall transition at 95 ps and 2 fF, 4.3 ps), because the error changed from point to point. A copy of a row's deck at ff gave 46.3, 36.1 and 35.8 ps for that transition at 60 ps and 1 fF with 20, 5 and 2 ps steps, and every delay and transition of DOUT7 at 5 ps was within 0.7 ps of 2 ps, at 2.3 times the run time of 20 ps.
+
+The runs of commit afb56d9 took 35.0 minutes (2101 s) for the three corners on six cores (``-j 3``, ``LIBERTY_JOBS=2``), 7808 arc measurements a corner, with the machine otherwise idle but for short test runs. At every midpoint the interpolated delay was within 0.63 % and 2.1 ps of ngspice, and the interpolated transition within 2.0 % and 1.4 ps. The largest were PRE_B to DOUT7's delay at ff, 1.98 V, -40 C (425 ps, 5 fF, +0.63 %), WL1 to DOUT0's delay at ss, 1.62 V, 125 C (425 ps, 5 fF, +2.1 ps) and PRE_B to DOUT7's fall transition at ff, 1.98 V, -40 C (285 ps, 2 fF, -2.0 %, -0.8 ps). The first run, at 20 ps, took 12.6 minutes on commit d18ef56.
+
+Liberty stand-in bench
+~~~~~~~~~~~~~~~~~~~~~~
+
+signoff's ``arcs`` check would simulate every arc of the Liberty in a transient of its own, replayed through the whole vector sequence. On this array's 72 arcs at tt, on the C extraction with KLU, one deck of 68 transients did not finish within ngspice's 30-minute limit (probe of 2026-12-25), and a corner's 136 runs of 35 to 114 s come to about 83 minutes on two cores, over four hours for the three corners. So ``signoff/wiscell_views.toml`` names the project's bench ``liberty`` for the array with ``bench`` and ``reason``, and that bench stands in for ``arcs`` and ``logic``. The behavioural model is judged by its own tests (Behavioural model). The configuration lists the three Liberty files, the array with its layout, LEF and Verilog model, and ``parasitics = "c"``. signoff's ``liberty`` check reads the files with OpenSTA and Yosys and compares their pins, area and conditions with the layout, the LEF and the Verilog model, and each ``specify`` delay and check with the tables' range. ``make check`` and CI run the configuration after ``signoff/wiscell.toml``, and fail when it fails.
+
+At each corner the bench's deck ``benches/liberty.sp`` (written by ``benches/liberty_deck.py``, ``make decks``) reads row 0 and row 7 from ``.ic`` on the array's C extraction at three points: 60 ps and 5 fF (the read bench's load, between two grid loads), 60 ps and 32 fF (a grid point at max_capacitance), and 300 ps and 27 fF (between grid points in both indices). Its post script ``benches/liberty.py`` measures WL0 to DOUT0, WL7 to DOUT7 and PRE_B to DOUT3 as the characterisation does (the PRE_B arc takes the slower of the two reads), interpolates the corner's Liberty at each point, and prints these, which the configuration's rows bind at the three corners:
+
+====================  ===========================================================================  ==============
+Figure                What it is                                                                   Row
+====================  ===========================================================================  ==============
+``difference_share``  the largest difference of a delay or transition from the Liberty's, as a     at most 1
+                      share of the larger of 5 % and 2 ps
+``difference_pct``    the largest difference in percent                                            none
+``difference_ps``     the largest difference in ps                                                 none
+``sense_errors``      the arcs of the file whose tables do not fit their pin (a WL arc must hold   0
+                      ``cell_rise`` and ``rise_transition`` and no other, a PRE_B arc
+                      ``cell_fall`` and ``fall_transition``), and each table compared whose edge
+                      differs from DOUT's edge in the run
+``arcs``              the WL and PRE_B arcs to each DOUT present in the file                       exactly 72
+====================  ===========================================================================  ==============
+
+The fault ``liberty_rise_fall_swapped`` (``tests/faults/liberty_rise_fall_swapped.patch``) labels every table of the writer with the opposite edge, and ``make views`` writes the Liberty files again. signoff's own checks pass such files, because each arc has one output edge and no vector shows the other. The bench's ``sense_errors`` row must fail.
+
+In ``signoff run signoff/wiscell_views.toml`` on the files of commit 3af26eb (2026-12-25, two cores, 127 s) the largest difference was 0.52 % and 2.1 ps (WL0 to DOUT0's delay at 60 ps and 5 fF at ss, 1.62 V, 125 C, 0.27 %), or 0.104, 0.094 and 0.079 of the bound at tt, ss, 1.62 V, 125 C and ff, 1.98 V, -40 C. Every sense was right and all 72 arcs were present at each corner. The bench's three runs took 28 to 38 s each, the views configuration's checks other than the bench and the fault under 5 s, and the fault's three runs 62 s. The fault gave 306 sense errors at each corner, 288 from the file (each arc lacks its two tables and holds two of the other edge) and 18 from the tables that the runs compared. A Liberty written from the first run at a 20 ps step, with the bench at 5 ps, failed the difference row at tt and at ff, 1.98 V, -40 C (1.29 and 2.21 of the bound, from PRE_B to DOUT3's fall transition at 5 fF, 6.5 % and 11.1 % long), which is how the step was found.
+
+Checks of the Liberty's figures
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``tests/test_liberty_views.py`` runs the arc measure on a made-up read against a hand calculation, the gather on made-up runs (a midpoint 4 % off passes and 6 % off fails, and then no corner is written), the writer on made-up data (72 arcs with the right senses, the grid values, the checks and max_capacitance), the fault's patch on a copy of the writer, and the bench's comparison on made-up Liberty files and runs (tables 4 % off pass and 6 % off fail, a swapped table and a missing arc fail, and so does a missing or garbled file). ``tests/test_liberty_tools.py`` has OpenSTA compute the delay and transition of the three arcs at a point between grid loads and at one between grid points, with ``report_dcalc``, in each committed Liberty file, and they equal the bench's own interpolation within 0.01 ps. It also links the array into a top level with Yosys from the tt file.
+
+Two figures of the files are checked by hand at tt, because no bench simulates them again. A word-line carries the wiring that the extraction gives it (8.93 fF on WL0, ``python -m wiscell wiring build/extracted/wiscell_array8x8.spice wiscell_array8x8 WL0``) and the gates of 16 access devices of 0.42 x 0.18 um. At the kit's oxide thickness of 4.148 nm (8.32 fF/um\ :sup:`2`) each gate is at most 0.63 fF, so the word-line is at most 19.0 fF. The characterisation measured 15.7 fF, less because a gate whose device is off, or whose source and drain sit at the lines' levels, carries less than its oxide capacitance. The standby leakage of the column slice is 0.9838 nA at tt (the standby_leakage row, CI run of commit b45e9b9), so the array's 64 cells, four times the slice's 16, draw about 3.94 nA, or 7.08 nW at 1.8 V. The Liberty gives 7.99 nW, and the rest comes from the array's eight columns of periphery against the slice's one.
+
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 
-``python -m wiscell build`` writes a behavioural Verilog model of ``wiscell_column16`` and of ``wiscell_array8x8`` into ``build/verilog/``, and ``make views`` copies them into ``verilog/``. The generator (``wiscell/views/verilog.py``) takes the ports in the order of the cell's subcircuit and their directions from its layout pins, and the timing values from the timing table ``doc/timing/checks.csv``. Each value is the published one, the most demanding corner's value rounded up to 10 ps (see Timing checks of the column), in ns under ```timescale 1ns/1ps``. The build fails, and writes nothing, when the table is missing or garbled or lacks a value at one of the 21 corners. The array's model carries the column's values, which are conservative for the array's bit-lines of 8 cells.
+``python -m wiscell build`` writes a behavioural Verilog model of ``wiscell_column16`` and of ``wiscell_array8x8`` into ``build/verilog/``, and ``make views`` copies them into ``verilog/``. The generator (``wiscell/views/verilog.py``) takes the ports in the order of the cell's subcircuit and their directions from its layout pins, and the timing values from the timing table ``doc/timing/checks.csv``. Each value is the published one, the most demanding corner's value rounded up to 10 ps (see Timing checks of the column), in ns under ```timescale 1ns/1ps``. The build fails, and writes nothing, when the table is missing or garbled or lacks a value at one of the 21 corners. The array's model carries the column's timing checks, which are conservative for the array's bit-lines of 8 cells. Its path delays are the array's own. Each ``specify`` path from a WL or PRE_B to a DOUT takes the largest entry of that arc's delay table over the three Liberty files (in practice ss, 1.62 V, 125 C at 500 ps and 32 fF), and the model shows DOUT after the largest of them (``WL_TO_DOUT`` and ``PREB_TO_DOUT``). The build fails, and writes nothing, when the Liberty's data in ``liberty/data/`` is missing or garbled.
 
 The memory starts at X. A write stores DIN into the row as its WL falls, when PRE_B and WE are high and one WL is high. DOUT is valid only until WL falls, because after that it rests on a bit-line that nothing drives (design review table, row 18):
 
