@@ -948,7 +948,7 @@ Two figures of the files are checked by hand at tt, because no bench simulates t
 Behavioural model
 ~~~~~~~~~~~~~~~~~
 
-``python -m wiscell build`` writes a behavioural Verilog model of ``wiscell_column16`` and of ``wiscell_array8x8`` into ``build/verilog/``, and ``make views`` copies them into ``verilog/``. The generator (``wiscell/views/verilog.py``) takes the ports in the order of the cell's subcircuit and their directions from its layout pins, and the timing values from the timing table ``doc/timing/checks.csv``. Each value is the published one, the most demanding corner's value rounded up to 10 ps (see Timing checks of the column), in ns under ```timescale 1ns/1ps``. The build fails, and writes nothing, when the table is missing or garbled or lacks a value at one of the 21 corners. The array's model carries the column's timing checks, which are conservative for the array's bit-lines of 8 cells. Its path delays are the array's own. Each ``specify`` path from a WL or PRE_B to a DOUT takes the largest entry of that arc's delay table over the three Liberty files (in practice ss, 1.62 V, 125 C at 500 ps and 32 fF), and the model shows DOUT after the largest of them (``WL_TO_DOUT`` and ``PREB_TO_DOUT``). The build fails, and writes nothing, when the Liberty's data in ``liberty/data/`` is missing or garbled.
+``python -m wiscell build`` writes a behavioural Verilog model of ``wiscell_column16`` and of ``wiscell_array8x8`` into ``build/verilog/``, and ``make views`` copies them into ``verilog/``. The generator (``wiscell/views/verilog.py``) takes the ports in the order of the cell's subcircuit and their directions from its layout pins, and the timing values from the timing table ``doc/timing/checks.csv``. Each value is the published one, the most demanding corner's value rounded up to 10 ps (see Timing checks of the column), in ns under ```timescale 1ns/1ps``. The build fails, and writes nothing, when the table is missing or garbled or lacks a value at one of the 21 corners. The array's model carries the column's timing checks, which are conservative for the array's bit-lines of 8 cells. Its path delays are the array's own. Each ``specify`` path from a WL or PRE_B to a DOUT takes the largest entry of that arc's delay table over the three Liberty files (in practice ss, 1.62 V, 125 C at 500 ps and 32 fF), and the model shows DOUT after the largest of them, rounded up to 1 ps (``WL_TO_DOUT`` and ``PREB_TO_DOUT``). The build fails, and writes nothing, when the Liberty's data in ``liberty/data/`` is missing or garbled.
 
 The memory starts at X. A write stores DIN into the row as its WL falls, when PRE_B and WE are high and one WL is high. DOUT is valid only until WL falls, because after that it rests on a bit-line that nothing drives (design review table, row 18):
 

@@ -87,5 +87,8 @@ def test_each_model_path_delay_is_the_largest_entry_of_its_arc_in_the_liberty_fi
     assert len(paths) == len(largest) == 72
     for related, pin, delay in paths:
         assert float(delay) == pytest.approx(largest[(related, pin)], abs=5e-6), (related, pin)
-    shown = float(re.search(r"localparam real WL_TO_DOUT = ([0-9.]+);", model).group(1))
-    assert shown == pytest.approx(max(v for (r, _), v in largest.items() if r != "PRE_B"), abs=5e-4)
+    for name, pins in (("WL_TO_DOUT", lambda r: r != "PRE_B"), ("PREB_TO_DOUT", lambda r: r == "PRE_B")):
+        shown = float(re.search(rf"localparam real {name} = ([0-9.]+);", model).group(1))
+        slowest = max(v for (r, _), v in largest.items() if pins(r))
+        print(f"{name} {shown} ns against the slowest path {slowest} ns")
+        assert 0 <= shown - slowest < 1e-3

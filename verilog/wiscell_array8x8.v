@@ -72,8 +72,8 @@ module wiscell_array8x8 (
     localparam real DIN_HOLD = 0.000;    // DIN hold
     localparam real WE_HOLD = 0.000;    // WE hold
     localparam real DRB_AFTER_WL = 0.000;    // DR_B after WL
-    localparam real WL_TO_DOUT = 1.429;    // WL rise to DOUT rise through VDD/2
-    localparam real PREB_TO_DOUT = 0.494;    // PRE_B fall to DOUT fall through VDD/2
+    localparam real WL_TO_DOUT = 1.430;    // WL rise to DOUT rise through VDD/2
+    localparam real PREB_TO_DOUT = 0.495;    // PRE_B fall to DOUT fall through VDD/2
 
     // Compare times to within half the 1 ps precision, so that sums of reals land on whole picoseconds
     localparam real HALF_TICK = 0.0005;

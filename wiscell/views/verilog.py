@@ -1,5 +1,6 @@
 """Behavioural Verilog models"""
 
+import math
 import re
 from dataclasses import dataclass
 from pathlib import Path
@@ -492,7 +493,8 @@ def text(name: str, ports: tuple, values: dict, table: Path, delays: dict = None
         values = dict(values)
         for key, related in (("wl_to_dout", found.word_lines), ("preb_to_dout", ("PRE_B",))):
             largest = max(delays[(pin, dout)] for pin in related for dout in found.data_out)
-            values[key] = Published(round(largest), largest, values[key].corner)
+            # Round up, so that the model never shows DOUT before a path delay has passed
+            values[key] = Published(math.ceil(largest), largest, values[key].corner)
     rows, columns = len(found.word_lines), len(found.data_out)
     if rows > CHARACTERISED_ROWS:
         raise ModelError(f"{name}: {rows} rows, more than the {CHARACTERISED_ROWS} of {CHARACTERISED}, on which "
