@@ -943,7 +943,7 @@ Checks of the Liberty's figures
 
 ``tests/test_liberty_views.py`` runs the arc measure on a made-up read against a hand calculation, the gather on made-up runs (a midpoint 4 % off passes and 6 % off fails, and then no corner is written), the writer on made-up data (72 arcs with the right senses, the grid values, the checks and max_capacitance), the fault's patch on a copy of the writer, and the bench's comparison on made-up Liberty files and runs (tables 4 % off pass and 6 % off fail, a swapped table and a missing arc fail, and so does a missing or garbled file). ``tests/test_liberty_tools.py`` has OpenSTA compute the delay and transition of the three arcs at a point between grid loads and at one between grid points, with ``report_dcalc``, in each committed Liberty file, and they equal the bench's own interpolation within 0.01 ps. It also links the array into a top level with Yosys from the tt file.
 
-Two figures of the files are checked by hand at tt, because no bench simulates them again. A word-line carries the wiring that the extraction gives it (8.93 fF on WL0, ``python -m wiscell wiring build/extracted/wiscell_array8x8.spice wiscell_array8x8 WL0``) and the gates of 16 access devices of 0.42 x 0.18 um. At the kit's oxide thickness of 4.148 nm (8.32 fF/um\ :sup:`2`) each gate is at most 0.63 fF, so the word-line is at most 19.0 fF. The characterisation measured 15.7 fF, less because a gate whose device is off, or whose source and drain sit at the lines' levels, carries less than its oxide capacitance. The standby leakage of the column slice is 0.9838 nA at tt (the standby_leakage row, CI run of commit b45e9b9), so the array's 64 cells, four times the slice's 16, draw about 3.94 nA, or 7.08 nW at 1.8 V. The Liberty gives 7.99 nW, and the rest comes from the array's eight columns of periphery against the slice's one.
+Two figures of the files are compared with a hand calculation at tt, because no bench simulates them again. A word-line carries the wiring that the extraction gives it (8.93 fF on WL0, ``python -m wiscell wiring build/extracted/wiscell_array8x8.spice wiscell_array8x8 WL0``) and the gates of 16 access devices of 0.42 x 0.18 um. At the kit's oxide thickness of 4.148 nm (8.32 fF/um\ :sup:`2`) each gate is at most 0.63 fF, so the word-line is at most 19.0 fF. The characterisation measured 15.7 fF, less because a gate whose device is off, or whose source and drain sit at the lines' levels, carries less than its oxide capacitance. The standby leakage of the column slice is 0.9838 nA at tt (the standby_leakage row, CI run of commit b45e9b9), so the array's 64 cells, four times the slice's 16, draw about 3.94 nA, or 7.08 nW at 1.8 V. The Liberty gives 7.99 nW, and the rest comes from the array's eight columns of periphery against the slice's one.
 
 Behavioural model
 ~~~~~~~~~~~~~~~~~
