@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from liberty_deck import bench_points
-from wiscell.measure.arcs import measure_read
+from wiscell.measure.arcs import measure_read, slowest
 from wiscell.measure.curves import MeasureError, read_table
 from wiscell.measure.liberty import (count_present, difference, expected_arcs, read_arcs, sense_errors,
                                      worst)
@@ -65,14 +65,11 @@ def main() -> int:
         where = corner(os.environ["SIGNOFF_CORNER"])
         library = root / "liberty" / file_name(where)
         arcs = read_arcs(library)
-        runs = {}
+        found = []
         for point in bench_points():
-            found = measure_read(read_table(folder / f"{point.name}.txt"), point.row, point.slew_ps, point.load_ff,
-                                 COLUMNS)
-            for m in found:
-                key = (m.related, m.pin, m.slew_ps, m.load_ff)
-                if key not in runs or m.delay_ps > runs[key].delay_ps:
-                    runs[key] = m
+            found += measure_read(read_table(folder / f"{point.name}.txt"), point.row, point.slew_ps, point.load_ff,
+                                  COLUMNS)
+        runs = {(related, pin, slew, load): m for (related, pin, _, slew, load), m in slowest(found).items()}
         with open(folder / "liberty.log", "w") as log:
             comparisons, run_senses = compare(arcs, runs, log)
             static = sense_errors(arcs)

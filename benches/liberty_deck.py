@@ -7,9 +7,12 @@ from pathlib import Path
 
 # Import this checkout's wiscell, installed or not, and never another checkout's
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+from pattern_deck import dut, extracted as extracted_label
+from timing_deck import write_or_check
 from wiscell.measure.curves import MeasureError
-from wiscell.measure.pattern import COLUMNS, ROWS
+from wiscell.measure.pattern import COLUMNS, ROWS, storage_label
 from wiscell.measure.timing import CONDITIONS, MAX_SLEW_PS, published_table, read_max_capacitance
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -94,8 +97,9 @@ def stop_ps(point: Point, intervals: dict) -> float:
 
 
 def storage(row: int, column: int, node: str, extracted: bool) -> str:
-    """A cell's Q or QB: xdut.xr3_5_q in the extraction, xdut.xr3_5.q as sign-off maps it."""
-    return f"xdut.xr{row}_{column}{'_' if extracted else '.'}{node}"
+    """A cell's Q or QB, as the extraction names it or as sign-off maps it: v(xdut.xr3_5_q), v(xdut.xr3_5.q)."""
+    label = storage_label(row, column, node)
+    return extracted_label(label) if extracted else label
 
 
 def sources() -> list:
@@ -120,22 +124,13 @@ def sources() -> list:
     return lines
 
 
-def dut(load_ff: float) -> list:
-    wordlines = " ".join(f"wl{row}" for row in range(ROWS))
-    data = " ".join(f"din{c}" for c in range(COLUMNS)) + " " + " ".join(f"dout{c}" for c in range(COLUMNS))
-    lines = " ".join(f"bl{c} blb{c}" for c in range(COLUMNS))
-    found = [f"xdut {wordlines} pre_b eq_b dr_b we {data} {lines} vdd vss wiscell_array8x8"]
-    found += [f"cdout{c} dout{c} 0 {load_ff:g}f" for c in range(COLUMNS)]
-    return found
-
-
 def initial_conditions(extracted: bool) -> list:
     """The row read holds 1 in every column and every other row holds 0, by the on parameters."""
     lines = []
     for row in range(ROWS):
         for first in (0, COLUMNS // 2):
-            terms = [f"v({storage(row, c, 'q', extracted)})={{on{row}*vdd}} "
-                     f"v({storage(row, c, 'qb', extracted)})={{(1 - on{row})*vdd}}"
+            terms = [f"{storage(row, c, 'q', extracted)}={{on{row}*vdd}} "
+                     f"{storage(row, c, 'qb', extracted)}={{(1 - on{row})*vdd}}"
                      for c in range(first, first + COLUMNS // 2)]
             lines.append(".ic " + " ".join(terms))
     return lines
@@ -143,7 +138,7 @@ def initial_conditions(extracted: bool) -> list:
 
 def wave_vectors(row: int, extracted: bool) -> str:
     vectors = ["v(vdd)", "v(pre_b)", f"v(wl{row})"] + [f"v(dout{c})" for c in range(COLUMNS)]
-    vectors += [f"v({storage(row, c, node, extracted)})" for c in range(COLUMNS) for node in ("q", "qb")]
+    vectors += [f"{storage(row, c, node, extracted)}" for c in range(COLUMNS) for node in ("q", "qb")]
     return " ".join(vectors)
 
 
@@ -212,8 +207,8 @@ def pins_deck(includes: list, edge_ps: float = CONDITIONS["edge"]) -> str:
                      f"{start + edge_ps / 2:g}p {{{away}*vdd}} {middle - edge_ps / 2:g}p {{{away}*vdd}} "
                      f"{middle + edge_ps / 2:g}p {{{rest}*vdd}})")
     lines += ["", *dut(0), ""]
-    lines += [".ic " + " ".join(f"v({storage(row, c, 'q', True)})={{{(row + c) % 2}*vdd}} "
-                                f"v({storage(row, c, 'qb', True)})={{{1 - (row + c) % 2}*vdd}}"
+    lines += [".ic " + " ".join(f"{storage(row, c, 'q', True)}={{{(row + c) % 2}*vdd}} "
+                                f"{storage(row, c, 'qb', True)}={{{1 - (row + c) % 2}*vdd}}"
                                 for c in range(COLUMNS)) for row in range(ROWS)]
     end = PIN_START_PS + len(INPUTS + LINES) * PIN_WINDOW_PS
     vectors = "v(vdd) " + " ".join(f"v({pin}) i(v{pin})" for pin, _ in INPUTS + LINES)
@@ -230,10 +225,10 @@ def leakage_deck(includes: list) -> str:
     lines += [f"vwl{row} wl{row} 0 0" for row in range(ROWS)]
     lines += [f"vdin{c} din{c} 0 0" for c in range(COLUMNS)]
     lines += ["", *dut(0), ""]
-    lines += [".nodeset " + " ".join(f"v({storage(row, c, 'q', True)})={{{(row + c) % 2}*vdd}} "
-                                     f"v({storage(row, c, 'qb', True)})={{{1 - (row + c) % 2}*vdd}}"
+    lines += [".nodeset " + " ".join(f"{storage(row, c, 'q', True)}={{{(row + c) % 2}*vdd}} "
+                                     f"{storage(row, c, 'qb', True)}={{{1 - (row + c) % 2}*vdd}}"
                                      for c in range(COLUMNS)) for row in range(ROWS)]
-    cells = " ".join(f"v({storage(row, c, node, True)})" for row in range(ROWS) for c in range(COLUMNS)
+    cells = " ".join(f"{storage(row, c, node, True)}" for row in range(ROWS) for c in range(COLUMNS)
                      for node in ("q", "qb"))
     lines += ["", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=10", "op",
               "wrdata leakage.txt v(vdd) i(vdd) " + cells, "quit", ".endc", ".end", ""]
@@ -253,17 +248,7 @@ def bench_deck(table: Path = TABLE, loads: Path = LOADS) -> str:
 def main() -> int:
     parser = argparse.ArgumentParser(description="write the Liberty stand-in bench's deck")
     parser.add_argument("--check", action="store_true", help="compare the committed deck with the writer")
-    options = parser.parse_args()
-    written = bench_deck()
-    if options.check:
-        if DECK.read_text() != written:
-            print(f"{DECK} differs from its writer: run make decks", file=sys.stderr)
-            return 1
-        print(f"{DECK} matches its writer")
-        return 0
-    DECK.write_text(written)
-    print(f"wrote {DECK}")
-    return 0
+    return write_or_check(DECK, bench_deck(), parser.parse_args().check)
 
 
 if __name__ == "__main__":

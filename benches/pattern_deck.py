@@ -94,12 +94,13 @@ def sources(cycles: list) -> list:
     return lines
 
 
-def dut() -> list:
+def dut(load_ff: float = 5) -> list:
+    """The array between the deck's nets, each DOUT loaded with load_ff."""
     wordlines = " ".join(f"wl{row}" for row in range(ROWS))
     data = " ".join(f"din{c}" for c in range(COLUMNS)) + " " + " ".join(f"dout{c}" for c in range(COLUMNS))
     lines = " ".join(f"bl{c} blb{c}" for c in range(COLUMNS))
     found = [f"xdut {wordlines} pre_b eq_b dr_b we {data} {lines} vdd vss wiscell_array8x8"]
-    found += [f"cdout{c} dout{c} 0 5f" for c in range(COLUMNS)]
+    found += [f"cdout{c} dout{c} 0 {load_ff:g}f" for c in range(COLUMNS)]
     return found
 
 

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
-from timing_deck import SLEW_SHARE, Cycles, deck, schematic_label
+from timing_deck import SLEW_SHARE, Cycles, deck, schematic_label, write_or_check
 from wiscell.measure.column import ROWS
 from wiscell.measure.timing import CHECK_KEYS, CONDITIONS, MAX_SLEW_PS, published_table, read_max_capacitance
 
@@ -72,17 +72,7 @@ def text(table: Path = TABLE, loads: Path = LOADS) -> str:
 def main() -> int:
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--check", action="store_true", help="compare the committed deck with the writer")
-    options = parser.parse_args()
-    written = text()
-    if options.check:
-        if DECK.read_text() != written:
-            print(f"{DECK} differs from its writer: run make decks", file=sys.stderr)
-            return 1
-        print(f"{DECK} matches its writer")
-        return 0
-    DECK.write_text(written)
-    print(f"wrote {DECK}")
-    return 0
+    return write_or_check(DECK, text(), parser.parse_args().check)
 
 
 if __name__ == "__main__":

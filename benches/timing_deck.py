@@ -248,3 +248,16 @@ def deck(title: str, cycles: Cycles, cells: list, lines: tuple, load_ff: float, 
 def sample_time(access: Access) -> float:
     """Nominal DOUT sample of a read, SAMPLE_BEFORE ahead of WL's fall (ps)."""
     return access.wl_fall - SAMPLE_BEFORE * 1e12
+
+
+def write_or_check(path: Path, text: str, check: bool) -> int:
+    """Write a generated deck, or with check compare the committed one with it; 1 when it differs."""
+    if check:
+        if path.read_text() != text:
+            print(f"{path} differs from its writer: run make decks", file=sys.stderr)
+            return 1
+        print(f"{path} matches its writer")
+        return 0
+    path.write_text(text)
+    print(f"wrote {path}")
+    return 0

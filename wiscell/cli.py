@@ -38,7 +38,7 @@ def build(out: Path, names: list) -> int:
                 area = drawing.width * drawing.height / 1e6
                 libraries = {liberty.file_name(data.corner): liberty.text(data, published_checks(), max_load(), area)
                              for data in datas}
-                delays = liberty.model_delays()
+                delays = liberty.model_delays(datas)
         models = verilog.models(views, TIMING_TABLE, delays)
     except (RuleError, MeasureError, verilog.ModelError) as error:
         print(f"wiscell build: {error}", file=sys.stderr)

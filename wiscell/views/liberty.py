@@ -247,20 +247,6 @@ def file_name(where: Corner) -> str:
     return f"{CELL}__{where.name}.lib"
 
 
-def write_all(out: Path, area_um2: float, data: Path = DATA, table: Path = Path("doc/timing/checks.csv"),
-              loads: Path = Path("doc/timing/max_capacitance.csv")) -> list:
-    """Every corner's Liberty file in out; returns the paths written."""
-    checks = {key: found.value_ps for key, found in published_table(table).items()}
-    max_capacitance_ff = read_max_capacitance(loads)
-    Path(out).mkdir(parents=True, exist_ok=True)
-    written = []
-    for where in CORNERS:
-        path = Path(out) / file_name(where)
-        path.write_text(text(characterisation(where.name, data), checks, max_capacitance_ff, area_um2))
-        written.append(path)
-    return written
-
-
 def largest_entries(datas: list) -> dict:
     """{(related, DOUT pin): ps}: the largest entry of each arc's delay table over the corners' data."""
     found = {}
@@ -273,6 +259,11 @@ def largest_entries(datas: list) -> dict:
     return found
 
 
-def model_delays(data: Path = DATA) -> dict:
-    """{cell: (per-arc delays, their source)} for the behavioural models of the cells with a Liberty."""
-    return {CELL: (largest_entries([characterisation(where.name, data) for where in CORNERS]), str(data))}
+def model_delays(datas: list = None, data: Path = DATA) -> dict:
+    """{cell: (per-arc delays, their source)} for the behavioural models of the cells with a Liberty.
+
+    datas holds every corner's characterisation, read from data where not given.
+    """
+    if datas is None:
+        datas = [characterisation(where.name, data) for where in CORNERS]
+    return {CELL: (largest_entries(datas), str(data))}

@@ -1,4 +1,4 @@
-/* A 2x2 cut of the array's Liberty, written by hand for the reader's tests.
+/* A 2x2 cut of the array's Liberty, a test input of the reader.
    DOUT0's tables carry their indices inline; DOUT1's take them from the template. */
 library (wiscell_array8x8__tt_1v80_27c) {
   delay_model : table_lookup;
