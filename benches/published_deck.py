@@ -17,12 +17,13 @@ DECK = ROOT / "benches/published.sp"
 TABLE = ROOT / "doc/timing/checks.csv"
 LOADS = ROOT / "doc/timing/max_capacitance.csv"
 
-# Each access: kind, row, the bit written or the bit the row holds
+# Each access: kind, row, the bit written or the bit the row holds. A slow write's word-line takes the
+# largest input transition, as every read's does; the other writes take the 40 ps edge.
 SEQUENCE = (
     ("write", 14, 0), ("read", 15, 1),      # a read of 1 after a write of 0 has left BL at 0 V
     ("write", 1, 1), ("read", 0, 0),        # a read of 0 after a write of 1 has left BLB at 0 V and DOUT high
-    ("write", 15, 0), ("read", 15, 0),      # each far row written over its value and read back
-    ("write", 0, 1), ("read", 0, 1),
+    ("slow_write", 15, 0), ("read", 15, 0),     # each far row written over its value and read back
+    ("slow_write", 0, 1), ("read", 0, 1),
     ("pullup", 15, 0), ("pullup", 0, 1), ("pullup", 15, 0),    # pull-up reads, each after the opposite
 )
 
@@ -37,7 +38,7 @@ def start_cells() -> list:
 def end_cells() -> list:
     cells = start_cells()
     for kind, row, bit in SEQUENCE:
-        if kind == "write":
+        if kind.endswith("write"):
             cells[row] = bit
     return cells
 
@@ -48,11 +49,19 @@ def timing(table: Path = TABLE) -> dict:
     return dict(CONDITIONS, **{key: found[key].value_ps for key in CHECK_KEYS})
 
 
+def add(cycles: Cycles, kind: str, row: int, bit: int) -> None:
+    """One access of the sequence; a slow write's word-line takes the reads' ramp."""
+    if kind == "slow_write":
+        cycles.write(row, bit, ramp=cycles.wl_ramp)
+    else:
+        getattr(cycles, kind)(row, bit)
+
+
 def plan(table: Path = TABLE) -> Cycles:
-    """The sequence at the published timing, precharge reads at the largest input transition."""
+    """The sequence at the published timing, reads and slow writes at the largest input transition."""
     cycles = Cycles(timing(table), wl_ramp=MAX_SLEW_PS / SLEW_SHARE)
     for kind, row, bit in SEQUENCE:
-        getattr(cycles, kind)(row, bit)
+        add(cycles, kind, row, bit)
     return cycles
 
 

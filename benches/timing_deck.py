@@ -25,6 +25,7 @@ class Access:
     wl_fall: float
     preb_rise: float = None     # the precharge cycle's PRE_B rise
     preb_fall: float = None     # PRE_B fall after this access
+    ramp: float = None          # the word-line's ramp, 0 to 100 % (ps)
 
 
 @dataclass
@@ -41,11 +42,17 @@ class Wave:
     def last(self) -> float:
         return self.steps[-1][0] + self.steps[-1][2] / 2 if self.steps else 0.0
 
-    def to(self, t: float, level: float, ramp: float, what: str) -> None:
-        """Move to level at t, after the previous transition has ended."""
+    def to(self, t: float, level: float, ramp: float, what: str, turn: bool = False) -> None:
+        """Move to level at t, after the previous transition has ended.
+
+        With turn, the move may start before the previous transition has
+        ended, after its middle: a pulse narrower than its ramp turns where
+        its two edges meet, short of the level, each edge keeping its slope.
+        """
         if level == self.level:
             return
-        if t - ramp / 2 < self.last or t - ramp / 2 < 0:
+        start = t - ramp / 2
+        if start < 0 or (start < self.last and not (turn and self.steps and t > self.steps[-1][0])):
             raise MeasureError(f"{what} at {t:g} ps overlaps the transition before it")
         self.steps.append((t, level, ramp))
 
@@ -54,7 +61,15 @@ class Wave:
         points = [(0.0, self.rest)]
         level = self.rest
         for t, new, ramp in self.steps:
-            points += [(t - ramp / 2, level), (t + ramp / 2, new)]
+            start = (t - ramp / 2, level)
+            if start[0] < points[-1][0]:
+                # Turn where this edge meets the one before it
+                (t0, v0), (t1, v1) = points[-2], points[-1]
+                before, after = (v1 - v0) / (t1 - t0), (new - level) / ramp
+                meet = (level - v0 + before * t0 - after * start[0]) / (before - after)
+                start = (meet, v0 + before * (meet - t0))
+                points.pop()
+            points += [start, (t + ramp / 2, new)]
             level = new
         return points
 
@@ -67,7 +82,8 @@ class Cycles:
     we_setup, din_hold, we_hold, drb_after_wl) and its conditions (edge,
     lead, drb_delay, drb_hold, preb_after, eq_low, settle). Both kinds of
     read hold WL high for wl_high_read. wl_ramp is the ramp of the
-    word-lines of reads, 0 to 100 %.
+    word-lines of reads, 0 to 100 %; a write's word-line takes the edge
+    unless it is given a ramp of its own.
     """
 
     def __init__(self, timing: dict, wl_ramp: float = None):
@@ -92,8 +108,12 @@ class Cycles:
             return self.interval("lead") + self.edge + max(0.0, lead_needed)
         return self.preb_fall + self.interval("preb_low")
 
-    def write(self, row: int, bit: int) -> Access:
-        """A precharge write of bit into row, with the driver's data at the opposite level outside its window."""
+    def write(self, row: int, bit: int, ramp: float = None) -> Access:
+        """A precharge write of bit into row, with the driver's data at the opposite level outside its window.
+
+        ramp is the word-line's ramp, 0 to 100 %, by default the edge.
+        """
+        ramp = self.edge if ramp is None else float(ramp)
         setup = max(self.interval("we_setup"), self.interval("din_setup"))
         preb_rise = self._cycle_start(setup - self.interval("preb_to_wl"))
         wl_rise = preb_rise + self.interval("preb_to_wl")
@@ -106,13 +126,13 @@ class Cycles:
         self.waves["we"].to(wl_rise - self.interval("we_setup"), 1, self.edge, "WE rise")
         din.to(din_change, bit, self.edge, "DIN to the new value")
         wl = self.word_line(row)
-        wl.to(wl_rise, 1, self.edge, f"WL{row} rise")
-        wl.to(wl_fall, 0, self.edge, f"WL{row} fall")
+        wl.to(wl_rise, 1, ramp, f"WL{row} rise")
+        wl.to(wl_fall, 0, ramp, f"WL{row} fall", turn=True)
         self.waves["we"].to(wl_fall + self.interval("we_hold"), 0, self.edge, "WE fall")
         din.to(wl_fall + self.interval("din_hold"), 1 - bit, self.edge, "DIN back to the old value")
         self.preb_fall = wl_fall + self.interval("preb_after")
         self.waves["pre_b"].to(self.preb_fall, 0, self.edge, "PRE_B fall")
-        access = Access("write", row, bit, wl_rise, wl_fall, preb_rise, self.preb_fall)
+        access = Access("write", row, bit, wl_rise, wl_fall, preb_rise, self.preb_fall, ramp)
         self.accesses.append(access)
         return access
 
@@ -133,7 +153,7 @@ class Cycles:
             self.waves["dr_b"].to(drb_rise, 1, self.edge, "DR_B rise")
         self.preb_fall = wl_fall + self.interval("preb_after")
         self.waves["pre_b"].to(self.preb_fall, 0, self.edge, "PRE_B fall")
-        access = Access("read", row, bit, wl_rise, wl_fall, preb_rise, self.preb_fall)
+        access = Access("read", row, bit, wl_rise, wl_fall, preb_rise, self.preb_fall, self.wl_ramp)
         self.accesses.append(access)
         return access
 
@@ -159,7 +179,7 @@ class Cycles:
         self.waves["dr_b"].to(wl_rise + self.interval("drb_after_wl"), 0, self.edge, "DR_B fall")
         self.waves["dr_b"].to(wl_fall + self.interval("drb_hold"), 1, self.edge, "DR_B rise")
         self.next_start = wl_fall + self.interval("preb_after")
-        access = Access("pullup", row, bit, wl_rise, wl_fall)
+        access = Access("pullup", row, bit, wl_rise, wl_fall, ramp=self.wl_ramp)
         self.accesses.append(access)
         return access
 

@@ -839,7 +839,7 @@ Note these limits of the characterisation:
 Published-timing bench
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The sign-off bench ``published`` runs the column on its R+C extraction at exactly the published values of every check, with DOUT loaded with max_capacitance and each precharge read's word-line at the largest input transition. Its deck ``benches/published.sp`` is written by ``benches/published_deck.py`` from ``doc/timing/checks.csv`` (``make decks``), and ``tests/test_timing.py`` fails when the committed deck differs from the writer. The sequence is a write of 0 into row 14 and a read of the 1 in row 15, a write of 1 into row 1 and a read of the 0 in row 0, a write of 0 into row 15 and a read of it, a write of 1 into row 0 and a read of it, and three back-to-back pull-up reads of rows 15, 0 and 15. Its post script ``benches/published.py`` first measures every interval of the run from the waveforms (each WL width, PRE_B low, PRE_B to WL, the setups and holds of each write, EQ_B to WL and DR_B after WL of each pull-up read, and the 10 to 90 % time of each precharge read's word-line) and fails the run unless each is within 1 ps of the published value. It then prints ``errors``, the wrong reads, the precharge reads before which DOUT is above 0.1 VDD as PRE_B rises, and the cells that end other than written. The project row ``published_timing_errors`` holds it to 0 at tt and at each corner where a check is most demanding. ``tests/test_timing.py`` runs the post script on made-up runs at exactly the published values, which pass, and 30 % short of each check in turn, which fail.
+The sign-off bench ``published`` runs the column on its R+C extraction at exactly the published values of every check, with DOUT loaded with max_capacitance and the word-line of each precharge read and of two of the writes at the largest input transition. Its deck ``benches/published.sp`` is written by ``benches/published_deck.py`` from ``doc/timing/checks.csv`` (``make decks``), and ``tests/test_timing.py`` fails when the committed deck differs from the writer. The sequence is a write of 0 into row 14 and a read of the 1 in row 15, a write of 1 into row 1 and a read of the 0 in row 0, a write of 0 into row 15 and a read of it, a write of 1 into row 0 and a read of it, and three back-to-back pull-up reads of rows 15, 0 and 15. The writes into rows 14 and 1 take 40 ps edges and the writes into rows 15 and 0 the largest input transition, so the published write width is run at both. Its post script ``benches/published.py`` first measures every interval of the run from the waveforms (each WL width, PRE_B low, PRE_B to WL, the setups and holds of each write, EQ_B to WL and DR_B after WL of each pull-up read, and the input transition of the word-line of each precharge read and of the two slow writes, taken as twice its 10 to 50 % time so that an edge that turns before 90 % is measured too) and fails the run unless each is within 1 ps of the published value. It then prints ``errors``, the wrong reads, the precharge reads before which DOUT is above 0.1 VDD as PRE_B rises, and the cells that end other than written. The project row ``published_timing_errors`` holds it to 0 at tt and at each corner where a check is most demanding. ``tests/test_timing.py`` runs the post script on made-up runs at exactly the published values, which pass, and 30 % short of each check in turn, which fail.
 
 The two delays of the table, wl_to_dout and preb_to_dout, are the ones the behavioural models carry, and no sign-off row simulates them again. As a second simulation they were read from the published-timing bench's waveforms (``signoff sim signoff/wiscell.toml published`` at its five corners, commit fa1f87e), whose reads differ from the timing runs in their row, their side state and the accesses around them:
 

@@ -7,7 +7,7 @@ import pytest
 
 from wiscell.measure.curves import MeasureError, read_table as read_waves
 from wiscell.measure.timing import (CHECK_KEYS, CHECKS, CONDITIONS, CORNERS, DELAYS, MAX_SLEW_PS, Entry, bisect,
-                                    bisection_steps, check, judge, max_capacitance,
+                                    bisection_steps, check, judge, max_capacitance, slew,
                                     most_demanding, per_corner, published, read_held, read_load_sweep, read_table,
                                     read_values, round_up, values_line, write_table)
 
@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import published as published_post     # noqa: E402
 import published_deck                   # noqa: E402
-from timing_deck import SLEW_SHARE, Cycles  # noqa: E402
+from timing_deck import SLEW_SHARE, Cycles, Wave  # noqa: E402
 
 ROWS = 16
 
@@ -341,6 +341,49 @@ def test_judge_refuses_a_missing_wave(tmp_path):
         judge(read_waves(tmp_path / "waves.txt"), read_waves(tmp_path / "cells.txt"), cycles.accesses, start, start)
 
 
+# Word-line pulses narrower than their ramp
+
+def test_a_pulse_narrower_than_its_ramp_turns_where_its_edges_meet():
+    # Hand calculation: 50 % points 190 ps apart on 625 ps ramps meet 95 ps after the first, at
+    # 0.5 + 95 / 625 = 0.652 of VDD
+    wave = Wave(0)
+    wave.to(1000, 1, 625, "rise")
+    wave.to(1190, 0, 625, "fall", turn=True)
+    print(wave.points())
+    assert wave.points() == [(0.0, 0), (687.5, 0), (1095.0, pytest.approx(0.652)), (1502.5, 0)]
+
+
+def test_a_pulse_as_wide_as_its_ramp_keeps_its_level():
+    wave = Wave(0)
+    wave.to(1000, 1, 40, "rise")
+    wave.to(1190, 0, 40, "fall", turn=True)
+    assert wave.points() == [(0.0, 0), (980.0, 0), (1020.0, 1), (1170.0, 1), (1210.0, 0)]
+
+
+@pytest.mark.parametrize("turn", [False, True])
+def test_an_edge_before_the_middle_of_the_one_before_it_is_refused(turn):
+    wave = Wave(0)
+    wave.to(1000, 1, 625, "rise")
+    with pytest.raises(MeasureError, match="overlaps"):
+        wave.to(1000 if turn else 1190, 0, 625, "fall", turn=turn)
+
+
+@pytest.mark.parametrize("width", [190.0, 1000.0])
+def test_slew_of_a_straight_edge_is_its_10_to_90_percent_time_also_when_it_turns(width):
+    wave = Wave(0)
+    wave.to(1000, 1, 625, "rise")
+    wave.to(1000 + width, 0, 625, "fall", turn=True)
+    points = wave.points() + [(3000.0, 0.0)]
+    times = [t * 1e-12 for t, _ in points]
+    levels = [v * 1.8 for _, v in points]
+    assert slew(times, levels, 1.8, True, 1000e-12) * 1e12 == pytest.approx(500.0)
+
+
+def test_slew_refuses_an_edge_that_does_not_start_below_10_percent():
+    times = [0.0, 1e-9, 2e-9]
+    assert pytest.raises(MeasureError, slew, times, [0.5, 0.5, 1.8], 1.8, True, 1.8e-9)
+
+
 # Published-timing bench
 
 def published_table(tmp_path, zero_orders: bool = False) -> Path:
@@ -370,7 +413,7 @@ def test_the_published_bench_fails_a_run_30_percent_short_of_one_check(tmp_path,
     shorter[key] = 0.7 * shorter[key]
     cycles = Cycles(shorter, wl_ramp=MAX_SLEW_PS / SLEW_SHARE)
     for kind, row, bit in published_deck.SEQUENCE:
-        getattr(cycles, kind)(row, bit)
+        published_deck.add(cycles, kind, row, bit)
     write_run(tmp_path / "run", cycles, published_deck.start_cells(), published_deck.end_cells())
     with pytest.raises(MeasureError, match=f"the most {key}"):
         published_post.measure(tmp_path / "run", table)
@@ -390,9 +433,30 @@ def test_the_published_bench_fails_a_read_slew_other_than_the_largest(tmp_path):
     table = published_table(tmp_path)
     cycles = Cycles(published_deck.timing(table), wl_ramp=float(CONDITIONS["edge"]))
     for kind, row, bit in published_deck.SEQUENCE:
-        getattr(cycles, kind)(row, bit)
+        published_deck.add(cycles, kind, row, bit)
     write_run(tmp_path / "run", cycles, published_deck.start_cells(), published_deck.end_cells())
     with pytest.raises(MeasureError, match="the most slew"):
+        published_post.measure(tmp_path / "run", table)
+
+
+def test_the_published_bench_has_writes_at_both_edges():
+    ramps = sorted({access.ramp for access in published_deck.plan(published_deck.TABLE).accesses
+                    if access.kind == "write"})
+    print(f"write ramps {ramps} ps")
+    assert ramps == [CONDITIONS["edge"], MAX_SLEW_PS / SLEW_SHARE]
+
+
+@pytest.mark.parametrize("ramp", [float(CONDITIONS["edge"]), MAX_SLEW_PS / SLEW_SHARE * 0.9])
+def test_the_published_bench_fails_a_slow_write_short_of_the_largest_slew(tmp_path, ramp):
+    table = published_table(tmp_path)
+    cycles = Cycles(published_deck.timing(table), wl_ramp=MAX_SLEW_PS / SLEW_SHARE)
+    for kind, row, bit in published_deck.SEQUENCE:
+        if kind == "slow_write":
+            cycles.write(row, bit, ramp=ramp)
+        else:
+            published_deck.add(cycles, kind, row, bit)
+    write_run(tmp_path / "run", cycles, published_deck.start_cells(), published_deck.end_cells())
+    with pytest.raises(MeasureError, match="the most slew in the write of row"):
         published_post.measure(tmp_path / "run", table)
 
 

@@ -476,20 +476,21 @@ def first_after(times: list, wave: list, vdd: float, rising: bool, t: float, wha
 
 
 def slew(times: list, wave: list, vdd: float, rising: bool, t: float) -> float:
-    """10 to 90 % time of the edge through VDD/2 at t (s)."""
-    low, high = (0.1, 0.9) if rising else (0.9, 0.1)
+    """Input transition of the straight edge through VDD/2 at t (s): twice its 10 to 50 % time, which is
+    its 10 to 90 % time, also for a pulse narrower than its ramp, whose edges turn before 90 %."""
+    low = 0.1 if rising else 0.9
     before = [x for x in crossings(times, wave, low * vdd, rising) if x <= t]
-    after = [x for x in crossings(times, wave, high * vdd, rising) if x >= t]
-    if not before or not after:
-        raise MeasureError(f"the edge at {t * 1e9:.4f} ns does not pass 10 and 90 % of VDD")
-    return after[0] - before[-1]
+    if not before:
+        raise MeasureError(f"the edge at {t * 1e9:.4f} ns does not pass {low:.0%} of VDD before VDD/2")
+    return 2 * (t - before[-1])
 
 
-def intervals(waves: Table, accesses: list, wanted: dict, read_slew_ps: float) -> list:
+def intervals(waves: Table, accesses: list, wanted: dict, max_slew_ps: float) -> list:
     """Every interval of the checks that a run of planned accesses shows, beside the value it must have.
 
-    wanted holds each check's value in ps; read_slew_ps is the 10 to 90 %
-    time of the word-lines of precharge reads.
+    wanted holds each check's value and the edge in ps; max_slew_ps is the
+    10 to 90 % time of the word-lines of precharge reads, and of writes
+    planned with a ramp longer than the edge.
     """
     vdd = supply(waves)
     times = waves["time"]
@@ -518,9 +519,10 @@ def intervals(waves: Table, accesses: list, wanted: dict, read_slew_ps: float) -
         falls = [x for x in crossings(times, waves["v(pre_b)"], vdd / 2, False) if x < preb_rise]
         if falls and falls[-1] > times[0] + 1e-15:
             add("preb_low", where, preb_rise - falls[-1])
+        if access.kind == "read" or access.ramp > float(wanted["edge"]):
+            found.append(Interval("slew", where, slew(times, wl, vdd, True, rise) * 1e12, float(max_slew_ps)))
         if access.kind == "read":
             add("wl_high_read", where, fall - rise)
-            found.append(Interval("slew", where, slew(times, wl, vdd, True, rise) * 1e12, float(read_slew_ps)))
             continue
         din_rising = access.bit == 1
         add("wl_high_write", where, fall - rise)
