@@ -39,7 +39,8 @@ def plan(check: str, case: str, timing: dict, wl_ramp: float = MAX_SLEW_PS / SLE
     """The cycles of one case of a check at the given timing, and its setup.
 
     wl_ramp is the ramp (0 to 100 %) of the read's word-line in the read-width
-    check, by default the largest input transition.
+    check and of both word-line pulses in a write case, by default the
+    largest input transition.
     """
     if check == "wl_high_read" and case == "pullup_1":
         # A pull-up read of the 1 in row 15 from the lines that a read of 0 left, every other row holding 0
@@ -75,8 +76,8 @@ def plan(check: str, case: str, timing: dict, wl_ramp: float = MAX_SLEW_PS / SLE
         start = [1 - bit] * ROWS
         end = list(start)
         end[FAR] = bit
-        cycles = Cycles(timing)
-        cycles.write(FAR, bit)
+        cycles = Cycles(timing, wl_ramp=wl_ramp)
+        cycles.write(FAR, bit, ramp=wl_ramp)
         cycles.read(FAR, bit)
         return cycles, Setup(start, end, (1, 1), False)
     if case.startswith("read_"):

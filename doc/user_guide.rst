@@ -819,7 +819,7 @@ Each check's runs are these, each from ``.ic`` on every cell and on BL and BLB:
 Check           Runs
 ==============  ==================================================================================================
 WL high, read   a write of 0 into row 14 and a read of the 1 in row 15, every other row holding 0, WL at the largest input transition; and a pull-up read of that 1 from the lines that a read of 0 leaves
-WL high, write  a write of 0, and one of 1, into row 15 over the opposite held in every row, then a read of it
+WL high, write  a write of 0, and one of 1, into row 15 over the opposite held in every row, then a read of it, both word-lines at the largest input transition
 PRE_B low       a write of 0 (and one of 1) into row 14 with a 2 ns word-line, then a read of row 15, which holds the opposite, every other row holding the bit written
 PRE_B to WL     as WL high, write
 EQ_B to WL      a pull-up read of row 15 holding 0 (and 1), from the lines that a read of the opposite leaves

@@ -207,8 +207,10 @@ def page_lines(entries: list, found: dict, steps: list, load_ff: float, run: Pat
     lines += table(rows)
     lines += ["", "The failure that each check's criterion catches:", ""]
     lines += [f"- {item.title}: {item.guards}." for item in CHECKS]
-    lines += ["", f"The read-width check drives WL with the largest input transition, {MAX_SLEW_PS} ps from "
-              f"10 to 90 %. Every other edge takes {CONDITIONS['edge']} ps from 0 to 100 %. The intervals that "
+    lines += ["", f"The read-width check, and every check found in writes (WL high, write, PRE_B to WL, and "
+              f"the setups and holds), drive WL with the largest input transition, {MAX_SLEW_PS} ps from 10 to "
+              f"90 %. A write's word-line narrower than its ramp turns where its two edges meet, below VDD. "
+              f"Every other edge takes {CONDITIONS['edge']} ps from 0 to 100 %. The intervals that "
               f"no check bisects are held at: "
               + ", ".join(f"{key} {value} ps" for key, value in CONDITIONS.items()) + ".", "",
               "Least value at each corner (ps); a value marked * passed at the low end of its range:", ""]

@@ -13,7 +13,8 @@ from wiscell.measure.waves import crossings, supply, value_at
 RESOLUTION_PS = 5
 PUBLISH_STEP_PS = 10
 
-# Largest input transition, 10 to 90 %, that the views allow; the read's WL-high width is found with it
+# Largest input transition, 10 to 90 %, that the views allow; the read's WL-high width and every check
+# found in writes are found with it
 MAX_SLEW_PS = 500
 
 # Corners of the specification, in the order of its corner list
@@ -51,7 +52,7 @@ CHECKS = (
           "read, DOUT at max_capacitance and WL at the largest input transition",
           ("read_1", "pullup_1"), 640, 5120, 3000),
     Check("wl_high_write", "WL high, write", "WL rise to WL fall",
-          "the cell does not flip and settle", WRITES, 40, 2600, 2000),
+          "the cell does not flip and settle, WL at the largest input transition", WRITES, 40, 2600, 2000),
     Check("preb_low", "PRE_B low", "PRE_B fall to PRE_B rise",
           "after a write long enough for the lines and DOUT to settle, the read of another row flips a cell or "
           "returns a wrong DOUT, or DOUT is above 0.1 VDD when PRE_B rises",
