@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The project's record of the findings of the plan's design review (rows 1 to 16), of the cases of a second review of the plan (rows 17 to 20), of the review of the column slice plan (rows 21 to 25), of the review of the pitch-matched periphery and array plan (rows 26 to 28) and of the review of the hand-over views plan (rows 29 to 33, its findings 24, 25, 26, 22 and 23), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
+The project's record of the findings of the plan's design review (rows 1 to 16), of the cases of a second review of the plan (rows 17 to 20), of the review of the column slice plan (rows 21 to 25), of the review of the pitch-matched periphery and array plan (rows 26 to 28) of the review of the hand-over views plan (rows 29 to 33, its findings 24, 25, 26, 22 and 23) and of a fault found in the published write width (row 34), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
 
 .. list-table::
    :header-rows: 1
@@ -116,7 +116,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - Timing checks taken from three corners miss sf and fs, where a read after a write of 0 and the slowest write need the longest widths.
      - serious
      - Every timing check is characterised at all 21 corners and each Liberty file carries the most demanding value. The read bench writes the opposite value into another row before each read, at its stated cycle.
-     - The read bench writes the opposite value into another row before each read, at its stated 5 ns cycle (user guide, Timing of the column), and met read_access and swing_margin at all 21 corners, sf and fs included, in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534. ``make timing`` on commit c5a8b5b found every timing check at all 21 corners (user guide, Timing checks of the column). A PRE_B pulse after a write of 0 is most demanding at sf, 1.62 V, -40 C (255 ps), and the write at fs, 1.62 V, 125 C, where it needs a 190 ps word-line as at ss, 1.62 V, 125 C, with 194 ps of DIN setup and 169 ps of WE setup. The views carry the most demanding values, the array's Liberty files at all three of their corners among them (user guide, Liberty of the array).
+     - The read bench writes the opposite value into another row before each read, at its stated 5 ns cycle (user guide, Timing of the column), and met read_access and swing_margin at all 21 corners, sf and fs included, in the ``signoff run -j 2`` of 2026-12-24 on commit ebf1534. ``make timing`` on commit 113ed62 found every timing check at all 21 corners (user guide, Timing checks of the column). A PRE_B pulse after a write of 0 is most demanding at sf, 1.62 V, -40 C (250 ps), and the write at fs, 1.62 V, 125 C, where it needs a 530 ps word-line at the largest input transition, with 197 ps of DIN setup and 191 ps of WE setup. The views carry the most demanding values, the array's Liberty files at all three of their corners among them (user guide, Liberty of the array).
    * - 22
      - A swing margin measured on BLB alone reads about 1 V in a read of 0, whatever BL does.
      - serious
@@ -161,7 +161,7 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - PRE_B low was bisected only after a write of 0, while after a write of 1 BLB needs about twice the restore before DOUT returns to 0, so the next read of 0 can see DOUT still high (hand-over views review, finding 25).
      - serious
      - PRE_B low is bisected after writes of both values, and a run fails on a flipped cell, a wrong DOUT, or DOUT above 0.1 VDD as PRE_B rises; the larger width is published.
-     - ``make timing`` on commit c5a8b5b bisects PRE_B low after a write of 0 and after a write of 1, each with a 2 ns word-line so that the lines and DOUT settle at their rails, and fails a run on either criterion (``judge`` in ``wiscell/measure/timing.py``, tested just past 0.1 and 0.9 VDD in ``tests/test_timing.py``). After a write of 1 it needs 625 ps at ss, 1.62 V, -40 C, against 255 ps after a write of 0 at sf, 1.62 V, -40 C, and 630 ps is published. An earlier run that followed the published 190 ps write found 500 ps, because DOUT had not reached VDD in so short a write, and the published-timing bench then failed at ss, 1.62 V, -40 C, ss, 1.62 V, 125 C and sf, 1.62 V, -40 C with DOUT at up to 1.01 V as PRE_B rose before a read of 0 that followed a read of 1 (user guide, Running make timing). At 630 ps the bench met its row at its five corners.
+     - ``make timing`` bisects PRE_B low after a write of 0 and after a write of 1, each with a 2 ns word-line so that the lines and DOUT settle at their rails, and fails a run on either criterion (``judge`` in ``wiscell/measure/timing.py``, tested just past 0.1 and 0.9 VDD in ``tests/test_timing.py``). On commit 113ed62, after a write of 1 it needs 630 ps at ss, 1.62 V, -40 C, against 250 ps after a write of 0 at sf, 1.62 V, -40 C, and 630 ps is published. An earlier run that followed a 190 ps write found 500 ps, because DOUT had not reached VDD in so short a write, and the published-timing bench then failed at ss, 1.62 V, -40 C, ss, 1.62 V, 125 C and sf, 1.62 V, -40 C with DOUT at up to 1.01 V as PRE_B rose before a read of 0 that followed a read of 1 (user guide, Running make timing). At 630 ps the bench met its row at its five corners.
    * - 31
      - Cells that the views' runs do not write start metastable, about 15 uA each, so leakage and energy read crowbar current and the side state is not the one characterised (hand-over views review, finding 26).
      - serious
@@ -177,3 +177,8 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - serious
      - The stand-in bench reads each table by its kind, requires ``cell_rise`` and ``rise_transition`` on every WL arc and ``cell_fall`` and ``fall_transition`` on every PRE_B arc, counts 72 arcs, and a row binds a sense error count of zero. The fault ``liberty_rise_fall_swapped`` must fail that row.
      - The rows ``liberty_sense_errors`` (0) and ``liberty_arcs`` (72) of ``signoff/wiscell_views.toml``. The fault ``liberty_rise_fall_swapped`` (a patch of ``wiscell/views/liberty.py``, rebuilt with ``make views``) gave 306 sense errors at each corner and was caught in ``signoff run signoff/wiscell_views.toml`` on the files of commit 3af26eb (2026-12-25), in which signoff's own ``liberty`` check notes that it checks no senses of this cell. ``tests/test_liberty_views.py`` applies the patch to a copy of the writer (288 errors in a made-up file), and shows that one swapped arc and one missing arc fail.
+   * - 34
+     - At the views' 500 ps word-line transition, writes of the published 190 ps width, found at 40 ps edges, kept the old value.
+     - serious
+     - Write checks use 500 ps edges.
+     - ``make timing`` on commit 113ed62 (530 ps); published-timing bench.

@@ -811,7 +811,7 @@ As a second simulation, the read bench itself ran at 20 fF (``signoff sim signof
 Running make timing
 ~~~~~~~~~~~~~~~~~~~
 
-``make timing`` runs the load sweep (``signoff sim signoff/timing.toml loads``), writes ``doc/timing/max_capacitance.csv``, and then runs ``python -m wiscell timing sweep build/timing``. That command runs the timing bench of ``signoff/timing.toml`` once for each check in the order of the table above, twice over. Each run finds one check at the 21 corners in parallel (``JOBS``, default 2) and prints a line per corner. ``benches/timing.py`` finds the check at its corner by bisection on the column's R+C extraction, writing one deck a run from ``benches/timing_deck.py``, and drops each run's waveforms once it has judged them. Its minutes are in the Run-time budget. The table above was found on commit c5a8b5b with uncommitted changes to the decks of other benches, the sign-off configuration, the documents and this page's heading, none of which the timing bench reads, and commit fa1f87e holds them. The tables of every corner are kept in ``build/timing/``, and ``python -m wiscell timing checks build/timing`` writes ``doc/timing/checks.csv`` and the page above from them again. After ``make timing``, run ``make decks`` and ``make views`` and commit ``doc/timing/``, ``benches/published.sp``, ``benches/pattern.sp`` and ``verilog/``, because the published-timing bench, the pattern bench and the behavioural models take their values from the table.
+``make timing`` runs the load sweep (``signoff sim signoff/timing.toml loads``), writes ``doc/timing/max_capacitance.csv``, and then runs ``python -m wiscell timing sweep build/timing``. That command runs the timing bench of ``signoff/timing.toml`` once for each check in the order of the table above, twice over. Each run finds one check at the 21 corners in parallel (``JOBS``, default 2) and prints a line per corner. ``benches/timing.py`` finds the check at its corner by bisection on the column's R+C extraction, writing one deck a run from ``benches/timing_deck.py``, and drops each run's waveforms once it has judged them. Its minutes are in the Run-time budget. The table above was found on commit 113ed62. The tables of every corner are kept in ``build/timing/``, and ``python -m wiscell timing checks build/timing`` writes ``doc/timing/checks.csv`` and the page above from them again. After ``make timing``, run ``make decks`` and ``make views`` and commit ``doc/timing/``, ``benches/published.sp``, ``benches/pattern.sp`` and ``verilog/``, because the published-timing bench, the pattern bench and the behavioural models take their values from the table.
 
 Each check's runs are these, each from ``.ic`` on every cell and on BL and BLB:
 
@@ -834,12 +834,12 @@ Note these limits of the characterisation:
 
 - WE rising earlier than DIN changes drives the old value onto the lines first. A first run of ``make timing`` with ranges of 1.28 ns on the setups and holds failed at the top of the WE-setup range at several corners (ss, 1.62 V, 125 C and ff, 1.98 V, -40 C among them), where WE rose 1.28 ns before WL while DIN changed later. So keep DIN valid before WE rises, or WE within 200 ps of WL, which is as far as the setups were characterised.
 - The holds are characterised up to 100 ps. In the same first run a WE hold of 1.28 ns failed at most corners, because WE was still high when the next read's WL rose, which makes that read a write, as it does in the behavioural model. Lower WE before PRE_B falls.
-- A PRE_B-low run follows a write with a 2 ns word-line, which leaves DOUT at VDD after a write of 1. In an earlier run that followed the published 190 ps write, DOUT had not settled when PRE_B fell, the published PRE_B low was 500 ps, and the published-timing bench (below) failed at three corners with DOUT up to 1.01 V as PRE_B rose before a read of 0 that followed a read of 1.
+- A PRE_B-low run follows a write with a 2 ns word-line, which leaves DOUT at VDD after a write of 1. In an earlier run that followed a 190 ps write, DOUT had not settled when PRE_B fell, the published PRE_B low was 500 ps, and the published-timing bench (below) failed at three corners with DOUT up to 1.01 V as PRE_B rose before a read of 0 that followed a read of 1.
 
 Published-timing bench
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The sign-off bench ``published`` runs the column on its R+C extraction at exactly the published values of every check, with DOUT loaded with max_capacitance and the word-line of each precharge read and of two of the writes at the largest input transition. Its deck ``benches/published.sp`` is written by ``benches/published_deck.py`` from ``doc/timing/checks.csv`` (``make decks``), and ``tests/test_timing.py`` fails when the committed deck differs from the writer. The sequence is a write of 0 into row 14 and a read of the 1 in row 15, a write of 1 into row 1 and a read of the 0 in row 0, a write of 0 into row 15 and a read of it, a write of 1 into row 0 and a read of it, and three back-to-back pull-up reads of rows 15, 0 and 15. The writes into rows 14 and 1 take 40 ps edges and the writes into rows 15 and 0 the largest input transition, so the published write width is run at both. Its post script ``benches/published.py`` first measures every interval of the run from the waveforms (each WL width, PRE_B low, PRE_B to WL, the setups and holds of each write, EQ_B to WL and DR_B after WL of each pull-up read, and the input transition of the word-line of each precharge read and of the two slow writes, taken as twice its 10 to 50 % time so that an edge that turns before 90 % is measured too) and fails the run unless each is within 1 ps of the published value. It then prints ``errors``, the wrong reads, the precharge reads before which DOUT is above 0.1 VDD as PRE_B rises, and the cells that end other than written. The project row ``published_timing_errors`` holds it to 0 at tt and at each corner where a check is most demanding. ``tests/test_timing.py`` runs the post script on made-up runs at exactly the published values, which pass, and 30 % short of each check in turn, which fail.
+The sign-off bench ``published`` runs the column on its R+C extraction at exactly the published values of every check, with DOUT loaded with max_capacitance and the word-line of each precharge read and of two of the writes at the largest input transition. Its deck ``benches/published.sp`` is written by ``benches/published_deck.py`` from ``doc/timing/checks.csv`` (``make decks``), and ``tests/test_timing.py`` fails when the committed deck differs from the writer. The sequence is a write of 0 into row 14 and a read of the 1 in row 15, a write of 1 into row 1 and a read of the 0 in row 0, a write of 0 into row 15 and a read of it, a write of 1 into row 0 and a read of it, and three back-to-back pull-up reads of rows 15, 0 and 15. The writes into rows 14 and 1 take 40 ps edges and the writes into rows 15 and 0 the largest input transition, so the published write width is run at both. Its post script ``benches/published.py`` first measures every interval of the run from the waveforms (each WL width, PRE_B low, PRE_B to WL, the setups and holds of each write, EQ_B to WL and DR_B after WL of each pull-up read, and the input transition of the word-line of each precharge read and of the two slow writes, taken as twice its 10 to 50 % time so that an edge that turns before 90 % is measured too) and fails the run unless each is within 1 ps of the published value. It then prints ``errors``, the wrong reads, the precharge reads before which DOUT is above 0.1 VDD as PRE_B rises, and the cells that end other than written. The project row ``published_timing_errors`` holds it to 0 at tt, at each corner where a check is most demanding, and at ss, 1.62 V, 125 C, the slow corner of the Liberty files. ``tests/test_timing.py`` runs the post script on made-up runs at exactly the published values, which pass, and 30 % short of each check in turn, which fail.
 
 The two delays of the table, wl_to_dout and preb_to_dout, are the ones the behavioural models carry, and no sign-off row simulates them again. As a second simulation they were read from the published-timing bench's waveforms (``signoff sim signoff/wiscell.toml published`` at its five corners, commit fa1f87e), whose reads differ from the timing runs in their row, their side state and the accesses around them:
 

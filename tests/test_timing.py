@@ -596,13 +596,13 @@ def test_the_committed_published_deck_is_its_writers():
     assert (ROOT / "benches/published.sp").read_text() == published_deck.text()
 
 
-def test_the_published_rows_run_at_tt_and_where_each_check_is_most_demanding():
+def test_the_published_rows_run_at_tt_at_the_liberty_slow_corner_and_where_each_check_is_most_demanding():
     import tomllib
     from wiscell.measure.timing import published_table
     config = tomllib.loads((ROOT / "signoff/wiscell.toml").read_text())
     rows = [row for row in config["spec"] if row["figure"].startswith("published.")]
     found = published_table(ROOT / "doc/timing/checks.csv")
-    wanted = {"tt"} | {found[key].corner for key in CHECK_KEYS}
+    wanted = {"tt", "ss_1v62_125c"} | {found[key].corner for key in CHECK_KEYS}
     print(f"published rows at {sorted(wanted)}")
     assert rows and all(set(row["corners"]) == wanted for row in rows)
     assert {bench["name"]: bench["deck"] for bench in config["bench"]}["published"] == "benches/published.sp"

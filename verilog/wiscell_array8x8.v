@@ -63,12 +63,12 @@ module wiscell_array8x8 (
 
     // Published timing (ns)
     localparam real WL_HIGH_READ = 2.840;    // WL high, read
-    localparam real WL_HIGH_WRITE = 0.190;    // WL high, write
+    localparam real WL_HIGH_WRITE = 0.530;    // WL high, write
     localparam real PREB_LOW = 0.630;    // PRE_B low
-    localparam real PREB_TO_WL = 0.010;    // PRE_B to WL
+    localparam real PREB_TO_WL = 0.030;    // PRE_B to WL
     localparam real EQ_TO_WL = 0.000;    // EQ_B to WL
     localparam real DIN_SETUP = 0.200;    // DIN setup
-    localparam real WE_SETUP = 0.170;    // WE setup
+    localparam real WE_SETUP = 0.200;    // WE setup
     localparam real DIN_HOLD = 0.000;    // DIN hold
     localparam real WE_HOLD = 0.000;    // WE hold
     localparam real DRB_AFTER_WL = 0.000;    // DR_B after WL
@@ -201,11 +201,11 @@ module wiscell_array8x8 (
                 lose(ALL, "preb_low under 0.630 ns, before this access");
             end
             if (PRE_B !== 1'b1) lose(ALL, "preb_to_wl: PRE_B low as WL rises");
-            else if (too_soon(preb_rise_at, PREB_TO_WL)) lose(ALL, "preb_to_wl under 0.010 ns");
+            else if (too_soon(preb_rise_at, PREB_TO_WL)) lose(ALL, "preb_to_wl under 0.030 ns");
             if (EQ_B !== 1'b1) lose(ALL, "eq_to_wl: EQ_B low as WL rises");
             else if (too_soon(eq_rise_at, EQ_TO_WL)) lose(ALL, "eq_to_wl under 0.000 ns");
             if (WE !== 1'b0 && WE !== 1'b1) lose(ALL, "WE unknown as WL rises");
-            if (too_soon(we_rise_at, WE_SETUP)) lose(ALL, "we_setup under 0.170 ns");
+            if (too_soon(we_rise_at, WE_SETUP)) lose(ALL, "we_setup under 0.200 ns");
             if (writing) begin
                 for (c = 0; c < COLUMNS; c = c + 1)
                     if (too_soon(din_at[c], DIN_SETUP)) lose(ALL & (1 << c), "din_setup under 0.200 ns");
@@ -218,7 +218,7 @@ module wiscell_array8x8 (
         integer c;
         begin
             wl_fall_at = $realtime;
-            if (writing && too_soon(wl_rise_at, WL_HIGH_WRITE)) lose(ALL, "wl_high_write under 0.190 ns");
+            if (writing && too_soon(wl_rise_at, WL_HIGH_WRITE)) lose(ALL, "wl_high_write under 0.530 ns");
             if (!writing && too_soon(wl_rise_at, WL_HIGH_READ)) lose(ALL, "wl_high_read under 2.840 ns");
             if (writing)
                 for (c = 0; c < COLUMNS; c = c + 1)
