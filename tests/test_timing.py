@@ -381,7 +381,8 @@ def test_slew_of_a_straight_edge_is_its_10_to_90_percent_time_also_when_it_turns
 
 def test_slew_refuses_an_edge_that_does_not_start_below_10_percent():
     times = [0.0, 1e-9, 2e-9]
-    assert pytest.raises(MeasureError, slew, times, [0.5, 0.5, 1.8], 1.8, True, 1.8e-9)
+    with pytest.raises(MeasureError, match="does not pass 10%"):
+        slew(times, [0.5, 0.5, 1.8], 1.8, True, 1.8e-9)
 
 
 # Published-timing bench
@@ -458,6 +459,26 @@ def test_the_published_bench_fails_a_slow_write_short_of_the_largest_slew(tmp_pa
     write_run(tmp_path / "run", cycles, published_deck.start_cells(), published_deck.end_cells())
     with pytest.raises(MeasureError, match="the most slew in the write of row"):
         published_post.measure(tmp_path / "run", table)
+
+
+@pytest.mark.parametrize("off_ps, passes", [(0.8, True), (-0.8, True), (1.2, False), (-1.2, False)])
+def test_a_slow_write_slew_just_inside_or_past_one_ps_of_the_largest(tmp_path, off_ps, passes):
+    table = published_table(tmp_path)
+    cycles = Cycles(published_deck.timing(table), wl_ramp=MAX_SLEW_PS / SLEW_SHARE)
+    for kind, row, bit in published_deck.SEQUENCE:
+        if kind == "slow_write":
+            cycles.write(row, bit, ramp=(MAX_SLEW_PS + off_ps) / SLEW_SHARE)
+        else:
+            published_deck.add(cycles, kind, row, bit)
+    write_run(tmp_path / "run", cycles, published_deck.start_cells(), published_deck.end_cells())
+    if passes:
+        _, found, verdict = published_post.measure(tmp_path / "run", table)
+        slews = [item.measured_ps for item in found if item.check == "slew" and item.where.startswith("write")]
+        print(f"slow write slews {slews} ps")
+        assert verdict.passed and len(slews) == 2
+    else:
+        with pytest.raises(MeasureError, match="the most slew in the write of row"):
+            published_post.measure(tmp_path / "run", table)
 
 
 def test_corners_are_the_specifications():
