@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from wiscell.pending import EVIDENCE, PendingError, check, read_rows
+from wiscell.pending import EVIDENCE, PendingError, check, listed_miss, read_rows
 
 FILES = ("signoff/pending", "signoff/wiscell.toml", "Makefile", "tests/fixtures/locked_pending", "benches/liberty.sp",
          "liberty/wiscell_array8x8__tt_1v80_27c.lib")
@@ -123,3 +123,18 @@ def test_fault_of_built_column_is_due(project):
         "unbuilt:fault:bl_blb_short_lvs: the row was dropped, but there is no fault bl_blb_short_lvs",
         "fault bl_blb_short_lvs: its part exists (cell wiscell_column16), but no [[fault]] names it",
     ]
+
+
+# Test cases listed under misses:
+
+def test_a_listed_miss_gives_its_reason():
+    rows = {"misses:models_unprepared_read": "the models return old data"}
+    assert listed_miss("misses:models_unprepared_read", rows) == "the models return old data"
+    assert listed_miss("misses:other_case", rows) is None
+
+
+@pytest.mark.parametrize("key", ["models_unprepared_read", "wiscell:spec:published_timing_errors", "misses:",
+                                 "misses:two words"])
+def test_a_miss_named_by_another_key_fails(key):
+    with pytest.raises(PendingError, match="not a misses: key"):
+        listed_miss(key, {})

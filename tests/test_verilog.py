@@ -248,14 +248,17 @@ class Cycles:
         self.bench.samples.append((fall - round(SAMPLE_BEFORE * 1e12), label))
         self.end_precharge(fall, timing)
 
-    def pullup_read(self, row: int, label: str, eq_fall_after_wl: int = None, **moved) -> None:
-        """A read with PRE_B high throughout, after an EQ_B pulse; PRE_B falls and rests after it."""
+    def pullup_read(self, row: int, label: str, eq_fall_after_wl: int = None, equalise: bool = True,
+                    precharge_after: bool = True, **moved) -> None:
+        """A read with PRE_B high throughout, after an EQ_B pulse unless not equalise; PRE_B falls and rests
+        after it unless not precharge_after, and then it stays high into the next access."""
         timing = {**NORMAL, **moved}
         self.bench.set(self.now, "PRE_B", 1)
         eq_rise = self.now + NORMAL["separation"] + timing["eq_low"]
-        self.bench.set(eq_rise - timing["eq_low"], "EQ_B", 0)
+        if equalise:
+            self.bench.set(eq_rise - timing["eq_low"], "EQ_B", 0)
+            self.bench.set(eq_rise, "EQ_B", 1)
         rise = eq_rise + timing["eq_to_wl"]
-        self.bench.set(eq_rise, "EQ_B", 1)
         fall = rise + timing["wl_high_read"]
         if eq_fall_after_wl is not None:
             self.bench.set(rise + eq_fall_after_wl, "EQ_B", 0)
@@ -265,7 +268,10 @@ class Cycles:
         self.bench.set(fall, f"WL{row}", 0)
         self.bench.set(fall + timing["drb_hold"], "DR_B", 1)
         self.bench.samples.append((fall - round(SAMPLE_BEFORE * 1e12), label))
-        self.end_precharge(fall, timing)
+        if precharge_after:
+            self.end_precharge(fall, timing)
+        else:
+            self.now = fall + timing["preb_after"]
 
 
 # Ports and header
@@ -814,3 +820,35 @@ def test_notifiers_lose_the_access(iverilog, models, tmp_path, notifier):
     found = bench.run(tmp_path, models["wiscell_column16"]).samples()
     print(found)
     assert found == {"after": "x"}
+
+
+# Reads on lines that nothing has prepared
+
+def unprepared_read(cell: str, equalise: bool, eq_low: int = NORMAL["eq_low"]) -> Bench:
+    """Writes of 1 into row 3 and 0 into row 4, a pull-up read of row 3, then with PRE_B high since before it
+    a pull-up read of row 4 after an EQ_B low pulse of eq_low ps, or after none, then a precharge read of row 4."""
+    bench = Bench(cell)
+    cycles = Cycles(bench)
+    cycles.write(3, 1)
+    cycles.write(4, 0)
+    cycles.pullup_read(3, "first", precharge_after=False)
+    cycles.pullup_read(4, "under_test", equalise=equalise, eq_low=eq_low)
+    cycles.read(4, "after")
+    return bench
+
+
+@pytest.mark.miss("misses:verilog_unprepared_read")
+@pytest.mark.parametrize("equalise", [True, False], ids=["eq_b_low_100ps", "neither"])
+@pytest.mark.parametrize("name", NAMES)
+def test_committed_models_lose_a_read_that_nothing_prepared(iverilog, committed_models, tmp_path, name, equalise):
+    bench = unprepared_read(name, equalise, eq_low=100)
+    print(f"{name}: a pull-up read of 0 after a pull-up read of 1, PRE_B high throughout, "
+          f"{'EQ_B low 100 ps' if equalise else 'EQ_B high throughout'}, then a precharge read")
+    run = bench.run(tmp_path, committed_models[name])
+    for line in run.losses():
+        print(line)
+    found = run.samples()
+    print(found)
+    width = len(bench.outputs)
+    assert found == {"first": "1" * width, "under_test": "x" * width, "after": "x" * width}
+    assert any(line.split(": ")[1].startswith("eq_low") for line in run.losses())

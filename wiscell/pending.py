@@ -167,3 +167,14 @@ def check(root: Path, locked: Path, pending: Path, config: Path, makefile: Path)
         if project.has(part) and not project.has(Evidence("fault", fault)):
             problems.append(f"fault {fault}: its part exists ({part}), but no [[fault]] names it")
     return problems
+
+
+def listed_miss(key: str, rows: dict):
+    """The reason of the misses: row that lists a test case, or None when no row lists it.
+
+    A case named by anything but a misses: key is an error, so that a typing
+    slip can't leave a failing case unlisted.
+    """
+    if not key.startswith("misses:") or not KEY.match(key):
+        raise PendingError(f"{key!r} is not a misses: key")
+    return rows.get(key)
