@@ -43,15 +43,10 @@ def end_cells() -> list:
     return cells
 
 
-# No published check bounds EQ_B's low pulse before a pull-up read, so the bench pulses it low for the shortest
-# time that its edges draw
-EQ_LOW_PS = CONDITIONS["edge"]
-
-
 def timing(table: Path = TABLE) -> dict:
     """Every published check and the conditions, in ps."""
     found = published_table(table)
-    return dict(CONDITIONS, eq_low=EQ_LOW_PS, **{key: found[key].value_ps for key in CHECK_KEYS})
+    return dict(CONDITIONS, **{key: found[key].value_ps for key in CHECK_KEYS})
 
 
 def add(cycles: Cycles, kind: str, row: int, bit: int) -> None:

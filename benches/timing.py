@@ -43,12 +43,8 @@ def plan(check: str, case: str, timing: dict, wl_ramp: float = MAX_SLEW_PS / SLE
     largest input transition.
     """
     if check == "wl_high_read" and case == "pullup_1":
-        # A pull-up read of the 1 in row 15 from the lines that a read of 0 left, every other row holding 0
-        cycles = Cycles(timing, wl_ramp=wl_ramp)
-        start = [0] * ROWS
-        start[FAR] = 1
-        cycles.pullup(FAR, 1)
-        return cycles, Setup(start, list(start), (0, 1), False)
+        # A pull-up read of the 1 in row 15 after a pull-up read of 0 in row 14, every other row holding 0
+        return pullups(timing, 1, wl_ramp)
     if check == "wl_high_read":
         # Row 15 holds the 1 read and every other row the opposite; the write of 0 into row 14 leaves BL at 0 V
         cycles = Cycles(timing, wl_ramp=wl_ramp)
@@ -81,15 +77,21 @@ def plan(check: str, case: str, timing: dict, wl_ramp: float = MAX_SLEW_PS / SLE
         cycles.read(FAR, bit)
         return cycles, Setup(start, end, (1, 1), False)
     if case.startswith("read_"):
-        # A pull-up read of row 15 from the lines that a read of the opposite value left
-        bit = int(case[-1])
-        start = [1 - bit] * ROWS
-        start[FAR] = bit
-        cycles = Cycles(timing)
-        cycles.pullup(FAR, bit)
-        lines = (0, 1) if bit == 1 else (1, 0)
-        return cycles, Setup(start, list(start), lines, False)
+        # A pull-up read of row 15 after a pull-up read of the opposite value in row 14
+        return pullups(timing, int(case[-1]), float(timing["edge"]))
     raise MeasureError(f"no plan for {check} {case}")
+
+
+def pullups(timing: dict, bit: int, wl_ramp: float) -> tuple:
+    """A pull-up read of bit in row 15 right after a pull-up read of the opposite in row 14, every other row
+    holding the opposite. PRE_B rises before the first read and stays high, so that only EQ_B's pulse joins
+    the lines that the first read left split the other way."""
+    start = [1 - bit] * ROWS
+    start[FAR] = bit
+    cycles = Cycles(timing, wl_ramp=wl_ramp)
+    cycles.pullup(NEAR, 1 - bit)
+    cycles.pullup(FAR, bit)
+    return cycles, Setup(start, list(start), (1, 1), False)
 
 
 class Runner:

@@ -21,8 +21,8 @@ from wiscell.liberty_table import between_points  # noqa: E402
 
 SLEWS = (20, 500)
 LOADS = (1, 32)
-CHECKS = {"wl_high_read": 2840, "wl_high_write": 190, "preb_low": 630, "preb_to_wl": 10, "eq_to_wl": 0,
-          "din_setup": 200, "we_setup": 170, "din_hold": 0, "we_hold": 0, "drb_after_wl": 0}
+CHECKS = {"wl_high_read": 2840, "wl_high_write": 190, "preb_low": 630, "eq_low": 240, "preb_to_wl": 10,
+          "eq_to_wl": 0, "din_setup": 200, "we_setup": 170, "din_hold": 0, "we_hold": 0, "drb_after_wl": 0}
 
 
 # Made-up characterisation: delay = base + slew/2 + 10 ps/fF, a bend where noted
@@ -222,6 +222,7 @@ def test_written_liberty_carries_the_published_checks_and_max_capacitance(tmp_pa
     pins = {group.args[0]: group for group in cell.groups if group.kind == "pin"}
     assert pins["DOUT0"].attributes["max_capacitance"] == "0.0320"
     assert pins["PRE_B"].attributes["min_pulse_width_low"] == "0.63000"
+    assert pins["EQ_B"].attributes["min_pulse_width_low"] == "0.24000"
     setups = [timing for timing in pins["DIN4"].groups if timing.attributes.get("timing_type") == "setup_rising"]
     assert len(setups) == 8 and all(timing.attributes["when"] == "WE" for timing in setups)
 

@@ -16,6 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import published as published_post     # noqa: E402
 import published_deck                   # noqa: E402
+import timing as timing_bench           # noqa: E402
 from timing_deck import SLEW_SHARE, Cycles, Wave  # noqa: E402
 
 ROWS = 16
@@ -265,8 +266,8 @@ def write_run(folder: Path, cycles: Cycles, start: list, end: list, vdd: float =
 
 
 def base_timing() -> dict:
-    return dict(CONDITIONS, wl_high_read=2630, wl_high_write=400, preb_low=550, preb_to_wl=100, eq_to_wl=50,
-                din_setup=100, we_setup=100, din_hold=50, we_hold=20, drb_after_wl=150)
+    return dict(CONDITIONS, wl_high_read=2630, wl_high_write=400, preb_low=550, eq_low=240, preb_to_wl=100,
+                eq_to_wl=50, din_setup=100, we_setup=100, din_hold=50, we_hold=20, drb_after_wl=150)
 
 
 def write_then_read() -> Cycles:
@@ -383,6 +384,26 @@ def test_slew_refuses_an_edge_that_does_not_start_below_10_percent():
     times = [0.0, 1e-9, 2e-9]
     with pytest.raises(MeasureError, match="does not pass 10%"):
         slew(times, [0.5, 0.5, 1.8], 1.8, True, 1.8e-9)
+
+
+# Cases of the timing bench
+
+@pytest.mark.parametrize("key, case, bit, ramp", [("eq_low", "read_0", 0, CONDITIONS["edge"]),
+                                                  ("eq_to_wl", "read_1", 1, CONDITIONS["edge"]),
+                                                  ("wl_high_read", "pullup_1", 1, MAX_SLEW_PS / SLEW_SHARE)])
+def test_a_pullup_case_reads_right_after_a_pullup_read_of_the_opposite_with_pre_b_high(key, case, bit, ramp):
+    timing = base_timing()
+    cycles, setup = timing_bench.plan(key, case, timing)
+    accesses = [(access.kind, access.row, access.bit, access.ramp) for access in cycles.accesses]
+    print(accesses)
+    assert accesses == [("pullup", 14, 1 - bit, ramp), ("pullup", 15, bit, ramp)]
+    assert setup.start[14] == 1 - bit and setup.start[15] == bit and setup.lines == (1, 1)
+    # PRE_B rises once, before the first read, and stays high; EQ_B pulses low for eq_low before each read
+    assert [level for _, level, _ in cycles.waves["pre_b"].steps] == [1]
+    eq = cycles.waves["eq_b"].steps
+    assert [level for _, level, _ in eq] == [0, 1, 0, 1]
+    assert eq[1][0] - eq[0][0] == eq[3][0] - eq[2][0] == timing["eq_low"]
+    assert eq[2][0] > cycles.accesses[0].wl_fall and eq[3][0] < cycles.accesses[1].wl_rise
 
 
 # Published-timing bench

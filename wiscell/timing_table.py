@@ -17,8 +17,8 @@ KEPT = Path("build/timing")                         # each sweep's tables, kept 
 
 # Where the wiscell architecture expects a check, or one case of it, to be most demanding (sf: fast nMOS,
 # slow pMOS): after a write of 0 a fast access device against a slow pull-up flips a cell at the highest
-# bit-line level, and the lowest write trip needs the longest write
-EXPECTED = {("preb_low", "after_write_0"): "sf", ("wl_high_write", None): "fs"}
+# bit-line level, the lowest write trip needs the longest write, and the equaliser is weakest at ss
+EXPECTED = {("preb_low", "after_write_0"): "sf", ("wl_high_write", None): "fs", ("eq_low", None): "ss"}
 
 
 def corner_name(corner: str) -> str:

@@ -57,6 +57,9 @@ CHECKS = (
           "after a write long enough for the lines and DOUT to settle, the read of another row flips a cell or "
           "returns a wrong DOUT, or DOUT is above 0.1 VDD when PRE_B rises",
           ("after_write_0", "after_write_1"), 40, 2600, 2500),
+    Check("eq_low", "EQ_B low", "EQ_B fall to EQ_B rise, pull-up read",
+          "a pull-up read after a read of the opposite value, with PRE_B high throughout, returns the wrong value "
+          "or flips the cell", READS, 40, 1000, 1000),
     Check("preb_to_wl", "PRE_B to WL", "PRE_B rise to WL rise",
           "a write against the precharge fails", WRITES, 0, 300, 300),
     Check("eq_to_wl", "EQ_B to WL", "EQ_B rise to WL rise",
@@ -87,7 +90,6 @@ CONDITIONS = {
     "drb_delay": 500,       # WL rise to DR_B fall, precharge read
     "drb_hold": 100,        # WL fall to DR_B rise
     "preb_after": 200,      # WL fall to PRE_B fall
-    "eq_low": 1000,         # EQ_B fall to EQ_B rise, pull-up read
     "settle": 1500,         # last PRE_B fall to the end of the run
 }
 
@@ -512,6 +514,7 @@ def intervals(waves: Table, accesses: list, wanted: dict, max_slew_ps: float) ->
         where = f"{access.kind} of row {access.row}"
         if access.kind == "pullup":
             eq_rise = last_before(times, waves["v(eq_b)"], vdd, True, rise, "EQ_B")
+            add("eq_low", where, eq_rise - last_before(times, waves["v(eq_b)"], vdd, False, eq_rise, "EQ_B"))
             add("eq_to_wl", where, rise - eq_rise)
             add("drb_after_wl", where, first_after(times, waves["v(dr_b)"], vdd, False, rise, "DR_B") - rise)
             continue

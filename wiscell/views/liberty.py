@@ -201,7 +201,8 @@ def text(data: Characterisation, checks: dict, max_capacitance_ff: float, area_u
     body = [f"      min_pulse_width_low : {ns(checks['preb_low'])};"]
     body += [constraint(wl, "setup_rising", {"rise_constraint": checks["preb_to_wl"]}) for wl in word_lines()]
     lines += input_pin("PRE_B", data.pins, body, slews[-1])
-    body = [constraint(wl, "setup_rising", {"rise_constraint": checks["eq_to_wl"]}) for wl in word_lines()]
+    body = [f"      min_pulse_width_low : {ns(checks['eq_low'])};"]
+    body += [constraint(wl, "setup_rising", {"rise_constraint": checks["eq_to_wl"]}) for wl in word_lines()]
     lines += input_pin("EQ_B", data.pins, body)
     body = [constraint(wl, "hold_rising", {"fall_constraint": checks["drb_after_wl"]}) for wl in word_lines()]
     lines += input_pin("DR_B", data.pins, body)

@@ -118,8 +118,11 @@ def localparams(values: dict) -> list:
 
 
 def messages(values: dict) -> dict:
-    """What the model prints when a check is broken, by check."""
-    return {check.key: f"{check.key} under {values[check.key].value_ps / 1000:.3f} ns" for check in CHECKS}
+    """What the model prints when a check is broken, by check, and for a read that nothing prepared."""
+    found = {check.key: f"{check.key} under {values[check.key].value_ps / 1000:.3f} ns" for check in CHECKS}
+    found["unprepared"] = (f"eq_low: no PRE_B low of {values['preb_low'].value_ps / 1000:.3f} ns or EQ_B low of "
+                           f"{values['eq_low'].value_ps / 1000:.3f} ns before this read")
+    return found
 
 
 def din_notifier(roles: Roles, column: int) -> str:
@@ -150,6 +153,8 @@ def specify(roles: Roles, delays: dict = None) -> list:
                   f"        $width(posedge {wl} &&& ~WE, WL_HIGH_READ, 0, notifier);"]
     lines += ["", "        // preb_low, after a first PRE_B high",
               "        $width(negedge PRE_B &&& preb_was_high === 1'b1, PREB_LOW, 0, precharge_notifier);", "",
+              "        // eq_low has no check here: the behaviour checks it at each read, because a short EQ_B pulse",
+              "        // harms only a read that no PRE_B low prepared", "",
               "        // preb_to_wl, and PRE_B steady while WL is high"]
     for wl in roles.word_lines:
         lines += [f"        $setup(posedge PRE_B, posedge {wl}, PREB_TO_WL, notifier);",
@@ -204,6 +209,8 @@ BODY = """\
     reg [COLUMNS-1:0] lost;             // columns whose DOUT stays X until the next access
     reg precharge_short;                // the last PRE_B low was shorter than PREB_LOW
     reg preb_was_high;                  // PRE_B has been high, so that its low pulses are timed
+    reg prepared;                       // a PRE_B low of PREB_LOW or an EQ_B low of EQ_LOW has ended since the
+                                        // last access, or the first PRE_B low from the start has
     reg ready;
     reg [8*200:1] instance_name;
 
@@ -213,7 +220,7 @@ BODY = """\
     reg preb_was, eq_was, drb_was, we_was, powered_was;
 
     // Times of the last edges (ns)
-    realtime wl_rise_at, wl_fall_at, preb_rise_at, preb_fall_at, eq_rise_at, we_rise_at;
+    realtime wl_rise_at, wl_fall_at, preb_rise_at, preb_fall_at, eq_rise_at, eq_fall_at, we_rise_at;
     realtime din_at [0:COLUMNS-1];
 
     // Inputs of the path delays: the last rise of any WL and the last fall of PRE_B
@@ -259,6 +266,7 @@ BODY = """\
             lost = 0;
             precharge_short = 1'b0;
             preb_was_high = 1'b0;
+            prepared = 1'b0;
             ready = 1'b1;
         end
     endtask
@@ -305,6 +313,9 @@ BODY = """\
                 for (c = 0; c < COLUMNS; c = c + 1)
                     if (too_soon(din_at[c], DIN_SETUP)) lose(ALL & (1 << c), "@DIN_SETUP@");
             end else if (DR_B !== 1'b1) lose(ALL, "drb_after_wl: DR_B low as WL rises in a read");
+            // A read needs its lines precharged or equalised since the last access
+            if (!writing && !prepared) lose(ALL, "@UNPREPARED@");
+            prepared = 1'b0;
         end
     endtask
 
@@ -372,6 +383,8 @@ BODY = """\
                     precharge_short = 1'b1;
                     $display("%0s: @PREB_LOW@ at %0.3f ns: X into the next row accessed", instance_name,
                              $realtime);
+                end else if (preb_was === 1'b0) begin
+                    prepared = 1'b1;
                 end
                 preb_rise_at = $realtime;
                 preb_was_high = 1'b1;
@@ -385,8 +398,13 @@ BODY = """\
 
         // Equaliser
         if (EQ_B !== eq_was) begin
-            if (EQ_B === 1'b1) eq_rise_at = $realtime;
-            else if (raised != 0) lose(ALL, "EQ_B low while WL is high");
+            if (EQ_B === 1'b1) begin
+                if (eq_was === 1'b0 && !too_soon(eq_fall_at, EQ_LOW)) prepared = 1'b1;
+                eq_rise_at = $realtime;
+            end else begin
+                if (EQ_B === 1'b0) eq_fall_at = $realtime;
+                if (raised != 0) lose(ALL, "EQ_B low while WL is high");
+            end
         end
 
         // Bit-line pull-up of a read

@@ -15,6 +15,7 @@ GREATEST = {
     "wl_high_read": (2622.5, "ss_1v62_125c"),
     "wl_high_write": (393.75, "fs_1v62_125c"),
     "preb_low": (541.25, "sf_1v62_125c"),
+    "eq_low": (236.25, "ss_1v62_m40c"),
     "preb_to_wl": (95, "fs_1v62_125c"),
     "eq_to_wl": (45, "ss_1v62_m40c"),
     "din_setup": (92.5, "fs_1v62_125c"),
