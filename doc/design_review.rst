@@ -182,3 +182,8 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - serious
      - Write checks use 500 ps edges.
      - ``make timing`` on commit 113ed62 (530 ps); published-timing bench.
+   * - 35
+     - No check bounded EQ_B's low pulse. With PRE_B high, a short pulse after an opposite read flipped the cell unseen by the models.
+     - serious
+     - EQ_B low became a check, kept by the models.
+     - ``make timing`` of 08877b4 and the published-timing bench.

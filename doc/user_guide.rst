@@ -792,7 +792,7 @@ Views and sign-off
 
 ``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/``, LEF to ``build/lef/``, the xschem symbols to ``build/xschem/`` and the behavioural models to ``build/verilog/``. The LEF views, the symbols and the models are committed in ``lef/``, ``xschem/`` and ``verilog/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after you change a cell in a way that moves them, or the timing table, run ``make views`` and commit them.
 
-``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), the published-timing bench with the project row ``published_timing_errors`` (see Hand-over views), the array's pattern bench (see Pattern bench), and six faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), the three faults of the column slice (see Faults of the slice), and ``bl_blb_short_pattern`` must fail the row pattern (see Pattern bench). The rows of the specification that have no bench yet, and each item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps each ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists.
+``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), the published-timing bench with the project row ``published_timing_errors`` (see Hand-over views), the array's pattern bench (see Pattern bench), and six faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), the three faults of the column slice (see Faults of the slice), and ``bl_blb_short_pattern`` must fail the row pattern (see Pattern bench). The rows of the specification that have no bench yet, and each item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps each ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists. A test case that fails and is listed under ``misses:`` carries the pytest mark ``miss`` with its row's key, so that pytest expects it to fail while the row stands and fails once it passes, when the row must go.
 
 Hand-over views
 ---------------
@@ -811,24 +811,25 @@ As a second simulation, the read bench itself ran at 20 fF (``signoff sim signof
 Running make timing
 ~~~~~~~~~~~~~~~~~~~
 
-``make timing`` runs the load sweep (``signoff sim signoff/timing.toml loads``), writes ``doc/timing/max_capacitance.csv``, and then runs ``python -m wiscell timing sweep build/timing``. That command runs the timing bench of ``signoff/timing.toml`` once for each check in the order of the table above, twice over. Each run finds one check at the 21 corners in parallel (``JOBS``, default 2) and prints a line per corner. ``benches/timing.py`` finds the check at its corner by bisection on the column's R+C extraction, writing one deck a run from ``benches/timing_deck.py``, and drops each run's waveforms once it has judged them. Its minutes are in the Run-time budget. The table above was found on commit 113ed62. The tables of every corner are kept in ``build/timing/``, and ``python -m wiscell timing checks build/timing`` writes ``doc/timing/checks.csv`` and the page above from them again. After ``make timing``, run ``make decks`` and ``make views`` and commit ``doc/timing/``, ``benches/published.sp``, ``benches/pattern.sp`` and ``verilog/``, because the published-timing bench, the pattern bench and the behavioural models take their values from the table.
+``make timing`` runs the load sweep (``signoff sim signoff/timing.toml loads``), writes ``doc/timing/max_capacitance.csv``, and then runs ``python -m wiscell timing sweep build/timing``. That command runs the timing bench of ``signoff/timing.toml`` once for each check in the order of the table above, twice over. Each run finds one check at the 21 corners in parallel (``JOBS``, default 2) and prints a line per corner. ``benches/timing.py`` finds the check at its corner by bisection on the column's R+C extraction, writing one deck a run from ``benches/timing_deck.py``, and drops each run's waveforms once it has judged them. Its minutes are in the Run-time budget. The table above was found on commit 08877b4. A new check has no value in the table until a run finds it, and the build of the models needs every check's value, so to find one for the first time build the layouts first and run ``make -o all timing``. The tables of every corner are kept in ``build/timing/``, and ``python -m wiscell timing checks build/timing`` writes ``doc/timing/checks.csv`` and the page above from them again. After ``make timing``, run ``make decks`` and ``make views`` and commit ``doc/timing/``, ``benches/published.sp``, ``benches/pattern.sp`` and ``verilog/``, because the published-timing bench, the pattern bench and the behavioural models take their values from the table.
 
 Each check's runs are these, each from ``.ic`` on every cell and on BL and BLB:
 
 ==============  ==================================================================================================
 Check           Runs
 ==============  ==================================================================================================
-WL high, read   a write of 0 into row 14 and a read of the 1 in row 15, every other row holding 0, WL at the largest input transition; and a pull-up read of that 1 from the lines that a read of 0 leaves
+WL high, read   a write of 0 into row 14 and a read of the 1 in row 15, every other row holding 0, WL at the largest input transition; and a pull-up read of that 1 right after a pull-up read of the 0 in row 14, as for EQ_B low but with both word-lines at the largest input transition
 WL high, write  a write of 0, and one of 1, into row 15 over the opposite held in every row, then a read of it, both word-lines at the largest input transition
 PRE_B low       a write of 0 (and one of 1) into row 14 with a 2 ns word-line, then a read of row 15, which holds the opposite, every other row holding the bit written
+EQ_B low        a pull-up read of row 15 holding 0 (and 1) right after a pull-up read of the opposite in row 14, every other row holding the opposite too, with PRE_B high from before the first read to the end, so that only EQ_B's pulse joins the lines that the first read left split the other way
 PRE_B to WL     as WL high, write
-EQ_B to WL      a pull-up read of row 15 holding 0 (and 1), from the lines that a read of the opposite leaves
+EQ_B to WL      as EQ_B low
 DIN, WE setup   as WL high, write, with DIN at the old value before its change
 DIN, WE hold    as WL high, write, with DIN back at the old value after its hold
-DR_B after WL   as EQ_B to WL
+DR_B after WL   as EQ_B low
 ==============  ==================================================================================================
 
-A run fails when a read's DOUT, sampled 50 ps before its WL falls, does not read its bit by the column's bounds (0.9 and 0.1 VDD), when a cell ends other than planned or with \|Q - QB\| under 0.9 VDD, or, in a PRE_B-low run, when DOUT is above 0.1 VDD as the read's PRE_B rises. A run whose cells do not start as planned is an error, never a fail. The bisection runs the top of the check's range first, which must pass, then the bottom, which ends the search when it passes too, then halves the range to 5 ps or less. The setup, hold and order checks end their range at the read and pull-up benches' own values (PRE_B to WL 300 ps, setups 200 ps, holds 100 ps, EQ_B to WL 100 ps, DR_B after WL 300 ps).
+A run fails when a read's DOUT, sampled 50 ps before its WL falls, does not read its bit by the column's bounds (0.9 and 0.1 VDD), when a cell ends other than planned or with \|Q - QB\| under 0.9 VDD, or, in a PRE_B-low run, when DOUT is above 0.1 VDD as the read's PRE_B rises. A run whose cells do not start as planned is an error, never a fail. The bisection runs the top of the check's range first, which must pass, then the bottom, which ends the search when it passes too, then halves the range to 5 ps or less. The setup, hold and order checks end their range at the read and pull-up benches' own values (PRE_B to WL 300 ps, setups 200 ps, holds 100 ps, EQ_B to WL 100 ps, DR_B after WL 300 ps), and EQ_B low runs from 40 ps, the shortest pulse that 40 ps edges draw, to the pull-up bench's 1000 ps.
 
 Note these limits of the characterisation:
 
@@ -839,7 +840,7 @@ Note these limits of the characterisation:
 Published-timing bench
 ~~~~~~~~~~~~~~~~~~~~~~
 
-The sign-off bench ``published`` runs the column on its R+C extraction at exactly the published values of every check, with DOUT loaded with max_capacitance and the word-line of each precharge read and of two of the writes at the largest input transition. Its deck ``benches/published.sp`` is written by ``benches/published_deck.py`` from ``doc/timing/checks.csv`` (``make decks``), and ``tests/test_timing.py`` fails when the committed deck differs from the writer. The sequence is a write of 0 into row 14 and a read of the 1 in row 15, a write of 1 into row 1 and a read of the 0 in row 0, a write of 0 into row 15 and a read of it, a write of 1 into row 0 and a read of it, and three back-to-back pull-up reads of rows 15, 0 and 15. The writes into rows 14 and 1 take 40 ps edges and the writes into rows 15 and 0 the largest input transition, so the published write width is run at both. Its post script ``benches/published.py`` first measures every interval of the run from the waveforms (each WL width, PRE_B low, PRE_B to WL, the setups and holds of each write, EQ_B to WL and DR_B after WL of each pull-up read, and the input transition of the word-line of each precharge read and of the two slow writes, taken as twice its 10 to 50 % time so that an edge that turns before 90 % is measured too) and fails the run unless each is within 1 ps of the published value. It then prints ``errors``, the wrong reads, the precharge reads before which DOUT is above 0.1 VDD as PRE_B rises, and the cells that end other than written. The project row ``published_timing_errors`` holds it to 0 at tt, at each corner where a check is most demanding, and at ss, 1.62 V, 125 C, the slow corner of the Liberty files. ``tests/test_timing.py`` runs the post script on made-up runs at exactly the published values, which pass, and 30 % short of each check in turn, which fail.
+The sign-off bench ``published`` runs the column on its R+C extraction at exactly the published values of every check, with DOUT loaded with max_capacitance and the word-line of each precharge read and of two of the writes at the largest input transition. Its deck ``benches/published.sp`` is written by ``benches/published_deck.py`` from ``doc/timing/checks.csv`` (``make decks``), and ``tests/test_timing.py`` fails when the committed deck differs from the writer. The sequence is a write of 0 into row 14 and a read of the 1 in row 15, a write of 1 into row 1 and a read of the 0 in row 0, a write of 0 into row 15 and a read of it, a write of 1 into row 0 and a read of it, and three back-to-back pull-up reads of rows 15, 0 and 15 with PRE_B high from before the first of them, so that the second and the third start from lines that the read before left split the other way. The writes into rows 14 and 1 take 40 ps edges and the writes into rows 15 and 0 the largest input transition, so the published write width is run at both. Its post script ``benches/published.py`` first measures every interval of the run from the waveforms (each WL width, PRE_B low, PRE_B to WL, the setups and holds of each write, EQ_B low, EQ_B to WL and DR_B after WL of each pull-up read, and the input transition of the word-line of each precharge read and of the two slow writes, taken as twice its 10 to 50 % time so that an edge that turns before 90 % is measured too) and fails the run unless each is within 1 ps of the published value. It then prints ``errors``, the wrong reads, the precharge reads before which DOUT is above 0.1 VDD as PRE_B rises, and the cells that end other than written. The project row ``published_timing_errors`` holds it to 0 at tt, at each corner where a check is most demanding, and at ss, 1.62 V, 125 C, the slow corner of the Liberty files. ``tests/test_timing.py`` runs the post script on made-up runs at exactly the published values, which pass, and 30 % short of each check in turn, which fail.
 
 The two delays of the table, wl_to_dout and preb_to_dout, are the ones the behavioural models carry, and no sign-off row simulates them again. As a second simulation they were read from the published-timing bench's waveforms (``signoff sim signoff/wiscell.toml published`` at its five corners, commit fa1f87e), whose reads differ from the timing runs in their row, their side state and the accesses around them:
 
@@ -882,14 +883,14 @@ bit-line, with ``rise_capacitance`` and    VDD, each pin moving in a window of i
 ``max_capacitance`` on DOUT                DOUT's max_capacitance (32 fF)
 ``max_transition`` on WL and PRE_B         the largest input transition of the tables (500 ps)
 ``min_pulse_width`` of WL                  WL high, write (``when : "WE"``) and WL high, read (``"!WE"``)
-``min_pulse_width_low`` of PRE_B           PRE_B low
+``min_pulse_width_low`` of PRE_B and EQ_B  PRE_B low and EQ_B low
 ``setup_rising`` to each WL                PRE_B to WL and EQ_B to WL (rise constraints), WE setup (rise)
                                            and DIN setup (both edges, ``when : "WE"``)
 ``hold_falling`` to each WL                WE hold (fall) and DIN hold (both edges, ``when : "WE"``)
 ``hold_rising`` to each WL                 DR_B after WL (fall constraint)
 =========================================  =================================================================
 
-The timing checks are the published values of the column's timing table (Timing checks of the column) at all three corners, because the views carry the most demanding value over the 21 corners. They were found on the column slice, whose bit-lines carry 16 cells against the array's 8, so they are conservative here. The Liberty has no ``function`` on DOUT, because DOUT follows a stored bit that no pin carries. The arcs time DOUT's rise after WL and its fall after PRE_B, but DOUT is valid only until WL falls (Behavioural model), which a Liberty can't state, so sample DOUT before WL falls.
+The timing checks are the published values of the column's timing table (Timing checks of the column) at all three corners, because the views carry the most demanding value over the 21 corners. They were found on the column slice, whose bit-lines carry 16 cells against the array's 8, so they are conservative here. A static timing tool holds every low pulse of EQ_B to EQ_B low, although only a read that no PRE_B low has prepared needs it, as the behavioural models check it. The Liberty has no ``function`` on DOUT, because DOUT follows a stored bit that no pin carries. The arcs time DOUT's rise after WL and its fall after PRE_B, but DOUT is valid only until WL falls (Behavioural model), which a Liberty can't state, so sample DOUT before WL falls.
 
 The read access that the files give, and that the stand-in bench's ngspice runs gave, for WL0 to DOUT0 at a 60 ps input transition, with PRE_B to DOUT3 and the standby leakage (``signoff run signoff/wiscell_views.toml`` on the files of commit 3af26eb, 2026-12-25):
 
@@ -966,6 +967,7 @@ The model puts X into the cells and onto DOUT in these cases, and prints a line 
 Cause                                                          X goes into
 =============================================================  =======================================================
 PRE_B low for less than preb_low                               the next row accessed, and DOUT
+a read that no PRE_B low or EQ_B low has prepared (below)       the row read, and DOUT
 any other timing check of the table broken                     the row accessed, and DOUT until the next access
 PRE_B, EQ_B or DR_B (in a read) low as WL rises                the row accessed, and DOUT
 PRE_B, EQ_B or WE changing, or DIN in a write, while WL high   the row accessed (for DIN its column only), and DOUT
@@ -973,9 +975,9 @@ two word-lines high, or a word-line at X                       every row whose w
 VDD not 1 or VSS not 0                                         every cell, and DOUT
 =============================================================  =======================================================
 
-The model takes the bit-lines as precharged at the start, so the PRE_B low that begins at time 0 is not timed. The DR_B check applies to reads only, and the DIN checks to writes only.
+The model takes the bit-lines as precharged at the start, so the PRE_B low that begins at time 0 is not timed and prepares the first read. A read, precharge or pull-up, is lost unless a PRE_B low of at least preb_low or an EQ_B low of at least eq_low has ended since the last access, because a read from lines that the last read left split the other way can write that split into the cell (Timing checks of the column, EQ_B low). A write needs neither. The DR_B check applies to reads only, and the DIN checks to writes only.
 
-The ``specify`` block carries the path delays from WL rising and from PRE_B falling to DOUT, and each check of the table as ``$width``, ``$setup``, ``$hold`` and ``$nochange``, with ``&&& WE`` or ``&&& ~WE`` where a check applies to a write or a read only. Each check changes a notifier, and the model then loses the same data as its own check does. In a write, keep WE high until WL has fallen, because the checks take WE at both WL edges as the sign of a write. A simulator that runs timing checks runs both the ``specify`` checks and the model's own. Icarus Verilog warns "Timing checks are not supported" and ignores the ``specify`` checks, so the model's own checks are the ones that it runs. With ``-gspecify`` it applies the path delays too. The model already holds DOUT back until each path delay has passed, so DOUT changes at the same times with ``-gspecify`` as without it, and an SDF file that lengthens a path moves DOUT only under ``-gspecify``.
+The ``specify`` block carries the path delays from WL rising and from PRE_B falling to DOUT, and each check of the table as ``$width``, ``$setup``, ``$hold`` and ``$nochange`` but eq_low, which the model's own check takes at each read, with ``&&& WE`` or ``&&& ~WE`` where a check applies to a write or a read only. Each check changes a notifier, and the model then loses the same data as its own check does. In a write, keep WE high until WL has fallen, because the checks take WE at both WL edges as the sign of a write. A simulator that runs timing checks runs both the ``specify`` checks and the model's own. Icarus Verilog warns "Timing checks are not supported" and ignores the ``specify`` checks, so the model's own checks are the ones that it runs. With ``-gspecify`` it applies the path delays too. The model already holds DOUT back until each path delay has passed, so DOUT changes at the same times with ``-gspecify`` as without it, and an SDF file that lengthens a path moves DOUT only under ``-gspecify``.
 
 You compile a bench against a model and run it as follows:
 

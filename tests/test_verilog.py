@@ -542,6 +542,12 @@ def check_case(key: str, offset: int) -> tuple:
     elif key in ("eq_to_wl", "drb_after_wl"):
         cycles.write(3, 1)
         cycles.pullup_read(3, "under_test", **{key: limit})
+    elif key == "eq_low":
+        # After a pull-up read of the 0 in row 4, with PRE_B high throughout
+        cycles.write(3, 1)
+        cycles.write(4, 0)
+        cycles.pullup_read(4, "first", precharge_after=False)
+        cycles.pullup_read(3, "under_test", eq_low=limit)
     else:
         raise ValueError(key)
     cycles.read(3, "after")
@@ -837,7 +843,6 @@ def unprepared_read(cell: str, equalise: bool, eq_low: int = NORMAL["eq_low"]) -
     return bench
 
 
-@pytest.mark.miss("misses:verilog_unprepared_read")
 @pytest.mark.parametrize("equalise", [True, False], ids=["eq_b_low_100ps", "neither"])
 @pytest.mark.parametrize("name", NAMES)
 def test_committed_models_lose_a_read_that_nothing_prepared(iverilog, committed_models, tmp_path, name, equalise):
@@ -852,3 +857,26 @@ def test_committed_models_lose_a_read_that_nothing_prepared(iverilog, committed_
     width = len(bench.outputs)
     assert found == {"first": "1" * width, "under_test": "x" * width, "after": "x" * width}
     assert any(line.split(": ")[1].startswith("eq_low") for line in run.losses())
+
+
+def test_a_read_with_neither_precharge_nor_equalise_is_lost(iverilog, models, tmp_path):
+    bench = unprepared_read("wiscell_column16", equalise=False)
+    print("a pull-up read of row 4 right after one of row 3, PRE_B and EQ_B high between them")
+    run = bench.run(tmp_path, models["wiscell_column16"])
+    for line in run.losses():
+        print(line)
+    assert run.samples() == {"first": "1", "under_test": "x", "after": "x"}
+    assert [line.split(": ")[1] for line in run.losses()] == ["eq_low"]
+    assert "no PRE_B low of 0.550 ns or EQ_B low of 0.240 ns before this read" in run.losses()[0]
+
+
+def test_a_precharge_prepares_a_pullup_read_whose_equalise_is_short(iverilog, models, tmp_path):
+    bench = Bench("wiscell_column16")
+    cycles = Cycles(bench)
+    cycles.write(3, 1)
+    cycles.pullup_read(3, "under_test", eq_low=LIMITS["eq_low"] - 100)
+    cycles.read(3, "after")
+    print(f"after the write's PRE_B low of {NORMAL['preb_low']} ps, a pull-up read with EQ_B low "
+          f"{LIMITS['eq_low'] - 100} ps")
+    run = bench.run(tmp_path, models["wiscell_column16"])
+    assert run.samples() == {"under_test": "1", "after": "1"} and not run.losses()

@@ -65,6 +65,7 @@ module wiscell_array8x8 (
     localparam real WL_HIGH_READ = 2.840;    // WL high, read
     localparam real WL_HIGH_WRITE = 0.530;    // WL high, write
     localparam real PREB_LOW = 0.630;    // PRE_B low
+    localparam real EQ_LOW = 0.150;    // EQ_B low
     localparam real PREB_TO_WL = 0.030;    // PRE_B to WL
     localparam real EQ_TO_WL = 0.000;    // EQ_B to WL
     localparam real DIN_SETUP = 0.200;    // DIN setup
@@ -94,6 +95,8 @@ module wiscell_array8x8 (
     reg [COLUMNS-1:0] lost;             // columns whose DOUT stays X until the next access
     reg precharge_short;                // the last PRE_B low was shorter than PREB_LOW
     reg preb_was_high;                  // PRE_B has been high, so that its low pulses are timed
+    reg prepared;                       // a PRE_B low of PREB_LOW or an EQ_B low of EQ_LOW, or the PRE_B low
+                                        // from the start, has ended since the last access
     reg ready;
     reg [8*200:1] instance_name;
 
@@ -103,7 +106,7 @@ module wiscell_array8x8 (
     reg preb_was, eq_was, drb_was, we_was, powered_was;
 
     // Times of the last edges (ns)
-    realtime wl_rise_at, wl_fall_at, preb_rise_at, preb_fall_at, eq_rise_at, we_rise_at;
+    realtime wl_rise_at, wl_fall_at, preb_rise_at, preb_fall_at, eq_rise_at, eq_fall_at, we_rise_at;
     realtime din_at [0:COLUMNS-1];
 
     // Inputs of the path delays: the last rise of any WL and the last fall of PRE_B
@@ -163,6 +166,7 @@ module wiscell_array8x8 (
             lost = 0;
             precharge_short = 1'b0;
             preb_was_high = 1'b0;
+            prepared = 1'b0;
             ready = 1'b1;
         end
     endtask
@@ -210,6 +214,10 @@ module wiscell_array8x8 (
                 for (c = 0; c < COLUMNS; c = c + 1)
                     if (too_soon(din_at[c], DIN_SETUP)) lose(ALL & (1 << c), "din_setup under 0.200 ns");
             end else if (DR_B !== 1'b1) lose(ALL, "drb_after_wl: DR_B low as WL rises in a read");
+            // Lose a read whose lines nothing has precharged or equalised since the last access
+            if (!writing && !prepared)
+                lose(ALL, "eq_low: no PRE_B low of 0.630 ns or EQ_B low of 0.150 ns before this read");
+            prepared = 1'b0;
         end
     endtask
 
@@ -277,6 +285,8 @@ module wiscell_array8x8 (
                     precharge_short = 1'b1;
                     $display("%0s: preb_low under 0.630 ns at %0.3f ns: X into the next row accessed", instance_name,
                              $realtime);
+                end else if (preb_was === 1'b0) begin
+                    prepared = 1'b1;
                 end
                 preb_rise_at = $realtime;
                 preb_was_high = 1'b1;
@@ -290,8 +300,13 @@ module wiscell_array8x8 (
 
         // Equaliser
         if (EQ_B !== eq_was) begin
-            if (EQ_B === 1'b1) eq_rise_at = $realtime;
-            else if (raised != 0) lose(ALL, "EQ_B low while WL is high");
+            if (EQ_B === 1'b1) begin
+                if (eq_was === 1'b0 && !too_soon(eq_fall_at, EQ_LOW)) prepared = 1'b1;
+                eq_rise_at = $realtime;
+            end else begin
+                if (EQ_B === 1'b0) eq_fall_at = $realtime;
+                if (raised != 0) lose(ALL, "EQ_B low while WL is high");
+            end
         end
 
         // Bit-line pull-up of a read
@@ -533,6 +548,9 @@ module wiscell_array8x8 (
 
         // preb_low, after a first PRE_B high
         $width(negedge PRE_B &&& preb_was_high === 1'b1, PREB_LOW, 0, precharge_notifier);
+
+        // eq_low is checked by the behaviour at each read, because a short EQ_B pulse harms only a
+        // read that no PRE_B low prepared
 
         // preb_to_wl, and PRE_B steady while WL is high
         $setup(posedge PRE_B, posedge WL0, PREB_TO_WL, notifier);

@@ -153,8 +153,8 @@ def specify(roles: Roles, delays: dict = None) -> list:
                   f"        $width(posedge {wl} &&& ~WE, WL_HIGH_READ, 0, notifier);"]
     lines += ["", "        // preb_low, after a first PRE_B high",
               "        $width(negedge PRE_B &&& preb_was_high === 1'b1, PREB_LOW, 0, precharge_notifier);", "",
-              "        // eq_low has no check here: the behaviour checks it at each read, because a short EQ_B pulse",
-              "        // harms only a read that no PRE_B low prepared", "",
+              "        // eq_low is checked by the behaviour at each read, because a short EQ_B pulse harms only a",
+              "        // read that no PRE_B low prepared", "",
               "        // preb_to_wl, and PRE_B steady while WL is high"]
     for wl in roles.word_lines:
         lines += [f"        $setup(posedge PRE_B, posedge {wl}, PREB_TO_WL, notifier);",
@@ -209,8 +209,8 @@ BODY = """\
     reg [COLUMNS-1:0] lost;             // columns whose DOUT stays X until the next access
     reg precharge_short;                // the last PRE_B low was shorter than PREB_LOW
     reg preb_was_high;                  // PRE_B has been high, so that its low pulses are timed
-    reg prepared;                       // a PRE_B low of PREB_LOW or an EQ_B low of EQ_LOW has ended since the
-                                        // last access, or the first PRE_B low from the start has
+    reg prepared;                       // a PRE_B low of PREB_LOW or an EQ_B low of EQ_LOW, or the PRE_B low
+                                        // from the start, has ended since the last access
     reg ready;
     reg [8*200:1] instance_name;
 
@@ -313,8 +313,9 @@ BODY = """\
                 for (c = 0; c < COLUMNS; c = c + 1)
                     if (too_soon(din_at[c], DIN_SETUP)) lose(ALL & (1 << c), "@DIN_SETUP@");
             end else if (DR_B !== 1'b1) lose(ALL, "drb_after_wl: DR_B low as WL rises in a read");
-            // A read needs its lines precharged or equalised since the last access
-            if (!writing && !prepared) lose(ALL, "@UNPREPARED@");
+            // Lose a read whose lines nothing has precharged or equalised since the last access
+            if (!writing && !prepared)
+                lose(ALL, "@UNPREPARED@");
             prepared = 1'b0;
         end
     endtask

@@ -18,7 +18,7 @@ Each line of the plan's budget gets a measured figure once its part exists. Time
 | `make characterise`, not in CI | no line | It took 53.8 min (3229 s) on two cores. Of that, snm took 802 s, read 584 s, pattern 575 s, energy 442 s, retention 297 s, pullup 261 s, periphery 171 s, write 36 s, leakage at tt and at the 21 corners 25 s, and ncurve 13 s. Before the changes above, commit 52a2b16 (before the periphery bench's 21 corners and the pattern bench) took 51.8 min (3108 s) on four cores. | 2026-12-25, a clean clone of commit c941884, `taskset -c 2,3 make characterise JOBS=2`. CI runs and `make mc` used four other cores for about its first 40 minutes, and the machine was otherwise idle for the rest. The time of each line is from its first ngspice run to its last file. Commit 52a2b16 ran on 2026-12-24 under `taskset -c 4-7`. |
 | `make mc`, not in CI | no line | It took 39.5 min (2367 s) on two cores for 500 snm runs, with the same statistics as the run on commit aad0caf (read SNM mean 373.87 mV, sigma 18.74 mV, least 306.37 mV at sample 403). On six cores commit aad0caf took 16.3 min (977 s). | 2026-12-25, a clean clone of commit c941884, `taskset -c 4,5 make mc`, while CI runs and `make characterise` used other cores |
 | Views configuration | `liberty` about 2 s a corner, its bench a few minutes on 2 cores | `signoff run signoff/wiscell_views.toml` took 127 s on two cores. Its `liberty` check took 4 s for the three corners, the stand-in bench 65 s (three runs of 28 to 38 s, two at a time) and the fault `liberty_rise_fall_swapped` 62 s. | 2026-12-25, the files of commit 3af26eb, `taskset -c 0,1`, while pytest used four other cores for its first minute |
-| `make timing`, `make liberty` | outside CI | `make timing` took 30.1 min (1803 s) with `JOBS=7`: the build and the load sweep for max_capacitance (21 runs at one corner) about 120 s, then the 20 steps of its two sweeps 30 to 194 s each, 827 s for the first sweep and 855 s for the second. The steps of the read and write widths and of PRE_B low, each 11 or 12 runs a case, took 165 to 194 s, PRE_B to WL and the setups 45 to 67 s, and the checks that pass at the low end of their range 30 to 37 s. It was not run on two cores. By its rounds of corners (21 corners in three rounds on 7 jobs, eleven on 2) it would take about 110 minutes there, an estimate. `make liberty` took 35.0 min (2101 s) for its runs on six cores (`-j 3` corners, `LIBERTY_JOBS=2`), ten decks a corner of which each row's 61 transients at a 5 ps step took 8 to 10 minutes, and its gather and `make views` under a minute. At a 20 ps step the runs took 12.6 min. On two cores its 30 decks would take about 2.3 hours, an estimate by its rounds. | `make timing` ran on commit 113ed62 on 2026-12-26, on all eight cores of an otherwise idle machine. Each step's time is from the kept tables' times in `build/timing/`. `make liberty`'s runs ran on 2026-12-25 on commit afb56d9 (`taskset -c 0-5`) and at 20 ps on commit d18ef56, each from its command to its last corner's line. |
-| Published-timing bench, not in the plan's list | no line | A run took 6 to 10 s at each of its five corners on the R+C extraction, and the five corners took 23 s on two cores. At the 21 corners on seven cores the bench took 31 s. Before two of its writes took the largest input transition and the published write width grew from 190 to 530 ps, a run took 4 to 5 s and the five corners 17 s (commit fa1f87e, 2026-12-25). | 2026-12-26, the files of the commit that publishes the 530 ps width, `taskset -c 2,3 signoff sim signoff/wiscell.toml published -j 2` at its five corners while pytest used one other core, and `-j 7` at the 21 corners on an otherwise idle machine; each run's time from its command file to its post script's log |
+| `make timing`, `make liberty` | outside CI | `make timing` took 38.0 min (2277 s) with `JOBS=7`: the load sweep for max_capacitance (21 runs at one corner) about 150 s, then the 22 steps of its two sweeps 30 to 253 s each, 1187 s for the first sweep and 939 s for the second. The steps of the read and write widths and of PRE_B low, each 11 or 12 runs a case, took 165 to 253 s, EQ_B low (10 runs a case) 147 and 173 s, PRE_B to WL and the setups 41 to 67 s, and the checks that pass at the low end of their range 30 to 43 s. The first sweep shared the machine with up to five other ngspice runs at times, so its steps took longer than the second's. It was not run on two cores. By its rounds of corners (21 corners in three rounds on 7 jobs, eleven on 2) it would take about 130 minutes there, an estimate. `make liberty` took 35.0 min (2101 s) for its runs on six cores (`-j 3` corners, `LIBERTY_JOBS=2`), ten decks a corner of which each row's 61 transients at a 5 ps step took 8 to 10 minutes, and its gather and `make views` under a minute. At a 20 ps step the runs took 12.6 min. On two cores its 30 decks would take about 2.3 hours, an estimate by its rounds. | `make timing` ran on commit 08877b4 on 2026-12-26 in a clean clone, with the layouts of that commit built beforehand (`make -o all timing JOBS=7`, because the build of the models needs the table that the run writes), on eight cores. Each step's time is from the kept tables' times in `build/timing/`. `make liberty`'s runs ran on 2026-12-25 on commit afb56d9 (`taskset -c 0-5`) and at 20 ps on commit d18ef56, each from its command to its last corner's line. |
+| Published-timing bench, not in the plan's list | no line | A run took 6 to 10 s at each of its five corners on the R+C extraction, and the five corners took 23 s on two cores. At the 21 corners on seven cores the bench took 31 s, and 36 s on the files that publish EQ_B low at 150 ps. Before two of its writes took the largest input transition and the published write width grew from 190 to 530 ps, a run took 4 to 5 s and the five corners 17 s (commit fa1f87e, 2026-12-25). | 2026-12-26, the files of the commit that publishes the 530 ps width, `taskset -c 2,3 signoff sim signoff/wiscell.toml published -j 2` at its five corners while pytest used one other core, and `-j 7` at the 21 corners on an otherwise idle machine; each run's time from its command file to its post script's log |
 
 The snm bench is the largest part of the spec check (601 of 1654 core-seconds in the CI run of commit c941884) and, through pulldown_equals_access, of the faults check. Its second method bisects the noise voltage to 1 mV for each sign of the noise, read and hold, with one DC sweep of the loop at each step, and KLU slows its small sweeps (user guide, Sign-off time), so it stays as it is. The three CI runs of commits c941884, 5499725 and ff7e95a shared the machine, and an earlier CI run of commit 5499725 under heavier load took 38.7 minutes, so the 60 minutes need the margin that the plan's aim of 40 leaves.
