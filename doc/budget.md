@@ -4,7 +4,7 @@ Each line of the plan's budget gets a measured figure once its part exists. Time
 
 | Budget | Plan | Measured | Run |
 |---|---|---|---|
-| CI, whole `.ci/run` from a clean clone with an empty HOME | 60 min on 2 cores, aim for 40 | After the changes CI took 18.6 min (1115 s). Of that, pytest took 56 s (561 tests), sign-off's spec check 843 s and its faults check 207 s. Before them it took 33.4 min (2004 s), with pytest 60 s (545 tests), spec 1742 s and faults 192 s. | 2026-12-25, clean clones of commits c941884 and 5499725, each with an empty HOME and two cores of its own (`taskset -c 4,5` and `-c 0,1`). The two ran at the same time while a third CI (the line below) used two more cores, and for the last 14 minutes of the run before, `make characterise` and `make mc` used four. Commit ff7e95a, which widens the periphery bench's sense window by 4 mV and moves no figure, took 17.2 min (1032 s) with pytest 51 s, spec 777 s and faults 195 s, on `taskset -c 6,7` while `make characterise` and `make mc` used four other cores. On an idle machine commit 1e79537, whose circuits and decks differ from 5499725's only in comment lines, took 27.4 min (1644 s). Commit aaea089, whose pattern bench reads DOUT at the read bench's bounds, took 13.8 min (825 s) on 2026-12-25, with pytest 41 s (581 tests), spec 630 s and faults 147 s, on `taskset -c 0,1` of a clean clone with an empty HOME while the machine was otherwise idle. Commit fa1f87e, which adds the published-timing bench at five corners and the tests of the xschem symbols and the behavioural models, took 14.3 min (855 s), with pytest 56 s (733 tests), spec 643 s and faults 148 s, on `taskset -c 0,1` of a clean clone with an empty HOME while the pattern bench's 21-corner run held one other core for its first 85 s and two 21-corner runs of the published-timing bench five cores for under a minute. The published-timing bench's five runs took 4 to 5 s each there. Commit 06b6e4d, which adds the Liberty of the array and runs `signoff run signoff/wiscell_views.toml` after the cells' sign-off, took 14.6 min (874 s) on 2026-12-25, with pytest 64 s (820 tests), spec 530 s and faults 145 s for the cells, and the views configuration's checks 128 s in all (its liberty check 3 s, the stand-in bench 62 s and its fault 63 s), on `taskset -c 0,1` of a clean clone with an empty HOME while a second CI used two other cores for its last nine minutes. Commit e62f395, whose published write width is 530 ps and whose published-timing bench writes two rows at the largest input transition, took 28.9 min (1732 s) on 2026-12-26, with pytest 97 s (830 tests), spec 1064 s and faults 253 s for the cells, and the views configuration's spec 157 s and faults 146 s, on `taskset -c 0,1` of a clean clone with an empty HOME while the machine was otherwise idle. Its bench runs took 2104 core-seconds (snm 677, pattern 559, read 277, retention 259, periphery 153, pullup 114, published 37, write 17, energy 8 and leakage 3), against 1654 in the CI run of commit c941884, and pytest took 97 s against 64 s in the run of commit 06b6e4d, so every part ran slower than in the earlier runs and not the published-timing bench alone. |
+| CI, whole `.ci/run` from a clean clone with an empty HOME | 60 min on 2 cores, aim for 40 | After the changes CI took 18.6 min (1115 s). Of that, pytest took 56 s (561 tests), sign-off's spec check 843 s and its faults check 207 s. Before them it took 33.4 min (2004 s), with pytest 60 s (545 tests), spec 1742 s and faults 192 s. | 2026-12-25, clean clones of commits c941884 and 5499725, each with an empty HOME and two cores of its own (`taskset -c 4,5` and `-c 0,1`). The two ran at the same time while a third CI (the line below) used two more cores, and for the last 14 minutes of the run before, `make characterise` and `make mc` used four. Commit ff7e95a, which widens the periphery bench's sense window by 4 mV and moves no figure, took 17.2 min (1032 s) with pytest 51 s, spec 777 s and faults 195 s, on `taskset -c 6,7` while `make characterise` and `make mc` used four other cores. On an idle machine commit 1e79537, whose circuits and decks differ from 5499725's only in comment lines, took 27.4 min (1644 s). Commit aaea089, whose pattern bench reads DOUT at the read bench's bounds, took 13.8 min (825 s) on 2026-12-25, with pytest 41 s (581 tests), spec 630 s and faults 147 s, on `taskset -c 0,1` of a clean clone with an empty HOME while the machine was otherwise idle. Commit fa1f87e, which adds the published-timing bench at five corners and the tests of the xschem symbols and the behavioural models, took 14.3 min (855 s), with pytest 56 s (733 tests), spec 643 s and faults 148 s, on `taskset -c 0,1` of a clean clone with an empty HOME while the pattern bench's 21-corner run held one other core for its first 85 s and two 21-corner runs of the published-timing bench five cores for under a minute. The published-timing bench's five runs took 4 to 5 s each there. Commit 06b6e4d, which adds the Liberty of the array and runs `signoff run signoff/wiscell_views.toml` after the cells' sign-off, took 14.6 min (874 s) on 2026-12-25, with pytest 64 s (820 tests), spec 530 s and faults 145 s for the cells, and the views configuration's checks 128 s in all (its liberty check 3 s, the stand-in bench 62 s and its fault 63 s), on `taskset -c 0,1` of a clean clone with an empty HOME while a second CI used two other cores for its last nine minutes. Commit e62f395, whose published write width is 530 ps and whose published-timing bench writes two rows at the largest input transition, took 28.9 min (1732 s) on 2026-12-26, with pytest 97 s (830 tests), spec 1064 s and faults 253 s for the cells, and the views configuration's spec 157 s and faults 146 s, on `taskset -c 0,1` of a clean clone with an empty HOME while the machine was otherwise idle. Its bench runs took 2104 core-seconds (snm 677, pattern 559, read 277, retention 259, periphery 153, pullup 114, published 37, write 17, energy 8 and leakage 3), against 1654 in the CI run of commit c941884, and pytest took 97 s against 64 s in the run of commit 06b6e4d, so every part ran slower than in the earlier runs and not the published-timing bench alone. Commit d17ba9e, which publishes EQ_B low at 150 ps and whose published-timing bench holds EQ_B low for it before each pull-up read, took 24.4 min (1464 s) on 2026-12-26, with pytest 88 s (851 tests), spec 958 s and faults 190 s for the cells, and the views configuration's spec 106 s and faults 110 s, on `taskset -c 0,1` of a clean clone with an empty HOME while a sign-off of the views configuration used two other cores for its first four minutes. |
 | CI without the pattern bench, not in the plan's list | no line | 15.2 min (913 s), with pytest 63 s, spec 628 s and faults 212 s. The pattern bench therefore costs about 3.4 minutes of CI. | 2026-12-25, a clean clone of commit c941884 whose `signoff/wiscell.toml` left out the pattern bench and its fault, run at the same time as the two CIs above on cores 6 and 7. Without the bench the rows pattern and pattern_coverage fail, and so do eight tests of `tests/test_pending.py`, so the run is a measurement only. |
 | Minutes left for the views | no line | 41 minutes are left under the 60, and 21 minutes under the plan's aim of 40, when CI shares the machine. On an idle machine 46 and 26 minutes are left. With the timing checks, the behavioural models and the symbols in, 45.7 and 25.7 minutes are left, for the Liberty files, their views configuration and its stand-in bench. With those in, 45.4 and 25.4 minutes are left, for the datasheet and the next release. In the CI run of commit e62f395, in which every part ran slower, 31.1 and 11.1 minutes were left. | the CI runs of commits c941884, aaea089, fa1f87e, 06b6e4d and e62f395 above |
 | One whole `signoff run -j 2` | no line yet | The sign-off part of the CI run above took 843 s for spec (196 bench runs) and 207 s for faults. The drc, lvs, pex, lef and rebuilt checks of the ten cells took under 10 s each. | the CI run of commit c941884 above |
