@@ -890,7 +890,7 @@ bit-line, with ``rise_capacitance`` and    VDD, each pin moving in a window of i
 ``hold_rising`` to each WL                 DR_B after WL (fall constraint)
 =========================================  =================================================================
 
-The timing checks are the published values of the column's timing table (Timing checks of the column) at all three corners, because the views carry the most demanding value over the 21 corners. They were found on the column slice, whose bit-lines carry 16 cells against the array's 8, so they are conservative here. A static timing tool holds every low pulse of EQ_B to EQ_B low, although only a read that no PRE_B low has prepared needs it, as the behavioural models check it. The Liberty has no ``function`` on DOUT, because DOUT follows a stored bit that no pin carries. The arcs time DOUT's rise after WL and its fall after PRE_B, but DOUT is valid only until WL falls (Behavioural model), which a Liberty can't state, so sample DOUT before WL falls.
+The timing checks are the published values of the column's timing table (Timing checks of the column) at all three corners, because the views carry the most demanding value over the 21 corners. They were found on the column slice, whose bit-lines carry 16 cells against the array's 8, so they are conservative here. A static timing tool holds every low pulse of EQ_B to EQ_B low. Only a read that no PRE_B low has prepared needs it, and the behavioural models check it there alone. The Liberty has no ``function`` on DOUT, because DOUT follows a stored bit that no pin carries. The arcs time DOUT's rise after WL and its fall after PRE_B, but DOUT is valid only until WL falls (Behavioural model), which a Liberty can't state, so sample DOUT before WL falls.
 
 The read access that the files give, and that the stand-in bench's ngspice runs gave, for WL0 to DOUT0 at a 60 ps input transition, with PRE_B to DOUT3 and the standby leakage (``signoff run signoff/wiscell_views.toml`` on the files of commit 3af26eb, 2026-12-25):
 

@@ -378,7 +378,7 @@ def test_garbled_table_fails(tmp_path, damage, message):
         run_generator(path)
 
 
-@pytest.mark.parametrize("item", ["wl_high_read", "we_hold", "preb_to_dout"])
+@pytest.mark.parametrize("item", ["wl_high_read", "eq_low", "we_hold", "preb_to_dout"])
 def test_table_missing_a_corner_fails(tmp_path, item):
     lines = [line for line in TABLE.read_text().splitlines() if not line.startswith(f"{item},")
              or ",ff_1v98_125c," not in line]
