@@ -1,7 +1,7 @@
 Design review table
 ===================
 
-The project's record of the findings of the plan's design review (rows 1 to 16), of the cases of a second review of the plan (rows 17 to 20), of the review of the column slice plan (rows 21 to 25), of the review of the pitch-matched periphery and array plan (rows 26 to 28) of the review of the hand-over views plan (rows 29 to 33, its findings 24, 25, 26, 22 and 23) and of a fault found in the published write width (row 34), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
+The project's record of the findings of the plan's design review (rows 1 to 16), of the cases of a second review of the plan (rows 17 to 20), of the review of the column slice plan (rows 21 to 25), of the review of the pitch-matched periphery and array plan (rows 26 to 28) of the review of the hand-over views plan (rows 29 to 33, its findings 24, 25, 26, 22 and 23) of faults found in the published timing checks (rows 34 and 35) and of a fault found in the cross-coupled pair's own layout (row 36), one row each, with the test or run that covers it. A part that does not exist yet is named, and its row says "not covered yet". No limit was eased for any finding.
 
 .. list-table::
    :header-rows: 1
@@ -187,3 +187,8 @@ The project's record of the findings of the plan's design review (rows 1 to 16),
      - serious
      - EQ_B low became a check, kept by the models.
      - ``make timing`` of 08877b4 and the published-timing bench.
+   * - 36
+     - The pair's own layout tied no body: no tap, and an n-well ending at its edge.
+     - minor
+     - The pair alone carries a P+ and an N+ tap; the bitcell places its untapped core.
+     - Sign-off drc and lvs of ``wiscell_pair``.

@@ -55,6 +55,11 @@ Taps of the bitcell
 
 The bitcell carries its own taps. Magic's full rules require a metal-connected N+ tap in each n-well (nwell.4) and a tap within 15 um of each diffusion, and sign-off runs them on each listed cell alone. In this layout the pMOS row lies above the nMOS row, so the n-well is a band that runs east to west across the cell. Cells stacked north to south in a column therefore have separate n-wells, and a tap cell above or below can't share them, which rules out listing the bitcell as a row cell between tap cells. Its own taps cost two tap rows, about 0.9 um of the cell's height. Because each bitcell ties its wells, the tap strips of a column are not needed for the tap rules, and they stay in the column's plan as extra well ties.
 
+Cross-coupled pair
+~~~~~~~~~~~~~~~~~~
+
+``wiscell_pair`` is the bitcell's four storage devices alone, PD1, PD2, PU1 and PU2 at the sizes above, in a cell of 1.83 x 3.87 um, the size that ``make`` prints on commit PAIRCOMMIT. The bitcell places the pair's core, the devices with their gates, contacts and li, and ties it with the bitcell's own taps. Alone, the pair carries a P+ tap to VSS below the nMOS row and an N+ tap to VDD above the pMOS row, in an n-well that encloses the pMOS diffusion by 0.18 um (diff/tap.8) on both sides. Q and QB are pins on li, and VDD and VSS on metal 1 pads over the taps. Sign-off holds it to drc, lvs, pex and lef like the other listed cells.
+
 Tap strip
 ---------
 
@@ -792,7 +797,7 @@ Views and sign-off
 
 ``make`` writes GDS to ``build/gds/``, SPICE to ``build/spice/``, LEF to ``build/lef/``, the xschem symbols to ``build/xschem/`` and the behavioural models to ``build/verilog/``. The LEF views, the symbols and the models are committed in ``lef/``, ``xschem/`` and ``verilog/`` and compared with a fresh build by the sign-off's ``rebuilt`` check, so after you change a cell in a way that moves them, or the timing table, run ``make views`` and commit them.
 
-``signoff/wiscell.toml`` lists ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), the published-timing bench with the project row ``published_timing_errors`` (see Hand-over views), the array's pattern bench (see Pattern bench), and six faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), the three faults of the column slice (see Faults of the slice), and ``bl_blb_short_pattern`` must fail the row pattern (see Pattern bench). The rows of the specification that have no bench yet, and each item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps each ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists. A test case that fails and is listed under ``misses:`` carries the pytest mark ``miss`` with its row's key, so that pytest expects it to fail while the row stands and fails once it passes, when the row must go.
+``signoff/wiscell.toml`` lists the cross-coupled pair ``wiscell_pair``, ``wiscell_bitcell``, ``wiscell_tap``, ``wiscell_devtest``, ``wiscell_devtest_min``, the four periphery cells ``wiscell_precharge``, ``wiscell_write_driver``, ``wiscell_sense_inverter`` and ``wiscell_bitline_pullup``, the column slice ``wiscell_column16`` with its R+C extraction and the array ``wiscell_array8x8`` with its C extraction. Each passes drc (the kit's KLayout deck and Magic's full rules), pex and lef, and all but the tap strip pass lvs. It also lists the four bitcell benches, whose rows sign-off judges on the extracted bitcell, the periphery bench with the project row ``write_driver_low``, the column's read, pull-up, energy and leakage benches with the project rows ``pullup_read_errors`` and ``pullup_read_gap`` (see Column benches), the published-timing bench with the project row ``published_timing_errors`` (see Hand-over views), the array's pattern bench (see Pattern bench), and six faults that sign-off applies to a copy and that must fail: ``poly_diff_spacing`` must fail drc, ``pulldown_equals_access``, which draws the pull-down as small as the access device, must fail read_snm_margin (design review table, row 6), the three faults of the column slice (see Faults of the slice), and ``bl_blb_short_pattern`` must fail the row pattern (see Pattern bench). The rows of the specification that have no bench yet, and each item not built yet, stand in ``signoff/pending``. A test (``tests/test_pending.py``) maps each ``unbuilt:`` row of the locked list to what shows that its item exists, and fails when a row is dropped before its item exists or stands after it does. It also requires a ``[[fault]]`` for each fault of the specification once the part that the fault guards exists. A test case that fails and is listed under ``misses:`` carries the pytest mark ``miss`` with its row's key, so that pytest expects it to fail while the row stands and fails once it passes, when the row must go.
 
 Hand-over views
 ---------------

@@ -5,22 +5,22 @@ MACRO wiscell_pair
   CLASS BLOCK ;
   FOREIGN wiscell_pair 0 0 ;
   ORIGIN 0 0 ;
-  SIZE 1.74 BY 2.51 ;
+  SIZE 1.83 BY 3.87 ;
   SYMMETRY X Y ;
   PIN VSS
     DIRECTION INOUT ;
     USE GROUND ;
     PORT
-      LAYER li1 ;
-        RECT 0.785 0.12 0.955 0.79 ;
+      LAYER met1 ;
+        RECT 0.77 0.195 1.06 0.485 ;
     END
   END VSS
   PIN VDD
     DIRECTION INOUT ;
     USE POWER ;
     PORT
-      LAYER li1 ;
-        RECT 0.785 1.955 0.955 2.285 ;
+      LAYER met1 ;
+        RECT 0.77 3.34 1.06 3.63 ;
     END
   END VDD
   PIN Q
@@ -28,7 +28,7 @@ MACRO wiscell_pair
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 0.195 0.12 0.365 2.285 ;
+        RECT 0.24 0.8 0.41 2.965 ;
     END
   END Q
   PIN QB
@@ -36,13 +36,19 @@ MACRO wiscell_pair
     USE SIGNAL ;
     PORT
       LAYER li1 ;
-        RECT 1.375 0.12 1.545 2.285 ;
+        RECT 1.42 0.8 1.59 2.965 ;
     END
   END QB
   OBS
     LAYER li1 ;
-      RECT 0.535 0.965 1.545 1.135 ;
-      RECT 0.195 1.505 1.205 1.675 ;
+      RECT 0.83 0.175 1 0.505 ;
+      RECT 0.83 0.195 1 1.47 ;
+      RECT 0.83 0.8 1 1.47 ;
+      RECT 0.58 1.645 1.59 1.815 ;
+      RECT 0.24 2.185 1.25 2.355 ;
+      RECT 0.83 2.635 1 2.965 ;
+      RECT 0.83 2.635 1 3.63 ;
+      RECT 0.83 3.32 1 3.65 ;
   END
 END wiscell_pair
 

@@ -8,6 +8,7 @@ from wiscell.primitives.devtest import DeviceTest
 from wiscell.primitives.device import FingerDevice
 from wiscell.primitives.pair import CrossCoupledPair
 from wiscell.primitives.tap import Rail, TapStrip
+from wiscell.tech import RULES
 from wiscell.units import RuleError
 
 
@@ -100,6 +101,34 @@ def test_pair_ports():
     assert {pin.name for pin in pair.layout().pins} == {"Q", "QB", "VDD", "VSS"}
 
 
+def test_pair_alone_ties_its_bodies():
+    pair = CrossCoupledPair()
+    drawing = pair.layout()
+    print(f"pair alone: {drawing.width} x {drawing.height} nm, core moved by ({pair.core_x}, {pair.core_y}) nm")
+    supplies = {pin.name: pin for pin in drawing.pins if pin.name in ("VDD", "VSS")}
+    assert {name: pin.layer for name, pin in supplies.items()} == {"VDD": tech.MET1, "VSS": tech.MET1}
+    taps = sorted(drawing.boxes(tech.TAP), key=lambda box: box.y0)
+    assert len(taps) == 2
+    assert taps[0].y1 + RULES.diff_space <= pair.core_y + pair.n_bottom, "P+ tap below the nMOS row"
+    assert taps[1].y0 >= pair.core_y + pair.p_top + RULES.diff_space, "N+ tap above the pMOS row"
+    # The core's own n-well lies inside the pair's, which is as wide as the cell.
+    well = max(drawing.boxes(tech.NWELL), key=lambda box: box.width)
+    assert well.x0 == 0 and well.x1 == drawing.width
+    assert well.y0 < taps[1].y0 and well.y1 >= taps[1].y1 + RULES.nwell_over_ntap
+    p_row = [box for box in drawing.boxes(tech.DIFF) if box.y0 == pair.core_y + pair.p_bottom]
+    assert p_row and all(box.x0 - well.x0 >= RULES.nwell_over_pdiff for box in p_row)
+    assert all(well.x1 - box.x1 >= RULES.nwell_over_pdiff for box in p_row)
+
+
+def test_bitcell_places_the_pair_core_without_its_taps():
+    bitcell = Bitcell()
+    core = bitcell.pair.core()
+    shapes = set(bitcell.layout().shapes)
+    moved = {type(shape)(shape.layer, shape.box.moved(bitcell.pair_x, bitcell.pair_y)) for shape in core.shapes}
+    assert moved <= shapes
+    assert len(bitcell.layout().boxes(tech.TAP)) == 2, "the bitcell's own P+ and N+ taps only"
+
+
 def test_tap_strip_rails_follow_cell():
     bitcell = Bitcell().layout()
     strip = TapStrip.for_cell(bitcell)
@@ -155,7 +184,7 @@ def test_tap_strip_width_limit():
 def test_pair_gate_lengths(pd_length, pu_length):
     print(f"pair with pull-down length {pd_length} and pull-up length {pu_length}")
     pair = CrossCoupledPair(pd_length=pd_length, pu_length=pu_length)
-    drawing = pair.layout()
+    drawing = pair.core()
     diffusion = drawing.boxes(tech.DIFF)
     n_row = max((box for box in diffusion if box.y0 == pair.n_bottom), key=lambda box: box.height)
     gates_on_n = [box for box in drawing.boxes(tech.POLY) if box.y0 < n_row.y0 < box.y1]

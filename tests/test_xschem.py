@@ -167,7 +167,9 @@ def test_committed_symbols_equal_fresh_build(tmp_path, root):
             f"xschem/{name} differs from a fresh build: run make views"
 
 
-def test_build_of_an_unlisted_cell_writes_no_symbol(tmp_path):
+def test_build_of_an_unlisted_cell_writes_no_symbol(tmp_path, monkeypatch):
+    # Every cell that make builds is listed, so the case takes the pair off a copy of the list.
+    monkeypatch.setattr(cli, "LISTED", tuple(name for name in LISTED if name != "wiscell_pair"))
     assert cli.main(["build", "--out", str(tmp_path), "wiscell_pair", "wiscell_bitcell"]) == 0
     assert sorted(path.name for path in (tmp_path / "xschem").iterdir()) == ["wiscell_bitcell.sym"]
 

@@ -11,7 +11,7 @@ from wiscell.primitives.tap import TapStrip
 
 # The cells that signoff/wiscell.toml lists, its [library] cells and then each [[cell]], in its order: the
 # cells that get the hand-over views such as the xschem symbols (tests/test_xschem.py holds the two lists equal)
-LISTED = ("wiscell_bitcell", "wiscell_tap", "wiscell_devtest", "wiscell_devtest_min", "wiscell_precharge",
+LISTED = ("wiscell_pair", "wiscell_bitcell", "wiscell_tap", "wiscell_devtest", "wiscell_devtest_min", "wiscell_precharge",
           "wiscell_write_driver", "wiscell_sense_inverter", "wiscell_bitline_pullup", "wiscell_column16",
           "wiscell_array8x8")
 

@@ -134,7 +134,7 @@ class Bitcell:
     def layout(self) -> Drawing:
         drawing = Drawing(self.name, self.width, self.height)
         pair = self.pair
-        core = pair.layout()
+        core = pair.core()
         drawing.place(core, self.pair_x, self.pair_y)
         core_pins = {pin.name: pin.box.moved(self.pair_x, self.pair_y) for pin in core.pins}
         width, center, half = self.width, self.center, RULES.licon // 2

@@ -3,7 +3,8 @@
 from dataclasses import dataclass
 
 from wiscell import tech
-from wiscell.geometry import EDGE, Drawing, li_over, licon_column, poly_contact
+from wiscell.geometry import EDGE, Box, Drawing, li_over, licon_column, poly_contact
+from wiscell.primitives.tap import TAP_HEIGHT, body_tap
 from wiscell.tech import RULES
 from wiscell.units import length
 from wiscell.views.spice import Mosfet, Subcircuit
@@ -15,6 +16,11 @@ PAD_OFFSET = 75
 @dataclass(frozen=True)
 class CrossCoupledPair:
     """Two inverters, Q on the left and QB on the right, nMOS below the pMOS.
+
+    core() draws the four devices, which the bitcell places and ties with its
+    own taps; layout() is the pair alone, the core between a P+ tap to VSS
+    below and an N+ tap to VDD above, in an n-well that encloses the pMOS row.
+    The width, height and plan properties are the core's.
 
     node_width is the nMOS diffusion height at the Q and QB contacts (the
     pull-down width when 0), so that an access device can share it.
@@ -131,7 +137,8 @@ class CrossCoupledPair:
         )
         return Subcircuit(self.name, self.ports, devices, "cross-coupled inverter pair")
 
-    def layout(self) -> Drawing:
+    def core(self) -> Drawing:
+        """The four devices and their wiring, with li pins, and no tap."""
         drawing = Drawing(self.name, self.width, self.height)
         half = RULES.licon // 2
         q_x, qb_x, center = self.q_x, self.width - self.q_x, self.center
@@ -195,4 +202,44 @@ class CrossCoupledPair:
         drawing.rect(tech.NSDM, 0, self.n_bottom - over, self.width, self.n_top + over)
         drawing.rect(tech.PSDM, 0, self.p_bottom - over, self.width, self.p_top + over)
         drawing.rect(tech.NWELL, 0, self.nwell_bottom, self.width, self.height)
+        return drawing
+
+    # The pair alone: the core moved up past a P+ tap and right by the n-well's
+    # enclosure of the pMOS diffusion, which starts at EDGE in the core.
+
+    @property
+    def tap_size(self) -> int:
+        """Height of each tap, which holds one licon column (licon.7)."""
+        return RULES.licon + 2 * RULES.tap_over_licon_end
+
+    @property
+    def core_x(self) -> int:
+        return max(0, RULES.nwell_over_pdiff - EDGE)
+
+    @property
+    def core_y(self) -> int:
+        """Keep the nMOS diffusion one diff space, and its implant clear, above the P+ tap."""
+        tap_top = EDGE + self.tap_size
+        implant = RULES.implant_over_diff
+        return tap_top + max(RULES.diff_space, 2 * implant, RULES.poly_to_diff + RULES.poly_endcap) - self.n_bottom
+
+    def layout(self) -> Drawing:
+        core = self.core()
+        dx, dy = self.core_x, self.core_y
+        ntap_bottom = dy + self.p_top + RULES.diff_space
+        height = ntap_bottom + self.tap_size + RULES.nwell_over_ntap
+        drawing = Drawing(self.name, self.width + 2 * dx, height)
+        drawing.place(core, dx, dy)
+        pins = {pin.name: pin.box.moved(dx, dy) for pin in core.pins}
+        x = dx + self.center
+        half = TAP_HEIGHT // 2
+        ptap = body_tap(drawing, "p", Box(x - half, EDGE, x + half, EDGE + self.tap_size), "VSS")
+        ntap = body_tap(drawing, "n", Box(x - half, ntap_bottom, x + half, ntap_bottom + self.tap_size), "VDD")
+        # Join each supply stub of the core to its tap in li, over the tap's licon column.
+        vss, vdd = pins["VSS"], pins["VDD"]
+        drawing.rect(tech.LI, vss.x0, ptap.y0, vss.x1, vss.y1)
+        drawing.rect(tech.LI, vdd.x0, vdd.y0, vdd.x1, ntap.y1)
+        for name in ("Q", "QB"):
+            drawing.pin(name, tech.LI, pins[name])
+        drawing.rect(tech.NWELL, 0, dy + self.nwell_bottom, drawing.width, height)
         return drawing

@@ -27,7 +27,7 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` means signed 
 | `wiscell_tap` | 2.66 x 1.395 | tap strip that abuts the bitcell's rails and wells |
 | `wiscell_devtest` | 4.885 x 2.205 | a 3-finger nfet and a 2-finger pfet beside their taps, for LVS of the finger device generator |
 | `wiscell_devtest_min` | 4.685 x 1.785 | a 1-finger nfet and a 4-finger pfet at the smallest size, 0.42/0.15 |
-| `wiscell_pair` | 1.74 x 2.51 | the cross-coupled inverter pair inside the bitcell, built but not signed off alone |
+| `wiscell_pair` | 1.83 x 3.87 | the bitcell's cross-coupled inverter pair alone, between a P+ tap to VSS and an N+ tap to VDD |
 | `wiscell_precharge` | 2.66 x 9.775 | precharge pair, and the pMOS and nMOS equaliser with its EQ_B inverter, one bitcell pitch wide |
 | `wiscell_write_driver` | 2.66 x 14.725 | write driver on WE and DIN, one bitcell pitch wide |
 | `wiscell_sense_inverter` | 2.66 x 6.235 | LO-skewed sense inverter on BLB driving DOUT, with its matching dummy load on BL, one bitcell pitch wide |
