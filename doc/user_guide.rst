@@ -58,7 +58,7 @@ The bitcell carries its own taps. Magic's full rules require a metal-connected N
 Cross-coupled pair
 ~~~~~~~~~~~~~~~~~~
 
-``wiscell_pair`` is the bitcell's four storage devices alone, PD1, PD2, PU1 and PU2 at the sizes above, in a cell of 1.83 x 3.87 um, the size that ``make`` prints on commit PAIRCOMMIT. The bitcell places the pair's core, the devices with their gates, contacts and li, and ties it with the bitcell's own taps. Alone, the pair carries a P+ tap to VSS below the nMOS row and an N+ tap to VDD above the pMOS row, in an n-well that encloses the pMOS diffusion by 0.18 um (diff/tap.8) on both sides. Q and QB are pins on li, and VDD and VSS on metal 1 pads over the taps. Sign-off holds it to drc, lvs, pex and lef like the other listed cells.
+``wiscell_pair`` is the bitcell's four storage devices alone, PD1, PD2, PU1 and PU2 at the sizes above, in a cell of 1.83 x 3.87 um, the size that ``make`` prints on commit ecdb6bc. The bitcell places the pair's core, the devices with their gates, contacts and li, and ties it with the bitcell's own taps. Alone, the pair carries a P+ tap to VSS below the nMOS row and an N+ tap to VDD above the pMOS row, in an n-well that encloses the pMOS diffusion by 0.18 um (diff/tap.8) on both sides. Q and QB are pins on li, and VDD and VSS on metal 1 pads over the taps. Sign-off holds it to drc, lvs, pex and lef like the other listed cells.
 
 Tap strip
 ---------

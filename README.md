@@ -35,7 +35,7 @@ The last line of `signoff run` is the verdict. Only `SIGNOFF PASS` means signed 
 | `wiscell_column16` | 5.45 x 104.29 | 16 bitcells, three tap strips and the four periphery cells in one pair of guard rings |
 | `wiscell_array8x8` | 24.07 x 71.495 | 8 x 8 bitcells, columns 2.66 um apart, two tap strips and eight columns of periphery cells in one pair of guard rings |
 
-The sizes are those that `make` prints on commit 6766542.
+The sizes are those that `make` prints on commit 6766542, and the pair's on commit ecdb6bc.
 
 The user guide (`doc/user_guide.rst`) describes the cells, their pins, how the bitcell meets the kit's tap rules, the column slice and the 8x8 array with their sizes, the slice's bit-line capacitance and the tap and guard-ring count, the bitcell and column benches and the array's pattern bench with their measured figures, and the hand-over views (DOUT's max_capacitance, the timing checks, the published-timing bench, the array's Liberty files with their stand-in bench, the behavioural Verilog models and the xschem symbols). The corner crossing study is in `doc/corner_crossings.rst`. The design review table is in `doc/design_review.rst`, and measured run times are in `doc/budget.md`.
 
