@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from wiscell import tech
 from wiscell.geometry import EDGE, Box, Drawing
 from wiscell.primitives.device import FingerDevice
-from wiscell.primitives.tap import TAP_HEIGHT, body_tap
+from wiscell.primitives.tap import TAP_HEIGHT, TAP_LENGTH, body_tap
 from wiscell.tech import RULES
 from wiscell.units import snap_down
 from wiscell.views.spice import Subcircuit
@@ -13,7 +13,7 @@ from wiscell.views.spice import Subcircuit
 
 def tap_span(device: FingerDevice) -> tuple:
     """Bottom and top of a body tap beside a device, centred on its diffusion and tall enough for licon.7."""
-    height = max(device.width, RULES.licon + 2 * RULES.tap_over_licon_end)
+    height = max(device.width, TAP_LENGTH)
     middle = (device.diff_bottom + device.diff_top) // 2
     bottom = snap_down(middle - height // 2)
     return bottom, bottom + height

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from wiscell import tech
 from wiscell.geometry import EDGE, Box, Drawing, li_over, licon_column, poly_contact
-from wiscell.primitives.tap import TAP_HEIGHT, body_tap
+from wiscell.primitives.tap import TAP_HEIGHT, TAP_LENGTH, body_tap
 from wiscell.tech import RULES
 from wiscell.units import length
 from wiscell.views.spice import Mosfet, Subcircuit
@@ -208,18 +208,13 @@ class CrossCoupledPair:
     # enclosure of the pMOS diffusion, which starts at EDGE in the core.
 
     @property
-    def tap_size(self) -> int:
-        """Height of each tap, which holds one licon column (licon.7)."""
-        return RULES.licon + 2 * RULES.tap_over_licon_end
-
-    @property
     def core_x(self) -> int:
         return max(0, RULES.nwell_over_pdiff - EDGE)
 
     @property
     def core_y(self) -> int:
-        """Keep the nMOS diffusion one diff space, and its implant clear, above the P+ tap."""
-        tap_top = EDGE + self.tap_size
+        """Keep the nMOS diffusion, its implant and its gates' end caps clear of the P+ tap below."""
+        tap_top = EDGE + TAP_LENGTH
         implant = RULES.implant_over_diff
         return tap_top + max(RULES.diff_space, 2 * implant, RULES.poly_to_diff + RULES.poly_endcap) - self.n_bottom
 
@@ -227,14 +222,14 @@ class CrossCoupledPair:
         core = self.core()
         dx, dy = self.core_x, self.core_y
         ntap_bottom = dy + self.p_top + RULES.diff_space
-        height = ntap_bottom + self.tap_size + RULES.nwell_over_ntap
+        height = ntap_bottom + TAP_LENGTH + RULES.nwell_over_ntap
         drawing = Drawing(self.name, self.width + 2 * dx, height)
         drawing.place(core, dx, dy)
         pins = {pin.name: pin.box.moved(dx, dy) for pin in core.pins}
         x = dx + self.center
         half = TAP_HEIGHT // 2
-        ptap = body_tap(drawing, "p", Box(x - half, EDGE, x + half, EDGE + self.tap_size), "VSS")
-        ntap = body_tap(drawing, "n", Box(x - half, ntap_bottom, x + half, ntap_bottom + self.tap_size), "VDD")
+        ptap = body_tap(drawing, "p", Box(x - half, EDGE, x + half, EDGE + TAP_LENGTH), "VSS")
+        ntap = body_tap(drawing, "n", Box(x - half, ntap_bottom, x + half, ntap_bottom + TAP_LENGTH), "VDD")
         # Join each supply stub of the core to its tap in li, over the tap's licon column.
         vss, vdd = pins["VSS"], pins["VDD"]
         drawing.rect(tech.LI, vss.x0, ptap.y0, vss.x1, vss.y1)

@@ -11,6 +11,9 @@ from wiscell.units import RuleError, length
 # Height of a tap diffusion that holds one licon row (licon.7 is met along the strip)
 TAP_HEIGHT = RULES.licon + 2 * RULES.diff_over_licon_end
 
+# Shortest tap that holds one licon with the enclosure of licon.7 at both ends, along the licon column
+TAP_LENGTH = RULES.licon + 2 * RULES.tap_over_licon_end
+
 # Width of a metal 1 rail over one mcon
 RAIL = RULES.mcon + 2 * RULES.met1_over_mcon
 
@@ -28,9 +31,8 @@ def body_tap(drawing: Drawing, kind: str, box: Box, pin: str) -> Box:
         raise RuleError(f"tap kind {kind!r} is neither 'n' nor 'p'")
     if box.width < TAP_HEIGHT:
         raise RuleError(f"tap width {box.width} nm is below {TAP_HEIGHT} nm (licon.5c)")
-    column = RULES.licon + 2 * RULES.tap_over_licon_end
-    if box.height < column:
-        raise RuleError(f"tap height {box.height} nm is below {column} nm (licon.7)")
+    if box.height < TAP_LENGTH:
+        raise RuleError(f"tap height {box.height} nm is below {TAP_LENGTH} nm (licon.7)")
     drawing.rect(tech.TAP, box.x0, box.y0, box.x1, box.y1)
     implant = tech.PSDM if kind == "p" else tech.NSDM
     over = RULES.implant_over_diff
